@@ -1,0 +1,69 @@
+# picoskew: build everything, then sign off.  `make` is the main job, `make test` the tests.
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCH := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/sch/%.spice,$(SCH))
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build netlists test unit signoff lock
+all: build signoff
+
+build: netlists build/loop/track_cosim.vvp
+
+netlists: $(NETLISTS)
+
+# xschem writes a leaf cell as a .subckt; the netlists are build output and never committed.
+build/sch/%.spice: cells/%.sch
+	@mkdir -p build/sch $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/sch -N $*.spice $< >build/sch/$*.log 2>&1 || { cat build/sch/$*.log; exit 1; }
+	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/sch/$*.log)"; exit 1; }
+
+# the project's own tests: measurements (pytest), the tracking filter (Icarus, Yosys), d_cosim
+unit:
+	python3 -m pytest -q tests
+
+test: build unit rtl-test cosim-demo signoff
+
+# the sign-off: every configuration in signoff/, whole; the last line of each says its verdict
+signoff: build
+	@for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+lock:
+	signoff lock
+
+# ---- logic: the tracking filter (rtl/picoskew_track.sv) and its d_cosim harness
+# The wrapper's presets are iverilog -P parameters; the defaults are the ones cosim_demo.sp expects.
+# Changing a TRACK_* value on the command line needs `make -B build/loop/track_cosim.vvp`.
+TRACK_PRESET_C   ?= 3
+TRACK_PRESET_F   ?= 32
+TRACK_PRESET_KF  ?= 64
+TRACK_PRESET_NCS ?= 24
+TRACK_GAIN_SH    ?= 2
+TRACK_P := -P track_cosim.PRESET_C=$(TRACK_PRESET_C) -P track_cosim.PRESET_F=$(TRACK_PRESET_F) \
+  -P track_cosim.PRESET_KF=$(TRACK_PRESET_KF) -P track_cosim.PRESET_NCS=$(TRACK_PRESET_NCS) \
+  -P track_cosim.GAIN_SH=$(TRACK_GAIN_SH)
+
+.PHONY: rtl-test cosim-demo
+rtl-test:
+	tests/logic/run.sh
+
+build/loop/track_cosim.vvp: benches/loop/track_cosim.v rtl/picoskew_track.sv
+	@mkdir -p build/loop
+	iverilog -g2012 -Wall -Wno-timescale -s track_cosim $(TRACK_P) -o $@ $^
+
+# Runs the deck from the project's root (its sim_args name the .vvp from there); fails on a wrong word.
+cosim-demo: build/loop/track_cosim.vvp
+	ngspice -b benches/loop/cosim_demo.sp >build/loop/cosim_demo.log 2>&1; rc=$$?; \
+	  grep -E '^(t =|MISS|cosim-demo)' build/loop/cosim_demo.log; \
+	  test $$rc -eq 0 && grep -q '^cosim-demo: PASS' build/loop/cosim_demo.log
+
+# ---- design runs recorded in doc/review.md (not part of make test)
+.PHONY: loop-o1
+# [O1]: the transistor loop at tt, 600 MHz, started with every retiming flop at 1
+loop-o1: build
+	@mkdir -p build/loop
+	signoff sim benches/loop/o1.toml loop --corner tt --at fclk_mhz=600 2>&1 | tee build/loop/o1.log

@@ -1,0 +1,138 @@
+"""Tests of benches/seg_post.py on tables with known answers."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'benches'))
+import seg_post  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), 'cases')
+
+
+def linear(d0=200e-12, dc=70e-12, df=4e-12):
+    return [[d0 + c * dc + f * df for f in range(64)] for c in range(8)]
+
+
+def bench_codes():
+    """The codes benches/seg.sp measures: every F at C = 0, every fourth F and 63 at C = 7, and
+    C = 1..6 at F = 0 and F = 63."""
+    codes = [(0, f) for f in range(64)] + [(7, f) for f in list(range(0, 64, 4)) + [63]]
+    return codes + [(c, 0) for c in range(1, 7)] + [(c, 63) for c in range(1, 7)]
+
+
+def write(tmp_path, d, codes=None):
+    codes = codes or [(c, f) for c in range(8) for f in range(64)]
+    p = tmp_path / 'seg_delays.txt'
+    p.write_text(''.join(f'{c} {f} {d[c][f]:.6e}\n' for c, f in codes))
+    return str(p)
+
+
+def test_linear_known_answer(tmp_path):
+    fig = seg_post.figures(seg_post.read_table(write(tmp_path, linear())))
+    assert fig['dc_ps'] == pytest.approx(70, rel=1e-4)
+    assert fig['df_ps'] == pytest.approx(4, rel=1e-4)
+    assert fig['d00_ps'] == pytest.approx(200, rel=1e-4)
+    assert fig['span_ps'] == pytest.approx(7 * 70 + 63 * 4, rel=1e-4)
+    assert fig['fine_overlap'] == pytest.approx(63 * 4 / 70, rel=1e-4)
+    # J(D) = (D - d0) / df on a linear line; J_max = 7 * 17.5 + 63 = 185.5
+    assert fig['margin_short_pct'] == pytest.approx(100 * (217 / 4) / 185.5, rel=1e-3)
+    assert fig['margin_long_pct'] == pytest.approx(100 * (185.5 - 425 / 4) / 185.5, rel=1e-3)
+
+
+def test_bench_sweep_known_answer(tmp_path):
+    """The bench's own sparse sweep gives the same figures as the full table on a linear line."""
+    fig = seg_post.figures(seg_post.read_table(write(tmp_path, linear(), bench_codes())))
+    assert fig['dc_ps'] == pytest.approx(70, rel=1e-4)
+    assert fig['df_ps'] == pytest.approx(4, rel=1e-4)
+    assert fig['fine_overlap'] == pytest.approx(63 * 4 / 70, rel=1e-4)
+    assert fig['fine_inl_lsb'] == pytest.approx(0, abs=1e-3)
+    assert fig['margin_short_pct'] == pytest.approx(100 * (217 / 4) / 185.5, rel=1e-3)
+    assert fig['margin_long_pct'] == pytest.approx(100 * (185.5 - 425 / 4) / 185.5, rel=1e-3)
+
+
+def test_sparse_row_interpolates_between_measured_codes(tmp_path):
+    """Lock point in row 3, measured only at F = 0 and 63: linear between them."""
+    d = linear(d0=200e-12, dc=70e-12, df=4e-12)
+    fig = seg_post.figures(seg_post.read_table(write(tmp_path, d, bench_codes())))
+    # 417 ps lies in row 3 (D(3, 0) = 410 ps): F = 7 / 4 = 1.75 -> J = 3 * 17.5 + 1.75
+    assert fig['margin_short_pct'] == pytest.approx(100 * (3 * 17.5 + 1.75) / 185.5, rel=1e-4)
+
+
+@pytest.mark.parametrize('first,second', [(1.0, 2.5), (2.5, 1.0)])
+def test_inl_and_dnl_take_the_worst_either_order(first, second):
+    d = linear()
+    d[0][20] += first * 4e-12
+    d[0][40] += second * 4e-12
+    fig = seg_post.figures(d)
+    assert fig['fine_inl_lsb'] == pytest.approx(2.5, rel=1e-6)
+    assert fig['fine_dnl_lsb'] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_missing_required_code_fails(tmp_path):
+    codes = [cf for cf in bench_codes() if cf != (3, 63)]
+    with pytest.raises(ValueError):
+        seg_post.read_table(write(tmp_path, linear(), codes))
+
+
+def test_repeated_code_fails(tmp_path):
+    with pytest.raises(ValueError):
+        seg_post.read_table(write(tmp_path, linear(), bench_codes() + [(0, 5)]))
+
+
+def test_factor_two_in_fine_step_is_seen(tmp_path):
+    a = seg_post.figures(linear(df=4e-12))
+    b = seg_post.figures(linear(df=8e-12))
+    assert b['df_ps'] == pytest.approx(2 * a['df_ps'], rel=1e-6)
+    assert b['fine_overlap'] == pytest.approx(2 * a['fine_overlap'], rel=1e-6)
+
+
+def test_short_lock_below_range_gives_negative_margin():
+    fig = seg_post.figures(linear(d0=450e-12))
+    assert fig['margin_short_pct'] < 0
+
+
+def test_long_lock_above_range_gives_negative_margin():
+    fig = seg_post.figures(linear(d0=100e-12, dc=40e-12, df=2e-12))
+    assert fig['margin_long_pct'] < 0
+
+
+@pytest.mark.parametrize('weak', [1, 5])
+def test_overlap_takes_the_worst_row_either_order(weak):
+    d = linear()
+    # row `weak` gets a larger coarse step to the next row: its overlap is the smallest
+    for c in range(weak + 1, 8):
+        for f in range(64):
+            d[c][f] += 30e-12
+    fig = seg_post.figures(d)
+    assert fig['fine_overlap'] == pytest.approx(63 * 4 / 100, rel=1e-4)
+
+
+def test_fine_sign_swapped_fails():
+    d = [[200e-12 + c * 70e-12 - f * 1e-12 for f in range(64)] for c in range(8)]
+    with pytest.raises(ValueError):
+        seg_post.figures(d)
+
+
+def test_missing_code_fails(tmp_path):
+    p = write(tmp_path, linear())
+    lines = open(p).read().splitlines()[:-1]
+    open(p, 'w').write('\n'.join(lines) + '\n')
+    with pytest.raises(ValueError):
+        seg_post.read_table(p)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(ValueError):
+        seg_post.read_table(os.path.join(CASES, 'seg_delays_garbled.txt'))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        seg_post.read_table(str(tmp_path / 'none.txt'))
+    assert True
+
+
+def test_main_exits_nonzero_without_table(tmp_path):
+    with pytest.raises(OSError):
+        seg_post.main(['seg_post.py', str(tmp_path)])
