@@ -1,7 +1,7 @@
 * segment_behav: a BEHAVIOURAL model of the segment, for loop development only.
 * Fitted at tt to the seg bench's 93-code run of the segment schematic (every C at F = 0 and 63,
 * every F at C = 0, every fourth F at C = 7; six-stage minimum path, fine unit 2.2 um), least squares:
-* residual 3.74 ps max, 1.81 ps rms. bckq is the retime bench's clock-to-q at tt (132.6 ps) plus
+* residual 3.71 ps max, 1.81 ps rms. bckq is the retime bench's clock-to-q at tt (132.6 ps) plus
 * the ck branch's lag behind out (50.7 ps), same schematic.
 * It is never used in a signed figure; every signed figure comes from the transistor segment.
 *
@@ -11,7 +11,7 @@
 * (q fed back), with the transistor register's clock-to-q; q leaves through dac_bridges.
 .subckt segment_behav in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 en vdd vss
-.param bd0=284.69p bdc=76.30p bdf=4.392p btb=7.6p bckq=183p
+.param bd0=284.66p bdc=76.31p bdf=4.391p btb=7.6p bckq=183p
 * the code as numbers: C = q0 + 2 q1 + 4 q2, F = q3 + 2 q4 + 4 (q5 + ... + q19)
 bcc cc vss v = (v(q0,vss) + 2*v(q1,vss) + 4*v(q2,vss)) / v(vdd,vss)
 bff fc vss v = (v(q3,vss) + 2*v(q4,vss) + 4*(v(q5,vss) + v(q6,vss) + v(q7,vss) + v(q8,vss) + v(q9,vss) + v(q10,vss) + v(q11,vss) + v(q12,vss) + v(q13,vss) + v(q14,vss) + v(q15,vss) + v(q16,vss) + v(q17,vss) + v(q18,vss) + v(q19,vss))) / v(vdd,vss)

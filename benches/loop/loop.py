@@ -31,7 +31,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 
-UPDATES = 36          # update periods simulated (each 8 clock cycles)
+UPDATES = 24          # update periods simulated (each 8 clock cycles): start, settling, 16 to judge lock
 WINDOW_UPDATES = 8    # measurement window at the end, in update periods
 LOCK_UPDATES = 16     # lock is judged over the last 16 readings
 STEPS_PER_CYCLE = 100  # trap; 100 points a cycle at most (see doc)
@@ -127,7 +127,9 @@ def deck(folder, fclk, vdd, preset, vvp, core, ic_level, updates):
              *(f"xdut.n{k}" for k in range(5))]
     save = " ".join(f"v({n})" for n in names)
     lines += [
-        ".option method=trap klu",
+        # reltol 2e-3: three times faster than 1e-3 on this core (doc/failures.md); its effect on edge
+        # times has not been measured against a tighter run yet
+        ".option method=trap klu reltol=2e-3 chgtol=1e-15 abstol=1e-10",
         f".tran {step:.4g} {stop:.6g} uic",
         ".control",
         "set num_threads=1",
@@ -146,7 +148,8 @@ def deck(folder, fclk, vdd, preset, vvp, core, ic_level, updates):
 def write_spiceinit(folder):
     """The kit's compiled device models, loaded as its own .spiceinit does, one thread a run."""
     osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    # xtrtol: ngspice otherwise cuts trtol to 1 for the XSPICE bridges, which tripled the run time
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 

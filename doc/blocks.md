@@ -31,9 +31,9 @@ one coarse stage (total one-level decode [O1]) and every fine bit is one switche
 | cell | ports | function |
 |---|---|---|
 | rx | in out vdd vss | AC-coupled self-biased receiver; out in phase with in; parks at one level without a clock |
-| drv | in out ck vdd vss | a segment's output stage; out drives a node n_k, ck is the register-clock branch, both in phase with in |
-| coarse | in out s0 s1 s2 sb0 sb1 sb2 vdd vss | input buffer, 8 NAND-tapped stages; s/sb are C and its complement from the register; out inverted or not as stated in the cell |
-| fine | in out ck en d0…d19 q0…q19 qb0 qb1 qb2 vdd vss | 20 custom static flops (no reset) loading d on ck rising when en = 1 (holding when en = 0), q/qb outputs; the switched-load fine delay from in to out driven by q3…q19 directly |
+| drv | in out ck vdd vss | a segment's output stage: one inverting stage of two inverters in parallel on the fine node X; out drives a node n_k, ck the segment's 20 register clocks, both inverted from in |
+| coarse | in out s0 s1 s2 sb0 sb1 sb2 vdd vss | input buffer, 8 NAND-tapped stages (entry NAND E_k on the buffered input, chain NANDs A_k, B_k), one NOR3 a select from s/sb (C and its complement from the register) |
+| fine | in out ck en d0…d19 q0…q19 qb0 qb1 qb2 vdd vss | 20 custom static flops (no reset) loading d on ck rising when en = 1 (holding when en = 0), q outputs and qb on bits 0…2; one driver from in into the node X = out, which carries the 63 switched cap_cmim units, switched by q3…q19 directly |
 | tap | in out vdd vss | one inverter: the input of every output branch |
 | taper | in out vdd vss | three tapered inverters into the sampler load (2 × sg13g2_dfrbp_1 clock pins + 150 fF of cap_cmim) |
 | saff | d db ck q qb vdd vss | StrongARM latch and a driven output latch (q, qb pulled from the latch nodes, held by a keeper); evaluates on ck rising; q = 1 when v(d) > v(db) at that edge |
@@ -44,7 +44,7 @@ one coarse stage (total one-level decode [O1]) and every fine bit is one switche
 
 | cell | ports | function |
 |---|---|---|
-| segment | in out d0…d19 q0…q19 en vdd vss | coarse → fine → drv; the register (in fine) is clocked by drv's ck branch, i.e. by this segment's own output edge; non-inverting in → out |
+| segment | in out d0…d19 q0…q19 en vdd vss | coarse → fine (X) → drv: six inverting stages at C = 0, non-inverting in → out; the register (in fine) is clocked by drv's ck branch, i.e. by this segment's own output edge |
 | tdc | in ref en q0…q7 ckr vdd vss | in: the line's output through a tap (inverted n4); ref: n0 through a tap (inverted n0); ckr: the buffered sampling clock, rising when n0 rises; q: thermometer, ones − 4 = e, positive when n4 rises after n0 (line late); the output register loads on the ckr rising edge when en = 1 |
 | dll_core | ck_in clk0 clk90 ck_upd tdc0…tdc7 w0…w19 vdd vdd_line vss | the whole analog core |
 
