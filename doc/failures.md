@@ -49,7 +49,49 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
 15. **The whole core has no operating point.** The transistor loop's transient stopped at its
    initial point (gmin and source stepping failed) after 4.5 minutes. Fix: the loop starts from zero
    with ramped supplies (uic) and the clock starting after the ramp.
-16. **The transistor loop was far too slow to simulate:** 0.14 s a time point (3,800 MOS at about
-   10 µs each per Newton iteration, 3.5 iterations a point) with the step pinned at T/200 by the
-   .tran step: over two hours a lock run. Fix: fewer devices (the line's register shares its clock
-   and enable buffers, the TDC's register is a lean custom one) and 100 points a cycle at most.
+16. **The transistor loop was far too slow to simulate.** First cuts: 0.14 s a time point (3,800 MOS at
+   about 10 µs each per Newton iteration, 3.5 iterations a point). With the second cuts (2,700 MOS)
+   a 20 ns stretch of the tt, 400 MHz loop still took 7.7 minutes: 5,245 points (3.8 ps each, 28 %
+   rejected), because ngspice cuts trtol to 1 when XSPICE bridges are present and reltol was 1e-3.
+   Fix so far: fewer devices (the line's register shares its clock buffer and enable inverter, qb
+   only on the coarse bits; the TDC's register is a lean custom one, 150 MOS in place of 368),
+   `set xtrtol=7`, reltol 2e-3 and at most 100 points a cycle: the same 20 ns in 2.5 minutes
+   (1,268 points). A lock run is still about an hour on one thread, over the plan's 30 minutes.
+17. **Fine codes did nothing** (12-code seg run, tt: D flat at 274.5 ps): the master keeper held the
+   master node at 0.46 V against two series transmission gates. Fix: keepers 0.15/1.0 µm, mux and
+   master pmos widened.
+18. **Register clock-to-q 303 ps at tt:** two 3/1.5 µm clock inverters took about 100 ps each. Fix:
+   the flops' true clock straight from drv's ck inverter, ckb from one 10/5 µm inverter: 132.6 ps at
+   tt, 186.6 ps at ss (retime bench).
+19. **The retime bench measured the wrong edges at ss:** it found events by edge count, and the
+   register's power-up word swallowed the first pulse. Fix: events found by time after each step.
+20. **t_TDC far from Δc/2** (53 ps a stage against 38): the sense amplifier's input was a large share
+   of a chain stage's load. Fix: chain NAND three times the line's, saff input 0.8 µm: t_TDC 41.0 ps,
+   Δc/t_TDC 1.84 at tt (tdc bench).
+21. **TDC bins alternating 21–25 / 60–64 ps:** chain b led chain c by 25 ps, so the pairs crossed at
+   0.27 V on even bits and 0.86 V on odd ones. Fix: a pass gate into chain c and an inverter into
+   chain b, crossing at 0.52–0.66 V: bins 38.2–45.4 ps at tt.
+22. **Δc read 8–13 ps high in the TDC bench:** a 50 ps maximum step with the default truncation
+   tolerance. Fix: trtol=1 in that bench (76.1 against 75.8 ps).
+23. **The TDC register would not load, then closed late:** the slave keeper held its node at 0.4 V;
+   then the master gates shut 146 ps after ckr (no hold margin). Fix: a weak keeper, and the master
+   pmos on ck directly with one large inverter shutting the masters (63 ps; hold margin 85.6 ps, tt).
+24. **reg1 did not take the word in the loop** (sign-off run, loop, tt, 600 MHz; then a 30 ns design
+   deck saving the enables): en1 rose 450 ps before reg1's capture edge with the new word at d, and
+   q stayed put. Cause: the load enable's inverter in fine, shared by the 20 flops, is 0.5/0.3 µm on
+   40 transmission-gate gates and 20 fF of wire (≈ 400 ps time constant), so the hold gate is still
+   on at the capture edge and the flop's strong q wins the mux node. The seg and retime benches never
+   saw it: they hold en at 1. The line then moved only on rare loads, and the tt, 600 MHz run ended
+   2 codes from its start. Fix (not yet run): an enable inverter of about 4/2 µm, and a retime-bench
+   case with en pulsing as dll_core pulses it.
+25. **Co-simulation time reversals** (sign-off run, loop at ss, 400 MHz: dozens; at tt, 400 MHz: two,
+   at 1.45 ns, the first ck_upd edge while the supply and the clock start): ngspice rejected time
+   points after the Icarus shim had advanced ("time reversal … in Icarus Shim VPI"). The loop bench
+   counts any error line of ngspice as a failed run, so those runs gave no figures. Not fixed: the next
+   step is a smaller time step around ck_upd edges or bridging ck_upd with a larger input delay.
+26. **The loop started with every retiming flop at 1 did not lock** (`make loop-o1`, tt, 600 MHz):
+   seg4 stayed at 960 ps. Likely cause, not yet checked on waveforms: at C = 7, F = 63 a segment is
+   about 1.1 ns, longer than T/2 at 600 MHz, so its own output (its register's clock) degrades and
+   reg4 never reloads; the run also carries failure 24. [O1] is met for the
+   decode (any word selects one stage), not for the start-up: the fix needs the maximum segment
+   delay below T/2 at 600 MHz or a way to load the registers without their own edges.

@@ -8,4 +8,23 @@ sign-off run in CI where the row says so.
 
 | finding | what guards it | result |
 |---|---|---|
-REVIEW_ROWS
+| O1 power-up word stops the line | Nc = 8 with a total one-level NOR3 decode (cells/coarse.sch): every 3-bit word selects one stage; the loop run started with every retiming flop at 1 by .ic (`make loop-o1`, benches/loop/o1.toml, tt, 600 MHz) | missed: locked 0, segment 4 stuck at 960 ps (doc/failures.md 26; the run also carries failure 24); listed in signoff/pending as `o1_start`; the run with every flop at 0 was not made |
+| O2 gain estimate runs off the fine range | 63 fine codes, overlap ≥ 2.3 (seg bench: 3.58 tt, 4.03 ss, 3.16 ff); the gain estimate itself is part of the sequencer | overlap met at every corner run; the estimate is pending under `sequencer` (doc/sequencer.md) |
+| O3 unequal node loads | every node n0…n4 carries one segment input (a dummy coarse on n4) and two taps, n0 driven by a drv copy (cells/dll_core.sp); segment 1 − line/4 from the loop's four segment delays in lock | no run in lock yet (lock_tt is pending). Out of lock, loop, ss, 600 MHz (sign-off run): segments 421.9, 420.1, 419.2, 418.2 ps, segment 1 − line/4 = +2.0 ps. Not equal yet in one respect: drv0 takes rx's sharp edge where a segment's drv takes the slow fine node X |
+| O4 untimed code bus, TDC read on its edge | reg1 loads once in eight n1 edges (en = (c = 7) retimed on n1's fall by a kit flop), the TDC register at ckr edge 7 (en_tdc = (c = 2)); doc/blocks.md states both edges | not shown yet: in the sign-off run (loop, tt, 600 MHz) the line did not follow the word because of doc/failures.md 24, so the update log can't show whose word a reading belongs to; the ss sweep of the launch delay is not built (corners) |
+| O5 = L5 500 → 550 MHz step trips loss of lock | t_TDC ≈ Δc/2 widens the TDC's range (tdc bench: Δc/t_TDC 1.84 tt, 1.82 ss, 1.80 ff); the 16-update loss-of-lock rule and the step test | the step test needs the model and agree benches and the sequencer's counters: pending (`model`, `agree`, `sequencer`) |
+| L1 restart at the current code | every restart enters at step 1 | pending under `sequencer` |
+| L2 zero reading at the crossing | early is e ≤ −1, late is e ≥ 0 | pending under `sequencer` |
+| L3 clock watch aliasing | Gray counter on ck_upd read through synchronisers | pending under `modes` |
+| L4 hold across a stopped clock | counts in hold only set clk_stopped | pending under `modes`; the second review's case 3 adds to it (doc/sequencer.md) |
+| B1 retiming window at 600 MHz | custom static flop with shared clock buffer, at most one gate between a flop and a select; retime bench (one segment and its register, word 0 → L → not-L → 0) | tt, 600 MHz: clock-to-q 132.6 ps, select margin +23.2 ps, 0 runts; ss, 600 MHz: clock-to-q 186.6 ps, margin −299.7 ps, 2 runts (missed: pending with the corners under `lock`) |
+| B2 coarse step, TDC step and overlap | TDC chain NANDs sized so that t_TDC ≈ Δc/2, measured on the real coarse cell (tdc bench) and the seg bench | tt: Δc 76.3 ps, Δf 4.38 ps, t_TDC 41.0 ps, Δc/t_TDC 1.84, K = 4·Δf/t_TDC 0.43 (from the two runs), overlap 3.58, D(0,0) 281.8 ps; ss: 106.9, 6.90, 58.4, 1.82, 0.47, 4.03, 397.4; ff: 55.8, 2.83, 30.5, 1.80, 0.37, 3.16, 205.1 (ff seg on the schematic just before the last flop resize) |
+| B3 short end of the range at ss | Nc = 8, margins counted on J; seg bench at ss | ss: D(0,0) 397.4 ps, margin_short 1.6 % (missed: `picoskew:spec:range_short` pending; doc/attempts/range_short.md), margin_long 80.7 %; tt 16.8 / 57.8 %, ff 37.2 / 26.4 % |
+| B4 = O3 | as O3 | as O3 |
+| B5 supply ripple at ss | path90 bench, DC sensitivity first | pending under `path90`; vdd_line is a separate port of dll_core so a filtered rail can be added |
+| logic supply kick missing from DJ | the logic's own supply pin; the loop bench feeds the kit buffers between the logic and reg1 from vddd and measures power on vdd alone | built in the loop bench; the datasheet's statement is pending (`datasheet`) |
+| mode bits through plain synchronisers | mode changes cross by handshake | pending under `modes` |
+| a parked clock | rx parks at one level; div8's last stage static; 4 updates after a hold release | rx bench: 0 output transitions parked low and high at tt, ss, ff; div8 bench: 0 spurious edges after 2 µs parked (tt, ss, ff); the loop case with a 2 µs park in hold is pending under `modes` |
+| loop size | ≈ 2,600 devices planned | dll_core: 2,714 MOS, 69 cap_cmim, 1 rppd, counted from the netlists (four segments 1,996 MOS, tdc 424, the dummy coarse on n4 146, div8 52, the rest rx, drv0, taps, tapers and the kit cells of the load enables); a lock run takes about an hour on one thread (doc/failures.md 16), over the plan's 30 minutes |
+| K̂f quantised from a ±4 probe | least-squares slope in the gain estimate | pending under `sequencer` |
+| search at a middle fine code could climb to 2T | the search runs at F = 0 | pending under `sequencer`; the filter resets to C = 0, F = 0 (make rtl-test) |
