@@ -62,7 +62,11 @@ cosim-demo: build/loop/track_cosim.vvp
 	  test $$rc -eq 0 && grep -q '^cosim-demo: PASS' build/loop/cosim_demo.log
 
 # ---- design runs recorded in doc/review.md (not part of make test)
-.PHONY: loop-o1
+.PHONY: loop loop-o1
+# the transistor loop at tt, 400 and 600 MHz (about an hour a run on one thread)
+loop: build
+	@mkdir -p build/loop
+	signoff sim benches/loop/loop.toml loop --corner tt 2>&1 | tee build/loop/loop_tt.log
 # [O1]: the transistor loop at tt, 600 MHz, started with every retiming flop at 1
 loop-o1: build
 	@mkdir -p build/loop
