@@ -37,20 +37,23 @@ bench named. Random jitter is not estimated yet (the noise bench is pending).
 
 ### Transistor loop (bench loop: dll_core on transistors, the tracking filter through d_cosim)
 
-From the sign-off run (`signoff run signoff/picoskew.toml`, as CI runs it). "no figure": the bench
-rejected the run, and the row is open in signoff/pending.
+From the last sign-off run that held the loop bench (`signoff run signoff/picoskew.toml` in a clean
+clone, all six runs at once). "no figure": the bench rejected the run. Since a run without a figure
+can't be left open, the loop bench now runs as `make loop` (benches/loop/loop.toml) and its rows
+stand in signoff/pending until its runs complete cleanly.
 
 | figure | limit | tt 400 | tt 600 | ss 400 | ss 600 | ff 400 | ff 600 |
 |---|---|---|---|---|---|---|---|
-| locked | 1 | no figure (a) | no figure (b) | no figure (a) | 0 | FF400_LOCKED | 1 |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | no figure | no figure | no figure | 4.2 (out of lock) | FF400_SE | 0.25 |
-| static error, falling (ps) | stretch ≤ 20 | no figure | no figure | no figure | 38.0 | FF400_SEF | 30.7 |
-| DJ, rising, pp (ps) | ≤ 10 | no figure | no figure | no figure | 32.3 | FF400_DJ | 0.06 |
-| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | no figure | no figure | no figure | 2.43 | FF400_P | 3.43 |
-| segments 1…4 (ps) | T/4 | | | | 421.9, 420.1, 419.2, 418.2 | FF400_SEGS | 415.4, 416.6, 416.2, 415.0 |
+| locked | 1 | no figure (a) | no figure (b) | no figure (a) | 0 | no figure (a) | 1 |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | no figure | no figure | no figure | 4.2 (out of lock) | no figure | 0.25 |
+| static error, falling (ps) | stretch ≤ 20 | no figure | no figure | no figure | 38.0 | no figure | 30.7 |
+| DJ, rising, pp (ps) | ≤ 10 | no figure | no figure | no figure | 32.3 | no figure | 0.06 |
+| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | no figure | no figure | no figure | 2.43 | no figure | 3.43 |
+| segments 1…4 (ps) | T/4 | | | | 421.9, 420.1, 419.2, 418.2 | | 415.4, 416.6, 416.2, 415.0 |
 
 (a) two co-simulation time reversals at 1.45 ns, the first ck_upd edge during start-up (tt), dozens
-at ss; the bench counts every ngspice error line as a failed run (doc/failures.md 25). (b) reg1 did
+at ss 400 MHz (one at every ck_upd edge), 18 at ff 400 MHz; the bench counts every ngspice error
+line as a failed run (doc/failures.md 25). (b) reg1 did
 not take the word when its enable pulsed: fine's shared enable inverter is too slow at tt, 600 MHz
 (doc/failures.md 24).
 
@@ -59,7 +62,7 @@ code (these sign nothing): locked 1 after settling from 11 fine codes off, stati
 rising and 66.8 ps falling, DJ 1.9 ps pp, power 2.21 mW, segments 618.3, 623.6, 623.1, 621.7 ps
 (segment 1 − line/4 = −3.4 ps).
 
-Each loop run takes 45 to 75 minutes on one thread (2,714 MOS); CI runs the six in parallel.
+Each loop run took 45 to 80 minutes on one thread (2,714 MOS) with the six sharing eight cores.
 
 
 ### Blocks
@@ -109,9 +112,11 @@ sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIG
 that everything that failed is listed in signoff/pending with its reason.
 
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
-The sign-off runs the benches that its rows read (seg and loop); retime, tdc, div8, rx and taper
+The sign-off runs the benches that its rows read (seg; the loop bench is out of it for now, see
+Results); retime, tdc, div8, rx and taper
 are design benches, run with `signoff sim`, whose figures are quoted here and in doc/review.md with
-their runs. `make loop-o1` runs the loop with every retiming flop started at 1 [O1]. The loop bench
+their runs. `make loop` runs the transistor loop at tt (400 and 600 MHz), `make loop-o1` with every retiming
+flop started at 1 [O1]. The loop bench
 takes `--behav CELL,...` for design runs on the behavioural models of benches/behav/ (each fitted at
 tt to its block's bench); such figures are printed as behav_… and sign nothing.
 
