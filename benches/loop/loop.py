@@ -77,9 +77,6 @@ def behavioural_core(folder, cells):
             fail(f"{model} is missing")
         text = re.sub(rf"(?m)^(x\S+ .*) {cell}\s*$", rf"\1 {cell}_behav", text)
         text = f".include {model}\n" + text
-    if any(cell in ("segment", "tdc") for cell in cells):
-        # a behavioural level replaces the transistor level's own definition, which then stays unused
-        pass
     path = folder / "dll_core_behav.sp"
     path.write_text(text)
     return path
