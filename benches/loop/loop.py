@@ -124,8 +124,8 @@ def deck(folder, fclk, vdd, preset, vvp, core, ic_level, updates):
              *(f"xdut.n{k}" for k in range(5))]
     save = " ".join(f"v({n})" for n in names)
     lines += [
-        # reltol 2e-3: three times faster than 1e-3 on this core (doc/failures.md); its effect on edge
-        # times has not been measured against a tighter run yet
+        # reltol 2e-3 with xtrtol 7 (below): a 20 ns stretch of the tt loop in 2.5 instead of 7.7 minutes
+        # (doc/failures.md 16); their effect on edge times has not been measured against a tighter run
         ".option method=trap klu reltol=2e-3 chgtol=1e-15 abstol=1e-10",
         f".tran {step:.4g} {stop:.6g} uic",
         ".control",
@@ -145,7 +145,8 @@ def deck(folder, fclk, vdd, preset, vvp, core, ic_level, updates):
 def write_spiceinit(folder):
     """The kit's compiled device models, loaded as its own .spiceinit does, one thread a run."""
     osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    # xtrtol: ngspice otherwise cuts trtol to 1 for the XSPICE bridges, which tripled the run time
+    # xtrtol: ngspice otherwise cuts trtol to 1 for the XSPICE bridges; with reltol 2e-3 (deck options)
+    # it made the run three times faster; its share alone was not measured
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
