@@ -61,13 +61,10 @@ cosim-demo: build/loop/track_cosim.vvp
 	  grep -E '^(t =|MISS|cosim-demo)' build/loop/cosim_demo.log; \
 	  test $$rc -eq 0 && grep -q '^cosim-demo: PASS' build/loop/cosim_demo.log
 
-# ---- design runs recorded in doc/review.md (not part of make test)
-.PHONY: loop loop-o1
-# the transistor loop at tt, 400 and 600 MHz (about an hour a run on one thread)
-loop: build
+# ---- design runs recorded in doc/ (not part of make test)
+.PHONY: loop-full
+# the whole core on transistors from 6 fine codes off lock, 24 updates, tt at 400 and 600 MHz
+# (about an hour a run on one thread; the two run side by side)
+loop-full: build
 	@mkdir -p build/loop
-	signoff sim benches/loop/loop.toml loop --corner tt 2>&1 | tee build/loop/loop_tt.log
-# [O1]: the transistor loop at tt, 600 MHz, started with every retiming flop at 1
-loop-o1: build
-	@mkdir -p build/loop
-	signoff sim benches/loop/o1.toml loop --corner tt --at fclk_mhz=600 2>&1 | tee build/loop/o1.log
+	signoff sim benches/loop/full.toml loop --corner tt --out build/loop/full_tt 2>&1 | tee build/loop/full_tt.log

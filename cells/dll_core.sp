@@ -50,10 +50,17 @@ xtp1 t1a clk90 vdd vss taper
 xtdc t4a refi en_tdc tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 ckr vdd vss tdc
 xdiv ckr ck_upd s0 s1 s2 vdd vss div8
 
-* load enables from div8's count c = s2 s1 s0 (doc/blocks.md):
-* reg1 loads at the n1 edge after ckr edge 4: en = (c = 7), retimed on n1's falling edge (t1b rising)
-xen7  en7 s0 s1 s2 vdd vss sg13g2_and3_1
-xenff en1 en1b t1b en7 vdd vdd vss sg13g2_dfrbp_1
+* load enables from div8's count c = s2 s1 s0 (doc/blocks.md): reg1 loads at the n1 edge after
+* ckr edge 4. (c = 6) is taken on n1's falling edge, where c is settled at every corner, and again
+* on n1's rising edge, so en1 moves a whole period ahead of the capture edge: half a period left
+* seg1's enable path 219 ps of the 355 ps it needs at ss, 600 MHz (retime bench)
+xs0b  s0b s0 vdd vss sg13g2_inv_1
+xen6  en6 s0b s1 s2 vdd vss sg13g2_and3_1
+xena  ena enab t1b en6 vdd vdd vss sg13g2_dfrbp_1
+xt1r  t1r t1b vdd vss sg13g2_inv_1
+* en1 drives seg1's 40 mux gates, its enable inverter (6 um) and 20 fF of route: the _2 flop doubles
+* Q's drive at no extra devices, about as fast as a buf_4 after a _1
+xenff en1 en1b t1r ena vdd vdd vss sg13g2_dfrbp_2
 * the TDC register loads at ckr edge 7: en_tdc = (c = 2) = !s0 & s1 & !s2
 xs1b  s1b s1 vdd vss sg13g2_inv_1
 xen2  en_tdc s0 s1b s2 vdd vss sg13g2_nor3_1

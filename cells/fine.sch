@@ -276,13 +276,13 @@ C {lab_pin.sym} 1220 -930 0 0 {name=l238 lab=ckb}
 C {lab_pin.sym} 1220 -870 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 1180 -900 0 0 {name=l240 lab=ck}
 C {lab_pin.sym} 1220 -900 0 0 {name=l241 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1000 0 0 {name=Ienp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -1000 0 0 {name=Ienp l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -1030 0 0 {name=l242 lab=vdd}
 C {lab_pin.sym} 1820 -970 0 0 {name=l243 lab=enb}
 C {lab_pin.sym} 1780 -1000 0 0 {name=l244 lab=en}
 C {lab_pin.sym} 1820 -1000 0 0 {name=l245 lab=vdd}
-T {Ienp: enable inverter: en is static for a period, 20 x 0.6 um of mux gate} 1840 -1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -900 0 0 {name=Ienn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ienp: enable inverter: enb drives 20 flops (Tdp 0.4 + Thn 0.3 um) + 20 fF route, and must fall within the half period between en rising and the capture edge; 0.5/0.3 (about 400 ps) lost the load to the hold gate (loop, tt, 600 MHz). A larger inverter gains little at ss: its own gate slows en.} 1840 -1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -900 0 0 {name=Ienn l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -930 0 0 {name=l246 lab=enb}
 C {lab_pin.sym} 1820 -870 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 1780 -900 0 0 {name=l248 lab=en}
@@ -291,6 +291,10 @@ C {capa.sym} 1200 -600 0 0 {name=Cw_ckb m=1 value=20f}
 C {lab_pin.sym} 1200 -630 0 0 {name=l250 lab=ckb}
 C {lab_pin.sym} 1200 -570 0 0 {name=l251 lab=vss}
 T {Cw_ckb: ckb route along 20 flops, 100 um x 0.2 fF/um} 1230 -610 0 0 0.15 0.15 {}
+C {capa.sym} 2400 -600 0 0 {name=Cw_en m=1 value=20f}
+C {lab_pin.sym} 2400 -630 0 0 {name=l366 lab=en}
+C {lab_pin.sym} 2400 -570 0 0 {name=l367 lab=vss}
+T {Cw_en: en route along 20 flops, 100 um x 0.2 fF/um} 2430 -610 0 0 0.15 0.15 {}
 C {capa.sym} 1800 -600 0 0 {name=Cw_enb m=1 value=20f}
 C {lab_pin.sym} 1800 -630 0 0 {name=l252 lab=enb}
 C {lab_pin.sym} 1800 -570 0 0 {name=l253 lab=vss}

@@ -130,3 +130,105 @@ def test_wrdata_missing_and_garbled_fail(tmp_path):
     assert cols["b"][1][0] == pytest.approx(0.5)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(good, ["a", "b", "c"])
+
+
+# ---- checks of the transistor starts
+
+def test_code_samples_whole_numbers_only():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([5.0, 5.0, 9.0, 9.0])
+    assert list(measure.code_samples(t, v, [0.5, 2.5], 8)) == [5, 9]
+    with pytest.raises(measure.MeasureError):
+        measure.code_samples(t, v, [1.3], 8)       # sampled while the group changed
+    with pytest.raises(measure.MeasureError):
+        measure.code_samples(t, np.full(4, 300.0), [0.5], 8)
+
+
+def count_case(diff_steps, t_tdc=40e-12, period=2e-9, cycles=12):
+    """n0 every period, n4 late by diff_steps TDC steps, ckr 250 ps after n0, an update after ckr 11."""
+    n0 = np.arange(cycles) * period + 1e-9
+    n4 = n0 + diff_steps * t_tdc
+    ckr = n0 + 250e-12
+    update = ckr[10] + 300e-12
+    return update, ckr, n0, n4, period, t_tdc
+
+
+def test_count_check_right_and_wrong_counts():
+    update, ckr, n0, n4, period, t_tdc = count_case(+2.0)
+    assert [c["ok"] for c in measure.count_check([2], [update], ckr, n0, n4, period, t_tdc)] == [True]
+    assert measure.count_check([2], [update], ckr, n0, n4, period, t_tdc)[0]["diff"] == pytest.approx(80e-12)
+    # a swapped sign and a factor of 2 are wrong counts
+    assert [c["ok"] for c in measure.count_check([-2], [update], ckr, n0, n4, period, t_tdc)] == [False]
+    assert [c["ok"] for c in measure.count_check([4], [update], ckr, n0, n4, period, t_tdc)] == [False]
+    update, ckr, n0, n4, period, t_tdc = count_case(-3.4)
+    assert [c["ok"] for c in measure.count_check([-4], [update], ckr, n0, n4, period, t_tdc)] == [True]
+    assert [c["ok"] for c in measure.count_check([4], [update], ckr, n0, n4, period, t_tdc)] == [False]
+    update, ckr, n0, n4, period, t_tdc = count_case(+1.5)
+    assert [c["ok"] for c in measure.count_check([4], [update], ckr, n0, n4, period, t_tdc)] == [False]
+
+
+def test_count_check_uses_the_third_ckr_edge_before_the_update():
+    # n4's delay walks by one step a cycle: only the edge sampled at ckr 8 (of 0...10) reads +8 - 6 = 2
+    t_tdc, period = 40e-12, 2e-9
+    n0 = np.arange(12) * period + 1e-9
+    n4 = n0 + (np.arange(12) - 6) * t_tdc
+    ckr = n0 + 250e-12
+    update = ckr[10] + 300e-12
+    assert measure.count_check([2], [update], ckr, n0, n4, period, t_tdc)[0]["ok"]
+    assert not measure.count_check([4], [update], ckr, n0, n4, period, t_tdc)[0]["ok"]
+
+
+def test_count_check_fails_without_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.count_check([0], [1e-9], [0.5e-9], [0.1e-9], [0.1e-9], 2e-9, 40e-12)
+
+
+def code(word):
+    return word & 7, ((word >> 3) & 1) + 2 * ((word >> 4) & 1) + 4 * bin((word >> 5) & 0x7FFF).count("1")
+
+
+def word(c, f):
+    return c | ((f & 1) << 3) | (((f >> 1) & 1) << 4) | (((1 << (f >> 2)) - 1) << 5)
+
+
+def test_sign_check_right_and_wrong_moves_in_both_directions():
+    words = [word(3, 30), word(3, 27), word(3, 25)]
+    regs = [[w] * 4 for w in words]
+    assert measure.sign_check([0, 3, 2], words, regs, 17, code)["errors"] == 0
+    assert measure.sign_check([0, -3, 2], words, regs, 17, code)["errors"] == 1
+    up = [word(3, 25), word(3, 27), word(3, 30)]
+    assert measure.sign_check([0, -2, -3], up, [[w] * 4 for w in up], 17, code)["errors"] == 0
+    assert measure.sign_check([0, 2, -3], up, [[w] * 4 for w in up], 17, code)["errors"] == 1
+    # a reading of 2 steps that moves nothing, and a zero reading that moves the word
+    still = [word(3, 30)] * 3
+    assert measure.sign_check([0, 2, 0], still, [[w] * 4 for w in still], 17, code)["errors"] == 1
+    assert measure.sign_check([0, 0, 0], words, regs, 17, code)["errors"] == 2
+
+
+def test_sign_check_registers_and_hand_over():
+    words = [word(2, 56), word(3, 40)]          # J 90 -> 91 with N_cs 17: the hand-over upwards
+    regs = [[words[0]] * 4, [words[1]] * 4]
+    result = measure.sign_check([0, -2], words, regs, 17, code, +1)
+    assert result["errors"] == 0 and result["coarse_loads"] == 1 and result["register_errors"] == 0
+    assert measure.sign_check([0, -2], words, regs, 17, code, -1)["coarse_loads"] == 0
+    down = [word(3, 7), word(2, 14)]            # J 58 -> 48: the hand-over downwards on a late reading
+    result = measure.sign_check([0, 4], down, [[w] * 4 for w in down], 17, code, -1)
+    assert result["errors"] == 0 and result["coarse_loads"] == 1
+    stale = [[words[0]] * 4, [words[0]] + [words[1]] * 3]   # reg1 ignored its enable
+    assert measure.sign_check([0, -2], words, stale, 17, code)["register_errors"] == 1
+
+
+def test_pulse_widths_and_runts():
+    period = 2e-9
+    rises = np.arange(10) * period
+    falls = rises + period / 2
+    assert measure.pulse_widths(rises, falls, (0, 20e-9)) == pytest.approx([1e-9] * 10)
+    assert measure.runts(rises, falls, period, (0, 19e-9)) == 0
+    narrow = falls.copy()
+    narrow[4] = rises[4] + 0.3e-9
+    assert measure.runts(rises, narrow, period, (0, 19e-9)) == 1
+    # two cycles swallowed
+    keep = np.r_[0:3, 5:10]
+    assert measure.runts(rises[keep], falls[keep], period, (0, 19e-9)) >= 1
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths([], [], (0, 1))

@@ -1,41 +1,37 @@
 #!/usr/bin/env python3
-"""The loop bench: dll_core on transistors, the tracking filter co-simulated through d_cosim.
-
-Run by signoff as a command bench (one corner and one fclk_mhz a run, in $SIGNOFF_DIR). It starts
-the filter from a preset word at least 4 fine codes from lock, runs a fixed number of update periods,
-and prints the loop's figures from the last updates:
-  locked               1 when |e| <= 1 over the last 16 updates and the word stays within 2 fine codes
-  static_error_ps      |mean(t90 - t0) - T/4| over rising edges of clk0 and clk90 in the window
-  static_error_fall_ps the same on falling edges
-  dj_pp_ps             peak to peak of t90 - t0 (rising) over the window
-  power_mw             mean power drawn from the analog supply (vdd and vdd_line) over the window
-  seg1_ps … seg4_ps    the four segment delays in lock (rising edges, node to node)
-The window is the last WINDOW_UPDATES update periods. Options (for design runs, never for a signed
-row): --behav CELL,... puts the named blocks' behavioural models (benches/behav/) in place of the
-transistors, and the run then says so in every figure's name (behav_...); --ic 1 (or 0) starts
-every retiming flop at 1 (or 0) [O1]; --updates N simulates N update periods.
-"""
+# ------------------------------------------------------------------------------------------------
+# loop.py  Loop bench: settling run, then transistor starts
+# ------------------------------------------------------------------------------------------------
+"""The transistor loop by the two-run scheme, at one corner and one clock frequency."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+import blocks   # noqa: E402
 import measure  # noqa: E402
+import replay   # noqa: E402
 
-UPDATES = 24          # update periods simulated (each 8 clock cycles): start, settling, 16 to judge lock
-WINDOW_UPDATES = 8    # measurement window at the end, in update periods
-LOCK_UPDATES = 16     # lock is judged over the last 16 readings
-STEPS_PER_CYCLE = 100  # trap; 100 points a cycle at most (see doc)
-BEHAV_CELLS = ("rx", "drv", "tap", "taper", "segment", "tdc", "div8")
+GAIN_SH = 2              # g = 1/4
+SETTLE_UPDATES = 24      # settling run: preset edge, settling, then 16 to judge lock
+SETTLE_OFFSET = 6        # settling start, fine codes from the fitted lock code
+LOCK_UPDATES = 16
+START_CYCLES = 24        # each transistor start: two readings and the loads after them
+OFF_LOCK_TDC = 4.0       # off-lock start, in TDC steps of line error
+HANDOVER_TDC = 2.0       # hand-over start: the line early by this many TDC steps at F = 56
+STEPS_TRANSISTOR = 100  # trap, at most this many points a cycle: edge times in the starts
+STEPS_SETTLE = 50       # the settling run judges only the readings
+RESET_RELEASE = 1.1e-9
+CLOCK_START = 2e-9
 
 
 def fail(message):
@@ -43,199 +39,415 @@ def fail(message):
     sys.exit(1)
 
 
-def preset_for(corner, fclk):
-    table = tomllib.loads((HERE / "presets.toml").read_text())
-    try:
-        entry = table[corner][str(int(fclk))]
-    except KeyError:
-        fail(f"benches/loop/presets.toml has no preset for corner {corner} at {fclk} MHz")
-    return entry
+# ---- word and code ------------------------------------------------------------------------------
+
+def word_of(c, f):
+    therm = (1 << (f >> 2)) - 1
+    return c | ((f & 1) << 3) | (((f >> 1) & 1) << 4) | (therm << 5)
 
 
-def compile_logic(folder, preset):
-    vvp = folder / "track_cosim.vvp"
-    params = [f"-Ptrack_cosim.{name}={preset[key]}" for name, key in
+def code_of(word):
+    f = ((word >> 3) & 1) + 2 * ((word >> 4) & 1) + 4 * bin((word >> 5) & 0x7FFF).count("1")
+    return word & 7, f
+
+
+# ---- logic --------------------------------------------------------------------------------------
+
+def compile_logic(folder, top, preset, extra=()):
+    vvp = folder / f"{top}.vvp"
+    params = [f"-P{top}.{name}={preset[key]}" for name, key in
               (("PRESET_C", "c"), ("PRESET_F", "f"), ("PRESET_KF", "kf_code"), ("PRESET_NCS", "ncs"), ("GAIN_SH", "gain_sh"))]
-    argv = ["iverilog", "-g2012", "-Wno-timescale", "-s", "track_cosim", "-o", str(vvp), *params, str(ROOT / "rtl/picoskew_track.sv"), str(HERE / "track_cosim.v")]
+    sources = [ROOT / "rtl/picoskew_track.sv", HERE / "track_cosim.v", *extra]
+    argv = ["iverilog", "-g2012", "-Wno-timescale", "-I", str(folder), "-s", top, "-o", str(vvp), *params, *map(str, sources)]
     done = subprocess.run(argv, capture_output=True, text=True)
     if done.returncode != 0 or not vvp.exists():
         fail(f"iverilog failed: {done.stdout}{done.stderr}")
     return vvp
 
 
-def behavioural_core(folder, cells):
-    """A copy of dll_core (and the levels it includes) with the named cells' behavioural models."""
-    text = ""
-    for name in ("segment.sp", "tdc.sp", "dll_core.sp"):
-        body = (ROOT / "cells" / name).read_text()
-        text += "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include")) + "\n"
-    for cell in cells:
-        if cell not in BEHAV_CELLS:
-            fail(f"no behavioural model is kept for {cell}")
-        model = ROOT / "benches" / "behav" / f"{cell}_behav.sp"
-        if not model.exists():
-            fail(f"{model} is missing")
-        text = re.sub(rf"(?m)^(x\S+ .*) {cell}\s*$", rf"\1 {cell}_behav", text)
-        text = f".include {model}\n" + text
-    path = folder / "dll_core_behav.sp"
-    path.write_text(text)
-    return path
+def cosim_lines(vvp, inputs, outputs):
+    """d_cosim between bridges; every delay set explicitly (their defaults are 1 ns)."""
+    dins = [f"d_{n}" for n in inputs]
+    douts = [f"d_{n}" for n in outputs]
+    return [
+        f"aadc [{' '.join(inputs)}] [{' '.join(dins)}] adc1",
+        f".model adc1 adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f"alogic [{' '.join(dins)}] [{' '.join(douts)}] logic1",
+        f'.model logic1 d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay={BRIDGE_DELAY})',
+    ]
 
 
-def deck(folder, fclk, vdd, preset, vvp, core, ic_level, updates):
-    period = 1e-6 / fclk
-    stop = updates * 8 * period
-    step = period / STEPS_PER_CYCLE
-    w = " ".join(f"w{k}" for k in range(20))
-    tdc = " ".join(f"tdc{k}" for k in range(8))
+BRIDGE_DELAY = 1e-12
+RX_ESTIMATE = 200e-12    # rx's delay, about (rx bench): n0's phase against the pad, which nothing compares
+
+
+def dac_lines(name, digital, analog, edge):
+    return [
+        f"a{name} [{' '.join(digital)}] [{' '.join(analog)}] {name}",
+        f".model {name} dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise={edge:.4g} t_fall={edge:.4g})",
+    ]
+
+
+# ---- decks --------------------------------------------------------------------------------------
+
+def common_lines(period, core_include, pad=True):
+    """Supplies, loads and reset; the pad clock and the samplers as kit flops only where rx runs."""
     lines = [
-        "* picoskew loop bench: dll_core on transistors, the tracking filter through d_cosim",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        f".include {core}",
-        f".param vdd={vdd} tper={period}",
+        f".include {core_include}",
+        f".param tper={period}",
         # supplies: the analog rail through 1 ohm and 200 pF; the logic's rail and the sampler loads apart
         "vsup vdds 0 pwl(0 0 1n {vdd})",
         "rsup vdds vdd 1",
         "csup vdd 0 200p",
         "vlogic vddd 0 pwl(0 0 1n {vdd})",
         "vload vddl 0 pwl(0 0 1n {vdd})",
-        # the forwarded clock: 80 ps edges through 50 ohm into 250 fF of pad and ESD capacitance
-        "vck cks 0 pulse(0 {vdd} 2n 80p 80p {tper/2-80p} {tper})",
-        "rck cks ck_in 50",
-        "cpad ck_in 0 250f",
-        f"xdut ck_in clk0 clk90 ck_upd {tdc} {w} vdd vdd 0 dll_core",
         # clk0 and clk90 loads: 16 sampler clock pins and 500 um of wire = two kit flops + 150 fF
-        "xl0a l0a l0an clk0 vddl vddl vddl 0 sg13g2_dfrbp_1",
-        "xl0b l0b l0bn clk0 vddl vddl vddl 0 sg13g2_dfrbp_1",
         "xc0 clk0 0 cap_cmim w=10u l=10u",
-        "xl9a l9a l9an clk90 vddl vddl vddl 0 sg13g2_dfrbp_1",
-        "xl9b l9b l9bn clk90 vddl vddl vddl 0 sg13g2_dfrbp_1",
         "xc9 clk90 0 cap_cmim w=10u l=10u",
-        # the logic's reset, released before the first update
-        "vrst rsta 0 pwl(0 0 1n 0 1.1n {vdd})",
+        f"vrst rsta 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1e-9} {{vdd}})",
     ]
-    lines += cosim_lines(vvp)
-    lines += [f"xwb{k} w{k} wd{k} vddd 0 sg13g2_buf_1" for k in range(20)]
-    if ic_level is not None:
-        lines.append(ic_registers(ic_level))
-    names = ["ck_upd", "clk0", "clk90", *(f"tdc{k}" for k in range(8)), *(f"w{k}" for k in range(20)),
-             *(f"xdut.n{k}" for k in range(5))]
-    save = " ".join(f"v({n})" for n in names)
-    lines += [
-        # reltol 2e-3 with xtrtol 7 (below): a 20 ns stretch of the tt loop in 2.5 instead of 7.7 minutes
-        # (doc/failures.md 16); their effect on edge times has not been measured against a tighter run
+    if pad:
+        lines += ["xl0a l0a l0an clk0 vddl vddl vddl 0 sg13g2_dfrbp_1",
+                  "xl0b l0b l0bn clk0 vddl vddl vddl 0 sg13g2_dfrbp_1",
+                  "xl9a l9a l9an clk90 vddl vddl vddl 0 sg13g2_dfrbp_1",
+                  "xl9b l9b l9bn clk90 vddl vddl vddl 0 sg13g2_dfrbp_1"]
+    else:
+        # the settling run measures no clk0 or clk90 edge: each sampler's clock pin as its Liberty
+        # capacitance (typical corner)
+        lines += [f"c{name} {node} 0 2.8f" for name, node in (("l0a", "clk0"), ("l0b", "clk0"), ("l9a", "clk90"), ("l9b", "clk90"))]
+    if pad:
+        # the forwarded clock: 80 ps edges through 50 ohm into 250 fF of pad and ESD capacitance
+        lines += [f"vck cks 0 pulse(0 {{vdd}} {CLOCK_START} 80p 80p {{tper/2-80p}} {{tper}})",
+                  "rck cks ck_in 50",
+                  "cpad ck_in 0 250f"]
+    return lines
+
+
+def bits_sum(prefix, count, half):
+    return " + ".join(f"{1 << k}*(v({prefix}{k}) gt {half})" for k in range(count))
+
+
+def control_lines(folder, period, stop, half, vectors, steps=100):
+    """Transient and the columns written: bit groups as numbers, so the file stays small."""
+    step = period / steps
+    lets = [f"let {name} = {expr}" for name, expr in vectors.items() if expr]
+    names = list(vectors)
+    save = " ".join(name if vectors[name] else f"v({name})" for name in names)
+    return [
+        # reltol 2e-3 with xtrtol 7 (.spiceinit): three times faster than reltol 1e-3 alone on the
+        # first loop; the effect on edge times is judged by the hold start's DJ (a noiseless run)
         ".option method=trap klu reltol=2e-3 chgtol=1e-15 abstol=1e-10",
         f".tran {step:.4g} {stop:.6g} uic",
         ".control",
         "set num_threads=1",
         "run",
         "let isup = -i(vsup)",
+        *lets,
         f"wrdata {folder / 'loop.txt'} {save} v(vdds) isup",
         ".endc",
         ".end",
-    ]
-    names += ["vdds", "isup"]
+    ], names + ["vdds", "isup"]
+
+
+def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=None):
+    """The whole core with the logic; a behavioural core (design runs) starts from power-up, unset."""
+    half = vdd / 2
+    tdc = " ".join(f"tdc{k}" for k in range(8))
+    w = " ".join(f"wd{k}" for k in range(20))
+    lines = [f"* picoskew loop bench, {name}: dll_core on transistors, the tracking filter through d_cosim"]
+    lines += common_lines(period, core or ROOT / "cells" / "dll_core.sp")
+    lines.append(f"xdut ck_in clk0 clk90 ck_upd {tdc} {w} vdd vdd 0 dll_core")
+    inputs = ["rsta", "ck_upd", *(f"tdc{k}" for k in range(7, -1, -1))]
+    outputs = [*(f"e{k}" for k in range(3, -1, -1)), *(f"w{k}" for k in range(19, -1, -1))]
+    lines += cosim_lines(vvp, inputs, outputs)
+    lines += dac_lines("dac1", [f"d_w{k}" for k in range(19, -1, -1)], [f"w{k}" for k in range(19, -1, -1)], 50e-12)
+    # a kit buffer between each bridge output and reg1, so the register sees a real edge
+    lines += [f"xwb{k} wd{k} w{k} vddd 0 sg13g2_buf_1" for k in range(20)]
+    if core is None:
+        lines += ic_lines(start_word, vdd)
+    stop = CLOCK_START + cycles * period
+    vectors = {
+        "ck_upd": "", "clk0": "", "clk90": "", "xdut.ckr": "",
+        **{f"xdut.n{k}": "" for k in range(5)},
+        "tdcb": bits_sum("tdc", 8, half),
+        "word": bits_sum("w", 20, half),
+        **{f"reg{j + 1}": bits_sum(f"xdut.q{p}", 20, half) for j, p in enumerate("abcd")},
+    }
+    control, names = control_lines(folder, period, stop, half, vectors, STEPS_TRANSISTOR)
+    lines += control
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
-    return path, names, period
+    return path, names
+
+
+def ic_lines(word, vdd):
+    """Every retiming flop at the start word, and rx's bias at mid-supply, by .ic.
+
+    The flop (cells/rflop.sch) holds its state on m1 (master) and s1 (slave): q = m1 = not m2 = not s1.
+    """
+    lines = [f".ic v(xdut.xrx.a)={vdd / 2:.4g} v(xdut.xrx.b)={vdd / 2:.4g}"]
+    for k, port in enumerate("abcd"):
+        for b in range(20):
+            hi, lo = (vdd, 0) if (word >> b) & 1 else (0, vdd)
+            flop = f"xdut.xseg{k + 1}.xf.xr{b}"
+            lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v(xdut.q{port}{b})={hi:.4g}")
+    return lines
+
+
+def settle_core(folder):
+    """dll_core with rx and the line (drv0, four segments, the dummy segment input) taken out, so the
+    fitted line model drives n0 to n4; taps, tapers, TDC, div8 and the load enables stay."""
+    text = (ROOT / "cells" / "dll_core.sp").read_text()
+    body = re.search(r"(?ms)^\.subckt dll_core .*?^\.ends dll_core", text)
+    if not body:
+        fail("cells/dll_core.sp has no subcircuit dll_core")
+    lines = body.group(0).splitlines()[1:-1]
+    names = {}
+    kept = []
+    dropped = set()
+    drop = None
+    for line in lines:
+        if line.startswith("+"):
+            if drop:
+                continue
+            kept.append(line)
+            continue
+        tokens = line.split()
+        drop = bool(tokens) and tokens[0].lower() in ("xrx", "xdrv0", "cw_ck0", "xseg1", "xseg2", "xseg3", "xseg4", "xdum", "cw_dumo")
+        if drop:
+            dropped.add(tokens[0].lower())
+            names[tokens[0].lower()] = tokens
+            continue
+        kept.append(line)
+    if len(dropped) != 9:
+        fail(f"cells/dll_core.sp: expected the line's eight instances, found {sorted(dropped)}")
+    en1 = full_instance(lines, "xseg1")[1 + 2 + 40]
+    nodes = [names["xdrv0"][2]] + [full_instance(lines, f"xseg{k}")[2] for k in range(1, 5)]
+    rest = "\n".join(kept)
+    if re.search(r"\bvdd_line\b", rest):
+        fail("cells/dll_core.sp: something besides the line uses vdd_line; the settling core can't drop it")
+    ports = "clk0 clk90 ck_upd " + " ".join(f"tdc{k}" for k in range(8)) + f" {en1} " + " ".join(nodes) + " vdd vss"
+    path = folder / "settle_core.sp"
+    path.write_text(f"* settle_core: dll_core less its line (written by the loop bench)\n.include {ROOT / 'cells' / 'tdc.sp'}\n"
+                    f".subckt settle_core {ports}\n{rest}\n.ends settle_core\n")
+    return path, en1, nodes
+
+
+def full_instance(lines, name):
+    tokens = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:1] == [name]:
+            inside = True
+            tokens = words
+        elif inside and line.startswith("+"):
+            tokens += words[1:]
+        elif inside:
+            break
+    if not tokens:
+        fail(f"cells/dll_core.sp has no {name}")
+    return tokens
+
+
+def line_table_vh(folder, full, drv, start_word, edge, period):
+    """The fitted line's delays for line_model.v. n0 rises where the pad's falling edge puts it in
+    the transistor core (rx and drv0, RX_ESTIMATE and drv0's own delay), at the pad's period, and
+    stays high for half a period plus drv0's fall less rise delay; the dac bridge's half ramp is
+    taken off so that n0 crosses vdd/2 there."""
+    first = CLOCK_START + period / 2 + RX_ESTIMATE + drv["rise"] - edge / 2
+    high = period / 2 + drv["fall"] - drv["rise"]
+    lines = [f"localparam logic [19:0] START_WORD = 20'h{start_word:05x};", "initial begin",
+             f"    period = {period * 1e12:.4f};", f"    first_rise = {first * 1e12:.4f};", f"    high_time = {high * 1e12:.4f};"]
+    for c in range(8):
+        for f in range(64):
+            lines.append(f"    rise[{c * 64 + f}] = {full['rise'][c][f]:.4f}; fall[{c * 64 + f}] = {full['fall'][c][f]:.4f};")
+    lines.append("end")
+    (folder / "line_table.vh").write_text("\n".join(lines) + "\n")
+
+
+def settle_deck(folder, period, vdd, vvp, core, edge, updates):
+    path_core, en1, nodes = core
+    half = vdd / 2
+    tdc = " ".join(f"tdc{k}" for k in range(8))
+    lines = ["* picoskew loop bench, settling run: fitted line; taps, tapers, TDC and div8 on transistors"]
+    lines += common_lines(period, path_core, pad=False)
+    lines.append(f"xdut clk0 clk90 ck_upd {tdc} en1 n0 n1 n2 n3 n4 vdd 0 settle_core")
+    inputs = ["rsta", "ck_upd", *(f"tdc{k}" for k in range(7, -1, -1)), "en1"]
+    outputs = [*(f"e{k}" for k in range(3, -1, -1)), *(f"w{k}" for k in range(19, -1, -1)), *(f"n{k}" for k in range(5))]
+    lines += cosim_lines(vvp, inputs, outputs)
+    lines += dac_lines("dacw", [f"d_w{k}" for k in range(19, -1, -1)], [f"w{k}" for k in range(19, -1, -1)], 50e-12)
+    lines += dac_lines("dacn", [f"d_n{k}" for k in range(5)], [f"n{k}" for k in range(5)], edge)
+    stop = CLOCK_START + (updates * 8 + 4) * period
+    vectors = {"ck_upd": "", "clk0": "", "clk90": "", "xdut.ckr": "", **{f"n{k}": "" for k in range(5)},
+               "tdcb": bits_sum("tdc", 8, half), "word": bits_sum("w", 20, half)}
+    control, names = control_lines(folder, period, stop, half, vectors, STEPS_SETTLE)
+    lines += control
+    path = folder / "loop.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, names
 
 
 def write_spiceinit(folder):
     """The kit's compiled device models, loaded as its own .spiceinit does, one thread a run."""
     osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    # xtrtol: ngspice otherwise cuts trtol to 1 for the XSPICE bridges; with reltol 2e-3 (deck options)
-    # it made the run three times faster; its share alone was not measured
+    # xtrtol: ngspice otherwise cuts trtol to 1 for the XSPICE bridges
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def cosim_lines(vvp):
-    """The filter through d_cosim: one input vector {rst_n, ck_upd, tdc[7:0]}, one output vector
-    {e[3:0], word[19:0]}, each listed MSB first (ngspice's Icarus shim). Bridge and d_cosim delays are
-    set explicitly (their defaults are 1 ns)."""
-    tdc = " ".join(f"tdc{k}" for k in range(7, -1, -1))
-    dtdc = " ".join(f"dt{k}" for k in range(7, -1, -1))
-    dw = " ".join(f"dw{k}" for k in range(19, -1, -1))
-    wd = " ".join(f"wd{k}" for k in range(19, -1, -1))
-    return [
-        f"aadc [rsta ck_upd {tdc}] [drst dck {dtdc}] adc1",
-        ".model adc1 adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
-        f"alogic [drst dck {dtdc}] [de3 de2 de1 de0 {dw}] logic1",
-        f'.model logic1 d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
-        f"adac [{dw}] [{wd}] dac1",
-        ".model dac1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)",
-    ]
+# ---- runs ---------------------------------------------------------------------------------------
 
-
-def ic_registers(level):
-    """.ic lines that start every retiming flop of the four segments at one level [O1].
-
-    The flop (cells/rflop.sch) holds its state on m1 (master) and s1 (slave): q = m1 = not m2 = not s1.
-    """
-    q_ports = ("qa", "qb", "qc", "qd")
-    hi, lo = ("{vdd}", "0") if level else ("0", "{vdd}")
-    lines = []
-    for k in range(4):
-        for b in range(20):
-            flop = f"xdut.xseg{k + 1}.xf.xr{b}"
-            lines.append(f".ic v({flop}.m1)={hi} v({flop}.m2)={lo} v({flop}.s1)={lo} v(xdut.{q_ports[k]}{b})={hi}")
-    return "\n".join(lines)
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--behav", default="", help="comma-separated cells run on their behavioural models")
-    parser.add_argument("--ic", type=int, choices=(0, 1), help="start every retiming flop at this level [O1]")
-    parser.add_argument("--updates", type=int, default=UPDATES, help="update periods to simulate (design runs)")
-    args = parser.parse_args()
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not folder.is_dir():
-        fail("SIGNOFF_DIR is not set: the loop bench runs under signoff")
-    corner = os.environ["SIGNOFF_CORNER"]
-    fclk = float(os.environ["SIGNOFF_FCLK_MHZ"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    preset = preset_for(corner, fclk)
-    behav = [c for c in args.behav.split(",") if c]
-    core = behavioural_core(folder, behav) if behav else ROOT / "cells" / "dll_core.sp"
-    vvp = compile_logic(folder, preset)
-    path, names, period = deck(folder, fclk, vdd, preset, vvp, core, args.ic, args.updates)
+def start_run(folder, deck):
     write_spiceinit(folder)
-    log = folder / "ngspice.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", text):
-        fail(f"ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
-    figures = measure_run(folder / "loop.txt", names, period, vdd, preset)
-    prefix = "behav_" if behav else ""
-    if behav:
-        print(f"# behavioural blocks: {', '.join(behav)}; these figures sign nothing")
-    for name, value in figures.items():
-        print(f"{prefix}{name} = {value:.6g}")
+    log = open(folder / "ngspice.log", "w")
+    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def measure_run(path, names, period, vdd, preset):
-    cols = measure.read_wrdata(path, names)
+def finish_run(folder, process):
+    """ngspice's exit and log: time reversals are counted, any other error line fails the run."""
+    code = process.wait()
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    reversals = len(re.findall(r"time reversal", text, re.I))
+    others = [l for l in text.splitlines() if re.match(r"(?i)^\s*error", l) and not re.search(r"time reversal", l, re.I)]
+    if code != 0 or others:
+        fail(f"ngspice failed in {folder.name} (exit {code}{'; ' + others[0] if others else ''}); see {folder / 'ngspice.log'}")
+    return reversals
+
+
+def readings(folder, names, period, vdd):
+    """Updates after the reset: ck_upd edges, the TDC byte before each and the word after it."""
+    cols = measure.read_wrdata(folder / "loop.txt", names)
     half = vdd / 2
-    t_upd = measure.crossings(*cols["ck_upd"], half, True)
-    if t_upd.size < LOCK_UPDATES + 4:
-        raise measure.MeasureError(f"only {t_upd.size} update edges were simulated")
-    # the TDC register and the word are still around each ck_upd edge: sample them 50 ps before it
-    e, words = measure.update_readings(t_upd, [cols[f"tdc{k}"] for k in range(8)], [cols[f"w{k}"] for k in range(20)], half, 50e-12)
-    joints = [measure.joint_code(w, preset["ncs"]) for w in words]
-    start = measure.joint_code(preset_word(preset), preset["ncs"])
-    window = (t_upd[-WINDOW_UPDATES - 1], t_upd[-1])
-    r0 = measure.crossings(*cols["clk0"], half, True)
-    r9 = measure.crossings(*cols["clk90"], half, True)
-    f0 = measure.crossings(*cols["clk0"], half, False)
-    f9 = measure.crossings(*cols["clk90"], half, False)
+    edges = measure.crossings(*cols["ck_upd"], half, True)
+    if np.any((edges > RESET_RELEASE - 0.1e-9) & (edges < RESET_RELEASE + 0.2e-9)):
+        raise measure.MeasureError("a ck_upd edge fell on the reset's release")
+    edges = edges[edges > RESET_RELEASE + 0.2e-9]
+    t_end = cols["ck_upd"][0][-1]
+    edges = edges[edges < t_end - 0.2e-9]
+    tdc = measure.code_samples(*cols["tdcb"], edges - 50e-12, 8)
+    after = np.append(edges[1:] - 50e-12, t_end)
+    words = measure.code_samples(*cols["word"], np.minimum(after, edges + 2 * period), 20)
+    return cols, edges, tdc, words
+
+
+def replay_check(folder, preset, tdc, words):
+    rows = [(k, int(t), int(w)) for k, (t, w) in enumerate(zip(tdc, words))]
+    names = {"PRESET_C": "c", "PRESET_F": "f", "PRESET_KF": "kf_code", "PRESET_NCS": "ncs", "GAIN_SH": "gain_sh"}
+    params = {name: int(preset[key]) for name, key in names.items()}
+    replay.write_record(folder / "record.txt", params, rows)
+    differ = replay.replay(params, rows, folder / "replay")
+    for index, recorded, replayed in differ:
+        print(f"# {folder.name} update {index}: co-simulated word {recorded:05x}, replayed {replayed:05x}")
+    return len(differ)
+
+
+def settle(folder, fit, preset, period, vdd, line, edge):
+    folder.mkdir(exist_ok=True)
+    line_table_vh(folder, line["full"], line["drv"], word_of(preset["c"], preset["f"]), edge, period)
+    vvp = compile_logic(folder, "settle_cosim", preset, [HERE / "line_model.v", HERE / "settle_cosim.v"])
+    core = settle_core(folder)
+    deck, names = settle_deck(folder, period, vdd, vvp, core, edge, SETTLE_UPDATES)
+    reversals = finish_run(folder, start_run(folder, deck))
+    cols, edges, tdc, words = readings(folder, names, period, vdd)
+    e = np.array([bin(t).count("1") - 4 for t in tdc])
+    joints = [joint(w, preset["ncs"]) for w in words]
+    if len(e) < LOCK_UPDATES + 2:
+        raise measure.MeasureError(f"settling run: {len(e)} updates, {LOCK_UPDATES + 2} needed")
+    locked = measure.lock_state(e[1:], joints[1:], LOCK_UPDATES)
+    differ = replay_check(folder, preset, tdc, words)
+    for k, (reading, w) in enumerate(zip(e, words)):
+        c, f = code_of(w)
+        print(f"# settle update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")
+    return {"locked": locked, "word": words[-1], "reversals": reversals, "replay_differ": differ,
+            "start_offset": abs(joints[-1] - joint(word_of(preset["c"], preset["f"]), preset["ncs"]))}
+
+
+def joint(word, ncs):
+    c, f = code_of(word)
+    return c * ncs + f
+
+
+def choose_starts(fit, full, settled_word, period, t_tdc):
+    """The three transistor starts: in lock, off lock, and at a hand-over. The hand-over start is
+    F = 56 with the line early by nearest HANDOVER_TDC steps, or, where no coarse code leaves the
+    line early at F = 56 (lock near C = 0), F = 7 with the line late, which must hand down."""
+    c0, f0 = code_of(settled_word)
+    codes = max(3, math.ceil(OFF_LOCK_TDC * t_tdc / (4 * fit["delta_f_ps"] * 1e-12)))
+    f_off = f0 + codes if f0 + codes <= 63 else f0 - codes
+    starts = {"hold": (c0, f0), "off": (c0, f_off)}
+    error = {(c, f): (4 * full["rise"][c][f] * 1e-12 - period) / t_tdc for c in range(8) for f in (7, 56)}
+    up = [(c, 56) for c in range(7) if error[(c, 56)] <= -0.5]
+    down = [(c, 7) for c in range(1, 8) if error[(c, 7)] >= 0.5]
+    if up:
+        start = min(up, key=lambda cf: abs(error[cf] + HANDOVER_TDC))
+    elif down:
+        start = min(down, key=lambda cf: abs(error[cf] - HANDOVER_TDC))
+    else:
+        raise measure.MeasureError("no coarse code leaves the line early at F = 56 or late at F = 7")
+    starts["handover"] = start
+    return starts, {"off_codes": f_off - f0, "handover_error_tdc": error[start], "handover_direction": 1 if start[1] == 56 else -1}
+
+
+def transistor_start(folder, name, preset, start, period, vdd):
+    folder.mkdir(exist_ok=True)
+    p = dict(preset, c=start[0], f=start[1])
+    vvp = compile_logic(folder, "track_cosim", p)
+    deck, names = transistor_deck(folder, name, period, vdd, vvp, word_of(*start), START_CYCLES)
+    return p, names, start_run(folder, deck)
+
+
+def judge_start(folder, name, p, names, process, period, vdd, t_tdc, handover=0):
+    reversals = finish_run(folder, process)
+    cols, edges, tdc, words = readings(folder, names, period, vdd)
+    half = vdd / 2
+    n = {k: measure.crossings(*cols[f"xdut.n{k}"], half, True) for k in range(5)}
+    ckr = measure.crossings(*cols["xdut.ckr"], half, True)
+    e = np.array([bin(t).count("1") - 4 for t in tdc])
+    # readings 1 and 2 belong to the start word and to the first corrected word
+    count = measure.count_check(e[1:], edges[1:], ckr, n[0], n[4], period, t_tdc)
+    words_in = []
+    for k, edge in enumerate(edges):
+        at = edge + 6.5 * period
+        if at > cols["reg1"][0][-1]:
+            break
+        words_in.append([int(measure.code_samples(*cols[f"reg{j}"], np.array([at]), 20)[0]) for j in range(1, 5)])
+    sign = measure.sign_check(e, words, words_in, p["ncs"], code_of, handover)
+    if len(count) < 2 or sign["checked"] < 2:
+        raise measure.MeasureError(f"{name}: {len(count)} readings and {sign['checked']} loads in the run; two of each are needed")
+    # runts from the third cycle on: the line's first edges pass its power-up state
+    window = (CLOCK_START + 3 * period, cols["clk90"][0][-1])
+    runts = sum(measure.runts(measure.crossings(*cols[col], half, True), measure.crossings(*cols[col], half, False),
+                              period, window) for col in ("xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4", "clk90"))
+    differ = replay_check(folder, p, tdc, words)
+    figures = {f"{name}_readings": len(count), f"{name}_count_errors": sum(1 for c in count if not c["ok"]),
+               f"{name}_sign_errors": sign["errors"], f"{name}_register_errors": sign["register_errors"],
+               f"{name}_runts": runts, f"{name}_cosim_reversals": reversals, f"{name}_replay_differ": differ}
+    for c in count:
+        print(f"# {name} reading at {c['t'] * 1e9:8.2f} ns: e = {c['e']:+d}, n4 - n0 = {c['diff'] * 1e12:+8.1f} ps"
+              f" ({c['diff'] / t_tdc:+.2f} t_TDC) {'ok' if c['ok'] else 'WRONG COUNT'}")
+    for line in sign["log"]:
+        print(f"# {name} {line}")
+    if handover:
+        figures[f"{name}_loads_to_next_coarse"] = sign["coarse_loads"]
+    passed = (figures[f"{name}_count_errors"] == 0 and sign["errors"] == 0
+              and sign["register_errors"] == 0 and runts == 0 and differ == 0
+              and (not handover or sign["coarse_loads"] == 1))
+    return passed, figures, cols, edges
+
+
+def hold_figures(cols, period, vdd, edges):
+    half = vdd / 2
+    window = (edges[1], cols["clk0"][0][-1])
+    r0, r9 = measure.crossings(*cols["clk0"], half, True), measure.crossings(*cols["clk90"], half, True)
+    f0, f9 = measure.crossings(*cols["clk0"], half, False), measure.crossings(*cols["clk90"], half, False)
     rise = measure.phase_figures(r0, r9, period, window)
     fall = measure.phase_figures(f0, f9, period, window)
     figures = {
-        "locked": measure.lock_state(e, joints, LOCK_UPDATES),
         "static_error_ps": rise["error"] * 1e12,
         "static_error_fall_ps": fall["error"] * 1e12,
         "dj_pp_ps": rise["pp"] * 1e12,
@@ -246,28 +458,120 @@ def measure_run(path, names, period, vdd, preset):
         d = measure.pair_delays(nodes[k - 1], nodes[k][(nodes[k] >= window[0]) & (nodes[k] <= window[1])], period)
         if d.size < 8:
             raise measure.MeasureError(f"segment {k}: only {d.size} edges in the window")
-        figures[f"seg{k}_ps"] = float(d.mean()) * 1e12
-    figures["line_ps"] = sum(figures[f"seg{k}_ps"] for k in range(1, 5))
-    figures["start_offset_codes"] = float(abs(start - joints[-1]))
-    figures["final_j"] = float(joints[-1])
-    figures["e_last"] = float(e[-1])
-    for name, value in figures.items():
-        measure.finite(name, value)
-    for k, (reading, joint) in enumerate(zip(e, joints)):
-        print(f"# update {k:2d} at {t_upd[k] * 1e9:8.2f} ns: e = {int(reading):+d}, J = {joint} (C {words[k] & 7}, F {joint - (words[k] & 7) * preset['ncs']})")
-    if figures["start_offset_codes"] < 4:
-        raise measure.MeasureError(f"the preset was only {figures['start_offset_codes']:.0f} fine codes from lock; 4 are needed")
+        figures[f"hold_seg{k}_ps"] = float(d.mean()) * 1e12
+    figures["hold_seg1_less_quarter_line_ps"] = figures["hold_seg1_ps"] - sum(figures[f"hold_seg{k}_ps"] for k in range(1, 5)) / 4
+    high = measure.pulse_widths(measure.crossings(*cols["xdut.n4"], half, True), measure.crossings(*cols["xdut.n4"], half, False), window)
+    figures["hold_n4_high_min_ps"] = float(high.min()) * 1e12
     return figures
 
 
-def preset_word(preset):
-    f = preset["f"]
-    therm = (1 << (f >> 2)) - 1
-    return preset["c"] | ((f & 1) << 3) | (((f >> 1) & 1) << 4) | (therm << 5)
+def behavioural_core(folder, cells):
+    """A copy of dll_core (and the levels it includes) with the named cells' behavioural models."""
+    text = ""
+    for name in ("segment.sp", "tdc.sp", "dll_core.sp"):
+        body = (ROOT / "cells" / name).read_text()
+        text += "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include")) + "\n"
+    for cell in cells:
+        model = ROOT / "benches" / "behav" / f"{cell}_behav.sp"
+        if not model.exists():
+            fail(f"no behavioural model is kept for {cell}")
+        text = re.sub(rf"(?m)^(x\S+ .*) {cell}\s*$", rf"\1 {cell}_behav", text)
+        text = f".include {model}\n" + text
+    path = folder / "dll_core_behav.sp"
+    path.write_text(text)
+    return path
+
+
+def full_run(folder, preset, fit, period, vdd, updates, behav):
+    """The whole core from SETTLE_OFFSET codes off the fitted lock code, on transistors or with the
+    named cells behavioural: a design run whose figures are printed as full_... (behav_full_...)
+    and sign nothing."""
+    folder.mkdir(exist_ok=True)
+    f_start = fit["f"] + SETTLE_OFFSET if fit["f"] + SETTLE_OFFSET <= 55 else fit["f"] - SETTLE_OFFSET
+    p = dict(preset, c=fit["c"], f=f_start)
+    vvp = compile_logic(folder, "track_cosim", p)
+    core = behavioural_core(folder, behav) if behav else None
+    deck, names = transistor_deck(folder, "full", period, vdd, vvp, word_of(p["c"], p["f"]), updates * 8 + 10, core)
+    reversals = finish_run(folder, start_run(folder, deck))
+    cols, edges, tdc, words = readings(folder, names, period, vdd)
+    e = np.array([bin(t).count("1") - 4 for t in tdc])
+    joints = [joint(w, p["ncs"]) for w in words]
+    for k, (reading, w) in enumerate(zip(e, words)):
+        c, f = code_of(w)
+        print(f"# full update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")
+    figures = {"full_locked": measure.lock_state(e[1:], joints[1:], LOCK_UPDATES),
+               "full_cosim_reversals": reversals, "full_replay_differ": replay_check(folder, p, tdc, words)}
+    tail = edges[-9] if len(edges) > 9 else edges[1]
+    for key, value in hold_figures(cols, period, vdd, [edges[0], tail]).items():
+        figures["full_" + key.replace("hold_", "")] = value
+    for name, value in figures.items():
+        measure.finite(name, float(value))
+        print(f"{name} = {float(value):.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--full", type=int, metavar="N", help="a whole-core run of N updates from off lock (design runs)")
+    parser.add_argument("--behav", default="", help="with --full: cells run on their behavioural models (benches/behav/)")
+    args = parser.parse_args()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        fail("SIGNOFF_DIR is not set: the loop bench runs under signoff")
+    fclk = float(os.environ["SIGNOFF_FCLK_MHZ"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1e-6 / fclk
+
+    # block runs at this corner
+    grid = blocks.line_table(folder / "block_line", vdd)
+    tdc = blocks.tdc_step(folder / "block_tdc", vdd)
+    t_tdc = tdc["t_tdc_ps"] * 1e-12
+    full = blocks.full_table(grid)
+    fit = blocks.derive(full, tdc["t_tdc_ps"], period * 1e12)
+    edge = grid["slew_ps"] * 1e-12 / 0.8
+    preset = {"kf_code": fit["kf_code"], "ncs": fit["ncs_code"], "gain_sh": GAIN_SH}
+    print(f"# block runs: t_TDC {tdc['t_tdc_ps']:.2f} ps, delta_c {fit['delta_c_ps']:.2f} ps, delta_f {fit['delta_f_ps']:.3f} ps,"
+          f" N_cs {fit['ncs']:.2f}, K {fit['k']:.3f}, lock code C {fit['c']}, F {fit['f']}")
+    figures = {"t_tdc_ps": tdc["t_tdc_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],
+               "fit_lock_in_tracking": fit["tracking"]}
+
+    if args.full:
+        full_run(folder / "full", preset, fit, period, vdd, args.full, [c for c in args.behav.split(",") if c])
+        return
+
+    # settling run from off lock
+    f_start = fit["f"] + SETTLE_OFFSET if fit["f"] + SETTLE_OFFSET <= 55 else fit["f"] - SETTLE_OFFSET
+    s = settle(folder / "settle", fit, dict(preset, c=fit["c"], f=f_start), period, vdd,
+               {"full": full, "drv": {"rise": grid["drv_rise_ps"] * 1e-12, "fall": grid["drv_fall_ps"] * 1e-12}}, edge)
+    figures.update({"settle_locked": s["locked"], "settle_start_offset_codes": s["start_offset"],
+                    "settle_cosim_reversals": s["reversals"], "settle_replay_differ": s["replay_differ"]})
+
+    # transistor starts, run side by side
+    starts, about = choose_starts(fit, full, s["word"], period, t_tdc)
+    figures.update({"off_start_codes": about["off_codes"], "handover_start_error_tdc": about["handover_error_tdc"],
+                    "handover_direction": about["handover_direction"]})
+    running = {}
+    for name, start in starts.items():
+        running[name] = transistor_start(folder / name, name, preset, start, period, vdd)
+        print(f"# {name} start: C {start[0]}, F {start[1]}")
+    passed = {}
+    for name, (p, names, process) in running.items():
+        direction = about["handover_direction"] if name == "handover" else 0
+        ok, fig, cols, edges = judge_start(folder / name, name, p, names, process, period, vdd, t_tdc, direction)
+        passed[name] = ok
+        figures.update(fig)
+        if name == "hold":
+            figures.update(hold_figures(cols, period, vdd, edges))
+    figures["cosim_reversals"] = s["reversals"] + sum(figures[f"{n}_cosim_reversals"] for n in starts)
+    # the settling run must have started at least 4 fine codes from where it settled
+    figures["locked"] = int(bool(s["locked"] and s["start_offset"] >= 4 and s["replay_differ"] == 0 and all(passed.values())))
+    print("# static_error_ps, static_error_fall_ps, dj_pp_ps and power_mw come from the transistor start in lock (hold)")
+    for name, value in figures.items():
+        measure.finite(name, float(value))
+        print(f"{name} = {float(value):.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, blocks.BlockError, replay.ReplayError) as error:
         fail(str(error))

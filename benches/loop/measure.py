@@ -113,3 +113,112 @@ def finite(name, value):
     if not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number: {value}")
     return value
+
+
+def code_samples(t, v, at, bits):
+    """A bit group written as one number (sum of 2^k for each bit above mid-supply), at the times at.
+    A sample that falls while a bit changes is not a whole number and raises MeasureError."""
+    values = sample(np.asarray(t, float), np.asarray(v, float), at)
+    whole = np.rint(values)
+    if np.any(np.abs(values - whole) > 1e-6) or np.any(whole < 0) or np.any(whole >= 1 << bits):
+        raise MeasureError(f"a {bits}-bit group was sampled while it changed, or out of range: {values}")
+    return whole.astype(int)
+
+
+def count_check(e, updates, ckr, n0, n4, period, t_tdc):
+    """Each reading against the edge difference it measured. The reading taken at an update was
+    sampled at the third ckr edge before it (the TDC register loads one edge after the sense
+    amplifiers, and ck_upd follows the edge after that); it compared n4's edge with the n0 edge that
+    made that ckr edge. Right: within one step of (n4 - n0)/t_TDC, or beyond 3 steps when saturated."""
+    out = []
+    ckr = np.asarray(ckr, float)
+    n0 = np.asarray(n0, float)
+    n4 = np.asarray(n4, float)
+    for reading, t_upd in zip(e, updates):
+        before = ckr[ckr < t_upd]
+        if before.size < 3:
+            raise MeasureError(f"fewer than three ckr edges before the update at {t_upd:.4g} s")
+        t_sample = before[-3]
+        mine = n0[n0 < t_sample]
+        if mine.size == 0:
+            raise MeasureError(f"no n0 edge before the sampling edge at {t_sample:.4g} s")
+        t0 = mine[-1]
+        if t_sample - t0 > period:
+            raise MeasureError(f"the sampling edge at {t_sample:.4g} s has no n0 edge in the period before it")
+        k = int(np.argmin(np.abs(n4 - t0)))
+        diff = float(n4[k] - t0)
+        if abs(diff) > period / 2:
+            raise MeasureError(f"no n4 edge within half a period of n0's edge at {t0:.4g} s")
+        steps = diff / t_tdc
+        reading = int(reading)
+        if reading == 4:
+            ok = steps >= 3.0
+        elif reading == -4:
+            ok = steps <= -3.0
+        else:
+            ok = abs(reading - steps) <= 1.0
+        out.append({"t": float(t_upd), "e": reading, "diff": diff, "ok": bool(ok)})
+    return out
+
+
+def sign_check(e, words, registers, ncs, code_of, handover=0):
+    """Each update's word against its reading (the right sign) and against what reg1 to reg4 then
+    hold (bit for bit). e[k] is the reading taken at update k, words[k] the word set there, and
+    registers[k] the four registers' words sampled after they have loaded it. Update 0 is the preset.
+    A reading of 2 or more steps must move the joint code J = C·ncs + F unless it is at a range end;
+    a zero reading must leave the word alone. coarse_loads: the first update whose word holds the
+    next coarse code in the handover direction (+1 up, -1 down), 0 if none."""
+    errors = register_errors = checked = 0
+    coarse_loads = 0
+    log = []
+    c_start = code_of(words[0])[0]
+
+    def joint(word):
+        c, f = code_of(word)
+        return c * ncs + f
+
+    for k in range(1, min(len(e), len(words), len(registers))):
+        checked += 1
+        before, after = joint(words[k - 1]), joint(words[k])
+        move = after - before
+        c, f = code_of(words[k])
+        at_end = (e[k] > 0 and c == 0 and f == 0) or (e[k] < 0 and c == 7 and f == 63)
+        if e[k] == 0:
+            right = move == 0
+        elif e[k] > 0:
+            right = move < 0 or (move == 0 and (abs(e[k]) < 2 or at_end))
+        else:
+            right = move > 0 or (move == 0 and (abs(e[k]) < 2 or at_end))
+        errors += 0 if right else 1
+        wrong_regs = [j + 1 for j, w in enumerate(registers[k]) if w != words[k]]
+        register_errors += len(wrong_regs)
+        if handover and not coarse_loads and c == c_start + handover:
+            coarse_loads = k
+        log.append(f"update {k}: e = {int(e[k]):+d}, J {before} -> {after} (C {c}, F {f})"
+                   f"{'' if right else ' WRONG SIGN'}{' registers ' + str(wrong_regs) + ' differ' if wrong_regs else ''}")
+    return {"errors": errors, "register_errors": register_errors, "checked": checked,
+            "coarse_loads": coarse_loads, "log": log}
+
+
+def pulse_widths(rises, falls, window):
+    """High times of the pulses that rise inside the window."""
+    lo, hi = window
+    rises = np.asarray(rises, float)
+    falls = np.asarray(falls, float)
+    out = []
+    for r in rises[(rises >= lo) & (rises <= hi)]:
+        later = falls[falls > r]
+        if later.size:
+            out.append(later[0] - r)
+    if not out:
+        raise MeasureError("no whole pulse in the window")
+    return np.array(out)
+
+
+def runts(rises, falls, period, window):
+    """Pulses, high or low, narrower than a quarter period or wider than a period (a cycle swallowed)
+    between the edges inside the window."""
+    lo, hi = window
+    edges = sorted(float(t) for t in np.r_[np.asarray(rises, float), np.asarray(falls, float)] if lo <= t <= hi)
+    widths = np.diff(edges)
+    return int(np.sum(widths < period / 4) + np.sum(widths > period))

@@ -1,0 +1,464 @@
+# ------------------------------------------------------------------------------------------------
+# blocks.py  Line and TDC block runs at the loop's corner
+# ------------------------------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+
+NC, NF = 8, 64
+LINE_F = (0, 32, 63)
+TRACK_F = (8, 55)
+SLEW_CODE = (3, 32)
+TABLE_NAME = "line_table.txt"
+TABLE_FIGURES = ("drv_rise_ps", "drv_fall_ps", "n0_rise_slew_ps", "n0_fall_slew_ps",
+                 "n1_rise_slew_ps", "n1_fall_slew_ps", "slew_ps", "rx_duty_pct")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# ---- line run timing
+LINE_T = 4e-9
+LINE_T0 = 2e-9
+LINE_WARMUP = 2       # periods before the first measured code (drv0's delay is taken from rx's output)
+CODE_LEAD = 0.3e-9    # the word moves this long before the pad's falling edge
+WORD_EDGE = 80e-12
+
+# ---- TDC run timing
+TDC_T = 2e-9
+TDC_T0 = 1e-9
+
+
+class BlockError(Exception):
+    """A block run or its table can't give the figure asked for."""
+
+
+# ================================================================================================
+# Code word
+# ================================================================================================
+
+def word_bits(c, f):
+    """The 20 pre-decoded bits w0..w19 of code (C, F)."""
+    bits = [(c >> b) & 1 for b in range(3)] + [f & 1, (f >> 1) & 1]
+    return bits + [int((f >> 2) > i) for i in range(15)]
+
+
+def line_codes():
+    """The measured codes, C walked up and down so consecutive codes differ in few bits."""
+    codes = []
+    for row, f in enumerate(LINE_F):
+        order = range(NC) if row % 2 == 0 else range(NC - 1, -1, -1)
+        codes += [(c, f) for c in order]
+    return codes
+
+
+def pwl(values, times, high, edge):
+    """A pwl source text holding values[n] (0 or 1) from times[n], with linear edges."""
+    level = [high if value else "0" for value in values]
+    points = [f"0 {level[0]}"]
+    for n in range(1, len(values)):
+        if values[n] != values[n - 1]:
+            points.append(f"{times[n] * 1e9:.4f}n {level[n - 1]}")
+            points.append(f"{(times[n] + edge) * 1e9:.4f}n {level[n]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+# ================================================================================================
+# Runs
+# ================================================================================================
+
+def write_spiceinit(folder):
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, deck):
+    """Run one deck in folder; return the core-seconds it took."""
+    write_spiceinit(folder)
+    log = folder / (deck.stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", text):
+        raise BlockError(f"ngspice failed (exit {done.returncode}); see {log}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def header_lines(title):
+    return [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {ROOT / 'cells' / 'segment.sp'}",
+        f".include {ROOT / 'cells' / 'tdc.sp'}",
+        "vsup vsrc 0 {vdd}",
+        "rsup vsrc vdd 1",
+        "csup vdd 0 200p",
+        "vload vddl 0 {vdd}",
+    ]
+
+
+# trap with the configuration's reltol 1e-4; the truncation-error control sets the step on the
+# edges, and the 50 ps cap only limits it between them
+STEP_LINES = [".option method=trap klu", ".tran 10p {stop} 0 50p"]
+
+
+def line_deck(folder, codes):
+    steps = LINE_WARMUP + len(codes)
+    stop = LINE_T0 + (steps + 0.75) * LINE_T
+    schedule = [codes[0]] * LINE_WARMUP + list(codes)
+    times = [LINE_T0 - CODE_LEAD + n * LINE_T for n in range(steps)]
+    words = [word_bits(c, f) for c, f in schedule]
+    d = " ".join(f"d{b}" for b in range(20))
+    q = " ".join(f"q{b}" for b in range(20))
+    lines = header_lines("* picoskew line block run: rx, drv0 and one segment with dll_core's node loads")
+    lines += [
+        f".param tper={LINE_T} stop={stop}",
+        "* pad clock as in the loop bench, falling first so n0 rises at each period's start",
+        f"vck cks 0 pulse({{vdd}} 0 {LINE_T0} 80p 80p {{tper/2-80p}} {{tper}})",
+        "rck cks ck_in 50",
+        "cpad ck_in 0 250f",
+        "xrx ck_in rxo vdd 0 rx",
+        "xdrv0 rxo n0 ck0 vdd 0 drv",
+        "cw_ck0 ck0 0 5f",
+        f"xseg n0 n1 {d} {q} vdd vdd 0 segment",
+        "* n1: the next segment's coarse input, C = 0 selected",
+        "xdum n1 dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
+        "cw_dumo dumo 0 5f",
+        "* n0 and n1 taps, each into its next stage's input (a taper, the TDC's reference NAND, the",
+        "* load enable's flop) as 10 fF: the tap isolates n0 and n1 from what lies behind it",
+        "xt0a n0 t0a vdd 0 tap",
+        "xt0b n0 refi vdd 0 tap",
+        "xt1a n1 t1a vdd 0 tap",
+        "xt1b n1 t1b vdd 0 tap",
+        "ct0a t0a 0 10f",
+        "ct0b refi 0 10f",
+        "ct1a t1a 0 10f",
+        "ct1b t1b 0 10f",
+        "* code word through 200 ohm with 80 ps edges, one code a period",
+    ]
+    for b in range(20):
+        lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
+        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += STEP_LINES
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {folder / 'line.txt'} v(rxo) v(n0) v(n1)",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "line.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def edge_in(edges, lo, hi, what):
+    k = (edges >= lo) & (edges < hi)
+    if k.sum() != 1:
+        raise BlockError(f"{what}: {int(k.sum())} crossings in [{lo * 1e9:.3f}, {hi * 1e9:.3f}) ns, 1 expected")
+    return float(edges[k][0])
+
+
+def first_after(edges, start, limit, what):
+    k = edges[(edges > start) & (edges < start + limit)]
+    if k.size == 0:
+        raise BlockError(f"{what}: no crossing within {limit * 1e12:.0f} ps of {start * 1e9:.3f} ns")
+    return float(k[0])
+
+
+def slew(t, v, start, vdd, rising, what):
+    """10-90 % transition time of the first edge after start."""
+    lo, hi = (0.1 * vdd, 0.9 * vdd) if rising else (0.9 * vdd, 0.1 * vdd)
+    a = first_after(measure.crossings(t, v, lo, rising), start, LINE_T / 2, what)
+    b = first_after(measure.crossings(t, v, hi, rising), a, LINE_T / 2, what)
+    return b - a
+
+
+def line_measure(path, vdd, codes):
+    """Per code rise and fall delay n0 -> n1, drv0's delays, slews, rx's duty."""
+    cols = measure.read_wrdata(path, ["rxo", "n0", "n1"])
+    half = vdd / 2
+    edges = {(name, rising): measure.crossings(*cols[name], half, rising)
+             for name in ("rxo", "n0", "n1") for rising in (True, False)}
+    grid, drv_rise, drv_fall, duty = {}, [], [], []
+    slews = {"n0_rise_slew_ps": [], "n0_fall_slew_ps": []}
+    for index, code in enumerate(codes):
+        n = LINE_WARMUP + index
+        start = LINE_T0 + n * LINE_T
+        r0 = edge_in(edges[("n0", True)], start + LINE_T, start + 2 * LINE_T, f"n0 rising, code {code}")
+        f0 = edge_in(edges[("n0", False)], start + LINE_T / 2, start + LINE_T, f"n0 falling, code {code}")
+        # one n1 crossing each way a period: a runt or a lost edge fails the run
+        r1 = edge_in(edges[("n1", True)], r0, r0 + LINE_T, f"n1 rising, code {code}")
+        f1 = edge_in(edges[("n1", False)], f0, f0 + LINE_T, f"n1 falling, code {code}")
+        if max(r1 - r0, f1 - f0) > LINE_T / 2:
+            raise BlockError(f"code {code}: a delay exceeds T/2, so the code moved under the edge")
+        grid[code] = ((r1 - r0) * 1e12, (f1 - f0) * 1e12)
+
+        rx_fall = edge_in(edges[("rxo", False)], start + LINE_T, start + 2 * LINE_T, "rx falling")
+        rx_rise = edge_in(edges[("rxo", True)], start + LINE_T / 2, start + LINE_T, "rx rising")
+        drv_rise.append(r0 - rx_fall)
+        drv_fall.append(f0 - rx_rise)
+        duty.append((rx_fall - rx_rise) / LINE_T)
+        slews["n0_rise_slew_ps"].append(slew(*cols["n0"], r0 - LINE_T / 4, vdd, True, "n0 rise slew"))
+        slews["n0_fall_slew_ps"].append(slew(*cols["n0"], f0 - LINE_T / 4, vdd, False, "n0 fall slew"))
+        if code == SLEW_CODE:
+            n1_rise = slew(*cols["n1"], r0, vdd, True, "n1 rise slew")
+            n1_fall = slew(*cols["n1"], f0, vdd, False, "n1 fall slew")
+    if SLEW_CODE not in grid:
+        raise BlockError(f"the slew code {SLEW_CODE} was not run")
+    figures = {
+        "drv_rise_ps": float(np.mean(drv_rise)) * 1e12,
+        "drv_fall_ps": float(np.mean(drv_fall)) * 1e12,
+        "n0_rise_slew_ps": float(np.mean(slews["n0_rise_slew_ps"])) * 1e12,
+        "n0_fall_slew_ps": float(np.mean(slews["n0_fall_slew_ps"])) * 1e12,
+        "n1_rise_slew_ps": n1_rise * 1e12,
+        "n1_fall_slew_ps": n1_fall * 1e12,
+        "slew_ps": (n1_rise + n1_fall) / 2 * 1e12,
+        "rx_duty_pct": 100 * float(np.mean(duty)),
+        "drv_rise_spread_ps": float(np.ptp(drv_rise)) * 1e12,
+    }
+    return grid, figures
+
+
+def write_table(path, grid, figures, corner):
+    lines = [f"# line block run, corner {corner}: rise and fall delay n0 -> n1 (ps), one segment",
+             f"# slews 10-90 %; n1's at code C {SLEW_CODE[0]}, F {SLEW_CODE[1]} (slew_ps their mean), n0's mean over the run",
+             "# drv: drv0, rx output to n0"]
+    lines += [f"{name} = {figures[name]:.4f}" for name in TABLE_FIGURES]
+    lines.append("# C F rise_ps fall_ps")
+    lines += [f"{c} {f} {rise:.4f} {fall:.4f}" for (c, f), (rise, fall) in sorted(grid.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def line_table(folder, vdd):
+    """One run of rx, drv0 and one segment over the line codes; writes line_table.txt."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = line_codes()
+    deck = line_deck(folder, codes)
+    seconds = run_ngspice(folder, deck)
+    grid, figures = line_measure(folder / "line.txt", vdd, codes)
+    write_table(folder / TABLE_NAME, grid, figures, os.environ.get("SIGNOFF_CORNER", "?"))
+    grid, _ = read_table(folder / TABLE_NAME)
+    return {"grid": grid, **figures, "core_s": seconds}
+
+
+def tdc_deck(folder, delays, name):
+    cycles = len(delays)
+    stop = TDC_T0 + (cycles + 0.5) * TDC_T
+    falls = [TDC_T0 + k * TDC_T + d for k, d in enumerate(delays)]
+    points = ["0 {vdd}"]
+    for t in falls:
+        points += [f"{t * 1e9:.4f}n {{vdd}}", f"{(t + 80e-12) * 1e9:.4f}n 0",
+                   f"{(t + TDC_T / 2) * 1e9:.4f}n 0", f"{(t + TDC_T / 2 + 80e-12) * 1e9:.4f}n {{vdd}}"]
+    lines = header_lines("* picoskew TDC block run: tdc between an n0-like and an n4-like node")
+    lines += [
+        f".param tper={TDC_T} stop={stop}",
+        "* n0-like node: drv0 from the pad edge, a segment input and two taps",
+        f"vr sr 0 pulse({{vdd}} 0 {TDC_T0} 80p 80p {{tper/2-80p}} {{tper}})",
+        "rr sr pr 50",
+        "xd0 pr n0 ck0 vdd 0 drv",
+        "cw_ck0 ck0 0 5f",
+        "xc0 n0 c0o 0 0 0 vdd vdd vdd vdd 0 coarse",
+        "cw_c0o c0o 0 5f",
+        "xt0a n0 t0a vdd 0 tap",
+        "* t0a: the clk0 taper's input, about 2 fF of gate and 5 fF of wire",
+        "ct0a t0a 0 7f",
+        "xt0b n0 refi vdd 0 tap",
+        "* n4-like node: a segment's drv, whose ck branch clocks its register (about 50 fF)",
+        "* the line's edge moves against ref by a set delay each cycle",
+        "vl sl 0 pwl(" + " ".join(points) + ")",
+        "rl sl pl 50",
+        "xd4 pl n4 ck4 vdd 0 drv",
+        "cl_ck4 ck4 0 50f",
+        "xc4 n4 dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
+        "cw_dumo dumo 0 5f",
+        "xt4a n4 t4a vdd 0 tap",
+        "xt4b n4 t4b vdd 0 tap",
+        "cw_t4b t4b 0 5f",
+        "xt t4a refi vdd q0 q1 q2 q3 q4 q5 q6 q7 ckr vdd 0 tdc",
+        "* ckr also clocks div8 and the load-enable decode",
+        "c_ckrext ckr 0 30f",
+    ]
+    lines += STEP_LINES
+    saves = ["v(n0)", "v(n4)", "v(ckr)"]
+    saves += [f"v(xt.c{k})" for k in range(8)] + [f"v(xt.b{k})" for k in range(8)] + [f"v(xt.s{k})" for k in range(8)]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {folder / (name + '.txt')} {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def chain_crossings(cols, start, limit):
+    """Instants after start at which c(k) and b(k) cross, k = 0..7."""
+    out = []
+    for k in range(8):
+        t, vc = cols[f"c{k}"]
+        vb = cols[f"b{k}"][1]
+        diff = vc - vb
+        # before the line's edge c(k) is high on odd k: the difference falls there, rises on even k
+        hits = measure.crossings(t, diff, 0.0, k % 2 == 0)
+        out.append(first_after(hits, start, limit, f"chain crossing {k}"))
+    return np.array(out)
+
+
+def tdc_columns(path):
+    names = ["n0", "n4", "ckr"] + [f"c{k}" for k in range(8)] + [f"b{k}" for k in range(8)] + [f"s{k}" for k in range(8)]
+    return measure.read_wrdata(path, names)
+
+
+def tdc_cycles(cols, vdd, cycles):
+    """Per cycle: line delay n0 -> n4, ones read T/2 after ckr, chain crossing spacings k = 1..7."""
+    half = vdd / 2
+    r0 = measure.crossings(*cols["n0"], half, True)
+    r4 = measure.crossings(*cols["n4"], half, True)
+    rc = measure.crossings(*cols["ckr"], half, True)
+    line_delay, ones, spacings = [], [], []
+    for k in range(cycles):
+        start = TDC_T0 + k * TDC_T - TDC_T / 4
+        t0 = edge_in(r0, start, start + TDC_T, "n0 rising")
+        t4 = edge_in(r4, start, start + TDC_T, "n4 rising")
+        tc = first_after(rc, t0, TDC_T / 2, "ckr rising")
+        line_delay.append(t4 - t0)
+        ones.append(sum(int(measure.sample(*cols[f"s{b}"], [tc + TDC_T / 2])[0] > half) for b in range(8)))
+        gaps = np.diff(chain_crossings(cols, t4, TDC_T / 2))
+        if np.any(gaps <= 0):
+            raise BlockError(f"chain crossings out of order: spacings {gaps * 1e12} ps")
+        spacings.append(gaps)
+    return line_delay, ones, spacings
+
+
+def tdc_step(folder, vdd):
+    """t_TDC from the chain crossings of one line edge, at zero delay against ref."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = tdc_deck(folder, [0.0], "tdc_step")
+    seconds = run_ngspice(folder, deck)
+    _, _, spacings = tdc_cycles(tdc_columns(folder / "tdc_step.txt"), vdd, 1)
+    return {"t_tdc_ps": float(spacings[0].mean()) * 1e12,
+            "spacings_ps": [float(s) * 1e12 for s in spacings[0]],
+            "core_s": seconds}
+
+
+# ================================================================================================
+# Table and fit (no simulation)
+# ================================================================================================
+
+def read_table(path):
+    """({(C, F): (rise_ps, fall_ps)}, {figure: value}) from a line table file."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BlockError(f"can't read {path}: {error}") from None
+    grid, figures = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if len(words) == 3 and words[1] == "=":
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise BlockError(f"{where}: not a number: {line.strip()!r}") from None
+            name = words[0]
+            if name not in TABLE_FIGURES or name in figures:
+                raise BlockError(f"{where}: unknown or repeated figure {name}")
+            figures[name] = value
+        elif len(words) == 4:
+            try:
+                c, f = int(words[0]), int(words[1])
+                rise, fall = float(words[2]), float(words[3])
+            except ValueError:
+                raise BlockError(f"{where}: not 'C F rise fall': {line.strip()!r}") from None
+            if (c, f) not in set(line_codes()) or (c, f) in grid:
+                raise BlockError(f"{where}: code ({c}, {f}) is not a line code or is repeated")
+            grid[(c, f)] = (rise, fall)
+            value = min(rise, fall) if math.isfinite(rise) and math.isfinite(fall) else math.nan
+        else:
+            raise BlockError(f"{where}: garbled line {line.strip()!r}")
+        if not math.isfinite(value) or value <= 0:
+            raise BlockError(f"{where}: {line.strip()!r} is not a positive finite value")
+    missing = [code for code in line_codes() if code not in grid]
+    if missing:
+        raise BlockError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
+    absent = [name for name in TABLE_FIGURES if name not in figures]
+    if absent:
+        raise BlockError(f"{path}: figures missing: {', '.join(absent)}")
+    return grid, figures
+
+
+def full_table(grid):
+    """Rise and fall for every C and F, linear in F between the measured F of the same C.
+
+    grid: {(C, F): (rise_ps, fall_ps)}, or line_table's result, which holds one under "grid".
+    """
+    grid = grid.get("grid", grid)
+    full = {"rise": [], "fall": []}
+    for c in range(NC):
+        measured = sorted(f for (cc, f) in grid if cc == c)
+        if not measured or measured[0] != 0 or measured[-1] != NF - 1:
+            raise BlockError(f"row C = {c} is not measured at F = 0 and F = {NF - 1}")
+        for side, name in enumerate(("rise", "fall")):
+            known = [grid[(c, f)][side] for f in measured]
+            full[name].append([float(np.interp(f, measured, known)) for f in range(NF)])
+    return full
+
+
+def derive(full, t_tdc_ps, period_ps):
+    """Lock code, gains and the filter's presets from the full table (ps)."""
+    rise = full["rise"]
+    lo, hi = TRACK_F
+    lock_c = next((c for c in range(NC) if 4 * rise[c][lo] <= period_ps <= 4 * rise[c][hi]), None)
+    tracking = lock_c is not None
+    if tracking:
+        lock_f = min(range(lo, hi + 1), key=lambda f: (abs(4 * rise[lock_c][f] - period_ps), f))
+    else:
+        # outside the tracking region (a range end): the nearest code of the whole table
+        if not 4 * rise[0][0] <= period_ps <= 4 * rise[NC - 1][NF - 1]:
+            raise BlockError(f"T = {period_ps:.1f} ps lies outside the line's range")
+        lock_c, lock_f = min(((c, f) for c in range(NC) for f in range(NF)),
+                             key=lambda cf: (abs(4 * rise[cf[0]][cf[1]] - period_ps), cf))
+    delta_f = (rise[lock_c][NF - 1] - rise[lock_c][0]) / (NF - 1)
+    c_step = lock_c if lock_c < NC - 1 else lock_c - 1
+    delta_c = rise[c_step + 1][0] - rise[c_step][0]
+    if delta_f <= 0 or delta_c <= 0 or t_tdc_ps <= 0:
+        raise BlockError(f"delay does not grow with the code: delta_c {delta_c}, delta_f {delta_f}, t_TDC {t_tdc_ps}")
+    ncs = delta_c / delta_f
+    gain = 4 * delta_f / t_tdc_ps
+    return {
+        "c": lock_c,
+        "f": lock_f,
+        "delta_f_ps": delta_f,
+        "delta_c_ps": delta_c,
+        "ncs": ncs,
+        "ncs_code": round(ncs),
+        "k": gain,
+        "kf_code": round(128 * gain),
+        "j": lock_c * round(ncs) + lock_f,
+        "tracking": int(tracking),
+    }

@@ -81,8 +81,10 @@ Each loop run took 45 to 80 minutes on one thread (2,714 MOS) with the six shari
 | TDC zero-bin centre (ps) | ≈ 0 | −2.2 | −13.1 | +1.2 | tdc |
 | TDC bins, least / most (ps) | within ±25 % of t_TDC | 38.2 / 45.4 | 51.6 / 67.4 | 28.5 / 33.6 | tdc |
 | sense-amplifier clock-to-q (ps) | ≤ 150 | 149.8 | 210.8 | 107.2 | tdc |
-| register clock-to-q / select margin at 600 MHz (ps) | margin > 0 | 132.6 / +23.2 | 186.6 / −299.7 | not run | retime |
-| runts at out, word stepped at 600 MHz | 0 | 0 | 2 | not run | retime |
+| register clock-to-q / select margin at 600 MHz (ps) | margin > 0 | 132.6 / +23.2 | 186.6 / −299.7 | 96.7 / +253.7 | retime |
+| runts at out, word stepped at 600 MHz | 0 | 0 | 2 | 0 | retime |
+| loads missed / spurious, en pulsed as in dll_core, 600 MHz | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | retime |
+| en, enb at 50 % ahead of the capture edge, worst (ps) | | 1,182 | 987 | 1,321 | retime |
 | div8: count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div8 |
 | div8 settle (ps) | ≤ 0.6 T at 600 MHz (1,000 ps) | 557 | 777 | 408 | div8 |
 | rx delay rise / fall at 500 MHz (ps) | | 183.5 / 184.0 | 258.6 / 249.1 | 136.1 / 137.6 | rx |
@@ -93,7 +95,7 @@ Each loop run took 45 to 80 minutes on one thread (2,714 MOS) with the six shari
 | devices in dll_core | ≈ 2,600 | 2,714 MOS, 69 cap_cmim, 1 rppd | | | counted from the netlists |
 
 The rx bench loads rx with a 2/4 µm inverter, the first drv's input; the second drv's input is
-16.5 µm of gate, which only the loop bench carries. The retime bench was not run at ff.
+16.5 µm of gate, which only the loop bench carries.
 
 
 ## Using it

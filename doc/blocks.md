@@ -52,10 +52,12 @@ one coarse stage (total one-level decode [O1]) and every fine bit is one switche
 
 div8 counts c on each ckr edge; ck_upd rises at edge 0 (c: 3 → 4). The logic moves the word on that
 edge.
-- reg1 (segment 1) loads at the n1 edge that follows ckr edge 4: its enable is (c = 7), decoded from
-  div8's state and retimed by a kit flop clocked on n1's second tap (n1 falling), so it is high from
-  n1's fall after edge 3 to n1's fall after edge 4. reg2…reg4 copy the register before them on every
-  edge of their own segment (en tied high), so the word travels with the edge.
+- reg1 (segment 1) loads at the n1 edge that follows ckr edge 4. Its enable is (c = 6), decoded from
+  div8's state, taken by a kit flop clocked on n1's second tap (n1 falling, where c has settled at
+  every corner) and again by a flop clocked on that tap inverted (n1 rising). en1 is then high from
+  just after n1's rise following edge 3 to just after n1's rise following edge 4, a whole period
+  ahead of the capture edge. reg2…reg4 copy the register before them on every edge of their own
+  segment (en tied high), so the word travels with the edge.
 - The rising edge that enters the line at n0 edge 5 is the first to see the new word in every
   segment; it leaves n4 about one period later and the TDC samples it at ckr edge 6.
 - The TDC's output register loads at ckr edge 7 (en_tdc = (c = 2)), and the logic reads it at

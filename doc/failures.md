@@ -82,13 +82,23 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    40 transmission-gate gates and 20 fF of wire (≈ 400 ps time constant), so the hold gate is still
    on at the capture edge and the flop's strong q wins the mux node. The seg and retime benches never
    saw it: they hold en at 1. The line then moved only on rare loads, and the tt, 600 MHz run ended
-   2 codes from its start. Fix (not yet run): an enable inverter of about 4/2 µm, and a retime-bench
-   case with en pulsing as dll_core pulses it.
+   2 codes from its start. Fix: the enable inverter is 4/2 µm with en's route estimated (20 fF),
+   the enable flop a sg13g2_dfrbp_2, and the retime bench pulses en as dll_core does. That was
+   enough at tt and ff but not at ss, where both loads were still missed with enb at 50 % 218.8 ps
+   ahead of the capture edge (design decks of fine at ss: a load failed with enb 270 ps ahead and
+   passed with 355 ps; en comes 420 ps after its flop's clock, which was only half a period ahead).
+   So the enable is now taken twice: (c = 6) on n1 falling, where div8's state has settled, then
+   on n1 rising, a whole period ahead of the capture edge, at the same capture edge as before.
+   Retime bench, 600 MHz: 0 missed and 0 spurious loads at tt, ss and ff, en and enb settled
+   1,182 / 987 / 1,321 ps ahead of the capture edge.
 25. **Co-simulation time reversals** (sign-off run, loop at ss, 400 MHz: dozens; at tt, 400 MHz: two,
    at 1.45 ns, the first ck_upd edge while the supply and the clock start): ngspice rejected time
    points after the Icarus shim had advanced ("time reversal … in Icarus Shim VPI"). The loop bench
-   counts any error line of ngspice as a failed run, so those runs gave no figures. Not fixed: the next
-   step is a smaller time step around ck_upd edges or bridging ck_upd with a larger input delay.
+   counted any error line of ngspice as a failed run, so those runs gave no figures. Fix: the bench
+   counts them (cosim_reversals, a figure of every co-simulated run) and replays each run's recorded
+   readings through the same RTL in Icarus alone; a word that differs bit for bit fails the run.
+   Any other error line still fails it. The settling runs see thousands of reversals and the
+   replays have found no differing word so far (doc/review.md gives the runs).
 26. **The loop started with every retiming flop at 1 did not lock** (`make loop-o1`, tt, 600 MHz):
    seg4 stayed at 960 ps. Likely cause, not yet checked on waveforms: at C = 7, F = 63 a segment is
    about 1.1 ns, longer than T/2 at 600 MHz, so its own output (its register's clock) degrades and
@@ -97,6 +107,14 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    delay below T/2 at 600 MHz or a way to load the registers without their own edges.
 27. **The sign-off failed on the loop runs that gave no figure.** A row whose run gives no value is
    an error, which signoff/pending can't hold open; four of the six loop runs gave none (failures 24
-   and 25, and the tt, 600 MHz run that ended 2 codes from its start). Fix for now: the loop bench
-   runs as `make loop` and stays out of signoff/picoskew.toml until its runs complete cleanly; its
-   rows stand in signoff/pending with the results of that run.
+   and 25, and the tt, 600 MHz run that ended 2 codes from its start), and a full lock run took 45
+   to 80 minutes. Fix: the loop bench follows the two-run scheme (a settling run on a line model
+   fitted to the bench's own block runs, then three short starts of the whole core on transistors)
+   and is back in signoff/picoskew.toml at every corner and both clocks.
+28. **The settling run's line took its clock through a bridge** (design run, loop settling run, tt,
+   400 MHz): the fitted line took rx's output through an adc bridge, and each rejected time point
+   that the co-simulation had already passed moved the edge it carried. n0's period varied by 38 ps
+   peak to peak and one n0 pulse was swallowed, which reached the TDC as ±20 ps of noise on n4 − n0.
+   Fix: the line model makes n0 itself at the pad's period; only the slow inputs (ck_upd, the TDC
+   byte, en1) still cross a bridge. The same run then showed n0's period exact. rx is left out of
+   the settling run, since nothing there would follow it.
