@@ -1,4 +1,6 @@
-"""Known-answer tests of the loop bench's measurements (benches/loop/measure.py)."""
+# ------------------------------------------------------------------------------------------------
+# test_loop_measure.py  Known answers for the loop bench's measurements
+# ------------------------------------------------------------------------------------------------
 
 import pathlib
 import sys

@@ -30,7 +30,7 @@ OFF_LOCK_TDC = 4.0       # off-lock start, in TDC steps of line error
 HANDOVER_TDC = 2.0       # hand-over start: the line early by this many TDC steps at F = 56
 STEPS_TRANSISTOR = 100  # trap, at most this many points a cycle: edge times in the starts
 STEPS_SETTLE = 50       # the settling run judges only the readings
-RESET_RELEASE = 1.1e-9
+RESET_RELEASE = 0.3e-9     # before the supply reaches vdd/2, so no ck_upd edge can fall on it
 CLOCK_START = 2e-9
 
 

@@ -1,9 +1,8 @@
-"""Measurements of the transistor loop run, from the waveforms that ngspice writes with wrdata.
-
-Every figure is computed from edge times found by linear interpolation between simulated points.
-A missing column, a non-finite sample, too few edges or too few updates raise MeasureError: a run
-that can't be measured fails, it never reads as zero.
-"""
+# ------------------------------------------------------------------------------------------------
+# measure.py  Edge, phase and check measurements of loop runs
+# ------------------------------------------------------------------------------------------------
+# A run that can't be measured (a missing column, a non-finite sample, too few edges) raises
+# MeasureError: it fails, and never reads as zero.
 
 import math
 

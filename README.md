@@ -31,39 +31,52 @@ signoff/pending.
 ## Results
 
 Every figure is from a schematic simulation (no block is drawn or extracted yet). The run named
-is `bench, corner`: loop and seg figures come from the sign-off run (`signoff run
-signoff/picoskew.toml`, which is what CI runs), the others from `signoff sim` design runs of the
-bench named. Random jitter is not estimated yet (the noise bench is pending).
+is `bench, corner`: seg figures come from the sign-off run (`signoff run signoff/picoskew.toml`,
+which is what CI runs), the others from `signoff sim` runs of the bench named. Random jitter is not
+estimated yet (the noise bench is pending).
 
-### Transistor loop (bench loop: dll_core on transistors, the tracking filter through d_cosim)
+### Transistor loop (bench loop)
 
-From the last sign-off run that held the loop bench (`signoff run signoff/picoskew.toml` in a clean
-clone, all six runs at once). "no figure": the bench rejected the run. Since a run without a figure
-can't be left open, the loop bench now runs as `make loop` (benches/loop/loop.toml) and its rows
-stand in signoff/pending until its runs complete cleanly.
+The loop bench follows the specification's two-run scheme. At its own corner it first makes block
+runs (rx, drv0 and one segment over 24 codes, rise and fall, and the TDC chain's step), and takes the
+line's table, K̂f and N̂cs from them. A settling run follows: the line as an event-driven model fitted
+to that table, the taps, tapers, TDC, div8 and load enables on transistors, the tracking filter
+co-simulated, starting 6 fine codes above the fitted lock code and running 24 updates. Three starts
+of the whole dll_core on transistors then run 24 cycles each: in lock at the settled word, about
+4 t_TDC above lock, and at a hand-over (F = 56 with the line early, or F = 7 with it late where lock
+lies near C = 0). locked is 1 only when the settling run held |e| ≤ 1 for its last 16 updates and
+every start read the right count against n4 − n0, moved the word the right way, loaded it into all
+four registers bit for bit, showed no runt at n1…n4 or clk90 (no pulse under T/4 or over T) and
+replayed bit for bit through the RTL in Icarus alone. Static error, DJ, power and the segment delays
+come from the start in lock.
+
+The figures are from `signoff sim signoff/picoskew.toml loop --corner CORNER` runs of the same bench
+and configuration that the sign-off runs (schematic).
 
 | figure | limit | tt 400 | tt 600 | ss 400 | ss 600 | ff 400 | ff 600 |
 |---|---|---|---|---|---|---|---|
-| locked | 1 | no figure (a) | no figure (b) | no figure (a) | 0 | no figure (a) | 1 |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | no figure | no figure | no figure | 4.2 (out of lock) | no figure | 0.25 |
-| static error, falling (ps) | stretch ≤ 20 | no figure | no figure | no figure | 38.0 | no figure | 30.7 |
-| DJ, rising, pp (ps) | ≤ 10 | no figure | no figure | no figure | 32.3 | no figure | 0.06 |
-| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | no figure | no figure | no figure | 2.43 | no figure | 3.43 |
-| segments 1…4 (ps) | T/4 | | | | 421.9, 420.1, 419.2, 418.2 | | 415.4, 416.6, 416.2, 415.0 |
+| locked | 1 | **0** | **0** | **0** | **0** | **0** | **0** |
+| settling run locked / its cosim reversals | | 1 / 2,742 | 1 / 2,710 | 1 / 3,099 | 1 / 3,276 | 1 / 2,188 | 1 / 2,383 |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 10.2 | 3.9 | 3.5 | 14.4 | 10.5 | 5.1 |
+| static error, falling (ps) | stretch ≤ 20 | 118.2 | 87.9 | 125.6 | 14.4 | 77.3 | 85.5 |
+| DJ, rising, pp (ps) | ≤ 10 | **11.5** | 5.0 | 8.0 | 8.2 | **12.2** | 3.2 |
+| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.53 | 3.36 | 2.06 | 2.40 | 2.97 | 4.35 |
+| segments 1…4 (ps) | T/4 | 621.0, 631.3, 627.6, 625.2 | 411.6, 417.1, 413.0, 406.0 | 612.5, 621.7, 616.2, 603.4 | 405.5, 402.9, 402.6, 403.1 | 625.1, 634.7, 630.5, 630.3 | 411.0, 417.8, 413.4, 406.5 |
+| segment 1 − line/4 (ps) | | −5.2 | −0.4 | −0.9 | +2.0 | −5.1 | −1.2 |
+| t_TDC (ps) / K / N_cs, block runs | | 40.9 / 0.429 / 17.5 | 40.9 / 0.429 / 17.2 | 57.4 / 0.480 / 15.4 | 57.4 / 0.480 / 15.4 | 30.0 / 0.378 / 19.9 | 30.0 / 0.378 / 19.8 |
+| what failed | | count in lock | runts above lock | runts above lock, one count at the hand-over | count in lock, hand-down 10 t_TDC late | count in lock | runts and one count above lock |
 
-(a) two co-simulation time reversals at 1.45 ns, the first ck_upd edge during start-up (tt), dozens
-at ss 400 MHz (one at every ck_upd edge), 18 at ff 400 MHz; the bench counts every ngspice error
-line as a failed run (doc/failures.md 25). (b) reg1 did
-not take the word when its enable pulsed: fine's shared enable inverter is too slow at tt, 600 MHz
-(doc/failures.md 24).
-
-Read offline from the waveforms of the rejected tt, 400 MHz run, with the bench's own measurement
-code (these sign nothing): locked 1 after settling from 11 fine codes off, static error 0.30 ps
-rising and 66.8 ps falling, DJ 1.9 ps pp, power 2.21 mW, segments 618.3, 623.6, 623.1, 621.7 ps
-(segment 1 − line/4 = −3.4 ps).
-
-Each loop run took 45 to 80 minutes on one thread (2,714 MOS) with the six sharing eight cores.
-
+Every co-simulated run replayed with no differing word, the sign of every correction was right,
+and every start loaded each new word into all four registers bit for bit, except at ss, 600 MHz,
+where reg4 differed in one sample of the start above lock and in two of the hand-down start, and
+ff, 600 MHz, where it differed in one sample of the hand-over start. The misses have three causes, each in
+doc/failures.md: the segment's fall delay exceeds its rise delay, which narrows n4's low pulse
+below T/4 when the line is long and puts clk90's falling edge 88 to 126 ps off (29); the TDC reads
+about one step high against n0 and n4 at tt, 400 MHz, where n0 and n4 carry edges of different slew
+(31), and at ff, 400 MHz likewise; and at ss, 600 MHz the line's shortest delay (4·D(0,0) = 1,613 ps) leaves lock at C = 0, F = 1,
+outside the tracking region (range_short). A loop run at one corner and clock takes about 36
+core-minutes: block runs 3, settling run 8 to 10, and three starts of 7 to 9 minutes each, run side
+by side (2,752 MOS on one thread each).
 
 ### Blocks
 
@@ -92,7 +105,7 @@ Each loop run took 45 to 80 minutes on one thread (2,714 MOS) with the six shari
 | rx output transitions while parked | 0 | 0 | 0 | 0 | rx |
 | tap + taper delay into the sampler load, 600 MHz (ps) | | 226.3 | 323.3 | 162.1 | taper |
 | clk0/clk90 slew 10–90 % (ps) | | 76.9 | 113.6 | 52.3 | taper |
-| devices in dll_core | ≈ 2,600 | 2,714 MOS, 69 cap_cmim, 1 rppd | | | counted from the netlists |
+| devices in dll_core | ≈ 2,600 | 2,752 MOS, 69 cap_cmim, 1 rppd | | | counted from the netlists |
 
 The rx bench loads rx with a 2/4 µm inverter, the first drv's input; the second drv's input is
 16.5 µm of gate, which only the loop bench carries.
@@ -114,13 +127,12 @@ sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIG
 that everything that failed is listed in signoff/pending with its reason.
 
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
-The sign-off runs the benches that its rows read (seg; the loop bench is out of it for now, see
-Results); retime, tdc, div8, rx and taper
+The sign-off runs the benches that its rows read (seg and loop); retime, tdc, div8, rx and taper
 are design benches, run with `signoff sim`, whose figures are quoted here and in doc/review.md with
-their runs. `make loop` runs the transistor loop at tt (400 and 600 MHz), `make loop-o1` with every retiming
-flop started at 1 [O1]. The loop bench
-takes `--behav CELL,...` for design runs on the behavioural models of benches/behav/ (each fitted at
-tt to its block's bench); such figures are printed as behav_… and sign nothing.
+their runs. `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
+updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
+--full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
+the named cells, and such figures are printed as behav_… and sign nothing.
 
 ## Layout of the repository
 
@@ -128,7 +140,7 @@ tt to its block's bench); such figures are printed as behav_… and sign nothing
 |---|---|
 | cells/ | leaf cells (xschem .sch) and the SPICE levels above them (segment, tdc, dll_core) |
 | rtl/ | the tracking filter in SystemVerilog |
-| benches/ | ngspice benches; benches/loop/ the transistor loop with d_cosim; benches/behav/ behavioural models for loop development, never in a signed figure |
+| benches/ | ngspice benches; benches/loop/ the loop bench (block runs, the fitted line model, the settling run, the transistor starts, the Icarus replay); benches/behav/ behavioural models for design runs, never in a signed figure |
 | tests/ | pytest tests of the measurements, the filter's Icarus bench; tests/cases/ inputs the project wrote |
 | signoff/ | the configuration, the locked limits (an equal copy), signoff/pending |
 | doc/ | blocks.md (ports and timing), failures.md, review.md, design_review.rst, sequencer.md, attempts/ |

@@ -99,7 +99,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    readings through the same RTL in Icarus alone; a word that differs bit for bit fails the run.
    Any other error line still fails it. The settling runs see thousands of reversals and the
    replays have found no differing word so far (doc/review.md gives the runs).
-26. **The loop started with every retiming flop at 1 did not lock** (`make loop-o1`, tt, 600 MHz):
+26. **The loop started with every retiming flop at 1 did not lock** (`make loop-o1`, a target since removed, tt, 600 MHz):
    seg4 stayed at 960 ps. Likely cause, not yet checked on waveforms: at C = 7, F = 63 a segment is
    about 1.1 ns, longer than T/2 at 600 MHz, so its own output (its register's clock) degrades and
    reg4 never reloads; the run also carries failure 24. [O1] is met for the
@@ -118,3 +118,24 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    Fix: the line model makes n0 itself at the pad's period; only the slow inputs (ck_upd, the TDC
    byte, en1) still cross a bridge. The same run then showed n0's period exact. rx is left out of
    the settling run, since nothing there would follow it.
+29. **The line's low pulse shrinks when the line is long** (sign-off loop bench, tt 600 MHz and ss
+   400 MHz, the start about 4 t_TDC above lock): each segment's fall delay exceeds its rise delay
+   (by 20 ps at C = 0, F = 0 and 151 ps at C = 7, F = 63 at tt, line block run), so four segments
+   narrow n4's low pulse to 308 to 402 ps at tt, 600 MHz, under the bench's runt limit of T/4, and
+   clk90's falling edge sits 88 to 126 ps off (static_error_fall_ps). Cause: one driver charges the
+   fine node through its pmos and discharges it through its nmos (the first loop's review, R1). Not
+   fixed here: the fix is the segment whose fine load is split over two nodes of opposite polarity.
+30. **The logic's word never reached reg1** (loop bench, transistor starts, tt, 600 MHz): the kit
+   buffers between the bridge and the register were instanced with their output on the bridge's
+   node and their input on reg1's d, so d floated and the word drove nothing. The first loop bench
+   had the same instances, so its loop figures (and part of failure 24's diagnosis) rest on it.
+   Fix: the buffers' pins in order (sg13g2_buf_1 is X A VDD VSS); the starts then showed all four
+   registers holding each new word bit for bit.
+31. **The TDC reads about one step high against n0 and n4** (loop bench, tt 400 MHz, start in lock):
+   e = +2 at n4 − n0 = +0.96 t_TDC and +1 at −0.16 t_TDC at the nodes' mid-supply crossings, so
+   the count check failed and the loop settled a code or two short (static error 10.2 ps). Likely
+   cause, not checked on the taps' waveforms: n0 is driven by drv0 from rx's sharp edge (68 ps
+   10–90 %) and n4 by a segment's drv from the slow fine node (117 ps), so n4's tap into the TDC
+   switches later than its mid-supply crossing. The settling run's line model gives every node the
+   same ramp, so it settles on a word the transistors call long. The review of the plan's O3 asked
+   for equal nodes; drv0's input is the part that still differs.
