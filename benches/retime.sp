@@ -18,8 +18,8 @@
 * Load events are found by time (the first n1 rise after each word step), not by edge count.
 * Enable case: a second copy (its own supply, the same clock source) with en made as dll_core
 * makes it: a kit flop clocked on n1's second tap (n1 falling) whose D plays div8's (c = 6) window,
-* one period in eight, then a second one clocked on n1 rising (the tap inverted). Enabled edges: the out edges of input edges 2 (power-up, not judged), 10 and
-* 18. The word steps 0 -> L 0.8 ns after input edge 4, L -> W 0.8 ns after edge 12 and W -> L
+* one period in eight, then a second one clocked on n1 rising (the tap inverted). Enabled edges: the
+* out edges of input edges 2 (power-up, not judged), 10 and 18. The word steps 0 -> L 0.8 ns after input edge 4, L -> W 0.8 ns after edge 12 and W -> L
 * 0.8 ns after edge 19, each while en is low, so it reaches q only at the next enabled edge.
 * W = (C = 2, F = 15) uses thermometer bits t4..t6, none of L's, so 11 bits toggle at edge 18
 * (every unit is equal, so the delay is F's). q is read as a word 50 ps before each register clock

@@ -1,8 +1,8 @@
-* dll_core: the whole analog core of picoskew (doc/blocks.md, architecture.md block diagram).
-* Hand-written level above the leaf cells; every leaf is an xschem schematic in cells/.
-* ck_in is the pad node; w0..w19 the logic's pre-decoded word (reg1 loads it once in eight n1 edges);
-* tdc0..tdc7 the TDC's register (loaded once in eight ckr edges); vdd_line feeds the line (drv0,
-* segments and their registers), vdd everything else [B5: a filtered vdd_line only if path90 needs it].
+* ------------------------------------------------------------------------------------------------
+* dll_core.sp  The whole analog core of picoskew
+* ------------------------------------------------------------------------------------------------
+* vdd_line feeds the line (drv0, segments and their registers) and vdd everything else, so a
+* filtered vdd_line can be added if the supply ripple needs it.
 .include segment.sp
 .include tdc.sp
 

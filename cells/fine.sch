@@ -281,7 +281,7 @@ C {lab_pin.sym} 1820 -1030 0 0 {name=l242 lab=vdd}
 C {lab_pin.sym} 1820 -970 0 0 {name=l243 lab=enb}
 C {lab_pin.sym} 1780 -1000 0 0 {name=l244 lab=en}
 C {lab_pin.sym} 1820 -1000 0 0 {name=l245 lab=vdd}
-T {Ienp: enable inverter: enb drives 20 flops (Tdp 0.4 + Thn 0.3 um) + 20 fF route, and must fall within the half period between en rising and the capture edge; 0.5/0.3 (about 400 ps) lost the load to the hold gate (loop, tt, 600 MHz). A larger inverter gains little at ss: its own gate slows en.} 1840 -1010 0 0 0.15 0.15 {}
+T {Ienp: enable inverter: enb drives 20 flops (Tdp 0.4 + Thn 0.3 um) + 20 fF route; 0.5/0.3 gave about 400 ps. A larger inverter gains little at ss (its own gate slows en): at ss, 600 MHz a load half a period after en failed with this one too, so en comes a period ahead (dll_core).} 1840 -1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -900 0 0 {name=Ienn l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -930 0 0 {name=l246 lab=enb}
 C {lab_pin.sym} 1820 -870 0 0 {name=l247 lab=vss}

@@ -1,7 +1,7 @@
 # picoskew blocks: ports, polarities and timing
 
 This is the implementation's own statement of every block's ports and timing, the contract between
-the cells. architecture.md of the plan gives the reasons; this file gives the exact names.
+the cells.
 
 Conventions
 - Leaf cells are xschem schematics `cells/NAME.sch`, netlisted at build time to
