@@ -50,21 +50,20 @@ four registers bit for bit, showed no runt at n1…n4 or clk90 (no pulse under T
 replayed bit for bit through the RTL in Icarus alone. Static error, DJ, power and the segment delays
 come from the start in lock.
 
-The figures are from `signoff sim signoff/picoskew.toml loop --corner CORNER` runs of the same bench
-and configuration that the sign-off runs (schematic).
+The figures are from the sign-off run of CI (`.ci/run` in a clean clone, schematic).
 
 | figure | limit | tt 400 | tt 600 | ss 400 | ss 600 | ff 400 | ff 600 |
 |---|---|---|---|---|---|---|---|
 | locked | 1 | **0** | **0** | **0** | **0** | **0** | **0** |
-| settling run locked / its cosim reversals | | 1 / 2,742 | 1 / 2,710 | 1 / 3,099 | 1 / 3,276 | 1 / 2,188 | 1 / 2,383 |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 10.2 | 3.9 | 3.5 | 14.4 | 10.5 | 5.1 |
+| settling run locked / its cosim reversals | | 1 / 2,703 | 1 / 2,886 | 1 / 3,083 | 1 / 3,313 | 1 / 2,188 | 1 / 2,383 |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 10.0 | 3.9 | 3.5 | 14.4 | 10.5 | 5.1 |
 | static error, falling (ps) | stretch ≤ 20 | 118.2 | 87.9 | 125.6 | 14.4 | 77.3 | 85.5 |
-| DJ, rising, pp (ps) | ≤ 10 | **11.5** | 5.0 | 8.0 | 8.2 | **12.2** | 3.2 |
+| DJ, rising, pp (ps) | ≤ 10 | **12.0** | 5.0 | 8.0 | 8.2 | **12.2** | 3.2 |
 | power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.53 | 3.36 | 2.06 | 2.40 | 2.97 | 4.35 |
-| segments 1…4 (ps) | T/4 | 621.0, 631.3, 627.6, 625.2 | 411.6, 417.1, 413.0, 406.0 | 612.5, 621.7, 616.2, 603.4 | 405.5, 402.9, 402.6, 403.1 | 625.1, 634.7, 630.5, 630.3 | 411.0, 417.8, 413.4, 406.5 |
-| segment 1 − line/4 (ps) | | −5.2 | −0.4 | −0.9 | +2.0 | −5.1 | −1.2 |
+| segments 1…4 (ps) | T/4 | 620.9, 631.1, 627.7, 625.2 | 411.6, 417.1, 413.0, 406.0 | 612.5, 621.7, 616.2, 603.4 | 405.5, 402.9, 402.6, 403.1 | 625.1, 634.7, 630.5, 630.3 | 411.0, 417.8, 413.4, 406.5 |
+| segment 1 − line/4 (ps) | | −5.3 | −0.4 | −0.9 | +2.0 | −5.1 | −1.2 |
 | t_TDC (ps) / K / N_cs, block runs | | 40.9 / 0.429 / 17.5 | 40.9 / 0.429 / 17.2 | 57.4 / 0.480 / 15.4 | 57.4 / 0.480 / 15.4 | 30.0 / 0.378 / 19.9 | 30.0 / 0.378 / 19.8 |
-| what failed | | count in lock | runts above lock | runts above lock, one count at the hand-over | count in lock, hand-down 10 t_TDC late | count in lock | runts and one count above lock |
+| what failed | | count in lock, runts at the hand-over | runts above lock | runts above lock, one count at the hand-over | count in lock, hand-down 10 t_TDC late | count in lock | runts and one count above lock |
 
 Every co-simulated run replayed with no differing word, the sign of every correction was right,
 and every start loaded each new word into all four registers bit for bit, except at ss, 600 MHz,
@@ -74,9 +73,10 @@ doc/failures.md: the segment's fall delay exceeds its rise delay, which narrows 
 below T/4 when the line is long and puts clk90's falling edge 88 to 126 ps off (29); the TDC reads
 about one step high against n0 and n4 at tt, 400 MHz, where n0 and n4 carry edges of different slew
 (31), and at ff, 400 MHz likewise; and at ss, 600 MHz the line's shortest delay (4·D(0,0) = 1,613 ps) leaves lock at C = 0, F = 1,
-outside the tracking region (range_short). A loop run at one corner and clock takes about 36
-core-minutes: block runs 3, settling run 8 to 10, and three starts of 7 to 9 minutes each, run side
-by side (2,752 MOS on one thread each).
+outside the tracking region (range_short). A loop run at one corner and clock takes about 33
+core-minutes: block runs 3, the settling run 8 to 11, and three starts of 6 to 9 minutes each, run
+side by side (2,752 MOS on one thread each). In CI, with all six runs and the three seg runs sharing
+eight cores, a loop run took 22 to 30 minutes and the whole of CI 33 minutes (232 core-minutes).
 
 ### Blocks
 

@@ -118,8 +118,8 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    Fix: the line model makes n0 itself at the pad's period; only the slow inputs (ck_upd, the TDC
    byte, en1) still cross a bridge. The same run then showed n0's period exact. rx is left out of
    the settling run, since nothing there would follow it.
-29. **The line's low pulse shrinks when the line is long** (sign-off loop bench, tt 600 MHz and ss
-   400 MHz, the start about 4 t_TDC above lock): each segment's fall delay exceeds its rise delay
+29. **The line's low pulse shrinks when the line is long** (sign-off loop bench: tt 600 MHz and ss
+   400 MHz, the start about 4 t_TDC above lock; tt 400 MHz, the hand-over start at F = 56): each segment's fall delay exceeds its rise delay
    (by 20 ps at C = 0, F = 0 and 151 ps at C = 7, F = 63 at tt, line block run), so four segments
    narrow n4's low pulse to 308 to 402 ps at tt, 600 MHz, under the bench's runt limit of T/4, and
    clk90's falling edge sits 88 to 126 ps off (static_error_fall_ps). Cause: one driver charges the
@@ -133,7 +133,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    registers holding each new word bit for bit.
 31. **The TDC reads about one step high against n0 and n4** (loop bench, tt 400 MHz, start in lock):
    e = +2 at n4 − n0 = +0.96 t_TDC and +1 at −0.16 t_TDC at the nodes' mid-supply crossings, so
-   the count check failed and the loop settled a code or two short (static error 10.2 ps). Likely
+   the count check failed and the loop settled a code or two short (static error 10.0 ps). Likely
    cause, not checked on the taps' waveforms: n0 is driven by drv0 from rx's sharp edge (68 ps
    10–90 %) and n4 by a segment's drv from the slow fine node (117 ps), so n4's tap into the TDC
    switches later than its mid-supply crossing. The settling run's line model gives every node the

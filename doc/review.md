@@ -10,7 +10,7 @@ sign-off run in CI where the row says so.
 |---|---|---|
 | O1 power-up word stops the line | Nc = 8 with a total one-level NOR3 decode (cells/coarse.sch): every 3-bit word selects one stage; the short transistor runs from every retiming flop at 1 and at 0 with the logic sending its reset word | not built (`o1_start` in signoff/pending); an earlier whole-loop run from every flop at 1 (tt, 600 MHz) did not lock (doc/failures.md 26), and that bench also carried doc/failures.md 30 |
 | O2 gain estimate runs off the fine range | 63 fine codes, overlap ≥ 2.3 (seg bench: 3.58 tt, 4.03 ss, 3.16 ff); the gain estimate itself is part of the sequencer | overlap met at every corner run; the estimate is pending under `sequencer` (doc/sequencer.md) |
-| O3 unequal node loads | every node n0…n4 carries one segment input (a dummy coarse on n4) and two taps, n0 driven by a drv copy (cells/dll_core.sp); segment 1 − line/4 from the loop bench's start in lock | loop bench (schematic): −5.2 ps (tt 400), −0.4 (tt 600), −0.9 (ss 400), +2.0 (ss 600), ff in README.md. Not equal yet in one respect: drv0 takes rx's sharp edge where a segment's drv takes the slow fine node, so n0 and n4 carry edges of different slew and the TDC reads about one step high at tt, 400 MHz (doc/failures.md 31) |
+| O3 unequal node loads | every node n0…n4 carries one segment input (a dummy coarse on n4) and two taps, n0 driven by a drv copy (cells/dll_core.sp); segment 1 − line/4 from the loop bench's start in lock | loop bench, sign-off run (schematic): −5.3 ps (tt 400), −0.4 (tt 600), −0.9 (ss 400), +2.0 (ss 600), −5.1 (ff 400), −1.2 (ff 600). Not equal yet in one respect: drv0 takes rx's sharp edge where a segment's drv takes the slow fine node, so n0 and n4 carry edges of different slew and the TDC reads about one step high at tt, 400 MHz (doc/failures.md 31) |
 | O4 untimed code bus, TDC read on its edge | reg1 loads once in eight n1 edges (en1 from (c = 6) taken on n1 falling, then on n1 rising), the TDC register at ckr edge 7 (en_tdc = (c = 2)); doc/blocks.md states both edges; the loop bench pairs each reading with the n4 edge that the sense amplifiers sampled (the third ckr edge before the update) and checks every word in all four registers | loop bench, every corner run: every word reached all four registers bit for bit except at ss, 600 MHz (reg4 differed in one sample of the start above lock and in two of the hand-down start, which was 10 t_TDC late). In the tt, 600 MHz hand-down start the edge read at the second update had crossed segment 4 while its code changed (its delay 386.6 ps against 473 and 462 on either side), because the line was long and the select window short of the falling edge (doc/failures.md 29). The ss sweep of the launch delay is not built |
 | O5 = L5 500 → 550 MHz step trips loss of lock | t_TDC ≈ Δc/2 widens the TDC's range (tdc bench: Δc/t_TDC 1.84 tt, 1.82 ss, 1.80 ff); the 16-update loss-of-lock rule and the step test | the step test needs the model and agree benches and the sequencer's counters: pending (`model`, `agree`, `sequencer`) |
 | L1 restart at the current code | every restart enters at step 1 | pending under `sequencer` |
