@@ -78,7 +78,9 @@ def test_too_few_edges_fail():
         measure.phase_figures([0.0, 2.0], [0.5, 2.5], 2.0, (0.0, 3.0))
 
 
-def test_joint_code():
+def test_code_of_and_joint_code():
+    assert measure.code_of(5 | (1 << 3) | (0b111 << 5)) == (5, 13)
+    assert measure.code_of(7 | (1 << 3) | (1 << 4) | (0x7FFF << 5)) == (7, 63)
     word = 5 | (1 << 3) | (0 << 4) | (0b111 << 5)   # C = 5, F = 1 + 4·3 = 13
     assert measure.joint_code(word, 16) == 5 * 16 + 13
     assert measure.joint_code((1 << 4) | (0x7FFF << 5), 16) == 2 + 60
@@ -99,17 +101,6 @@ def test_lock_state_judges_the_last_updates_in_both_orders():
     assert measure.lock_state([0] * 20, list(range(100, 80, -1))) == 0
     with pytest.raises(measure.MeasureError):
         measure.lock_state([0] * 10, [1] * 10)
-
-
-def test_update_readings_sample_before_the_edge():
-    t = np.linspace(0, 100e-9, 10001)
-    t_upd = [20e-9, 40e-9, 60e-9]
-    # five tdc bits high before 30 ns, then three (e = +1, then -1)
-    bits = [(t, np.where(t < 30e-9, 1.2, 1.2 * (k < 3))) if k < 5 else (t, np.zeros_like(t)) for k in range(8)]
-    word = [(t, np.full_like(t, 1.2 if k in (0, 3) else 0.0)) for k in range(20)]
-    e, words = measure.update_readings(t_upd, bits, word, 0.6, 0.1e-9)
-    assert list(e) == [1, -1, -1]
-    assert words == [0b1001] * 3
 
 
 def test_mean_power_known_answer():
@@ -185,10 +176,6 @@ def test_count_check_fails_without_edges():
         measure.count_check([0], [1e-9], [0.5e-9], [0.1e-9], [0.1e-9], 2e-9, 40e-12)
 
 
-def code(word):
-    return word & 7, ((word >> 3) & 1) + 2 * ((word >> 4) & 1) + 4 * bin((word >> 5) & 0x7FFF).count("1")
-
-
 def word(c, f):
     return c | ((f & 1) << 3) | (((f >> 1) & 1) << 4) | (((1 << (f >> 2)) - 1) << 5)
 
@@ -196,28 +183,28 @@ def word(c, f):
 def test_sign_check_right_and_wrong_moves_in_both_directions():
     words = [word(3, 30), word(3, 27), word(3, 25)]
     regs = [[w] * 4 for w in words]
-    assert measure.sign_check([0, 3, 2], words, regs, 17, code)["errors"] == 0
-    assert measure.sign_check([0, -3, 2], words, regs, 17, code)["errors"] == 1
+    assert measure.sign_check([0, 3, 2], words, regs, 17)["errors"] == 0
+    assert measure.sign_check([0, -3, 2], words, regs, 17)["errors"] == 1
     up = [word(3, 25), word(3, 27), word(3, 30)]
-    assert measure.sign_check([0, -2, -3], up, [[w] * 4 for w in up], 17, code)["errors"] == 0
-    assert measure.sign_check([0, 2, -3], up, [[w] * 4 for w in up], 17, code)["errors"] == 1
+    assert measure.sign_check([0, -2, -3], up, [[w] * 4 for w in up], 17)["errors"] == 0
+    assert measure.sign_check([0, 2, -3], up, [[w] * 4 for w in up], 17)["errors"] == 1
     # a reading of 2 steps that moves nothing, and a zero reading that moves the word
     still = [word(3, 30)] * 3
-    assert measure.sign_check([0, 2, 0], still, [[w] * 4 for w in still], 17, code)["errors"] == 1
-    assert measure.sign_check([0, 0, 0], words, regs, 17, code)["errors"] == 2
+    assert measure.sign_check([0, 2, 0], still, [[w] * 4 for w in still], 17)["errors"] == 1
+    assert measure.sign_check([0, 0, 0], words, regs, 17)["errors"] == 2
 
 
 def test_sign_check_registers_and_hand_over():
     words = [word(2, 56), word(3, 40)]          # J 90 -> 91 with N_cs 17: the hand-over upwards
     regs = [[words[0]] * 4, [words[1]] * 4]
-    result = measure.sign_check([0, -2], words, regs, 17, code, +1)
+    result = measure.sign_check([0, -2], words, regs, 17, +1)
     assert result["errors"] == 0 and result["coarse_loads"] == 1 and result["register_errors"] == 0
-    assert measure.sign_check([0, -2], words, regs, 17, code, -1)["coarse_loads"] == 0
+    assert measure.sign_check([0, -2], words, regs, 17, -1)["coarse_loads"] == 0
     down = [word(3, 7), word(2, 14)]            # J 58 -> 48: the hand-over downwards on a late reading
-    result = measure.sign_check([0, 4], down, [[w] * 4 for w in down], 17, code, -1)
+    result = measure.sign_check([0, 4], down, [[w] * 4 for w in down], 17, -1)
     assert result["errors"] == 0 and result["coarse_loads"] == 1
     stale = [[words[0]] * 4, [words[0]] + [words[1]] * 3]   # reg1 ignored its enable
-    assert measure.sign_check([0, -2], words, stale, 17, code)["register_errors"] == 1
+    assert measure.sign_check([0, -2], words, stale, 17)["register_errors"] == 1
 
 
 def test_pulse_widths_and_runts():

@@ -202,6 +202,8 @@ def line_measure(path, vdd, codes):
         n = LINE_WARMUP + index
         start = LINE_T0 + n * LINE_T
         r0 = edge_in(edges[("n0", True)], start + LINE_T, start + 2 * LINE_T, f"n0 rising, code {code}")
+        # the falling edge is the one after the load, T/2 - D after it: at ss the longest codes leave
+        # the select less time than its settling, so their fall delays there are not exact
         f0 = edge_in(edges[("n0", False)], start + LINE_T / 2, start + LINE_T, f"n0 falling, code {code}")
         # one n1 crossing each way a period: a runt or a lost edge fails the run
         r1 = edge_in(edges[("n1", True)], r0, r0 + LINE_T, f"n1 rising, code {code}")

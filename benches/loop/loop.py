@@ -42,13 +42,10 @@ def fail(message):
 # ---- word and code ------------------------------------------------------------------------------
 
 def word_of(c, f):
-    therm = (1 << (f >> 2)) - 1
-    return c | ((f & 1) << 3) | (((f >> 1) & 1) << 4) | (therm << 5)
+    return sum(bit << k for k, bit in enumerate(blocks.word_bits(c, f)))
 
 
-def code_of(word):
-    f = ((word >> 3) & 1) + 2 * ((word >> 4) & 1) + 4 * bin((word >> 5) & 0x7FFF).count("1")
-    return word & 7, f
+code_of = measure.code_of
 
 
 # ---- logic --------------------------------------------------------------------------------------
@@ -355,7 +352,7 @@ def settle(folder, fit, preset, period, vdd, line, edge):
     reversals = finish_run(folder, start_run(folder, deck))
     cols, edges, tdc, words = readings(folder, names, period, vdd)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
-    joints = [joint(w, preset["ncs"]) for w in words]
+    joints = [measure.joint_code(w, preset["ncs"]) for w in words]
     if len(e) < LOCK_UPDATES + 2:
         raise measure.MeasureError(f"settling run: {len(e)} updates, {LOCK_UPDATES + 2} needed")
     locked = measure.lock_state(e[1:], joints[1:], LOCK_UPDATES)
@@ -364,12 +361,7 @@ def settle(folder, fit, preset, period, vdd, line, edge):
         c, f = code_of(w)
         print(f"# settle update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")
     return {"locked": locked, "word": words[-1], "reversals": reversals, "replay_differ": differ,
-            "start_offset": abs(joints[-1] - joint(word_of(preset["c"], preset["f"]), preset["ncs"]))}
-
-
-def joint(word, ncs):
-    c, f = code_of(word)
-    return c * ncs + f
+            "start_offset": abs(joints[-1] - measure.joint_code(word_of(preset["c"], preset["f"]), preset["ncs"]))}
 
 
 def choose_starts(fit, full, settled_word, period, t_tdc):
@@ -416,7 +408,7 @@ def judge_start(folder, name, p, names, process, period, vdd, t_tdc, handover=0)
         if at > cols["reg1"][0][-1]:
             break
         words_in.append([int(measure.code_samples(*cols[f"reg{j}"], np.array([at]), 20)[0]) for j in range(1, 5)])
-    sign = measure.sign_check(e, words, words_in, p["ncs"], code_of, handover)
+    sign = measure.sign_check(e, words, words_in, p["ncs"], handover)
     if len(count) < 2 or sign["checked"] < 2:
         raise measure.MeasureError(f"{name}: {len(count)} readings and {sign['checked']} loads in the run; two of each are needed")
     # runts from the third cycle on: the line's first edges pass its power-up state
@@ -495,7 +487,7 @@ def full_run(folder, preset, fit, period, vdd, updates, behav):
     reversals = finish_run(folder, start_run(folder, deck))
     cols, edges, tdc, words = readings(folder, names, period, vdd)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
-    joints = [joint(w, p["ncs"]) for w in words]
+    joints = [measure.joint_code(w, p["ncs"]) for w in words]
     for k, (reading, w) in enumerate(zip(e, words)):
         c, f = code_of(w)
         print(f"# full update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")

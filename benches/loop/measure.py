@@ -69,21 +69,15 @@ def phase_figures(t0_edges, t90_edges, period, window):
     return {"mean": mean, "error": abs(mean - period / 4), "pp": float(delays.max() - delays.min())}
 
 
-def update_readings(t_upd, tdc_bits, word_bits, threshold, lead):
-    """At each ck_upd rising edge: e = ones(tdc) - 4 and the word, both sampled lead seconds before it."""
-    e, words = [], []
-    for edge in t_upd:
-        at = edge - lead
-        ones = sum(int(sample(t, v, [at])[0] > threshold) for t, v in tdc_bits)
-        e.append(ones - 4)
-        words.append(sum(int(sample(t, v, [at])[0] > threshold) << k for k, (t, v) in enumerate(word_bits)))
-    return np.array(e), words
+def code_of(word):
+    """(C, F) of a pre-decoded 20-bit word (doc/blocks.md)."""
+    f = ((word >> 3) & 1) + 2 * ((word >> 4) & 1) + 4 * bin((word >> 5) & 0x7FFF).count("1")
+    return word & 7, f
 
 
 def joint_code(word, ncs):
-    """J = C·N_cs + F of a pre-decoded 20-bit word (doc/blocks.md)."""
-    c = word & 7
-    f = ((word >> 3) & 1) + 2 * ((word >> 4) & 1) + 4 * bin((word >> 5) & 0x7FFF).count("1")
+    """J = C·N_cs + F of a pre-decoded 20-bit word."""
+    c, f = code_of(word)
     return c * ncs + f
 
 
@@ -160,7 +154,7 @@ def count_check(e, updates, ckr, n0, n4, period, t_tdc):
     return out
 
 
-def sign_check(e, words, registers, ncs, code_of, handover=0):
+def sign_check(e, words, registers, ncs, handover=0):
     """Each update's word against its reading (the right sign) and against what reg1 to reg4 then
     hold (bit for bit). e[k] is the reading taken at update k, words[k] the word set there, and
     registers[k] the four registers' words sampled after they have loaded it. Update 0 is the preset.
@@ -171,14 +165,9 @@ def sign_check(e, words, registers, ncs, code_of, handover=0):
     coarse_loads = 0
     log = []
     c_start = code_of(words[0])[0]
-
-    def joint(word):
-        c, f = code_of(word)
-        return c * ncs + f
-
     for k in range(1, min(len(e), len(words), len(registers))):
         checked += 1
-        before, after = joint(words[k - 1]), joint(words[k])
+        before, after = joint_code(words[k - 1], ncs), joint_code(words[k], ncs)
         move = after - before
         c, f = code_of(words[k])
         at_end = (e[k] > 0 and c == 0 and f == 0) or (e[k] < 0 and c == 7 and f == 63)
