@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# Self-test of the tracking filter: the Icarus bench tests/logic/tb_track.sv (its own counts) and a
-# Yosys read_slang synthesis of rtl/picoskew_track.sv (one check: it builds, passes `check`, and
-# has no latch). A tool that is missing or fails counts as a failure. Prints "N passed, N failed";
-# exits non-zero on any failure.
+# ------------------------------------------------------------------------------------------------
+# run.sh  Self-test of the logic: Icarus benches and Yosys synthesis
+# ------------------------------------------------------------------------------------------------
+# A tool that is missing or fails, a warning from iverilog, or a bench that does not print its
+# counts is a failure. Prints "N passed, N failed" and exits non-zero on any failure.
 set -u
 cd "$(dirname "$0")/../.."
 out=build/logic
@@ -14,34 +15,48 @@ for tool in iverilog vvp yosys; do
     command -v "$tool" >/dev/null || { echo "FAIL: $tool not found"; fail=$((fail + 1)); }
 done
 
-# Icarus bench
-if iverilog -g2012 -Wall -Wno-timescale -o "$out/tb_track.vvp" \
-        rtl/picoskew_track.sv tests/logic/tb_track.sv >"$out/iverilog.log" 2>&1; then
-    if [ -s "$out/iverilog.log" ]; then
-        echo "FAIL: iverilog warnings:"; cat "$out/iverilog.log"; fail=$((fail + 1))
-    fi
-    vvp -n "$out/tb_track.vvp" >"$out/tb_track.log" 2>&1
-    rc=$?
-    grep -E '^(FAIL|loop)' "$out/tb_track.log"
-    counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tb_track.log" | tail -1)
-    if [ $rc -ne 0 ] || [ -z "$counts" ]; then
-        echo "FAIL: the bench did not finish (vvp exit $rc, see $out/tb_track.log)"
-        fail=$((fail + 1))
+# Icarus benches: NAME, top-level files
+run_bench() {
+    local name=$1
+    shift
+    if iverilog -g2012 -Wall -Wno-timescale -o "$out/$name.vvp" "$@" >"$out/$name.iverilog.log" 2>&1; then
+        if [ -s "$out/$name.iverilog.log" ]; then
+            echo "FAIL: iverilog warnings ($name):"; cat "$out/$name.iverilog.log"; fail=$((fail + 1))
+        fi
+        vvp -n "$out/$name.vvp" >"$out/$name.log" 2>&1
+        local rc=$?
+        grep -E '^(FAIL|loop|gain|reset_unknown_outputs|netlist)' "$out/$name.log"
+        local counts
+        counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/$name.log" | tail -1)
+        if [ $rc -ne 0 ] || [ -z "$counts" ]; then
+            echo "FAIL: $name did not finish (vvp exit $rc, see $out/$name.log)"
+            fail=$((fail + 1))
+        else
+            echo "$name: $counts"
+            pass=$((pass + ${counts%% passed*}))
+            local f=${counts#*, }
+            fail=$((fail + ${f%% failed}))
+        fi
     else
-        pass=$((pass + ${counts%% passed*}))
-        f=${counts#*, }; fail=$((fail + ${f%% failed}))
+        echo "FAIL: iverilog ($name):"; cat "$out/$name.iverilog.log"; fail=$((fail + 1))
     fi
-else
-    echo "FAIL: iverilog:"; cat "$out/iverilog.log"; fail=$((fail + 1))
-fi
+}
 
-# Yosys (read_slang): synthesisable, clean, no latch
-if yosys -q -l "$out/yosys.log" -p 'read_slang rtl/picoskew_track.sv; synth -top picoskew_track;
-        check -assert; select -assert-none t:*DLATCH* t:*dlatch*; stat' >/dev/null 2>&1; then
+run_bench tb_track rtl/picoskew_track.sv tests/logic/tb_track.sv
+run_bench tb_ctrl rtl/*.sv tests/logic/tb_ctrl.sv
+
+# Yosys (read_slang): the whole logic synthesisable, clean, no latch; its netlist is then simulated
+# beside the RTL
+rm -f "$out/picoskew_ctrl_gl.v"
+if yosys -q -l "$out/yosys.log" -p "read_slang rtl/*.sv; synth -top picoskew_ctrl;
+        check -assert; select -assert-none t:*DLATCH* t:*dlatch*; stat;
+        rename picoskew_ctrl picoskew_ctrl_gl; write_verilog -noattr $out/picoskew_ctrl_gl.v" >/dev/null 2>&1; then
     pass=$((pass + 1))
+    echo "yosys: picoskew_ctrl $(grep -E '^ +[0-9]+ +cells$' "$out/yosys.log" | tail -1 | tr -s ' '), no latch"
 else
     echo "FAIL: yosys synthesis (see $out/yosys.log)"; fail=$((fail + 1))
 fi
+run_bench tb_gl rtl/*.sv "$out/picoskew_ctrl_gl.v" tests/logic/tb_gl.sv
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------------------------------------
+# test_model_inputs.py  Model inputs, fine step and the model bench's exit
+# ------------------------------------------------------------------------------------------------
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import ModelError, figures  # noqa: E402
+from model.line import Line  # noqa: E402
+from model.tdc import Tdc, read_spacings  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "model" / "model_bench.py"
+LINE = CASES / "model_line_linear.txt"
+TDC = CASES / "model_tdc_uniform.txt"
+
+
+# ---- block tables
+
+def test_linear_table_reads_as_its_equation():
+    line = Line.from_table(LINE)
+    assert line.rise(3, 21) == pytest.approx(4 * (206 + 3 * 80 + 21 * 5))
+    assert line.fall(7, 63) == pytest.approx(4 * (209 + 7 * 80 + 63 * 5))
+    assert line.n0_high_ps(2000) == pytest.approx(1000)
+
+
+@pytest.mark.parametrize("path", ["blocks_garbled.txt", "model_line_missing_code.txt", "no_such_table.txt"])
+def test_garbled_or_missing_line_table_fails(path):
+    with pytest.raises(ModelError):
+        Line.from_table(CASES / path)
+
+
+def test_spacing_file_reads_back():
+    tdc = read_spacings(TDC)
+    assert tdc.step_ps == 40 and list(tdc.thresholds) == [140, 100, 60, 20, -20, -60, -100, -140]
+
+
+@pytest.mark.parametrize("path", ["model_tdc_garbled.txt", "model_tdc_short.txt", "model_tdc_negative.txt", "no_such_file.txt"])
+def test_garbled_or_missing_spacing_file_fails(path):
+    with pytest.raises(ModelError):
+        read_spacings(CASES / path)
+
+
+def test_line_with_a_non_finite_delay_fails():
+    rise = np.full((8, 64), 300.0)
+    rise[2, 5] = np.nan
+    with pytest.raises(ModelError):
+        Line(rise, rise)
+
+
+# ---- fine step: the worst move, wherever it lies
+
+def line_with_moves(rise_step, fall_step, worst_c):
+    """Segment steps of rise_step and fall_step ps a code, the rise's 1.5 times larger at worst_c."""
+    c = np.arange(8)[:, None]
+    f = np.arange(64)[None, :]
+    rise = 250.0 + 80 * c + rise_step * f
+    fall = 250.0 + 80 * c + fall_step * f
+    rise[worst_c] = 250 + 80 * worst_c + 1.5 * rise_step * np.arange(64)
+    return Line(rise, fall)
+
+
+def test_fine_step_is_the_whole_line_move_in_tdc_steps():
+    step, edge, c, f = figures.fine_step_tdc(Line.linear(206, 80, 5), Tdc.uniform(40))
+    assert step == pytest.approx(0.5) and edge == "rise"
+
+
+def test_fine_step_picks_the_worst_in_both_orders():
+    tdc = Tdc.uniform(40)
+    # rise worse (6 x 1.5 = 9 ps a code at C 2) than fall (8 ps), then fall worse (10 ps)
+    assert figures.fine_step_tdc(line_with_moves(6, 8, 2), tdc)[:3] == (pytest.approx(0.9), "rise", 2)
+    assert figures.fine_step_tdc(line_with_moves(6, 10, 5), tdc)[:2] == (pytest.approx(1.0), "fall")
+    assert figures.fine_step_tdc(line_with_moves(6, 4, 5), tdc)[:3] == (pytest.approx(0.9), "rise", 5)
+
+
+# ---- the bench
+
+def bench(*args, env=None):
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    environment.update(env or {})
+    return subprocess.run([sys.executable, str(BENCH), *args], capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line and not line.startswith("#")}
+
+
+def test_bench_prints_the_known_figures():
+    done = bench("--line", str(LINE), "--tdc", str(TDC))
+    assert done.returncode == 0, done.stderr
+    out = figures_of(done.stdout)
+    assert out["fine_step_tdc"] == pytest.approx(0.5)
+    assert out["lock_time_us"] == pytest.approx(1.48)
+    assert 3.3 < out["bandwidth_mhz"] < 3.9
+    assert out["sweep_failures"] == 0 and out["sweep_points"] == 101
+
+
+@pytest.mark.parametrize("tdc", ["model_tdc_garbled.txt", "no_such_file.txt"])
+def test_bench_fails_on_a_bad_table(tdc):
+    done = bench("--line", str(LINE), "--tdc", str(CASES / tdc))
+    assert done.returncode != 0
+    assert "fine_step_tdc" not in done.stdout
+
+
+def test_bench_fails_on_a_bad_line_table():
+    done = bench("--line", str(CASES / "blocks_garbled.txt"), "--tdc", str(TDC))
+    assert done.returncode != 0
+
+
+def test_bench_fails_without_its_run_folder():
+    assert bench().returncode != 0
+
+
+def test_bench_fails_when_a_cold_start_fails():
+    # the line reaches T = 2500 ps only above C 7: cal_fail at 400 MHz, so no lock time
+    done = bench("--line", str(CASES / "model_line_short.txt"), "--tdc", str(TDC))
+    assert done.returncode != 0
+    assert "lock_time_us" not in done.stdout and "bandwidth_mhz" not in done.stdout

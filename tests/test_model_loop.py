@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------------------------
+# test_model_loop.py  Known answers for the sampled loop and its sequencer
+# ------------------------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import ModelError, figures, loop, track  # noqa: E402
+from model.line import Line  # noqa: E402
+from model.sequencer import Sequencer, slope_code  # noqa: E402
+from model.tdc import Tdc  # noqa: E402
+
+T_TDC = 40.0
+
+
+# ---- TDC reading
+
+def reading(tdc, rise, period, fall=None):
+    fall = rise if fall is None else fall
+    return track.error_of(tdc.byte(rise, fall, period / 2, period))
+
+
+def test_ideal_tdc_reads_the_line_error_in_steps():
+    tdc = Tdc.uniform(T_TDC)
+    assert [reading(tdc, 2500 + d, 2500) for d in (0, 50, -50, 110, -110, 130, 400, -400)] == [0, 1, -1, 3, -3, 3, 4, -4]
+
+
+def test_short_line_looks_late_and_a_line_past_half_a_period_early():
+    tdc = Tdc.uniform(T_TDC)
+    assert reading(tdc, 0.3 * 2500, 2500) == 4
+    assert reading(tdc, 0.75 * 2500, 2500) == -4
+    assert reading(tdc, 2 * 2500 + 50, 2500) == 1
+
+
+def test_falling_edge_reads_zero_at_three_half_periods_with_the_wrong_slope():
+    tdc = Tdc.uniform(T_TDC)
+    assert reading(tdc, 3750, 2500) == 0
+    assert reading(tdc, 3750 + 50, 2500) == -1
+    assert reading(tdc, 3750 - 50, 2500) == 1
+
+
+def test_the_rising_edge_decides_not_the_falling_one():
+    tdc = Tdc.uniform(T_TDC)
+    assert reading(tdc, 2550, 2500, fall=2800) == 1
+    assert reading(tdc, 2450, 2500, fall=2200) == -1
+
+
+def test_unequal_spacings_give_their_own_thresholds():
+    tdc = Tdc([10, 20, 30, 40, 50, 60, 70])
+    assert list(tdc.thresholds) == [80, 70, 50, 20, -20, -70, -130, -200]
+    assert [reading(tdc, 1000 + d, 1000) for d in (25, -25, 60, 75, 0)] == [1, -1, 2, 3, 0]
+
+
+def test_a_swallowed_pulse_fails():
+    with pytest.raises(ModelError):
+        Tdc.uniform(T_TDC).byte(2500, 3800, 1250, 2500)
+
+
+# ---- first-order loop: linear line, ideal TDC, K = 0.125 so every step is whole codes
+
+def first_order(kf_code, start_error_tdc=3.1, updates=10):
+    line = Line.linear(100, 60, 1.25)            # 5 ps of line a code: K = 5 / 40 = 0.125
+    period = line.rise(3, 32) - start_error_tdc * T_TDC
+    sequencer = Sequencer.tracking(3, 32, kf_code, 16)
+    _, history = loop.run(line, Tdc.uniform(T_TDC), period, updates, sequencer=sequencer)
+    return [u.e for u in history], [u.f for u in history]
+
+
+# G = g K / K^f = 1/4: the error falls by e/4 steps an update, e = round(error) for an ideal TDC
+SETTLE_E = [3, 2, 2, 1, 1, 1, 1, 0, 0, 0]
+SETTLE_F = [26, 22, 18, 16, 14, 12, 10, 10, 10, 10]
+
+
+def test_first_order_loop_settles_as_computed_by_hand():
+    assert first_order(16) == (SETTLE_E, SETTLE_F)
+
+
+def test_first_order_check_catches_a_gain_of_two():
+    e, _ = first_order(8)
+    assert e != SETTLE_E
+    assert e[:4] == [3, 2, 1, 0]
+
+
+def test_first_order_check_catches_a_wrong_sign(monkeypatch):
+    real = track.error_of
+    monkeypatch.setattr(track, "error_of", lambda byte: -real(byte))
+    e, f = first_order(16)
+    assert e != SETTLE_E
+    assert e[:3] == [3, 4, 4] and f[:3] == [38, 46, 54]     # the loop runs away from lock
+
+
+def test_linearised_pole_and_bandwidth():
+    line = Line.linear(100, 60, 1.25)
+    gain = figures.loop_gain(line, Tdc.uniform(T_TDC), 3, 32, 16, 2)
+    assert gain == pytest.approx(0.25)
+    assert figures.loop_gain(line, Tdc.uniform(T_TDC), 3, 32, 8, 2) == pytest.approx(0.5)
+    for g in (0.25, 0.5):
+        a = 1 - g
+        expected = math.acos((1 + a * a - 2 * g * g) / (2 * a)) / (2 * math.pi) * 75e6
+        assert figures.bandwidth_hz(g, 75e6) == pytest.approx(expected, rel=1e-9)
+    assert figures.bandwidth_hz(0.25, 75e6) == pytest.approx(3.4579e6, rel=1e-4)
+    assert figures.bandwidth_hz(1.5, 75e6) == 37.5e6
+    with pytest.raises(ModelError):
+        figures.bandwidth_hz(2.0, 75e6)
+
+
+# ---- cold start: every step of the sequencer on a linear line
+
+def cold(line, fclk_mhz, updates=300, period_at=None):
+    return loop.run(line, Tdc.uniform(T_TDC), 1e6 / fclk_mhz, updates, until_locked=period_at is None, period_at=period_at)
+
+
+def test_cold_start_known_answer():
+    # segment 206 + 80 C + 5 F ps: K = 0.5, N_cs = 16; L(C, 0) = 824 + 320 C against T = 2500 ps
+    sequencer, history = cold(Line.linear(206, 80, 5), 400)
+    events = [text for _, text in sequencer.events]
+    assert "stop at C* = 6" in events
+    assert any(text.startswith("F1 = 3;") for text in events)
+    assert sequencer.kf_code == 64 and sequencer.ncs == 16 and not sequencer.fallback
+    assert loop.lock_update(history) == 74
+    assert sequencer.word == (4, 19)
+    assert figures.lock_time_us(74, 400) == pytest.approx(1.48)
+
+
+def test_least_squares_slope_in_register_codes():
+    points = list(zip(range(11), [-2, -1, -1, 0, 0, 1, 1, 2, 2, 3, 3]))
+    assert slope_code(points) == 64
+    assert slope_code([(f, 2 * e) for f, e in points]) == 128
+    assert slope_code([(5, 1), (5, 2)]) is None
+
+
+def test_zero_reading_in_the_search_counts_as_late():
+    # L(5, 0) = T exactly: the search stops there and tracks at C 4, one period
+    sequencer, history = cold(Line.linear(225, 80, 5), 400)
+    assert "stop at C* = 5" in [text for _, text in sequencer.events]
+    c, f = sequencer.word
+    assert loop.lock_update(history) is not None
+    assert abs(Line.linear(225, 80, 5).rise(c, f) - 2500) <= T_TDC / 2
+
+
+def test_short_end_takes_n_cs_from_k_f():
+    # 600 MHz, L(C, 0) = 1000 + 320 C: early at C 0 and late at C 3 is not reached, stop at C 2
+    line = Line.linear(250, 80, 5)
+    sequencer, history = cold(line, 600)
+    assert loop.lock_update(history) is not None
+    c, f = sequencer.word
+    assert abs(line.rise(c, f) / (1e6 / 600) - 1) < 0.02
+    if sequencer.fallback:
+        assert sequencer.ncs == 16
+
+
+def test_fallback_when_no_pair_fits():
+    # 600 MHz: L(0, 0) = 1000 ps is early, L(1, 0) = 1320 late; F1 = 8 leaves no pair
+    line = Line.linear(250, 80, 5)
+    sequencer, history = cold(line, 1e6 / 1320.0)
+    assert sequencer.fallback and sequencer.ncs == 16
+    assert loop.lock_update(history) is not None
+
+
+def test_line_too_short_is_cal_fail():
+    # L(7, 63) = 2144 ps against T = 2500 ps
+    sequencer, _ = cold(Line.linear(200, 30, 2), 400)
+    assert sequencer.cal_fail == "still early at C 7, F 63"
+
+
+def test_gain_outside_its_window_is_cal_fail():
+    # K = 4 x 12 / 40 = 1.2 TDC steps a code: the zero bin can't hold a code
+    sequencer, _ = cold(Line.linear(206, 80, 12), 400)
+    assert sequencer.cal_fail
+
+
+def test_big_frequency_step_loses_lock_and_relocks_at_one_period():
+    # 600 to 400 MHz: the line is 833 ps early, 17 readings of -4 in a row
+    line = Line.linear(206, 80, 5)
+    sequencer, history = cold(line, 600, 400, period_at=lambda n: 1e6 / 600 if n <= 100 else 2500.0)
+    assert sequencer.losses == 1 and sequencer.restarts == 1
+    assert sequencer.locked
+    c, f = sequencer.word
+    assert abs(line.rise(c, f) / 2500 - 1) < 0.02
+
+
+def test_500_to_550_step_is_tracked_without_loss():
+    line = Line.linear(206, 80, 5)
+    sequencer, history = cold(line, 500, 200, period_at=lambda n: 2000.0 if n <= 120 else 1e6 / 550)
+    assert sequencer.losses == 0 and sequencer.locked
+    settled = next(u.n for u in history if u.n > 120 and abs(u.e) <= 1)
+    assert settled - 120 <= 30

@@ -139,3 +139,11 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    switches later than its mid-supply crossing. The settling run's line model gives every node the
    same ramp, so it settles on a word the transistors call long. The review of the plan's O3 asked
    for equal nodes; drv0's input is the part that still differs.
+
+## Loop model
+
+32. **The N̂cs fallback was a quarter of the coarse step** (model bench on the saved ss block tables
+   of the first loop, 542 to 600 MHz): N̂cs = 2/K̂f gave 4 codes against about 14, so cal_fail.
+   Cause: K̂f counts the whole line of four segments, while Δc/t_TDC = 2 is one segment's coarse step.
+   Fix: N̂cs = 8/K̂f, the whole line's coarse step of 8 TDC steps over K̂f; the same slip had also sent
+   the second crossing to the wrong side of F1 at 498 to 540 MHz, where it then ran into F = 0.

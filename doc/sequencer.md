@@ -1,36 +1,188 @@
-# The sequencer, modes and clock watch: description of the part not built yet
+# picoskew control logic: sequencer, lock detection and clock watch
 
-The tracking filter (rtl/picoskew_track.sv) is built; the start-up sequencer, the lock and
-loss-of-lock counters, the modes, the clock watch and the register block are not. They stand in
-signoff/pending under `sequencer`, `modes` and `registers`. This is what they must do, on top of
-architecture.md (Loop), with the rules that the second review of the plan added. Each rule names the
-case of doc/design_review.rst that it answers.
+picoskew_ctrl brings the line from reset to lock, keeps it there with the tracking filter, and
+watches the update clock. It runs in two clock domains: the sequencer and the tracking filter on
+ck_upd (reset rst_n, asynchronous), the APB registers (doc/registers.md) and the clock watch's
+judgement on pclk (reset presetn). It is synthesisable SystemVerilog, one module a file in rtl/.
+Rules marked [case n] answer the cases of the second review of the plan (doc/design_review.rst);
+the other tags name findings of the plan's design review (doc/review.md). The logic consists of the
+modules below.
 
-## Timing of a reading (built: doc/blocks.md)
+| module | domain | function |
+|---|---|---|
+| picoskew_ctrl | both | top level |
+| picoskew_seq | ck_upd | steps 1 to 4, gain estimate, lock and loss of lock |
+| picoskew_track | ck_upd | tracking filter and the word register |
+| picoskew_clkwatch | both | Gray counter on ck_upd, windows and judgement on pclk |
+| picoskew_regs | pclk | APB registers, cal_fail, lock and loss counts |
+| picoskew_cdc_bus | both | bus crossing by a continuous two-phase handshake |
+| picoskew_cdc_req | both | restart request with its cause, four-phase handshake |
+| picoskew_sync | any | two-flop synchroniser |
+
+## 1 Ports
+
+The ports of picoskew_ctrl are listed below.
+
+| port | direction | width | function |
+|---|---|---|---|
+| ck_upd | in | 1 | update clock, the reference divided by 8 |
+| rst_n | in | 1 | asynchronous reset of the ck_upd domain, active low |
+| tdc | in | 8 | TDC thermometer; e = ones − 4 |
+| word | out | 20 | pre-decoded code word (doc/blocks.md), changes only on ck_upd |
+| locked | out | 1 | sequencer locked and clock good (section 4.3), registered on pclk |
+| cal_fail | out | 1 | sticky failure flag, registered on pclk |
+| pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | APB slave |
+| prdata[31:0], pready | out | | APB slave, no wait states |
+
+## 2 Timing of a reading
 
 The TDC's output register loads at ckr edge 7 after ck_upd, and the logic reads it at the next
 ck_upd edge. A reading taken at update n belongs to the word set at update n − 1, and to no older
-word (doc/blocks.md, Retiming and read-out timing).
+word (doc/blocks.md, Retiming and read-out timing). The sequencer decides on the reading present at
+an edge and loads the resulting code into the word at that same edge, through picoskew_track's
+preset input.
 
-## Steps 2 and 3: each code held for two updates [case 1]
+## 3 Start-up sequence
 
-In the coarse search (step 2) and the gain estimate (step 3) every new code is held for two
-updates, and only the second reading after it is used. The first reading is then at least one full
-update after the word reached reg1, whatever the load edge turns out to be at a corner or after a
-later change of the read-out, so the search never records C* one step too high. The model and the
-logic's bench use the same rule, and the flow constrains the code and tdc paths as multicycle paths
-that end at those edges.
+### 3.1 Step 1: reset
 
-## Clock count stored in lock [case 2]
+The word is set to C = 0, F = 0 (the shortest delay), the filter's accumulator is cleared by the
+preset, and K̂f and N̂cs return to their defaults (0.5 and 16). The code is held for four updates.
+rst_n and every restart enter here.
 
-While locked, the clock watch keeps the last in-window count. If a later count differs from it by
-more than 15 %, either in track or while hold is on (before the release is honoured), the sequencer
-restarts at step 1. A line held at 400 MHz codes and resumed at 600 MHz is then never tracked from
-the held codes, which lie beyond 3T/2 there and would walk to 2T with locked = 1.
+### 3.2 Step 2: coarse search [L2]
 
-## Windows judged only when they began with the clock running [case 3]
+C rises by one from 0 at F = 0. A reading is early when e ≤ −1 and late when e ≥ 0, so a zero counts
+as late. Below half a period the line reads late (the TDC sees the falling edge), so the search stops
+only at the first late reading after an early one has been seen, at C = C*, and step 3 starts at
+C1 = C* − 1. When C = 7 is reached with no stop, step 3 starts at C1 = 7.
 
-In hold, a clock-watch count only sets STATUS.clk_stopped and qualifies the release; it never sets
-cal_fail or orders a restart. Outside hold, a fresh window starts after reset and after edges return,
-and only windows that began with the clock running are judged; a partly filled window (the clock
-stopped or started inside it) is discarded. Restart still outranks hold for every other cause.
+### 3.3 Each code held for two updates [case 1]
+
+In steps 2 and 3 every new code is held for two updates, and only the second reading after it is
+used. The first reading is then at least one full update after the word reached reg1, whatever the
+load edge turns out to be at a corner or after a later change of the read-out, so the search never
+records C* one step too high. The model must use the same rule, and the flow must constrain the
+code and tdc paths as multicycle paths that end at those edges.
+
+### 3.4 Step 3: gain estimate [O2]
+
+1. First crossing. At C1, F moves toward the crossing by 2|e| codes each reading (the default
+   K̂f = 0.5 at g = 1), by |e| from the first change of sign, until a reading of 0 gives F1. F at 63
+   still early, or at 0 still late, is a failure (cause 8).
+2. Second crossing, one coarse step over. At C1 − 1 the search for F2 starts at F1 + 16, and at
+   C1 + 1 (used first when C1 = 0) at F1 − 16. A side whose crossing lies outside 0 … 63 is left for
+   the other one; when neither side has its crossing inside, no pair fits. N̂cs = |F2 − F1|.
+3. Probe. The crossing farther from the ends of the fine range (F1 or F2) is the centre Fc. The
+   probe holds the 17 codes s … s + 16, s = Fc − 8 limited to 0 … 47, in rising order, and keeps the
+   readings inside the TDC's linear range (−3 … +3). K̂f is their least-squares slope of e over F.
+4. Arithmetic. num and den of the slope are formed in 8 updates and divided in 10 (section 6).
+   Where no pair fitted (lock at C = 0 with F1 < N_cs, the short end), N̂cs = 8/K̂f in 10 more
+   updates, from the chain's designed ratio Δc/t_TDC = 2 and K̂f counted over four segments, and
+   STATUS.ncs_derived is set. The word is meanwhile held at the centre crossing.
+5. Windows. K̂f must lie in 0.25 … 0.99 (cause 9; the upper limit keeps a code inside the zero
+   bin) and N̂cs in 8 … 40 (cause 10, below the 48 at which the hand-over thresholds F < 8 and
+   F > 55 would meet). A crossing not found within 24 readings is cause 11.
+
+A failure stops the sequencer with the word held, shows STATUS.step = 0 and sets cal_fail. Clearing
+STATUS.cal_fail restarts it (cause 6).
+
+### 3.5 Step 4: tracking and lock [O5]
+
+picoskew_track is preset to the centre crossing and then tracks on every update with K̂f, N̂cs and
+g (GAIN.g) as the sequencer and the registers drive them, handing over between coarse codes at
+F < 8 and F > 55. The sequencer locks after 16 updates in a row with |e| ≤ 1 (LOCK_CFG.lock_run),
+and restarts at step 1 after 16 updates in a row with |e| = 4 (LOCK_CFG.loss_run, cause 1). Such a
+restart after lock is counted in COUNTS.losses; every lock is counted in COUNTS.locks.
+
+### 3.6 Restarts [L1]
+
+Every restart enters step 1, so tracking is reached only through the search from C = 0, which keeps
+the line off two periods. The causes are loss of lock, the clock watch (section 4), CTRL.restart and
+the retry after a failed calibration; doc/registers.md section 3 lists them. A restart ordered
+while ck_upd is stopped is carried out on the first edges after it returns.
+
+### 3.7 Lock time
+
+Step 1 takes 4 updates, the probe 34, the arithmetic 20 (31 with a derived N̂cs) and the lock run 16;
+the search and the two crossings take the rest. Against the testbench's line model, lock is reached
+88 to 104 updates after rst_n across 400 to 600 MHz at six line corners (one of them with uneven TDC
+steps), and in 121 updates where both sides of the second crossing are tried. At 400 MHz (ck_upd at
+50 MHz) 104 updates are 2.1 µs.
+
+## 4 Clock watch [L3]
+
+### 4.1 Counting
+
+A 5-bit Gray counter runs on ck_upd. pclk reads it through two-flop synchronisers, converts it to
+binary and adds the difference from the previous cycle to the window's count. A sample taken while
+one bit moves is the value before or after that edge, so every sample is a valid count even with
+ck_upd faster than pclk. The clock is active while an edge has been seen within the last 64 pclk
+cycles. A window lasts 1,024 pclk cycles, which at 100 MHz gives 512 to 768 counts for a 400 to
+600 MHz clock; CLKWIN accepts 480 to 800 by default.
+
+### 4.2 Windows judged only when they began with the clock running [case 3]
+
+Outside hold, a fresh window starts after presetn and when edges return after a stop, and only
+windows that began and ended with the clock running are judged. A partly filled window (the clock
+stopped or started inside it) is discarded. A judged count outside CLKWIN sets cal_fail and restarts
+the sequencer (cause 2). A window with no edge at all sets cal_fail and STATUS.clk_stopped and orders
+a restart that is carried out when edges return (cause 3). Edges that return four times with no
+window judged in between are treated as a count outside CLKWIN. cal_fail stays set until written.
+
+### 4.3 Clock good and the locked output
+
+The clock is good while it is active, the last judged window was inside CLKWIN, and no stop has
+occurred since that window. Before the first window after presetn is judged the clock counts as
+good, so that lock is not delayed by a window. The locked output (and STATUS.locked) is the
+sequencer's lock while the clock is good. A stop therefore drops locked about 70 pclk cycles after
+the last edge, and after edges return locked waits for the next judged window, which must also pass
+the rule of 4.4. Note that locked and
+cal_fail are registered on pclk, which must run whenever they are used.
+
+### 4.4 Clock count stored in lock [case 2]
+
+While locked, the clock watch keeps the count of the first judged window. If a later judged count
+differs from it by more than 15 %, the sequencer restarts at step 1 (cause 4) without cal_fail. A
+line held at 400 MHz codes and resumed at 600 MHz is then never tracked from the held codes, which
+lie beyond 3T/2 there and would walk to 2T with locked = 1.
+
+## 5 Clock-domain crossings
+
+The status of the ck_upd domain reaches pclk, and GAIN.g and LOCK_CFG reach ck_upd, through
+picoskew_cdc_bus: the source loads a holding register only while no transfer is in flight and
+toggles a request, and the destination copies the holding register once the synchronised request
+has changed. The holding register is still during the whole transfer, so the only timing exception
+is the path from it to the destination's copy, at most one destination period. Transfers repeat for
+as long as both clocks run, so a reset of one side alone is mended by the next transfer.
+
+Restart requests cross by a four-phase handshake with their cause (picoskew_cdc_req), acted on at
+the rising edge of the request only, so that a reset of either side alone never orders a restart.
+Lock and loss events cross as toggles inside the status copy; they are at least 16 updates apart.
+
+## 6 Fixed-point formats
+
+The formats of the gain estimate and the filter's inputs are listed below.
+
+| quantity | format | range |
+|---|---|---|
+| K̂f (GAIN.kf, preset_kf) | unsigned Q1.7 | 0.25 … 0.99 accepted |
+| N̂cs (GAIN.ncs, preset_ncs) | unsigned integer, fine codes | 8 … 40 accepted |
+| probe offset d = F − s | unsigned, 5 bits | 0 … 16 |
+| n, Σd, Σd², Σe, Σd·e | 5, 8, 11 bits unsigned; 7, 11 bits signed | 17 points at most |
+| num = nΣde − ΣdΣe, den = nΣd² − (Σd)² | 24-bit two's complement | 0 < num, den < 2^15 when valid |
+| K̂f = round(128·num/den) | restoring division, one bit an update, 10 quotient bits | overflow reads as 255 |
+| derived N̂cs = round(1024/K̂f) | same divider | |
+
+## 7 Not built
+
+The modes (hold, bypass and register override), the OVERRIDE register, the hold pin, the handshake
+that carries mode changes, and the behaviour of the clock watch in hold are not built; picoskew_ctrl
+has no port or register for them. When they are built, these rules apply to them:
+
+- In hold, a clock-watch count only sets STATUS.clk_stopped and qualifies the release; it never sets
+  cal_fail or orders a restart. Restart still outranks hold for every other cause.
+- The 15 % rule of 4.4 also applies while hold is on, before the release is honoured.
+- Leaving override or bypass restarts at step 1.
+
+The first upward hand-over after a derived N̂cs does not yet measure N̂cs.
