@@ -87,6 +87,21 @@ def j_of(d, n_cs, target):
     return c * n_cs + row_f(row(d, c), target)
 
 
+def lock_code(d, target):
+    """Whole code (C, F) at which the rising delay reaches target, in the row j_of uses."""
+    rows = [c for c in range(NC) if d[(c, 0)] <= target]
+    c = max(rows) if rows else 0
+    f = int(round(row_f(row(d, c), target)))
+    return c, min(max(f, 0), NF - 1)
+
+
+def rise_fall(rise, fall):
+    """Worst |fall - rise| in seconds over the codes of two tables that hold the same codes."""
+    if not rise or set(rise) != set(fall):
+        raise ValueError('the rise and fall tables hold different codes')
+    return max(abs(fall[k] - rise[k]) for k in rise)
+
+
 def figures(d, short_s=417e-12, long_s=625e-12):
     """Figures from {(C, F): D}; a full 8 x 64 list of lists d[C][F] is accepted too."""
     if isinstance(d, list):

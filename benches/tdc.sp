@@ -3,7 +3,7 @@
 * The line's edge walks from -260 ps to +262 ps against the reference (500 MHz), one step a cycle:
 * 10 ps a step over the ends (outside +-200 ps, where the code is saturated at every corner), 3 ps a
 * step across the bins.  en runs as in the loop: high around one ckr edge in eight.
-* Prints dc_ps (the real coarse cell's step: in -> out delay at C = 1 minus C = 0, driven by a tap
+* Prints dc_ps (the real coarse cell's step: in -> b delay at C = 1 minus C = 0, driven by a tap
 * from n0, out loaded by 10 fF), t_tdc_ps, dc_over_ttdc, offset_ps (centre of the bin ones = 4, n4
 * delay relative to n0), bin_min_ps, bin_max_ps, bubbles (cycles whose word is no thermometer),
 * register_errors, reg_hold_margin_ps (the lone saff's clock-to-q with full-swing inputs, its
@@ -58,13 +58,15 @@ xt in ref en q0 q1 q2 q3 q4 q5 q6 q7 ckr vdd 0 tdc
 * ckr also clocks div8 and the retiming decode in dll_core
 c_ckrext ckr 0 30f
 
-* ---- dc: the real coarse cell, driven from n0 by a tap, out loaded by 10 fF; C = 0, then 1 ------
+* ---- dc: the real coarse cell, driven from n0 by a tap, a and b loaded by 10 fF; C = 0, then 1 --
 xdr n0 cin vdd 0 tap
 vs0 ss0 0 pulse(0 {vdd} {tsw} 80p 80p 1u 2u)
 vsb0 ssb0 0 pulse({vdd} 0 {tsw} 80p 80p 1u 2u)
 rs0 ss0 cs0 1k
 rsb0 ssb0 csb0 1k
-xco cin cout cs0 0 0 csb0 vdd vdd vdd 0 coarse
+* the exit node b is inverted from in
+xco cin ca cout cs0 0 0 csb0 vdd vdd vdd 0 coarse
+c_ca ca 0 10f
 c_cout cout 0 10f
 
 * ---- lone saff on ckr: clock-to-q with full-swing inputs that swap every cycle -----------------
@@ -201,10 +203,10 @@ meas tran ci0 when v(cin)=$&vh rise=20
 meas tran cj0 when v(cin)=$&vh fall=20
 meas tran ci1 when v(cin)=$&vh rise=100
 meas tran cj1 when v(cin)=$&vh fall=100
-meas tran co0 when v(cout)=$&vh rise=1 from=$&ci0
-meas tran cp0 when v(cout)=$&vh fall=1 from=$&cj0
-meas tran co1 when v(cout)=$&vh rise=1 from=$&ci1
-meas tran cp1 when v(cout)=$&vh fall=1 from=$&cj1
+meas tran co0 when v(cout)=$&vh fall=1 from=$&ci0
+meas tran cp0 when v(cout)=$&vh rise=1 from=$&cj0
+meas tran co1 when v(cout)=$&vh fall=1 from=$&ci1
+meas tran cp1 when v(cout)=$&vh rise=1 from=$&cj1
 let dr0 = co0 - ci0
 let df0 = cp0 - cj0
 let dr1 = co1 - ci1

@@ -21,7 +21,7 @@ xseg3 n2 n3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb1
 xseg4 n3 n4 qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15 qc16 qc17 qc18 qc19 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 vdd_line vdd_line vss segment
 
 * n4 carries a dummy segment input, so every node n0..n4 has the same load [O3]
-xdum n4 dumo vss vss vss vdd_line vdd_line vdd_line vdd_line vss coarse
+xdum n4 duma dumb vss vss vss vdd_line vdd_line vdd_line vdd_line vss coarse
 Cw_dumo dumo vss 5f
 
 * two taps on every node [O3]
@@ -50,17 +50,16 @@ xtp1 t1a clk90 vdd vss taper
 xtdc t4a refi en_tdc tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 ckr vdd vss tdc
 xdiv ckr ck_upd s0 s1 s2 vdd vss div8
 
-* load enables from div8's count c = s2 s1 s0 (doc/blocks.md): reg1 loads at the n1 edge after
-* ckr edge 4. (c = 6) is taken on n1's falling edge, where c is settled at every corner, and again
-* on n1's rising edge, so en1 moves a whole period ahead of the capture edge: half a period left
-* seg1's enable path 219 ps of the 355 ps it needs at ss, 600 MHz (retime bench)
+* load enables from div8's count c = s2 s1 s0 (doc/blocks.md)
+* (c = 6) is taken on n1's falling edge, where c is settled at every corner, and again on the next,
+* so en1 moves a whole period ahead of reg1's load edge (n1 falling). Retimed on n1 rising, it led
+* that edge by 231 ps at ss, 600 MHz, and reg1 missed every load (retime bench).
 xs0b  s0b s0 vdd vss sg13g2_inv_1
 xen6  en6 s0b s1 s2 vdd vss sg13g2_and3_1
 xena  ena enab t1b en6 vdd vdd vss sg13g2_dfrbp_1
-xt1r  t1r t1b vdd vss sg13g2_inv_1
 * en1 drives seg1's 40 mux gates, its enable inverter (6 um) and 20 fF of route: the _2 flop doubles
 * Q's drive at no extra devices, about as fast as a buf_4 after a _1
-xenff en1 en1b t1r ena vdd vdd vss sg13g2_dfrbp_2
+xenff en1 en1b t1b ena vdd vdd vss sg13g2_dfrbp_2
 * the TDC register loads at ckr edge 7: en_tdc = (c = 2) = !s0 & s1 & !s2
 xs1b  s1b s1 vdd vss sg13g2_inv_1
 xen2  en_tdc s0 s1b s2 vdd vss sg13g2_nor3_1

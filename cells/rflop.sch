@@ -79,13 +79,13 @@ C {lab_pin.sym} 1520 70 0 0 {name=l53 lab=m2}
 C {lab_pin.sym} 1520 130 0 0 {name=l54 lab=s1}
 C {lab_pin.sym} 1480 100 0 0 {name=l55 lab=ckb}
 C {lab_pin.sym} 1520 100 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=I3p l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=I3p l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l58 lab=q}
 C {lab_pin.sym} 1780 0 0 0 {name=l59 lab=s1}
 C {lab_pin.sym} 1820 0 0 0 {name=l60 lab=vdd}
-T {I3p: q driver: one switch gate (0.25...1 um) or 4 NOR3 inputs (12 um) + qb inverter (4.8 um), next flop d, route; 2.4/1.2 took 100 ps to move q0 (retime, tt)} 1840 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=I3n l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I3p: q driver: one switch gate (0.25...1 um) or 4 NOR3 inputs (14 um) + qb inverter (7.2 um), next flop d, route; on the select path of bits 0...2, where clock-to-q, one gate and settling must fit T/2 - D} 1840 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=I3n l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 1820 130 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1780 100 0 0 {name=l63 lab=s1}

@@ -1,44 +1,437 @@
-Second review of the plan: cases that held
-===========================================
+picoskew design review
+======================
+
+1 Findings and how they are judged
+----------------------------------
+
+picoskew was reviewed three times. The plan was read against the specification before any circuit
+existed, for faults in ordinary operation (O1 to O5), at limits, errors and mode changes (L1 to L5)
+and against the budgets (B1 to B5), and six smaller faults were named and handled without expansion.
+The revised plan was read once more and three cases held (cases 1 to 3). The first loop was then
+reviewed with every analog block as a first-cut schematic, the tracking filter and the loop bench,
+and one segment was simulated at 600 MHz to look at its fine node and both edges (R1 to R8). The
+plan as revised after that review was read once more (R9 to R13). Every finding changed the design,
+and no limit of the specification was eased.
+
+Severity is judged as follows. A high finding breaks the loop's function or a row of the
+specification in ordinary use. A medium finding breaks a row at one corner or in one mode, or leaves
+a test unable to decide. A low finding costs area or time, or concerns how a figure is stated.
+
+Every figure names its bench and corner. Circuit figures are from schematic runs, since no block is
+drawn yet. make rtl-test runs the logic's Icarus benches and its Yosys synthesis (tb_track 142
+passed, tb_ctrl 3,171 passed, synthesis of picoskew_ctrl to 4,623 cells with no latch, tb_gl 7
+passed with 0 mismatches in 12,880 comparisons against the RTL, in all 3,321 passed and 0 failed,
+reset_unknown_outputs = 0). The logic bench runs picoskew_ctrl against the loop model in 344 cases
+at tt, ss and ff (failures = 0, reset_unknown_outputs = 0). Its line and TDC tables come from the
+model bench's block runs on the segment before the fine load was split (schematic). A row marked
+pending names its entry in the sign-off's pending list (signoff/pending). Where a result cell names
+only a bench, its corners and its figures, the run on the present segment has not reported yet.
+
+2 Findings
+----------
+
+The findings are listed below with their failing case, severity, fix and the run that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - O1 Power-up word stops the line
+     - Reset-less retiming flops power up to a coarse code that selects no stage, so segment k
+       passes no edge and reg k, clocked only by that edge, never reloads (68 % of power-ups at Nc =
+       24).
+     - high (the line stops for good)
+     - Nc = 8 with a total one-level NOR3 decode in coarse, so any 20-bit word selects exactly one
+       stage and every fine bit is one switched unit. The first loop found a second way to stop, a
+       segment at C = 7, F = 63 swallowing the high pulse (R1, Design failures 26), which the split
+       fine load removes. The short transistor starts from every flop at 1 and at 0 [R6] are pending
+       under ``o1_start``.
+     - line bench at tt, ss and ff, 600 MHz: runts_c7_f63
+   * - O2 Gain estimate runs off the fine range
+     - With the search at F = 16 and 31 fine codes, the probe and the second crossing leave the fine
+       range in about 30 % of the 400 to 600 MHz band, so K̂f comes out up to 37 % low (bandwidth
+       6.2 MHz) or the calibration fails.
+     - high
+     - 63 fine codes, and the search runs at F = 0. N̂cs is taken from two crossings one coarse step
+       apart on the side that fits, or as 8/K̂f at the short end. K̂f is the least-squares slope of
+       the readings inside the TDC's linear range, which end at the first saturated reading after a
+       kept one (Design failures 36). The hand-over thresholds are F < 8 and F > 55 (picoskew
+       control logic, section 3.4). The overlap is a seg bench figure (B2).
+     - Logic bench at tt, ss and ff, 400 to 600 MHz in 2 MHz steps with the cold starts and the
+       exact crossings: 321 lock cases, 0 failed, no cal_fail, line 0.987 to 1.014 T, worst \|K̂f/K
+       − 1\| 4.9 % (tt), 10.8 % (ss), 4.9 % (ff). N̂cs was derived at the short end in 52 of the 101
+       ss sweep cases. tb_ctrl: 606 cold starts on six line models, K̂f within 15 % in every one
+       (worst 7.7 %). model bench at tt, ss and ff: bandwidth_mhz
+   * - O3 Unequal node loads
+     - n1 to n3 drive the next segment's input and n4 only the TDC tap, so segment 4 is faster by 65
+       to 100 ps and segment 1 differs from a quarter of the line by 16 to 25 ps, which breaks
+       seg1_mismatch on its mean and static_error at ss.
+     - high (two rows of the specification)
+     - Every node n0 to n4 carries one segment input (a dummy coarse on n4) and two taps, and n0 is
+       driven by a copy of drv (dll_core). The segment has no input buffer since R2, so the load on
+       a node is the next segment's entry NANDs. One difference remains, because drv0 takes rx's
+       sharp edge where a segment's drv takes the exit node b (Design failures 31). The mismatch
+       bench, which shows the systematic part without the loop, is pending under ``mismatch``.
+     - loop bench at tt, ss and ff, 400 and 600 MHz: hold_seg1_less_quarter_line_ps
+   * - O4 Untimed code bus, TDC read on its edge
+     - At ss, 600 MHz the word leaves the logic 1.05 to 1.35 ns after ck_upd and lands on reg1's
+       load edge, so reg1 catches a mixed word (a jump of 16 fine codes copied down the chain), and
+       the TDC is read with 0.3 ns of margin.
+     - high (the DJ row)
+     - reg1 loads once in eight n1 edges. Its enable is (c = 6) from div8, taken on n1's falling
+       edge and again on its rising edge, four cycles after the word moved. Every register loads on
+       its segment's falling output edge [R9]. The TDC's output register loads at ckr edge 7 (en_tdc
+       = (c = 2)). The flow is to constrain both paths as multicycle paths (pending under ``flow``).
+       The sweep of the word's launch delay over a period is not built.
+     - retime bench at tt, ss and ff, 600 MHz: loads_missed, loads_spurious, margin_enable_ps; loop
+       bench at tt, ss and ff, 400 and 600 MHz: hold_register_errors, off_register_errors,
+       handover_register_errors
+   * - O5 A 500 to 550 MHz step trips loss of lock
+     - At ff the line must shorten by 182 ps, 13 TDC steps, so the TDC saturates at e = 4 for about
+       10 updates and loss of lock after 8 fires. The restart then ends in cal_fail or at two
+       periods.
+     - high
+     - t_TDC ≈ Δc/2 widens the TDC's linear range to ±4 t_TDC (B2). Loss of lock needs 16 saturated
+       updates in a row (LOCK_CFG.loss_run), in the logic and in the model alike.
+     - Logic bench at tt, ss and ff, 500 to 550 and 550 to 500 MHz: no restart, COUNTS.losses
+       unchanged, \|e\| ≤ 1 from 5 to 9 updates after the step (30 allowed). tb_ctrl: 15 saturated
+       readings keep lock, and the 16th restarts at step 1 with cause 1. The agree bench at ff is
+       pending under ``agree``.
+   * - L1 Restart at the current code
+     - At ss, locked at 400 MHz, held and resumed at 600 MHz (4D/T = 1.5), a restart at step 2 from
+       the held code climbs to 2T and locks with clk90 at 180 degrees. Leaving override above the
+       lock code does the same.
+     - high (lock at two periods)
+     - Every restart enters step 1, with C = 0, F = 0, acc cleared and the default K̂f and N̂cs
+       (picoskew control logic, section 3.6). The causes are loss of lock, the clock watch,
+       CTRL.restart and the retry, and leaving override or bypass once the modes are built.
+     - tb_ctrl: every restart in the bench entered step 1 with the reset word (0 bad). Logic bench
+       at tt, ss and ff: 16 readings of −4 in lock and a step from 600 to 400 MHz each restart at
+       step 1 and lock again at 0.997 to 1.013 T, except at ss, where the 600 to 400 MHz step is
+       tracked without a loss (1.000 T). The cases in hold, override and bypass are pending under
+       ``modes``.
+   * - L2 Zero reading at the crossing
+     - With the line at C* − 1 within half a TDC step of T, the readings −4, 0, +4 give no early
+       then late pair, so the search runs on to 2T (or cal_fail at ff) in 8 to 12 % of the band.
+     - high
+     - A reading is early when e ≤ −1 and late when e ≥ 0, and the search stops at the first late
+       reading after an early one (picoskew control logic, section 3.2).
+     - Logic bench at tt, ss and ff: 4 D(C, 0) = T exactly for every C inside the band (3 cases at
+       tt, 2 at ss, 4 at ff) locks at 0.993 to 1.003 T, and the 303 sweep cases lock at one period.
+       The sweep is in 2 MHz steps, not the 1 MHz the finding asked for. tb_ctrl: 4 D(3, 0) = T
+       stops the search at C* = 3.
+   * - L3 Clock watch aliasing
+     - ck_upd at 75 MHz is high for less than a pclk period, so an edge counter synchronised to a
+       100 MHz pclk aliases (600 MHz reads as 25 MHz), sets cal_fail at every corner above 400 MHz,
+       and can't tell 1 GHz from 600 MHz.
+     - high
+     - A 5-bit Gray counter on ck_upd is read on pclk through two-flop synchronisers. A window of
+       1,024 pclk cycles gives 512 to 768 counts in the band, and CLKWIN accepts 480 to 800
+       (picoskew control logic, section 4).
+     - tb_ctrl and logic bench at tt, pclk 100 MHz: ck_upd at 50, 62.5 and 75 MHz gives no cal_fail
+       and locked high, and at 0, 45, 80 and 125 MHz sets cal_fail with locked low.
+   * - L4 Hold across a stopped clock
+     - Locked at 500 MHz, in hold, with the clock parked for 50 µs, the clock watch sets cal_fail,
+       locked falls, and the held codes are thrown away for a search of 1.5 to 1.8 µs while data
+       flows.
+     - medium (only with hold in use)
+     - In hold a count only sets STATUS.clk_stopped and qualifies the release, and tracking resumes
+       from the held codes after one count inside the window. The priority is rst_n, restart, hold.
+       The datasheet is to ask for hold at least 3 updates before the clock stops. The rules are
+       written (picoskew control logic, section 7) and case 3 adds to them, but hold is not built.
+     - pending under ``modes``
+   * - L5 = O5
+     - As O5.
+     - high
+     - As O5.
+     - As O5.
+   * - B1 Retiming window at 600 MHz
+     - At ss the kit's sg13g2_dfrbp_1 alone takes 300 to 325 ps and two decode levels about 130 ps
+       more, against 317 ps, so a select moves after the edge has entered the line and leaves runts
+       at clk90 and at the TDC.
+     - high
+     - A custom static flop without reset, and at most one gate between a flop and its select (C as
+       3 bits into a one-level NOR3, F as 2 binary bits and a 15-bit thermometer sent pre-decoded).
+       Since R9 the window starts at the segment's falling output edge and lasts T/2 − D, which is
+       T/4 in lock.
+     - retime bench at tt, ss and ff, 400 and 600 MHz: clock_to_q_ps, settle_ps, margin_ps, runts
+   * - B2 Coarse step, TDC step and overlap
+     - Δc of two NAND2 against a bare-inverter t_TDC gives Δc/t_TDC of 4.4 to 5.1, and 31 fine codes
+       then give an overlap of 1.2 to 1.4 against 2, so step 3 raises cal_fail in 30 to 40 % of
+       searches.
+     - high
+     - The TDC chain is loaded like a coarse stage (chain NAND three times the line's, sense
+       amplifier input 0.8 µm), so t_TDC ≈ Δc/2, and 63 fine codes give K = 4Δf/t_TDC of about 0.4
+       to 0.6. Δc is measured on the real coarse cell (Design failures 10 and 20). The cost is a
+       zero bin of about ±t_TDC/8, which puts the 10 ps stretch at risk at ss.
+     - tdc bench at tt, ss and ff: dc_ps, t_tdc_ps, dc_over_ttdc; seg bench at tt, ss and ff: df_ps,
+       fine_overlap
+   * - B3 Short end of the range at ss
+     - Both ends of the band need D(0,0) ≤ 335 ps and a span of at least 810 ps at ss, while 24 to
+       32 stages with their code margin, minimum path and centred fine code need 750 to 860 ps
+       against 417 ps.
+     - high
+     - Nc = 8, with the code margins counted on the joint code J = C·N_cs + F that the loop walks.
+       The shortest path has four stages [R2], and D(0,0) must be at most 190 ps at tt and 270 ps at
+       ss [R13], including the supply filter's drop if one is added [B5].
+     - seg bench at tt, ss and ff: d00_ps, margin_short_pct, margin_long_pct, lock400_c, lock400_f,
+       lock600_c, lock600_f
+   * - B4 = O3
+     - The n4 load mismatch counted against static error at ss gives 14 + 3.75 + 5 + 3 ≈ 26 ps
+       against 20 ps.
+     - high
+     - As O3.
+     - loop bench at ss, 400 and 600 MHz: static_error_ps
+   * - B5 Supply ripple at ss
+     - A NAND line moves 1.8 to 1.9 % per % of supply at slow, 125 °C, so 20 mV pp of ripple gives
+       about 20 ps pp at 400 MHz against a limit of 20 ps.
+     - medium (at the limit at one corner)
+     - The DC sensitivity is measured first. If the unfiltered line misses 15 ps, the segments and
+       their registers move to a filtered rail (kit rppd of about 40 Ω and about 400 pF of MOS
+       capacitance) with its 50 mV drop carried in D(0,0), and the taps and tapers stay on vdd.
+       vdd_line is already a separate port of dll_core.
+     - pending under ``path90`` (the path90 bench is not built)
+   * - Logic supply kick missing from DJ
+     - d_cosim carries no current, so the logic's switching never reaches the supply in the DJ run.
+     - low (the scope of a figure)
+     - The logic has its own supply pin vddd, and the datasheet is to state that DJ excludes it. The
+       loop bench feeds the kit buffers between the logic and reg1 from vddd and measures power on
+       vdd alone.
+     - Built in the loop bench. The datasheet's statement is pending under ``datasheet``.
+   * - Mode bits through plain synchronisers
+     - A mode change crossing by plain synchronisers can pass through bypass for one update.
+     - medium
+     - Mode changes cross by handshake. The status, GAIN.g, LOCK_CFG and the restart request already
+       cross by handshake (picoskew control logic, section 5).
+     - pending under ``modes``
+   * - A parked clock
+     - The AC-coupled receiver idles at its trip point and may chatter, and a TSPC divider may flip
+       a leaking node into a spurious ck_upd edge.
+     - medium
+     - rx parks at one level, div8's last stage is static, and the logic is to wait 4 updates after
+       a hold release.
+     - rx bench at tt, ss and ff: 0 output transitions parked low and parked high (rx_park_toggles).
+       div8 bench at tt, ss and ff: 0 spurious edges after 2 µs parked (spurious_edges). Logic bench
+       at tt: ck_upd stopped for 2 µs inside a window gives no cal_fail and no restart. The loop
+       case with a 2 µs park in hold is pending under ``modes``.
+   * - Loop size
+     - The first plan's loop needed 3,550 to 4,490 devices.
+     - low (area and simulation time)
+     - Nc = 8 brings the plan to about 2,600 devices.
+     - dll_core counted from the present netlists: 2,822 MOS, 137 cap_cmim and 1 rppd (four segments
+       2,064 MOS, tdc 424, the dummy coarse on n4 146, div8 52, and 136 in rx, drv0, the taps, the
+       tapers and the enables' kit cells).
+   * - K̂f quantised from a ±4 probe
+     - A gain taken from a probe of ±4 codes is up to 25 % off.
+     - medium (bandwidth)
+     - K̂f is the least-squares slope over up to 17 probe codes, and g is chosen so that the
+       bandwidth stays at most 4 MHz with K̂f 15 % low.
+     - tb_ctrl: K̂f within 15 % in 606 of 606 cold starts (worst 7.7 %). Logic bench at tt, ss and
+       ff: worst 10.8 % (ss). No run forces K̂f 15 % low. model bench at tt, ss and ff:
+       bandwidth_mhz
+   * - Search at a middle fine code
+     - Found while fixing O2: a search at a middle fine code starts above T at ss, 600 MHz and can
+       climb to 2T.
+     - high
+     - The search runs at F = 0, the shortest delay, and every restart loads C = 0, F = 0.
+     - tb_ctrl: the 600 MHz search passes C = 0, which reads late, and stops at C* = 3. Logic bench
+       at ss, 600 MHz: lock at C 0, F 2, 1.003 T.
+   * - Case 1 TDC reading of the previous code
+     - An early load edge of the TDC's output register hands the logic the reading of the code
+       before the last, so the coarse search stops a step too far and the gain estimate at C* − 1
+       finds no crossing.
+     - medium (only where the load edge lands early)
+     - The load edges are stated (section 3.1 below), and steps 2 and 3 hold each code for two
+       updates and use only the second reading, in the logic and in the model.
+     - tb_ctrl: every code in steps 2 and 3 held for two updates (0 violations), and readings one
+       more update late still stop the search at C* − 1. Logic bench: RTL and model agree at every
+       update of 344 cases.
+   * - Case 2 Clock change during hold
+     - Locked at 400 MHz and resumed at 600 MHz from the held codes, the line lies beyond 3T/2,
+       reads early and walks to 2T, where the lock rule is met with clk90 at 180 degrees.
+     - high (lock at two periods)
+     - The clock count of the first judged window in lock is stored, and a judged count more than 15
+       % away restarts at step 1 (cause 4), in track and before a hold release (section 3.2 below).
+     - tb_ctrl: a 25 % step in lock restarts without cal_fail and relocks, and an 8 % step does not
+       restart. The part in hold is pending under ``modes``.
+   * - Case 3 Partly filled clock-watch windows
+     - A clock that stops or starts inside a window of 1,024 pclk cycles gives a low count, judged
+       out of range, so cal_fail, a restart that outranks hold, and lost held codes or a lost lock
+       follow.
+     - medium
+     - Outside hold only windows that began and ended with the clock running are judged, and in hold
+       a count only sets clk_stopped and qualifies the release (section 3.3 below).
+     - tb_ctrl: a clock started 5 µs after reset, and one stopped and restarted inside a window,
+       give no cal_fail and no restart. Logic bench at tt: a 2 µs stop inside a window gives locked
+       low while stopped and high again one window after the return, with no cal_fail. The part in
+       hold is pending under ``modes``.
+   * - R1 Fine node shrinks the high pulse
+     - One driver charged up to 460 fF through its pmos and discharged it through its nmos, so a
+       segment's fall delay exceeded its rise delay by 18 to 436 ps. The falling 90° edge was 66.8
+       ps off (tt, 400 MHz loop run), and at ss, 600 MHz, C = 7 the second segment swallowed the
+       high pulse.
+     - high
+     - The fine load is split evenly over the coarse exit nodes a and b, of opposite polarity, so
+       each edge meets one loaded rise and one loaded fall. The exit gates A1 and B1 are equal NAND2
+       (Design failures 33 to 35). The project's rows ask for rise − fall ≤ 10 ps at every code
+       (rise_fall), ≤ 5 ps at the lock codes (rise_fall_lock) and no runt through four segments at
+       600 MHz (line_runts).
+     - seg bench at tt, ss and ff: rise_fall_ps, rise_fall_lock_ps; line bench at tt, ss and ff, 600
+       MHz: runts
+   * - R2 Shortest path too slow at ss
+     - D(0,0) = 397 ps at ss against 417 ps for 600 MHz gives margin_short 1.6 %, and the drawn fine
+       cell will add wire capacitance to its nodes.
+     - high (range_short)
+     - Four stages at C = 0 (the entry NAND E1 on the node, A1, B1 and drv) and no input buffer,
+       with D(0,0) at most 190 ps at tt [R13]. The run with the extracted fine cell is pending under
+       ``fine_layout``.
+     - seg bench at tt, ss and ff: d00_ps, span_ps, margin_short_pct, margin_long_pct
+   * - R3 Lock run longer than a corner's check
+     - A transistor lock run takes 45 to 80 minutes. Six loop runs on eight cores took 80 minutes of
+       CI and four gave no figure, and on a 2-core machine CI passes its 120-minute limit.
+     - medium (no figure lands)
+     - The loop bench follows the two-run scheme, a settling run on a line model fitted to the
+       bench's own block runs, then three short starts of the whole core on transistors, each figure
+       naming its run. The full lock run at tt stays a make target (loop-full), not run with the
+       present circuits (pending under ``loop_full``). CI is held to 45 minutes on 8 cores [R12].
+     - loop bench at tt, ss and ff, 400 and 600 MHz; CI's closing note: wall time and core-minutes
+   * - R4 Co-simulation messages
+     - ngspice rejects a time point after the Icarus shim has advanced and the shim prints "time
+       reversal". Every run with such a line failed, and whether a word was wrong was never checked.
+     - medium
+     - The reversals are counted as a figure, and every run's recorded readings are replayed through
+       the RTL in Icarus alone, where a word that differs bit for bit fails the run (Design failures
+       25). The replay's own test alters one word of a recorded run, which must fail.
+     - loop bench at tt, ss and ff, 400 and 600 MHz: cosim_reversals, settle_replay_differ,
+       hold_replay_differ, off_replay_differ, handover_replay_differ; make unit:
+       tests/test_replay.py
+   * - R5 Enable inverter unseen by the retime bench
+     - The retime bench held the load enable at 1, so the 0.5/0.3 µm inverter on 40 gates (about 400
+       ps) that left reg1's hold gate on at the capture edge went unseen, and reg1 kept its old word
+       (tt, 600 MHz loop run).
+     - high
+     - The enable inverter is 4/2 µm with its route estimated, the enable flop is sg13g2_dfrbp_2,
+       and the enable is taken twice so that it moves a whole period ahead of the capture edge
+       (Design failures 24). The retime bench pulses en as dll_core does.
+     - retime bench at tt, ss and ff, 600 MHz: loads_missed, loads_spurious, en_setup_ps, en_hold_ps
+   * - R6 The O1 run tested the wrong thing
+     - Every flop at 1 is C = 7, F = 63 in all four segments, a line of about 2.3 T at 600 MHz that
+       tracking alone walks only to 2T or 3T, so "it locks" could neither pass nor fail O1.
+     - medium (a test that can't decide)
+     - O1 is to be shown by short transistor runs from every flop at 1 and at 0 with the logic
+       sending its reset word, in which every register must hold it within a few updates and n1 to
+       n4 must toggle every cycle. Search and lock from there belong to the model and logic benches.
+       The runs are pending under ``o1_start``.
+     - line bench at tt, ss and ff, 600 MHz: runts_c7_f63
+   * - R7 Retiming judged at a code the loop doesn't visit
+     - At ss, 600 MHz the bench loaded the tt lock code (C = 1, F = 16), where D = 614 ps, and
+       reported −300 ps of margin and 2 runts, where the ss lock code near C = 0 leaves T/4.
+     - medium (a false result hides the real margin)
+     - The retime bench takes each corner's own lock codes for 400 and 600 MHz, and the longest code
+       that tracking reaches near them, from a short line run, and judges the window there.
+     - retime bench at tt, ss and ff, 400 and 600 MHz: margin400_ps, margin600_ps, runts
+   * - R8 Typed gains and start words
+     - K̂f, N̂cs and the lock words were typed from old seg and tdc runs, so any change of a block
+       left them stale.
+     - medium
+     - The loop bench derives them from its own block runs at the corner. Its transistor runs still
+       use the tracking filter with these presets, and the sequencer's own estimate is checked
+       against the model in the logic bench only.
+     - loop bench at tt, ss and ff, 400 and 600 MHz: k, ncs, fit_lock_c, fit_lock_f
+   * - R9 Code change while the selected path conducts
+     - With the entry NANDs on the node and the registers loading on the rising output edge, C from
+       3 to 4 at tt, 600 MHz lets a4 fall between sel4 falling and sel5 rising, and a low pulse of
+       about 125 ps (180 ps at ss) reaches n_k inside the high phase, a runt at clk90 while locked.
+     - high
+     - Each register loads on its segment's falling output edge, from drv's ck branch, and reg1's
+       enable is retimed on n1's rising edge. The window stays T/4 in lock.
+     - retime bench at tt, ss and ff, 600 MHz: runts, pulse_shortfall_ps, handovers_judged
+   * - R10 Transistor starts that switch no code
+     - In lock nothing moves, and a start a few codes off moves acc by 9/16 of a code at tt, so F
+       may not change. A correct loop then fails the sign check, a check on acc passes a reg1 that
+       ignores its enable, and no coarse step or hand-over is switched on transistors.
+     - medium (a test that can't decide)
+     - An off-lock start 4 t_TDC away (3.5 at least), judged on the outputs of reg1 to reg4, and a
+       third start at F = 56 with the line 2 t_TDC early (F = 7 and late near C = 0) that must hand
+       over in one load.
+     - loop bench at tt, ss and ff, 400 and 600 MHz: off_sign_errors, off_register_errors,
+       handover_loads_to_next_coarse
+   * - R11 Falling 90° edge up to 28 ps off
+     - The falling edge carries the rising error (16 ps tt, 18 ps ss) plus segment 1's fall − rise,
+       so 10 ps of that gives 26 to 28 ps against 20 ps. drv's gate on b against B1's on a is about
+       12 fF, 5 ps at tt and 11 ps at ss.
+     - high
+     - a and b carry equal fixed loads (a dummy inverter input on a matches drv's ck input on b),
+       with rise − fall ≤ 5 ps at each corner's lock codes and ≤ 10 ps at every code.
+     - seg bench at tt, ss and ff: rise_fall_ps, rise_fall_lock_ps; loop bench at tt, ss and ff, 400
+       and 600 MHz: static_error_fall_ps
+   * - R12 CI budget short by half
+     - At 2.5 CPU-minutes per 20 ns the transistor starts, settling runs, agree, the seg sweep and
+       the block fits come to about 215 core-minutes against 200, before mismatch, path90, noise,
+       the logic, the flow and the fault reruns.
+     - medium (CI can't finish)
+     - CI is held to 300 core-minutes and 45 minutes on 8 cores, with each bench's measured minutes
+       in a table. Every transistor run is limited by a count of cycles and the seg sweep is kept to
+       its codes. A 2-core machine would not finish CI within its 120 minutes, which stays a known
+       risk.
+     - CI's closing note: wall time and core-minutes; seg, line and retime benches at tt, ss and ff:
+       core_minutes
+   * - R13 No room at ss for extraction
+     - With 800 ps of range at tt, D(0,0) = 290 ps at ss leaves margin_short 10.9 %, about 10 ps of
+       room, and a and b, two of the four stages of D(0,0), are the nodes that the drawn fine cell
+       extracts (about 0.9 ps per fF at ss).
+     - medium
+     - D(0,0) at most 190 ps at tt and 270 ps at ss on the schematic, with the wire loads of a and b
+       estimated from the planned floorplan at 7 fF each (35 µm of route). The run with the
+       extracted fine cell is pending under ``fine_layout``.
+     - seg bench at ss: d00_ps, margin_short_pct
+
+3 Cases of the second review
+----------------------------
 
 Each case below was read against the plan and the specification and checked against what is built.
-Where a case held, it is entered here in the project's words with what was done about it. The
-project's own table of the first review's findings is doc/review.md.
+Where a case held, it is entered here in the project's words with what was done about it.
 
-1. The TDC reading could belong to the previous code
-----------------------------------------------------
+3.1 The TDC reading could belong to the previous code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan said the TDC's output register loads once in eight ref edges but not on which one, and an
 early load edge would hand the logic a reading of the code before the last one. The coarse search,
 which steps C by one each update, would then stop one step too far, and the gain estimate at C* − 1
 would find no crossing. Held for the plan.
 
-Done: the load edge is stated (doc/blocks.md): reg1 loads at the n1 edge after ckr edge 4, the
-first edge to cross the whole line with the new word enters at edge 5 and is sampled at edge 6, and
-the TDC register loads at edge 7 (en_tdc = (c = 2) in cells/dll_core.sp). The loop bench prints the
-reading and the word of every update (see its log). The sequencer is not built yet: its description
-(doc/sequencer.md) holds each code for two updates in steps 2 and 3 and uses only the second reading,
-and it stays in signoff/pending.
+The load edge is stated (picoskew blocks, Retiming and read-out timing). reg1 loads on n1's falling
+edge after ckr edge 3, the TDC samples at ckr edge 6 an edge that met the new word in every segment,
+and the TDC register loads at edge 7 (en_tdc = (c = 2) in dll_core). The loop bench prints the
+reading and the word of every update in its log. The sequencer holds each code for two updates in
+steps 2 and 3 and uses only the second reading (picoskew control logic, section 3.3), and the model
+does the same.
 
-2. A clock change during hold could lock the line to two periods
-----------------------------------------------------------------
+3.2 A clock change during hold could lock the line to two periods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Locked at 400 MHz and resumed at 600 MHz from the held codes (with a supply step), the line lies
 beyond 3T/2, reads early and walks to 2T, where the lock rule is met with clk90 at 180 degrees. The
 figures of the case (2,500 ps held line, 1.8 % per % of supply, 48 ps an update) were checked by
-reading; nothing was simulated, because hold and the clock watch are not built. Held for the plan.
+reading, before hold and the clock watch were built. Held for the plan.
 
-Done: the rule (store the clock count in lock; a count more than 15 % away restarts at step 1, in
-track or before a hold release) is in doc/sequencer.md, and the case stays in signoff/pending under
-`modes`.
+The rule is built in the clock watch and the sequencer (picoskew control logic, section 4.4). The
+count of the first judged window in lock is stored, and a judged count more than 15 % away restarts
+at step 1. Its part in hold, before a release is honoured, stays pending under ``modes``.
 
-3. Partly filled clock-watch windows
-------------------------------------
+3.3 Partly filled clock-watch windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A clock that stops or starts inside a 1,024-cycle window gives a low count that the plan judged as
-out of range: cal_fail, a restart that outranks hold, and held codes or a good lock lost. Checked by
-reading; not simulated (the clock watch is not built). Held for the plan.
+out of range, with cal_fail, a restart that outranks hold, and held codes or a good lock lost. This
+was checked by reading, before the clock watch was built. Held for the plan.
 
-Done: the rule (in hold a count only sets clk_stopped and qualifies the release; outside hold judge
-only windows that began with the clock running) is in doc/sequencer.md, and the case stays in
-signoff/pending under `modes`.
+Outside hold, only windows that began and ended with the clock running are judged, and this is built
+(picoskew control logic, section 4.2). The rule for hold, where a count only sets clk_stopped and
+qualifies the release, is written (picoskew control logic, section 7) and stays pending under
+``modes``.

@@ -4,7 +4,9 @@
 //
 // Arithmetic of the gain estimate (step 3)
 //   The probe holds 17 fine codes s, s+1 ... s+16 in turn at one coarse code and keeps the points
-//   whose reading lies in the TDC's linear range, -3 ... +3; e = +-4 may be saturated. With
+//   whose reading lies in the TDC's linear range, -3 ... +3; e = +-4 may be saturated. The points
+//   end at the first e = +-4 after a kept one, because the codes beyond it can bring the line's
+//   falling edge into the TDC, whose readings have the opposite slope. With
 //   d = F - s (0 ... 16) the sums are n (5 bits), Sd (8), Sdd (11), Se (7, signed), Sde (11,
 //   signed), and the least-squares slope is
 //     Kf = (n*Sde - Sd*Se) / (n*Sdd - Sd*Sd)      TDC steps per fine code
@@ -106,6 +108,7 @@ module picoskew_seq #(
     logic [2:0]  c1, c1_d, cc, cc_d;
     logic [5:0]  f1, f1_d, f2, f2_d, fc, fc_d, s, s_d;
     logic        have2, have2_d;
+    logic        beyond, beyond_d;      // the probe has left the linear range
 
     logic [4:0]         n, n_d;
     logic [7:0]         sd, sd_d;
@@ -230,6 +233,7 @@ module picoskew_seq #(
         f1_d           = f1;
         f2_d           = f2;
         have2_d        = have2;
+        beyond_d       = beyond;
         cc_d           = cc;
         fc_d           = fc;
         s_d            = s;
@@ -366,13 +370,15 @@ module picoskew_seq #(
                         sdd_d  = '0;
                         se_d   = '0;
                         sde_d  = '0;
+                        beyond_d = 1'b0;
                         ph_d   = 1'b0;
                     end
                 end
 
                 // ---- step 3: 17 probe points, sums over the linear range
                 S_PROBE: if (ph) begin
-                    if (linear) begin
+                    if (saturated && n != 5'd0) beyond_d = 1'b1;
+                    if (linear && !beyond) begin
                         n_d   = n + 5'd1;
                         sd_d  = sd + {3'd0, k};
                         sdd_d = sdd + 11'({6'd0, k} * {6'd0, k});
@@ -529,6 +535,7 @@ module picoskew_seq #(
             f1          <= '0;
             f2          <= '0;
             have2       <= 1'b0;
+            beyond      <= 1'b0;
             cc          <= '0;
             fc          <= '0;
             s           <= '0;
@@ -565,6 +572,7 @@ module picoskew_seq #(
             f1          <= f1_d;
             f2          <= f2_d;
             have2       <= have2_d;
+            beyond      <= beyond_d;
             cc          <= cc_d;
             fc          <= fc_d;
             s           <= s_d;

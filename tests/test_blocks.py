@@ -258,8 +258,9 @@ def write_line_run(path, swap=False):
     rx_edges, n0_edges, n1_edges = [], [], []
     for k in range(periods):
         start = t0 + k * T
+        # the register loads on n1 falling: both edges of period k carry the code of period k - 1
         rise_code = codes[max(k - 1 - warm, 0)] if k - 1 - warm < len(codes) else codes[-1]
-        fall_code = codes[min(max(k - warm, 0), len(codes) - 1)]
+        fall_code = rise_code
         n0_rise, n0_fall = start + 250e-12, start + T / 2 + 300e-12
         rx_edges += [n0_rise - 50e-12, n0_fall - 60e-12]
         n0_edges += [n0_rise, n0_fall]

@@ -97,7 +97,7 @@ def test_bench_prints_the_known_figures():
     assert done.returncode == 0, done.stderr
     out = figures_of(done.stdout)
     assert out["fine_step_tdc"] == pytest.approx(0.5)
-    assert out["lock_time_us"] == pytest.approx(1.48)
+    assert out["lock_time_us"] == pytest.approx(1.86)
     assert 3.3 < out["bandwidth_mhz"] < 3.9
     assert out["sweep_failures"] == 0 and out["sweep_points"] == 101
 

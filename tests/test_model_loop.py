@@ -2,6 +2,7 @@
 # test_model_loop.py  Known answers for the sampled loop and its sequencer
 # ------------------------------------------------------------------------------------------------
 
+import itertools
 import math
 import pathlib
 import sys
@@ -12,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import ModelError, figures, loop, track  # noqa: E402
 from model.line import Line  # noqa: E402
-from model.sequencer import Sequencer, slope_code  # noqa: E402
+from model.sequencer import CROSS, FAIL, TRACK, Sequencer, design_ncs, restoring_divide, slope_code  # noqa: E402
 from model.tdc import Tdc  # noqa: E402
 
 T_TDC = 40.0
@@ -116,15 +117,36 @@ def cold(line, fclk_mhz, updates=300, period_at=None):
 
 
 def test_cold_start_known_answer():
-    # segment 206 + 80 C + 5 F ps: K = 0.5, N_cs = 16; L(C, 0) = 824 + 320 C against T = 2500 ps
+    # segment 206 + 80 C + 5 F ps: K = 0.5, N_cs = 16; L(C, F) = 824 + 320 C + 20 F against T = 2500 ps.
+    # C 5 reads -76 ps (e = -2), C 6 +244 ps: stop at C* = 6. At C 5, F 0 -> 4 (2|e|) reads 0: F1 = 4.
+    # C 4 from F1 + 16 = 20 reads 0: F2 = 20, the centre (farther from the ends). The probe holds
+    # F 12 ... 28; F 12 and 27 read -4 and +4, so d = 1 ... 14 enter the slope. Probe ends at
+    # update 23 + 34, K^f at + 20, lock 16 later.
     sequencer, history = cold(Line.linear(206, 80, 5), 400)
     events = [text for _, text in sequencer.events]
     assert "stop at C* = 6" in events
-    assert any(text.startswith("F1 = 3;") for text in events)
-    assert sequencer.kf_code == 64 and sequencer.ncs == 16 and not sequencer.fallback
-    assert loop.lock_update(history) == 74
-    assert sequencer.word == (4, 19)
-    assert figures.lock_time_us(74, 400) == pytest.approx(1.48)
+    assert "F1 = 4 at C 5" in events and "F2 = 20 at C 4" in events
+    assert "probe at C 4, F 12 ... 28" in events
+    assert [d for d, _ in sequencer.points] == list(range(1, 15))
+    assert sequencer.kf_code == 63 and sequencer.ncs == 16 and not sequencer.fallback
+    assert loop.lock_update(history) == 93
+    assert sequencer.word == (4, 20)
+    assert figures.lock_time_us(93, 400) == pytest.approx(1.86)
+
+
+def test_crossing_steps_two_e_then_e_after_a_change_of_sign():
+    # fine 8 ps (K = 0.8): at C 4, F 0 reads -200 ps (-4): F + 8 reads +56 (+1), then steps of 1
+    line = Line.linear(206, 80, 8)
+    _, history = cold(line, 1e6 / (824 + 320 * 4 + 200))
+    first = [u.read_f for u in history if u.step == 3 and u.read_c == 4][:8]
+    assert first == [0, 0, 8, 8, 7, 7, 6, 6]
+
+
+def test_each_code_of_steps_two_and_three_is_held_two_updates():
+    _, history = cold(Line.linear(206, 80, 5), 400)
+    codes = [(u.read_c, u.read_f) for u in history if u.step in (2, 3)]
+    runs = [len(list(group)) for _, group in itertools.groupby(codes)]
+    assert min(runs[1:-1]) == 2
 
 
 def test_least_squares_slope_in_register_codes():
@@ -132,6 +154,69 @@ def test_least_squares_slope_in_register_codes():
     assert slope_code(points) == 64
     assert slope_code([(f, 2 * e) for f, e in points]) == 128
     assert slope_code([(5, 1), (5, 2)]) is None
+
+
+def test_restoring_divider_rounds_down_and_saturates():
+    assert restoring_divide(100, 7) == 14
+    assert restoring_divide(7 * 1023, 7) == 1023
+    assert restoring_divide(7 * 1024, 7) == 1023
+    assert restoring_divide(6, 7) == 0
+    assert design_ncs(64) == 16 and design_ncs(63) == 16 and design_ncs(32) == 32 and design_ncs(127) == 8
+
+
+def divider(points, f1, f2, have2=True):
+    """A sequencer in the arithmetic of step 3 with these probe points and crossings."""
+    sequencer = Sequencer()
+    sequencer.points, sequencer.f1, sequencer.f2, sequencer.have2 = points, f1, f2, have2
+    sequencer.cc, sequencer.fc, sequencer.c, sequencer.acc = 3, f1, 3, track.acc_of(f1)
+    sequencer.enter_divide()
+    states = [sequencer.update(0x0F) and sequencer.state for _ in range(40)]
+    return sequencer, states
+
+
+HALF = [(2 * k, k - 3) for k in range(7)]      # slope 1/2 exactly
+
+
+def test_arithmetic_takes_20_updates_and_31_with_a_derived_n_cs():
+    sequencer, states = divider(HALF, 4, 44)
+    assert states.index(TRACK) == 19 and sequencer.ncs == 40 and sequencer.kf_code == 64
+    sequencer, states = divider(HALF, 4, 4, have2=False)
+    assert states.index(TRACK) == 30 and sequencer.ncs == 16 and sequencer.ncs_derived
+
+
+def test_n_cs_window_is_8_to_40():
+    for f2, state in ((44, TRACK), (45, FAIL), (12, TRACK), (11, FAIL)):
+        sequencer, states = divider(HALF, 4, f2)
+        assert states[19] == state, f2
+    assert sequencer.cause == 10 and sequencer.ncs == 7
+
+
+def test_slope_needs_three_readings_and_a_positive_slope():
+    sequencer, states = divider([(0, -1), (1, 0)], 4, 20)
+    assert states[8] == FAIL and sequencer.cause == 9 and sequencer.kf_code == 64
+    assert divider([(0, -1), (1, 0), (2, 0)], 4, 20)[1][19] == TRACK      # K^f 0.5 from three readings
+    assert divider([(0, 1), (1, 0), (2, -1)], 4, 20)[1][8] == FAIL
+
+
+def test_crossing_gives_up_after_24_readings():
+    # readings -1, +1 in turn never reach zero: one reading every other update
+    sequencer = Sequencer()
+    sequencer.state, sequencer.c1, sequencer.c, sequencer.acc = CROSS, 3, 3, track.acc_of(30)
+    failed_at = next(n for n in range(1, 80) if sequencer.update((0x07, 0x1F)[(n // 2) % 2]) and sequencer.failed)
+    assert failed_at == 47 and sequencer.cause == 11
+
+
+def test_probe_ends_at_the_first_saturated_reading_after_the_linear_range():
+    # 600 MHz, n4 high 440 ps over half a period: past F 14 the falling edge reads +3, +2 ...
+    line = Line.linear(410, 80, 5, fall_extra_ps=110)
+    sequencer, history = cold(line, 600)
+    assert sequencer.fallback and "probe at C 0, F 0 ... 16" in [text for _, text in sequencer.events]
+    probe = [reading(Tdc.uniform(T_TDC), line.rise(0, f), 1e6 / 600, fall=line.fall(0, f)) for f in range(17)]
+    assert probe[-2:] != [4, 4] and 4 in probe
+    assert [d for d, _ in sequencer.points] == list(range(probe.index(4)))
+    assert abs(sequencer.kf_code / 128 / 0.5 - 1) <= 0.15
+    everything = [(d, e) for d, e in enumerate(probe) if abs(e) <= 3]
+    assert slope_code(everything) < 0.85 * 64
 
 
 def test_zero_reading_in_the_search_counts_as_late():
@@ -155,11 +240,12 @@ def test_short_end_takes_n_cs_from_k_f():
 
 
 def test_fallback_when_no_pair_fits():
-    # 600 MHz: L(0, 0) = 1000 ps is early, L(1, 0) = 1320 late; F1 = 8 leaves no pair
-    line = Line.linear(250, 80, 5)
-    sequencer, history = cold(line, 1e6 / 1320.0)
-    assert sequencer.fallback and sequencer.ncs == 16
-    assert loop.lock_update(history) is not None
+    # L(C, F) = 2300 + 320 C + 20 F at 400 MHz: stop at C* = 1, F1 = 10 at C 0. C 1 from F 0 reads
+    # late at F 0, and C -1 does not exist: N^cs = round(8 / K^f) = 16, derived
+    sequencer, history = cold(Line.linear(575, 80, 5), 400)
+    assert sequencer.fallback and sequencer.ncs == 16 and sequencer.kf_code == 63
+    assert "probe at C 0, F 2 ... 18" in [text for _, text in sequencer.events]
+    assert loop.lock_update(history) == 96
 
 
 def test_line_too_short_is_cal_fail():

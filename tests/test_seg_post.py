@@ -136,3 +136,39 @@ def test_missing_file_fails(tmp_path):
 def test_main_exits_nonzero_without_table(tmp_path):
     with pytest.raises(OSError):
         seg_post.main(['seg_post.py', str(tmp_path)])
+
+
+def test_lock_code_known_answer():
+    d = {(c, f): 200e-12 + c * 70e-12 + f * 4e-12 for c in range(8) for f in range(64)}
+    # 417 ps: row 3 (410 ps at F = 0), F = 7 / 4 = 1.75 -> 2
+    assert seg_post.lock_code(d, 417e-12) == (3, 2)
+    # 625 ps: row 6 (620 ps), F = 1.25 -> 1
+    assert seg_post.lock_code(d, 625e-12) == (6, 1)
+
+
+def test_lock_code_below_range_clamps_to_zero():
+    d = {(c, f): 450e-12 + c * 70e-12 + f * 4e-12 for c in range(8) for f in range(64)}
+    assert seg_post.lock_code(d, 417e-12) == (0, 0)
+
+
+@pytest.mark.parametrize('order', [0, 1])
+def test_rise_fall_takes_the_worst_either_order(order):
+    rise = {(0, 0): 200e-12, (7, 63): 1000e-12}
+    fall = {(0, 0): 203e-12, (7, 63): 992e-12}
+    if order:
+        rise = dict(reversed(list(rise.items())))
+    assert seg_post.rise_fall(rise, fall) == pytest.approx(8e-12)
+
+
+def test_rise_fall_sign_and_factor():
+    rise = {(0, 0): 200e-12}
+    assert seg_post.rise_fall(rise, {(0, 0): 210e-12}) == pytest.approx(10e-12)
+    assert seg_post.rise_fall(rise, {(0, 0): 190e-12}) == pytest.approx(10e-12)
+    assert seg_post.rise_fall(rise, {(0, 0): 220e-12}) == pytest.approx(20e-12)
+
+
+def test_rise_fall_different_codes_fail():
+    with pytest.raises(ValueError):
+        seg_post.rise_fall({(0, 0): 1e-10}, {(0, 1): 1e-10})
+    with pytest.raises(ValueError):
+        seg_post.rise_fall({}, {})

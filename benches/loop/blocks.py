@@ -30,7 +30,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 LINE_T = 4e-9
 LINE_T0 = 2e-9
 LINE_WARMUP = 2       # periods before the first measured code (drv0's delay is taken from rx's output)
-CODE_LEAD = 0.3e-9    # the word moves this long before the pad's falling edge
+CODE_LAG = 0.3e-9     # the word moves this long after the pad's falling edge
 WORD_EDGE = 80e-12
 
 # ---- TDC run timing
@@ -119,9 +119,10 @@ STEP_LINES = [".option method=trap klu", ".tran 10p {stop} 0 50p"]
 
 def line_deck(folder, codes):
     steps = LINE_WARMUP + len(codes)
-    stop = LINE_T0 + (steps + 0.75) * LINE_T
+    stop = LINE_T0 + (steps + 1) * LINE_T
     schedule = [codes[0]] * LINE_WARMUP + list(codes)
-    times = [LINE_T0 - CODE_LEAD + n * LINE_T for n in range(steps)]
+    # the register loads on n1 falling, T/2 + D after the pad edge, between two moves of the word
+    times = [LINE_T0 + CODE_LAG + n * LINE_T for n in range(steps)]
     words = [word_bits(c, f) for c, f in schedule]
     d = " ".join(f"d{b}" for b in range(20))
     q = " ".join(f"q{b}" for b in range(20))
@@ -137,7 +138,7 @@ def line_deck(folder, codes):
         "cw_ck0 ck0 0 5f",
         f"xseg n0 n1 {d} {q} vdd vdd 0 segment",
         "* n1: the next segment's coarse input, C = 0 selected",
-        "xdum n1 dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
+        "xdum n1 duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_dumo dumo 0 5f",
         "* n0 and n1 taps, each into its next stage's input (a taper, the TDC's reference NAND, the",
         "* load enable's flop) as 10 fF: the tap isolates n0 and n1 from what lies behind it",
@@ -202,9 +203,8 @@ def line_measure(path, vdd, codes):
         n = LINE_WARMUP + index
         start = LINE_T0 + n * LINE_T
         r0 = edge_in(edges[("n0", True)], start + LINE_T, start + 2 * LINE_T, f"n0 rising, code {code}")
-        # the falling edge is the one after the load, T/2 - D after it: at ss the longest codes leave
-        # the select less time than its settling, so their fall delays there are not exact
-        f0 = edge_in(edges[("n0", False)], start + LINE_T / 2, start + LINE_T, f"n0 falling, code {code}")
+        # both edges of the period after the load, which is on n1 falling
+        f0 = edge_in(edges[("n0", False)], start + 1.5 * LINE_T, start + 2 * LINE_T, f"n0 falling, code {code}")
         # one n1 crossing each way a period: a runt or a lost edge fails the run
         r1 = edge_in(edges[("n1", True)], r0, r0 + LINE_T, f"n1 rising, code {code}")
         f1 = edge_in(edges[("n1", False)], f0, f0 + LINE_T, f"n1 falling, code {code}")
@@ -214,8 +214,9 @@ def line_measure(path, vdd, codes):
 
         rx_fall = edge_in(edges[("rxo", False)], start + LINE_T, start + 2 * LINE_T, "rx falling")
         rx_rise = edge_in(edges[("rxo", True)], start + LINE_T / 2, start + LINE_T, "rx rising")
+        rx_rise_next = edge_in(edges[("rxo", True)], start + 1.5 * LINE_T, start + 2 * LINE_T, "rx rising")
         drv_rise.append(r0 - rx_fall)
-        drv_fall.append(f0 - rx_rise)
+        drv_fall.append(f0 - rx_rise_next)
         duty.append((rx_fall - rx_rise) / LINE_T)
         slews["n0_rise_slew_ps"].append(slew(*cols["n0"], r0 - LINE_T / 4, vdd, True, "n0 rise slew"))
         slews["n0_fall_slew_ps"].append(slew(*cols["n0"], f0 - LINE_T / 4, vdd, False, "n0 fall slew"))
@@ -277,7 +278,7 @@ def tdc_deck(folder, delays, name):
         "rr sr pr 50",
         "xd0 pr n0 ck0 vdd 0 drv",
         "cw_ck0 ck0 0 5f",
-        "xc0 n0 c0o 0 0 0 vdd vdd vdd vdd 0 coarse",
+        "xc0 n0 c0a c0o 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_c0o c0o 0 5f",
         "xt0a n0 t0a vdd 0 tap",
         "* t0a: the clk0 taper's input, about 2 fF of gate and 5 fF of wire",
@@ -289,7 +290,7 @@ def tdc_deck(folder, delays, name):
         "rl sl pl 50",
         "xd4 pl n4 ck4 vdd 0 drv",
         "cl_ck4 ck4 0 50f",
-        "xc4 n4 dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
+        "xc4 n4 duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_dumo dumo 0 5f",
         "xt4a n4 t4a vdd 0 tap",
         "xt4b n4 t4b vdd 0 tap",

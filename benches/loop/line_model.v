@@ -5,7 +5,7 @@
 // registers' word at time 0, as the transistor runs set it by .ic), n0's period, first rise and high
 // time, and rise[] and fall[] of one segment for every code (index C * 64 + F), all in ps. Each edge
 // takes the code that its segment's register holds when the edge enters; a register loads on its
-// segment's rising output edge, reg1 only while en1 is high.
+// segment's falling output edge, reg1 only while en1 is high.
 //
 // n0 is made here, at the pad clock's period, and not taken from rx's output through a bridge: a
 // bridge input moves when ngspice rejects a time point after the co-simulation has advanced, and
@@ -66,8 +66,8 @@ module line_model (
     always @(negedge n3) n4 <= #(fall[code(reg4)]) 1'b0;
 
     // registers
-    always @(posedge n1) if (en1) reg1 <= word;
-    always @(posedge n2) reg2 <= reg1;
-    always @(posedge n3) reg3 <= reg2;
-    always @(posedge n4) reg4 <= reg3;
+    always @(negedge n1) if (en1) reg1 <= word;
+    always @(negedge n2) reg2 <= reg1;
+    always @(negedge n3) reg3 <= reg2;
+    always @(negedge n4) reg4 <= reg3;
 endmodule

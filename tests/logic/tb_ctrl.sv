@@ -42,6 +42,7 @@ module tb_ctrl;
     // moved, so the logic reads at update n the word it set at n - 1.
     real d0 = 190.0, dc = 95.0, df = 5.9375, t_tdc = 47.5;
     real skew[8] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};   // tap offsets, in t_tdc
+    real pulse_extra = 0.0;            // the output's high time beyond half a period, ps
     bit          stale = 1'b0;         // readings one more update late
     bit          force_en = 1'b0;
     logic [7:0]  force_val = 8'hFF;
@@ -73,7 +74,7 @@ module tb_ctrl;
         for (int j = 0; j < 8; j++) begin
             x = (j - 3.5 + skew[j]) * t_tdc - line;
             m = x - t * $floor(x / t);
-            q[j] = (m >= t / 2.0);
+            q[j] = (m >= t / 2.0 + pulse_extra);
         end
         return q;
     endfunction
@@ -378,6 +379,13 @@ module tb_ctrl;
               "short end: C1 = 0 and STATUS says Ncs is derived");
         apb_read(A_STATUS, d);
         check(d[3] == 1'b1, $sformatf("short end: STATUS.ncs_derived read %h", d));
+
+        // ---- short end with the output high 400 ps over half a period: the probe's last codes read
+        //      the falling edge (e = +3, +2 after the +4s), which must stay out of the slope
+        set_line(410.0, 95.0, 47.5, 0.50);
+        pulse_extra = 400.0;
+        cold_start("falling_edge_in_probe", 600.0, 150, 1);
+        pulse_extra = 0.0;
 
         // ---- no stop by C = 7: step 3 at C = 7; the pair does not fit below, Ncs is derived
         set_line(120.0, 50.0, 25.0, 0.50);

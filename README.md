@@ -19,9 +19,9 @@ SystemVerilog, and, later, a sampled loop model and a datasheet.
                  tap─ref─────────────────────────────────────────────────────► [tdc] ─┴─► tdc[7:0]
                           └─ ckr ─► [div8] ─► ck_upd, s[2:0] (load enables)
  word[19:0] ─► reg1 @n1 (once in 8 edges) ─► reg2 @n2 ─► reg3 @n3 ─► reg4 @n4      [picoskew_track]
- segment = coarse (input buffer, 8 NAND-tapped stages, one-level select decode)
-         → fine (one driver into a node of 63 switched cap_cmim units; 20 retiming flops)
-         → drv (out to the next node, ck to the segment's own register)
+ segment = coarse (8 NAND-tapped stages entered from the input node, one-level select decode)
+         → fine (63 switched cap_cmim steps, half on each coarse exit node a and b; 20 retiming flops)
+         → drv (out to the next node; ck loads the segment's own register on its falling edge)
 ```
 
 Ports, the code word and the retiming and read-out timing are in doc/blocks.md; the plan's reasons
@@ -128,7 +128,7 @@ that everything that failed is listed in signoff/pending with its reason.
 
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
 The sign-off runs the benches that its rows read (seg and loop); retime, tdc, div8, rx and taper
-are design benches, run with `signoff sim`, whose figures are quoted here and in doc/review.md with
+are design benches, run with `signoff sim`, whose figures are quoted here and in doc/design_review.rst with
 their runs. `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
@@ -143,4 +143,4 @@ the named cells, and such figures are printed as behav_… and sign nothing.
 | benches/ | ngspice benches; benches/loop/ the loop bench (block runs, the fitted line model, the settling run, the transistor starts, the Icarus replay); benches/behav/ behavioural models for design runs, never in a signed figure |
 | tests/ | pytest tests of the measurements, the filter's Icarus bench; tests/cases/ inputs the project wrote |
 | signoff/ | the configuration, the locked limits (an equal copy), signoff/pending |
-| doc/ | blocks.md (ports and timing), failures.md, review.md, design_review.rst, sequencer.md, attempts/ |
+| doc/ | blocks.md (ports and timing), failures.md, design_review.rst (the review findings and what covers them), sequencer.md, registers.md, model.md, attempts/ |

@@ -31,9 +31,9 @@ one coarse stage (total one-level decode [O1]) and every fine bit is one switche
 | cell | ports | function |
 |---|---|---|
 | rx | in out vdd vss | AC-coupled self-biased receiver; out in phase with in; parks at one level without a clock |
-| drv | in out ck vdd vss | a segment's output stage: one inverting stage of two inverters in parallel on the fine node X; out drives a node n_k, ck the segment's 20 register clocks, both inverted from in |
-| coarse | in out s0 s1 s2 sb0 sb1 sb2 vdd vss | input buffer, 8 NAND-tapped stages (entry NAND E_k on the buffered input, chain NANDs A_k, B_k), one NOR3 a select from s/sb (C and its complement from the register) |
-| fine | in out ck en d0…d19 q0…q19 qb0 qb1 qb2 vdd vss | 20 custom static flops (no reset) loading d on ck rising when en = 1 (holding when en = 0), q outputs and qb on bits 0…2; one driver from in into the node X = out, which carries the 63 switched cap_cmim units, switched by q3…q19 directly |
+| drv | in out ck vdd vss | a segment's output stage on the exit node b: out (inverted from in) drives a node n_k; ck, two inverters from in and so in phase with it, clocks the segment's 20 flops and rises on the segment's falling output edge |
+| coarse | in a b s0 s1 s2 sb0 sb1 sb2 vdd vss | 8 NAND-tapped stages: entry NAND E_k on the segment's input node, chain NANDs A_k and B_k, one NOR3 a select from s/sb (C and its complement from the register); a (in phase with in) and b (inverted) are the exit nodes that every path crosses; a dummy inverter input on a matches drv's ck input on b |
+| fine | a b ck en d0…d19 q0…q19 qb0 qb1 qb2 vdd vss | 20 custom static flops (no reset) loading d on ck rising when en = 1 (holding when en = 0), q outputs and qb on bits 0…2; the 63-step switched load, cap_cmim units switched to vss by q3…q19 directly, half of every bit on a and half on b |
 | tap | in out vdd vss | one inverter: the input of every output branch |
 | taper | in out vdd vss | three tapered inverters into the sampler load (2 × sg13g2_dfrbp_1 clock pins + 150 fF of cap_cmim) |
 | saff | d db ck q qb vdd vss | StrongARM latch and a driven output latch (q, qb pulled from the latch nodes, held by a keeper); evaluates on ck rising; q = 1 when v(d) > v(db) at that edge |
@@ -44,22 +44,38 @@ one coarse stage (total one-level decode [O1]) and every fine bit is one switche
 
 | cell | ports | function |
 |---|---|---|
-| segment | in out d0…d19 q0…q19 en vdd vss | coarse → fine (X) → drv: six inverting stages at C = 0, non-inverting in → out; the register (in fine) is clocked by drv's ck branch, i.e. by this segment's own output edge |
+| segment | in out d0…d19 q0…q19 en vdd vss | coarse (exit nodes a and b loaded by fine) → drv: four inverting stages at C = 0 (E1, A1, B1, drv), non-inverting in → out; the register (in fine) is clocked by drv's ck branch, on this segment's own falling output edge |
 | tdc | in ref en q0…q7 ckr vdd vss | in: the line's output through a tap (inverted n4); ref: n0 through a tap (inverted n0); ckr: the buffered sampling clock, rising when n0 rises; q: thermometer, ones − 4 = e, positive when n4 rises after n0 (line late); the output register loads on the ckr rising edge when en = 1 |
 | dll_core | ck_in clk0 clk90 ck_upd tdc0…tdc7 w0…w19 vdd vdd_line vss | the whole analog core |
 
 ## Retiming and read-out timing [O4], counted in ckr edges from ck_upd's rising edge at 0
 
-div8 counts c on each ckr edge; ck_upd rises at edge 0 (c: 3 → 4). The logic moves the word on that
-edge.
-- reg1 (segment 1) loads at the n1 edge that follows ckr edge 4. Its enable is (c = 6), decoded from
-  div8's state, taken by a kit flop clocked on n1's second tap (n1 falling, where c has settled at
-  every corner) and again by a flop clocked on that tap inverted (n1 rising). en1 is then high from
-  just after n1's rise following edge 3 to just after n1's rise following edge 4, a whole period
-  ahead of the capture edge. reg2…reg4 copy the register before them on every edge of their own
-  segment (en tied high), so the word travels with the edge.
-- The rising edge that enters the line at n0 edge 5 is the first to see the new word in every
-  segment; it leaves n4 about one period later and the TDC samples it at ckr edge 6.
-- The TDC's output register loads at ckr edge 7 (en_tdc = (c = 2)), and the logic reads it at
-  ck_upd's next rising edge (edge 8). So the reading that the logic takes at an update belongs to the
-  word it set at the update before: one update of loop delay, and never a reading of an older word.
+Every segment's register loads on that segment's falling output edge, where drv's ck branch rises.
+The entry NANDs sit on the segment's input node, so the coarse nodes are free of the code only while
+that input is low. The new word must therefore reach the selects and the switch gates (flop
+clock-to-q, then the NOR3 decode or the switch gate itself) before the input rises again. The window
+is T/2 − D after the load edge, which is T/4 in lock, and the retime bench judges it at each
+corner's lock and longest tracking codes.
+
+div8 counts c on each ckr edge, and ckr rises with n0. ck_upd rises at edge 0 (c: 3 → 4), and the
+logic moves the word on that edge. The load and read-out edges that follow are listed below.
+
+| event | edge |
+|---|---|
+| (c = 6) taken by the first enable flop (clocked on n1's second tap) | n1 falling after edge 2 |
+| en1 high, from the second enable flop (clocked on the same tap) | n1 falling after edge 3 to n1 falling after edge 4 |
+| reg1 loads the logic's word | n1 falling after edge 4 |
+| reg(k) copies reg(k−1), k = 2…4, en tied high | n_k falling, every cycle |
+| first rising edge that meets the new word in every segment | n0 edge 5 |
+| TDC samples an edge that met the new word in every segment | ckr edge 6 (the edge that entered at edge 5) |
+| TDC output register loads (en_tdc = (c = 2)) | ckr edge 7 |
+| logic reads tdc | ck_upd rising, edge 8 |
+
+c is taken on n1's falling edge because it has settled there at every corner. Both enable flops are
+clocked on n1 falling, so en1 rises a whole period ahead of reg1's load edge and falls just after it:
+the enable path has a period for its setup, and its hold rests on the enable flop's clock-to-q
+against drv's ck branch. Retimed on n1 rising, half a period ahead, en1 led the load edge by 231 ps
+at ss, 600 MHz, and reg1 missed every load. reg(k) loads on the same falling edge that loaded reg(k−1),
+D later, so the word travels with that edge, and reg(k−1)'s clock-to-q plus the flop's setup time
+must stay below D. The reading that the logic takes at an update belongs to the word it set at the
+update before: one update of loop delay, and never a reading of an older word.

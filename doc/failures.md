@@ -98,7 +98,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    counts them (cosim_reversals, a figure of every co-simulated run) and replays each run's recorded
    readings through the same RTL in Icarus alone; a word that differs bit for bit fails the run.
    Any other error line still fails it. The settling runs see thousands of reversals and the
-   replays have found no differing word so far (doc/review.md gives the runs).
+   replays have found no differing word so far (doc/design_review.rst gives the runs).
 26. **The loop started with every retiming flop at 1 did not lock** (`make loop-o1`, a target since removed, tt, 600 MHz):
    seg4 stayed at 960 ps. Likely cause, not yet checked on waveforms: at C = 7, F = 63 a segment is
    about 1.1 ns, longer than T/2 at 600 MHz, so its own output (its register's clock) degrades and
@@ -147,3 +147,73 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    Cause: K̂f counts the whole line of four segments, while Δc/t_TDC = 2 is one segment's coarse step.
    Fix: N̂cs = 8/K̂f, the whole line's coarse step of 8 TDC steps over K̂f; the same slip had also sent
    the second crossing to the wrong side of F1 at 498 to 540 MHz, where it then ran into F = 0.
+
+## Split-load segment
+
+33. **An inverter as the exit stage B1 gave 35 to 43 ps of fall − rise at high fine codes** (sizing
+   runs of one segment, tt, 600 MHz, C = 0 and 7 at F = 63). With the fine load split over a and b,
+   each edge charges one node and discharges the other, so the loads cancel only when the two exit
+   gates pull up and down alike. A NAND A1 against an inverter B1 did not: the stack of two nmos
+   gained more than the single nmos at a high load. Fix: B1 is the same NAND2 as A1 with its second
+   input tied high, and both have p = n (4.5 µm), so the pmos alone matches the stack; fall − rise
+   then stayed within 4 ps at C = 0 and 7 and F = 0 and 63 at tt, ss and ff.
+34. **The first coarse step was 25 to 37 ps longer than the others** (sizing runs, tt: D(1, 0) −
+   D(0, 0) = 100 to 112 ps against 76 ps for the others). Stage 2's B gate drives A1's 9 µm input,
+   which the other chain stages never see, so that one step carried the taper. The tracking filter
+   hands over by one N̂cs for every step, so the step at C = 0 → 1 would have landed the line about
+   6 fine codes off. Fix: the taper is spread over stages 2 to 4 (entry and chain gates growing from
+   0.84 to 2.4 µm towards the exit); the first step is then 81 ps against a mean of 77 ps.
+35. **drv's p/n ratio moves fall − rise by 5 ps for 0.2 µm of nmos** (sizing runs at tt, ss and ff).
+   drv and B1 take the slow edges of b and a at high fine codes, so their switching points decide
+   when those edges count; with drv at 6/3 the falling output edge came 13 to 19 ps late at F = 63,
+   at 6/4 it came 8 to 19 ps early. Fix: drv's p/n, A1's and B1's n and E1 were swept together over
+   the three corners at six codes each; 6/3.3 with A1 = B1 = 4.5/4.5 kept every code within 4 ps.
+
+
+37. **The first rising edge after fine units switch off is slow** (seg bench, tt, 600 MHz: 37 ps at
+   F 63 → 0, 36 ps at C 7, F 63 → C 1, F 0, 15 ps at F 63 → 32). An open unit's plate floats. A
+   unit on b that switches off while b is high keeps its plate at vss; b's next fall pushes the
+   plate about 1.1 V below vss, where the switch conducts with the plate as its source, so that one
+   edge still sees the unit. After it the plate rides between about −0.4 and +0.7 V. Consequence: a
+   hand-over downwards in F (about 18 codes) slows the first rising edge through each segment by
+   about 10 ps once; tracking steps of one code move it by under 3 ps. Fix in the bench: the seg
+   bench runs every code that drops F by more than 4 twice and measures the second period. The
+   circuit is unchanged; a switch on the node side of the unit would keep the plate at the level it
+   was left at, but passes b's high level through an nmos only to vdd − Vt.
+
+38. **The new segment's register misses its window and some of its loads** (retime bench, schematic,
+   tt, ss and ff; codes from the bench's own 17-code line run). The window is T/2 − D after the
+   segment's falling output edge. Three faults, open:
+   - The up hand-over next to lock settles late. tt, 600 MHz, C 0 F 55 → C 1 F 36: sel2 settles
+     93 ps after the next input rise (reg1) and 129 ps after it (reg2…reg4). ss, 400 MHz, C 0 F 55
+     → C 1 F 38: 88 ps. Cause, at ss: the register clock rises 183 ps after n_k falls, leaving a
+     window of 413 ps; after that clock q0 crosses 50 % at 226 ps, sel2 at 419 ps, and sel2 settles
+     at 501 ps (sel1 falls through D1's 0.8 µm nmos, sel2 rises through qb0 and three series pmos).
+   - reg1 never loads at ss, 600 MHz (4 of 4 enabled loads missed): enb falls only 231 ps ahead of
+     the load edge, because en1, retimed on n1 rising, leads a falling-edge load by T/2 less the
+     tap, the dfrbp_2 and the enable inverter. Failure 24 saw a load fail with 270 ps of lead and
+     pass with 355 ps.
+   - reg(k) copies reg(k−1) on an edge only D later, so the copy is a race. It failed whenever the
+     segment ran a code of D up to 232 ps at ff, 321 ps at tt and 455 ps at ss, the 600 MHz lock
+     step at ss (C 0 F 20 → 21) included, and held from 282, 417 and 571 ps. A failed copy can leave
+     C new and F old for a cycle (tt, C 1 F 8 → C 0 F 27, q0 resolving 504 ps after its clock).
+   Done: the second enable flop is clocked on n1 falling, so en1 leads reg1's load edge by a whole
+   period (retime bench, enable run: en ahead of the load edge by 1,249 ps at tt and 1,083 ps at ss,
+   every enabled load taken at tt and ss); drv's ck branch is 2/1 into 8/4 µm, the flops' q driver
+   4.8/2.4 µm, the qb inverters 4.8/2.4 µm, the NOR3 pmos 4 µm (5 µm for C = 0), and E1's select
+   pmos 1 µm. The up hand-over at ss, 400 MHz, then settles 9 ps inside its window. Still open: at
+   tt, 600 MHz the up hand-over one row above lock (C 0 F 55 → C 1 F 36, 7 codes above lock) settles
+   25 ps (reg1, enable run) to 50 ps (walk) after the next input rise; sel2 rises through q0, the
+   qb inverter and three series pmos. The next step is bit 0…2 complements taken from flops of
+   their own (no inverter between flop and select). The copy race of reg(k) is not changed.
+
+## Logic
+
+36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
+   at ss, saved block tables of the first segment, 580 to 600 MHz). At the short end the probe starts
+   at F = 0, so it runs up to 14 codes past the crossing. There n4's falling edge, 4 (D_f − D_r)
+   after half a period, entered the TDC and read +3, +2 after the run of +4, and those readings
+   entered the slope: K̂f came out 30 to 48 % low, and below 0.25 (cal_fail) from 594 MHz. Fix: the
+   probe's points end at the first saturated reading after a kept one (picoskew_seq, and the model
+   with it); K̂f is then within 11 % there. tb_ctrl holds the case with a line model whose output is
+   high 400 ps longer than half a period.

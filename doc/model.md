@@ -57,34 +57,38 @@ so the transfer from the clock period to the line delay is H(z) = G / (1 - (1 - 
 
 ## 2 Sequencer
 
-Every restart enters at step 1. In steps 2 and 3 each new code is held for two updates and only the
-second reading after it is used. Early is e ≤ -1, late is every other reading (a zero too).
+The model's sequencer follows picoskew_seq update for update: the same states, the same word at
+every ck_upd edge, the same K̂f and N̂cs registers, flags and causes (the rules are those of
+picoskew control logic, section 3). Every restart enters at step 1. In steps 2 and 3 each
+new code is held for two updates and only the second reading after it is used. Early is e ≤ -1,
+late is every other reading (a zero too). Outside step 4 the word is loaded as a preset, so its
+fraction is cleared.
 
 The steps run as the following table states.
 
 | step | action | leaves when |
 |---|---|---|
-| 1 reset | C = 0, F = 0, acc cleared, K̂f = 64/128 | after 4 updates |
-| 2 coarse search | C = 0, 1, 2 … with F = 0 | the first late reading after an early one (C* = C), or C = 7 without a stop |
-| 3a first crossing | at C_a = C* - 1 (7 without a stop) from F = 0, the filter without hand-over and with the default K̂f | a zero reading: F1 = F |
-| 3b slope | probes 13 codes F1 - 6 … F1 + 6, shifted inside 0 … 63 | K̂f = least-squares slope of e over F, readings with \|e\| ≤ 3 only |
-| 3c second crossing | at C_a - 1 from F1 + N̂p if F1 + N̂p ≤ 59, else at C_a + 1 from F1 - N̂p if F1 - N̂p ≥ 4, with N̂p = round(8/K̂f) | a zero reading: N̂cs = \|F2 - F1\| |
-| 3c fallback | no pair fits: N̂cs = N̂p | at once, tracking from (C_a, F1) |
-| 4 tracking | the filter with K̂f and N̂cs, from the last crossing found | lock after 16 updates in a row with \|e\| ≤ 1; 16 in a row with \|e\| = 4 restarts at step 1 |
+| 1 reset | C = 0, F = 0, acc cleared, K̂f = 64/128, N̂cs = 16 | after 4 updates |
+| 2 coarse search | C = 0, 1, 2 … with F = 0 | the first late reading after an early one (C* = C, C1 = C* - 1), or C = 7 without a stop (C1 = 7) |
+| 3a first crossing | at C1 from F = 0, F moved toward the crossing by 2\|e\|, by \|e\| from the first change of sign | a zero reading: F1 = F |
+| 3b second crossing | at C1 - 1 from F1 + 16, or at C1 + 1 from F1 - 16 when C1 = 0, both limited to 0 … 63; a side whose search reaches F = 0 late or F = 63 early gives way to the other once | a zero reading: F2 = F, N̂cs = \|F2 - F1\| |
+| 3c probe | the 17 codes s … s + 16, s = Fc - 8 limited to 0 … 47, Fc the crossing farther from the ends of the fine range | readings with \|e\| ≤ 3, up to the first ±4 after one |
+| 3d arithmetic | num and den in 8 updates, K̂f in 1 + 10 + 1, N̂cs = round(8/K̂f) in 10 + 1 more where no pair fitted | K̂f and N̂cs inside their windows |
+| 4 tracking | the filter with K̂f and N̂cs, from (C, Fc) | lock after 16 updates in a row with \|e\| ≤ 1; 16 in a row with \|e\| = 4 restart at step 1 |
 
-The slope is computed in integers as
+With d = F - s, the slope's sums give num = n Σde - Σd Σe and den = n Σd² - (Σd)², and
 
-    Kf_code = floor( (256 (n ΣFe - ΣF Σe) + D) / (2 D) ),   D = n ΣF² - (ΣF)²
+    Kf_code = min( q(128 num + ⌊den/2⌋, den), 255 )        N̂cs = min( q(1024 + ⌊Kf_code/2⌋, Kf_code), 127 )
 
-so it is rounded to the nearest 1/128 with halves up. N̂p uses the chain's designed coarse step of
-2 t_TDC a segment: K̂f counts the whole line, so a coarse step is 8 TDC steps of the line.
+where q is the logic's restoring divider of 10 quotient bits, ⌊a/b⌋ or 1023 when that does not fit.
+1024 is 128 times the whole line's designed coarse step of 8 TDC steps (2 t_TDC a segment).
 
-The sequencer raises cal_fail, and freezes the codes, on any of the following:
-- a crossing search still early at F = 63 or still late at F = 0,
-- no zero reading within 32 held codes of a crossing search,
-- fewer than 5 probe readings with |e| ≤ 3,
-- Kf_code outside 32 … 127 (0.25 … 0.99 TDC step per code),
-- N̂cs outside 8 … 48, the range in which every hand-over lands inside F 8 … 55.
+The sequencer stops with cal_fail, the word held, on any of the following:
+- the first crossing still early at F = 63 or still late at F = 0 (cause 8),
+- fewer than 3 probe readings, or num or den not positive (cause 9),
+- Kf_code outside 32 … 127, 0.25 … 0.99 TDC step per code (cause 9),
+- N̂cs outside 8 … 40 (cause 10),
+- no zero reading within 24 readings of a crossing search (cause 11).
 
 ## 3 Figures
 
@@ -107,10 +111,41 @@ number of clock frequencies that used the N̂cs fallback.
 - A word acts on the line from the update after it is set; the timing of the load within the
   update is not modelled.
 - n0's duty cycle comes from the line block run, whose clock is 250 MHz.
-- The clock watch, hold, bypass and override are not modelled, nor is the measurement of N̂cs at the
-  first upward hand-over after the fallback.
+- The clock watch, the registers, hold, bypass and override are not modelled. A restart ordered by
+  the clock watch or the registers enters the model as an input.
 - With n0 high for half a period, a line of 3T/2 puts n4's falling edge on ref's edge and reads
   zero. The point is unstable, because the falling edge's reading has the opposite slope, but the
   zero bin holds it: a loop stepped onto it (for example locked at 400 MHz and resumed at 600 MHz)
   stays there with locked high. The restart on a clock count that moves by more than 15 % keeps the
   logic off it.
+
+## 5 Logic bench
+
+The logic bench (`benches/logic/run.py`, `make logic`) runs picoskew_ctrl in Icarus under cocotb,
+with pclk at 100 MHz. At every ck_upd edge the model's line and TDC turn the logic's word into the
+next reading, and the model's sequencer, fed the same reading and the logic's restart requests,
+must give the same word, state, lock and failure flags, cause, K̂f and N̂cs. An update that differs
+fails its case. The line and TDC of each corner are read from model/params/CORNER.txt, which
+`make logic-params` writes from the model bench's block runs at tt, ss and ff. Every case is
+limited by a count of updates.
+
+The cases are listed below.
+
+| case | corners | passes when |
+|---|---|---|
+| cold start at 400, 500, 600 MHz | tt, ss, ff | lock within 400 updates at 1 ± 0.05 T with \|K̂f/K - 1\| ≤ 15 %, and the locked output follows |
+| 400 … 600 MHz in 2 MHz steps | tt, ss, ff | as a cold start |
+| 4 D(C, 0) = T for every C inside the band | tt, ss, ff | as a cold start |
+| 500 → 550 and 550 → 500 MHz after the first judged window | tt, ss, ff | no restart or loss, \|e\| ≤ 1 from at most 30 updates after the step, locked output high two windows later |
+| 600 → 400 MHz before a window is judged | tt, ss, ff | lock kept at one period, or one loss of lock, step 1 and lock again at one period |
+| 16 readings of -4 in lock | tt, ss, ff | one loss of lock (cause 1), step 1, lock again at one period |
+| ck_upd at 50, 62.5, 75 MHz | tt | no cal_fail, locked output high after two windows |
+| ck_upd at 0, 45, 80, 125 MHz | tt | cal_fail set, locked output low after two windows |
+| ck_upd stopped 2 µs inside a window | tt | no cal_fail or restart, locked output low while stopped and high a window after the return |
+| a line half as long as the corner's, 400 MHz | tt, ss, ff | cal_fail, locked output low |
+
+The bench prints one line a case and then `failures` (failed cases) and `reset_unknown_outputs`
+(output bits X or Z with rst_n and presetn asserted and every input driven). It exits non-zero only
+when it can't run: cocotb or Icarus missing, a compile error, or a simulation that stops before
+every case has reported.
+

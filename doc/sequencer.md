@@ -5,7 +5,7 @@ watches the update clock. It runs in two clock domains: the sequencer and the tr
 ck_upd (reset rst_n, asynchronous), the APB registers (doc/registers.md) and the clock watch's
 judgement on pclk (reset presetn). It is synthesisable SystemVerilog, one module a file in rtl/.
 Rules marked [case n] answer the cases of the second review of the plan (doc/design_review.rst);
-the other tags name findings of the plan's design review (doc/review.md). The logic consists of the
+the other tags name findings of the plan's design review (doc/design_review.rst). The logic consists of the
 modules below.
 
 | module | domain | function |
@@ -75,7 +75,9 @@ code and tdc paths as multicycle paths that end at those edges.
    the other one; when neither side has its crossing inside, no pair fits. N̂cs = |F2 − F1|.
 3. Probe. The crossing farther from the ends of the fine range (F1 or F2) is the centre Fc. The
    probe holds the 17 codes s … s + 16, s = Fc − 8 limited to 0 … 47, in rising order, and keeps the
-   readings inside the TDC's linear range (−3 … +3). K̂f is their least-squares slope of e over F.
+   readings inside the TDC's linear range (−3 … +3) up to the first saturated reading (±4) after a
+   kept one. The codes beyond that reading can bring the line's falling edge into the TDC, whose
+   readings have the opposite slope. K̂f is the least-squares slope of the kept readings over F.
 4. Arithmetic. num and den of the slope are formed in 8 updates and divided in 10 (section 6).
    Where no pair fitted (lock at C = 0 with F1 < N_cs, the short end), N̂cs = 8/K̂f in 10 more
    updates, from the chain's designed ratio Δc/t_TDC = 2 and K̂f counted over four segments, and
