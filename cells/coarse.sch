@@ -751,13 +751,13 @@ C {lab_pin.sym} 9620 1370 0 0 {name=l573 lab=B8_m}
 C {lab_pin.sym} 9580 1400 0 0 {name=l574 lab=vdd}
 C {lab_pin.sym} 9620 1430 0 0 {name=l575 lab=vss}
 C {lab_pin.sym} 9620 1400 0 0 {name=l576 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=Idap l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=Idap l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 30 0 0 {name=l577 lab=dum}
 C {lab_pin.sym} -420 0 0 0 {name=l578 lab=a}
 C {lab_pin.sym} -380 -30 0 0 {name=l579 lab=vdd}
 C {lab_pin.sym} -380 0 0 0 {name=l580 lab=vdd}
-T {Idap: dummy on a, matches drv's ck input on b (a: B1 9 + 3 um, b: drv 9.4 + 3 um)} -360 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=Idan l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Idap: dummy on a, matches drv's ck input on b (a: B1 9 + 1.5 um, b: drv 9.4 + 1.5 um)} -360 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=Idan l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 70 0 0 {name=l581 lab=dum}
 C {lab_pin.sym} -420 100 0 0 {name=l582 lab=a}
 C {lab_pin.sym} -380 130 0 0 {name=l583 lab=vss}

@@ -21,24 +21,24 @@ C {lab_pin.sym} 20 70 0 0 {name=l5 lab=out}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Dc1p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Dc1p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l9 lab=ckx}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l12 lab=vdd}
-T {Dc1p: ck branch, first stage; a dummy of its size sits on a} 340 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Dc1n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Dc1p: ck branch, first stage; small because b and a (its dummy) carry it: 2/1 cost 6 ps of D(0,0) at ss} 340 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Dc1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l13 lab=ckx}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=in}
 C {lab_pin.sym} 320 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Dc2p l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Dc2p l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l17 lab=ck}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=ckx}
 C {lab_pin.sym} 620 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l20 lab=vdd}
 T {Dc2p: ck: 20 flops (1.3 um each), fine's ckb inverter (15 um) and 20 fF of route; two stages from b, so ck rises at the segment's falling output edge. Its delay comes off the select window} 640 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Dc2n l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Dc2n l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l21 lab=ck}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=ckx}
 C {lab_pin.sym} 620 130 0 0 {name=l23 lab=vss}

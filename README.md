@@ -8,7 +8,8 @@ one NAND stage a step measures the line's output against the next clock edge as 
 forms the error arithmetically, with a zero bin one TDC step wide, and normalises it by a digital
 estimate of the line's gain, as in the all-digital phase-domain synthesizer (Staszewski et al.,
 ISSCC 2004). It is delivered as circuits (xschem schematics and SPICE), synthesisable
-SystemVerilog, and, later, a sampled loop model and a datasheet.
+SystemVerilog (picoskew_ctrl: start-up sequencer, tracking filter, clock watch and APB registers), a
+sampled loop model, and, later, a datasheet.
 
 ## Block diagram
 
@@ -18,15 +19,15 @@ SystemVerilog, and, later, a sampled loop model and a datasheet.
                  tap─taper─clk0  tap─taper─clk90 tap─dummy  tap─dummy   tap─[tdc chain]─┐
                  tap─ref─────────────────────────────────────────────────────► [tdc] ─┴─► tdc[7:0]
                           └─ ckr ─► [div8] ─► ck_upd, s[2:0] (load enables)
- word[19:0] ─► reg1 @n1 (once in 8 edges) ─► reg2 @n2 ─► reg3 @n3 ─► reg4 @n4      [picoskew_track]
+ word[19:0] ─► reg1 @n1 (once in 8 edges) ─► reg2 @n2 ─► reg3 @n3 ─► reg4 @n4      [picoskew_ctrl]
  segment = coarse (8 NAND-tapped stages entered from the input node, one-level select decode)
          → fine (63 switched cap_cmim steps, half on each coarse exit node a and b; 20 retiming flops)
          → drv (out to the next node; ck loads the segment's own register on its falling edge)
 ```
 
-Ports, the code word and the retiming and read-out timing are in doc/blocks.md; the plan's reasons
-in the specification's architecture; the parts not built yet in doc/sequencer.md and
-signoff/pending.
+Ports, the code word and the retiming and read-out timing are in doc/blocks.md; the logic in
+doc/sequencer.md and doc/registers.md; the model in doc/model.md; the plan's reasons in the
+specification's architecture; what is not built yet in signoff/pending.
 
 ## Results
 
@@ -114,8 +115,8 @@ The rx bench loads rx with a 2/4 µm inverter, the first drv's input; the second
 ## Using it
 
 Tools the project needs, all on this machine's image: `signoff` (the sign-off command), ngspice 45
-with d_cosim, xschem, Icarus Verilog, Yosys, Python 3 with numpy and pytest, and the IHP SG13G2 kit
-under $PDK_ROOT.
+with d_cosim, xschem, Icarus Verilog, Yosys, Python 3, and the IHP SG13G2 kit under $PDK_ROOT; the
+Python packages numpy, scipy, pytest and cocotb come from PyPI (`.ci/run` installs them).
 
 On a fresh machine:
 
@@ -127,9 +128,10 @@ sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIG
 that everything that failed is listed in signoff/pending with its reason.
 
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
-The sign-off runs the benches that its rows read (seg and loop); retime, tdc, div8, rx and taper
-are design benches, run with `signoff sim`, whose figures are quoted here and in doc/design_review.rst with
-their runs. `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
+The sign-off runs the benches that its rows read (seg, line, model, logic and loop); retime, tdc,
+div8, rx and taper are design benches, run with `signoff sim`, whose figures are quoted here and in
+doc/design_review.rst with their runs. `make logic-params` remakes the logic bench's corner files from
+the model bench's block runs. `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
 the named cells, and such figures are printed as behav_… and sign nothing.
@@ -139,8 +141,9 @@ the named cells, and such figures are printed as behav_… and sign nothing.
 | folder | what |
 |---|---|
 | cells/ | leaf cells (xschem .sch) and the SPICE levels above them (segment, tdc, dll_core) |
-| rtl/ | the tracking filter in SystemVerilog |
-| benches/ | ngspice benches; benches/loop/ the loop bench (block runs, the fitted line model, the settling run, the transistor starts, the Icarus replay); benches/behav/ behavioural models for design runs, never in a signed figure |
-| tests/ | pytest tests of the measurements, the filter's Icarus bench; tests/cases/ inputs the project wrote |
+| rtl/ | the logic in SystemVerilog: picoskew_ctrl (top), the sequencer, the tracking filter, the clock watch, the APB registers and their clock-domain crossings |
+| model/ | the sampled loop model (numpy, scipy) and model/params/, the logic bench's line and TDC of each corner (written by `make logic-params`) |
+| benches/ | the seg, line and retime benches and the block decks; benches/loop/ the loop bench (block runs, the fitted line model, the settling run, the transistor starts, the Icarus replay); benches/model/ the model bench; benches/logic/ the logic bench (cocotb); benches/behav/ behavioural models for design runs, never in a signed figure |
+| tests/ | pytest tests of the measurements, the model and the logic bench; tests/logic/ the logic's Icarus benches (make rtl-test); tests/cases/ inputs the project wrote |
 | signoff/ | the configuration, the locked limits (an equal copy), signoff/pending |
 | doc/ | blocks.md (ports and timing), failures.md, design_review.rst (the review findings and what covers them), sequencer.md, registers.md, model.md, attempts/ |

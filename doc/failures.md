@@ -162,7 +162,11 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    which the other chain stages never see, so that one step carried the taper. The tracking filter
    hands over by one N̂cs for every step, so the step at C = 0 → 1 would have landed the line about
    6 fine codes off. Fix: the taper is spread over stages 2 to 4 (entry and chain gates growing from
-   0.84 to 2.4 µm towards the exit); the first step is then 81 ps against a mean of 77 ps.
+   0.84 to 2.4 µm towards the exit); the first step was then 81 ps against a mean of 77 ps in the
+   sizing runs. With E1 at 3.4 µm, the decoders and the route on the input node, the seg bench at
+   tt measured steps of 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps: the first two are still
+   18 % and 8 % long, so a hand-over between C = 0 and 1 with one N̂cs lands about 3 fine codes off
+   (not retuned).
 35. **drv's p/n ratio moves fall − rise by 5 ps for 0.2 µm of nmos** (sizing runs at tt, ss and ff).
    drv and B1 take the slow edges of b and a at high fine codes, so their switching points decide
    when those edges count; with drv at 6/3 the falling output edge came 13 to 19 ps late at F = 63,
@@ -199,13 +203,17 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
      C new and F old for a cycle (tt, C 1 F 8 → C 0 F 27, q0 resolving 504 ps after its clock).
    Done: the second enable flop is clocked on n1 falling, so en1 leads reg1's load edge by a whole
    period (retime bench, enable run: en ahead of the load edge by 1,249 ps at tt and 1,083 ps at ss,
-   every enabled load taken at tt and ss); drv's ck branch is 2/1 into 8/4 µm, the flops' q driver
-   4.8/2.4 µm, the qb inverters 4.8/2.4 µm, the NOR3 pmos 4 µm (5 µm for C = 0), and E1's select
-   pmos 1 µm. The up hand-over at ss, 400 MHz, then settles 9 ps inside its window. Still open: at
-   tt, 600 MHz the up hand-over one row above lock (C 0 F 55 → C 1 F 36, 7 codes above lock) settles
-   25 ps (reg1, enable run) to 50 ps (walk) after the next input rise; sel2 rises through q0, the
-   qb inverter and three series pmos. The next step is bit 0…2 complements taken from flops of
-   their own (no inverter between flop and select). The copy race of reg(k) is not changed.
+   every enabled load taken at tt and ss); the flops' q driver is 4.8/2.4 µm, the qb inverters
+   4.8/2.4 µm, the NOR3 pmos 4 µm (5 µm for C = 0), and E1's select pmos 1 µm. With drv's ck branch
+   at 2/1 into 8/4 µm as well, the up hand-over at ss, 400 MHz settled 9 ps inside its window, but
+   that branch and its dummy on a cost 6 ps of D(0,0) at ss and margin_short fell to 9.9 % (seg
+   bench), so the branch went back to 1/0.5 into 6/3 µm and the window at ss, 400 MHz is short
+   again (not rerun). Still open: at tt, 600 MHz the up hand-over one row above lock (C 0 F 55 →
+   C 1 F 36, 7 codes above lock) settled 25 ps (reg1, enable run) to 50 ps (walk) after the next
+   input rise; sel2 rises through q0, the qb inverter and three series pmos. The next step is bit
+   0…2 complements taken from flops of their own (no inverter between flop and select). The copy
+   race of reg(k) is not changed, and the loop bench sees it at ss, 600 MHz, where reg4 missed
+   words in the starts above lock and at the hand-over.
 
 ## Logic
 
