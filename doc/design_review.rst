@@ -21,11 +21,10 @@ Every figure names its bench and corner. Circuit figures are from schematic runs
 drawn yet. make rtl-test runs the logic's Icarus benches and its Yosys synthesis (tb_track 142
 passed, tb_ctrl 3,171 passed, synthesis of picoskew_ctrl to 4,623 cells with no latch, tb_gl 7
 passed with 0 mismatches in 12,880 comparisons against the RTL, in all 3,321 passed and 0 failed,
-reset_unknown_outputs = 0). The logic bench runs picoskew_ctrl against the loop model in 344 cases
+reset_unknown_outputs = 0). The logic bench runs picoskew_ctrl against the loop model in 343 cases
 at tt, ss and ff (failures = 0, reset_unknown_outputs = 0). Its line and TDC tables come from the
-model bench's block runs on the segment before the fine load was split (schematic). A row marked
-pending names its entry in the sign-off's pending list (signoff/pending). Where a result cell names
-only a bench, its corners and its figures, the run on the present segment has not reported yet.
+model bench's block runs of the sign-off run on the final segment (schematic). A row marked pending
+names its entry in the sign-off's pending list (signoff/pending).
 
 2 Findings
 ----------
@@ -51,7 +50,9 @@ The findings are listed below with their failing case, severity, fix and the run
        segment at C = 7, F = 63 swallowing the high pulse (R1, Design failures 26), which the split
        fine load removes. The short transistor starts from every flop at 1 and at 0 [R6] are pending
        under ``o1_start``.
-     - line bench at tt, ss and ff, 600 MHz: runts_c7_f63
+     - line bench, 600 MHz, four segments at C = 7, F = 63: runts_c7_f63 0 at tt, ss and ff
+       (sign-off run, schematic). This covers the stop at C = 7, F = 63 only, and the starts from
+       every flop at 1 and at 0 stay pending under ``o1_start``.
    * - O2 Gain estimate runs off the fine range
      - With the search at F = 16 and 31 fine codes, the probe and the second crossing leave the fine
        range in about 30 % of the 400 to 600 MHz band, so K̂f comes out up to 37 % low (bandwidth
@@ -63,10 +64,11 @@ The findings are listed below with their failing case, severity, fix and the run
        kept one (Design failures 36). The hand-over thresholds are F < 8 and F > 55 (picoskew
        control logic, section 3.4). The overlap is a seg bench figure (B2).
      - Logic bench at tt, ss and ff, 400 to 600 MHz in 2 MHz steps with the cold starts and the
-       exact crossings: 321 lock cases, 0 failed, no cal_fail, line 0.987 to 1.014 T, worst \|K̂f/K
-       − 1\| 4.9 % (tt), 10.8 % (ss), 4.9 % (ff). N̂cs was derived at the short end in 52 of the 101
-       ss sweep cases. tb_ctrl: 606 cold starts on six line models, K̂f within 15 % in every one
-       (worst 7.7 %). model bench at tt, ss and ff: bandwidth_mhz
+       exact crossings: 320 lock cases, 0 failed, no cal_fail, line 0.984 to 1.014 T, worst \|K̂f/K
+       − 1\| 3.6 % (tt), 6.2 % (ss), 4.3 % (ff). N̂cs was derived at the short end in none of them.
+       tb_ctrl: 606 cold starts on six line models, K̂f within 15 % in every one (worst 7.7 %).
+       Model bench, 400 to 600 MHz: bandwidth_mhz tt 3.50, ss 3.59, ff 3.48 (sign-off run,
+       schematic).
    * - O3 Unequal node loads
      - n1 to n3 drive the next segment's input and n4 only the TDC tap, so segment 4 is faster by 65
        to 100 ps and segment 1 differs from a quarter of the line by 16 to 25 ps, which breaks
@@ -77,20 +79,25 @@ The findings are listed below with their failing case, severity, fix and the run
        a node is the next segment's entry NANDs. One difference remains, because drv0 takes rx's
        sharp edge where a segment's drv takes the exit node b (Design failures 31). The mismatch
        bench, which shows the systematic part without the loop, is pending under ``mismatch``.
-     - loop bench at tt, ss and ff, 400 and 600 MHz: hold_seg1_less_quarter_line_ps
+     - loop bench, start in lock, 400 and 600 MHz: hold_seg1_less_quarter_line_ps tt −3.8 and −4.0
+       ps, ss −5.8 and −0.9 ps, ff −3.7 and −3.3 ps (sign-off run, schematic)
    * - O4 Untimed code bus, TDC read on its edge
      - At ss, 600 MHz the word leaves the logic 1.05 to 1.35 ns after ck_upd and lands on reg1's
        load edge, so reg1 catches a mixed word (a jump of 16 fine codes copied down the chain), and
        the TDC is read with 0.3 ns of margin.
      - high (the DJ row)
      - reg1 loads once in eight n1 edges. Its enable is (c = 6) from div8, taken on n1's falling
-       edge and again on its rising edge, four cycles after the word moved. Every register loads on
-       its segment's falling output edge [R9]. The TDC's output register loads at ckr edge 7 (en_tdc
-       = (c = 2)). The flow is to constrain both paths as multicycle paths (pending under ``flow``).
-       The sweep of the word's launch delay over a period is not built.
-     - retime bench at tt, ss and ff, 600 MHz: loads_missed, loads_spurious, margin_enable_ps; loop
-       bench at tt, ss and ff, 400 and 600 MHz: hold_register_errors, off_register_errors,
-       handover_register_errors
+       edge and again on the next falling edge, four cycles after the word moved. Every register
+       loads on its segment's falling output edge [R9]. The TDC's output register loads at ckr edge
+       7 (en_tdc = (c = 2)). The flow is to constrain both paths as multicycle paths (pending under
+       ``flow``). The sweep of the word's launch delay over a period is not built.
+     - retime bench, 600 MHz: loads_missed 3 of 15 (tt) and 3 of 9 (ss), all in the walk where
+       reg(k)'s copy races (Design failures 38), loads_spurious 0; enable run: every enabled load
+       taken, margin_enable_ps −25.0 (tt) and −416.7 (ss) at the up hand-over from C 0, F 55 (design
+       runs with drv's ck branch at 2/1 into 8/4 µm, not rerun on the final cells, ff not run,
+       schematic). Loop bench, every start: hold, off and handover_register_errors 0 at tt, ss and
+       ff, 400 and 600 MHz, except 2, 3 and 2 at ss, 600 MHz, where reg3 and reg4 missed words
+       (sign-off run, schematic)
    * - O5 A 500 to 550 MHz step trips loss of lock
      - At ff the line must shorten by 182 ps, 13 TDC steps, so the TDC saturates at e = 4 for about
        10 updates and loss of lock after 8 fires. The restart then ends in cal_fail or at two
@@ -99,7 +106,7 @@ The findings are listed below with their failing case, severity, fix and the run
      - t_TDC ≈ Δc/2 widens the TDC's linear range to ±4 t_TDC (B2). Loss of lock needs 16 saturated
        updates in a row (LOCK_CFG.loss_run), in the logic and in the model alike.
      - Logic bench at tt, ss and ff, 500 to 550 and 550 to 500 MHz: no restart, COUNTS.losses
-       unchanged, \|e\| ≤ 1 from 5 to 9 updates after the step (30 allowed). tb_ctrl: 15 saturated
+       unchanged, \|e\| ≤ 1 from 4 to 9 updates after the step (30 allowed). tb_ctrl: 15 saturated
        readings keep lock, and the 16th restarts at step 1 with cause 1. The agree bench at ff is
        pending under ``agree``.
    * - L1 Restart at the current code
@@ -112,8 +119,8 @@ The findings are listed below with their failing case, severity, fix and the run
        CTRL.restart and the retry, and leaving override or bypass once the modes are built.
      - tb_ctrl: every restart in the bench entered step 1 with the reset word (0 bad). Logic bench
        at tt, ss and ff: 16 readings of −4 in lock and a step from 600 to 400 MHz each restart at
-       step 1 and lock again at 0.997 to 1.013 T, except at ss, where the 600 to 400 MHz step is
-       tracked without a loss (1.000 T). The cases in hold, override and bypass are pending under
+       step 1 and lock again at 0.992 to 1.001 T, except at ss, where the 600 to 400 MHz step is
+       tracked without a loss (0.997 T). The cases in hold, override and bypass are pending under
        ``modes``.
    * - L2 Zero reading at the crossing
      - With the line at C* − 1 within half a TDC step of T, the readings −4, 0, +4 give no early
@@ -122,7 +129,7 @@ The findings are listed below with their failing case, severity, fix and the run
      - A reading is early when e ≤ −1 and late when e ≥ 0, and the search stops at the first late
        reading after an early one (picoskew control logic, section 3.2).
      - Logic bench at tt, ss and ff: 4 D(C, 0) = T exactly for every C inside the band (3 cases at
-       tt, 2 at ss, 4 at ff) locks at 0.993 to 1.003 T, and the 303 sweep cases lock at one period.
+       tt, 2 at ss, 3 at ff) locks at 0.990 to 1.011 T, and the 303 sweep cases lock at one period.
        The sweep is in 2 MHz steps, not the 1 MHz the finding asked for. tb_ctrl: 4 D(3, 0) = T
        stops the search at C* = 3.
    * - L3 Clock watch aliasing
@@ -159,7 +166,11 @@ The findings are listed below with their failing case, severity, fix and the run
        3 bits into a one-level NOR3, F as 2 binary bits and a 15-bit thermometer sent pre-decoded).
        Since R9 the window starts at the segment's falling output edge and lasts T/2 − D, which is
        T/4 in lock.
-     - retime bench at tt, ss and ff, 400 and 600 MHz: clock_to_q_ps, settle_ps, margin_ps, runts
+     - retime bench: clock_to_q_ps tt 584, ss 245.2; settle_ps tt 796.3, ss 473.8; margin600_ps tt
+       −355 (a copy that left C new and F old), ss −41.0; margin400_ps tt 115.5, ss 9.1; runts tt 1,
+       ss 2, all at 600 MHz (design runs with drv's ck branch at 2/1 into 8/4 µm, not rerun on the
+       final cells, ff not run, schematic). Line and loop benches: no runt at tt, ss or ff (sign-off
+       run, schematic).
    * - B2 Coarse step, TDC step and overlap
      - Δc of two NAND2 against a bare-inverter t_TDC gives Δc/t_TDC of 4.4 to 5.1, and 31 fine codes
        then give an overlap of 1.2 to 1.4 against 2, so step 3 raises cal_fail in 30 to 40 % of
@@ -169,8 +180,11 @@ The findings are listed below with their failing case, severity, fix and the run
        amplifier input 0.8 µm), so t_TDC ≈ Δc/2, and 63 fine codes give K = 4Δf/t_TDC of about 0.4
        to 0.6. Δc is measured on the real coarse cell (Design failures 10 and 20). The cost is a
        zero bin of about ±t_TDC/8, which puts the 10 ps stretch at risk at ss.
-     - tdc bench at tt, ss and ff: dc_ps, t_tdc_ps, dc_over_ttdc; seg bench at tt, ss and ff: df_ps,
-       fine_overlap
+     - seg bench: df_ps tt 4.54, ss 7.06, ff 2.89; fine_overlap tt 3.08, ss 3.46, ff 2.62; dc_ps tt
+       79.5, ss 111.7, ff 58.3 against t_TDC tt 40.8, ss 57.4, ff 30.0 ps from the model bench's TDC
+       run, so Δc/t_TDC is 1.94 to 1.95 (sign-off run, schematic). The tdc bench was not run. At tt
+       the seven coarse steps are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg, design run of
+       the final circuit, schematic), the first two long (Design failures 34).
    * - B3 Short end of the range at ss
      - Both ends of the band need D(0,0) ≤ 335 ps and a span of at least 810 ps at ss, while 24 to
        32 stages with their code margin, minimum path and centred fine code need 750 to 860 ps
@@ -179,14 +193,17 @@ The findings are listed below with their failing case, severity, fix and the run
      - Nc = 8, with the code margins counted on the joint code J = C·N_cs + F that the loop walks.
        The shortest path has four stages [R2], and D(0,0) must be at most 190 ps at tt and 270 ps at
        ss [R13], including the supply filter's drop if one is added [B5].
-     - seg bench at tt, ss and ff: d00_ps, margin_short_pct, margin_long_pct, lock400_c, lock400_f,
-       lock600_c, lock600_f
+     - seg bench (sign-off run, schematic): d00_ps tt 192.9 (2.9 ps over the 190 ps aim), ss 269.7,
+       ff 141.3; margin_short tt 24.6 %, ss 10.6 %, ff 45.7 %; margin_long tt 49.4 %, ss 72.2 %, ff
+       18.1 %; lock at 400 MHz tt C 5 F 6, ss C 3 F 1, ff C 7 F 26, at 600 MHz tt C 2 F 11, ss
+       C 1 F 3, ff C 4 F 13
    * - B4 = O3
      - The n4 load mismatch counted against static error at ss gives 14 + 3.75 + 5 + 3 ≈ 26 ps
        against 20 ps.
      - high
      - As O3.
-     - loop bench at ss, 400 and 600 MHz: static_error_ps
+     - loop bench, start in lock: static_error_ps 8.1 ps at ss, 400 MHz and 6.8 ps at ss, 600 MHz,
+       1.5 to 8.1 ps over tt, ss and ff (sign-off run, schematic)
    * - B5 Supply ripple at ss
      - A NAND line moves 1.8 to 1.9 % per % of supply at slow, 125 °C, so 20 mV pp of ripple gives
        about 20 ps pp at 400 MHz against a limit of 20 ps.
@@ -232,15 +249,15 @@ The findings are listed below with their failing case, severity, fix and the run
      - K̂f is the least-squares slope over up to 17 probe codes, and g is chosen so that the
        bandwidth stays at most 4 MHz with K̂f 15 % low.
      - tb_ctrl: K̂f within 15 % in 606 of 606 cold starts (worst 7.7 %). Logic bench at tt, ss and
-       ff: worst 10.8 % (ss). No run forces K̂f 15 % low. model bench at tt, ss and ff:
-       bandwidth_mhz
+       ff: worst 6.2 % (ss). No run forces K̂f 15 % low. Model bench, 400 to 600 MHz: bandwidth_mhz
+       tt 3.50, ss 3.59, ff 3.48 (sign-off run, schematic)
    * - Search at a middle fine code
      - Found while fixing O2: a search at a middle fine code starts above T at ss, 600 MHz and can
        climb to 2T.
      - high
      - The search runs at F = 0, the shortest delay, and every restart loads C = 0, F = 0.
      - tb_ctrl: the 600 MHz search passes C = 0, which reads late, and stops at C* = 3. Logic bench
-       at ss, 600 MHz: lock at C 0, F 2, 1.003 T.
+       at ss, 600 MHz: lock at C 0, F 20, 0.987 T.
    * - Case 1 TDC reading of the previous code
      - An early load edge of the TDC's output register hands the logic the reading of the code
        before the last, so the coarse search stops a step too far and the gain estimate at C* − 1
@@ -250,7 +267,7 @@ The findings are listed below with their failing case, severity, fix and the run
        updates and use only the second reading, in the logic and in the model.
      - tb_ctrl: every code in steps 2 and 3 held for two updates (0 violations), and readings one
        more update late still stop the search at C* − 1. Logic bench: RTL and model agree at every
-       update of 344 cases.
+       update of 343 cases.
    * - Case 2 Clock change during hold
      - Locked at 400 MHz and resumed at 600 MHz from the held codes, the line lies beyond 3T/2,
        reads early and walks to 2T, where the lock rule is met with clk90 at 180 degrees.
@@ -281,8 +298,9 @@ The findings are listed below with their failing case, severity, fix and the run
        (Design failures 33 to 35). The project's rows ask for rise − fall ≤ 10 ps at every code
        (rise_fall), ≤ 5 ps at the lock codes (rise_fall_lock) and no runt through four segments at
        600 MHz (line_runts).
-     - seg bench at tt, ss and ff: rise_fall_ps, rise_fall_lock_ps; line bench at tt, ss and ff, 600
-       MHz: runts
+     - seg bench: rise_fall_ps tt 3.6, ss 5.2, ff 4.0; rise_fall_lock_ps tt 2.0, ss 4.3, ff 1.8
+       (sign-off run, schematic). Line bench, 600 MHz: runts 0 at tt, ss and ff (sign-off run,
+       schematic).
    * - R2 Shortest path too slow at ss
      - D(0,0) = 397 ps at ss against 417 ps for 600 MHz gives margin_short 1.6 %, and the drawn fine
        cell will add wire capacitance to its nodes.
@@ -290,7 +308,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - Four stages at C = 0 (the entry NAND E1 on the node, A1, B1 and drv) and no input buffer,
        with D(0,0) at most 190 ps at tt [R13]. The run with the extracted fine cell is pending under
        ``fine_layout``.
-     - seg bench at tt, ss and ff: d00_ps, span_ps, margin_short_pct, margin_long_pct
+     - seg bench (sign-off run, schematic): d00_ps tt 192.9 (2.9 ps over the 190 ps aim), ss 269.7,
+       ff 141.3; span_ps tt 841.6, ss 1,226, ff 589.9; margin_short tt 24.6 %, ss 10.6 %, ff 45.7 %;
+       margin_long tt 49.4 %, ss 72.2 %, ff 18.1 %
    * - R3 Lock run longer than a corner's check
      - A transistor lock run takes 45 to 80 minutes. Six loop runs on eight cores took 80 minutes of
        CI and four gave no figure, and on a 2-core machine CI passes its 120-minute limit.
@@ -299,7 +319,11 @@ The findings are listed below with their failing case, severity, fix and the run
        bench's own block runs, then three short starts of the whole core on transistors, each figure
        naming its run. The full lock run at tt stays a make target (loop-full), not run with the
        present circuits (pending under ``loop_full``). CI is held to 45 minutes on 8 cores [R12].
-     - loop bench at tt, ss and ff, 400 and 600 MHz; CI's closing note: wall time and core-minutes
+     - loop bench at tt, ss and ff, 400 and 600 MHz: every run gave its figures in 23 to 32 minutes
+       wall, and every settling run locked (sign-off run, 8 cores, schematic). locked = 0 in all
+       six, because one or two TDC readings a run lay more than a step from n4 − n0 (Design failures
+       31). CI's closing note: wall time and core-minutes. The sign-off run took 37.8 minutes wall
+       and 275 core-minutes on 8 cores.
    * - R4 Co-simulation messages
      - ngspice rejects a time point after the Icarus shim has advanced and the shim prints "time
        reversal". Every run with such a line failed, and whether a word was wrong was never checked.
@@ -307,9 +331,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - The reversals are counted as a figure, and every run's recorded readings are replayed through
        the RTL in Icarus alone, where a word that differs bit for bit fails the run (Design failures
        25). The replay's own test alters one word of a recorded run, which must fail.
-     - loop bench at tt, ss and ff, 400 and 600 MHz: cosim_reversals, settle_replay_differ,
-       hold_replay_differ, off_replay_differ, handover_replay_differ; make unit:
-       tests/test_replay.py
+     - loop bench at tt, ss and ff, 400 and 600 MHz: cosim_reversals 141 to 1,786 a run, all in the
+       settling runs; settle, hold, off and handover_replay_differ 0 in every run (sign-off run,
+       schematic). make unit: tests/test_replay.py
    * - R5 Enable inverter unseen by the retime bench
      - The retime bench held the load enable at 1, so the 0.5/0.3 µm inverter on 40 gates (about 400
        ps) that left reg1's hold gate on at the capture edge went unseen, and reg1 kept its old word
@@ -318,7 +342,10 @@ The findings are listed below with their failing case, severity, fix and the run
      - The enable inverter is 4/2 µm with its route estimated, the enable flop is sg13g2_dfrbp_2,
        and the enable is taken twice so that it moves a whole period ahead of the capture edge
        (Design failures 24). The retime bench pulses en as dll_core does.
-     - retime bench at tt, ss and ff, 600 MHz: loads_missed, loads_spurious, en_setup_ps, en_hold_ps
+     - retime bench, 600 MHz, enable run: loads_missed 0 and loads_spurious 0 at tt and ss,
+       en_setup_ps tt 1,249, ss 1,083, en_hold_ps tt 279.8, ss 393.6 (design runs with drv's ck
+       branch at 2/1 into 8/4 µm, not rerun on the final cells, ff not run, schematic). With en1
+       taken on n1 rising, reg1 missed 4 of 4 enabled loads at ss (en_setup_ps 182.3).
    * - R6 The O1 run tested the wrong thing
      - Every flop at 1 is C = 7, F = 63 in all four segments, a line of about 2.3 T at 600 MHz that
        tracking alone walks only to 2T or 3T, so "it locks" could neither pass nor fail O1.
@@ -327,14 +354,19 @@ The findings are listed below with their failing case, severity, fix and the run
        sending its reset word, in which every register must hold it within a few updates and n1 to
        n4 must toggle every cycle. Search and lock from there belong to the model and logic benches.
        The runs are pending under ``o1_start``.
-     - line bench at tt, ss and ff, 600 MHz: runts_c7_f63
+     - line bench, 600 MHz, four segments at C = 7, F = 63: runts_c7_f63 0 at tt, ss and ff
+       (sign-off run, schematic), which stands in for O1 only in part. The starts stay pending under
+       ``o1_start``.
    * - R7 Retiming judged at a code the loop doesn't visit
      - At ss, 600 MHz the bench loaded the tt lock code (C = 1, F = 16), where D = 614 ps, and
        reported −300 ps of margin and 2 runts, where the ss lock code near C = 0 leaves T/4.
      - medium (a false result hides the real margin)
      - The retime bench takes each corner's own lock codes for 400 and 600 MHz, and the longest code
        that tracking reaches near them, from a short line run, and judges the window there.
-     - retime bench at tt, ss and ff, 400 and 600 MHz: margin400_ps, margin600_ps, runts
+     - retime bench at each corner's own codes: tt, lock C 0 F 48 (600 MHz) and C 2 F 55 (400 MHz),
+       margin600_ps −355, margin400_ps 115.5, runts 1; ss, lock C 0 F 20 and C 0 F 49, margin600_ps
+       −41.0, margin400_ps 9.1, runts 2 (design runs with drv's ck branch at 2/1 into 8/4 µm, not
+       rerun on the final cells, ff not run, schematic)
    * - R8 Typed gains and start words
      - K̂f, N̂cs and the lock words were typed from old seg and tdc runs, so any change of a block
        left them stale.
@@ -342,15 +374,20 @@ The findings are listed below with their failing case, severity, fix and the run
      - The loop bench derives them from its own block runs at the corner. Its transistor runs still
        use the tracking filter with these presets, and the sequencer's own estimate is checked
        against the model in the logic bench only.
-     - loop bench at tt, ss and ff, 400 and 600 MHz: k, ncs, fit_lock_c, fit_lock_f
+     - loop bench block runs at 400 and 600 MHz (sign-off run, schematic): k tt 0.445 and 0.444, ss
+       0.492, ff 0.386; ncs tt 16.9 and 20.4, ss 18.1, ff 19.6 and 18.3; fit_lock tt C 3 F 40 and
+       C 0 F 49, ss C 0 F 50 and C 0 F 21, ff C 6 F 46 and C 2 F 50, each inside the tracking region
    * - R9 Code change while the selected path conducts
      - With the entry NANDs on the node and the registers loading on the rising output edge, C from
        3 to 4 at tt, 600 MHz lets a4 fall between sel4 falling and sel5 rising, and a low pulse of
        about 125 ps (180 ps at ss) reaches n_k inside the high phase, a runt at clk90 while locked.
      - high
      - Each register loads on its segment's falling output edge, from drv's ck branch, and reg1's
-       enable is retimed on n1's rising edge. The window stays T/4 in lock.
-     - retime bench at tt, ss and ff, 600 MHz: runts, pulse_shortfall_ps, handovers_judged
+       enable is taken twice on n1's falling edge. The window stays T/4 in lock.
+     - retime bench, 600 MHz: runts tt 1, ss 2; pulse_shortfall_ps tt 96.9, ss 72.9;
+       handovers_judged tt 5, ss 2 (design runs with drv's ck branch at 2/1 into 8/4 µm, not rerun
+       on the final cells, ff not run, schematic). Loop bench: no runt in any start at tt, ss and
+       ff, 400 and 600 MHz (sign-off run, schematic).
    * - R10 Transistor starts that switch no code
      - In lock nothing moves, and a start a few codes off moves acc by 9/16 of a code at tt, so F
        may not change. A correct loop then fails the sign check, a check on acc passes a reg1 that
@@ -359,8 +396,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - An off-lock start 4 t_TDC away (3.5 at least), judged on the outputs of reg1 to reg4, and a
        third start at F = 56 with the line 2 t_TDC early (F = 7 and late near C = 0) that must hand
        over in one load.
-     - loop bench at tt, ss and ff, 400 and 600 MHz: off_sign_errors, off_register_errors,
-       handover_loads_to_next_coarse
+     - loop bench at tt, ss and ff, 400 and 600 MHz: off_sign_errors 0 in every run,
+       off_register_errors 0 except 3 at ss, 600 MHz (Design failures 38),
+       handover_loads_to_next_coarse 1 in every run (sign-off run, schematic)
    * - R11 Falling 90° edge up to 28 ps off
      - The falling edge carries the rising error (16 ps tt, 18 ps ss) plus segment 1's fall − rise,
        so 10 ps of that gives 26 to 28 ps against 20 ps. drv's gate on b against B1's on a is about
@@ -368,8 +406,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - high
      - a and b carry equal fixed loads (a dummy inverter input on a matches drv's ck input on b),
        with rise − fall ≤ 5 ps at each corner's lock codes and ≤ 10 ps at every code.
-     - seg bench at tt, ss and ff: rise_fall_ps, rise_fall_lock_ps; loop bench at tt, ss and ff, 400
-       and 600 MHz: static_error_fall_ps
+     - seg bench: rise_fall_ps tt 3.6, ss 5.2, ff 4.0; rise_fall_lock_ps tt 2.0, ss 4.3, ff 1.8
+       (sign-off run, schematic). Loop bench, start in lock: static_error_fall_ps tt 4.7 and 6.6, ss
+       0.2 and 0.4, ff 7.5 and 2.1 at 400 and 600 MHz (sign-off run, schematic).
    * - R12 CI budget short by half
      - At 2.5 CPU-minutes per 20 ns the transistor starts, settling runs, agree, the seg sweep and
        the block fits come to about 215 core-minutes against 200, before mismatch, path90, noise,
@@ -379,8 +418,12 @@ The findings are listed below with their failing case, severity, fix and the run
        in a table. Every transistor run is limited by a count of cycles and the seg sweep is kept to
        its codes. A 2-core machine would not finish CI within its 120 minutes, which stays a known
        risk.
-     - CI's closing note: wall time and core-minutes; seg, line and retime benches at tt, ss and ff:
-       core_minutes
+     - CI's closing note: wall time and core-minutes. The sign-off run took 37.8 minutes wall and
+       275 core-minutes on 8 cores, with runs of 23 to 32 minutes wall (loop), 10 to 12 (seg), 10.5
+       to 13.6 (line), 3 to 3.6 (model) and 0.4 (logic). core_minutes: seg tt 10.8, ss 10.3, ff
+       11.8; line tt 8.2, ss 6.5, ff 10.3 (sign-off run, schematic); retime tt 12.8, ss 9.7 (design
+       runs with drv's ck branch at 2/1 into 8/4 µm, not rerun on the final cells, ff not run,
+       schematic)
    * - R13 No room at ss for extraction
      - With 800 ps of range at tt, D(0,0) = 290 ps at ss leaves margin_short 10.9 %, about 10 ps of
        room, and a and b, two of the four stages of D(0,0), are the nodes that the drawn fine cell
@@ -389,7 +432,7 @@ The findings are listed below with their failing case, severity, fix and the run
      - D(0,0) at most 190 ps at tt and 270 ps at ss on the schematic, with the wire loads of a and b
        estimated from the planned floorplan at 7 fF each (35 µm of route). The run with the
        extracted fine cell is pending under ``fine_layout``.
-     - seg bench at ss: d00_ps, margin_short_pct
+     - seg bench at ss: d00_ps 269.7, margin_short 10.6 % (sign-off run, schematic)
 
 3 Cases of the second review
 ----------------------------

@@ -32,9 +32,9 @@ specification's architecture; what is not built yet in signoff/pending.
 ## Results
 
 Every figure is from a schematic simulation (no block is drawn or extracted yet). The run named
-is `bench, corner`: seg figures come from the sign-off run (`signoff run signoff/picoskew.toml`,
-which is what CI runs), the others from `signoff sim` runs of the bench named. Random jitter is not
-estimated yet (the noise bench is pending).
+is `bench, corner`: the seg, line, model, logic and loop figures come from the sign-off run
+(`signoff run signoff/picoskew.toml`, which is what CI runs), the others from `signoff sim` runs of
+the bench named. Random jitter is not estimated yet (the noise bench is pending).
 
 ### Transistor loop (bench loop)
 
@@ -56,49 +56,49 @@ The figures are from the sign-off run of CI (`.ci/run` in a clean clone, schemat
 | figure | limit | tt 400 | tt 600 | ss 400 | ss 600 | ff 400 | ff 600 |
 |---|---|---|---|---|---|---|---|
 | locked | 1 | **0** | **0** | **0** | **0** | **0** | **0** |
-| settling run locked / its cosim reversals | | 1 / 2,703 | 1 / 2,886 | 1 / 3,083 | 1 / 3,313 | 1 / 2,188 | 1 / 2,383 |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 10.0 | 3.9 | 3.5 | 14.4 | 10.5 | 5.1 |
-| static error, falling (ps) | stretch ≤ 20 | 118.2 | 87.9 | 125.6 | 14.4 | 77.3 | 85.5 |
-| DJ, rising, pp (ps) | ≤ 10 | **12.0** | 5.0 | 8.0 | 8.2 | **12.2** | 3.2 |
-| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.53 | 3.36 | 2.06 | 2.40 | 2.97 | 4.35 |
-| segments 1…4 (ps) | T/4 | 620.9, 631.1, 627.7, 625.2 | 411.6, 417.1, 413.0, 406.0 | 612.5, 621.7, 616.2, 603.4 | 405.5, 402.9, 402.6, 403.1 | 625.1, 634.7, 630.5, 630.3 | 411.0, 417.8, 413.4, 406.5 |
-| segment 1 − line/4 (ps) | | −5.3 | −0.4 | −0.9 | +2.0 | −5.1 | −1.2 |
-| t_TDC (ps) / K / N_cs, block runs | | 40.9 / 0.429 / 17.5 | 40.9 / 0.429 / 17.2 | 57.4 / 0.480 / 15.4 | 57.4 / 0.480 / 15.4 | 30.0 / 0.378 / 19.9 | 30.0 / 0.378 / 19.8 |
-| what failed | | count in lock, runts at the hand-over | runts above lock | runts above lock, one count at the hand-over | count in lock, hand-down 10 t_TDC late | count in lock | runts and one count above lock |
+| settling run locked / its cosim reversals | | 1 / 1,160 | 1 / 1,201 | 1 / 1,786 | 1 / 1,655 | 1 / 141 | 1 / 1,151 |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 2.6 | 3.5 | 8.1 | 6.8 | 5.4 | 1.5 |
+| static error, falling (ps) | stretch ≤ 20 | 4.7 | 6.6 | 0.2 | 0.4 | 7.5 | 2.1 |
+| DJ, rising, pp (ps) | ≤ 10 | **10.7** | 9.4 | 7.7 | 7.7 | 7.3 | 6.4 |
+| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.32 | 3.43 | 2.08 | 2.68 | 2.71 | 3.91 |
+| segments 1…4 (ps) | T/4 | 621.2, 626.2, 626.1, 626.5 | 412.9, 418.3, 418.2, 418.1 | 606.0, 613.8, 613.7, 613.6 | 405.5, 407.5, 406.1, 406.6 | 624.8, 631.0, 627.5, 630.6 | 410.2, 414.6, 414.2, 414.9 |
+| segment 1 − line/4 (ps) | | −3.8 | −4.0 | −5.8 | −0.9 | −3.7 | −3.3 |
+| t_TDC (ps) / K / N_cs, block runs | | 40.8 / 0.445 / 16.9 | 40.8 / 0.444 / 20.4 | 57.4 / 0.492 / 18.1 | 57.4 / 0.492 / 18.1 | 30.0 / 0.386 / 19.6 | 30.0 / 0.386 / 18.3 |
+| what failed | | one count in lock | one count above lock | two counts in lock | one count in lock; reg3, reg4 copies | one count at the hand-over | one count in lock, one at the hand-over |
 
-Every co-simulated run replayed with no differing word, the sign of every correction was right,
-and every start loaded each new word into all four registers bit for bit, except at ss, 600 MHz,
-where reg4 differed in one sample of the start above lock and in two of the hand-down start, and
-ff, 600 MHz, where it differed in one sample of the hand-over start. The misses have three causes, each in
-doc/failures.md: the segment's fall delay exceeds its rise delay, which narrows n4's low pulse
-below T/4 when the line is long and puts clk90's falling edge 88 to 126 ps off (29); the TDC reads
-about one step high against n0 and n4 at tt, 400 MHz, where n0 and n4 carry edges of different slew
-(31), and at ff, 400 MHz likewise; and at ss, 600 MHz the line's shortest delay (4·D(0,0) = 1,613 ps) leaves lock at C = 0, F = 1,
-outside the tracking region (range_short). A loop run at one corner and clock takes about 33
-core-minutes: block runs 3, the settling run 8 to 11, and three starts of 6 to 9 minutes each, run
-side by side (2,752 MOS on one thread each). In CI, with all six runs and the three seg runs sharing
-eight cores, a loop run took 22 to 30 minutes and the whole of CI 33 minutes (232 core-minutes).
+Every settling run locked, every co-simulated run replayed with no differing word, the sign of every
+correction was right, and no start showed a runt. What keeps locked at 0 is the count: in each run
+one or two TDC readings lay more than one step from n4 − n0 measured at the nodes' mid-supply
+crossings (for example e = +2 at +0.84 t_TDC at tt, 400 MHz, and e = 0 at −1.06 t_TDC at ss,
+400 MHz). n0 is driven by drv0 from rx's sharp edge, n4 by a segment's drv from its slow exit node,
+so the TDC's taps do not see the two edges as their mid-supply crossings do (doc/failures.md 31).
+At ss, 600 MHz reg3 and reg4 also missed words: the copy from the register before races when the
+segment's delay is near the flop's clock-to-q plus setup (doc/failures.md 38). The falling 90° edge,
+which the first segment's unequal rise and fall delays put 77 to 126 ps off before, is now within
+8 ps at every corner. A loop run at one corner and clock took 24 to 31 minutes of wall time in CI
+(about 33 core-minutes), sharing eight cores with the other benches; the whole of CI took
+37.6 minutes and 269 core-minutes.
 
 ### Blocks
 
 | figure | limit or aim | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| seg margin_short (%) | ≥ 10 | 16.8 | **1.6** | 37.2 | seg |
-| seg margin_long (%) | ≥ 10 | 57.8 | 80.7 | 26.4 | seg |
-| fine overlap 63·Δf/Δc, worst C | ≥ 1 (budget ≥ 2.3) | 3.58 | 4.03 | 3.16 | seg |
-| D(0,0) (ps) | ≤ 330 at ss | 281.8 | **397.4** | 205.0 | seg |
-| Δc / Δf (ps) | | 76.32 / 4.382 | 106.9 / 6.904 | 55.83 / 2.828 | seg |
-| fine INL, C = 0 row (LSB) | | 1.17 | 2.40 | 0.97 | seg |
-| t_TDC (ps) | ≈ Δc/2 | 41.0 | 58.4 | 30.5 | tdc |
-| Δc / t_TDC (Δc of the real coarse cell) | ≈ 2 (1.8–2.2) | 1.84 | 1.82 | 1.80 | tdc |
-| K = 4·Δf/t_TDC | 0.4–0.6 | 0.43 | 0.47 | 0.37 | seg and tdc runs together |
-| TDC zero-bin centre (ps) | ≈ 0 | −2.2 | −13.1 | +1.2 | tdc |
-| TDC bins, least / most (ps) | within ±25 % of t_TDC | 38.2 / 45.4 | 51.6 / 67.4 | 28.5 / 33.6 | tdc |
-| sense-amplifier clock-to-q (ps) | ≤ 150 | 149.8 | 210.8 | 107.2 | tdc |
-| register clock-to-q / select margin at 600 MHz (ps) | margin > 0 | 132.6 / +23.2 | 186.6 / −299.7 | 96.7 / +253.7 | retime |
-| runts at out, word stepped at 600 MHz | 0 | 0 | 2 | 0 | retime |
-| loads missed / spurious, en pulsed as in dll_core, 600 MHz | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | retime |
-| en, enb at 50 % ahead of the capture edge, worst (ps) | | 1,182 | 987 | 1,321 | retime |
+| seg margin_short (%) | ≥ 10 | 24.6 | 10.6 | 45.7 | seg |
+| seg margin_long (%) | ≥ 10 | 49.4 | 72.2 | 18.1 | seg |
+| fine overlap 63·Δf/Δc, worst C | ≥ 1 (budget ≥ 2.3) | 3.08 | 3.46 | 2.62 | seg |
+| D(0,0) (ps) | aim ≤ 190 tt, ≤ 270 ss | **192.9** | 269.7 | 141.3 | seg |
+| D(7,63) − D(0,0) (ps) | aim ≥ 800 at tt | 841.6 | 1,226 | 589.9 | seg |
+| Δc / Δf (ps) | | 79.5 / 4.54 | 111.7 / 7.06 | 58.3 / 2.89 | seg |
+| fall − rise, worst over the swept codes (ps) | ≤ 10 | 3.6 | 5.2 | 4.0 | seg |
+| fall − rise at the 400 and 600 MHz lock codes (ps) | ≤ 5 | 2.0 | 4.3 | 1.8 | seg |
+| fine INL, C = 0 row (LSB) | | 0.69 | 0.57 | 0.65 | seg |
+| runts at n4, four segments at C = 0, F = 0 and C = 7, F = 63, 600 MHz | 0 | 0 | 0 | 0 | line |
+| t_TDC (ps) | ≈ Δc/2 | 40.8 | 57.4 | 30.0 | loop (block run) |
+| K = 4·Δf/t_TDC | 0.4–0.6 | 0.44 | 0.49 | **0.39** | loop (block run) |
+| fine step, whole line (TDC steps) | ≤ 1 | 0.45 | 0.53 | 0.40 | model |
+| lock time from reset, 400 MHz (µs) | ≤ 3 | 1.86 | 1.78 | 2.08 | model |
+| bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 3.50 | 3.59 | 3.48 | model |
+| logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 (343 cases against the model at tt, ss and ff) | | | logic |
 | div8: count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div8 |
 | div8 settle (ps) | ≤ 0.6 T at 600 MHz (1,000 ps) | 557 | 777 | 408 | div8 |
 | rx delay rise / fall at 500 MHz (ps) | | 183.5 / 184.0 | 258.6 / 249.1 | 136.1 / 137.6 | rx |
@@ -106,11 +106,15 @@ eight cores, a loop run took 22 to 30 minutes and the whole of CI 33 minutes (23
 | rx output transitions while parked | 0 | 0 | 0 | 0 | rx |
 | tap + taper delay into the sampler load, 600 MHz (ps) | | 226.3 | 323.3 | 162.1 | taper |
 | clk0/clk90 slew 10–90 % (ps) | | 76.9 | 113.6 | 52.3 | taper |
-| devices in dll_core | ≈ 2,600 | 2,752 MOS, 69 cap_cmim, 1 rppd | | | counted from the netlists |
+| devices in dll_core | ≈ 2,700 | 2,822 MOS, 137 cap_cmim, 1 rppd | | | counted from the netlists |
 
-The rx bench loads rx with a 2/4 µm inverter, the first drv's input; the second drv's input is
-16.5 µm of gate, which only the loop bench carries.
-
+The segment's coarse steps at tt are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg bench,
+tt, design run): the first two are long, so a hand-over between C = 0 and 1 lands about 3 fine
+codes off (doc/failures.md 34). The retime bench (design runs at tt and ss on an earlier drv, with a
+faster register clock) found en1 a period ahead of reg1's load edge and every enabled load taken,
+but the up hand-over 7 codes above the 600 MHz lock at tt settling 25 to 50 ps late and the copy
+between registers racing at short delays (doc/failures.md 38, signoff/pending `retime`). The tdc,
+div8, rx and taper rows are from design runs of the earlier segment; the tdc bench was not rerun.
 
 ## Using it
 

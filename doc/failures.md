@@ -212,8 +212,8 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    C 1 F 36, 7 codes above lock) settled 25 ps (reg1, enable run) to 50 ps (walk) after the next
    input rise; sel2 rises through q0, the qb inverter and three series pmos. The next step is bit
    0…2 complements taken from flops of their own (no inverter between flop and select). The copy
-   race of reg(k) is not changed, and the loop bench sees it at ss, 600 MHz, where reg4 missed
-   words in the starts above lock and at the hand-over.
+   race of reg(k) is not changed, and the loop bench sees it at ss, 600 MHz, where reg3 and reg4
+   missed words in all three starts.
 
 ## Logic
 
