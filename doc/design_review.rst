@@ -91,10 +91,10 @@ The findings are listed below with their failing case, severity, fix and the run
        loads on its segment's falling output edge [R9]. The TDC's output register loads at ckr edge
        7 (en_tdc = (c = 2)). The flow is to constrain both paths as multicycle paths (pending under
        ``flow``). The sweep of the word's launch delay over a period is not built.
-     - retime bench, 600 MHz: loads_missed 3 of 15 (tt) and 3 of 9 (ss), all in the walk where
+     - retime bench: loads_missed 3 of 13 (tt), 5 of 9 (ss) and 3 of 19 (ff), in the walks where
        reg(k)'s copy races (Design failures 38), loads_spurious 0; enable run: every enabled load
-       taken, margin_enable_ps −25.0 (tt) and −416.7 (ss) at the up hand-over from C 0, F 55 (design
-       runs with drv's ck branch at 2/1 into 8/4 µm, not rerun on the final cells, ff not run,
+       taken, margin_enable_ps −82.5 (tt) at the up hand-over from C 0, F 55, −416.7 (ss) at the
+       same hand-over, 240 ps beyond the 600 MHz lock, and +64.1 (ff) (design runs, final cells,
        schematic). Loop bench, every start: hold, off and handover_register_errors 0 at tt, ss and
        ff, 400 and 600 MHz, except 2, 3 and 2 at ss, 600 MHz, where reg3 and reg4 missed words
        (sign-off run, schematic)
@@ -166,10 +166,9 @@ The findings are listed below with their failing case, severity, fix and the run
        3 bits into a one-level NOR3, F as 2 binary bits and a 15-bit thermometer sent pre-decoded).
        Since R9 the window starts at the segment's falling output edge and lasts T/2 − D, which is
        T/4 in lock.
-     - retime bench: clock_to_q_ps tt 584, ss 245.2; settle_ps tt 796.3, ss 473.8; margin600_ps tt
-       −355 (a copy that left C new and F old), ss −41.0; margin400_ps tt 115.5, ss 9.1; runts tt 1,
-       ss 2, all at 600 MHz (design runs with drv's ck branch at 2/1 into 8/4 µm, not rerun on the
-       final cells, ff not run, schematic). Line and loop benches: no runt at tt, ss or ff (sign-off
+     - retime bench: clock_to_q_ps tt 239.1, ss 265.9, ff 245.0; settle_ps tt 437.9, ss 478.2, ff
+       382.6; margin600_ps tt −116.2, ss −62.9, ff +29.9; margin400_ps tt +74.6, ss −73.7, ff +362;
+       runts tt 3, ss 5, ff 1 (design runs, final cells, schematic). Line and loop benches: no runt at tt, ss or ff (sign-off
        run, schematic).
    * - B2 Coarse step, TDC step and overlap
      - Δc of two NAND2 against a bare-inverter t_TDC gives Δc/t_TDC of 4.4 to 5.1, and 31 fine codes
@@ -342,10 +341,10 @@ The findings are listed below with their failing case, severity, fix and the run
      - The enable inverter is 4/2 µm with its route estimated, the enable flop is sg13g2_dfrbp_2,
        and the enable is taken twice so that it moves a whole period ahead of the capture edge
        (Design failures 24). The retime bench pulses en as dll_core does.
-     - retime bench, 600 MHz, enable run: loads_missed 0 and loads_spurious 0 at tt and ss,
-       en_setup_ps tt 1,249, ss 1,083, en_hold_ps tt 279.8, ss 393.6 (design runs with drv's ck
-       branch at 2/1 into 8/4 µm, not rerun on the final cells, ff not run, schematic). With en1
-       taken on n1 rising, reg1 missed 4 of 4 enabled loads at ss (en_setup_ps 182.3).
+     - retime bench, 600 MHz, enable run: every enabled load taken and none spurious at tt, ss and
+       ff, en_setup_ps tt 1,296, ss 1,145, ff 1,403, en_hold_ps tt 231.3, ss 320.8, ff 171.2
+       (design runs, final cells, schematic). With en1 taken on n1 rising, reg1 missed 4 of 4
+       enabled loads at ss (en_setup_ps 182.3).
    * - R6 The O1 run tested the wrong thing
      - Every flop at 1 is C = 7, F = 63 in all four segments, a line of about 2.3 T at 600 MHz that
        tracking alone walks only to 2T or 3T, so "it locks" could neither pass nor fail O1.
@@ -363,10 +362,11 @@ The findings are listed below with their failing case, severity, fix and the run
      - medium (a false result hides the real margin)
      - The retime bench takes each corner's own lock codes for 400 and 600 MHz, and the longest code
        that tracking reaches near them, from a short line run, and judges the window there.
-     - retime bench at each corner's own codes: tt, lock C 0 F 48 (600 MHz) and C 2 F 55 (400 MHz),
-       margin600_ps −355, margin400_ps 115.5, runts 1; ss, lock C 0 F 20 and C 0 F 49, margin600_ps
-       −41.0, margin400_ps 9.1, runts 2 (design runs with drv's ck branch at 2/1 into 8/4 µm, not
-       rerun on the final cells, ff not run, schematic)
+     - retime bench at each corner's own codes (lock, then 8 codes above it): tt, lock C 0 F 49
+       (600 MHz) and C 3 F 37 (400 MHz), margin600_ps −116.2, margin400_ps +74.6, runts 3; ss, lock
+       C 0 F 21 and C 0 F 50, margin600_ps −62.9, margin400_ps −73.7, runts 5; ff, lock C 2 F 50 and
+       C 6 F 46, margin600_ps +29.9, margin400_ps +362, runts 1 (design runs, final cells,
+       schematic)
    * - R8 Typed gains and start words
      - K̂f, N̂cs and the lock words were typed from old seg and tdc runs, so any change of a block
        left them stale.
@@ -384,9 +384,8 @@ The findings are listed below with their failing case, severity, fix and the run
      - high
      - Each register loads on its segment's falling output edge, from drv's ck branch, and reg1's
        enable is taken twice on n1's falling edge. The window stays T/4 in lock.
-     - retime bench, 600 MHz: runts tt 1, ss 2; pulse_shortfall_ps tt 96.9, ss 72.9;
-       handovers_judged tt 5, ss 2 (design runs with drv's ck branch at 2/1 into 8/4 µm, not rerun
-       on the final cells, ff not run, schematic). Loop bench: no runt in any start at tt, ss and
+     - retime bench: runts tt 3, ss 5, ff 1; pulse_shortfall_ps tt 92.2, ss 84.2, ff 65.0;
+       handovers_judged tt 4, ss 2, ff 7 (design runs, final cells, schematic). Loop bench: no runt in any start at tt, ss and
        ff, 400 and 600 MHz (sign-off run, schematic).
    * - R10 Transistor starts that switch no code
      - In lock nothing moves, and a start a few codes off moves acc by 9/16 of a code at tt, so F
@@ -421,9 +420,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - CI's closing note: wall time and core-minutes. The sign-off run took 37.8 minutes wall and
        275 core-minutes on 8 cores, with runs of 23 to 32 minutes wall (loop), 10 to 12 (seg), 10.5
        to 13.6 (line), 3 to 3.6 (model) and 0.4 (logic). core_minutes: seg tt 10.8, ss 10.3, ff
-       11.8; line tt 8.2, ss 6.5, ff 10.3 (sign-off run, schematic); retime tt 12.8, ss 9.7 (design
-       runs with drv's ck branch at 2/1 into 8/4 µm, not rerun on the final cells, ff not run,
-       schematic)
+       11.8; line tt 8.2, ss 6.5, ff 10.3 (sign-off run, schematic); retime tt 11.0, ss 8.4, ff
+       12.3 (design runs, final cells, schematic). CI on a clean clone: 37.6 minutes wall and about
+       269 core-minutes
    * - R13 No room at ss for extraction
      - With 800 ps of range at tt, D(0,0) = 290 ps at ss leaves margin_short 10.9 %, about 10 ps of
        room, and a and b, two of the four stages of D(0,0), are the nodes that the drawn fine cell

@@ -110,11 +110,13 @@ which the first segment's unequal rise and fall delays put 77 to 126 ps off befo
 
 The segment's coarse steps at tt are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg bench,
 tt, design run): the first two are long, so a hand-over between C = 0 and 1 lands about 3 fine
-codes off (doc/failures.md 34). The retime bench (design runs at tt and ss on an earlier drv, with a
-faster register clock) found en1 a period ahead of reg1's load edge and every enabled load taken,
-but the up hand-over 7 codes above the 600 MHz lock at tt settling 25 to 50 ps late and the copy
-between registers racing at short delays (doc/failures.md 38, signoff/pending `retime`). The tdc,
-div8, rx and taper rows are from design runs of the earlier segment; the tdc bench was not rerun.
+codes off (doc/failures.md 34). The retime bench (design runs at tt, ss and ff) finds en1 a period
+ahead of reg1's load edge (1,145 to 1,403 ps) and every enabled load taken. The select window holds
+at ff (worst +30 ps), but at tt the up hand-over 7 codes above the 600 MHz lock settles 82 to 116 ps
+after the next input rise, at ss the 400 MHz hand-over is 74 ps late and a fine bit at the 600 MHz
+lock 51 to 63 ps late, and the copy between registers races at short delays (doc/failures.md 38,
+signoff/pending `retime`). The tdc, div8, rx and taper rows are from design runs of the earlier
+segment; those benches were not rerun.
 
 ## Using it
 

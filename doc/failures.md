@@ -207,10 +207,11 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    4.8/2.4 µm, the NOR3 pmos 4 µm (5 µm for C = 0), and E1's select pmos 1 µm. With drv's ck branch
    at 2/1 into 8/4 µm as well, the up hand-over at ss, 400 MHz settled 9 ps inside its window, but
    that branch and its dummy on a cost 6 ps of D(0,0) at ss and margin_short fell to 9.9 % (seg
-   bench), so the branch went back to 1/0.5 into 6/3 µm and the window at ss, 400 MHz is short
-   again (not rerun). Still open: at tt, 600 MHz the up hand-over one row above lock (C 0 F 55 →
-   C 1 F 36, 7 codes above lock) settled 25 ps (reg1, enable run) to 50 ps (walk) after the next
-   input rise; sel2 rises through q0, the qb inverter and three series pmos. The next step is bit
+   bench), so the branch went back to 1/0.5 into 6/3 µm. On the final cells (retime bench at tt,
+   ss and ff) ff passes with 30 ps to spare, but at tt, 600 MHz the up hand-over one row above lock
+   (C 0 F 55 → C 1 F 36, 7 codes above lock) settles 82 ps (reg1, enable run) to 116 ps (walk)
+   after the next input rise, sel2 rising through q0, the qb inverter and three series pmos; at ss
+   the up hand-over at 400 MHz is 74 ps late and q3 at the 600 MHz lock 51 to 63 ps late. The next step is bit
    0…2 complements taken from flops of their own (no inverter between flop and select). The copy
    race of reg(k) is not changed, and the loop bench sees it at ss, 600 MHz, where reg3 and reg4
    missed words in all three starts.
