@@ -65,14 +65,8 @@ def deck(folder, period):
     regs = [d] + [" ".join(f"q{k}_{b}" for b in range(20)) for k in range(1, 5)]
     for k in range(1, 5):
         lines.append(f"xseg{k} n{k - 1} n{k} {regs[k - 1]} {regs[k]} vdd vdd 0 segment")
-    lines += [
-        "* n4: the next segment's coarse input, C = 0 selected",
-        "xdum n4 duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
-        "* every node's two taps, each into 10 fF",
-    ]
-    for k in range(5):
-        lines += [f"xt{k}a n{k} t{k}a vdd 0 tap", f"xt{k}b n{k} t{k}b vdd 0 tap",
-                  f"ct{k}a t{k}a 0 10f", f"ct{k}b t{k}b 0 10f"]
+    taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
+    lines += blocks.node_loads("n4", taps)
     switch = T0 + SWITCH_CYCLE * period + blocks.CODE_LAG
     first, second = (blocks.word_bits(*CODES[k]) for k in ("short", "long"))
     for b in range(20):

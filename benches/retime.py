@@ -71,16 +71,7 @@ def segment_lines(en):
         "rck cks ck_in 50",
         "xdrv0 ck_in n0 ck0 vdd 0 drv",
         f"xseg n0 n1 {d} {q} {en} vdd 0 segment",
-        "* n1: the next segment's coarse input (C = 0) and n1's two taps, as in dll_core",
-        "xnext n1 nxa nxb 0 0 0 vdd vdd vdd vdd 0 coarse",
-        "xt0a n0 t0a vdd 0 tap",
-        "xt0b n0 refi vdd 0 tap",
-        "xt1a n1 t1a vdd 0 tap",
-        "xt1b n1 t1b vdd 0 tap",
-        "ct0a t0a 0 10f",
-        "ct0b refi 0 10f",
-        "ct1a t1a 0 10f",
-    ]
+    ] + blocks.node_loads("n1", unloaded=("t1b",))
 
 
 def finish(lines, folder, name, vectors):

@@ -1,10 +1,9 @@
 """Figures of the seg bench from its table of measured delays.
 
-The deck writes seg_delays.txt in the run folder: one line per code, "C F D" with D in seconds
+benches/seg.py writes seg_delays.txt in the run folder: one line per code, "C F D" with D in seconds
 (rising edge, in -> out, one segment between a real driver and its next-stage load). The bench
-sweeps every C at F = 0 and at F = 63, and every F at C = 0; other codes (the deck adds every fourth
-F at C = 7) are used where they are. This script reads that table and prints the bench's figures as
-"name = value":
+sweeps every C at F = 0 and at F = 63, and every F at C = 0; other codes (every fourth F at C = 7)
+are used where they are. These functions read that table and give the bench's figures:
 
   dc_ps        mean coarse step over C = 0..6 of D(C+1, F) - D(C, F), F = 0 and F = 63
   df_ps        mean fine step, (D(C, 63) - D(C, 0)) / 63 over every C
@@ -23,8 +22,6 @@ below D (row 0 if none); F is interpolated linearly between the two measured fin
 that bracket D, and extrapolated with the row's end step beyond its ends (so a lock point outside
 the range gives a negative margin instead of none).
 """
-import os
-import sys
 
 NC, NF = 8, 64
 
@@ -130,13 +127,3 @@ def figures(d, short_s=417e-12, long_s=625e-12):
         'margin_long_pct': 100 * (j_max - j_of(d, n_cs, long_s)) / j_max,
     }
 
-
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get('SIGNOFF_DIR', '.')
-    for k, v in figures(read_table(os.path.join(folder, 'seg_delays.txt'))).items():
-        print(f'{k} = {v:.4g}')
-    return 0
-
-
-if __name__ == '__main__':
-    sys.exit(main(sys.argv))

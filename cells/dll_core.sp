@@ -21,7 +21,7 @@ xseg3 n2 n3 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb1
 xseg4 n3 n4 qc0 qc1 qc2 qc3 qc4 qc5 qc6 qc7 qc8 qc9 qc10 qc11 qc12 qc13 qc14 qc15 qc16 qc17 qc18 qc19 qd0 qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 vdd_line vdd_line vss segment
 
 * n4 carries a dummy segment input, so every node n0..n4 has the same load [O3]
-xdum n4 duma dumb vss vss vss vdd_line vdd_line vdd_line vdd_line vss coarse
+xdum n4 duma dumo vss vss vss vdd_line vdd_line vdd_line vdd_line vss coarse
 Cw_dumo dumo vss 5f
 
 * two taps on every node [O3]

@@ -133,11 +133,6 @@ def test_missing_file_fails(tmp_path):
     assert True
 
 
-def test_main_exits_nonzero_without_table(tmp_path):
-    with pytest.raises(OSError):
-        seg_post.main(['seg_post.py', str(tmp_path)])
-
-
 def test_lock_code_known_answer():
     d = {(c, f): 200e-12 + c * 70e-12 + f * 4e-12 for c in range(8) for f in range(64)}
     # 417 ps: row 3 (410 ps at F = 0), F = 7 / 4 = 1.75 -> 2

@@ -117,6 +117,21 @@ def header_lines(title):
 STEP_LINES = [".option method=trap klu", ".tran 10p {stop} 0 50p"]
 
 
+NODE_TAPS = (("t0a", "n0", "t0a"), ("t0b", "n0", "refi"), ("t1a", "n1", "t1a"), ("t1b", "n1", "t1b"))
+
+
+def node_loads(node, taps=NODE_TAPS, unloaded=()):
+    """The next segment's coarse input on node, and the nodes' taps as dll_core has them."""
+    lines = [f"* {node}: the next segment's coarse input, C = 0 selected",
+             f"xdum {node} duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
+             "cw_dumo dumo 0 5f",
+             "* taps, each into its next stage's input (a taper, the TDC's reference NAND, the load",
+             "* enable's flop) as 10 fF: the tap isolates the node from what lies behind it"]
+    lines += [f"x{name} {tapped} {out} vdd 0 tap" for name, tapped, out in taps]
+    lines += [f"c{name} {out} 0 10f" for name, _, out in taps if name not in unloaded]
+    return lines
+
+
 def line_deck(folder, codes):
     steps = LINE_WARMUP + len(codes)
     stop = LINE_T0 + (steps + 1) * LINE_T
@@ -137,21 +152,9 @@ def line_deck(folder, codes):
         "xdrv0 rxo n0 ck0 vdd 0 drv",
         "cw_ck0 ck0 0 5f",
         f"xseg n0 n1 {d} {q} vdd vdd 0 segment",
-        "* n1: the next segment's coarse input, C = 0 selected",
-        "xdum n1 duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
-        "cw_dumo dumo 0 5f",
-        "* n0 and n1 taps, each into its next stage's input (a taper, the TDC's reference NAND, the",
-        "* load enable's flop) as 10 fF: the tap isolates n0 and n1 from what lies behind it",
-        "xt0a n0 t0a vdd 0 tap",
-        "xt0b n0 refi vdd 0 tap",
-        "xt1a n1 t1a vdd 0 tap",
-        "xt1b n1 t1b vdd 0 tap",
-        "ct0a t0a 0 10f",
-        "ct0b refi 0 10f",
-        "ct1a t1a 0 10f",
-        "ct1b t1b 0 10f",
-        "* code word through 200 ohm with 80 ps edges, one code a period",
     ]
+    lines += node_loads("n1")
+    lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
         lines.append(f"rw{b} w{b} d{b} 200")

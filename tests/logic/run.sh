@@ -19,7 +19,7 @@ done
 run_bench() {
     local name=$1
     shift
-    if iverilog -g2012 -Wall -Wno-timescale -o "$out/$name.vvp" "$@" >"$out/$name.iverilog.log" 2>&1; then
+    if iverilog -g2012 -Wall -Wno-timescale -I tests/logic -o "$out/$name.vvp" "$@" >"$out/$name.iverilog.log" 2>&1; then
         if [ -s "$out/$name.iverilog.log" ]; then
             echo "FAIL: iverilog warnings ($name):"; cat "$out/$name.iverilog.log"; fail=$((fail + 1))
         fi

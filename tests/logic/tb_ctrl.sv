@@ -48,16 +48,7 @@ module tb_ctrl;
     logic [7:0]  force_val = 8'hFF;
     logic [19:0] word_prev = '0;
 
-    function automatic int word_c(input logic [19:0] w);
-        return int'(w[2:0]);
-    endfunction
-
-    function automatic int word_f(input logic [19:0] w);
-        int n;
-        n = 0;
-        for (int i = 5; i < 20; i++) n += w[i];
-        return w[3] + 2 * w[4] + 4 * n;
-    endfunction
+    `include "tb_word.svh"
 
     function automatic real line_ps(input int cc, input int ff);
         return 4.0 * (d0 + cc * dc + ff * df);

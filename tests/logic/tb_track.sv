@@ -57,15 +57,7 @@ module tb_track;
     endfunction
 
     // Word decode, independent of the RTL: C, F and "is a thermometer from t0 up".
-    function automatic int word_c(input logic [19:0] w);
-        return int'(w[2:0]);
-    endfunction
-    function automatic int word_f(input logic [19:0] w);
-        int n;
-        n = 0;
-        for (int i = 5; i < 20; i++) n += w[i];
-        return w[3] + 2 * w[4] + 4 * n;
-    endfunction
+    `include "tb_word.svh"
     function automatic bit word_therm_ok(input logic [19:0] w);
         bit seen0, ok;
         seen0 = 0;
