@@ -74,7 +74,7 @@ C {lab_pin.sym} 1220 830 0 0 {name=l41 lab=a}
 C {lab_pin.sym} 1180 800 0 0 {name=l42 lab=c2}
 C {lab_pin.sym} 1220 770 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1220 800 0 0 {name=l44 lab=vdd}
-T {A1pa: exit NAND onto a; p = n because one pmos must match the two-nmos stack, so half the fine load adds equally to both edges; 4.5 um sets df with 4.3 fF a step} 1240 790 0 0 0.15 0.15 {}
+T {A1pa: exit NAND onto a; p = n because one pmos must match the two-nmos stack, so half the fine load adds equally to both edges; 4.5 um sets df with 2.2 fF a step on each node} 1240 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=A1pb l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 830 0 0 {name=l45 lab=a}
 C {lab_pin.sym} 1280 800 0 0 {name=l46 lab=e1}

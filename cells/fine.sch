@@ -239,7 +239,7 @@ C {lab_pin.sym} 20 -970 0 0 {name=l161 lab=qb0}
 C {lab_pin.sym} -20 -1000 0 0 {name=l162 lab=q0}
 C {lab_pin.sym} 20 -1030 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 -1000 0 0 {name=l164 lab=vdd}
-T {Iqb0p: qb: 4 NOR3 inputs (3.6 um each) + route; on the select path, so sized for speed} 40 -1010 0 0 0.15 0.15 {}
+T {Iqb0p: qb: 4 NOR3 inputs (4.6 um each) + route; on the select path, so sized for speed} 40 -1010 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=Iqb0n l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 0 {name=l165 lab=qb0}
 C {lab_pin.sym} -20 -900 0 0 {name=l166 lab=q0}
@@ -302,17 +302,17 @@ T {Cw_en: en route along 20 flops, 100 um x 0.2 fF/um} 2430 -610 0 0 0.15 0.15 {
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ca3 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l207 lab=a}
 C {lab_pin.sym} 0 1030 0 0 {name=l208 lab=ua3}
-T {Ca3: bit 3, half a step on each node: 1.2 um square, 2.2 fF} 30 990 0 0 0.15 0.15 {}
+T {Ca3: bit 3, one step: half a unit (1.2 um square, 2.2 fF) on each node} 30 990 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 1130 0 0 {name=Ma3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 1100 0 0 {name=l209 lab=ua3}
 C {lab_pin.sym} -40 1130 0 0 {name=l210 lab=q3}
 C {lab_pin.sym} 0 1160 0 0 {name=l211 lab=vss}
 C {lab_pin.sym} 0 1130 0 0 {name=l212 lab=vss}
-T {Ma3: switch to vss: 0.25 um a unit keeps R_on x C below the node's edge; an open switch leaves only its drain junction in series with the unit} 20 1120 0 0 0.15 0.15 {}
+T {Ma3: switch to vss, 0.25 um a unit (0.15 um, the minimum, for the half unit): R_on x C stays below the node's edge; an open switch leaves only its drain junction in series with the unit} 20 1120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=Ca4 model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 970 0 0 {name=l213 lab=a}
 C {lab_pin.sym} 300 1030 0 0 {name=l214 lab=ua4}
-T {Ca4: one step on each node: 1.7 um square, 4.3 fF, with A1 and B1 at 4.5 um about 5 ps} 330 990 0 0 0.15 0.15 {}
+T {Ca4: bit 4, two steps: one unit (1.7 um square, 4.3 fF) on each node; a step, 2.2 fF on each node, is 4.5 ps at tt with A1 and B1 at 4.5 um} 330 990 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 1130 0 0 {name=Ma4 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 1100 0 0 {name=l215 lab=ua4}
 C {lab_pin.sym} 260 1130 0 0 {name=l216 lab=q4}

@@ -84,7 +84,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l58 lab=q}
 C {lab_pin.sym} 1780 0 0 0 {name=l59 lab=s1}
 C {lab_pin.sym} 1820 0 0 0 {name=l60 lab=vdd}
-T {I3p: q driver: one switch gate (0.25...1 um) or 4 NOR3 inputs (14 um) + qb inverter (7.2 um), next flop d, route; on the select path of bits 0...2, where clock-to-q, one gate and settling must fit T/2 - D} 1840 -10 0 0 0.15 0.15 {}
+T {I3p: q driver: one switch gate (0.25...1 um) or 4 NOR3 inputs (19 um) + qb inverter (7.2 um), next flop d, route; on the select path of bits 0...2, where clock-to-q, one gate and settling must fit T/2 - D} 1840 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=I3n l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 1820 130 0 0 {name=l62 lab=vss}
