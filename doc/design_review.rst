@@ -79,8 +79,8 @@ The findings are listed below with their failing case, severity, fix and the run
        a node is the next segment's entry NANDs. One difference remains, because drv0 takes rx's
        sharp edge where a segment's drv takes the exit node b (Design failures 31). The mismatch
        bench, which shows the systematic part without the loop, is pending under ``mismatch``.
-     - loop bench, start in lock, 400 and 600 MHz: hold_seg1_less_quarter_line_ps tt −3.8 and −4.0
-       ps, ss −5.8 and −0.9 ps, ff −3.7 and −3.3 ps (sign-off run, schematic)
+     - loop bench, start in lock, 400 and 600 MHz: hold_seg1_less_quarter_line_ps tt −3.7 and −4.0
+       ps, ss −5.8 and −0.9 ps, ff −3.5 and −3.3 ps (sign-off run, schematic)
    * - O4 Untimed code bus, TDC read on its edge
      - At ss, 600 MHz the word leaves the logic 1.05 to 1.35 ns after ck_upd and lands on reg1's
        load edge, so reg1 catches a mixed word (a jump of 16 fine codes copied down the chain), and
@@ -201,8 +201,8 @@ The findings are listed below with their failing case, severity, fix and the run
        against 20 ps.
      - high
      - As O3.
-     - loop bench, start in lock: static_error_ps 8.1 ps at ss, 400 MHz and 6.8 ps at ss, 600 MHz,
-       1.5 to 8.1 ps over tt, ss and ff (sign-off run, schematic)
+     - loop bench, start in lock: static_error_ps 7.9 ps at ss, 400 MHz and 6.8 ps at ss, 600 MHz,
+       1.3 to 7.9 ps over tt, ss and ff (sign-off run, schematic)
    * - B5 Supply ripple at ss
      - A NAND line moves 1.8 to 1.9 % per % of supply at slow, 125 °C, so 20 mV pp of ripple gives
        about 20 ps pp at 400 MHz against a limit of 20 ps.
@@ -318,11 +318,10 @@ The findings are listed below with their failing case, severity, fix and the run
        bench's own block runs, then three short starts of the whole core on transistors, each figure
        naming its run. The full lock run at tt stays a make target (loop-full), not run with the
        present circuits (pending under ``loop_full``). CI is held to 45 minutes on 8 cores [R12].
-     - loop bench at tt, ss and ff, 400 and 600 MHz: every run gave its figures in 23 to 32 minutes
+     - loop bench at tt, ss and ff, 400 and 600 MHz: every run gave its figures in 20 to 27 minutes
        wall, and every settling run locked (sign-off run, 8 cores, schematic). locked = 0 in all
        six, because one or two TDC readings a run lay more than a step from n4 − n0 (Design failures
-       31). CI's closing note: wall time and core-minutes. The sign-off run took 37.8 minutes wall
-       and 275 core-minutes on 8 cores.
+       31). CI on a clean clone took 33.3 minutes wall and about 241 core-minutes on 8 cores.
    * - R4 Co-simulation messages
      - ngspice rejects a time point after the Icarus shim has advanced and the shim prints "time
        reversal". Every run with such a line failed, and whether a word was wrong was never checked.
@@ -406,8 +405,8 @@ The findings are listed below with their failing case, severity, fix and the run
      - a and b carry equal fixed loads (a dummy inverter input on a matches drv's ck input on b),
        with rise − fall ≤ 5 ps at each corner's lock codes and ≤ 10 ps at every code.
      - seg bench: rise_fall_ps tt 3.6, ss 5.2, ff 4.0; rise_fall_lock_ps tt 2.0, ss 4.3, ff 1.8
-       (sign-off run, schematic). Loop bench, start in lock: static_error_fall_ps tt 4.7 and 6.6, ss
-       0.2 and 0.4, ff 7.5 and 2.1 at 400 and 600 MHz (sign-off run, schematic).
+       (sign-off run, schematic). Loop bench, start in lock: static_error_fall_ps tt 3.9 and 6.5, ss
+       0.2 and 0.4, ff 8.0 and 2.0 at 400 and 600 MHz (sign-off run, schematic).
    * - R12 CI budget short by half
      - At 2.5 CPU-minutes per 20 ns the transistor starts, settling runs, agree, the seg sweep and
        the block fits come to about 215 core-minutes against 200, before mismatch, path90, noise,
@@ -417,12 +416,10 @@ The findings are listed below with their failing case, severity, fix and the run
        in a table. Every transistor run is limited by a count of cycles and the seg sweep is kept to
        its codes. A 2-core machine would not finish CI within its 120 minutes, which stays a known
        risk.
-     - CI's closing note: wall time and core-minutes. The sign-off run took 37.8 minutes wall and
-       275 core-minutes on 8 cores, with runs of 23 to 32 minutes wall (loop), 10 to 12 (seg), 10.5
-       to 13.6 (line), 3 to 3.6 (model) and 0.4 (logic). core_minutes: seg tt 10.8, ss 10.3, ff
-       11.8; line tt 8.2, ss 6.5, ff 10.3 (sign-off run, schematic); retime tt 11.0, ss 8.4, ff
-       12.3 (design runs, final cells, schematic). CI on a clean clone: 37.6 minutes wall and about
-       269 core-minutes
+     - CI on a clean clone: 33.3 minutes wall and about 241 core-minutes on 8 cores, with runs of
+       20 to 27 minutes wall (loop), 9 to 10 (seg), 9.5 to 12.3 (line), 3 (model) and 0.3 (logic).
+       core_minutes: seg tt 10.1, ss 9.1, ff 9.8; line tt 7.3, ss 5.7, ff 9.3 (sign-off run,
+       schematic); retime tt 11.0, ss 8.4, ff 12.3 (design runs, final cells, schematic)
    * - R13 No room at ss for extraction
      - With 800 ps of range at tt, D(0,0) = 290 ps at ss leaves margin_short 10.9 %, about 10 ps of
        room, and a and b, two of the four stages of D(0,0), are the nodes that the drawn fine cell

@@ -57,27 +57,27 @@ The figures are from the sign-off run of CI (`.ci/run` in a clean clone, schemat
 |---|---|---|---|---|---|---|---|
 | locked | 1 | **0** | **0** | **0** | **0** | **0** | **0** |
 | settling run locked / its cosim reversals | | 1 / 1,160 | 1 / 1,201 | 1 / 1,786 | 1 / 1,655 | 1 / 141 | 1 / 1,151 |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 2.6 | 3.5 | 8.1 | 6.8 | 5.4 | 1.5 |
-| static error, falling (ps) | stretch ≤ 20 | 4.7 | 6.6 | 0.2 | 0.4 | 7.5 | 2.1 |
-| DJ, rising, pp (ps) | ≤ 10 | **10.7** | 9.4 | 7.7 | 7.7 | 7.3 | 6.4 |
-| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.32 | 3.43 | 2.08 | 2.68 | 2.71 | 3.91 |
-| segments 1…4 (ps) | T/4 | 621.2, 626.2, 626.1, 626.5 | 412.9, 418.3, 418.2, 418.1 | 606.0, 613.8, 613.7, 613.6 | 405.5, 407.5, 406.1, 406.6 | 624.8, 631.0, 627.5, 630.6 | 410.2, 414.6, 414.2, 414.9 |
-| segment 1 − line/4 (ps) | | −3.8 | −4.0 | −5.8 | −0.9 | −3.7 | −3.3 |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 2.8 | 3.5 | 7.9 | 6.8 | 5.1 | 1.3 |
+| static error, falling (ps) | stretch ≤ 20 | 3.9 | 6.5 | 0.2 | 0.4 | 8.0 | 2.0 |
+| DJ, rising, pp (ps) | ≤ 10 | **10.3** | 9.4 | 7.7 | 7.7 | 7.6 | 6.3 |
+| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.32 | 3.43 | 2.09 | 2.68 | 2.72 | 3.92 |
+| segments 1…4 (ps) | T/4 | 621.1, 626.6, 625.1, 626.6 | 412.9, 418.3, 418.3, 418.1 | 605.9, 613.8, 613.7, 613.4 | 405.5, 407.5, 406.1, 406.6 | 624.8, 631.2, 627.3, 630.2 | 410.2, 414.5, 414.4, 414.9 |
+| segment 1 − line/4 (ps) | | −3.7 | −4.0 | −5.8 | −0.9 | −3.5 | −3.3 |
 | t_TDC (ps) / K / N_cs, block runs | | 40.8 / 0.445 / 16.9 | 40.8 / 0.444 / 20.4 | 57.4 / 0.492 / 18.1 | 57.4 / 0.492 / 18.1 | 30.0 / 0.386 / 19.6 | 30.0 / 0.386 / 18.3 |
 | what failed | | one count in lock | one count above lock | two counts in lock | one count in lock; reg3, reg4 copies | one count at the hand-over | one count in lock, one at the hand-over |
 
 Every settling run locked, every co-simulated run replayed with no differing word, the sign of every
 correction was right, and no start showed a runt. What keeps locked at 0 is the count: in each run
 one or two TDC readings lay more than one step from n4 − n0 measured at the nodes' mid-supply
-crossings (for example e = +2 at +0.84 t_TDC at tt, 400 MHz, and e = 0 at −1.06 t_TDC at ss,
+crossings (for example e = +2 at +0.83 t_TDC at tt, 400 MHz, and e = 0 at −1.07 t_TDC at ss,
 400 MHz). n0 is driven by drv0 from rx's sharp edge, n4 by a segment's drv from its slow exit node,
 so the TDC's taps do not see the two edges as their mid-supply crossings do (doc/failures.md 31).
 At ss, 600 MHz reg3 and reg4 also missed words: the copy from the register before races when the
 segment's delay is near the flop's clock-to-q plus setup (doc/failures.md 38). The falling 90° edge,
 which the first segment's unequal rise and fall delays put 77 to 126 ps off before, is now within
-8 ps at every corner. A loop run at one corner and clock took 24 to 31 minutes of wall time in CI
-(about 33 core-minutes), sharing eight cores with the other benches; the whole of CI took
-37.6 minutes and 269 core-minutes.
+8 ps at every corner. A loop run at one corner and clock took 20 to 27 minutes of wall time in CI
+(about 30 core-minutes), sharing eight cores with the other benches; the whole of CI took
+33.3 minutes and 241 core-minutes.
 
 ### Blocks
 
