@@ -92,10 +92,14 @@ Cw_r1 r1 vss 0.6f
 * taper: r1 -> t1 -> t2 -> ckr, fan-out about 3, 3, 4 into the ckr load (8 saff clocks about
 * 30 fF, the register's ckb inverter and master gates about 13 fF, 30 fF for div8 and the retiming
 * decode, Cw_ckr 16 fF)
-* t1 is the trim of the zero bin (tdc bench, tt): the centre sat at -4.9 ps with 1.2u/0.6u (ckr
-* early) and at +3.1 ps with 1.0u/0.5u; 1.1u/0.55u splits them
-XMt1p t1 r1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 m=1
-XMt1n t1 r1 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+* t1 trims the zero bin. Design runs of the loop bench's TDC sweep (n0 and n4 each from a drv),
+* bin centre tt / ss / ff: 1.1u/0.55u -8 / -25 / -6 ps (ckr early); 0.9u/0.45u 0 / -12 / +1 ps;
+* 0.8u/0.4u +7.5 / -3 / +5.5 ps. A NAND2 in its place tracked no better (ss - tt -9 to -12 ps).
+* In the loop n4's slower edge (a segment's b node behind its drv) moves the centre by about
+* -4 (tt) to -8 ps (ss), and the whole-core runs read 5 to 10 ps later again, so 0.9u/0.45u
+* keeps the centre within 0.35 t_TDC at every corner
+XMt1p t1 r1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+XMt1n t1 r1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
 XMt2p t2 t1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMt2n t2 t1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMt3p ckr t2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1

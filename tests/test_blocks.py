@@ -337,3 +337,51 @@ def test_chain_crossings_wrong_polarity_fails():
     instants = 0.5e-9 + np.arange(8) * 40e-12
     with pytest.raises(blocks.BlockError):
         blocks.chain_crossings(chain_columns(instants, odd_high=False), 0.4e-9, 1e-9)
+
+
+# ---- the TDC's zero bin
+
+def staircase(delays_ps, lo_ps, hi_ps, step_ps=40.0):
+    """ones of an ideal TDC: 4 inside [lo, hi), one more or less every step outside."""
+    out = []
+    for d in delays_ps:
+        if d < lo_ps:
+            out.append(4 - int(np.ceil((lo_ps - d) / step_ps)))
+        elif d >= hi_ps:
+            out.append(5 + int((d - hi_ps) // step_ps))
+        else:
+            out.append(4)
+    return out
+
+
+def test_zero_bin_known_answer():
+    delays = np.arange(-80, 49, 4.0)
+    lo, hi, centre = blocks.zero_bin(delays * 1e-12, staircase(delays, -27.0, 13.0))
+    assert lo * 1e12 == pytest.approx(-26.0, abs=0.01)
+    assert hi * 1e12 == pytest.approx(14.0, abs=0.01)
+    assert centre * 1e12 == pytest.approx(-6.0, abs=0.01)
+
+
+def test_zero_bin_order_of_the_sweep_does_not_matter():
+    delays = np.arange(-80, 49, 4.0)
+    ones = staircase(delays, -27.0, 13.0)
+    forward = blocks.zero_bin(delays * 1e-12, ones)
+    backward = blocks.zero_bin(delays[::-1] * 1e-12, ones[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_zero_bin_swapped_sign_fails():
+    delays = np.arange(-80, 49, 4.0)
+    ones = [8 - o for o in staircase(delays, -27.0, 13.0)]
+    with pytest.raises(blocks.BlockError):
+        blocks.zero_bin(delays * 1e-12, ones)
+
+
+def test_zero_bin_needs_both_edges():
+    delays = np.arange(-20, 49, 4.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.zero_bin(delays * 1e-12, staircase(delays, -27.0, 13.0))
+    with pytest.raises(blocks.BlockError):
+        blocks.zero_bin([], [])
+    with pytest.raises(blocks.BlockError):
+        blocks.zero_bin([0.0, float("nan"), 1e-12], [3, 4, 5])

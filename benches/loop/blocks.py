@@ -36,6 +36,9 @@ WORD_EDGE = 80e-12
 # ---- TDC run timing
 TDC_T = 2e-9
 TDC_T0 = 1e-9
+# n4 - n0 of the zero-bin sweep: both bin edges lie inside at tt, ss and ff (about +-0.5 t_TDC
+# around an offset of up to 20 ps); 4 ps a cycle sets the edges to +-2 ps
+TDC_SWEEP_PS = range(-80, 49, 4)
 
 
 class BlockError(Exception):
@@ -357,16 +360,41 @@ def tdc_cycles(cols, vdd, cycles):
     return line_delay, ones, spacings
 
 
-def tdc_step(folder, vdd):
-    """t_TDC from the chain crossings of one line edge, at zero delay against ref."""
+def zero_bin(delays, ones):
+    """The edges and centre of the TDC's zero bin (ones = 4) from a sweep of n4 - n0 (seconds): each
+    edge halfway between the last delay read below it and the first read inside, or the last read
+    inside and the first read above. The reading must not fall as the delay grows."""
+    pairs = sorted(zip(delays, ones))
+    d = np.array([p[0] for p in pairs], float)
+    o = np.array([p[1] for p in pairs], int)
+    if d.size < 3 or not np.all(np.isfinite(d)):
+        raise BlockError(f"a zero-bin sweep needs three or more finite delays, got {d.size}")
+    if np.any(np.diff(o) < 0):
+        raise BlockError(f"the TDC's reading falls as n4 - n0 grows: {list(o)}")
+    inside = np.flatnonzero(o == 4)
+    if inside.size == 0 or inside[0] == 0 or inside[-1] == d.size - 1:
+        raise BlockError(f"the sweep does not cross both edges of the zero bin: readings {list(o - 4)}")
+    lo = (d[inside[0] - 1] + d[inside[0]]) / 2
+    hi = (d[inside[-1]] + d[inside[-1] + 1]) / 2
+    return lo, hi, (lo + hi) / 2
+
+
+def tdc_step(folder, vdd, sweep=True):
+    """t_TDC from the chain crossings of one line edge at zero delay against ref; with sweep, the
+    zero bin as well, from the line's edge walked across it."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = tdc_deck(folder, [0.0], "tdc_step")
+    delays = [0.0] + ([d * 1e-12 for d in TDC_SWEEP_PS] if sweep else [])
+    deck = tdc_deck(folder, delays, "tdc_step")
     seconds = run_ngspice(folder, deck)
-    _, _, spacings = tdc_cycles(tdc_columns(folder / "tdc_step.txt"), vdd, 1)
-    return {"t_tdc_ps": float(spacings[0].mean()) * 1e12,
-            "spacings_ps": [float(s) * 1e12 for s in spacings[0]],
-            "core_s": seconds}
+    line_delay, ones, spacings = tdc_cycles(tdc_columns(folder / "tdc_step.txt"), vdd, len(delays))
+    out = {"t_tdc_ps": float(spacings[0].mean()) * 1e12,
+           "spacings_ps": [float(s) * 1e12 for s in spacings[0]],
+           "core_s": seconds}
+    if sweep:
+        lo, hi, centre = zero_bin(line_delay[1:], ones[1:])
+        out.update({"zero_lo_ps": lo * 1e12, "zero_hi_ps": hi * 1e12, "zero_ps": centre * 1e12})
+    return out
 
 
 # ================================================================================================

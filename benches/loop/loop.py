@@ -5,6 +5,7 @@
 """The transistor loop by the two-run scheme, at one corner and one clock frequency."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -514,8 +515,10 @@ def main():
     period = 1e-6 / fclk
 
     # block runs at this corner
-    grid = blocks.line_table(folder / "block_line", vdd)
-    tdc = blocks.tdc_step(folder / "block_tdc", vdd)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
+        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd)
+        grid, tdc = line_run.result(), tdc_run.result()
     t_tdc = tdc["t_tdc_ps"] * 1e-12
     full = blocks.full_table(grid)
     fit = blocks.derive(full, tdc["t_tdc_ps"], period * 1e12)
@@ -523,7 +526,8 @@ def main():
     preset = {"kf_code": fit["kf_code"], "ncs": fit["ncs_code"], "gain_sh": GAIN_SH}
     print(f"# block runs: t_TDC {tdc['t_tdc_ps']:.2f} ps, delta_c {fit['delta_c_ps']:.2f} ps, delta_f {fit['delta_f_ps']:.3f} ps,"
           f" N_cs {fit['ncs']:.2f}, K {fit['k']:.3f}, lock code C {fit['c']}, F {fit['f']}")
-    figures = {"t_tdc_ps": tdc["t_tdc_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],
+    print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps")
+    figures = {"t_tdc_ps": tdc["t_tdc_ps"], "tdc_zero_ps": tdc["zero_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],
                "fit_lock_in_tracking": fit["tracking"]}
 
     if args.full:

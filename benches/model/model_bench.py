@@ -40,7 +40,7 @@ def block_runs(folder, vdd, corner):
     """The line and TDC block runs side by side; returns the paths of their tables."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
-        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd)
+        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, False)
         line_run.result()
         tdc = tdc_run.result()
     spacings = folder / "block_tdc" / SPACING_NAME

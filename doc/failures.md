@@ -139,6 +139,14 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    switches later than its mid-supply crossing. The settling run's line model gives every node the
    same ramp, so it settles on a word the transistors call long. The review of the plan's O3 asked
    for equal nodes; drv0's input is the part that still differs.
+   Later cause, measured: the loop bench's TDC block run became a sweep of n4 − n0 across the zero
+   bin (n0 and n4 each driven by a drv, as in dll_core). The bin's centre sat at −8 ps (tt), −25 ps
+   (ss) and −6 ps (ff): ckr sampled early, so the TDC read high even with equal nodes. Design runs
+   with n4 behind a real segment moved it by a further −4 (tt) and −8 ps (ss), so the slow edge on
+   n4 was the smaller part; and the whole-core runs of CI read 3 to 14 ps higher still than the
+   sweep, perhaps the loop's looser reltol (2e-3: +3 ps at tt in a sweep) and its shared supply.
+   Fix: the taper's first inverter t1 went from 1.1/0.55 to 0.9/0.45 µm (ckr later); the sweep's
+   centre is then 0 (tt), −12 (ss) and +1 ps (ff). A NAND2 in t1's place tracked ss no better.
 
 ## Loop model
 

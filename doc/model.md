@@ -33,8 +33,10 @@ thresholds are θ_k = -x_k, the zero bin is the middle spacing wide, and
 
     e = (ones in tdc[]) - 4
 
-The TDC step t_TDC is the mean spacing. The chain's offset against ref is not measured by the block
-run and is taken as zero, which moves the lock point but not the loop's dynamics.
+The TDC step t_TDC is the mean spacing. The model bench's TDC block run does not measure the chain's
+offset against ref, and the model takes it as zero, which moves the lock point but not the loop's
+dynamics. The loop bench's TDC block run sweeps n4 − n0 and prints the zero bin's centre
+(tdc_zero_ps).
 
 ### 1.3 Logic
 
