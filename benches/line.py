@@ -21,7 +21,9 @@ import measure  # noqa: E402
 
 SWITCH_CYCLE = 10
 CYCLES = 26
-WINDOWS = {"short": (3, 10), "long": (19, 25)}   # whole periods, at C = 0, F = 0 and C = 7, F = 63
+# whole periods, at C = 0, F = 0 and C = 7, F = 63: a register copies its neighbour one period
+# after it loaded, so the word has reached reg4 three periods after reg1
+WINDOWS = {"short": (5, 10), "long": (19, 25)}
 CODES = {"short": (0, 0), "long": (7, 63)}
 T0 = 1e-9
 MARGIN = 40e-12

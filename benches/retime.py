@@ -86,36 +86,43 @@ def finish(lines, folder, name, vectors):
 def walk_deck(folder, name, period, schedule, previous):
     """Every edge loads schedule[p] at period p's falling output edge.
 
-    previous: the word comes from a previous register clocked by drv0's ck branch, as reg(k-1)'s
-    does; otherwise straight from the sources, a fifth of a period after n0 rises.
+    previous: the word comes from a previous register clocked by drv0's ck branch through its copy
+    latches, as reg(k-1)'s does, so the sources lead by one period more; otherwise straight from the
+    sources, a fifth of a period after n0 rises.
     """
     stop = T0 + (len(schedule) + 1.5) * period
-    times = [0.0] + [T0 + (p + WORD_LAG) * period for p in range(1, len(schedule))]
+    lead = 1 if previous else 0
+    times = [0.0] + [T0 + (p - lead + WORD_LAG) * period for p in range(1, len(schedule))]
     lines = blocks.header_lines(f"* picoskew retime walk: drv0, one segment loading every edge, {name}")
     lines += [f".param tper={period} stop={stop}"]
     lines += segment_lines("vdd")
     lines.append("ct1b t1b 0 10f")
     if previous:
         prev_d = " ".join(f"w{b}" for b in range(20))
+        prev_r = " ".join(f"pr{b}" for b in range(20))
         prev_q = " ".join(f"d{b}" for b in range(20))
         lines += [
-            "* the previous segment's register and select decoders",
-            f"xprev 0 0 ck0 vdd {prev_d} {prev_q} pqb0 pqb1 pqb2 vdd 0 fine",
-            "xprevc 0 pca pcb d0 d1 d2 pqb0 pqb1 pqb2 vdd 0 coarse",
+            "* the previous segment's register, select decoders and copy latches",
+            f"xprev 0 0 ck0 vdd {prev_d} {prev_r} pqb0 pqb1 pqb2 vdd 0 fine",
+            "xprevc 0 pca pcb pr0 pr1 pr2 pqb0 pqb1 pqb2 vdd 0 coarse",
+            f"xprevl ck0 {prev_r} {prev_q} vdd 0 copy",
         ]
     lines += word_sources("u", "w" if previous else "d", schedule, times)
     return finish(lines, folder, name, VECTORS)
 
 
 def enable_deck(folder, name, period, words):
-    """reg1: loads once in eight edges on en1, made from div8's (c = 6) as dll_core makes it."""
+    """reg1: loads once in eight edges on en1, made by two flops on n1 falling as in dll_core. The
+    decode's pulse sits three edges later in the frame than dll_core's (c = 3), so the word leads the
+    load by four periods here and by one and three quarters there; the bench judges the enable
+    against the load edge and the window after it, not that lead."""
     stop = T0 + (FRAME * (len(words) - 1) + ENABLED_AT + 3.5) * period
     times = [0.0] + [T0 + FRAME * j * period + LOGIC_LAG for j in range(1, len(words))]
     lines = blocks.header_lines(f"* picoskew retime enable: drv0, one segment loading on en1, {name}")
     lines += [f".param tper={period} stop={stop}"]
     lines += segment_lines("en1")
     lines += [
-        "* load enable as in dll_core: (c = 6) for one period in eight, taken on n1 falling twice",
+        "* load enable: a decode pulse one period in eight, taken on n1 falling twice as in dll_core",
         f"ven6 en6 0 pulse(0 {{vdd}} {T0 + 2 * period + LOGIC_LAG} 80p 80p {{tper-80p}} {{{FRAME}*tper}})",
         "xena ena enab t1b en6 vdd vdd 0 sg13g2_dfrbp_1",
         "xenff en1 en1b t1b ena vdd vdd 0 sg13g2_dfrbp_2",
@@ -164,7 +171,7 @@ def walk_run(root, mhz, plan):
     name = f"walk{mhz}"
     folder = root / name
     folder.mkdir(parents=True, exist_ok=True)
-    # the copy from reg(k-1) is tightest at the shortest codes, which the 600 MHz walk holds
+    # the 600 MHz walk takes its word from a previous register through its copy latches
     deck = walk_deck(folder, name, period, schedule, previous=mhz == max(CLOCKS_MHZ))
     first = WARMUP - 1
     return deck, (name, folder / f"{name}.txt", COLUMNS, period, schedule[first:], first, None, None)

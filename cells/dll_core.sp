@@ -51,12 +51,13 @@ xtdc t4a refi en_tdc tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 ckr vdd vss tdc
 xdiv ckr ck_upd s0 s1 s2 vdd vss div8
 
 * load enables from div8's count c = s2 s1 s0 (doc/blocks.md)
-* (c = 6) is taken on n1's falling edge, where c is settled at every corner, and again on the next,
+* (c = 3) is taken on n1's falling edge, where c is settled at every corner, and again on the next,
 * so en1 moves a whole period ahead of reg1's load edge (n1 falling). Retimed on n1 rising, it led
-* that edge by 231 ps at ss, 600 MHz, and reg1 missed every load (retime bench).
-xs0b  s0b s0 vdd vss sg13g2_inv_1
-xen6  en6 s0b s1 s2 vdd vss sg13g2_and3_1
-xena  ena enab t1b en6 vdd vdd vss sg13g2_dfrbp_1
+* that edge by 231 ps at ss, 600 MHz, and reg1 missed every load (retime bench). reg1 loads after
+* edge 1, three edges before the last segment's copy, so every segment holds the word by edge 5.
+xs2b  s2b s2 vdd vss sg13g2_inv_1
+xen3  en3 s0 s1 s2b vdd vss sg13g2_and3_1
+xena  ena enab t1b en3 vdd vdd vss sg13g2_dfrbp_1
 * en1 drives seg1's 40 mux gates, its enable inverter (6 um) and 20 fF of route: the _2 flop doubles
 * Q's drive at no extra devices, about as fast as a buf_4 after a _1
 xenff en1 en1b t1b ena vdd vdd vss sg13g2_dfrbp_2

@@ -5,7 +5,8 @@
 // registers' word at time 0, as the transistor runs set it by .ic), n0's period, first rise and high
 // time, and rise[] and fall[] of one segment for every code (index C * 64 + F), all in ps. Each edge
 // takes the code that its segment's register holds when the edge enters; a register loads on its
-// segment's falling output edge, reg1 only while en1 is high.
+// segment's falling output edge, reg1 only while en1 is high, reg(k) from reg(k-1)'s copy latch,
+// which passes while segment k-1's output is high.
 //
 // n0 is made here, at the pad clock's period, and not taken from rx's output through a bridge: a
 // bridge input moves when ngspice rejects a time point after the co-simulation has advanced, and
@@ -65,9 +66,15 @@ module line_model (
     always @(posedge n3) n4 <= #(rise[code(reg4)]) 1'b1;
     always @(negedge n3) n4 <= #(fall[code(reg4)]) 1'b0;
 
-    // registers
+    // registers, and the copy latches between them: open while the segment's output is high
+    reg [19:0] copy1 = START_WORD;
+    reg [19:0] copy2 = START_WORD;
+    reg [19:0] copy3 = START_WORD;
     always @(negedge n1) if (en1) reg1 <= word;
-    always @(negedge n2) reg2 <= reg1;
-    always @(negedge n3) reg3 <= reg2;
-    always @(negedge n4) reg4 <= reg3;
+    always @(posedge n1) copy1 <= reg1;
+    always @(negedge n2) reg2 <= copy1;
+    always @(posedge n2) copy2 <= reg2;
+    always @(negedge n3) reg3 <= copy2;
+    always @(posedge n3) copy3 <= reg3;
+    always @(negedge n4) reg4 <= copy3;
 endmodule

@@ -184,14 +184,17 @@ def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=Non
 def ic_lines(word, vdd):
     """Every retiming flop at the start word, and rx's bias at mid-supply, by .ic.
 
-    The flop (cells/rflop.sch) holds its state on m1 (master) and s1 (slave): q = m1 = not m2 = not s1.
+    The flop (cells/rflop.sch) holds its state on m1 (master) and s1 (slave): r = m1 = not m2 = not s1;
+    its copy latch (cells/copy.sch) on m and mb: q = m = not mb.
     """
     lines = [f".ic v(xdut.xrx.a)={vdd / 2:.4g} v(xdut.xrx.b)={vdd / 2:.4g}"]
     for k, port in enumerate("abcd"):
+        seg = f"xdut.xseg{k + 1}"
         for b in range(20):
             hi, lo = (vdd, 0) if (word >> b) & 1 else (0, vdd)
-            flop = f"xdut.xseg{k + 1}.xf.xr{b}"
-            lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v(xdut.q{port}{b})={hi:.4g}")
+            flop = f"{seg}.xf.xr{b}"
+            lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
+            lines.append(f".ic v({seg}.xl.m{b})={hi:.4g} v({seg}.xl.mb{b})={lo:.4g} v(xdut.q{port}{b})={hi:.4g}")
     return lines
 
 

@@ -221,8 +221,14 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    after the next input rise, sel2 rising through q0, the qb inverter and three series pmos; at ss
    the up hand-over at 400 MHz is 74 ps late and q3 at the 600 MHz lock 51 to 63 ps late. The next step is bit
    0…2 complements taken from flops of their own (no inverter between flop and select). The copy
-   race of reg(k) is not changed, and the loop bench sees it at ss, 600 MHz, where reg3 and reg4
-   missed words in all three starts.
+   race of reg(k) was seen by the loop bench at ss, 600 MHz, where reg3 and reg4 missed words in
+   all three starts (reg2 caught a mixed word, 480 for 504, and passed it down for two periods).
+   Fix of the copy race: each segment passes its word on through 20 lock-up latches (cells/copy.sch),
+   open while its ck is low, so reg(k) sees reg(k−1)'s old word D after reg(k−1) loads and the new
+   one a period later, for any D below T/2; the word walks down the line one segment a period, and
+   the load enable decodes (c = 3) in place of (c = 6) so that reg4 still holds it before edge 5.
+   Loop bench, design run, ss 600 MHz: locked, no register missed a word in the three starts. The
+   window faults above are not changed by it.
 
 ## Logic
 
