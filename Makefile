@@ -85,6 +85,12 @@ logic-params:
 	done
 
 # ---- design runs recorded in doc/ (not part of make test)
+.PHONY: loop-o1
+# [O1] the whole core from every flop at 1 and at 0 with the logic in reset, 600 MHz, tt, ss and ff
+loop-o1: build
+	@mkdir -p build/loop
+	signoff sim benches/loop/o1.toml loop --corner tt,ss,ff --at fclk_mhz=600 --out build/loop/o1 2>&1 | tee build/loop/o1.log
+
 .PHONY: loop-full
 # the whole core on transistors from 6 fine codes off lock, 24 updates, tt at 400 and 600 MHz
 # (about an hour a run on one thread; the two run side by side)

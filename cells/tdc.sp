@@ -90,16 +90,14 @@ Xr1 r0 r1 vdd vss tdc_nd
 Cw_r0 r0 vss 0.6f
 Cw_r1 r1 vss 0.6f
 * taper: r1 -> t1 -> t2 -> ckr, fan-out about 3, 3, 4 into the ckr load (8 saff clocks about
-* 30 fF, the register's ckb inverter and master gates about 13 fF, 30 fF for div8 and the retiming
-* decode, Cw_ckr 16 fF)
-* t1 trims the zero bin. Design runs of the loop bench's TDC sweep (n0 and n4 each from a drv),
-* bin centre tt / ss / ff: 1.1u/0.55u -8 / -25 / -6 ps (ckr early); 0.9u/0.45u 0 / -12 / +1 ps;
-* 0.8u/0.4u +7.5 / -3 / +5.5 ps. A NAND2 in its place tracked no better (ss - tt -9 to -12 ps).
-* In the loop n4's slower edge (a segment's b node behind its drv) moves the centre by about
-* -4 (tt) to -8 ps (ss), and the whole-core runs read 5 to 10 ps later again, so 0.9u/0.45u
-* keeps the centre within 0.35 t_TDC at every corner
-XMt1p t1 r1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
-XMt1n t1 r1 vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+* 30 fF, the register's ckb inverter and master gates about 13 fF, div8's clock input, Cw_ckr 16 fF)
+* t1 trims the zero bin. Design runs of the loop bench's TDC sweep (n0 and n4 each from a drv,
+* ckr loading div8 as here), bin centre tt / ss / ff: 0.9u/0.45u -9 / -25.5 / -5 ps (ckr early);
+* 0.7u/0.35u +6 / -4.5 / +5.5 ps. n4's slower edge in the loop (a segment's b node behind its
+* drv) moves the centre by about -4 (tt) and -8 ps (ss), so 0.7u/0.35u leaves it within 0.25 t_TDC
+* at every corner. A NAND2 in t1's place tracked ss no better.
+XMt1p t1 r1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 m=1
+XMt1n t1 r1 vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
 XMt2p t2 t1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMt2n t2 t1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMt3p ckr t2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1

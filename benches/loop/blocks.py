@@ -37,8 +37,8 @@ WORD_EDGE = 80e-12
 TDC_T = 2e-9
 TDC_T0 = 1e-9
 # n4 - n0 of the zero-bin sweep: both bin edges lie inside at tt, ss and ff (about +-0.5 t_TDC
-# around an offset of up to 20 ps); 4 ps a cycle sets the edges to +-2 ps
-TDC_SWEEP_PS = range(-80, 49, 4)
+# around an offset of up to 20 ps); 6 ps a cycle sets the edges to +-3 ps
+TDC_SWEEP_PS = range(-78, 49, 6)
 
 
 class BlockError(Exception):
@@ -302,8 +302,9 @@ def tdc_deck(folder, delays, name):
         "xt4b n4 t4b vdd 0 tap",
         "cw_t4b t4b 0 5f",
         "xt t4a refi vdd q0 q1 q2 q3 q4 q5 q6 q7 ckr vdd 0 tdc",
-        "* ckr also clocks div8 and the load-enable decode",
-        "c_ckrext ckr 0 30f",
+        "* ckr also clocks div8, as in dll_core; ck_upd's wire to the logic (10 fF)",
+        "xdiv ckr cku s0 s1 s2 vdd 0 div8",
+        "cw_cku cku 0 10f",
     ]
     lines += STEP_LINES
     saves = ["v(n0)", "v(n4)", "v(ckr)"]

@@ -27,6 +27,10 @@ SETTLE_UPDATES = 24      # settling run: preset edge, settling, then 16 to judge
 SETTLE_OFFSET = 6        # settling start, fine codes from the fitted lock code
 LOCK_UPDATES = 16
 START_CYCLES = 24        # each transistor start: two readings and the loads after them
+O1_CYCLES = 20           # [O1] starts: the reset word loads within eight cycles and walks to reg4 in three
+O1_SETTLED = 13          # periods after which n1 to n4 must toggle every cycle
+SWEEP_FCLK_MHZ = 600     # the TDC's zero-bin sweep is the same block run at either clock: made at 600 MHz only
+O1_PRESET = {"kf_code": 64, "ncs": 16}   # [O1] the filter's gains, which do not act while reset is held
 OFF_LOCK_TDC = 4.0       # off-lock start, in TDC steps of line error
 HANDOVER_TDC = 2.0       # hand-over start: the line early by this many TDC steps at F = 56
 STEPS_TRANSISTOR = 100  # trap, at most this many points a cycle: edge times in the starts
@@ -88,7 +92,7 @@ def dac_lines(name, digital, analog, edge):
 
 # ---- decks --------------------------------------------------------------------------------------
 
-def common_lines(period, core_include, pad=True):
+def common_lines(period, core_include, pad=True, reset_held=False):
     """Supplies, loads and reset; the pad clock and the samplers as kit flops only where rx runs."""
     lines = [
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -105,7 +109,7 @@ def common_lines(period, core_include, pad=True):
         # clk0 and clk90 loads: 16 sampler clock pins and 500 um of wire = two kit flops + 150 fF
         "xc0 clk0 0 cap_cmim w=10u l=10u",
         "xc9 clk90 0 cap_cmim w=10u l=10u",
-        f"vrst rsta 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1e-9} {{vdd}})",
+        "vrst rsta 0 0" if reset_held else f"vrst rsta 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1e-9} {{vdd}})",
     ]
     if pad:
         lines += ["xl0a l0a l0an clk0 vddl vddl vddl 0 sg13g2_dfrbp_1",
@@ -150,13 +154,13 @@ def control_lines(folder, period, stop, half, vectors, steps=100):
     ], names + ["vdds", "isup"]
 
 
-def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=None):
+def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=None, reset_held=False):
     """The whole core with the logic; a behavioural core (design runs) starts from power-up, unset."""
     half = vdd / 2
     tdc = " ".join(f"tdc{k}" for k in range(8))
     w = " ".join(f"wd{k}" for k in range(20))
     lines = [f"* picoskew loop bench, {name}: dll_core on transistors, the tracking filter through d_cosim"]
-    lines += common_lines(period, core or ROOT / "cells" / "dll_core.sp")
+    lines += common_lines(period, core or ROOT / "cells" / "dll_core.sp", reset_held=reset_held)
     lines.append(f"xdut ck_in clk0 clk90 ck_upd {tdc} {w} vdd vdd 0 dll_core")
     inputs = ["rsta", "ck_upd", *(f"tdc{k}" for k in range(7, -1, -1))]
     outputs = [*(f"e{k}" for k in range(3, -1, -1)), *(f"w{k}" for k in range(19, -1, -1))]
@@ -397,6 +401,49 @@ def transistor_start(folder, name, preset, start, period, vdd):
     return p, names, start_run(folder, deck)
 
 
+def o1_start(folder, name, preset, ic_word, period, vdd):
+    """[O1] Every retiming flop and copy latch at ic_word, the logic held in reset, so it sends
+    its reset word (C = 0, F = 0) throughout."""
+    folder.mkdir(exist_ok=True)
+    p = dict(preset, c=0, f=0)
+    vvp = compile_logic(folder, "track_cosim", p)
+    deck, names = transistor_deck(folder, name, period, vdd, vvp, ic_word, O1_CYCLES, reset_held=True)
+    return p, names, start_run(folder, deck)
+
+
+def o1_verdict(cols, period, vdd, reset_word, settled):
+    """The registers against the reset word over the last two periods (samples that differ, of 8),
+    and n1 to n4 from `settled` periods on: rising edges missing against n0's, and runts."""
+    half = vdd / 2
+    end = cols["reg1"][0][-1]
+    at = np.array([end - 1.5 * period, end - 0.5 * period])
+    wrong = sum(int(np.sum(measure.code_samples(*cols[f"reg{j}"], at, 20) != reset_word)) for j in range(1, 5))
+    window = (CLOCK_START + settled * period, end)
+    if window[1] - window[0] < 4 * period:
+        raise measure.MeasureError("fewer than four periods in the judged window")
+    missing = runts = 0
+    for k in range(1, 5):
+        rises = measure.crossings(*cols[f"xdut.n{k}"], half, True)
+        falls = measure.crossings(*cols[f"xdut.n{k}"], half, False)
+        inside = rises[(rises >= window[0]) & (rises <= window[1])]
+        # a rising edge every period: gaps, and the stretches before the first and after the last
+        gaps = np.diff(np.r_[window[0], inside, window[1]])
+        missing += int(np.sum(np.maximum(np.floor(gaps / period - 0.5), 0)))
+        runts += measure.runts(rises, falls, period, window)
+    return wrong, missing, runts
+
+
+def judge_o1(folder, name, p, names, process, period, vdd):
+    """The reset word in all four registers at the end, and n1 to n4 toggling every cycle."""
+    reversals = finish_run(folder, process)
+    cols = measure.read_wrdata(folder / "loop.txt", names)
+    wrong, missing, runts = o1_verdict(cols, period, vdd, word_of(p["c"], p["f"]), O1_SETTLED)
+    print(f"# {name}: register samples holding another word than the reset word {wrong} of 8,"
+          f" n1..n4 rising edges missing {missing}, runts {runts}, from cycle {O1_SETTLED} on")
+    return {f"{name}_registers_wrong": wrong, f"{name}_missing_edges": missing, f"{name}_runts": runts,
+            f"{name}_cosim_reversals": reversals}
+
+
 def judge_start(folder, name, p, names, process, period, vdd, t_tdc, handover=0):
     reversals = finish_run(folder, process)
     cols, edges, tdc, words = readings(folder, names, period, vdd)
@@ -509,6 +556,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--full", type=int, metavar="N", help="a whole-core run of N updates from off lock (design runs)")
     parser.add_argument("--behav", default="", help="with --full: cells run on their behavioural models (benches/behav/)")
+    parser.add_argument("--o1", action="store_true", help="only the O1 starts, every flop at 1 and at 0 (design runs)")
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
@@ -517,10 +565,20 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1e-6 / fclk
 
+    if args.o1:
+        o1 = {name: o1_start(folder / name, name, dict(O1_PRESET, gain_sh=GAIN_SH), word, period, vdd)
+              for name, word in (("o1_ones", (1 << 20) - 1), ("o1_zeros", 0))}
+        figures = {}
+        for name, (p, names, process) in o1.items():
+            figures.update(judge_o1(folder / name, name, p, names, process, period, vdd))
+        for name, value in figures.items():
+            print(f"{name} = {float(measure.finite(name, float(value))):.6g}")
+        return
+
     # block runs at this corner
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
-        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd)
+        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, fclk == SWEEP_FCLK_MHZ)
         grid, tdc = line_run.result(), tdc_run.result()
     t_tdc = tdc["t_tdc_ps"] * 1e-12
     full = blocks.full_table(grid)
@@ -529,9 +587,11 @@ def main():
     preset = {"kf_code": fit["kf_code"], "ncs": fit["ncs_code"], "gain_sh": GAIN_SH}
     print(f"# block runs: t_TDC {tdc['t_tdc_ps']:.2f} ps, delta_c {fit['delta_c_ps']:.2f} ps, delta_f {fit['delta_f_ps']:.3f} ps,"
           f" N_cs {fit['ncs']:.2f}, K {fit['k']:.3f}, lock code C {fit['c']}, F {fit['f']}")
-    print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps")
-    figures = {"t_tdc_ps": tdc["t_tdc_ps"], "tdc_zero_ps": tdc["zero_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],
+    figures = {"t_tdc_ps": tdc["t_tdc_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],
                "fit_lock_in_tracking": fit["tracking"]}
+    if "zero_ps" in tdc:
+        print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps")
+        figures["tdc_zero_ps"] = tdc["zero_ps"]
 
     if args.full:
         full_run(folder / "full", preset, fit, period, vdd, args.full, [c for c in args.behav.split(",") if c])

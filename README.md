@@ -19,10 +19,12 @@ sampled loop model, and, later, a datasheet.
                  tap─taper─clk0  tap─taper─clk90 tap─dummy  tap─dummy   tap─[tdc chain]─┐
                  tap─ref─────────────────────────────────────────────────────► [tdc] ─┴─► tdc[7:0]
                           └─ ckr ─► [div8] ─► ck_upd, s[2:0] (load enables)
- word[19:0] ─► reg1 @n1 (once in 8 edges) ─► reg2 @n2 ─► reg3 @n3 ─► reg4 @n4      [picoskew_ctrl]
+ word[19:0] ─► reg1 @n1 (once in 8 edges) ─latch─► reg2 @n2 ─latch─► reg3 @n3 ─latch─► reg4 @n4
+                                                                                   [picoskew_ctrl]
  segment = coarse (8 NAND-tapped stages entered from the input node, one-level select decode)
          → fine (63 switched cap_cmim steps, half on each coarse exit node a and b; 20 retiming flops)
          → drv (out to the next node; ck loads the segment's own register on its falling edge)
+         + copy (20 lock-up latches: the register's word for the next segment, a period later)
 ```
 
 Ports, the code word and the retiming and read-out timing are in doc/blocks.md; the logic in

@@ -143,10 +143,14 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    bin (n0 and n4 each driven by a drv, as in dll_core). The bin's centre sat at −8 ps (tt), −25 ps
    (ss) and −6 ps (ff): ckr sampled early, so the TDC read high even with equal nodes. Design runs
    with n4 behind a real segment moved it by a further −4 (tt) and −8 ps (ss), so the slow edge on
-   n4 was the smaller part; and the whole-core runs of CI read 3 to 14 ps higher still than the
-   sweep, perhaps the loop's looser reltol (2e-3: +3 ps at tt in a sweep) and its shared supply.
-   Fix: the taper's first inverter t1 went from 1.1/0.55 to 0.9/0.45 µm (ckr later); the sweep's
-   centre is then 0 (tt), −12 (ss) and +1 ps (ff). A NAND2 in t1's place tracked ss no better.
+   n4 was the smaller part. A first trim of t1 (0.9/0.45 µm) centred that sweep (0, −12, +1 ps),
+   yet the whole-core runs still read 6 to 18 ps higher than it and failed one count at ss and ff,
+   400 MHz (sign-off run from the working tree). The sweep loaded ckr with 30 fF for div8 and the
+   enables, where dll_core's ckr drives div8 alone; with div8 in its place the centre moved by
+   −6 to −16 ps, which with n4's slow edge and the loop's looser reltol accounts for the rest.
+   Fix: t1 of the ref taper from 1.1/0.55 to 0.7/0.35 µm (ckr later), and the sweep loads ckr with
+   div8; the sweep's centre is then +6 (tt), −4.5 (ss) and +5.5 ps (ff). A NAND2 in t1's place
+   tracked ss no better.
 
 ## Loop model
 
