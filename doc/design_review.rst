@@ -48,11 +48,12 @@ The findings are listed below with their failing case, severity, fix and the run
      - Nc = 8 with a total one-level NOR3 decode in coarse, so any 20-bit word selects exactly one
        stage and every fine bit is one switched unit. The first loop found a second way to stop, a
        segment at C = 7, F = 63 swallowing the high pulse (R1, Design failures 26), which the split
-       fine load removes. The short transistor starts from every flop at 1 and at 0 [R6] are pending
-       under ``o1_start``.
-     - line bench, 600 MHz, four segments at C = 7, F = 63: runts_c7_f63 0 at tt, ss and ff
-       (sign-off run, schematic). This covers the stop at C = 7, F = 63 only, and the starts from
-       every flop at 1 and at 0 stay pending under ``o1_start``.
+       fine load removes. The short transistor starts from every flop at 1 and at 0 [R6] are the
+       loop bench's ``--o1`` runs (make loop-o1), a design run kept out of CI for its time.
+     - loop bench ``--o1`` (make loop-o1), 600 MHz, every flop and copy latch at 1 and at 0, the logic
+       in reset: from every flop at 1 and from every flop at 0, at tt, ss and ff, no register sample off the
+       reset word (0 of 8 each), and n1 to n4 missed no rising edge and showed no runt from cycle 13 on (design run, schematic). Line bench, 600 MHz, four segments at C = 7,
+       F = 63: runts_c7_f63 0 at tt, ss and ff (sign-off run, schematic).
    * - O2 Gain estimate runs off the fine range
      - With the search at F = 16 and 31 fine codes, the probe and the second crossing leave the fine
        range in about 30 % of the 400 to 600 MHz band, so K̂f comes out up to 37 % low (bandwidth
@@ -77,27 +78,29 @@ The findings are listed below with their failing case, severity, fix and the run
      - Every node n0 to n4 carries one segment input (a dummy coarse on n4) and two taps, and n0 is
        driven by a copy of drv (dll_core). The segment has no input buffer since R2, so the load on
        a node is the next segment's entry NANDs. One difference remains, because drv0 takes rx's
-       sharp edge where a segment's drv takes the exit node b (Design failures 31). The mismatch
-       bench, which shows the systematic part without the loop, is pending under ``mismatch``.
-     - loop bench, start in lock, 400 and 600 MHz: hold_seg1_less_quarter_line_ps tt −3.7 and −4.0
-       ps, ss −5.8 and −0.9 ps, ff −3.5 and −3.3 ps (sign-off run, schematic)
+       sharp edge where a segment's drv takes the exit node b: it moves the TDC's zero by about −4
+       (tt) to −8 ps (ss), which the TDC's trim takes in (Design failures 31). The mismatch bench,
+       which shows the systematic part without the loop, is pending under ``mismatch``.
+     - loop bench, start in lock, 400 and 600 MHz: hold_seg1_less_quarter_line_ps tt −4.5 and −4.8
+       ps, ss −6.7 and −3.1 ps, ff −3.7 and −3.8 ps; every reading within a step of n4 − n0
+       (sign-off run, schematic)
    * - O4 Untimed code bus, TDC read on its edge
      - At ss, 600 MHz the word leaves the logic 1.05 to 1.35 ns after ck_upd and lands on reg1's
        load edge, so reg1 catches a mixed word (a jump of 16 fine codes copied down the chain), and
        the TDC is read with 0.3 ns of margin.
      - high (the DJ row)
-     - reg1 loads once in eight n1 edges. Its enable is (c = 6) from div8, taken on n1's falling
-       edge and again on the next falling edge, four cycles after the word moved. Every register
-       loads on its segment's falling output edge [R9]. The TDC's output register loads at ckr edge
-       7 (en_tdc = (c = 2)). The flow is to constrain both paths as multicycle paths (pending under
-       ``flow``). The sweep of the word's launch delay over a period is not built.
-     - retime bench: loads_missed 3 of 13 (tt), 5 of 9 (ss) and 3 of 19 (ff), in the walks where
-       reg(k)'s copy races (Design failures 38), loads_spurious 0; enable run: every enabled load
-       taken, margin_enable_ps −82.5 (tt) at the up hand-over from C 0, F 55, −416.7 (ss) at the
-       same hand-over, 240 ps beyond the 600 MHz lock, and +64.1 (ff) (design runs, final cells,
-       schematic). Loop bench, every start: hold, off and handover_register_errors 0 at tt, ss and
-       ff, 400 and 600 MHz, except 2, 3 and 2 at ss, 600 MHz, where reg3 and reg4 missed words
-       (sign-off run, schematic)
+     - reg1 loads once in eight n1 edges. Its enable is (c = 3) from div8, taken on n1's falling
+       edge and again on the next falling edge, so reg1 loads after edge 1. Every register loads on
+       its segment's falling output edge [R9], and reg(k) takes reg(k−1)'s word through that
+       segment's lock-up latches a period later, so the word is in all four by edge 5 (Design
+       failures 38). The TDC's output register loads at ckr edge 7 (en_tdc = (c = 2)). The flow is
+       to constrain both paths as multicycle paths (pending under ``flow``). The sweep of the word's
+       launch delay over a period is not built.
+     - Loop bench, every start: hold, off and handover_register_errors 0 at tt, ss and ff, 400 and
+       600 MHz (sign-off run, schematic). Retime bench, last run on the cells before the copy
+       latches: loads_missed 3 of 13 (tt), 5 of 9 (ss) and 3 of 19 (ff), in the walks where the
+       copy raced, loads_spurious 0; enable run: every enabled load taken (design runs, schematic);
+       not rerun on the latch cells
    * - O5 A 500 to 550 MHz step trips loss of lock
      - At ff the line must shorten by 182 ps, 13 TDC steps, so the TDC saturates at e = 4 for about
        10 updates and loss of lock after 8 fires. The restart then ends in cal_fail or at two
@@ -239,9 +242,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - The first plan's loop needed 3,550 to 4,490 devices.
      - low (area and simulation time)
      - Nc = 8 brings the plan to about 2,600 devices.
-     - dll_core counted from the present netlists: 2,822 MOS, 137 cap_cmim and 1 rppd (four segments
-       2,064 MOS, tdc 424, the dummy coarse on n4 146, div8 52, and 136 in rx, drv0, the taps, the
-       tapers and the enables' kit cells).
+     - dll_core counted from the present netlists: 3,468 MOS, 137 cap_cmim and 1 rppd (four segments
+       2,712 MOS, of which 648 in their copy latches; tdc 424, the dummy coarse on n4 146, div8 52,
+       and 134 in rx, drv0, the taps, the tapers and the enables' kit cells).
    * - K̂f quantised from a ±4 probe
      - A gain taken from a probe of ±4 codes is up to 25 % off.
      - medium (bandwidth)
@@ -318,10 +321,8 @@ The findings are listed below with their failing case, severity, fix and the run
        bench's own block runs, then three short starts of the whole core on transistors, each figure
        naming its run. The full lock run at tt stays a make target (loop-full), not run with the
        present circuits (pending under ``loop_full``). CI is held to 45 minutes on 8 cores [R12].
-     - loop bench at tt, ss and ff, 400 and 600 MHz: every run gave its figures in 20 to 27 minutes
-       wall, and every settling run locked (sign-off run, 8 cores, schematic). locked = 0 in all
-       six, because one or two TDC readings a run lay more than a step from n4 − n0 (Design failures
-       31). CI on a clean clone took 33.3 minutes wall and about 241 core-minutes on 8 cores.
+     - loop bench at tt, ss and ff, 400 and 600 MHz: locked = 1 in all six (sign-off run, 8 cores,
+       schematic). CI_TIME
    * - R4 Co-simulation messages
      - ngspice rejects a time point after the Icarus shim has advanced and the shim prints "time
        reversal". Every run with such a line failed, and whether a word was wrong was never checked.
@@ -351,10 +352,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - O1 is to be shown by short transistor runs from every flop at 1 and at 0 with the logic
        sending its reset word, in which every register must hold it within a few updates and n1 to
        n4 must toggle every cycle. Search and lock from there belong to the model and logic benches.
-       The runs are pending under ``o1_start``.
-     - line bench, 600 MHz, four segments at C = 7, F = 63: runts_c7_f63 0 at tt, ss and ff
-       (sign-off run, schematic), which stands in for O1 only in part. The starts stay pending under
-       ``o1_start``.
+       The runs are the loop bench's ``--o1`` mode (make loop-o1), outside CI for its time.
+     - loop bench ``--o1``, 600 MHz: from every flop at 1 and from every flop at 0, at tt, ss and ff, no register sample off the
+       reset word (0 of 8 each), and n1 to n4 missed no rising edge and showed no runt from cycle 13 on (design run, schematic)
    * - R7 Retiming judged at a code the loop doesn't visit
      - At ss, 600 MHz the bench loaded the tt lock code (C = 1, F = 16), where D = 614 ps, and
        reported −300 ps of margin and 2 runts, where the ss lock code near C = 0 leaves T/4.
@@ -395,7 +395,7 @@ The findings are listed below with their failing case, severity, fix and the run
        third start at F = 56 with the line 2 t_TDC early (F = 7 and late near C = 0) that must hand
        over in one load.
      - loop bench at tt, ss and ff, 400 and 600 MHz: off_sign_errors 0 in every run,
-       off_register_errors 0 except 3 at ss, 600 MHz (Design failures 38),
+       off_register_errors 0,
        handover_loads_to_next_coarse 1 in every run (sign-off run, schematic)
    * - R11 Falling 90° edge up to 28 ps off
      - The falling edge carries the rising error (16 ps tt, 18 ps ss) plus segment 1's fall − rise,

@@ -41,7 +41,8 @@ the bench named. Random jitter is not estimated yet (the noise bench is pending)
 ### Transistor loop (bench loop)
 
 The loop bench follows the specification's two-run scheme. At its own corner it first makes block
-runs (rx, drv0 and one segment over 24 codes, rise and fall, and the TDC chain's step), and takes the
+runs (rx, drv0 and one segment over 24 codes, rise and fall, the TDC chain's step and, in the
+600 MHz run, a sweep of n4 − n0 across the TDC's zero bin), and takes the
 line's table, K̂f and N̂cs from them. A settling run follows: the line as an event-driven model fitted
 to that table, the taps, tapers, TDC, div8 and load enables on transistors, the tracking filter
 co-simulated, starting 6 fine codes above the fitted lock code and running 24 updates. Three starts
@@ -57,29 +58,30 @@ The figures are from the sign-off run of CI (`.ci/run` in a clean clone, schemat
 
 | figure | limit | tt 400 | tt 600 | ss 400 | ss 600 | ff 400 | ff 600 |
 |---|---|---|---|---|---|---|---|
-| locked | 1 | **0** | **0** | **0** | **0** | **0** | **0** |
-| settling run locked / its cosim reversals | | 1 / 1,160 | 1 / 1,201 | 1 / 1,786 | 1 / 1,655 | 1 / 141 | 1 / 1,151 |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 2.8 | 3.5 | 7.9 | 6.8 | 5.1 | 1.3 |
-| static error, falling (ps) | stretch ≤ 20 | 3.9 | 6.5 | 0.2 | 0.4 | 8.0 | 2.0 |
-| DJ, rising, pp (ps) | ≤ 10 | **10.3** | 9.4 | 7.7 | 7.7 | 7.6 | 6.3 |
-| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.32 | 3.43 | 2.09 | 2.68 | 2.72 | 3.92 |
-| segments 1…4 (ps) | T/4 | 621.1, 626.6, 625.1, 626.6 | 412.9, 418.3, 418.3, 418.1 | 605.9, 613.8, 613.7, 613.4 | 405.5, 407.5, 406.1, 406.6 | 624.8, 631.2, 627.3, 630.2 | 410.2, 414.5, 414.4, 414.9 |
-| segment 1 − line/4 (ps) | | −3.7 | −4.0 | −5.8 | −0.9 | −3.5 | −3.3 |
-| t_TDC (ps) / K / N_cs, block runs | | 40.8 / 0.445 / 16.9 | 40.8 / 0.444 / 20.4 | 57.4 / 0.492 / 18.1 | 57.4 / 0.492 / 18.1 | 30.0 / 0.386 / 19.6 | 30.0 / 0.386 / 18.3 |
-| what failed | | one count in lock | one count above lock | two counts in lock | one count in lock; reg3, reg4 copies | one count at the hand-over | one count in lock, one at the hand-over |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| settling run locked / its cosim reversals | | 1 / 1,783 | 1 / 1,148 | 1 / 1,171 | 1 / 1,885 | 1 / 197 | 1 / 678 |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 8.4 | 6.5 | 4.9 | 0.8 | 10.6 | 3.4 |
+| static error, falling (ps) | stretch ≤ 20 | 9.3 | 9.7 | 12.7 | 6.6 | 13.3 | 3.2 |
+| DJ, rising, pp (ps) | ≤ 10 | 9.0 | 8.9 | 7.5 | 7.7 | **10.5** | 5.8 |
+| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.40 | 3.53 | 2.15 | 2.76 | 2.80 | 4.04 |
+| segments 1…4 (ps) | T/4 | 626.7, 632.6, 631.8, 633.6 | 415.9, 421.8, 422.3, 422.7 | 618.9, 627.4, 628.0, 628.3 | 411.5, 415.2, 415.5, 416.1 | 630.1, 637.0, 632.7, 635.7 | 415.1, 419.8, 420.0, 420.8 |
+| segment 1 − line/4 (ps) | | −4.5 | −4.8 | −6.7 | −3.1 | −3.7 | −3.8 |
+| t_TDC (ps) / K / N_cs, block runs | | 40.8 / 0.445 / 16.9 | 40.8 / 0.444 / 20.3 | 57.4 / 0.492 / 18.1 | 57.4 / 0.492 / 18.1 | 30.0 / 0.386 / 19.5 | 30.0 / 0.385 / 18.4 |
+| TDC zero-bin centre, n4 − n0 (ps), block sweep | | | +6.0 | | −5.9 | | +6.0 |
 
-Every settling run locked, every co-simulated run replayed with no differing word, the sign of every
-correction was right, and no start showed a runt. What keeps locked at 0 is the count: in each run
-one or two TDC readings lay more than one step from n4 − n0 measured at the nodes' mid-supply
-crossings (for example e = +2 at +0.83 t_TDC at tt, 400 MHz, and e = 0 at −1.07 t_TDC at ss,
-400 MHz). n0 is driven by drv0 from rx's sharp edge, n4 by a segment's drv from its slow exit node,
-so the TDC's taps do not see the two edges as their mid-supply crossings do (doc/failures.md 31).
-At ss, 600 MHz reg3 and reg4 also missed words: the copy from the register before races when the
-segment's delay is near the flop's clock-to-q plus setup (doc/failures.md 38). The falling 90° edge,
-which the first segment's unequal rise and fall delays put 77 to 126 ps off before, is now within
-8 ps at every corner. A loop run at one corner and clock took 20 to 27 minutes of wall time in CI
-(about 30 core-minutes), sharing eight cores with the other benches; the whole of CI took
-33.3 minutes and 241 core-minutes.
+Every run locked: every settling run held |e| ≤ 1 for its last 16 updates, and in every start each
+reading lay within a step of n4 − n0, every correction had the right sign, all four registers held
+each word bit for bit, no node showed a runt and every run replayed bit for bit through the RTL.
+Two changes made that so (doc/failures.md 31 and 38). The TDC's zero bin sat off centre, so it read
+high against n0 and n4: the ref path's taper is trimmed, and the loop bench's TDC block run now
+sweeps n4 − n0 across the bin and prints its centre. And reg(k)'s copy of reg(k − 1) raced when the
+segment's delay came near the flop's clock-to-q plus setup (at ss, 600 MHz, reg3 and reg4 missed
+words): each segment now passes its word on through lock-up latches, so the word walks down the
+line one segment a period. DJ is 10.5 ps at ff, 400 MHz (limit 10), where the transistor line at
+the settled word was 59 ps longer than the fitted line model had it: the first reading was two steps
+high and the word moved by two fine codes inside the measured window. Power at ff, 600 MHz is 4.04
+mW; the limit is stated at tt, 600 MHz (3.53 mW). The figures of this table are from the sign-off
+run of CI.
 
 ### Blocks
 
@@ -108,7 +110,7 @@ which the first segment's unequal rise and fall delays put 77 to 126 ps off befo
 | rx output transitions while parked | 0 | 0 | 0 | 0 | rx |
 | tap + taper delay into the sampler load, 600 MHz (ps) | | 226.3 | 323.3 | 162.1 | taper |
 | clk0/clk90 slew 10–90 % (ps) | | 76.9 | 113.6 | 52.3 | taper |
-| devices in dll_core | ≈ 2,700 | 2,822 MOS, 137 cap_cmim, 1 rppd | | | counted from the netlists |
+| devices in dll_core | ≈ 2,700 | 3,468 MOS (648 of them in the copy latches), 137 cap_cmim, 1 rppd | | | counted from the netlists |
 
 The segment's coarse steps at tt are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg bench,
 tt, design run): the first two are long, so a hand-over between C = 0 and 1 lands about 3 fine
@@ -139,7 +141,10 @@ Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one benc
 The sign-off runs the benches that its rows read (seg, line, model, logic and loop); retime, tdc,
 div8, rx and taper are design benches, run with `signoff sim`, whose figures are quoted here and in
 doc/design_review.rst with their runs. `make logic-params` remakes the logic bench's corner files from
-the model bench's block runs. `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
+the model bench's block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
+every retiming flop and copy latch at 1 and then at 0 with the logic held in reset [O1]: the reset
+word reached all four registers and n1…n4 toggled every cycle in every run (design run, schematic).
+`make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
 the named cells, and such figures are printed as behav_… and sign nothing.
