@@ -182,7 +182,7 @@ The findings are listed below with their failing case, severity, fix and the run
        amplifier input 0.8 µm), so t_TDC ≈ Δc/2, and 63 fine codes give K = 4Δf/t_TDC of about 0.4
        to 0.6. Δc is measured on the real coarse cell (Design failures 10 and 20). The cost is a
        zero bin of about ±t_TDC/8, which puts the 10 ps stretch at risk at ss.
-     - seg bench: df_ps tt 4.54, ss 7.06, ff 2.89; fine_overlap tt 3.08, ss 3.46, ff 2.62; dc_ps tt
+     - seg bench: df_ps tt 4.54, ss 7.07, ff 2.89; fine_overlap tt 3.08, ss 3.46, ff 2.62; dc_ps tt
        79.5, ss 111.7, ff 58.3 against t_TDC tt 40.8, ss 57.4, ff 30.0 ps from the model bench's TDC
        run, so Δc/t_TDC is 1.94 to 1.95 (sign-off run, schematic). The tdc bench was not run. At tt
        the seven coarse steps are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg, design run of
@@ -322,7 +322,8 @@ The findings are listed below with their failing case, severity, fix and the run
        naming its run. The full lock run at tt stays a make target (loop-full), not run with the
        present circuits (pending under ``loop_full``). CI is held to 45 minutes on 8 cores [R12].
      - loop bench at tt, ss and ff, 400 and 600 MHz: locked = 1 in all six (sign-off run, 8 cores,
-       schematic). CI_TIME
+       schematic). CI on a clean clone took 47.1 minutes wall and 337 core-minutes on 8 cores, over
+       the 45 minutes and 300 core-minutes it is held to (pending under ``ci_budget``).
    * - R4 Co-simulation messages
      - ngspice rejects a time point after the Icarus shim has advanced and the shim prints "time
        reversal". Every run with such a line failed, and whether a word was wrong was never checked.
@@ -416,10 +417,13 @@ The findings are listed below with their failing case, severity, fix and the run
        in a table. Every transistor run is limited by a count of cycles and the seg sweep is kept to
        its codes. A 2-core machine would not finish CI within its 120 minutes, which stays a known
        risk.
-     - CI on a clean clone: 33.3 minutes wall and about 241 core-minutes on 8 cores, with runs of
-       20 to 27 minutes wall (loop), 9 to 10 (seg), 9.5 to 12.3 (line), 3 (model) and 0.3 (logic).
-       core_minutes: seg tt 10.1, ss 9.1, ff 9.8; line tt 7.3, ss 5.7, ff 9.3 (sign-off run,
-       schematic); retime tt 11.0, ss 8.4, ff 12.3 (design runs, final cells, schematic)
+     - CI on a clean clone: 47.1 minutes wall and 337 core-minutes on 8 cores, over both limits
+       (pending under ``ci_budget``), with runs of 28 to 37 minutes wall (loop, about 41
+       core-minutes each, the total less the other benches' counts), 14 to 17 (seg), 16 to 18
+       (line), 4 (model) and under 1 (logic). core_minutes: seg tt 14.9, ss 13.2, ff 15.3; line tt
+       10.6, ss 8.4, ff 13.2 (sign-off run, schematic). The copy latches, 648 more MOS in every
+       transistor line run, and the TDC's zero-bin sweep added most of the 96 core-minutes since
+       the run before (241).
    * - R13 No room at ss for extraction
      - With 800 ps of range at tt, D(0,0) = 290 ps at ss leaves margin_short 10.9 %, about 10 ps of
        room, and a and b, two of the four stages of D(0,0), are the nodes that the drawn fine cell

@@ -81,27 +81,30 @@ line one segment a period. DJ is 10.5 ps at ff, 400 MHz (limit 10), where the tr
 the settled word was 59 ps longer than the fitted line model had it: the first reading was two steps
 high and the word moved by two fine codes inside the measured window. Power at ff, 600 MHz is 4.04
 mW; the limit is stated at tt, 600 MHz (3.53 mW). The figures of this table are from the sign-off
-run of CI.
+run of CI. A loop run at one corner and clock took 28 to 37 minutes of wall time there, sharing
+eight cores with the other benches, and about 41 core-minutes (the total less the other benches'
+own counts). The whole of CI took 47.1 minutes and 337 core-minutes, over the 45 minutes and 300
+core-minutes it is held to (signoff/pending `ci_budget`).
 
 ### Blocks
 
 | figure | limit or aim | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | seg margin_short (%) | ≥ 10 | 24.6 | 10.6 | 45.7 | seg |
-| seg margin_long (%) | ≥ 10 | 49.4 | 72.2 | 18.1 | seg |
+| seg margin_long (%) | ≥ 10 | 49.3 | 72.2 | 18.1 | seg |
 | fine overlap 63·Δf/Δc, worst C | ≥ 1 (budget ≥ 2.3) | 3.08 | 3.46 | 2.62 | seg |
-| D(0,0) (ps) | aim ≤ 190 tt, ≤ 270 ss | **192.9** | 269.7 | 141.3 | seg |
-| D(7,63) − D(0,0) (ps) | aim ≥ 800 at tt | 841.6 | 1,226 | 589.9 | seg |
-| Δc / Δf (ps) | | 79.5 / 4.54 | 111.7 / 7.06 | 58.3 / 2.89 | seg |
-| fall − rise, worst over the swept codes (ps) | ≤ 10 | 3.6 | 5.2 | 4.0 | seg |
-| fall − rise at the 400 and 600 MHz lock codes (ps) | ≤ 5 | 2.0 | 4.3 | 1.8 | seg |
-| fine INL, C = 0 row (LSB) | | 0.69 | 0.57 | 0.65 | seg |
+| D(0,0) (ps) | aim ≤ 190 tt, ≤ 270 ss | **192.9** | 269.7 | 141.4 | seg |
+| D(7,63) − D(0,0) (ps) | aim ≥ 800 at tt | 842.5 | 1,226 | 589.5 | seg |
+| Δc / Δf (ps) | | 79.5 / 4.54 | 111.7 / 7.07 | 58.3 / 2.89 | seg |
+| fall − rise, worst over the swept codes (ps) | ≤ 10 | 4.2 | 5.3 | 3.9 | seg |
+| fall − rise at the 400 and 600 MHz lock codes (ps) | ≤ 5 | 3.0 | 3.8 | 1.9 | seg |
+| fine INL, C = 0 row (LSB) | | 0.66 | 0.57 | 0.64 | seg |
 | runts at n4, four segments at C = 0, F = 0 and C = 7, F = 63, 600 MHz | 0 | 0 | 0 | 0 | line |
 | t_TDC (ps) | ≈ Δc/2 | 40.8 | 57.4 | 30.0 | loop (block run) |
 | K = 4·Δf/t_TDC | 0.4–0.6 | 0.44 | 0.49 | **0.39** | loop (block run) |
-| fine step, whole line (TDC steps) | ≤ 1 | 0.45 | 0.53 | 0.40 | model |
-| lock time from reset, 400 MHz (µs) | ≤ 3 | 1.86 | 1.78 | 2.08 | model |
-| bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 3.50 | 3.59 | 3.48 | model |
+| fine step, whole line (TDC steps) | ≤ 1 | 0.45 | 0.55 | 0.40 | model |
+| lock time from reset, 400 MHz (µs) | ≤ 3 | 1.90 | 1.78 | 2.08 | model |
+| bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 3.50 | 3.59 | 3.39 | model |
 | logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 (343 cases against the model at tt, ss and ff) | | | logic |
 | div8: count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div8 |
 | div8 settle (ps) | ≤ 0.6 T at 600 MHz (1,000 ps) | 557 | 777 | 408 | div8 |
@@ -117,10 +120,11 @@ tt, design run): the first two are long, so a hand-over between C = 0 and 1 land
 codes off (doc/failures.md 34). The retime bench (design runs at tt, ss and ff) finds en1 a period
 ahead of reg1's load edge (1,145 to 1,403 ps) and every enabled load taken. The select window holds
 at ff (worst +30 ps), but at tt the up hand-over 7 codes above the 600 MHz lock settles 82 to 116 ps
-after the next input rise, at ss the 400 MHz hand-over is 74 ps late and a fine bit at the 600 MHz
-lock 51 to 63 ps late, and the copy between registers races at short delays (doc/failures.md 38,
-signoff/pending `retime`). The tdc, div8, rx and taper rows are from design runs of the earlier
-segment; those benches were not rerun.
+after the next input rise, and at ss the 400 MHz hand-over is 74 ps late and a fine bit at the 600
+MHz lock 51 to 63 ps late (signoff/pending `retime`). Those runs were on the cells before the copy
+latches, whose copy between registers raced at short delays (doc/failures.md 38); the retime bench
+was not rerun on the latch cells. The tdc, div8, rx and taper rows are from design runs of the
+earlier segment; those benches were not rerun.
 
 ## Using it
 
