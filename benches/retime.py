@@ -43,9 +43,11 @@ def word(code):
     return post.word_value(blocks.word_bits(*code))
 
 
-# saved vectors and their names in the measurement
+# saved vectors and their names in the measurement; the word is the register's own output (r),
+# ahead of the copy latches that drive the segment's q ports
 COLUMNS = ["n0", "n1", "ck"] + post.SELECTS + post.WORD
-VECTORS = ["v(n0)", "v(n1)", "v(xseg.ck)"] + [f"v(xseg.xc.{s})" for s in post.SELECTS] + [f"v({q})" for q in post.WORD]
+VECTORS = (["v(n0)", "v(n1)", "v(xseg.ck)"] + [f"v(xseg.xc.{s})" for s in post.SELECTS]
+           + [f"v(xseg.r{b})" for b in range(len(post.WORD))])
 
 
 # ================================================================================================

@@ -169,9 +169,10 @@ The findings are listed below with their failing case, severity, fix and the run
        3 bits into a one-level NOR3, F as 2 binary bits and a 15-bit thermometer sent pre-decoded).
        Since R9 the window starts at the segment's falling output edge and lasts T/2 − D, which is
        T/4 in lock.
-     - retime bench: clock_to_q_ps tt 239.1, ss 265.9, ff 245.0; settle_ps tt 437.9, ss 478.2, ff
-       382.6; margin600_ps tt −116.2, ss −62.9, ff +29.9; margin400_ps tt +74.6, ss −73.7, ff +362;
-       runts tt 3, ss 5, ff 1 (design runs, final cells, schematic). Line and loop benches: no runt at tt, ss or ff (sign-off
+     - retime bench, cells with the copy latches: clock_to_q_ps tt 241.8, ss 322.3, ff 176.9;
+       settle_ps tt 448.1, ss 620.1, ff 332.1; margin600_ps tt −141.6, ss −394.0, ff +25.9;
+       margin400_ps tt +66.9, ss −84.3, ff +355.5; runts tt 2, ss 4, ff 0 (design runs, schematic).
+       Before the latches: clock_to_q_ps 239.1, 265.9, 245.0, margin600_ps −116.2, −62.9, +29.9. Line and loop benches: no runt at tt, ss or ff (sign-off
        run, schematic).
    * - B2 Coarse step, TDC step and overlap
      - Δc of two NAND2 against a bare-inverter t_TDC gives Δc/t_TDC of 4.4 to 5.1, and 31 fine codes
@@ -362,10 +363,11 @@ The findings are listed below with their failing case, severity, fix and the run
      - medium (a false result hides the real margin)
      - The retime bench takes each corner's own lock codes for 400 and 600 MHz, and the longest code
        that tracking reaches near them, from a short line run, and judges the window there.
-     - retime bench at each corner's own codes (lock, then 8 codes above it): tt, lock C 0 F 49
-       (600 MHz) and C 3 F 37 (400 MHz), margin600_ps −116.2, margin400_ps +74.6, runts 3; ss, lock
-       C 0 F 21 and C 0 F 50, margin600_ps −62.9, margin400_ps −73.7, runts 5; ff, lock C 2 F 50 and
-       C 6 F 46, margin600_ps +29.9, margin400_ps +362, runts 1 (design runs, final cells,
+     - retime bench at each corner's own codes (lock, then 8 codes above it), cells with the copy
+       latches: tt, lock C 0 F 49 (600 MHz) and C 3 F 37 (400 MHz), margin600_ps −141.6,
+       margin400_ps +66.9, runts 2; ss, lock C 0 F 21 and C 0 F 50, margin600_ps −394.0,
+       margin400_ps −84.3, runts 4; ff, lock C 2 F 50 and C 6 F 46, margin600_ps +25.9,
+       margin400_ps +355.5, runts 0; loads_missed 0 and loads_spurious 0 everywhere (design runs,
        schematic)
    * - R8 Typed gains and start words
      - K̂f, N̂cs and the lock words were typed from old seg and tdc runs, so any change of a block

@@ -117,13 +117,11 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 
 The segment's coarse steps at tt are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg bench,
 tt, design run): the first two are long, so a hand-over between C = 0 and 1 lands about 3 fine
-codes off (doc/failures.md 34). The retime bench (design runs at tt, ss and ff) finds en1 a period
-ahead of reg1's load edge (1,145 to 1,403 ps) and every enabled load taken. The select window holds
-at ff (worst +30 ps), but at tt the up hand-over 7 codes above the 600 MHz lock settles 82 to 116 ps
-after the next input rise, and at ss the 400 MHz hand-over is 74 ps late and a fine bit at the 600
-MHz lock 51 to 63 ps late (signoff/pending `retime`). Those runs were on the cells before the copy
-latches, whose copy between registers raced at short delays (doc/failures.md 38); the retime bench
-was not rerun on the latch cells. The tdc, div8, rx and taper rows are from design runs of the
+codes off (doc/failures.md 34). The retime bench (design runs at tt, ss and ff, on the cells with the copy latches) finds en1 a
+period ahead of reg1's load edge (1,151 to 1,406 ps), every load taken and none spurious, but the
+select window short: margin600_ps −141.6 (tt), −394.0 (ss) and +25.9 (ff), margin400_ps +66.9,
+−84.3 and +355.5, with the register's clock-to-q at 322 ps at ss against 265.9 ps before the
+latches (doc/failures.md 38, signoff/pending `retime`). The tdc, div8, rx and taper rows are from design runs of the
 earlier segment; those benches were not rerun.
 
 ## Using it

@@ -231,8 +231,12 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    open while its ck is low, so reg(k) sees reg(k−1)'s old word D after reg(k−1) loads and the new
    one a period later, for any D below T/2; the word walks down the line one segment a period, and
    the load enable decodes (c = 3) in place of (c = 6) so that reg4 still holds it before edge 5.
-   Loop bench, design run, ss 600 MHz: locked, no register missed a word in the three starts. The
-   window faults above are not changed by it.
+   Loop bench, design run, ss 600 MHz: locked, no register missed a word in the three starts.
+   Retime bench on the latch cells (design runs, the word probed on the register's own outputs):
+   no load missed or spurious at tt, ss and ff, but the window faults above grew: margin600_ps tt
+   −141.6, ss −394.0, ff +25.9; margin400_ps tt +66.9, ss −84.3; clock_to_q_ps 322 at ss against
+   265.9 before. Open: whether the latches' load on ck and on r or the walk's word arriving
+   through a latch slows the register has not been looked at on the waveforms.
 
 ## Logic
 
