@@ -97,10 +97,9 @@ The findings are listed below with their failing case, severity, fix and the run
        to constrain both paths as multicycle paths (pending under ``flow``). The sweep of the word's
        launch delay over a period is not built.
      - Loop bench, every start: hold, off and handover_register_errors 0 at tt, ss and ff, 400 and
-       600 MHz (sign-off run, schematic). Retime bench, last run on the cells before the copy
-       latches: loads_missed 3 of 13 (tt), 5 of 9 (ss) and 3 of 19 (ff), in the walks where the
-       copy raced, loads_spurious 0; enable run: every enabled load taken (design runs, schematic);
-       not rerun on the latch cells
+       600 MHz (sign-off run, schematic). Retime bench on the latch cells: loads_missed 0 of 17
+       (tt), 13 (ss) and 23 (ff), loads_spurious 0, every enabled load taken (design runs,
+       schematic); before the latches 3, 5 and 3 loads were missed where the copy raced
    * - O5 A 500 to 550 MHz step trips loss of lock
      - At ff the line must shorten by 182 ps, 13 TDC steps, so the TDC saturates at e = 4 for about
        10 updates and loss of lock after 8 fires. The restart then ends in cal_fail or at two
@@ -344,8 +343,8 @@ The findings are listed below with their failing case, severity, fix and the run
        and the enable is taken twice so that it moves a whole period ahead of the capture edge
        (Design failures 24). The retime bench pulses en as dll_core does.
      - retime bench, 600 MHz, enable run: every enabled load taken and none spurious at tt, ss and
-       ff, en_setup_ps tt 1,296, ss 1,145, ff 1,403, en_hold_ps tt 231.3, ss 320.8, ff 171.2
-       (design runs, final cells, schematic). With en1 taken on n1 rising, reg1 missed 4 of 4
+       ff, en_setup_ps tt 1,301, ss 1,151, ff 1,406, en_hold_ps tt 226.7, ss 314.6, ff 167.5
+       (design runs, cells with the copy latches, schematic). With en1 taken on n1 rising, reg1 missed 4 of 4
        enabled loads at ss (en_setup_ps 182.3).
    * - R6 The O1 run tested the wrong thing
      - Every flop at 1 is C = 7, F = 63 in all four segments, a line of about 2.3 T at 600 MHz that
@@ -386,8 +385,8 @@ The findings are listed below with their failing case, severity, fix and the run
      - high
      - Each register loads on its segment's falling output edge, from drv's ck branch, and reg1's
        enable is taken twice on n1's falling edge. The window stays T/4 in lock.
-     - retime bench: runts tt 3, ss 5, ff 1; pulse_shortfall_ps tt 92.2, ss 84.2, ff 65.0;
-       handovers_judged tt 4, ss 2, ff 7 (design runs, final cells, schematic). Loop bench: no runt in any start at tt, ss and
+     - retime bench, cells with the copy latches: runts tt 2, ss 4, ff 0; pulse_shortfall_ps tt
+       68.3, ss 87.9, ff 16.1; handovers_judged tt 4, ss 2, ff 7 (design runs, schematic). Loop bench: no runt in any start at tt, ss and
        ff, 400 and 600 MHz (sign-off run, schematic).
    * - R10 Transistor starts that switch no code
      - In lock nothing moves, and a start a few codes off moves acc by 9/16 of a code at tt, so F
