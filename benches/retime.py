@@ -114,12 +114,11 @@ def walk_deck(folder, name, period, schedule, previous):
 
 
 def enable_deck(folder, name, period, words):
-    """reg1: loads once in eight edges on en1, made by two flops on n1 falling as in dll_core. The
-    decode's pulse sits three edges later in the frame than dll_core's (c = 3), so the word leads the
-    load by four periods here and by one and three quarters there; the bench judges the enable
-    against the load edge and the window after it, not that lead."""
+    """reg1: loads once in eight edges on en1, made by two flops on n1 falling as in dll_core. As
+    there, the word moves as the decode's one-period pulse ends (c = 3, the word at c: 3 -> 4), so it
+    leads reg1's load edge by about one and three quarter periods."""
     stop = T0 + (FRAME * (len(words) - 1) + ENABLED_AT + 3.5) * period
-    times = [0.0] + [T0 + FRAME * j * period + LOGIC_LAG for j in range(1, len(words))]
+    times = [0.0] + [T0 + (FRAME * j + ENABLED_AT - 1) * period + LOGIC_LAG for j in range(1, len(words))]
     lines = blocks.header_lines(f"* picoskew retime enable: drv0, one segment loading on en1, {name}")
     lines += [f".param tper={period} stop={stop}"]
     lines += segment_lines("en1")

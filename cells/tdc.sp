@@ -89,8 +89,9 @@ Xr1 r0 r1 vdd vss tdc_nd
 * wire estimate per ref node: as a chain node
 Cw_r0 r0 vss 0.6f
 Cw_r1 r1 vss 0.6f
-* taper: r1 -> t1 -> t2 -> ckr, fan-out about 3, 3, 4 into the ckr load (8 saff clocks about
-* 30 fF, the register's ckb inverter and master gates about 13 fF, div8's clock input, Cw_ckr 16 fF)
+* taper: r1 -> t1 -> t2 -> ckr into the ckr load (8 saff clocks about 30 fF, the register's ckb
+* inverter and master gates about 13 fF, div8's clock input, Cw_ckr 16 fF); t2 and t3 at fan-out
+* about 3 and 4, t1 small on purpose (fan-out about 6 into t2): its delay is the trim below
 * t1 trims the zero bin. Design runs of the loop bench's TDC sweep (n0 and n4 each from a drv,
 * ckr loading div8 as here), bin centre tt / ss / ff: 0.9u/0.45u -9 / -25.5 / -5 ps (ckr early);
 * 0.7u/0.35u +6 / -4.5 / +5.5 ps. n4's slower edge in the loop (a segment's b node behind its

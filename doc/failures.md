@@ -147,7 +147,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    yet the whole-core runs still read 6 to 18 ps higher than it and failed one count at ss and ff,
    400 MHz (sign-off run from the working tree). The sweep loaded ckr with 30 fF for div8 and the
    enables, where dll_core's ckr drives div8 alone; with div8 in its place the centre moved by
-   −6 to −16 ps, which with n4's slow edge and the loop's looser reltol accounts for the rest.
+   −6 to −14 ps, which with n4's slow edge and the loop's looser reltol accounts for the rest.
    Fix: t1 of the ref taper from 1.1/0.55 to 0.7/0.35 µm (ckr later), and the sweep loads ckr with
    div8; the sweep's centre is then +6 (tt), −4.5 (ss) and +5.5 ps (ff). A NAND2 in t1's place
    tracked ss no better.
