@@ -40,9 +40,9 @@ lock:
 # Changing a TRACK_* value on the command line needs `make -B build/loop/track_cosim.vvp`.
 TRACK_PRESET_C   ?= 3
 TRACK_PRESET_F   ?= 32
-TRACK_PRESET_KF  ?= 64
+TRACK_PRESET_KF  ?= 32
 TRACK_PRESET_NCS ?= 24
-TRACK_GAIN_SH    ?= 2
+TRACK_GAIN_SH    ?= 3
 TRACK_P := -P track_cosim.PRESET_C=$(TRACK_PRESET_C) -P track_cosim.PRESET_F=$(TRACK_PRESET_F) \
   -P track_cosim.PRESET_KF=$(TRACK_PRESET_KF) -P track_cosim.PRESET_NCS=$(TRACK_PRESET_NCS) \
   -P track_cosim.GAIN_SH=$(TRACK_GAIN_SH)

@@ -7,11 +7,14 @@ C_MAX           = 7
 F_MAX           = 63
 KF_ONE          = 128      # K^f register: 1 integer and 7 fractional bits
 KF_CODE_MAX     = 255
+GAIN_ONE        = 256      # g/K^f register: 2 integer and 8 fractional bits
+GAIN_CODE_MAX   = 1023
 NCS_CODE_MAX    = 127
 
 # ---- step 1, reset
 RESET_UPDATES   = 4
 KF_DEFAULT_CODE = 64       # 0.5 TDC step per fine code, the middle of the designed 0.4 ... 0.6
+GAIN_DEFAULT    = 64       # g/K^f = 0.25: g = 1/8 over the default K^f
 NCS_DEFAULT     = 16
 
 # ---- steps 2 and 3: every new code is held this many updates and only the last reading is used
@@ -40,7 +43,7 @@ MULTIPLY_UPDATES = 8
 QUOTIENT_BITS    = 10
 
 # ---- step 4, tracking
-GAIN_SH         = 2        # g = 1/4
+GAIN_SH         = 3        # g = 1/8; GAIN.g = 0 gives 2, g = 1/4
 F_LOW           = 8        # F < 8: hand down
 F_HIGH          = 55       # F > 55: hand up
 LOCK_COUNT      = 16       # updates in a row with |e| <= LOCK_ERROR for lock

@@ -4,7 +4,7 @@
 
 from . import track
 from .rules import (C_MAX, CAUSE_KF, CAUSE_LOSS, CAUSE_NCS, CAUSE_NOCROSS, CAUSE_RANGE, COARSE_TDC, CROSS_LIMIT,
-                    EARLY_MAX, F_MAX, GAIN_SH, HOLD_UPDATES, KF_CODE_MAX, KF_DEFAULT_CODE, KF_ONE, KF_WINDOW,
+                    EARLY_MAX, F_MAX, GAIN_CODE_MAX, GAIN_DEFAULT, GAIN_ONE, GAIN_SH, HOLD_UPDATES, KF_CODE_MAX, KF_DEFAULT_CODE, KF_ONE, KF_WINDOW,
                     LINEAR_LIMIT, LOCK_COUNT, LOCK_ERROR, LOSS_COUNT, LOSS_ERROR, MULTIPLY_UPDATES, NCS_CODE_MAX,
                     NCS_DEFAULT, NCS_WINDOW, PROBE_CODES, PROBE_HALF, PROBE_POINTS, QUOTIENT_BITS, RESET_UPDATES,
                     SECOND_OFFSET)
@@ -49,6 +49,11 @@ def design_ncs(kf_code):
     return min(restoring_divide(COARSE_TDC * KF_ONE + kf_code // 2, kf_code), NCS_CODE_MAX)
 
 
+def gain_code(kf_code, gain_sh):
+    """g/K^f in Q2.8 from the divider: round(2^-gain_sh 256 / K^f)."""
+    return min(restoring_divide((GAIN_ONE * KF_ONE >> gain_sh) + kf_code // 2, kf_code), GAIN_CODE_MAX)
+
+
 def edge_distance(f):
     return f if f < 32 else F_MAX - f
 
@@ -70,6 +75,7 @@ class Sequencer:
         self.restarts = 0
         self.events = []
         self.c, self.acc = 0, 0
+        self.reading = 0
         self.cause = 0
         self.hold = 0
         self.last_early = False
@@ -82,6 +88,7 @@ class Sequencer:
         """A sequencer already in step 4 at (C, F) with these gains, as the tracking filter's preset."""
         sequencer = cls(gain_sh)
         sequencer.kf_code, sequencer.ncs = kf_code, ncs
+        sequencer.gain_kf = gain_code(kf_code, gain_sh)
         sequencer.state = TRACK
         sequencer.c, sequencer.acc = c, track.acc_of(f)
         return sequencer
@@ -134,6 +141,7 @@ class Sequencer:
         self.have2 = False
         self.coarse = True
         self.kf_code, self.ncs, self.ncs_derived = KF_DEFAULT_CODE, NCS_DEFAULT, False
+        self.gain_kf = GAIN_DEFAULT
         self.locked = False
         self.lock_run = self.loss_run = 0
         self.cal_fail = ""
@@ -246,7 +254,8 @@ class Sequencer:
             self.count += 1
             self.new_code(self.c, self.s + self.count)
 
-    # ---- step 3: num and den in 8 updates, K^f in 10 + 1, a derived N^cs in 10 + 1 more
+    # ---- step 3: num and den in 8 updates, K^f in 10 + 1, a derived N^cs in 10 + 1 more, g/K^f in
+    #      10 + 1 last
     def enter_divide(self):
         self.state = DIVIDE
         self.phase = "multiply"
@@ -274,13 +283,16 @@ class Sequencer:
                 self.fail(CAUSE_KF, f"K^f code {self.kf_code} outside {KF_WINDOW[0]} ... {KF_WINDOW[1]}")
             elif self.have2:
                 self.ncs, self.ncs_derived = abs(self.f2 - self.f1), False
-                self.finish()
+                self.phase, self.wait, self.shift = "gain", QUOTIENT_BITS, self.gain_sh
             else:
                 self.dividend, self.divisor = COARSE_TDC * KF_ONE + self.kf_code // 2, self.kf_code
                 self.phase, self.wait = "ncs", QUOTIENT_BITS
-        else:
+        elif self.phase == "ncs":
             self.ncs, self.ncs_derived = min(restoring_divide(self.dividend, self.divisor), NCS_CODE_MAX), True
             self.note(f"no pair fits: N^cs = {self.ncs} from K^f")
+            self.phase, self.wait, self.shift = "gain", QUOTIENT_BITS, self.gain_sh
+        else:
+            self.gain_kf = gain_code(self.kf_code, self.shift)
             self.finish()
 
     def finish(self):
@@ -289,7 +301,8 @@ class Sequencer:
             return
         self.state = TRACK
         self.lock_run = self.loss_run = 0
-        self.note(f"step 4: tracking from C {self.cc}, F {self.fc}, K^f {self.kf_code}/128, N^cs {self.ncs}")
+        self.note(f"step 4: tracking from C {self.cc}, F {self.fc}, K^f {self.kf_code}/128, N^cs {self.ncs},"
+                  f" g/K^f {self.gain_kf}/256")
 
     # ---- step 4
     def follow(self, e, held):
@@ -316,6 +329,7 @@ class Sequencer:
         """The word after this edge, with the reading present at it; restart is the logic's restart
         request with its cause, acted on at this edge."""
         e = track.error_of(byte)
+        applied, self.reading = self.reading, e
         self.updates += 1
         held = self.hold == 0
         self.hold = max(self.hold - 1, 0)
@@ -329,7 +343,7 @@ class Sequencer:
 
         # the filter runs in step 4; every other update presets the word to the code
         if self.code is None:
-            self.c, self.acc = track.update(self.c, self.acc, byte, self.kf_code, self.ncs, self.gain_sh)
+            self.c, self.acc = track.update(self.c, self.acc, applied, self.gain_kf, self.ncs)
         else:
             self.c, self.acc = self.code[0], track.acc_of(self.code[1])
         return self.word

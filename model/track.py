@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------------------------
 # track.py  Tracking filter arithmetic, bit for bit with the RTL
 # ------------------------------------------------------------------------------------------------
-# acc is unsigned 6.4 fixed point: F + n/16, 0 ... 63 + 15/16. The step is
-# |d| = round(|e| 2^(11 - gain_sh) / K^f code) acc LSBs, halves away from zero, applied against e.
+# acc is unsigned 6.4 fixed point: F + n/16, 0 ... 63 + 15/16. gain_kf is g/K^f in Q2.8, and the
+# step is |d| = round(|e| gain_kf / 16) acc LSBs, halves up, applied against e. The reading applied
+# is the one registered at the edge before.
 
 from . import ModelError
-from .rules import C_MAX, F_HIGH, F_LOW, KF_CODE_MAX, NCS_CODE_MAX
+from .rules import C_MAX, F_HIGH, F_LOW, GAIN_CODE_MAX, NCS_CODE_MAX
 
 FRACTION_BITS = 4
 ACC_MAX = (64 << FRACTION_BITS) - 1
@@ -18,16 +19,14 @@ def error_of(byte):
     return bin(byte).count("1") - 4
 
 
-def check_registers(kf_code, ncs, gain_sh):
-    for name, value, largest in (("K^f code", kf_code, KF_CODE_MAX), ("N^cs", ncs, NCS_CODE_MAX), ("gain_sh", gain_sh, 3)):
+def check_registers(gain_kf, ncs):
+    for name, value, largest in (("g/K^f code", gain_kf, GAIN_CODE_MAX), ("N^cs", ncs, NCS_CODE_MAX)):
         if not isinstance(value, int) or not 0 <= value <= largest:
             raise ModelError(f"{name} = {value!r} lies outside its register, 0 ... {largest}")
 
 
-def step_lsb(magnitude, kf_code, gain_sh):
-    kf = kf_code if kf_code else 1
-    numerator = (magnitude << 11) >> gain_sh
-    return (numerator + (kf >> 1)) // kf
+def step_lsb(magnitude, gain_kf):
+    return (magnitude * gain_kf + 8) >> 4
 
 
 def saturate(acc):
@@ -42,14 +41,15 @@ def acc_of(f):
     return f << FRACTION_BITS
 
 
-def update(c, acc, byte, kf_code, ncs, gain_sh, handover=True):
-    """(C, acc) after one ck_upd edge with this TDC byte; no update on a zero reading."""
-    check_registers(kf_code, ncs, gain_sh)
-    e = error_of(byte)
+def update(c, acc, e, gain_kf, ncs, handover=True):
+    """(C, acc) after one ck_upd edge that applies the registered reading e; none on a zero."""
+    check_registers(gain_kf, ncs)
+    if not isinstance(e, int) or not -4 <= e <= 4:
+        raise ModelError(f"reading {e!r} lies outside -4 ... 4")
     if e == 0:
         return c, acc
 
-    step = step_lsb(abs(e), kf_code, gain_sh)
+    step = step_lsb(abs(e), gain_kf)
     acc = saturate(acc + step if e < 0 else acc - step)
 
     # hand-over in the same update

@@ -33,6 +33,7 @@ module picoskew_ctrl (
     logic [2:0]        preset_c, c, step;
     logic [5:0]        preset_f, f;
     logic [7:0]        kf;
+    logic [9:0]        gain_kf;
     logic [6:0]        ncs;
     logic [3:0]        cause;
     logic signed [3:0] e;
@@ -44,16 +45,15 @@ module picoskew_ctrl (
     picoskew_seq #(.KF_DEFAULT(KF_DEFAULT), .NCS_DEFAULT(NCS_DEFAULT)) u_seq (
         .ck_upd, .rst_n, .tdc,
         .restart, .restart_cause,
-        .lock_run(cfg_u[9:5]), .loss_run(cfg_u[4:0]),
+        .lock_run(cfg_u[9:5]), .loss_run(cfg_u[4:0]), .gain_sh({1'b1, cfg_u[10]}),
         .c, .f,
-        .preset, .preset_c, .preset_f, .kf, .ncs, .ncs_derived,
+        .preset, .preset_c, .preset_f, .kf, .gain_kf, .ncs, .ncs_derived,
         .locked(seq_locked), .failed(seq_failed), .step, .cause, .lock_toggle, .loss_toggle
     );
 
     picoskew_track u_track (
         .ck_upd, .rst_n, .tdc,
-        .preset, .preset_c, .preset_f, .preset_kf(kf), .preset_ncs(ncs),
-        .gain_sh({1'b1, cfg_u[10]}),
+        .preset, .preset_c, .preset_f, .gain_kf, .preset_ncs(ncs),
         .word, .e, .c, .f
     );
 
@@ -92,7 +92,7 @@ module picoskew_ctrl (
     logic [4:0]  lock_run, loss_run;
     logic [11:0] win_lo, win_hi;
 
-    picoskew_cdc_bus #(.W(11), .RESET({1'b0, 5'd16, 5'd16})) u_cfg_cdc (
+    picoskew_cdc_bus #(.W(11), .RESET({1'b1, 5'd16, 5'd16})) u_cfg_cdc (
         .ck_a(pclk), .rst_a_n(presetn), .d_a({gain_g, lock_run, loss_run}),
         .ck_b(ck_upd), .rst_b_n(rst_n), .q_b(cfg_u)
     );

@@ -88,7 +88,7 @@ module picoskew_regs #(
     // ---------------------------------------------------------------------------------------------
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
-            gain_g   <= 1'b0;
+            gain_g   <= 1'b1;
             lock_run <= 5'd16;
             loss_run <= 5'd16;
             win_lo   <= CLKWIN_LO;

@@ -14,12 +14,15 @@
 //   divider's own registers; the restoring divider, one quotient bit an update, then gives
 //   kf = round(128*num/den) in Q1.7 (the format of picoskew_track's preset_kf).
 //   The same divider gives the derived coarse step Ncs = round(1024/kf), that is Ncs = 8/Kf: a
-//   coarse step is 2 t_TDC by design and Kf is counted over the four segments.
+//   coarse step is 2 t_TDC by design and Kf is counted over the four segments. Last, it gives the
+//   filter's gain gain_kf = round(2^(15 - gain_sh)/kf), g/Kf in Q2.8, so the update path
+//   multiplies and never divides.
 //   Crossings are tracked with steps of 2|e| fine codes (the default Kf = 0.5 at g = 1), halved to
 //   |e| from the first change of sign.
 
 module picoskew_seq #(
     parameter logic [7:0]  KF_DEFAULT  = 8'd64,     // 0.5
+    parameter logic [9:0]  GKF_DEFAULT = 10'd64,    // 0.25: g = 1/8 over the default Kf
     parameter logic [6:0]  NCS_DEFAULT = 7'd16,
     parameter logic [7:0]  KF_MIN      = 8'd32,     // 0.25
     parameter logic [7:0]  KF_MAX      = 8'd127,    // 0.99: the zero bin must hold a code
@@ -34,12 +37,14 @@ module picoskew_seq #(
     input  logic [3:0] restart_cause,
     input  logic [4:0] lock_run,
     input  logic [4:0] loss_run,
+    input  logic [1:0] gain_sh,
     input  logic [2:0] c,
     input  logic [5:0] f,
     output logic       preset,
     output logic [2:0] preset_c,
     output logic [5:0] preset_f,
     output logic [7:0] kf,
+    output logic [9:0] gain_kf,
     output logic [6:0] ncs,
     output logic       ncs_derived,
     output logic       locked,
@@ -69,10 +74,11 @@ module picoskew_seq #(
     localparam logic [4:0] CROSS_LIMIT = 5'd24;
 
     // divider phases
-    localparam logic [1:0] D_MUL  = 2'd0;
-    localparam logic [1:0] D_LOAD = 2'd3;
-    localparam logic [1:0] D_KF   = 2'd1;
-    localparam logic [1:0] D_NCS  = 2'd2;
+    localparam logic [2:0] D_MUL  = 3'd0;
+    localparam logic [2:0] D_LOAD = 3'd3;
+    localparam logic [2:0] D_KF   = 3'd1;
+    localparam logic [2:0] D_NCS  = 3'd2;
+    localparam logic [2:0] D_GKF  = 3'd4;
 
     // ---------------------------------------------------------------------------------------------
     // Reading
@@ -116,13 +122,14 @@ module picoskew_seq #(
     logic signed [6:0]  se, se_d;
     logic signed [10:0] sde, sde_d;
 
-    logic [1:0]  dphase, dphase_d;
+    logic [2:0]  dphase, dphase_d;
     logic [23:0] rem, rem_d;
     logic [23:0] dsh, dsh_d;
     logic [9:0]  quo, quo_d;
     logic [3:0]  dbits, dbits_d;
 
     logic [7:0]  kf_d;
+    logic [9:0]  gain_kf_d;
     logic [6:0]  ncs_d;
     logic        ncs_derived_d, locked_d;
     logic [5:0]  run_lock, run_lock_d, run_sat, run_sat_d;
@@ -196,7 +203,7 @@ module picoskew_seq #(
 
     // divider: loads, one step, results
     logic        take;
-    logic [23:0] rem_sub, rem_kf, dsh_kf, rem_ncs, dsh_ncs, dsh_next;
+    logic [23:0] rem_sub, rem_kf, dsh_kf, rem_ncs, dsh_ncs, rem_gkf, dsh_gkf, dsh_next;
     logic [9:0]  quo_next;
     logic [7:0]  kf_q;
     logic [6:0]  ncs_q;
@@ -210,6 +217,10 @@ module picoskew_seq #(
     assign rem_ncs  = {12'd0, NCS_RATIO} + {17'd0, kf_q[7:1]};      // NCS_RATIO + kf/2
     assign dsh_ncs  = {7'd0, kf_q, 9'd0};
     assign ncs_q    = (quo > 10'd127) ? 7'd127 : quo[6:0];
+    logic [7:0] kf_new;
+    assign kf_new   = (dphase == D_KF) ? kf_q : kf;
+    assign rem_gkf  = (24'd1 << (5'd15 - {3'd0, gain_sh})) + {17'd0, kf_new[7:1]};   // 2^(15 - gain_sh) + kf/2
+    assign dsh_gkf  = {7'd0, kf_new, 9'd0};
 
     // run targets: 0 reads as 32
     logic [5:0] lock_target, loss_target;
@@ -248,6 +259,7 @@ module picoskew_seq #(
         quo_d          = quo;
         dbits_d        = dbits;
         kf_d           = kf;
+        gain_kf_d      = gain_kf;
         ncs_d          = ncs;
         ncs_derived_d  = ncs_derived;
         locked_d       = locked;
@@ -429,28 +441,38 @@ module picoskew_seq #(
                                 dsh_d   = dsh_next;
                                 dbits_d = dbits - 4'd1;
                             end else begin
-                                finish = 1'b1;
                                 if (dphase == D_KF) begin
                                     // an overflow (Kf >= 8) sets every quotient bit
                                     kf_d = kf_q;
                                     if (kf_d < KF_MIN || kf_d > KF_MAX) begin
-                                        finish  = 1'b0;
                                         state_d = S_FAIL;
                                         cause_d = CAUSE_KF;
                                     end else if (have2) begin
                                         ncs_d         = (f2 > f1) ? 7'(f2 - f1) : 7'(f1 - f2);
                                         ncs_derived_d = 1'b0;
+                                        rem_d         = rem_gkf;
+                                        dsh_d         = dsh_gkf;
+                                        quo_d         = '0;
+                                        dbits_d       = 4'd10;
+                                        dphase_d      = D_GKF;
                                     end else begin
-                                        finish   = 1'b0;
                                         rem_d    = rem_ncs;
                                         dsh_d    = dsh_ncs;
                                         quo_d    = '0;
                                         dbits_d  = 4'd10;
                                         dphase_d = D_NCS;
                                     end
-                                end else begin
+                                end else if (dphase == D_NCS) begin
                                     ncs_d         = ncs_q;
                                     ncs_derived_d = 1'b1;
+                                    rem_d         = rem_gkf;
+                                    dsh_d         = dsh_gkf;
+                                    quo_d         = '0;
+                                    dbits_d       = 4'd10;
+                                    dphase_d      = D_GKF;
+                                end else begin
+                                    gain_kf_d = quo;
+                                    finish    = 1'b1;
                                 end
                             end
 
@@ -512,6 +534,7 @@ module picoskew_seq #(
             have2_d       = 1'b0;
             coarse_step_d = 1'b1;
             kf_d          = KF_DEFAULT;
+            gain_kf_d     = GKF_DEFAULT;
             ncs_d         = NCS_DEFAULT;
             ncs_derived_d = 1'b0;
             locked_d      = 1'b0;
@@ -550,6 +573,7 @@ module picoskew_seq #(
             quo         <= '0;
             dbits       <= '0;
             kf          <= KF_DEFAULT;
+            gain_kf     <= GKF_DEFAULT;
             ncs         <= NCS_DEFAULT;
             ncs_derived <= 1'b0;
             locked      <= 1'b0;
@@ -587,6 +611,7 @@ module picoskew_seq #(
             quo         <= quo_d;
             dbits       <= dbits_d;
             kf          <= kf_d;
+            gain_kf     <= gain_kf_d;
             ncs         <= ncs_d;
             ncs_derived <= ncs_derived_d;
             locked      <= locked_d;

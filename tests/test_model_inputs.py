@@ -2,6 +2,7 @@
 # test_model_inputs.py  Model inputs, fine step and the model bench's exit
 # ------------------------------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
 import subprocess
@@ -97,8 +98,12 @@ def test_bench_prints_the_known_figures():
     assert done.returncode == 0, done.stderr
     out = figures_of(done.stdout)
     assert out["fine_step_tdc"] == pytest.approx(0.5)
-    assert out["lock_time_us"] == pytest.approx(1.86)
-    assert 3.3 < out["bandwidth_mhz"] < 3.9
+    assert out["lock_time_us"] == pytest.approx(2.08)
+    # K 0.5 exactly, K^f 63/128, g/K^f round(4096 / 63) = 65/256: G = 0.127, two updates of delay
+    g = 0.5 * 65 / 256
+    c = (2 * (1 + g) - math.sqrt(4 * (1 + g) ** 2 - 16 * g * (2 - 2 * g - g * g))) / (8 * g)
+    assert out["bandwidth_mhz"] == pytest.approx(math.acos(c) / (2 * math.pi) * 75, rel=1e-4)
+    assert out["loop_gain_at_top"] == pytest.approx(g, rel=1e-4)
     assert out["sweep_failures"] == 0 and out["sweep_points"] == 101
 
 

@@ -62,9 +62,10 @@ def test_a_swallowed_pulse_fails():
         Tdc.uniform(T_TDC).byte(2500, 3800, 1250, 2500)
 
 
-# ---- first-order loop: linear line, ideal TDC, K = 0.125 so every step is whole codes
+# ---- tracking loop: linear line, ideal TDC, K = 0.125; K^f code 8 at g = 1/8 is g/K^f = 2 codes a
+#      step, so G = 1/4 and every step is whole codes
 
-def first_order(kf_code, start_error_tdc=3.1, updates=10):
+def tracking_run(kf_code, start_error_tdc=3.1, updates=10):
     line = Line.linear(100, 60, 1.25)            # 5 ps of line a code: K = 5 / 40 = 0.125
     period = line.rise(3, 32) - start_error_tdc * T_TDC
     sequencer = Sequencer.tracking(3, 32, kf_code, 16)
@@ -72,42 +73,51 @@ def first_order(kf_code, start_error_tdc=3.1, updates=10):
     return [u.e for u in history], [u.f for u in history]
 
 
-# G = g K / K^f = 1/4: the error falls by e/4 steps an update, e = round(error) for an ideal TDC
-SETTLE_E = [3, 2, 2, 1, 1, 1, 1, 0, 0, 0]
-SETTLE_F = [26, 22, 18, 16, 14, 12, 10, 10, 10, 10]
+# Each reading is applied at the update after it is taken (the first applies the reset register's
+# 0): error 3.1 - F offset / 8 steps, e = round(error), F by 2e codes.
+SETTLE_E = [3, 3, 2, 2, 1, 1, 0, 0, 0, 0]
+SETTLE_F = [32, 26, 20, 16, 12, 10, 8, 8, 8, 8]
 
 
-def test_first_order_loop_settles_as_computed_by_hand():
-    assert first_order(16) == (SETTLE_E, SETTLE_F)
+def test_tracking_loop_settles_as_computed_by_hand():
+    assert tracking_run(8) == (SETTLE_E, SETTLE_F)
 
 
-def test_first_order_check_catches_a_gain_of_two():
-    e, _ = first_order(8)
-    assert e != SETTLE_E
-    assert e[:4] == [3, 2, 1, 0]
+def test_tracking_check_catches_a_gain_of_two_and_a_reading_applied_at_once(monkeypatch):
+    e, _ = tracking_run(4)
+    assert e != SETTLE_E and e[:4] == [3, 3, 2, 0]
+    update = Sequencer.update
+
+    def at_once(self, byte, *args):
+        self.reading = track.error_of(byte)
+        return update(self, byte, *args)
+
+    monkeypatch.setattr(Sequencer, "update", at_once)
+    e, f = tracking_run(8)
+    assert f[:3] == [26, 22, 18] and (e, f) != (SETTLE_E, SETTLE_F)
 
 
-def test_first_order_check_catches_a_wrong_sign(monkeypatch):
+def test_tracking_check_catches_a_wrong_sign(monkeypatch):
     real = track.error_of
     monkeypatch.setattr(track, "error_of", lambda byte: -real(byte))
-    e, f = first_order(16)
+    e, f = tracking_run(8)
     assert e != SETTLE_E
-    assert e[:3] == [3, 4, 4] and f[:3] == [38, 46, 54]     # the loop runs away from lock
+    assert e[:3] == [3, 3, 4] and f[:3] == [32, 38, 44]     # the loop runs away from lock
 
 
-def test_linearised_pole_and_bandwidth():
+def test_linearised_gain_and_bandwidth():
     line = Line.linear(100, 60, 1.25)
-    gain = figures.loop_gain(line, Tdc.uniform(T_TDC), 3, 32, 16, 2)
-    assert gain == pytest.approx(0.25)
-    assert figures.loop_gain(line, Tdc.uniform(T_TDC), 3, 32, 8, 2) == pytest.approx(0.5)
-    for g in (0.25, 0.5):
-        a = 1 - g
-        expected = math.acos((1 + a * a - 2 * g * g) / (2 * a)) / (2 * math.pi) * 75e6
-        assert figures.bandwidth_hz(g, 75e6) == pytest.approx(expected, rel=1e-9)
-    assert figures.bandwidth_hz(0.25, 75e6) == pytest.approx(3.4579e6, rel=1e-4)
-    assert figures.bandwidth_hz(1.5, 75e6) == 37.5e6
-    with pytest.raises(ModelError):
-        figures.bandwidth_hz(2.0, 75e6)
+    assert figures.loop_gain(line, Tdc.uniform(T_TDC), 3, 32, 512) == pytest.approx(0.25)
+    assert figures.loop_gain(line, Tdc.uniform(T_TDC), 3, 32, 256) == pytest.approx(0.125)
+    # |H| = 1/sqrt(2) for H = G / (z^2 - z + G): 4G c^2 - 2(1 + G) c + 2 - 2G - G^2 = 0, c = cos w
+    for g in (0.125, 0.25, 0.5):
+        c = (2 * (1 + g) - math.sqrt(4 * (1 + g) ** 2 - 16 * g * (2 - 2 * g - g * g))) / (8 * g)
+        assert figures.bandwidth_hz(g, 75e6) == pytest.approx(math.acos(c) / (2 * math.pi) * 75e6, rel=1e-9)
+    assert figures.bandwidth_hz(0.25, 75e6) == pytest.approx(5.4802e6, rel=1e-4)
+    assert figures.bandwidth_hz(0.125, 75e6) == pytest.approx(1.8846e6, rel=1e-4)
+    for g in (0.0, 1.0):
+        with pytest.raises(ModelError):
+            figures.bandwidth_hz(g, 75e6)
 
 
 # ---- cold start: every step of the sequencer on a linear line
@@ -121,7 +131,7 @@ def test_cold_start_known_answer():
     # C 5 reads -76 ps (e = -2), C 6 +244 ps: stop at C* = 6. At C 5, F 0 -> 4 (2|e|) reads 0: F1 = 4.
     # C 4 from F1 + 16 = 20 reads 0: F2 = 20, the centre (farther from the ends). The probe holds
     # F 12 ... 28; F 12 and 27 read -4 and +4, so d = 1 ... 14 enter the slope. Probe ends at
-    # update 23 + 34, K^f at + 20, lock 16 later.
+    # update 23 + 34, K^f at + 20, g/K^f at + 11, lock 16 later.
     sequencer, history = cold(Line.linear(206, 80, 5), 400)
     events = [text for _, text in sequencer.events]
     assert "stop at C* = 6" in events
@@ -129,9 +139,9 @@ def test_cold_start_known_answer():
     assert "probe at C 4, F 12 ... 28" in events
     assert [d for d, _ in sequencer.points] == list(range(1, 15))
     assert sequencer.kf_code == 63 and sequencer.ncs == 16 and not sequencer.fallback
-    assert loop.lock_update(history) == 93
+    assert loop.lock_update(history) == 104
     assert sequencer.word == (4, 20)
-    assert figures.lock_time_us(93, 400) == pytest.approx(1.86)
+    assert figures.lock_time_us(104, 400) == pytest.approx(2.08)
 
 
 def test_crossing_steps_two_e_then_e_after_a_change_of_sign():
@@ -170,31 +180,31 @@ def divider(points, f1, f2, have2=True):
     sequencer.points, sequencer.f1, sequencer.f2, sequencer.have2 = points, f1, f2, have2
     sequencer.cc, sequencer.fc, sequencer.c, sequencer.acc = 3, f1, 3, track.acc_of(f1)
     sequencer.enter_divide()
-    states = [sequencer.update(0x0F) and sequencer.state for _ in range(40)]
+    states = [sequencer.update(0x0F) and sequencer.state for _ in range(50)]
     return sequencer, states
 
 
 HALF = [(2 * k, k - 3) for k in range(7)]      # slope 1/2 exactly
 
 
-def test_arithmetic_takes_20_updates_and_31_with_a_derived_n_cs():
+def test_arithmetic_takes_31_updates_and_42_with_a_derived_n_cs():
     sequencer, states = divider(HALF, 4, 44)
-    assert states.index(TRACK) == 19 and sequencer.ncs == 40 and sequencer.kf_code == 64
+    assert states.index(TRACK) == 30 and sequencer.ncs == 40 and sequencer.kf_code == 64 and sequencer.gain_kf == 64
     sequencer, states = divider(HALF, 4, 4, have2=False)
-    assert states.index(TRACK) == 30 and sequencer.ncs == 16 and sequencer.ncs_derived
+    assert states.index(TRACK) == 41 and sequencer.ncs == 16 and sequencer.ncs_derived
 
 
 def test_n_cs_window_is_8_to_40():
     for f2, state in ((44, TRACK), (45, FAIL), (12, TRACK), (11, FAIL)):
         sequencer, states = divider(HALF, 4, f2)
-        assert states[19] == state, f2
+        assert states[30] == state, f2
     assert sequencer.cause == 10 and sequencer.ncs == 7
 
 
 def test_slope_needs_three_readings_and_a_positive_slope():
     sequencer, states = divider([(0, -1), (1, 0)], 4, 20)
     assert states[8] == FAIL and sequencer.cause == 9 and sequencer.kf_code == 64
-    assert divider([(0, -1), (1, 0), (2, 0)], 4, 20)[1][19] == TRACK      # K^f 0.5 from three readings
+    assert divider([(0, -1), (1, 0), (2, 0)], 4, 20)[1][30] == TRACK      # K^f 0.5 from three readings
     assert divider([(0, 1), (1, 0), (2, -1)], 4, 20)[1][8] == FAIL
 
 
@@ -245,7 +255,7 @@ def test_fallback_when_no_pair_fits():
     sequencer, history = cold(Line.linear(575, 80, 5), 400)
     assert sequencer.fallback and sequencer.ncs == 16 and sequencer.kf_code == 63
     assert "probe at C 0, F 2 ... 18" in [text for _, text in sequencer.events]
-    assert loop.lock_update(history) == 96
+    assert loop.lock_update(history) == 107
 
 
 def test_line_too_short_is_cal_fail():

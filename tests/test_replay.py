@@ -28,8 +28,8 @@ def cli(path):
 
 def test_recorded_run_replays_exactly(tmp_path):
     preset, rows = replay.read_record(DEMO)
-    assert preset == {"PRESET_C": 3, "PRESET_F": 32, "PRESET_KF": 64, "PRESET_NCS": 24, "GAIN_SH": 2}
-    assert [fine_code(word) for _, _, word in rows] == [32, 31, 30, 30, 31, 32, 33, 33]
+    assert preset == {"PRESET_C": 3, "PRESET_F": 32, "PRESET_KF": 32, "PRESET_NCS": 24, "GAIN_SH": 3}
+    assert [fine_code(word) for _, _, word in rows] == [32, 31, 30, 29, 29, 30, 31, 32]
     assert replay.replay(preset, rows, tmp_path) == []
 
 
@@ -72,7 +72,7 @@ def test_swapped_sign_in_the_logic_differs(tmp_path, monkeypatch):
     monkeypatch.setattr(replay, "SOURCES", (tmp_path / "swapped.sv", *replay.SOURCES[1:]))
     preset, rows = replay.read_record(DEMO)
     differ = replay.replay(preset, rows, tmp_path / "run")
-    assert [index for index, _, _ in differ] == [1, 2, 3, 4, 6, 7]
+    assert [index for index, _, _ in differ] == [1, 2, 3, 4, 5, 6]
 
 
 def test_other_preset_differs(tmp_path):

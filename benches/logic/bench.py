@@ -104,10 +104,11 @@ class Harness:
         rtl = {"word": int(dut.word.value), "state": int(seq.state.value),
                "locked": int(seq.locked.value), "failed": int(seq.failed.value),
                "cause": int(seq.cause.value), "kf": int(seq.kf.value),
-               "ncs": int(seq.ncs.value), "ncs_derived": int(seq.ncs_derived.value)}
+               "ncs": int(seq.ncs.value), "ncs_derived": int(seq.ncs_derived.value),
+               "gain_kf": int(seq.gain_kf.value)}
         mine = {"word": track.word(*model.word), "state": model.state, "locked": int(model.locked),
                 "failed": int(model.failed), "cause": model.cause, "kf": model.kf_code, "ncs": model.ncs,
-                "ncs_derived": int(model.ncs_derived)}
+                "ncs_derived": int(model.ncs_derived), "gain_kf": model.gain_kf}
         n = len(self.history) + 1
         differ = [key for key in rtl if rtl[key] != mine[key]]
         if differ:

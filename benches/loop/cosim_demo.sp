@@ -1,11 +1,13 @@
 * cosim_demo: picoskew_track co-simulated in ngspice through d_cosim (Icarus, ivlng).
 * Run from the project's root after `make build/loop/track_cosim.vvp` (presets C = 3, F = 32,
-* Kf = 64/128 = 0.5, Ncs = 24, g = 1/4): a reading of +-2 moves F by -+1 code.
+* Kf = 32/128 = 0.25, Ncs = 24, g = 1/8, so g/Kf = 0.5): a reading of +-2 moves F by -+1 code,
+* one update after the edge that registers it.
 * ck_upd: 50 MHz, rising at 20, 40, ... ns; rst_n rises at 15 ns; the first edge (20 ns) loads
 * the preset. The fake TDC holds q0 q1 high, q6 q7 low, and drives q2 q3 from va, q4 q5 from vb,
 * changing 10 ns after each edge; readings at the edges of 20 ... 160 ns:
-*   +2(preset edge: shown on e, no update) +2 +2 0(bubble: q4 q5 high, q2 q3 low) -2 -2 -2 0(plain)
-* so F: 32 -> 32 31 30 30 31 32 33 33 while C stays 3; the word is the preset one from time 0.
+*   +2(preset edge) +2 +2 0(bubble: q4 q5 high, q2 q3 low) -2 -2 -2 0(plain)
+* so F: 32 -> 32 31 30 29 29 30 31 32 while C stays 3, each reading shown on e from its own edge
+* and applied at the next; the word is the preset one from time 0.
 
 .param vdd=1.2
 vck  ck_upd 0 pulse(0 {vdd} 20n 50p 50p 9.95n 20n)
@@ -49,11 +51,11 @@ let fexp[0] = 32
 let fexp[1] = 32
 let fexp[2] = 31
 let fexp[3] = 30
-let fexp[4] = 30
-let fexp[5] = 31
-let fexp[6] = 32
-let fexp[7] = 33
-let fexp[8] = 33
+let fexp[4] = 29
+let fexp[5] = 29
+let fexp[6] = 30
+let fexp[7] = 31
+let fexp[8] = 32
 let eexp = vector(9)
 let eexp[0] = 0
 let eexp[1] = 2

@@ -22,7 +22,7 @@ import blocks   # noqa: E402
 import measure  # noqa: E402
 import replay   # noqa: E402
 
-GAIN_SH = 2              # g = 1/4
+GAIN_SH = 3              # g = 1/8
 SETTLE_UPDATES = 24      # settling run: preset edge, settling, then 16 to judge lock
 SETTLE_OFFSET = 6        # settling start, fine codes from the fitted lock code
 LOCK_UPDATES = 16

@@ -7,7 +7,7 @@ module replay_tb #(
     parameter int PRESET_F   = 32,
     parameter int PRESET_KF  = 64,
     parameter int PRESET_NCS = 24,
-    parameter int GAIN_SH    = 2,
+    parameter int GAIN_SH    = 3,
     parameter int ROWS       = 1
 );
     logic        rst_n, ck_upd;

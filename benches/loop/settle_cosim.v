@@ -10,7 +10,7 @@ module settle_cosim #(
     parameter int PRESET_F   = 32,
     parameter int PRESET_KF  = 64,
     parameter int PRESET_NCS = 24,
-    parameter int GAIN_SH    = 2
+    parameter int GAIN_SH    = 3
 ) (
     input  wire [10:0] din,
     output wire [28:0] dout

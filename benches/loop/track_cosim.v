@@ -7,7 +7,9 @@
 // Preset scheme: a flag, set by rst_n low and cleared by the first ck_upd edge after it, drives
 // the filter's preset input, so that edge loads PRESET_C and PRESET_F; while the flag is set the
 // output word is the preset word, so the line sees the preset codes from time 0 and the first
-// update does not move them. PRESET_KF, PRESET_NCS and GAIN_SH feed the filter throughout.
+// update does not move them. PRESET_NCS and the gain feed the filter throughout; the wrapper forms
+// g/K^f from PRESET_KF and GAIN_SH at elaboration, as the sequencer's divider does in step 3.
+// e on dout is the registered reading, which the next edge applies.
 // ngspice's shim writes 0 to every input at start, so rst_n is low at time 0.
 `timescale 1ps/1ps
 module track_cosim #(
@@ -15,7 +17,7 @@ module track_cosim #(
     parameter int PRESET_F   = 32,   // fine code at start, 0 ... 63
     parameter int PRESET_KF  = 64,   // K^f in 1/128 TDC step per fine code (64 = 0.5)
     parameter int PRESET_NCS = 24,   // N^cs, the coarse step in fine codes
-    parameter int GAIN_SH    = 2     // g = 2^-GAIN_SH
+    parameter int GAIN_SH    = 3     // g = 2^-GAIN_SH
 ) (
     input  wire [9:0]  din,
     output wire [23:0] dout
@@ -23,6 +25,11 @@ module track_cosim #(
     wire        rst_n  = din[9];
     wire        ck_upd = din[8];
     wire [7:0]  tdc    = din[7:0];
+
+    // g/K^f in Q2.8, round(2^(15 - GAIN_SH) / K^f code), as the sequencer's divider gives it
+    localparam int KF_CODE = (PRESET_KF == 0) ? 1 : PRESET_KF;
+    localparam int GKF_RAW = ((1 << (15 - GAIN_SH)) + KF_CODE / 2) / KF_CODE;
+    localparam int GAIN_KF = (GKF_RAW > 1023) ? 1023 : GKF_RAW;
 
     wire [19:0]       word;
     wire signed [3:0] e;
@@ -37,7 +44,7 @@ module track_cosim #(
     picoskew_track u_track (
         .ck_upd(ck_upd), .rst_n(rst_n), .tdc(tdc),
         .preset(pend), .preset_c(3'(PRESET_C)), .preset_f(6'(PRESET_F)),
-        .preset_kf(8'(PRESET_KF)), .preset_ncs(7'(PRESET_NCS)), .gain_sh(2'(GAIN_SH)),
+        .gain_kf(10'(GAIN_KF)), .preset_ncs(7'(PRESET_NCS)),
         .word(word), .e(e), .c(c), .f(f)
     );
 

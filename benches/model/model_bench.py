@@ -61,7 +61,7 @@ def cold_start(line, tdc, fclk_mhz):
     elif abs(line.rise(c, f) / period - 1) > PERIOD_TOLERANCE:
         result["failure"] = f"locked with the line at {line.rise(c, f) / period:.3f} periods"
     else:
-        gain = figures.loop_gain(line, tdc, c, f, sequencer.kf_code, sequencer.gain_sh)
+        gain = figures.loop_gain(line, tdc, c, f, sequencer.gain_kf)
         true_kf = line.fine_slope(c, f) / tdc.step_ps
         result.update(gain=gain, bandwidth=figures.bandwidth_hz(gain, fclk_mhz * 1e6 / loop.UPDATE_DIVIDE),
                       kf_error=sequencer.kf_code / 128 / true_kf - 1)

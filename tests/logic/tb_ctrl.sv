@@ -317,7 +317,7 @@ module tb_ctrl;
         apb_read(A_CTRL, d);     check(d == 32'h0, $sformatf("reset value CTRL %h", d));
         apb_read(A_STATUS, d);   check(d == 32'h10, $sformatf("reset value STATUS %h", d));
         apb_read(A_CODE, d);     check(d == 32'h0, $sformatf("reset value CODE %h", d));
-        apb_read(A_GAIN, d);     check(d == 32'h1040, $sformatf("reset value GAIN %h", d));
+        apb_read(A_GAIN, d);     check(d == 32'h1_1040, $sformatf("reset value GAIN %h", d));
         apb_read(A_TDC, d);      check(d == 32'h0F00, $sformatf("reset value TDC %h", d));
         apb_read(A_LOCK_CFG, d); check(d == 32'h1010, $sformatf("reset value LOCK_CFG %h", d));
         apb_read(A_CLKWIN, d);   check(d == 32'h032001E0, $sformatf("reset value CLKWIN %h", d));
@@ -489,14 +489,16 @@ module tb_ctrl;
         apb_read(A_CODE, d);
         check(d[2:0] == word_c(word) && d[13:8] == word_f(word), $sformatf("CODE %h against the word", d));
         apb_read(A_GAIN, d);
-        check(d[7:0] == dut.u_seq.kf && d[14:8] == dut.u_seq.ncs && d[16] == 1'b0, $sformatf("GAIN %h", d));
-        apb_write(A_GAIN, 32'h0001_FFFF);
+        check(d[7:0] == dut.u_seq.kf && d[14:8] == dut.u_seq.ncs && d[16] == 1'b1, $sformatf("GAIN %h", d));
+        check(dut.u_seq.gain_kf == 10'((4096 + dut.u_seq.kf / 2) / dut.u_seq.kf),
+              $sformatf("gain: g/Kf = %0d/256 for g = 1/8 and Kf = %0d/128", dut.u_seq.gain_kf, dut.u_seq.kf));
+        apb_write(A_GAIN, 32'h0000_FFFF);
         apb_read(A_GAIN, d);
-        check(d[16] == 1'b1 && d[7:0] == dut.u_seq.kf && d[14:8] == dut.u_seq.ncs,
-              $sformatf("GAIN.g written 1, Kf and Ncs read-only: %h", d));
+        check(d[16] == 1'b0 && d[7:0] == dut.u_seq.kf && d[14:8] == dut.u_seq.ncs,
+              $sformatf("GAIN.g written 0, Kf and Ncs read-only: %h", d));
         wait_updates(8);
-        check(dut.u_track.gain_sh == 2'd3, "GAIN.g = 1 reaches the filter as g = 1/8");
-        apb_write(A_GAIN, 32'h0);
+        check(dut.u_seq.gain_sh == 2'd2, "GAIN.g = 0 reaches the sequencer as g = 1/4");
+        apb_write(A_GAIN, 32'h0001_0000);
         apb_read(A_TDC, d);
         check($signed(d[3:0]) >= -1 && $signed(d[3:0]) <= 1 && d[15:8] != 8'h00,
               $sformatf("TDC in lock %h", d));

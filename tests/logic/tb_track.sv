@@ -1,17 +1,15 @@
-// Self-checking Icarus bench of picoskew_track (rtl/picoskew_track.sv).
-// Known-answer cases on the update, the zero bin, saturation, hand-over, preset, the word and
-// reset, then closed loops against a behavioural line: delay linear in J = C*Ncs + F and a TDC
-// quantiser with a zero bin, read one update late (doc/blocks.md, retiming). Closed-loop cases
-// are read from tests/cases/track_loop.csv. Prints "N passed, N failed".
+// ------------------------------------------------------------------------------------------------
+// tb_track.sv  Self-checking Icarus bench of picoskew_track
+// ------------------------------------------------------------------------------------------------
+// A reading is registered at one edge and applied at the next, so most cases take two updates.
 `timescale 1ns/1ps
 module tb_track;
     logic        ck_upd = 1'b0, rst_n, preset = 1'b0;   // rst_n unknown until the bench pulls it low
     logic [7:0]  tdc = 8'h0F;
     logic [2:0]  preset_c = 3'd0;
     logic [5:0]  preset_f = 6'd0;
-    logic [7:0]  preset_kf = 8'd64;
+    logic [9:0]  gain_kf = 10'd128;
     logic [6:0]  preset_ncs = 7'd24;
-    logic [1:0]  gain_sh = 2'd2;
     logic [19:0] word;
     logic signed [3:0] e;
     logic [2:0]  c;
@@ -49,11 +47,14 @@ module tb_track;
         return t;
     endfunction
 
-    // The expected step in acc LSBs (1/16 fine code), from the real-valued g*|e|/Kf.
-    function automatic int step_lsb(input int ev, input int kf_raw, input int gs);
-        real x;
-        x = 16.0 * (ev < 0 ? -ev : ev) / (1 << gs) / (kf_raw / 128.0);
-        return $rtoi(x + 0.5);
+    // g/Kf in Q2.8 as the sequencer's divider forms it: round(2^(15 - gs) / kf)
+    function automatic int gkf_of(input int kf_raw, input int gs);
+        return ((1 << (15 - gs)) + kf_raw / 2) / kf_raw;
+    endfunction
+
+    // The expected step in acc LSBs (1/16 fine code): round(|e| gain_kf / 16), halves up.
+    function automatic int step_lsb(input int ev, input int gkf);
+        return ((ev < 0 ? -ev : ev) * gkf + 8) / 16;
     endfunction
 
     // Word decode, independent of the RTL: C, F and "is a thermometer from t0 up".
@@ -90,6 +91,12 @@ module tb_track;
         upd();
     endtask
 
+    // Reading ev, then a zero reading: ev alone is applied, at the second edge.
+    task automatic apply(input int ev);
+        upd_e(ev);
+        upd_e(0);
+    endtask
+
     int     acc0, acc1, st, exp_acc, j0, j1, c0;
     logic [19:0] w0;
     int     kfs[4];
@@ -104,13 +111,13 @@ module tb_track;
         real jt, jv, x;
         int  ev, run, first, n_upd;
         bit  settled, no_x, stayed;
-        preset_ncs = 7'(ncs_h); preset_kf = 8'(kf_h); gain_sh = 2'(gs);
+        preset_ncs = 7'(ncs_h); gain_kf = 10'(gkf_of(kf_h, gs));
         load(c_0, f_0);
         jt = c_0 * ncs_l + f_0 + dj;
         run = 0; first = -1; settled = 0; no_x = 1; stayed = 1;
         for (n_upd = 0; n_upd < max_upd + 16; n_upd++) begin
-            // The line reads the word set at the last update (dut.acc_q's fraction is in the fine cell's
-            // code only through F, so the line sees the integer word).
+            // The line reads the word set at the last update; the filter applies that reading one
+            // update later (the line sees the integer word only).
             jv = word_c(word) * ncs_l + word_f(word);
             x = k_l * (jv - jt);
             ev = (x >= 0) ? $rtoi(x + 0.5) : -$rtoi(-x + 0.5);
@@ -154,7 +161,7 @@ module tb_track;
         check(known({word, e, c, f}) && word == 20'd0, "reset: no unknown output after release");
 
         // ---- preset loads exactly, every update while held; the reading shows on e only
-        preset_kf = 8'd64; preset_ncs = 7'd24; gain_sh = 2'd2;
+        gain_kf = 10'd128; preset_ncs = 7'd24;
         preset = 1'b1; preset_c = 3'd5; preset_f = 6'd41; tdc = therm(3);
         upd();
         check(c == 5 && f == 41 && dut.acc_q == 41 * 16, "preset: C = 5, F = 41, fraction 0");
@@ -180,40 +187,60 @@ module tb_track;
         load(0, 0);
         check(word == 20'h00000, "word: (0, 0) is all zeros");
 
+        // ---- a reading is registered at its edge and applied exactly at the next
+        gain_kf = 10'd128;
+        load(3, 32);
+        upd_e(2);
+        check(dut.acc_q == 32 * 16 && e == 2, "latency: a reading of +2 is registered, acc still 32");
+        upd_e(0);
+        check(dut.acc_q == 31 * 16 && e == 0, "latency: the next edge applies it, acc 31");
+        upd_e(0);
+        check(dut.acc_q == 31 * 16, "latency: applied once");
+
         // ---- a step of e gives the exact acc change, for each Kf, g and e
         foreach (kfs[i]) for (int gs2 = 2; gs2 <= 3; gs2++) for (int ev = -4; ev <= 4; ev++) begin
             if (ev == 0) continue;
-            preset_kf = 8'(kfs[i]); gain_sh = 2'(gs2); preset_ncs = 7'd24;
+            gain_kf = 10'(gkf_of(kfs[i], gs2)); preset_ncs = 7'd24;
             load(3, 32);
             acc0 = dut.acc_q;
-            upd_e(ev);
-            st = step_lsb(ev, kfs[i], gs2);
+            apply(ev);
+            st = step_lsb(ev, gkf_of(kfs[i], gs2));
             exp_acc = (ev > 0) ? acc0 - st : acc0 + st;
-            check(dut.acc_q == exp_acc && c == 3 && e == ev,
+            check(dut.acc_q == exp_acc && c == 3,
                   $sformatf("step: Kf = %0d/128, g = 1/%0d, e = %0d: acc %0d -> %0d, expected %0d",
                             kfs[i], 1 << gs2, ev, acc0, dut.acc_q, exp_acc));
         end
-        // a known figure typed in: Kf = 0.5, g = 1/4, e = +1 -> 0.5 fine code = 8 LSB down
-        preset_kf = 8'd64; gain_sh = 2'd2;
+        // known figures typed in
+        gain_kf = 10'd128;          // Kf = 0.5, g = 1/4
         load(3, 32);
-        upd_e(1);
+        apply(1);
         check(dut.acc_q == 32 * 16 - 8, "step: Kf = 0.5, g = 1/4, e = +1 moves acc by -0.5 code");
+        gain_kf = 10'd64;           // Kf = 0.5, g = 1/8
         load(3, 32);
-        gain_sh = 2'd3;
-        upd_e(-4);
+        apply(-4);
         check(dut.acc_q == 32 * 16 + 16, "step: Kf = 0.5, g = 1/8, e = -4 moves acc by +1 code");
+        gain_kf = 10'd33;           // 33/256 * 3 = 0.387 code = 6.19 LSB
+        load(3, 32);
+        apply(3);
+        check(dut.acc_q == 32 * 16 - 6, "step: g/Kf = 33/256, e = +3 moves acc by -6/16 code");
+        gain_kf = 10'd40;           // 40/256 = 0.156 code = 2.5 LSB, rounded up
+        load(3, 32);
+        apply(-1);
+        check(dut.acc_q == 32 * 16 + 3, "step: g/Kf = 40/256, e = -1 moves acc by +3/16 code");
 
         // ---- bubbles: popcount is the decode
-        gain_sh = 2'd2; preset_kf = 8'd64;
+        gain_kf = 10'd128;
         load(3, 32);
         tdc = 8'b0110_1111; upd();   // six ones with a bubble: e = +2
-        check(e == 2 && dut.acc_q == 32 * 16 - 16, "bubble: 01101111 reads e = +2, acc -1 code");
         tdc = 8'b0000_1011; upd();   // three ones with a bubble: e = -1
-        check(e == -1 && dut.acc_q == 32 * 16 - 16 + 8, "bubble: 00001011 reads e = -1, acc +0.5 code");
+        check(e == -1 && dut.acc_q == 32 * 16 - 16, "bubble: 01101111 reads e = +2, acc -1 code");
+        upd_e(0);
+        check(dut.acc_q == 32 * 16 - 16 + 8, "bubble: 00001011 reads e = -1, acc +0.5 code");
 
         // ---- e = 0: no change, whatever the pattern
         load(4, 20);
         upd_e(1);
+        upd_e(0);
         acc0 = dut.acc_q; w0 = word;
         begin
             foreach (z[i]) begin
@@ -223,41 +250,58 @@ module tb_track;
             end
         end
 
+        // ---- a zero reading below F = 8 or above F = 55 makes no hand-over
+        load(3, 5);
+        upd_e(0); upd_e(0);
+        check(c == 3 && f == 5 && dut.acc_q == 5 * 16, "zero bin: F = 5 at C = 3 stays, no hand-over");
+        load(3, 59);
+        upd_e(0); upd_e(0);
+        check(c == 3 && f == 59 && dut.acc_q == 59 * 16, "zero bin: F = 59 at C = 3 stays, no hand-over");
+
         // ---- saturation at both ends, never wrapping
-        preset_kf = 8'd26; gain_sh = 2'd2;      // Kf = 0.2: e = 4 is a 10-code step
+        gain_kf = 10'd640;          // Kf = 0.2, g = 1/4: e = 4 is a 10-code step
         load(0, 0);
-        upd_e(4); upd_e(4);
+        upd_e(4); upd_e(4); upd_e(0);
         check(dut.acc_q == 0 && c == 0 && word == 20'd0, "saturation: C = 0, F = 0 stays at 0 with e = +4");
         load(0, 3);
-        upd_e(4);
+        apply(4);
         check(dut.acc_q == 0 && c == 0, "saturation: F = 3 with a 10-code step down ends at 0, C = 0");
         load(7, 63);
-        upd_e(-4); upd_e(-4);
+        upd_e(-4); upd_e(-4); upd_e(0);
         check(dut.acc_q == 1023 && c == 7 && word == 20'hFFFFF, "saturation: C = 7, F = 63 stays at 63 + 15/16");
         load(7, 60);
-        upd_e(-4);
+        apply(-4);
         check(dut.acc_q == 1023 && c == 7, "saturation: F = 60 with a 10-code step up ends at 63 + 15/16, C = 7");
-        preset_kf = 8'd64;
+        gain_kf = 10'd1023;         // the largest gain: e = 4 is a 16-code step, nothing wraps
+        load(0, 10);
+        apply(4);
+        check(dut.acc_q == 0 && c == 0, "saturation: the largest step down from F = 10 at C = 0 ends at 0");
+        load(7, 50);
+        apply(-4);
+        check(dut.acc_q == 1023 && c == 7, "saturation: the largest step up from F = 50 at C = 7 ends at 63 + 15/16");
+        gain_kf = 10'd128;
         load(0, 5);
-        upd_e(1);
+        apply(1);
         check(c == 0 && f == 4, "saturation: F < 8 at C = 0 makes no hand-over");
         load(7, 58);
-        upd_e(-1);
+        apply(-1);
         check(c == 7 && f == 58, "saturation: F > 55 at C = 7 makes no hand-over");
 
         // ---- hand-over both ways: one word change, C by one, J within one fine code
-        preset_kf = 8'd64; gain_sh = 2'd2; preset_ncs = 7'd24;
+        gain_kf = 10'd128; preset_ncs = 7'd24;
         load(4, 8);
         j0 = word_c(word) * 24 + word_f(word);
-        upd_e(1);                               // acc 8 - 0.5 = 7.5 -> C = 3, acc 31.5
+        upd_e(1);
+        check(c == 4 && word == word_of(4, 8), "hand-over down: not before the reading is applied");
+        upd_e(0);                               // acc 8 - 0.5 = 7.5 -> C = 3, acc 31.5
         j1 = word_c(word) * 24 + word_f(word);
         check(c == 3 && dut.acc_q == 7 * 16 + 8 + 24 * 16, "hand-over down: C 4 -> 3, acc 7.5 + 24");
         check(j1 - j0 >= -1 && j1 - j0 <= 1, $sformatf("hand-over down: J %0d -> %0d", j0, j1));
         load(2, 55);
-        upd_e(-1);                              // 55.5: no hand-over yet
+        apply(-1);                              // 55.5: no hand-over yet
         check(c == 2 && f == 55, "hand-over up: F = 55.5 stays at C = 2");
         j0 = word_c(word) * 24 + word_f(word);
-        upd_e(-1);                              // 56.0 -> C = 3, acc 32
+        apply(-1);                              // 56.0 -> C = 3, acc 32
         j1 = word_c(word) * 24 + word_f(word);
         check(c == 3 && dut.acc_q == 32 * 16, "hand-over up: C 2 -> 3, acc 56 - 24");
         check(j1 - j0 >= -1 && j1 - j0 <= 1, $sformatf("hand-over up: J %0d -> %0d", j0, j1));

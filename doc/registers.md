@@ -15,7 +15,7 @@ The eight registers are listed below with their reset values.
 | 0x00 | CTRL | 0x0000_0000 | restart command |
 | 0x04 | STATUS | 0x0000_0010 | locked, cal_fail, clk_stopped, Ncs source, step, cause |
 | 0x08 | CODE | 0x0000_0000 | coarse and fine code of the word |
-| 0x0C | GAIN | 0x0000_1040 | K̂f, N̂cs, loop gain g |
+| 0x0C | GAIN | 0x0001_1040 | K̂f, N̂cs, loop gain g |
 | 0x10 | TDC | 0x0000_0F00 | last reading |
 | 0x14 | LOCK_CFG | 0x0000_1010 | lock and loss-of-lock run lengths |
 | 0x18 | CLKWIN | 0x0320_01E0 | clock-watch window |
@@ -40,7 +40,7 @@ read 0 and ignore writes.
 | 0x08 | CODE | f | 13:8 | RO | 0 | fine code F of the word |
 | 0x0C | GAIN | kf | 7:0 | RO | 0x40 | K̂f in TDC steps per fine code, unsigned Q1.7 (0x40 = 0.5, the default until step 3 ends) |
 | 0x0C | GAIN | ncs | 14:8 | RO | 16 | N̂cs in fine codes (16, the default, until step 3 ends) |
-| 0x0C | GAIN | g | 16 | RW | 0 | tracking gain: 0 gives g = 1/4, 1 gives g = 1/8 |
+| 0x0C | GAIN | g | 16 | RW | 1 | tracking gain: 1 gives g = 1/8, 0 gives g = 1/4; it takes effect when step 3 next forms g/K̂f |
 | 0x10 | TDC | e | 3:0 | RO | 0 | last reading e = ones − 4, two's complement, −4 … +4 |
 | 0x10 | TDC | q | 15:8 | RO | 0x0F | the tdc[7:0] bits of that reading |
 | 0x14 | LOCK_CFG | lock_run | 4:0 | RW | 16 | lock after this many updates in a row with \|e\| ≤ 1; 0 means 32 |
