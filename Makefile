@@ -15,6 +15,9 @@ build: netlists build/loop/track_cosim.vvp
 
 netlists: $(NETLISTS)
 
+# fine places the flops' symbols, so its netlist follows their schematics too
+build/sch/fine.spice: cells/rflop.sch cells/rflop.sym cells/cflop.sch cells/cflop.sym
+
 # xschem writes a leaf cell as a .subckt; the netlists are build output and never committed.
 build/sch/%.spice: cells/%.sch
 	@mkdir -p build/sch $(HOME)/.xschem

@@ -2,10 +2,11 @@
 # ------------------------------------------------------------------------------------------------
 # line.py  Line bench: four segments passing a 600 MHz clock
 # ------------------------------------------------------------------------------------------------
-"""A drv copy, four segments with their registers chained as in dll_core, and the next node's load.
+"""A drv copy, four segments on one word bus as in dll_core, and the next node's load.
 
-The word is C = 0, F = 0 for the first 10 cycles and C = 7, F = 63 after. n4 is judged in a window
-of whole periods at each code once every register holds it (the long line is 3.5 periods at ss).
+The word is C = 0, F = 0 for the first 10 cycles and C = 7, F = 63 after. Every enable is held high,
+so each register loads the bus on every edge. n4 is judged in a window of whole periods at each
+code once every register holds it (the long line is 3.5 periods at ss).
 """
 
 import os
@@ -21,8 +22,7 @@ import measure  # noqa: E402
 
 SWITCH_CYCLE = 10
 CYCLES = 26
-# whole periods, at C = 0, F = 0 and C = 7, F = 63: a register copies its neighbour one period
-# after it loaded, so the word has reached reg4 three periods after reg1
+# whole periods, at C = 0, F = 0 and C = 7, F = 63, from a period after reg4 took the new word
 WINDOWS = {"short": (5, 10), "long": (19, 25)}
 CODES = {"short": (0, 0), "long": (7, 63)}
 T0 = 1e-9
@@ -61,14 +61,13 @@ def deck(folder, period):
         f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
-        "xdrv0 ck_in n0 ck0 vdd 0 drv",
-        "cw_ck0 ck0 0 5f",
+        "xdrv0 ck_in n0 vdd 0 drv",
     ]
-    regs = [d] + [" ".join(f"q{k}_{b}" for b in range(20)) for k in range(1, 5)]
+    enables = ["vdd"] + [f"en{k}" for k in range(2, 6)]
     for k in range(1, 5):
-        lines.append(f"xseg{k} n{k - 1} n{k} {regs[k - 1]} {regs[k]} vdd vdd 0 segment")
+        lines.append(f"xseg{k} n{k - 1} n{k} t{k}b {d} {enables[k - 1]} {enables[k]} vdd 0 segment")
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
-    lines += blocks.node_loads("n4", taps)
+    lines += blocks.node_loads("n4", taps, unloaded=tuple(f"t{k}b" for k in range(1, 5)))
     switch = T0 + SWITCH_CYCLE * period + blocks.CODE_LAG
     first, second = (blocks.word_bits(*CODES[k]) for k in ("short", "long"))
     for b in range(20):

@@ -2,13 +2,12 @@
 # ------------------------------------------------------------------------------------------------
 # retime.py  Retime bench: segment register windows at the corner
 # ------------------------------------------------------------------------------------------------
-"""One segment and its register, loaded on the segment's falling output edge.
+"""One segment and its register, loaded as dll_core loads it.
 
 A short line run gives the corner's delay table, the 400 and 600 MHz lock codes and the longest
-codes that tracking reaches. Two walk runs (one a clock, every edge loads, as reg2...reg4 do) cross
-the coarse boundaries at the hand-over codes; at 600 MHz the word comes from a previous register
-clocked as reg(k-1) is. An enable run at 600 MHz loads once in eight edges through dll_core's
-enable path, as reg1 does.
+codes that tracking reaches. Two walk runs (enable held high, every edge loads) cross the coarse
+boundaries at the hand-over codes with the word taken from the bus. An enable run at 600 MHz loads
+once in eight edges through dll_core's enable path, as reg1 does.
 """
 
 import concurrent.futures
@@ -30,7 +29,7 @@ WORD_LAG = 0.2        # the walk word moves this fraction of a period after n0 r
 LOGIC_LAG = 0.3e-9    # the logic's word and div8's state move this long after n0 rises
 FRAME = 8
 ENABLED_AT = 4        # reg1 loads at the falling edge of the fifth period of each frame
-WORKERS = 3
+WORKERS = int(os.environ.get("RETIME_WORKERS", "3"))   # ngspice processes at once
 
 
 def line_codes():
@@ -43,11 +42,10 @@ def word(code):
     return post.word_value(blocks.word_bits(*code))
 
 
-# saved vectors and their names in the measurement; the word is the register's own output (r),
-# ahead of the copy latches that drive the segment's q ports
-COLUMNS = ["n0", "n1", "ck"] + post.SELECTS + post.WORD
-VECTORS = (["v(n0)", "v(n1)", "v(xseg.ck)"] + [f"v(xseg.xc.{s})" for s in post.SELECTS]
-           + [f"v(xseg.r{b})" for b in range(len(post.WORD))])
+# saved vectors and their names in the measurement: the register's outputs r and rb, its clock
+COLUMNS = ["n0", "n1", "ck"] + post.SELECTS + post.WORD + post.WORD_B
+VECTORS = (["v(n0)", "v(n1)", "v(xseg.xf.ck)"] + [f"v(xseg.xc.{s})" for s in post.SELECTS]
+           + [f"v(xseg.r{b})" for b in range(len(post.WORD))] + [f"v(xseg.rb{b})" for b in range(len(post.WORD_B))])
 
 
 # ================================================================================================
@@ -65,14 +63,14 @@ def word_sources(prefix, node, words, times):
 
 
 def segment_lines(en):
+    """drv0, the segment, and the next node's loads; the segment's clock is the second tap on n1."""
     d = " ".join(f"d{b}" for b in range(20))
-    q = " ".join(post.WORD)
     return [
         "* pad clock, falling first so n0 rises one drv delay after each period's start",
         f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rck cks ck_in 50",
-        "xdrv0 ck_in n0 ck0 vdd 0 drv",
-        f"xseg n0 n1 {d} {q} {en} vdd 0 segment",
+        "xdrv0 ck_in n0 vdd 0 drv",
+        f"xseg n0 n1 t1b {d} {en} eno vdd 0 segment",
     ] + blocks.node_loads("n1", unloaded=("t1b",))
 
 
@@ -85,51 +83,34 @@ def finish(lines, folder, name, vectors):
     return path
 
 
-def walk_deck(folder, name, period, schedule, previous):
-    """Every edge loads schedule[p] at period p's falling output edge.
-
-    previous: the word comes from a previous register clocked by drv0's ck branch through its copy
-    latches, as reg(k-1)'s does, so the sources lead by one period more; otherwise straight from the
-    sources, a fifth of a period after n0 rises.
-    """
+def walk_deck(folder, name, period, schedule):
+    """Every edge loads schedule[p] at period p's load edge; the bus moves a fifth of a period after
+    n0 rises."""
     stop = T0 + (len(schedule) + 1.5) * period
-    lead = 1 if previous else 0
-    times = [0.0] + [T0 + (p - lead + WORD_LAG) * period for p in range(1, len(schedule))]
+    times = [0.0] + [T0 + (p + WORD_LAG) * period for p in range(1, len(schedule))]
     lines = blocks.header_lines(f"* picoskew retime walk: drv0, one segment loading every edge, {name}")
     lines += [f".param tper={period} stop={stop}"]
     lines += segment_lines("vdd")
-    lines.append("ct1b t1b 0 10f")
-    if previous:
-        prev_d = " ".join(f"w{b}" for b in range(20))
-        prev_r = " ".join(f"pr{b}" for b in range(20))
-        prev_q = " ".join(f"d{b}" for b in range(20))
-        lines += [
-            "* the previous segment's register, select decoders and copy latches",
-            f"xprev 0 0 ck0 vdd {prev_d} {prev_r} pqb0 pqb1 pqb2 vdd 0 fine",
-            "xprevc 0 pca pcb pr0 pr1 pr2 pqb0 pqb1 pqb2 vdd 0 coarse",
-            f"xprevl ck0 {prev_r} {prev_q} vdd 0 copy",
-        ]
-    lines += word_sources("u", "w" if previous else "d", schedule, times)
+    lines += word_sources("u", "d", schedule, times)
     return finish(lines, folder, name, VECTORS)
 
 
 def enable_deck(folder, name, period, words):
-    """reg1: loads once in eight edges on en1, made by two flops on n1 falling as in dll_core. As
-    there, the word moves as the decode's one-period pulse ends (c = 3, the word at c: 3 -> 4), so it
-    leads reg1's load edge by about one and three quarter periods."""
+    """reg1: loads once in eight edges, its enable taken on n1 falling by dll_core's flop and again
+    by the segment's own. As there, the word moves as the decode's one-period pulse ends (c = 3, the
+    word at c: 3 -> 4), so it leads reg1's load edge by about one and three quarter periods."""
     stop = T0 + (FRAME * (len(words) - 1) + ENABLED_AT + 3.5) * period
     times = [0.0] + [T0 + (FRAME * j + ENABLED_AT - 1) * period + LOGIC_LAG for j in range(1, len(words))]
     lines = blocks.header_lines(f"* picoskew retime enable: drv0, one segment loading on en1, {name}")
     lines += [f".param tper={period} stop={stop}"]
-    lines += segment_lines("en1")
+    lines += segment_lines("ena")
     lines += [
-        "* load enable: a decode pulse one period in eight, taken on n1 falling twice as in dll_core",
-        f"ven6 en6 0 pulse(0 {{vdd}} {T0 + 2 * period + LOGIC_LAG} 80p 80p {{tper-80p}} {{{FRAME}*tper}})",
-        "xena ena enab t1b en6 vdd vdd 0 sg13g2_dfrbp_1",
-        "xenff en1 en1b t1b ena vdd vdd 0 sg13g2_dfrbp_2",
+        "* load enable: a decode pulse one period in eight, taken on n1 falling as in dll_core",
+        f"vc3 c3 0 pulse(0 {{vdd}} {T0 + 2 * period + LOGIC_LAG} 80p 80p {{tper-80p}} {{{FRAME}*tper}})",
+        "xena ena enab t1b c3 vdd vdd 0 sg13g2_dfrbp_1",
     ]
     lines += word_sources("u", "d", words, times)
-    return finish(lines, folder, name, VECTORS + ["v(en1)", "v(xseg.xf.enb)"])
+    return finish(lines, folder, name, VECTORS + ["v(xseg.xf.en)", "v(xseg.xf.enb)"])
 
 
 # ================================================================================================
@@ -172,8 +153,7 @@ def walk_run(root, mhz, plan):
     name = f"walk{mhz}"
     folder = root / name
     folder.mkdir(parents=True, exist_ok=True)
-    # the 600 MHz walk takes its word from a previous register through its copy latches
-    deck = walk_deck(folder, name, period, schedule, previous=mhz == max(CLOCKS_MHZ))
+    deck = walk_deck(folder, name, period, schedule)
     first = WARMUP - 1
     return deck, (name, folder / f"{name}.txt", COLUMNS, period, schedule[first:], first, None, None)
 
@@ -231,7 +211,8 @@ def report(chosen, results, run_s):
     figures["margin_enable_ps"] = results["enable"]["margin_ps"]
     notes.append("enable, 600 MHz: loads " + ", ".join(
         f"{label} C {c} F {f}" for (c, f), label in chosen[max(CLOCKS_MHZ)]["enable_loads"]))
-    for name, pick in (("margin_ps", min), ("margin_mid_ps", min), ("settle_ps", max), ("clock_to_q_ps", max)):
+    for name, pick in (("margin_ps", min), ("margin_mid_ps", min), ("settle_ps", max), ("clock_to_q_ps", max),
+                       ("clock_ps", max), ("select_ps", max), ("path_ps", max)):
         values = [r[name] for r in results.values() if r[name] is not None]
         figures[name] = pick(values) if values else None
     figures["pulse_shortfall_ps"] = max(r["pulse_shortfall_ps"] for r in results.values())

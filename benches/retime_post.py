@@ -20,6 +20,7 @@ SETTLE_BAND = 0.1            # a node has settled once it stays within this frac
 SELECTS = [f"sel{k}" for k in range(1, NC + 1)]
 GATES = [f"q{b}" for b in range(3, 20)]
 WORD = [f"q{b}" for b in range(20)]
+WORD_B = [f"qb{b}" for b in range(3)]
 
 
 class RetimeError(Exception):
@@ -190,13 +191,25 @@ def code_name(word):
     return f"C {c} F {f}"
 
 
-def judge(cols, vdd, period, plan, first, enabled=None, pulses_from=None):
+def last_edge(cols, name, vdd, before, period):
+    """The last falling crossing of name within a period up to the instant before."""
+    falls = measure.crossings(*cols[name], vdd / 2, False)
+    falls = falls[(falls <= before) & (falls > before - period)]
+    if falls.size == 0:
+        raise RetimeError(f"{name} does not fall in the period before {before * 1e9:.3f} ns")
+    return float(falls[-1])
+
+
+def judge(cols, vdd, period, plan, first, enabled=None, pulses_from=None, clock_node="n1"):
     """Figures of one run.
 
     plan[n]: the word the register must hold after the load edge of period first + n, None while it
     holds its power-up word. enabled: the periods whose edge loads; None when every edge loads. A
     load that changes a planned word is judged for its window. Output pulses and edges are judged
     from period pulses_from (default first) on, once the power-up code has left the segment.
+    clock_node: the node whose falling edge clocks the register; the path's terms are timed from it:
+    register clock (that edge to ck), clock-to-q (ck to the last output that moved) and select (the
+    last coarse q or qb to the last select), all at vdd/2.
     """
     found = periods(cols, vdd, period)
     last = first + len(plan)
@@ -207,13 +220,14 @@ def judge(cols, vdd, period, plan, first, enabled=None, pulses_from=None):
     if not any(a is not None and b is not None and a != b for a, b in zip(plan, plan[1:])):
         raise RetimeError("the plan never changes the word")
     nodes = SELECTS + GATES
-    missing = [name for name in nodes + WORD + ["n1"] if name not in cols]
+    missing = [name for name in nodes + WORD + WORD_B + ["n1", clock_node] if name not in cols]
     if missing:
         raise RetimeError(f"waveforms missing: {', '.join(missing)}")
 
     # the word after each load, read a quarter period after the next input rise
     words = {p: read_word(cols, found[p + 1][0] + period / 4, vdd) for p in range(first - 1, last)}
     figures = {"margin_ps": math.inf, "margin_mid_ps": math.inf, "settle_ps": 0.0, "clock_to_q_ps": 0.0,
+               "clock_ps": 0.0, "select_ps": None, "path_ps": None,
                "loads_missed": 0, "loads_spurious": 0, "loads_judged": 0}
     events = []
     worst = None
@@ -249,19 +263,32 @@ def judge(cols, vdd, period, plan, first, enabled=None, pulses_from=None):
             worst = {"node": node, "from": code_name(before), "to": code_name(after),
                      "load_ns": load * 1e9, "settle_ps": (t_last - load) * 1e12}
 
-        # clock-to-q: register clock rising to the latest bit that changed
+        # clock-to-q: register clock rising to the latest output that changed (q, and qb of bits 0...2)
+        edge = last_edge(cols, clock_node, vdd, load, period)
+        figures["clock_ps"] = max(figures["clock_ps"], (load - edge) * 1e12)
+        coarse_q = None
         for b in range(20):
             rising = bool((after >> b) & 1)
             if bool((before >> b) & 1) == rising:
                 continue
-            t_q = measure.crossings(*cols[f"q{b}"], vdd / 2, rising)
-            t_q = t_q[(t_q > load) & (t_q < stop)]
-            if t_q.size == 0:
-                raise RetimeError(f"q{b} changed with no crossing after the load at {load * 1e9:.3f} ns")
-            figures["clock_to_q_ps"] = max(figures["clock_to_q_ps"], (t_q[0] - load) * 1e12)
+            outputs = [(f"q{b}", rising)] + ([(f"qb{b}", not rising)] if b < len(WORD_B) else [])
+            for name, direction in outputs:
+                t_q = measure.crossings(*cols[name], vdd / 2, direction)
+                t_q = t_q[(t_q > load) & (t_q < stop)]
+                if t_q.size == 0:
+                    raise RetimeError(f"{name} changed with no crossing after the load at {load * 1e9:.3f} ns")
+                figures["clock_to_q_ps"] = max(figures["clock_to_q_ps"], (t_q[0] - load) * 1e12)
+                if b < len(WORD_B):
+                    coarse_q = max(coarse_q or 0.0, float(t_q[0]))
+
+        # select: the last coarse output to the last select, and the whole path from the clocking edge
+        sel = [t_m for name in SELECTS if (t_m := last_crossing(*cols[name], vdd / 2, load, stop)) is not None]
+        if coarse_q is not None and sel:
+            figures["select_ps"] = max(figures["select_ps"] or 0.0, (max(sel) - coarse_q) * 1e12)
+            figures["path_ps"] = max(figures["path_ps"] or 0.0, (max(sel) - edge) * 1e12)
     if figures["loads_judged"] == 0:
         # every planned change was missed: no window to judge, and loads_missed says why
-        for name in ("margin_ps", "margin_mid_ps", "settle_ps", "clock_to_q_ps"):
+        for name in ("margin_ps", "margin_mid_ps", "settle_ps", "clock_to_q_ps", "clock_ps"):
             figures[name] = None
 
     # output pulses and edges, from the first judged period to the last

@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {drv.sch  Segment output stage and register clock} -600 -2300 0 0 0.2 0.2 {}
+T {drv.sch  Segment output stage} -600 -2300 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -1960 0 0 {name=p1 lab=in}
 C {opin.sym} -600 -1920 0 0 {name=p2 lab=out}
-C {opin.sym} -600 -1880 0 0 {name=p3 lab=ck}
 C {iopin.sym} -600 -1840 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 -1800 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Dop l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -21,34 +20,8 @@ C {lab_pin.sym} 20 70 0 0 {name=l5 lab=out}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Dc1p l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l9 lab=ckx}
-C {lab_pin.sym} 280 0 0 0 {name=l10 lab=in}
-C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 320 0 0 0 {name=l12 lab=vdd}
-T {Dc1p: ck branch, first stage; small because b and a (its dummy) carry it: 2/1 cost 6 ps of D(0,0) at ss} 340 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Dc1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 0 {name=l13 lab=ckx}
-C {lab_pin.sym} 280 100 0 0 {name=l14 lab=in}
-C {lab_pin.sym} 320 130 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 320 100 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Dc2p l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l17 lab=ck}
-C {lab_pin.sym} 580 0 0 0 {name=l18 lab=ckx}
-C {lab_pin.sym} 620 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l20 lab=vdd}
-T {Dc2p: ck: 20 flops (1.3 um each), fine's ckb inverter (15 um) and 20 fF of route; two stages from b, so ck rises at the segment's falling output edge. Its delay comes off the select window} 640 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Dc2n l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l21 lab=ck}
-C {lab_pin.sym} 580 100 0 0 {name=l22 lab=ckx}
-C {lab_pin.sym} 620 130 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 620 100 0 0 {name=l24 lab=vss}
 C {capa.sym} 0 400 0 0 {name=Cw_out m=1 value=15f}
 C {lab_pin.sym} 0 370 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 0 430 0 0 {name=l26 lab=vss}
 T {Cw_out: n_k route to the next segment and two taps, 75 um x 0.2 fF/um} 30 390 0 0 0.15 0.15 {}
-C {capa.sym} 600 400 0 0 {name=Cw_ck m=1 value=20f}
-C {lab_pin.sym} 600 370 0 0 {name=l27 lab=ck}
-C {lab_pin.sym} 600 430 0 0 {name=l28 lab=vss}
-T {Cw_ck: ck route along the 20 flops, 100 um x 0.2 fF/um} 630 390 0 0 0.15 0.15 {}
 T {The same cell drives n0 from rx, so n0 carries edges like n1 to n4.} -600 -2200 0 0 0.2 0.2 {}

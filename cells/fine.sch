@@ -7,8 +7,9 @@ E {}
 T {fine.sch  Retiming register and split switched-load fine delay} -600 -2300 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -1960 0 0 {name=p1 lab=a}
 C {iopin.sym} -600 -1920 0 0 {name=p2 lab=b}
-C {ipin.sym} -600 -1880 0 0 {name=p3 lab=ck}
-C {ipin.sym} -600 -1840 0 0 {name=p4 lab=en}
+C {ipin.sym} -600 -1880 0 0 {name=p3 lab=ckt}
+C {ipin.sym} -600 -1840 0 0 {name=p4 lab=eni}
+C {opin.sym} -600 -1860 0 0 {name=p50 lab=eno}
 C {ipin.sym} -600 -1800 0 0 {name=p5 lab=d0}
 C {ipin.sym} -600 -1760 0 0 {name=p6 lab=d1}
 C {ipin.sym} -600 -1720 0 0 {name=p7 lab=d2}
@@ -54,7 +55,7 @@ C {opin.sym} -600 -160 0 0 {name=p46 lab=qb1}
 C {opin.sym} -600 -120 0 0 {name=p47 lab=qb2}
 C {iopin.sym} -600 -80 0 0 {name=p48 lab=vdd}
 C {iopin.sym} -600 -40 0 0 {name=p49 lab=vss}
-C {cells/rflop.sym} 0 -1400 0 0 {name=xr0}
+C {cells/cflop.sym} 0 -1400 0 0 {name=xr0}
 C {lab_pin.sym} -80 -1480 0 0 {name=l1 lab=d0}
 C {lab_pin.sym} -80 -1440 0 0 {name=l2 lab=en}
 C {lab_pin.sym} -80 -1400 0 0 {name=l3 lab=enb}
@@ -63,7 +64,8 @@ C {lab_pin.sym} -80 -1320 0 0 {name=l5 lab=ckb}
 C {lab_pin.sym} 80 -1480 0 0 {name=l6 lab=q0}
 C {lab_pin.sym} 80 -1360 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 80 -1320 0 0 {name=l8 lab=vss}
-C {cells/rflop.sym} 300 -1400 0 0 {name=xr1}
+C {lab_pin.sym} 80 -1440 0 0 {name=lxr0_qb lab=qb0}
+C {cells/cflop.sym} 300 -1400 0 0 {name=xr1}
 C {lab_pin.sym} 220 -1480 0 0 {name=l9 lab=d1}
 C {lab_pin.sym} 220 -1440 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 220 -1400 0 0 {name=l11 lab=enb}
@@ -72,7 +74,8 @@ C {lab_pin.sym} 220 -1320 0 0 {name=l13 lab=ckb}
 C {lab_pin.sym} 380 -1480 0 0 {name=l14 lab=q1}
 C {lab_pin.sym} 380 -1360 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 380 -1320 0 0 {name=l16 lab=vss}
-C {cells/rflop.sym} 600 -1400 0 0 {name=xr2}
+C {lab_pin.sym} 380 -1440 0 0 {name=lxr1_qb lab=qb1}
+C {cells/cflop.sym} 600 -1400 0 0 {name=xr2}
 C {lab_pin.sym} 520 -1480 0 0 {name=l17 lab=d2}
 C {lab_pin.sym} 520 -1440 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 520 -1400 0 0 {name=l19 lab=enb}
@@ -81,6 +84,7 @@ C {lab_pin.sym} 520 -1320 0 0 {name=l21 lab=ckb}
 C {lab_pin.sym} 680 -1480 0 0 {name=l22 lab=q2}
 C {lab_pin.sym} 680 -1360 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 680 -1320 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 680 -1440 0 0 {name=lxr2_qb lab=qb2}
 C {cells/rflop.sym} 900 -1400 0 0 {name=xr3}
 C {lab_pin.sym} 820 -1480 0 0 {name=l25 lab=d3}
 C {lab_pin.sym} 820 -1440 0 0 {name=l26 lab=en}
@@ -234,44 +238,13 @@ C {lab_pin.sym} 5620 -1320 0 0 {name=l157 lab=ckb}
 C {lab_pin.sym} 5780 -1480 0 0 {name=l158 lab=q19}
 C {lab_pin.sym} 5780 -1360 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 5780 -1320 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=Iqb0p l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -970 0 0 {name=l161 lab=qb0}
-C {lab_pin.sym} -20 -1000 0 0 {name=l162 lab=q0}
-C {lab_pin.sym} 20 -1030 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 20 -1000 0 0 {name=l164 lab=vdd}
-T {Iqb0p: qb: 4 NOR3 inputs (4.6 um each) + route; on the select path, so sized for speed} 40 -1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=Iqb0n l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -930 0 0 {name=l165 lab=qb0}
-C {lab_pin.sym} -20 -900 0 0 {name=l166 lab=q0}
-C {lab_pin.sym} 20 -870 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 20 -900 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=Iqb1p l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -970 0 0 {name=l169 lab=qb1}
-C {lab_pin.sym} 280 -1000 0 0 {name=l170 lab=q1}
-C {lab_pin.sym} 320 -1030 0 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 320 -1000 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -900 0 0 {name=Iqb1n l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -930 0 0 {name=l173 lab=qb1}
-C {lab_pin.sym} 280 -900 0 0 {name=l174 lab=q1}
-C {lab_pin.sym} 320 -870 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 320 -900 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1000 0 0 {name=Iqb2p l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -970 0 0 {name=l177 lab=qb2}
-C {lab_pin.sym} 580 -1000 0 0 {name=l178 lab=q2}
-C {lab_pin.sym} 620 -1030 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 620 -1000 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -900 0 0 {name=Iqb2n l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -930 0 0 {name=l181 lab=qb2}
-C {lab_pin.sym} 580 -900 0 0 {name=l182 lab=q2}
-C {lab_pin.sym} 620 -870 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 620 -900 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=Ick1p l=0.13u w=10.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=Ick1p l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -970 0 0 {name=l185 lab=ckb}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l186 lab=ck}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l188 lab=vdd}
-T {Ick1p: ckb: 20 flops (T1n 0.4 + T3p 0.8 um each) + 20 fF route} 1240 -1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=Ick1n l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ick1p: ckb: 24 flops and the latch (about 1 um each) + 20 fF route} 1240 -1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=Ick1n l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -930 0 0 {name=l189 lab=ckb}
 C {lab_pin.sym} 1180 -900 0 0 {name=l190 lab=ck}
 C {lab_pin.sym} 1220 -870 0 0 {name=l191 lab=vss}
@@ -287,6 +260,89 @@ C {lab_pin.sym} 1820 -930 0 0 {name=l197 lab=enb}
 C {lab_pin.sym} 1780 -900 0 0 {name=l198 lab=en}
 C {lab_pin.sym} 1820 -870 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 1820 -900 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -3000 0 0 {name=Ib0p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -2970 0 0 {name=lIb0p_d lab=ckx}
+C {lab_pin.sym} 2980 -3000 0 0 {name=lIb0p_g lab=ckt}
+C {lab_pin.sym} 3020 -3030 0 0 {name=lIb0p_s lab=vdd}
+C {lab_pin.sym} 3020 -3000 0 0 {name=lIb0p_b lab=vdd}
+T {Ib0p: register clock, first stage: the tap (0.6/0.3) drives it} 3040 -3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -2900 0 0 {name=Ib0n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -2930 0 0 {name=lIb0n_d lab=ckx}
+C {lab_pin.sym} 2980 -2900 0 0 {name=lIb0n_g lab=ckt}
+C {lab_pin.sym} 3020 -2870 0 0 {name=lIb0n_s lab=vss}
+C {lab_pin.sym} 3020 -2900 0 0 {name=lIb0n_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -3000 0 0 {name=Ib1p l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -2970 0 0 {name=lIb1p_d lab=ck}
+C {lab_pin.sym} 3280 -3000 0 0 {name=lIb1p_g lab=ckx}
+C {lab_pin.sym} 3320 -3030 0 0 {name=lIb1p_s lab=vdd}
+C {lab_pin.sym} 3320 -3000 0 0 {name=lIb1p_b lab=vdd}
+T {Ib1p: ck: 24 flops and the latch (about 1 um each), Ick1 (9 um) and 20 fF of route} 3340 -3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -2900 0 0 {name=Ib1n l=0.13u w=4.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -2930 0 0 {name=lIb1n_d lab=ck}
+C {lab_pin.sym} 3280 -2900 0 0 {name=lIb1n_g lab=ckx}
+C {lab_pin.sym} 3320 -2870 0 0 {name=lIb1n_s lab=vss}
+C {lab_pin.sym} 3320 -2900 0 0 {name=lIb1n_b lab=vss}
+C {capa.sym} 3300 -2600 0 0 {name=Cw_ck m=1 value=20f}
+C {lab_pin.sym} 3300 -2630 0 0 {name=lCw_ck_p lab=ck}
+C {lab_pin.sym} 3300 -2570 0 0 {name=lCw_ck_n lab=vss}
+T {Cw_ck: ck route along 20 flops, 100 um x 0.2 fF/um} 3330 -2610 0 0 0.15 0.15 {}
+C {cells/rflop.sym} 3600 -3400 0 0 {name=xre}
+C {lab_pin.sym} 3520 -3480 0 0 {name=lxre_d lab=eni}
+C {lab_pin.sym} 3520 -3440 0 0 {name=lxre_en lab=vdd}
+C {lab_pin.sym} 3520 -3400 0 0 {name=lxre_enb lab=vss}
+C {lab_pin.sym} 3520 -3360 0 0 {name=lxre_ck lab=ck}
+C {lab_pin.sym} 3520 -3320 0 0 {name=lxre_ckb lab=ckb}
+C {lab_pin.sym} 3680 -3480 0 0 {name=lxre_q lab=en}
+C {lab_pin.sym} 3680 -3360 0 0 {name=lxre_vdd lab=vdd}
+C {lab_pin.sym} 3680 -3320 0 0 {name=lxre_vss lab=vss}
+T {xre: enable flop, always loading: en is eni one period later, changing after this register has loaded} 3560 -3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -3000 0 0 {name=Ln l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 -3030 0 0 {name=lLn_d lab=lm}
+C {lab_pin.sym} 3880 -3000 0 0 {name=lLn_g lab=ckb}
+C {lab_pin.sym} 3920 -2970 0 0 {name=lLn_s lab=en}
+C {lab_pin.sym} 3920 -3000 0 0 {name=lLn_b lab=vss}
+T {Ln: enable latch, open while ck is low, so eno changes half a period after en} 3940 -3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -2900 0 0 {name=Lp l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -2870 0 0 {name=lLp_d lab=en}
+C {lab_pin.sym} 3880 -2900 0 0 {name=lLp_g lab=ck}
+C {lab_pin.sym} 3920 -2930 0 0 {name=lLp_s lab=lm}
+C {lab_pin.sym} 3920 -2900 0 0 {name=lLp_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -3000 0 0 {name=L1p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -2970 0 0 {name=lL1p_d lab=lmb}
+C {lab_pin.sym} 4180 -3000 0 0 {name=lL1p_g lab=lm}
+C {lab_pin.sym} 4220 -3030 0 0 {name=lL1p_s lab=vdd}
+C {lab_pin.sym} 4220 -3000 0 0 {name=lL1p_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -2900 0 0 {name=L1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -2930 0 0 {name=lL1n_d lab=lmb}
+C {lab_pin.sym} 4180 -2900 0 0 {name=lL1n_g lab=lm}
+C {lab_pin.sym} 4220 -2870 0 0 {name=lL1n_s lab=vss}
+C {lab_pin.sym} 4220 -2900 0 0 {name=lL1n_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -3000 0 0 {name=LKp l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4520 -2970 0 0 {name=lLKp_d lab=lm}
+C {lab_pin.sym} 4480 -3000 0 0 {name=lLKp_g lab=lmb}
+C {lab_pin.sym} 4520 -3030 0 0 {name=lLKp_s lab=vdd}
+C {lab_pin.sym} 4520 -3000 0 0 {name=lLKp_b lab=vdd}
+T {LKp: latch keeper, weak (0.15/1.0)} 4540 -3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -2900 0 0 {name=LKn l=1.0u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 -2930 0 0 {name=lLKn_d lab=lm}
+C {lab_pin.sym} 4480 -2900 0 0 {name=lLKn_g lab=lmb}
+C {lab_pin.sym} 4520 -2870 0 0 {name=lLKn_s lab=vss}
+C {lab_pin.sym} 4520 -2900 0 0 {name=lLKn_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -3000 0 0 {name=L2p l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -2970 0 0 {name=lL2p_d lab=eno}
+C {lab_pin.sym} 4780 -3000 0 0 {name=lL2p_g lab=lmb}
+C {lab_pin.sym} 4820 -3030 0 0 {name=lL2p_s lab=vdd}
+C {lab_pin.sym} 4820 -3000 0 0 {name=lL2p_b lab=vdd}
+T {L2p: eno: the next segment's enable flop and 50 um of route} 4840 -3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -2900 0 0 {name=L2n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 -2930 0 0 {name=lL2n_d lab=eno}
+C {lab_pin.sym} 4780 -2900 0 0 {name=lL2n_g lab=lmb}
+C {lab_pin.sym} 4820 -2870 0 0 {name=lL2n_s lab=vss}
+C {lab_pin.sym} 4820 -2900 0 0 {name=lL2n_b lab=vss}
+C {capa.sym} 4800 -2600 0 0 {name=Cw_eno m=1 value=10f}
+C {lab_pin.sym} 4800 -2630 0 0 {name=lCw_eno_p lab=eno}
+C {lab_pin.sym} 4800 -2570 0 0 {name=lCw_eno_n lab=vss}
+T {Cw_eno: eno route to the next segment, 50 um x 0.2 fF/um} 4830 -2610 0 0 0.15 0.15 {}
 C {capa.sym} 1200 -600 0 0 {name=Cw_ckb m=1 value=20f}
 C {lab_pin.sym} 1200 -630 0 0 {name=l201 lab=ckb}
 C {lab_pin.sym} 1200 -570 0 0 {name=l202 lab=vss}
@@ -582,4 +638,4 @@ T {Cw_a: a and b each span half the unit array and reach the coarse exit: 35 um 
 C {capa.sym} -400 1600 0 0 {name=Cw_b m=1 value=7f}
 C {lab_pin.sym} -400 1570 0 0 {name=l413 lab=b}
 C {lab_pin.sym} -400 1630 0 0 {name=l414 lab=vss}
-T {The 63-step load hangs half on a and half on b, so each edge meets one loaded rise and one loaded fall. The flops load d on ck rising (the segment's falling output edge) when en = 1.} -600 -2200 0 0 0.2 0.2 {}
+T {The 63-step load hangs half on a and half on b, so each edge meets one loaded rise and one loaded fall. The flops load d on ck rising when en = 1. ckt is the second tap on the segment's output node, so ck rises on the falling output edge and the clock puts no load on the line. en is eni taken on ck; eno is en through a latch that holds while ck is high, so the next segment, which takes it on its own ck, loads one period after this one.} -600 -2200 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rflop: static master-slave retiming flop, no reset [B1], 16 MOS. Loads d on ck rising when en = 1, holds when en = 0 (TG mux from q). ck is drv's ck branch, ckb, en and enb come from fine's one clock inverter and one enable inverter. Keepers are plain weak inverters (long l): the TG paths overpower them, so they need no clock.} -600 -2300 0 0 0.2 0.2 {}
+T {rflop.sch  Retiming flop with load enable, no reset} -600 -2300 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -1960 0 0 {name=p1 lab=d}
 C {ipin.sym} -600 -1920 0 0 {name=p2 lab=en}
 C {ipin.sym} -600 -1880 0 0 {name=p3 lab=enb}
@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=mi}
 C {lab_pin.sym} 20 30 0 0 {name=l10 lab=d}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=en}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-T {Tdn: load mux, d side: on when en = 1; d is a q driver of the register before} 40 -10 0 0 0.15 0.15 {}
+T {Tdn: load mux, d side: on when en = 1; d is a bit of the word bus} 40 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=Tdp l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l13 lab=d}
 C {lab_pin.sym} 20 130 0 0 {name=l14 lab=mi}
@@ -35,13 +35,13 @@ C {lab_pin.sym} 320 70 0 0 {name=l21 lab=q}
 C {lab_pin.sym} 320 130 0 0 {name=l22 lab=mi}
 C {lab_pin.sym} 280 100 0 0 {name=l23 lab=en}
 C {lab_pin.sym} 320 100 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=T1n l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=T1n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=m1}
 C {lab_pin.sym} 620 30 0 0 {name=l26 lab=mi}
 C {lab_pin.sym} 580 0 0 0 {name=l27 lab=ckb}
 C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
-T {T1n: master TG, open while ck is low} 640 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=T1p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {T1n: master TG, open while ck is low; small, every flop's TGs are the register clock's load} 640 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=T1p l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l29 lab=mi}
 C {lab_pin.sym} 620 130 0 0 {name=l30 lab=m1}
 C {lab_pin.sym} 580 100 0 0 {name=l31 lab=ck}
@@ -68,24 +68,24 @@ C {lab_pin.sym} 1220 70 0 0 {name=l45 lab=m1}
 C {lab_pin.sym} 1220 130 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1180 100 0 0 {name=l47 lab=m2}
 C {lab_pin.sym} 1220 100 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=T3n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=T3n l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l49 lab=s1}
 C {lab_pin.sym} 1520 30 0 0 {name=l50 lab=m2}
 C {lab_pin.sym} 1480 0 0 0 {name=l51 lab=ck}
 C {lab_pin.sym} 1520 0 0 0 {name=l52 lab=vss}
-T {T3n: slave TG, open while ck is high: sets clock-to-q with I3} 1540 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=T3p l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {T3n: slave TG, open while ck is high: sets clock-to-q with I3's gate on s1} 1540 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=T3p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l53 lab=m2}
 C {lab_pin.sym} 1520 130 0 0 {name=l54 lab=s1}
 C {lab_pin.sym} 1480 100 0 0 {name=l55 lab=ckb}
 C {lab_pin.sym} 1520 100 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=I3p l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=I3p l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l58 lab=q}
 C {lab_pin.sym} 1780 0 0 0 {name=l59 lab=s1}
 C {lab_pin.sym} 1820 0 0 0 {name=l60 lab=vdd}
-T {I3p: q driver: one switch gate (0.25...1 um) or 4 NOR3 inputs (19 um) + qb inverter (7.2 um), next flop d, route; on the select path of bits 0...2, where clock-to-q, one gate and settling must fit T/2 - D} 1840 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=I3n l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I3p: q driver: two switch gates (at most 1 um), the hold TG and route; small, so that s1 is light and T3 charges it fast} 1840 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=I3n l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l61 lab=q}
 C {lab_pin.sym} 1820 130 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1780 100 0 0 {name=l63 lab=s1}

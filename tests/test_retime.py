@@ -102,27 +102,31 @@ def ramp(t, edges, start):
     return v
 
 
-def synthetic(words, loads_at, settle, n1_fall_shift=0.0, glitch=None, q_delay=100e-12):
+def synthetic(words, loads_at, settle, n1_fall_shift=0.0, glitch=None, q_delay=100e-12, ck_delay=0.0):
     """Waveforms of seven periods with the register holding words[p] after period p's edge.
 
-    settle[p]: select delay after period p's load edge. words changes only where loads_at says.
+    settle[p]: select delay after period p's load edge (ck rising, ck_delay after n1 falls). words
+    changes only where loads_at says.
     """
     t = np.arange(0, 8 * T, 1e-12)
     n0_edges = sorted([k * T + 0.1e-9 for k in range(8)] + [k * T + 0.6e-9 for k in range(8)])
     n1_edges = sorted([k * T + 0.3e-9 for k in range(8)] + [k * T + 0.8e-9 + n1_fall_shift for k in range(8)])
     if glitch:
         n1_edges = sorted(n1_edges + [glitch, glitch + 50e-12])
-    ck_edges = sorted([k * T + 0.3e-9 for k in range(8)] + [k * T + 0.8e-9 for k in range(8)])
+    ck_edges = sorted([k * T + 0.3e-9 for k in range(8)] + [k * T + 0.8e-9 + ck_delay for k in range(8)])
     cols = {"n0": (t, ramp(t, n0_edges, 0)), "n1": (t, ramp(t, n1_edges, 0)), "ck": (t, ramp(t, ck_edges, 1))}
     for b in range(20):
-        edges = [p * T + 0.8e-9 + q_delay for p in loads_at if (words[p] >> b) & 1 != (words[p - 1] >> b) & 1]
+        edges = [p * T + 0.8e-9 + ck_delay + q_delay for p in loads_at
+                 if (words[p] >> b) & 1 != (words[p - 1] >> b) & 1]
         cols[f"q{b}"] = (t, ramp(t, edges, (words[0] >> b) & 1))
+        if b < 3:
+            cols[f"qb{b}"] = (t, ramp(t, edges, 1 - (words[0] >> b) & 1))
     for k in range(1, 9):
         edges = []
         for p in loads_at:
             was, now = measure.code_of(words[p - 1])[0] == k - 1, measure.code_of(words[p])[0] == k - 1
             if was != now:
-                edges.append(p * T + 0.8e-9 + settle[p])
+                edges.append(p * T + 0.8e-9 + ck_delay + settle[p])
         cols[f"sel{k}"] = (t, ramp(t, edges, int(measure.code_of(words[0])[0] == k - 1)))
     return cols
 
@@ -145,6 +149,9 @@ def test_window_is_the_worst_of_both_loads_in_either_order(first, second):
     assert result["loads_judged"] == 2
     worst_load = 2.8 if first > second else 4.8
     assert result["worst"]["load_ns"] == pytest.approx(worst_load, abs=1e-3)
+    # the select's 50 % point 250 ps after ck, the last coarse q 100 ps after it
+    assert result["select_ps"] == pytest.approx(250 - 100, abs=1.5)
+    assert result["path_ps"] == pytest.approx(250, abs=1.5)
     assert result["worst"]["node"] in (("sel1", "sel2") if first > second else ("sel2", "sel3"))
 
 
@@ -161,6 +168,24 @@ def test_clock_to_q_is_measured_from_the_register_clock():
     assert result["runts"] == 0 and result["cycles_wrong"] == 0
     assert result["loads_missed"] == 0 and result["loads_spurious"] == 0
     assert result["pulse_shortfall_ps"] == pytest.approx(0, abs=2)
+
+
+def test_path_terms_from_the_clocking_edge():
+    result = run_judge(synthetic(WORDS, [2, 4], {2: 230e-12, 4: 230e-12}, q_delay=90e-12, ck_delay=60e-12))
+    assert result["clock_ps"] == pytest.approx(60, abs=1.5)
+    assert result["clock_to_q_ps"] == pytest.approx(90, abs=1.5)
+    assert result["select_ps"] == pytest.approx(230 - 90, abs=1.5)
+    assert result["path_ps"] == pytest.approx(60 + 230, abs=1.5)
+    # the window is counted from n1 falling as before: the select settles 60 ps later
+    assert result["margin_ps"] == pytest.approx(300 - 60 - 230 - 8, abs=1.5)
+
+
+def test_the_path_is_timed_from_the_named_clocking_node():
+    cols = synthetic(WORDS, [2, 4], {2: 230e-12, 4: 230e-12}, ck_delay=60e-12)
+    # n0 falls at p + 0.6 ns, 200 ps ahead of n1
+    result = post.judge(cols, VDD, T, WORDS[1:6], 1, clock_node="n0")
+    assert result["clock_ps"] == pytest.approx(260, abs=1.5)
+    assert result["path_ps"] == pytest.approx(260 + 230, abs=1.5)
 
 
 def test_late_select_gives_a_negative_window():
@@ -228,6 +253,21 @@ def test_a_missing_waveform_fails():
     del cols["sel3"]
     with pytest.raises(post.RetimeError, match="sel3"):
         run_judge(cols)
+
+
+def test_a_missing_qb_waveform_fails():
+    cols = synthetic(WORDS, [2, 4], {2: 100e-12, 4: 100e-12})
+    del cols["qb0"]
+    with pytest.raises(post.RetimeError, match="qb0"):
+        run_judge(cols)
+
+
+def test_a_clocking_node_that_never_falls_fails():
+    cols = synthetic(WORDS, [2, 4], {2: 100e-12, 4: 100e-12})
+    t = cols["n0"][0]
+    cols["n0"] = (t, np.where(t < 1.5e-9, cols["n0"][1], VDD))
+    with pytest.raises(post.RetimeError):
+        post.judge(cols, VDD, T, WORDS[1:6], 1, clock_node="n0")
 
 
 def test_a_run_that_ended_early_fails():

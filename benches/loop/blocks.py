@@ -139,11 +139,11 @@ def line_deck(folder, codes):
     steps = LINE_WARMUP + len(codes)
     stop = LINE_T0 + (steps + 1) * LINE_T
     schedule = [codes[0]] * LINE_WARMUP + list(codes)
-    # the register loads on n1 falling, T/2 + D after the pad edge, between two moves of the word
+    # the register loads on n1 falling, T/2 + D after the pad edge, between two moves of the word;
+    # its enable input is held high and its clock is n1's second tap
     times = [LINE_T0 + CODE_LAG + n * LINE_T for n in range(steps)]
     words = [word_bits(c, f) for c, f in schedule]
     d = " ".join(f"d{b}" for b in range(20))
-    q = " ".join(f"q{b}" for b in range(20))
     lines = header_lines("* picoskew line block run: rx, drv0 and one segment with dll_core's node loads")
     lines += [
         f".param tper={LINE_T} stop={stop}",
@@ -152,11 +152,10 @@ def line_deck(folder, codes):
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
         "xrx ck_in rxo vdd 0 rx",
-        "xdrv0 rxo n0 ck0 vdd 0 drv",
-        "cw_ck0 ck0 0 5f",
-        f"xseg n0 n1 {d} {q} vdd vdd 0 segment",
+        "xdrv0 rxo n0 vdd 0 drv",
+        f"xseg n0 n1 t1b {d} vdd eno vdd 0 segment",
     ]
-    lines += node_loads("n1")
+    lines += node_loads("n1", unloaded=("t1b",))
     lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
@@ -282,20 +281,18 @@ def tdc_deck(folder, delays, name):
         "* n0-like node: drv0 from the pad edge, a segment input and two taps",
         f"vr sr 0 pulse({{vdd}} 0 {TDC_T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rr sr pr 50",
-        "xd0 pr n0 ck0 vdd 0 drv",
-        "cw_ck0 ck0 0 5f",
+        "xd0 pr n0 vdd 0 drv",
         "xc0 n0 c0a c0o 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_c0o c0o 0 5f",
         "xt0a n0 t0a vdd 0 tap",
         "* t0a: the clk0 taper's input, about 2 fF of gate and 5 fF of wire",
         "ct0a t0a 0 7f",
         "xt0b n0 refi vdd 0 tap",
-        "* n4-like node: a segment's drv, whose ck branch clocks its register (about 50 fF)",
+        "* n4-like node: a segment's drv; its second tap clocks the segment's register (about 5 fF)",
         "* the line's edge moves against ref by a set delay each cycle",
         "vl sl 0 pwl(" + " ".join(points) + ")",
         "rl sl pl 50",
-        "xd4 pl n4 ck4 vdd 0 drv",
-        "cl_ck4 ck4 0 50f",
+        "xd4 pl n4 vdd 0 drv",
         "xc4 n4 duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_dumo dumo 0 5f",
         "xt4a n4 t4a vdd 0 tap",
