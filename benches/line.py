@@ -65,9 +65,9 @@ def deck(folder, period):
     ]
     enables = ["vdd"] + [f"en{k}" for k in range(2, 6)]
     for k in range(1, 5):
-        lines.append(f"xseg{k} n{k - 1} n{k} t{k}b {d} {enables[k - 1]} {enables[k]} vdd 0 segment")
+        lines.append(f"xseg{k} n{k - 1} n{k} t{k - 1}a {d} {enables[k - 1]} {enables[k]} vdd 0 segment")
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
-    lines += blocks.node_loads("n4", taps, unloaded=tuple(f"t{k}b" for k in range(1, 5)))
+    lines += blocks.node_loads("n4", taps)
     switch = T0 + SWITCH_CYCLE * period + blocks.CODE_LAG
     first, second = (blocks.word_bits(*CODES[k]) for k in ("short", "long"))
     for b in range(20):

@@ -27,8 +27,8 @@ T0 = 1e-9
 WARMUP = 3            # walk periods on the first word; the power-up code leaves with the first load
 WORD_LAG = 0.2        # the walk word moves this fraction of a period after n0 rises
 LOGIC_LAG = 0.3e-9    # the logic's word and div8's state move this long after n0 rises
-FRAME = 8
-ENABLED_AT = 4        # reg1 loads at the falling edge of the fifth period of each frame
+FRAME = 4             # dll_core loads once in 8 edges; 4 still shows no load between enabled edges
+ENABLED_AT = 4        # reg1 loads as n0 falls in period FRAME j + 4
 WORKERS = int(os.environ.get("RETIME_WORKERS", "3"))   # ngspice processes at once
 
 
@@ -62,16 +62,17 @@ def word_sources(prefix, node, words, times):
     return lines
 
 
-def segment_lines(en):
-    """drv0, the segment, and the next node's loads; the segment's clock is the second tap on n1."""
+def segment_lines(en, t1b_loaded=True):
+    """drv0, the segment, and the nodes' loads; as seg1 in dll_core, the segment is clocked by n0's
+    first tap, which also drives the clk0 taper (10 fF here)."""
     d = " ".join(f"d{b}" for b in range(20))
     return [
         "* pad clock, falling first so n0 rises one drv delay after each period's start",
         f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rck cks ck_in 50",
         "xdrv0 ck_in n0 vdd 0 drv",
-        f"xseg n0 n1 t1b {d} {en} eno vdd 0 segment",
-    ] + blocks.node_loads("n1", unloaded=("t1b",))
+        f"xseg n0 n1 t0a {d} {en} eno vdd 0 segment",
+    ] + blocks.node_loads("n1", unloaded=() if t1b_loaded else ("t1b",))
 
 
 def finish(lines, folder, name, vectors):
@@ -84,8 +85,8 @@ def finish(lines, folder, name, vectors):
 
 
 def walk_deck(folder, name, period, schedule):
-    """Every edge loads schedule[p] at period p's load edge; the bus moves a fifth of a period after
-    n0 rises."""
+    """Every edge loads schedule[p] at period p's load edge (n0 falling); the bus moves a fifth of a
+    period after n0 rises."""
     stop = T0 + (len(schedule) + 1.5) * period
     times = [0.0] + [T0 + (p + WORD_LAG) * period for p in range(1, len(schedule))]
     lines = blocks.header_lines(f"* picoskew retime walk: drv0, one segment loading every edge, {name}")
@@ -95,19 +96,23 @@ def walk_deck(folder, name, period, schedule):
     return finish(lines, folder, name, VECTORS)
 
 
-def enable_deck(folder, name, period, words):
-    """reg1: loads once in eight edges, its enable taken on n1 falling by dll_core's flop and again
-    by the segment's own. As there, the word moves as the decode's one-period pulse ends (c = 3, the
-    word at c: 3 -> 4), so it leads reg1's load edge by about one and three quarter periods."""
+def enable_deck(folder, name, period, words, vdd):
+    """reg1: loads once a frame, its enable taken on n1 falling by dll_core's flop and again on n0
+    falling by the segment's own. As there, the word moves as the decode's one-period pulse ends (c = 3,
+    the word at c: 3 -> 4), so it leads reg1's load edge by about one and a half periods."""
     stop = T0 + (FRAME * (len(words) - 1) + ENABLED_AT + 3.5) * period
     times = [0.0] + [T0 + (FRAME * j + ENABLED_AT - 1) * period + LOGIC_LAG for j in range(1, len(words))]
     lines = blocks.header_lines(f"* picoskew retime enable: drv0, one segment loading on en1, {name}")
     lines += [f".param tper={period} stop={stop}"]
-    lines += segment_lines("ena")
+    lines += segment_lines("ena", t1b_loaded=False)
     lines += [
         "* load enable: a decode pulse one period in eight, taken on n1 falling as in dll_core",
         f"vc3 c3 0 pulse(0 {{vdd}} {T0 + 2 * period + LOGIC_LAG} 80p 80p {{tper-80p}} {{{FRAME}*tper}})",
-        "xena ena enab t1b c3 vdd vdd 0 sg13g2_dfrbp_1",
+        "* the enable starts low, so the power-up word stays until the first enabled edge: a reset",
+        "* pulse on dll_core's flop and an .ic on the segment's own",
+        "vrst rstb 0 pwl(0 0 0.5n 0 0.6n {vdd})",
+        "xena ena enab t1b c3 rstb vdd 0 sg13g2_dfrbp_1",
+        f".ic v(xseg.xf.xre.m1)=0 v(xseg.xf.xre.m2)={vdd} v(xseg.xf.xre.s1)={vdd} v(xseg.xf.en)=0",
     ]
     lines += word_sources("u", "d", words, times)
     return finish(lines, folder, name, VECTORS + ["v(xseg.xf.en)", "v(xseg.xf.enb)"])
@@ -158,7 +163,7 @@ def walk_run(root, mhz, plan):
     return deck, (name, folder / f"{name}.txt", COLUMNS, period, schedule[first:], first, None, None)
 
 
-def enable_run(root, mhz, plan, full):
+def enable_run(root, mhz, plan, full, vdd):
     """Deck and check of reg1: a tracking step at the lock code and the hand-over at its row."""
     period = 1.0 / (mhz * 1e6)
     lock = plan["lock"]
@@ -169,7 +174,7 @@ def enable_run(root, mhz, plan, full):
     words = [word(code) for code, _ in plan["enable_loads"]]
     folder = root / "enable"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = enable_deck(folder, "enable", period, words)
+    deck = enable_deck(folder, "enable", period, words, vdd)
 
     # the power-up word stays until the first enabled edge
     enabled = {FRAME * j + ENABLED_AT for j in range(len(words))}
@@ -191,7 +196,7 @@ def measure_runs(checks, vdd):
     results = {}
     for name, path, columns, period, expected, first, enabled, pulses_from in checks:
         cols = measure.read_wrdata(path, columns)
-        results[name] = post.judge(cols, vdd, period, expected, first, enabled, pulses_from)
+        results[name] = post.judge(cols, vdd, period, expected, first, enabled, pulses_from, clock_node="n0")
         if enabled:
             results[name].update(post.enable_timing(cols, vdd, period, enabled))
     return results
@@ -250,7 +255,7 @@ def main():
         full, line_s = line_table(root / "line", vdd)
         chosen = plans(full)
         runs = [walk_run(root, mhz, chosen[mhz]) for mhz in CLOCKS_MHZ]
-        runs.append(enable_run(root, max(CLOCKS_MHZ), chosen[max(CLOCKS_MHZ)], full))
+        runs.append(enable_run(root, max(CLOCKS_MHZ), chosen[max(CLOCKS_MHZ)], full, vdd))
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             run_s = dict(pool.map(run_one, [deck for deck, _ in runs]))
         run_s["line"] = line_s

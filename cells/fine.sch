@@ -638,4 +638,4 @@ T {Cw_a: a and b each span half the unit array and reach the coarse exit: 35 um 
 C {capa.sym} -400 1600 0 0 {name=Cw_b m=1 value=7f}
 C {lab_pin.sym} -400 1570 0 0 {name=l413 lab=b}
 C {lab_pin.sym} -400 1630 0 0 {name=l414 lab=vss}
-T {The 63-step load hangs half on a and half on b, so each edge meets one loaded rise and one loaded fall. The flops load d on ck rising when en = 1. ckt is the second tap on the segment's output node, so ck rises on the falling output edge and the clock puts no load on the line. en is eni taken on ck; eno is en through a latch that holds while ck is high, so the next segment, which takes it on its own ck, loads one period after this one.} -600 -2200 0 0 0.2 0.2 {}
+T {The 63-step load hangs half on a and half on b, so each edge meets one loaded rise and one loaded fall. The flops load d on ck rising when en = 1. ckt is a tap on the segment's input node, so ck rises as the input falls and the clock puts no load on the line. en is eni taken on ck; eno is en through a latch that holds while ck is high, so the next segment, which takes it on its own ck, loads one period after this one.} -600 -2200 0 0 0.2 0.2 {}

@@ -8,13 +8,14 @@
 * Delay: D(C, F) = bd0 + C bdc + F bdf on rising and falling edges alike, from two timers (below)
 * and a buffer (B-source, then 200 ohm into 50 fF); btb is that buffer's own delay.
 * Register: ideal XSPICE flops clocked by out rising, loading d when en = 1 and holding when en = 0
-* (q fed back), with the transistor register's clock-to-q; q leaves through dac_bridges.
-.subckt segment_behav in out d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 en vdd vss
+* (r fed back), with the transistor register's clock-to-q; r0..r19 through dac_bridges. en is eni
+* taken on the same clock, and eno is en through a latch open while the clock is low. ckt is unused.
+.subckt segment_behav in out ckt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
++ eni eno vdd vss
 .param bd0=284.66p bdc=76.31p bdf=4.391p btb=7.6p bckq=183p
-* the code as numbers: C = q0 + 2 q1 + 4 q2, F = q3 + 2 q4 + 4 (q5 + ... + q19)
-bcc cc vss v = (v(q0,vss) + 2*v(q1,vss) + 4*v(q2,vss)) / v(vdd,vss)
-bff fc vss v = (v(q3,vss) + 2*v(q4,vss) + 4*(v(q5,vss) + v(q6,vss) + v(q7,vss) + v(q8,vss) + v(q9,vss) + v(q10,vss) + v(q11,vss) + v(q12,vss) + v(q13,vss) + v(q14,vss) + v(q15,vss) + v(q16,vss) + v(q17,vss) + v(q18,vss) + v(q19,vss))) / v(vdd,vss)
+* the code as numbers: C = r0 + 2 r1 + 4 r2, F = r3 + 2 r4 + 4 (r5 + ... + r19)
+bcc cc vss v = (v(r0,vss) + 2*v(r1,vss) + 4*v(r2,vss)) / v(vdd,vss)
+bff fc vss v = (v(r3,vss) + 2*v(r4,vss) + 4*(v(r5,vss) + v(r6,vss) + v(r7,vss) + v(r8,vss) + v(r9,vss) + v(r10,vss) + v(r11,vss) + v(r12,vss) + v(r13,vss) + v(r14,vss) + v(r15,vss) + v(r16,vss) + v(r17,vss) + v(r18,vss) + v(r19,vss))) / v(vdd,vss)
 * timers: r counts 1 V/ns while in is high and is cleared in ~5 ps while in is low; f likewise for
 * the low phase. out is set when r passes th = (D - btb) in ns, cleared when f does, and held between
 * (an RC node cannot do this: it keeps the last edge's charge when a pulse is shorter than ~3 tau).
@@ -29,8 +30,12 @@ bo ob vss v = v(vdd,vss) * (v(r,vss) > v(th,vss) ? 1 : (v(f,vss) > v(th,vss) ? 0
 ro ob out 200
 co out vss 50f
 * register: digital d, en, clock (out rising)
-aadc [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 en out] [dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14 dd15 dd16 dd17 dd18 dd19 den dclk] sb_adc
+aadc [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 eni out] [dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dd8 dd9 dd10 dd11 dd12 dd13 dd14 dd15 dd16 dd17 dd18 dd19 deni dclk] sb_adc
+aenf deni dclk NULL NULL den NULL sb_dff
 aenb den denb sb_inv
+ackb dclk dclkb sb_inv
+aenl den dclkb NULL NULL deno NULL sb_latch
+aeno [deno] [eno] sb_dac
 ala0 [den dd0] la0 sb_and
 alb0 [denb dq0] lb0 sb_and
 alm0 [la0 lb0] lm0 sb_or
@@ -111,11 +116,12 @@ ala19 [den dd19] la19 sb_and
 alb19 [denb dq19] lb19 sb_and
 alm19 [la19 lb19] lm19 sb_or
 aff19 lm19 dclk NULL NULL dq19 dqb19 sb_dff
-adac [dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 dq16 dq17 dq18 dq19] [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19] sb_dac
+adac [dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15 dq16 dq17 dq18 dq19] [r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19] sb_dac
 .model sb_adc adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=1p fall_delay=1p)
 .model sb_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model sb_and d_and(rise_delay=1p fall_delay=1p)
 .model sb_or d_or(rise_delay=1p fall_delay=1p)
 .model sb_dff d_dff(clk_delay={bckq} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model sb_latch d_dlatch(data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model sb_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .ends segment_behav

@@ -139,8 +139,8 @@ def line_deck(folder, codes):
     steps = LINE_WARMUP + len(codes)
     stop = LINE_T0 + (steps + 1) * LINE_T
     schedule = [codes[0]] * LINE_WARMUP + list(codes)
-    # the register loads on n1 falling, T/2 + D after the pad edge, between two moves of the word;
-    # its enable input is held high and its clock is n1's second tap
+    # the register loads on n0 falling, T/2 after the pad edge, between two moves of the word; its
+    # enable input is held high and its clock is n0's first tap
     times = [LINE_T0 + CODE_LAG + n * LINE_T for n in range(steps)]
     words = [word_bits(c, f) for c, f in schedule]
     d = " ".join(f"d{b}" for b in range(20))
@@ -153,9 +153,9 @@ def line_deck(folder, codes):
         "cpad ck_in 0 250f",
         "xrx ck_in rxo vdd 0 rx",
         "xdrv0 rxo n0 vdd 0 drv",
-        f"xseg n0 n1 t1b {d} vdd eno vdd 0 segment",
+        f"xseg n0 n1 t0a {d} vdd eno vdd 0 segment",
     ]
-    lines += node_loads("n1", unloaded=("t1b",))
+    lines += node_loads("n1")
     lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
@@ -285,10 +285,10 @@ def tdc_deck(folder, delays, name):
         "xc0 n0 c0a c0o 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_c0o c0o 0 5f",
         "xt0a n0 t0a vdd 0 tap",
-        "* t0a: the clk0 taper's input, about 2 fF of gate and 5 fF of wire",
-        "ct0a t0a 0 7f",
+        "* t0a: the clk0 taper's input and seg1's register clock buffer, about 6 fF of gate and 6 fF of wire",
+        "ct0a t0a 0 12f",
         "xt0b n0 refi vdd 0 tap",
-        "* n4-like node: a segment's drv; its second tap clocks the segment's register (about 5 fF)",
+        "* n4-like node: a segment's drv",
         "* the line's edge moves against ref by a set delay each cycle",
         "vl sl 0 pwl(" + " ".join(points) + ")",
         "rl sl pl 50",

@@ -176,7 +176,7 @@ def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=Non
         **{f"xdut.n{k}": "" for k in range(5)},
         "tdcb": bits_sum("tdc", 8, half),
         "word": bits_sum("w", 20, half),
-        **{f"reg{j + 1}": bits_sum(f"xdut.q{p}", 20, half) for j, p in enumerate("abcd")},
+        **{f"reg{k}": bits_sum(f"xdut.xseg{k}.r", 20, half) for k in range(1, 5)},
     }
     control, names = control_lines(folder, period, stop, half, vectors, STEPS_TRANSISTOR)
     lines += control
@@ -188,17 +188,22 @@ def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=Non
 def ic_lines(word, vdd):
     """Every retiming flop at the start word, and rx's bias at mid-supply, by .ic.
 
-    The flop (cells/rflop.sch) holds its state on m1 (master) and s1 (slave): r = m1 = not m2 = not s1;
-    its copy latch (cells/copy.sch) on m and mb: q = m = not mb.
+    A flop (cells/rflop.sch, cflop.sch) holds its state on m1 (master) and s1 (slave): r = m1 = not m2
+    = not s1; a coarse bit's flop also on m2b and s2 (= m1) for rb. The enable flops and latches start
+    low, and high only for the all-ones word of the O1 start.
     """
     lines = [f".ic v(xdut.xrx.a)={vdd / 2:.4g} v(xdut.xrx.b)={vdd / 2:.4g}"]
-    for k, port in enumerate("abcd"):
-        seg = f"xdut.xseg{k + 1}"
+    on = vdd if word == (1 << 20) - 1 else 0
+    for k in range(1, 5):
+        seg = f"xdut.xseg{k}"
         for b in range(20):
             hi, lo = (vdd, 0) if (word >> b) & 1 else (0, vdd)
             flop = f"{seg}.xf.xr{b}"
             lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
-            lines.append(f".ic v({seg}.xl.m{b})={hi:.4g} v({seg}.xl.mb{b})={lo:.4g} v(xdut.q{port}{b})={hi:.4g}")
+            if b < 3:
+                lines.append(f".ic v({flop}.m2b)={hi:.4g} v({flop}.s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
+        lines.append(f".ic v({seg}.xf.xre.m1)={on:.4g} v({seg}.xf.xre.m2)={vdd - on:.4g} v({seg}.xf.xre.s1)={vdd - on:.4g}"
+                     f" v({seg}.xf.en)={on:.4g} v({seg}.xf.lm)={on:.4g} v({seg}.xf.lmb)={vdd - on:.4g}")
     return lines
 
 
@@ -221,15 +226,15 @@ def settle_core(folder):
             kept.append(line)
             continue
         tokens = line.split()
-        drop = bool(tokens) and tokens[0].lower() in ("xrx", "xdrv0", "cw_ck0", "xseg1", "xseg2", "xseg3", "xseg4", "xdum", "cw_dumo")
+        drop = bool(tokens) and tokens[0].lower() in ("xrx", "xdrv0", "xseg1", "xseg2", "xseg3", "xseg4", "xdum", "cw_dumo")
         if drop:
             dropped.add(tokens[0].lower())
             names[tokens[0].lower()] = tokens
             continue
         kept.append(line)
-    if len(dropped) != 9:
+    if len(dropped) != 8:
         fail(f"cells/dll_core.sp: expected the line's eight instances, found {sorted(dropped)}")
-    en1 = full_instance(lines, "xseg1")[1 + 2 + 40]
+    en1 = full_instance(lines, "xseg1")[1 + 3 + 20]
     nodes = [names["xdrv0"][2]] + [full_instance(lines, f"xseg{k}")[2] for k in range(1, 5)]
     rest = "\n".join(kept)
     if re.search(r"\bvdd_line\b", rest):
@@ -402,7 +407,7 @@ def transistor_start(folder, name, preset, start, period, vdd):
 
 
 def o1_start(folder, name, preset, ic_word, period, vdd):
-    """[O1] Every retiming flop and copy latch at ic_word, the logic held in reset, so it sends
+    """[O1] Every retiming flop, enable flop and latch at ic_word, the logic held in reset, so it sends
     its reset word (C = 0, F = 0) throughout."""
     folder.mkdir(exist_ok=True)
     p = dict(preset, c=0, f=0)

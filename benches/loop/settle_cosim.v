@@ -2,7 +2,7 @@
 // settle_cosim.v  Tracking filter and fitted line for the settling run
 // ------------------------------------------------------------------------------------------------
 // One input and one output vector, each listed MSB first in the d_cosim element:
-//   din  = {rst_n, ck_upd, tdc[7:0], en1}                       (11 bits)
+//   din  = {rst_n, ck_upd, tdc[7:0], eni}                       (11 bits)
 //   dout = {e[3:0], word[19:0], n0, n1, n2, n3, n4}             (29 bits)
 `timescale 1ps/1fs
 module settle_cosim #(
@@ -26,7 +26,7 @@ module settle_cosim #(
     );
 
     line_model u_line (
-        .en1(din[0]), .word(logic_out[19:0]),
+        .eni(din[0]), .word(logic_out[19:0]),
         .n0(n0), .n1(n1), .n2(n2), .n3(n3), .n4(n4)
     );
 
