@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 """One segment between rx and drv0 in front and the next node's load behind, as in dll_core.
 
-A first run sweeps 94 codes (97 periods with the repeats), one a period, and measures the rise and
+A first run sweeps 94 codes (97 with the repeats), each held two periods, and measures the rise and
 fall delay n0 -> n1 of each.
 A second run measures the codes at which the rising delay is T/4 at 400 and 600 MHz.
 """

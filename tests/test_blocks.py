@@ -252,14 +252,15 @@ def fall_delay(code):
 def write_line_run(path, swap=False):
     """rxo, n0 and n1 of a line run with known delays: drv0 50 / 60 ps, n1 as rise_delay / fall_delay."""
     codes = blocks.line_codes()
-    T, t0, warm = blocks.LINE_T, blocks.LINE_T0, blocks.LINE_WARMUP
-    periods = warm + len(codes) + 1
+    T, t0, warm, hold = blocks.LINE_T, blocks.LINE_T0, blocks.LINE_WARMUP, blocks.LINE_HOLD
+    periods = hold * (warm + len(codes)) + 1
     t = np.arange(0, t0 + (periods - 0.25) * T, 5e-12)
     rx_edges, n0_edges, n1_edges = [], [], []
     for k in range(periods):
         start = t0 + k * T
-        # the register loads on n1 falling: both edges of period k carry the code of period k - 1
-        rise_code = codes[max(k - 1 - warm, 0)] if k - 1 - warm < len(codes) else codes[-1]
+        # each code is held for two periods and both edges of the second carry it
+        step = (k - 1) // hold
+        rise_code = codes[max(step - warm, 0)] if step - warm < len(codes) else codes[-1]
         fall_code = rise_code
         n0_rise, n0_fall = start + 250e-12, start + T / 2 + 300e-12
         rx_edges += [n0_rise - 50e-12, n0_fall - 60e-12]
@@ -308,7 +309,7 @@ def test_line_measure_runt_fails(tmp_path):
     path = write_line_run(tmp_path / "line.txt")
     data = np.loadtxt(path)
     # a 100 ps runt on n1 half way through code 20's period
-    centre = blocks.LINE_T0 + (blocks.LINE_WARMUP + 20) * blocks.LINE_T + 3.6e-9
+    centre = blocks.LINE_T0 + (blocks.LINE_HOLD * (blocks.LINE_WARMUP + 19) + 1) * blocks.LINE_T + 3.6e-9
     hit = np.abs(data[:, 4] - centre) < 50e-12
     data[hit, 5] = 1.2 - data[hit, 5]
     np.savetxt(path, data)

@@ -29,7 +29,11 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # ---- line run timing
 LINE_T = 4e-9
 LINE_T0 = 2e-9
-LINE_WARMUP = 2       # periods before the first measured code (drv0's delay is taken from rx's output)
+LINE_WARMUP = 2       # codes before the first measured one (drv0's delay is taken from rx's output)
+# Each code is held for two periods and measured in the second. The register loads as n0 falls, so
+# a falling edge that meets a new code crosses a and b while the fine switches move, and only the
+# second period's falling edge is the code's own.
+LINE_HOLD = 2
 CODE_LAG = 0.3e-9     # the word moves this long after the pad's falling edge
 WORD_EDGE = 80e-12
 
@@ -135,13 +139,28 @@ def node_loads(node, taps=NODE_TAPS, unloaded=()):
     return lines
 
 
+def register_ic(seg, bits, vdd):
+    """.ic lines that start a segment's register at bits and its enable flop and latch high: without
+    them the operating point of the bistable flops failed to converge at tt."""
+    lines = []
+    for b, bit in enumerate(bits):
+        hi, lo = (vdd, 0) if bit else (0, vdd)
+        flop = f"{seg}.xf.xr{b}"
+        lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
+        if b < 3:
+            lines.append(f".ic v({flop}.m2b)={hi:.4g} v({flop}.s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
+    lines.append(f".ic v({seg}.xf.xre.m1)={vdd:.4g} v({seg}.xf.xre.m2)=0 v({seg}.xf.xre.s1)=0 v({seg}.xf.en)={vdd:.4g}"
+                 f" v({seg}.xf.lm)={vdd:.4g} v({seg}.xf.lmb)=0")
+    return lines
+
+
 def line_deck(folder, codes):
     steps = LINE_WARMUP + len(codes)
-    stop = LINE_T0 + (steps + 1) * LINE_T
+    stop = LINE_T0 + (LINE_HOLD * steps + 1) * LINE_T
     schedule = [codes[0]] * LINE_WARMUP + list(codes)
-    # the register loads on n0 falling, T/2 after the pad edge, between two moves of the word; its
-    # enable input is held high and its clock is n0's first tap
-    times = [LINE_T0 + CODE_LAG + n * LINE_T for n in range(steps)]
+    # the register loads on n0 falling, T/2 after the pad edge, twice between two moves of the word;
+    # its enable input is held high and its clock is n0's first tap
+    times = [LINE_T0 + CODE_LAG + LINE_HOLD * n * LINE_T for n in range(steps)]
     words = [word_bits(c, f) for c, f in schedule]
     d = " ".join(f"d{b}" for b in range(20))
     lines = header_lines("* picoskew line block run: rx, drv0 and one segment with dll_core's node loads")
@@ -156,7 +175,8 @@ def line_deck(folder, codes):
         f"xseg n0 n1 t0a {d} vdd eno vdd 0 segment",
     ]
     lines += node_loads("n1")
-    lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
+    lines += register_ic("xseg", words[0], float(os.environ["SIGNOFF_VDD"]))
+    lines += ["* code word through 200 ohm with 80 ps edges, one code every two periods"]
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
         lines.append(f"rw{b} w{b} d{b} 200")
@@ -206,7 +226,7 @@ def line_measure(path, vdd, codes):
     slews = {"n0_rise_slew_ps": [], "n0_fall_slew_ps": []}
     for index, code in enumerate(codes):
         n = LINE_WARMUP + index
-        start = LINE_T0 + n * LINE_T
+        start = LINE_T0 + LINE_HOLD * n * LINE_T
         r0 = edge_in(edges[("n0", True)], start + LINE_T, start + 2 * LINE_T, f"n0 rising, code {code}")
         # both edges of the period after the load, which is on n1 falling
         f0 = edge_in(edges[("n0", False)], start + 1.5 * LINE_T, start + 2 * LINE_T, f"n0 falling, code {code}")

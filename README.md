@@ -19,12 +19,13 @@ sampled loop model, and, later, a datasheet.
                  tap─taper─clk0  tap─taper─clk90 tap─dummy  tap─dummy   tap─[tdc chain]─┐
                  tap─ref─────────────────────────────────────────────────────► [tdc] ─┴─► tdc[7:0]
                           └─ ckr ─► [div8] ─► ck_upd, s[2:0] (load enables)
- word[19:0] ─► reg1 @n1 (once in 8 edges) ─latch─► reg2 @n2 ─latch─► reg3 @n3 ─latch─► reg4 @n4
+ word[19:0] ═► bus to reg1…reg4; reg(k) loads on n(k−1) falling, through its first tap, when en(k)
+ en: (c = 3) @n1 ─► seg1 @n0 ─latch─► seg2 @n1 ─latch─► seg3 @n2 ─latch─► seg4 @n3 (a period apart)
                                                                                    [picoskew_ctrl]
- segment = coarse (8 NAND-tapped stages entered from the input node, one-level select decode)
-         → fine (63 switched cap_cmim steps, half on each coarse exit node a and b; 20 retiming flops)
-         → drv (out to the next node; ck loads the segment's own register on its falling edge)
-         + copy (20 lock-up latches: the register's word for the next segment, a period later)
+ segment = coarse (8 NAND-tapped stages entered from the input node, NAND3 select decode)
+         → fine (63 switched cap_cmim steps, half on each coarse exit node a and b; 20 retiming
+           flops, their clock buffer, the enable flop and the enable latch)
+         → drv (out to the next node)
 ```
 
 Ports, the code word and the retiming and read-out timing are in doc/blocks.md; the logic in
@@ -76,8 +77,9 @@ Two changes made that so (doc/failures.md 31 and 38). The TDC's zero bin sat off
 high against n0 and n4: the ref path's taper is trimmed, and the loop bench's TDC block run now
 sweeps n4 − n0 across the bin and prints its centre. And reg(k)'s copy of reg(k − 1) raced when the
 segment's delay came near the flop's clock-to-q plus setup (at ss, 600 MHz, reg3 and reg4 missed
-words): each segment now passes its word on through lock-up latches, so the word walks down the
-line one segment a period. DJ is 10.5 ps at ff, 400 MHz (limit 10), where the transistor line at
+words): each segment then passed its word on through lock-up latches, so the word walked down the
+line one segment a period; the present cells walk an enable instead (doc/blocks.md), and the loop
+figures here are from the cells with the latches. DJ is 10.5 ps at ff, 400 MHz (limit 10), where the transistor line at
 the settled word was 59 ps longer than the fitted line model had it: the first reading was two steps
 high and the word moved by two fine codes inside the measured window. Power at ff, 600 MHz is 4.04
 mW; the limit is stated at tt, 600 MHz (3.53 mW). The figures of this table are from the sign-off
@@ -113,15 +115,18 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 | rx output transitions while parked | 0 | 0 | 0 | 0 | rx |
 | tap + taper delay into the sampler load, 600 MHz (ps) | | 226.3 | 323.3 | 162.1 | taper |
 | clk0/clk90 slew 10–90 % (ps) | | 76.9 | 113.6 | 52.3 | taper |
-| devices in dll_core | ≈ 2,700 | 3,468 MOS (648 of them in the copy latches), 137 cap_cmim, 1 rppd | | | counted from the netlists |
+| retime margin, lock and longest tracking codes, 400 and 600 MHz (ps) | ≥ 0 | 232.9 | 23.3 | 399.9 | retime |
+| retime runts | 0 | 0 | 0 | 0 | retime |
+| devices in dll_core | ≈ 2,700 | 3,020 MOS, 137 cap_cmim, 1 rppd | | | counted from the netlists |
 
 The segment's coarse steps at tt are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg bench,
 tt, design run): the first two are long, so a hand-over between C = 0 and 1 lands about 3 fine
-codes off (doc/failures.md 34). The retime bench (design runs at tt, ss and ff, on the cells with the copy latches) finds en1 a
-period ahead of reg1's load edge (1,151 to 1,406 ps), every load taken and none spurious, but the
-select window short: margin600_ps −141.6 (tt), −394.0 (ss) and +25.9 (ff), margin400_ps +66.9,
-−84.3 and +355.5, with the register's clock-to-q at 322 ps at ss against 265.9 ps before the
-latches (doc/failures.md 38, signoff/pending `retime`). The tdc, div8, rx and taper rows are from design runs of the
+codes off (doc/failures.md 34). The retime rows are from design runs of the retime bench on the
+present cells (registers loaded on the segment's falling input edge from one word bus, schematic).
+At ss, 600 MHz the path from n0 falling to the last select takes 784.5 ps of the 833 ps half
+period: register clock 397.7 ps (the input node's tap and two inverters), clock-to-q 253.7 ps and
+the NAND3 decode with its inverter 167.0 ps, against the plan's 80, 160 and 60 ps (doc/failures.md
+39). The tdc, div8, rx and taper rows are from design runs of the
 earlier segment; those benches were not rerun.
 
 ## Using it
@@ -140,12 +145,13 @@ sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIG
 that everything that failed is listed in signoff/pending with its reason.
 
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
-The sign-off runs the benches that its rows read (seg, line, model, logic and loop); retime, tdc,
+The sign-off runs the benches that its rows read (seg, line, retime, model, logic and loop); tdc,
 div8, rx and taper are design benches, run with `signoff sim`, whose figures are quoted here and in
 doc/design_review.rst with their runs. `make logic-params` remakes the logic bench's corner files from
 the model bench's block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
-every retiming flop and copy latch at 1 and then at 0 with the logic held in reset [O1]: the reset
-word reached all four registers and n1…n4 toggled every cycle in every run (design run, schematic).
+every retiming flop, enable flop and enable latch at 1 and then at 0 with the logic held in reset
+[O1]: the reset word reached all four registers and n1…n4 toggled every cycle in every run (design
+run, schematic, on the cells with the copy latches; see below for the present cells).
 `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of

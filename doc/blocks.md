@@ -62,6 +62,17 @@ may move while the falling edge crosses a and b, which gives that edge a delay b
 codes'. The retime bench judges the select window at each corner's lock and longest tracking
 codes at 400 and 600 MHz.
 
+The path's terms are given below, each the worst over the bench's loads (retime bench, schematic,
+600 and 400 MHz, at vdd/2 from the input's falling edge).
+
+| term | tt | ss | ff |
+|---|---|---|---|
+| register clock: input falling to ck rising (ps) | 283.8 | 397.7 | 201.2 |
+| clock-to-q, the last q or qb (ps) | 186.4 | 253.7 | 136.1 |
+| select: the last coarse q or qb to the last select (ps) | 136.8 | 167.0 | 98.4 |
+| whole path to the last select (ps) | 580.1 | 784.5 | 416.2 |
+| margin at the next input rise, settled within 10 % of vdd (ps) | 232.9 | 23.3 | 399.9 |
+
 div8 counts c on each ckr edge, and ckr rises with n0. ck_upd rises at edge 0 (c: 3 → 4), and the
 logic moves the word on that edge. The load and read-out edges that follow are listed below.
 

@@ -238,6 +238,26 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    265.9 before. Open: whether the latches' load on ck and on r or the walk's word arriving
    through a latch slows the register has not been looked at on the waveforms.
 
+39. **Loaded on the output's falling edge, the register could not reach the selects in T/2 − D**
+   (retime bench, schematic, commit a9bf473: one word bus, the enable walking through a latch and a
+   flop in each segment, no copy latches, the register clocked from the second tap on the output
+   node through two inverters, coarse flops with their own q and qb into a NAND3 and an inverter).
+   margin600_ps −106.0 (tt), −292.3 (ss), +50.6 (ff); margin400_ps +215.4, −109.1, +290.6; the
+   enable run −140.3 at tt. At ss, 600 MHz the path from n1 falling took 683 ps against a window
+   of about 417 ps: register clock 329 ps (the 0.6/0.3 µm tap alone 95 ps), clock-to-q 253 ps,
+   decode 168 ps. Stages at ss ran 90 to 110 ps each at fan-outs of 3 to 5, so the plan's split
+   (80 + 160 + 60 ps) is out of reach for any register behind a tap. Cause: the window, not the
+   path. Fix: each register loads on its segment's falling input edge, clocked from the first tap on
+   the input node (t0a to t3a, which also feed the clk0 and clk90 tapers equally). While the input
+   is low every entry NAND output is high for any select, so no coarse node depends on the code and
+   the path has T/2 whatever D is. Retime bench, same cells: margin_ps +232.9 (tt), +23.3 (ss),
+   +399.9 (ff), no runt, every load taken and none spurious. Sizing on the way (design runs of one
+   segment at ss): the coarse flops' slave TGs at 1.6 µm and master inverters at 2.4/1.2 µm took
+   40 ps off clock-to-q against 0.8 µm and 1.2/0.6 µm; a lighter clock buffer (1/0.5 into 5/2.5 µm)
+   was 11 ps slower. The enable run's spurious loads at the start (one at each corner) were the
+   bench's: dll_core's enable flop powered up high. The bench now resets it for 0.5 ns and sets the
+   segment's enable flop low by .ic.
+
 ## Logic
 
 36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
