@@ -125,8 +125,10 @@ def enable_deck(folder, name, period, words, vdd):
 def line_table(folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     codes = line_codes()
-    seconds = blocks.run_ngspice(folder, blocks.line_deck(folder, codes))
-    grid, _ = blocks.line_measure(folder / "line.txt", vdd, codes)
+    # one period a code: the plan needs the rising delays, and a falling edge here may take part of
+    # the next code's fine load (at most the step between them)
+    seconds = blocks.run_ngspice(folder, blocks.line_deck(folder, codes, hold=1))
+    grid, _ = blocks.line_measure(folder / "line.txt", vdd, codes, hold=1)
     return blocks.full_table(grid), seconds
 
 

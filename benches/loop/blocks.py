@@ -154,13 +154,13 @@ def register_ic(seg, bits, vdd):
     return lines
 
 
-def line_deck(folder, codes):
+def line_deck(folder, codes, hold=LINE_HOLD):
     steps = LINE_WARMUP + len(codes)
-    stop = LINE_T0 + (LINE_HOLD * steps + 1) * LINE_T
+    stop = LINE_T0 + (hold * steps + 1) * LINE_T
     schedule = [codes[0]] * LINE_WARMUP + list(codes)
     # the register loads on n0 falling, T/2 after the pad edge, twice between two moves of the word;
     # its enable input is held high and its clock is n0's first tap
-    times = [LINE_T0 + CODE_LAG + LINE_HOLD * n * LINE_T for n in range(steps)]
+    times = [LINE_T0 + CODE_LAG + hold * n * LINE_T for n in range(steps)]
     words = [word_bits(c, f) for c, f in schedule]
     d = " ".join(f"d{b}" for b in range(20))
     lines = header_lines("* picoskew line block run: rx, drv0 and one segment with dll_core's node loads")
@@ -216,8 +216,8 @@ def slew(t, v, start, vdd, rising, what):
     return b - a
 
 
-def line_measure(path, vdd, codes):
-    """Per code rise and fall delay n0 -> n1, drv0's delays, slews, rx's duty."""
+def line_measure(path, vdd, codes, hold=LINE_HOLD):
+    """Per code rise and fall delay n0 -> n1, drv0's delays, slews, rx's duty; hold: periods a code."""
     cols = measure.read_wrdata(path, ["rxo", "n0", "n1"])
     half = vdd / 2
     edges = {(name, rising): measure.crossings(*cols[name], half, rising)
@@ -226,7 +226,7 @@ def line_measure(path, vdd, codes):
     slews = {"n0_rise_slew_ps": [], "n0_fall_slew_ps": []}
     for index, code in enumerate(codes):
         n = LINE_WARMUP + index
-        start = LINE_T0 + LINE_HOLD * n * LINE_T
+        start = LINE_T0 + hold * n * LINE_T
         r0 = edge_in(edges[("n0", True)], start + LINE_T, start + 2 * LINE_T, f"n0 rising, code {code}")
         # both edges of the period after the load, which is on n1 falling
         f0 = edge_in(edges[("n0", False)], start + 1.5 * LINE_T, start + 2 * LINE_T, f"n0 falling, code {code}")

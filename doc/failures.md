@@ -258,6 +258,19 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    bench's: dll_core's enable flop powered up high. The bench now resets it for 0.5 ns and sets the
    segment's enable flop low by .ic.
 
+40. **A falling edge that meets a new code takes part of the new fine load** (seg bench, ss, the
+   registers loaded on the input's falling edge, one code a period): rise_fall_ps 382.4, at C 7
+   F 63 (fall 1,107 ps against a rise of 1,489 ps, with C 1 F 0 next) and 344 ps at C 6 F 0 (C 1
+   F 63 next). The fine switches of the next code move about 650 ps after n0 falls, while that
+   falling edge still crosses a and b, so its delay lies between the two codes'; the coarse
+   change never shows, since every entry output is high while the input is low. In the loop a code
+   moves by a tracking step or a hand-over, and one falling edge gets a delay between the old and
+   new code's. Fix in the benches: the line block runs (seg, retime, loop and model benches) hold
+   each code two periods and measure the second, at twice the run time. The same tt lock run
+   stopped at its operating point (gmin and source stepping failed on the register's flops); the
+   line block runs now start the register at the first code and its enable flop and latch high by
+   .ic.
+
 ## Logic
 
 36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
