@@ -92,12 +92,12 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 
 | figure | limit or aim | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| seg margin_short (%) | ≥ 10 | 24.6 | 10.6 | 45.7 | seg |
-| seg margin_long (%) | ≥ 10 | 49.3 | 72.2 | 18.1 | seg |
-| fine overlap 63·Δf/Δc, worst C | ≥ 1 (budget ≥ 2.3) | 3.08 | 3.46 | 2.62 | seg |
-| D(0,0) (ps) | aim ≤ 190 tt, ≤ 270 ss | **192.9** | 269.7 | 141.4 | seg |
-| D(7,63) − D(0,0) (ps) | aim ≥ 800 at tt | 842.5 | 1,226 | 589.5 | seg |
-| Δc / Δf (ps) | | 79.5 / 4.54 | 111.7 / 7.07 | 58.3 / 2.89 | seg |
+| seg margin_short (%) | ≥ 10 | 25.2 | 11.3 | 45.7 | seg (tt, ss: present cells, see below) |
+| seg margin_long (%) | ≥ 10 | 48.7 | 71.6 | 18.1 | seg (as above) |
+| fine overlap 63·Δf/Δc, worst C | ≥ 1 (budget ≥ 2.3) | 3.09 | 3.45 | 2.62 | seg (as above) |
+| D(0,0) (ps) | aim ≤ 190 tt, ≤ 270 ss | 187.0 | 261.4 | 141.4 | seg (as above) |
+| D(7,63) − D(0,0) (ps) | aim ≥ 800 at tt | 842.9 | 1,228 | 589.5 | seg (as above) |
+| Δc / Δf (ps) | | 79.6 / 4.54 | 111.7 / 7.08 | 58.3 / 2.89 | seg (as above) |
 | fall − rise, worst over the swept codes (ps) | ≤ 10 | 4.2 | 5.3 | 3.9 | seg |
 | fall − rise at the 400 and 600 MHz lock codes (ps) | ≤ 5 | 3.0 | 3.8 | 1.9 | seg |
 | fine INL, C = 0 row (LSB) | | 0.66 | 0.57 | 0.64 | seg |
@@ -119,9 +119,15 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 | retime runts | 0 | 0 | 0 | 0 | retime |
 | devices in dll_core | ≈ 2,700 | 3,020 MOS, 137 cap_cmim, 1 rppd | | | counted from the netlists |
 
-The segment's coarse steps at tt are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg bench,
-tt, design run): the first two are long, so a hand-over between C = 0 and 1 lands about 3 fine
-codes off (doc/failures.md 34). The retime rows are from design runs of the retime bench on the
+The rising-edge figures of the seg rows at tt and ss are from the seg bench's sweep runs on the
+present cells (registers on the input's falling edge, commit 12a09d1, one code a period): its rising
+edges are clean, but its falling edges took part of the next code's fine load (doc/failures.md 40),
+so the fall − rise rows and the ff column are from the earlier cells until the seg bench, which now
+holds each code two periods, has been rerun. The ff column was not rerun. The segment's coarse steps
+at tt are 92.4, 84.0, 73.8, 77.2, 76.1, 76.1 and 77.2 ps (same run): the first two are long, so a
+hand-over between C = 0 and 1 lands about 3 fine codes off (doc/failures.md 34). B2 at 3.2 µm and A2
+at 2.4 µm shortened the first two to 91.2 and 82.7 ps against 92.1 and 84.5 ps (line block deck at
+C = 0…7, F = 0, tt, design runs), too little to keep. The retime rows are from design runs of the retime bench on the
 present cells (registers loaded on the segment's falling input edge from one word bus, schematic).
 At ss, 600 MHz the path from n0 falling to the last select takes 784.5 ps of the 833 ps half
 period: register clock 397.7 ps (the input node's tap and two inverters), clock-to-q 253.7 ps and
