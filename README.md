@@ -127,8 +127,11 @@ holds each code two periods, has been rerun. The ff column was not rerun. The se
 at tt are 92.4, 84.0, 73.8, 77.2, 76.1, 76.1 and 77.2 ps (same run): the first two are long, so a
 hand-over between C = 0 and 1 lands about 3 fine codes off (doc/failures.md 34). B2 at 3.2 µm and A2
 at 2.4 µm shortened the first two to 91.2 and 82.7 ps against 92.1 and 84.5 ps (line block deck at
-C = 0…7, F = 0, tt, design runs), too little to keep. The retime rows are from design runs of the retime bench on the
-present cells (registers loaded on the segment's falling input edge from one word bus, schematic).
+C = 0…7, F = 0, tt, design runs), too little to keep.
+
+The retime rows are from design runs of the retime bench on the present cells (registers loaded on
+the segment's falling input edge from one word bus, schematic, commit e37aab1), 8.5, 7.1 and 10.7
+core-minutes at tt, ss and ff.
 At ss, 600 MHz the path from n0 falling to the last select takes 784.5 ps of the 833 ps half
 period: register clock 397.7 ps (the input node's tap and two inverters), clock-to-q 253.7 ps and
 the NAND3 decode with its inverter 167.0 ps, against the plan's 80, 160 and 60 ps (doc/failures.md
@@ -157,7 +160,7 @@ doc/design_review.rst with their runs. `make logic-params` remakes the logic ben
 the model bench's block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
 every retiming flop, enable flop and enable latch at 1 and then at 0 with the logic held in reset
 [O1]: the reset word reached all four registers and n1…n4 toggled every cycle in every run (design
-run, schematic, on the cells with the copy latches; see below for the present cells).
+run, schematic, on the cells with the copy latches; not rerun on the present cells).
 `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
