@@ -131,12 +131,12 @@ C = 0…7, F = 0, tt, design runs), too little to keep.
 
 The retime rows are from design runs of the retime bench on the present cells (registers loaded on
 the segment's falling input edge from one word bus, schematic, commit e37aab1), 8.5, 7.1 and 10.7
-core-minutes at tt, ss and ff.
-At ss, 600 MHz the path from n0 falling to the last select takes 784.5 ps of the 833 ps half
+core-minutes at tt, ss and ff. At ss, 600 MHz the path from n0 falling to the last select takes 784.5 ps of the 833 ps half
 period: register clock 397.7 ps (the input node's tap and two inverters), clock-to-q 253.7 ps and
 the NAND3 decode with its inverter 167.0 ps, against the plan's 80, 160 and 60 ps (doc/failures.md
-39). The tdc, div8, rx and taper rows are from design runs of the
-earlier segment; those benches were not rerun.
+39). The tdc, div8, rx and taper rows are from design runs of the earlier segment; those benches
+were not rerun, and the taper bench does not carry the register clock buffer (about 4.5 fF) that
+t0a and t1a now drive besides the tapers.
 
 ## Using it
 
