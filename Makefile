@@ -61,27 +61,15 @@ cosim-demo: build/loop/track_cosim.vvp
 	  grep -E '^(t =|MISS|cosim-demo)' build/loop/cosim_demo.log; \
 	  test $$rc -eq 0 && grep -q '^cosim-demo: PASS' build/loop/cosim_demo.log
 
-# ---- logic bench: picoskew_ctrl in Icarus (cocotb) against the loop model at tt, ss and ff
-# The corners' line and TDC come from the model bench's block runs: `make logic-params` runs the
-# model bench at each corner (about 4 minutes each, 2 threads) and writes model/params/CORNER.txt;
-# `make logic-params MODEL_RUN=build/sim/model_` reads earlier run folders (PREFIX + corner) instead.
-# The model bench's own verdict does not stop the files: only its block tables are read.
-.PHONY: logic logic-params
+# ---- logic bench: picoskew_ctrl in Icarus (cocotb) against the loop model of each corner's own
+# block runs (about 3 core-minutes a corner, two ngspice runs side by side)
+.PHONY: logic
 LOGIC_CORNERS := tt ss ff
-MODEL_RUN ?=
 
-logic:
-	python3 benches/logic/run.py
-
-logic-params:
-	@set -e; for c in $(LOGIC_CORNERS); do \
-	  if [ -n "$(MODEL_RUN)" ]; then run=$(MODEL_RUN)$$c; else \
-	    $(MAKE) --no-print-directory netlists; run=build/sim/model_$$c; mkdir -p build/sim; \
-	    echo "== model bench at $$c -> $$run"; \
-	    signoff sim signoff/picoskew.toml model --corner $$c --out $$run >$$run.log 2>&1 \
-	      || echo "(the model bench at $$c did not pass; its block tables are still read, see $$run.log)"; \
-	  fi; \
-	  python3 benches/logic/params.py --corner $$c --run $$run --out model/params/$$c.txt; \
+logic: netlists
+	@mkdir -p build/sim
+	@for c in $(LOGIC_CORNERS); do \
+	  signoff sim signoff/picoskew.toml logic --corner $$c --out build/sim/logic_$$c || exit 1; \
 	done
 
 # ---- design runs recorded in doc/ (not part of make test)

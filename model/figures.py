@@ -9,7 +9,7 @@ from scipy import optimize, signal
 
 from . import ModelError
 from .loop import UPDATE_DIVIDE
-from .rules import GAIN_ONE
+from .rules import C_MAX, F_HIGH, F_LOW, F_MAX, GAIN_ONE
 
 
 def fine_step_tdc(line, tdc):
@@ -17,6 +17,24 @@ def fine_step_tdc(line, tdc):
     moves = line.fine_moves()
     edge, c, f = np.unravel_index(int(np.argmax(moves)), moves.shape)
     return float(moves[edge, c, f]) / tdc.step_ps, ("rise", "fall")[edge], int(c), int(f)
+
+
+def handover_step_ps(line, ncs):
+    """Largest move of one segment's delay (clk90 follows segment 1) at a hand-over with this N^cs:
+    the word's C by one and F by N^cs the other way, against the code the step reached, over every
+    coarse code, F1 < F_LOW or F1 > F_HIGH, rise and fall. Returns (ps, edge, C, F1, C after)."""
+    if not isinstance(ncs, int) or not 0 < ncs <= F_MAX:
+        raise ModelError(f"N^cs {ncs!r}")
+    worst = (-1.0, "", 0, 0, 0)
+    for edge, table in (("rise", line.segment_rise), ("fall", line.segment_fall)):
+        for c in range(C_MAX + 1):
+            moves = [(c - 1, f, min(f + ncs, F_MAX)) for f in range(F_LOW) if c > 0]
+            moves += [(c + 1, f, max(f - ncs, 0)) for f in range(F_HIGH + 1, F_MAX + 1) if c < C_MAX]
+            for c_after, f, f_after in moves:
+                step = abs(float(table[c_after, f_after]) - float(table[c, f]))
+                if step > worst[0]:
+                    worst = (step, edge, c, f, c_after)
+    return worst
 
 
 def lock_time_us(updates, fclk_mhz):

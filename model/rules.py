@@ -17,8 +17,10 @@ KF_DEFAULT_CODE = 64       # 0.5 TDC step per fine code, the middle of the desig
 GAIN_DEFAULT    = 64       # g/K^f = 0.25: g = 1/8 over the default K^f
 NCS_DEFAULT     = 16
 
-# ---- steps 2 and 3: every new code is held this many updates and only the last reading is used
-HOLD_UPDATES    = 2
+# ---- steps 2 and 3: a new code is held this many updates and only the last registered reading is
+#      used; a probe code steps by one fine code and needs no update to spare
+HOLD_UPDATES    = 3
+PROBE_HOLD      = 2
 
 # ---- step 2, coarse search: early is e <= EARLY_MAX, late is every other reading (a zero too)
 EARLY_MAX       = -1

@@ -4,7 +4,7 @@
 
 from . import track
 from .rules import (C_MAX, CAUSE_KF, CAUSE_LOSS, CAUSE_NCS, CAUSE_NOCROSS, CAUSE_RANGE, COARSE_TDC, CROSS_LIMIT,
-                    EARLY_MAX, F_MAX, GAIN_CODE_MAX, GAIN_DEFAULT, GAIN_ONE, GAIN_SH, HOLD_UPDATES, KF_CODE_MAX, KF_DEFAULT_CODE, KF_ONE, KF_WINDOW,
+                    EARLY_MAX, F_MAX, GAIN_CODE_MAX, GAIN_DEFAULT, GAIN_ONE, GAIN_SH, HOLD_UPDATES, PROBE_HOLD, KF_CODE_MAX, KF_DEFAULT_CODE, KF_ONE, KF_WINDOW,
                     LINEAR_LIMIT, LOCK_COUNT, LOCK_ERROR, LOSS_COUNT, LOSS_ERROR, MULTIPLY_UPDATES, NCS_CODE_MAX,
                     NCS_DEFAULT, NCS_WINDOW, PROBE_CODES, PROBE_HALF, PROBE_POINTS, QUOTIENT_BITS, RESET_UPDATES,
                     SECOND_OFFSET)
@@ -63,7 +63,9 @@ def probe_start(f):
 
 
 class Sequencer:
-    """The logic's sequencer and tracking filter, one call a ck_upd edge with the reading taken there."""
+    """The logic's sequencer and tracking filter, one call a ck_upd edge with the reading taken there.
+    That reading is registered; the sequencer and the filter act on the one registered at the edge
+    before."""
 
     def __init__(self, gain_sh=GAIN_SH, lock_count=LOCK_COUNT, loss_count=LOSS_COUNT):
         self.gain_sh = gain_sh
@@ -123,10 +125,10 @@ class Sequencer:
         self.cal_fail = text
         self.note(f"cal_fail (cause {cause}): {text}")
 
-    def new_code(self, c, f):
+    def new_code(self, c, f, hold=HOLD_UPDATES):
         """A code of steps 2 and 3: held, and only the last reading after it is used."""
         self.code = (c, f)
-        self.hold = HOLD_UPDATES - 1
+        self.hold = hold - 1
 
     # ---- step 1, entered by rst_n and every restart
     def enter_reset(self, cause):
@@ -238,7 +240,7 @@ class Sequencer:
         self.points = []
         self.beyond = False
         self.note(f"probe at C {self.cc}, F {self.s} ... {self.s + PROBE_CODES - 1}")
-        self.new_code(self.cc, self.s)
+        self.new_code(self.cc, self.s, PROBE_HOLD)
 
     def probe(self, e, held):
         if not held:
@@ -252,7 +254,7 @@ class Sequencer:
             self.enter_divide()
         else:
             self.count += 1
-            self.new_code(self.c, self.s + self.count)
+            self.new_code(self.c, self.s + self.count, PROBE_HOLD)
 
     # ---- step 3: num and den in 8 updates, K^f in 10 + 1, a derived N^cs in 10 + 1 more, g/K^f in
     #      10 + 1 last
@@ -328,8 +330,7 @@ class Sequencer:
     def update(self, byte, restart=False, restart_cause=0):
         """The word after this edge, with the reading present at it; restart is the logic's restart
         request with its cause, acted on at this edge."""
-        e = track.error_of(byte)
-        applied, self.reading = self.reading, e
+        e, self.reading = self.reading, track.error_of(byte)
         self.updates += 1
         held = self.hold == 0
         self.hold = max(self.hold - 1, 0)
@@ -343,7 +344,7 @@ class Sequencer:
 
         # the filter runs in step 4; every other update presets the word to the code
         if self.code is None:
-            self.c, self.acc = track.update(self.c, self.acc, applied, self.gain_kf, self.ncs)
+            self.c, self.acc = track.update(self.c, self.acc, e, self.gain_kf, self.ncs)
         else:
             self.c, self.acc = self.code[0], track.acc_of(self.code[1])
         return self.word

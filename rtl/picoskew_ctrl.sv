@@ -29,7 +29,7 @@ module picoskew_ctrl (
     // ---------------------------------------------------------------------------------------------
     // ck_upd domain
     // ---------------------------------------------------------------------------------------------
-    logic              preset, seq_locked, seq_failed, ncs_derived, lock_toggle, loss_toggle;
+    logic              preset, seq_locked, seq_failed, ncs_derived, lock_event, loss_event;
     logic [2:0]        preset_c, c, step;
     logic [5:0]        preset_f, f;
     logic [7:0]        kf;
@@ -43,12 +43,12 @@ module picoskew_ctrl (
     logic [7:0]        tdc_last;
 
     picoskew_seq #(.KF_DEFAULT(KF_DEFAULT), .NCS_DEFAULT(NCS_DEFAULT)) u_seq (
-        .ck_upd, .rst_n, .tdc,
+        .ck_upd, .rst_n, .e,
         .restart, .restart_cause,
         .lock_run(cfg_u[9:5]), .loss_run(cfg_u[4:0]), .gain_sh({1'b1, cfg_u[10]}),
         .c, .f,
         .preset, .preset_c, .preset_f, .kf, .gain_kf, .ncs, .ncs_derived,
-        .locked(seq_locked), .failed(seq_failed), .step, .cause, .lock_toggle, .loss_toggle
+        .locked(seq_locked), .failed(seq_failed), .step, .cause, .lock_event, .loss_event
     );
 
     picoskew_track u_track (
@@ -65,24 +65,21 @@ module picoskew_ctrl (
     // ---------------------------------------------------------------------------------------------
     // Crossings
     // ---------------------------------------------------------------------------------------------
-    localparam int ST_W = 48;
+    localparam int ST_W = 46;
     logic [ST_W-1:0] st_u, st_p;
-    logic            p_locked, p_failed, p_ncs_derived, p_lock_toggle, p_loss_toggle;
+    logic            p_locked, p_failed, p_ncs_derived, p_lock_event, p_loss_event;
     logic [2:0]      p_step, p_c;
     logic [3:0]      p_cause, p_e;
     logic [5:0]      p_f;
     logic [7:0]      p_kf, p_tdc;
     logic [6:0]      p_ncs;
 
-    assign st_u = {seq_locked, seq_failed, step, cause, ncs_derived, c, f, kf, ncs, e, tdc_last,
-                   lock_toggle, loss_toggle};
-    assign {p_locked, p_failed, p_step, p_cause, p_ncs_derived, p_c, p_f, p_kf, p_ncs, p_e, p_tdc,
-            p_lock_toggle, p_loss_toggle} = st_p;
+    assign st_u = {seq_locked, seq_failed, step, cause, ncs_derived, c, f, kf, ncs, e, tdc_last};
+    assign {p_locked, p_failed, p_step, p_cause, p_ncs_derived, p_c, p_f, p_kf, p_ncs, p_e, p_tdc} = st_p;
 
     picoskew_cdc_bus #(
         .W(ST_W),
-        .RESET({1'b0, 1'b0, 3'd1, 4'd0, 1'b0, 3'd0, 6'd0, KF_DEFAULT, NCS_DEFAULT, 4'd0, 8'h0F,
-                1'b0, 1'b0})
+        .RESET({1'b0, 1'b0, 3'd1, 4'd0, 1'b0, 3'd0, 6'd0, KF_DEFAULT, NCS_DEFAULT, 4'd0, 8'h0F})
     ) u_status_cdc (
         .ck_a(ck_upd), .rst_a_n(rst_n), .d_a(st_u),
         .ck_b(pclk), .rst_b_n(presetn), .q_b(st_p)
@@ -95,6 +92,17 @@ module picoskew_ctrl (
     picoskew_cdc_bus #(.W(11), .RESET({1'b1, 5'd16, 5'd16})) u_cfg_cdc (
         .ck_a(pclk), .rst_a_n(presetn), .d_a({gain_g, lock_run, loss_run}),
         .ck_b(ck_upd), .rst_b_n(rst_n), .q_b(cfg_u)
+    );
+
+    // lock and loss events: a request acts on its rising edge only, so rst_n alone counts nothing
+    picoskew_cdc_req #(.W(1)) u_lock_cdc (
+        .ck_a(ck_upd), .rst_a_n(rst_n), .send_a(lock_event), .data_a(1'b1),
+        .ck_b(pclk), .rst_b_n(presetn), .pulse_b(p_lock_event), .data_b()
+    );
+
+    picoskew_cdc_req #(.W(1)) u_loss_cdc (
+        .ck_a(ck_upd), .rst_a_n(rst_n), .send_a(loss_event), .data_a(1'b1),
+        .ck_b(pclk), .rst_b_n(presetn), .pulse_b(p_loss_event), .data_b()
     );
 
     logic       restart_send;
@@ -122,8 +130,7 @@ module picoskew_ctrl (
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .st_locked(p_locked), .st_failed(p_failed), .st_step(p_step), .st_cause(p_cause),
         .st_ncs_derived(p_ncs_derived), .st_c(p_c), .st_f(p_f), .st_kf(p_kf), .st_ncs(p_ncs),
-        .st_e(p_e), .st_tdc(p_tdc), .st_lock_toggle(p_lock_toggle),
-        .st_loss_toggle(p_loss_toggle),
+        .st_e(p_e), .st_tdc(p_tdc), .lock_event(p_lock_event), .loss_event(p_loss_event),
         .clk_ok, .clk_stopped, .ev_no_count, .ev_out_of_window, .ev_changed,
         .gain_g, .lock_run, .loss_run, .win_lo, .win_hi,
         .restart_send, .restart_cause(restart_cause_p),

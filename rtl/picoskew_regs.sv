@@ -27,8 +27,10 @@ module picoskew_regs #(
     input  logic [6:0]  st_ncs,
     input  logic [3:0]  st_e,
     input  logic [7:0]  st_tdc,
-    input  logic        st_lock_toggle,
-    input  logic        st_loss_toggle,
+
+    // lock and loss events, one pclk period each
+    input  logic        lock_event,
+    input  logic        loss_event,
 
     // clock watch
     input  logic        clk_ok,
@@ -109,7 +111,7 @@ module picoskew_regs #(
     // ---------------------------------------------------------------------------------------------
     // cal_fail, restart requests, locked
     // ---------------------------------------------------------------------------------------------
-    logic failed_prev, lock_prev, loss_prev, retry, clear_fail, ctrl_restart;
+    logic failed_prev, retry, clear_fail, ctrl_restart;
     assign clear_fail   = wr_status && pwdata[1];
     assign retry        = clear_fail && st_failed;
     assign ctrl_restart = wr_ctrl && pwdata[0];
@@ -131,15 +133,11 @@ module picoskew_regs #(
         if (!presetn) begin
             cal_fail    <= 1'b0;
             failed_prev <= 1'b0;
-            lock_prev   <= 1'b0;
-            loss_prev   <= 1'b0;
             locks       <= '0;
             losses      <= '0;
             locked      <= 1'b0;
         end else begin
             failed_prev <= st_failed;
-            lock_prev   <= st_lock_toggle;
-            loss_prev   <= st_loss_toggle;
             locked      <= st_locked && clk_ok;
 
             // sticky until written; a new failure in the same cycle wins
@@ -150,8 +148,8 @@ module picoskew_regs #(
                 locks  <= '0;
                 losses <= '0;
             end else begin
-                if (st_lock_toggle != lock_prev && locks != 16'hFFFF) locks <= locks + 16'd1;
-                if (st_loss_toggle != loss_prev && losses != 16'hFFFF) losses <= losses + 16'd1;
+                if (lock_event && locks != 16'hFFFF) locks <= locks + 16'd1;
+                if (loss_event && losses != 16'hFFFF) losses <= losses + 16'd1;
             end
         end
     end

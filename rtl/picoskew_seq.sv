@@ -28,11 +28,13 @@ module picoskew_seq #(
     parameter logic [7:0]  KF_MAX      = 8'd127,    // 0.99: the zero bin must hold a code
     parameter logic [6:0]  NCS_MIN     = 7'd8,
     parameter logic [6:0]  NCS_MAX     = 7'd40,
-    parameter logic [11:0] NCS_RATIO   = 12'd1024   // 128 * 4 * (designed dc / t_TDC = 2)
+    parameter logic [11:0] NCS_RATIO   = 12'd1024,  // 128 * 4 * (designed dc / t_TDC = 2)
+    parameter logic [1:0]  CODE_HOLD   = 2'd3,      // updates a search or crossing code is held
+    parameter logic [1:0]  PROBE_HOLD  = 2'd2       // updates a probe code is held
 ) (
     input  logic       ck_upd,
     input  logic       rst_n,
-    input  logic [7:0] tdc,
+    input  logic signed [3:0] e,           // the reading registered at the last edge
     input  logic       restart,
     input  logic [3:0] restart_cause,
     input  logic [4:0] lock_run,
@@ -51,8 +53,8 @@ module picoskew_seq #(
     output logic       failed,
     output logic [2:0] step,
     output logic [3:0] cause,
-    output logic       lock_toggle,
-    output logic       loss_toggle
+    output logic       lock_event,          // one update wide at each lock
+    output logic       loss_event           // one update wide at each loss of lock after lock
 );
     // ---------------------------------------------------------------------------------------------
     // States and causes
@@ -83,16 +85,9 @@ module picoskew_seq #(
     // ---------------------------------------------------------------------------------------------
     // Reading
     // ---------------------------------------------------------------------------------------------
-    logic [3:0]        ones;
-    logic signed [3:0] e;
     logic              early, zero, linear, saturated;
     logic [2:0]        mag;
 
-    always_comb begin
-        ones = 4'd0;
-        for (int i = 0; i < 8; i++) ones = ones + {3'd0, tdc[i]};
-    end
-    assign e         = $signed(ones) - 4'sd4;
     assign early     = e[3];
     assign zero      = (e == 4'sd0);
     assign mag       = early ? 3'(4'd0 - e) : e[2:0];
@@ -104,7 +99,7 @@ module picoskew_seq #(
     // ---------------------------------------------------------------------------------------------
     logic [2:0]  state, state_d;
     logic [4:0]  cnt, cnt_d;            // step 1 updates, crossing evaluations, probe index
-    logic        ph, ph_d;              // 1: the code has been held for one update already
+    logic [1:0]  hold, hold_d;          // updates the code is still held before its reading is used
     logic        seen_early, seen_early_d;
     logic        pass, pass_d;          // crossing being tracked: 0 F1, 1 F2
     logic        side_up, side_up_d;    // F2 at C1 + 1 (else C1 - 1)
@@ -134,7 +129,7 @@ module picoskew_seq #(
     logic        ncs_derived_d, locked_d;
     logic [5:0]  run_lock, run_lock_d, run_sat, run_sat_d;
     logic [3:0]  cause_d;
-    logic        lock_toggle_d, loss_toggle_d;
+    logic        lock_event_d, loss_event_d;
 
     // code set at this update (loaded into the word by picoskew_track's preset)
     logic        finish;
@@ -233,7 +228,7 @@ module picoskew_seq #(
     always_comb begin
         state_d        = state;
         cnt_d          = cnt;
-        ph_d           = 1'b1;
+        hold_d         = (hold == 2'd0) ? 2'd0 : hold - 2'd1;
         seen_early_d   = seen_early;
         pass_d         = pass;
         side_up_d      = side_up;
@@ -266,8 +261,8 @@ module picoskew_seq #(
         run_lock_d     = run_lock;
         run_sat_d      = run_sat;
         cause_d        = cause;
-        lock_toggle_d  = lock_toggle;
-        loss_toggle_d  = loss_toggle;
+        lock_event_d   = 1'b0;
+        loss_event_d   = 1'b0;
         preset_d       = 1'b1;
         finish         = 1'b0;
         code_c         = c;
@@ -290,13 +285,13 @@ module picoskew_seq #(
                 end
 
                 // ---- step 2: coarse search from C = 0 at F = 0; a zero reading counts as late
-                S_SEARCH: if (ph) begin
+                S_SEARCH: if (hold == 2'd0) begin
                     if (!early && seen_early) begin
                         c1_d    = c - 3'd1;
                         code_c  = c - 3'd1;
                         code_f  = 6'd0;
                         state_d = S_CROSS;
-                        ph_d    = 1'b0;
+                        hold_d    = CODE_HOLD - 2'd1;
                     end else if (c == 3'd7) begin
                         c1_d    = 3'd7;
                         state_d = S_CROSS;
@@ -304,12 +299,12 @@ module picoskew_seq #(
                         seen_early_d = seen_early | early;
                         code_c       = c + 3'd1;
                         code_f       = 6'd0;
-                        ph_d         = 1'b0;
+                        hold_d         = CODE_HOLD - 2'd1;
                     end
                 end
 
                 // ---- step 3: track a crossing at a fixed coarse code
-                S_CROSS: if (ph) begin
+                S_CROSS: if (hold == 2'd0) begin
                     cnt_d        = cnt + 5'd1;
                     last_early_d = early;
                     if (reversal) coarse_step_d = 1'b0;
@@ -319,7 +314,7 @@ module picoskew_seq #(
                         if (!pass) begin
                             f1_d   = f;
                             pass_d = 1'b1;
-                            ph_d   = 1'b0;
+                            hold_d   = CODE_HOLD - 2'd1;
                             if (c1 != 3'd0) begin
                                 side_up_d = 1'b0;
                                 code_c    = c1 - 3'd1;
@@ -344,7 +339,7 @@ module picoskew_seq #(
                         end else if (!tried && (side_up ? c1 != 3'd0 : c1 != 3'd7)) begin
                             tried_d   = 1'b1;
                             side_up_d = !side_up;
-                            ph_d      = 1'b0;
+                            hold_d      = CODE_HOLD - 2'd1;
                             if (side_up) begin
                                 code_c = c1 - 3'd1;
                                 code_f = f1_second_dn;
@@ -361,7 +356,7 @@ module picoskew_seq #(
                         cause_d = CAUSE_NOCROSS;
                     end else begin
                         code_f = f_next;
-                        ph_d   = 1'b0;
+                        hold_d   = CODE_HOLD - 2'd1;
                     end
 
                     // probe setup: beside the crossing farther from the ends of the fine range
@@ -383,12 +378,12 @@ module picoskew_seq #(
                         se_d   = '0;
                         sde_d  = '0;
                         beyond_d = 1'b0;
-                        ph_d   = 1'b0;
+                        hold_d = PROBE_HOLD - 2'd1;
                     end
                 end
 
                 // ---- step 3: 17 probe points, sums over the linear range
-                S_PROBE: if (ph) begin
+                S_PROBE: if (hold == 2'd0) begin
                     if (saturated && n != 5'd0) beyond_d = 1'b1;
                     if (linear && !beyond) begin
                         n_d   = n + 5'd1;
@@ -409,7 +404,7 @@ module picoskew_seq #(
                         cnt_d  = cnt + 5'd1;
                         code_f = s + 6'(k) + 6'd1;
                     end
-                    ph_d = 1'b0;
+                    hold_d = PROBE_HOLD - 2'd1;
                 end
 
                 // ---- step 3: Kf = num/den, then Ncs; one quotient bit an update
@@ -498,7 +493,7 @@ module picoskew_seq #(
                             run_lock_d = run_lock + 6'd1;
                             if (run_lock + 6'd1 == lock_target) begin
                                 locked_d      = 1'b1;
-                                lock_toggle_d = !lock_toggle;
+                                lock_event_d  = 1'b1;
                             end
                         end else begin
                             run_lock_d = '0;
@@ -510,7 +505,7 @@ module picoskew_seq #(
                             state_d  = S_RESET;
                             cause_d  = CAUSE_LOSS;
                             preset_d = 1'b1;
-                            if (locked) loss_toggle_d = !loss_toggle;
+                            if (locked) loss_event_d = 1'b1;
                         end
                     end else begin
                         run_sat_d = '0;
@@ -528,6 +523,7 @@ module picoskew_seq #(
             code_f        = 6'd0;
             preset_d      = 1'b1;
             cnt_d         = 5'd0;
+            hold_d        = 2'd0;
             seen_early_d  = 1'b0;
             pass_d        = 1'b0;
             tried_d       = 1'b0;
@@ -547,7 +543,7 @@ module picoskew_seq #(
         if (!rst_n) begin
             state       <= S_RESET;
             cnt         <= '0;
-            ph          <= 1'b1;
+            hold        <= 2'd0;
             seen_early  <= 1'b0;
             pass        <= 1'b0;
             side_up     <= 1'b0;
@@ -580,12 +576,12 @@ module picoskew_seq #(
             run_lock    <= '0;
             run_sat     <= '0;
             cause       <= '0;
-            lock_toggle <= 1'b0;
-            loss_toggle <= 1'b0;
+            lock_event  <= 1'b0;
+            loss_event  <= 1'b0;
         end else begin
             state       <= state_d;
             cnt         <= cnt_d;
-            ph          <= ph_d;
+            hold        <= hold_d;
             seen_early  <= seen_early_d;
             pass        <= pass_d;
             side_up     <= side_up_d;
@@ -618,8 +614,8 @@ module picoskew_seq #(
             run_lock    <= run_lock_d;
             run_sat     <= run_sat_d;
             cause       <= cause_d;
-            lock_toggle <= lock_toggle_d;
-            loss_toggle <= loss_toggle_d;
+            lock_event  <= lock_event_d;
+            loss_event  <= loss_event_d;
         end
     end
 

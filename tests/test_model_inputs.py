@@ -81,6 +81,39 @@ def test_fine_step_picks_the_worst_in_both_orders():
     assert figures.fine_step_tdc(line_with_moves(6, 4, 5), tdc)[:3] == (pytest.approx(0.9), "rise", 5)
 
 
+# ---- hand-over step
+
+def line_with_coarse_steps(rise_steps, fall_steps):
+    """Segment delays 250 + 5 F ps above coarse steps of the given sizes (ps), rise and fall."""
+    f = 5.0 * np.arange(64)[None, :]
+    rise = 250 + np.concatenate([[0], np.cumsum(rise_steps)])[:, None] + f
+    fall = 250 + np.concatenate([[0], np.cumsum(fall_steps)])[:, None] + f
+    return Line(rise, fall)
+
+
+def test_hand_over_step_is_the_coarse_step_less_n_cs_fine_steps():
+    assert figures.handover_step_ps(Line.linear(206, 80, 5), 16)[0] == pytest.approx(0.0)
+    assert figures.handover_step_ps(Line.linear(206, 80, 5), 15)[0] == pytest.approx(5.0)
+    assert figures.handover_step_ps(Line.linear(206, 80, 5), 18)[0] == pytest.approx(10.0)
+
+
+def test_hand_over_step_picks_the_worst_step_in_both_orders():
+    even = [80] * 7
+    # the first coarse step long (90 ps), then a later one longer still (93 ps), then the fall's
+    assert figures.handover_step_ps(line_with_coarse_steps([90] + even[1:], even), 16)[:3] == (pytest.approx(10), "rise", 0)
+    worst = figures.handover_step_ps(line_with_coarse_steps([90] + even[1:5] + [93, 80], even), 16)
+    assert worst[0] == pytest.approx(13) and worst[1] == "rise" and {worst[2], worst[4]} == {5, 6}
+    worst = figures.handover_step_ps(line_with_coarse_steps([93] + even[1:5] + [90, 80], even), 16)
+    assert worst[0] == pytest.approx(13) and {worst[2], worst[4]} == {0, 1}
+    assert figures.handover_step_ps(line_with_coarse_steps(even, [80] * 3 + [68] + [80] * 3), 16)[:2] == (pytest.approx(12), "fall")
+
+
+@pytest.mark.parametrize("ncs", [0, -3, 64, 16.0, None])
+def test_hand_over_step_needs_a_whole_n_cs(ncs):
+    with pytest.raises(ModelError):
+        figures.handover_step_ps(Line.linear(206, 80, 5), ncs)
+
+
 # ---- the bench
 
 def bench(*args, env=None):
@@ -98,12 +131,13 @@ def test_bench_prints_the_known_figures():
     assert done.returncode == 0, done.stderr
     out = figures_of(done.stdout)
     assert out["fine_step_tdc"] == pytest.approx(0.5)
-    assert out["lock_time_us"] == pytest.approx(2.08)
+    assert out["lock_time_us"] == pytest.approx(2.26)
     # K 0.5 exactly, K^f 63/128, g/K^f round(4096 / 63) = 65/256: G = 0.127, two updates of delay
     g = 0.5 * 65 / 256
     c = (2 * (1 + g) - math.sqrt(4 * (1 + g) ** 2 - 16 * g * (2 - 2 * g - g * g))) / (8 * g)
     assert out["bandwidth_mhz"] == pytest.approx(math.acos(c) / (2 * math.pi) * 75, rel=1e-4)
     assert out["loop_gain_at_top"] == pytest.approx(g, rel=1e-4)
+    assert out["handover_step_ps"] == pytest.approx(0.0)      # 80 ps = 16 x 5 ps at every coarse code
     assert out["sweep_failures"] == 0 and out["sweep_points"] == 101
 
 

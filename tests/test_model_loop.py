@@ -130,8 +130,9 @@ def test_cold_start_known_answer():
     # segment 206 + 80 C + 5 F ps: K = 0.5, N_cs = 16; L(C, F) = 824 + 320 C + 20 F against T = 2500 ps.
     # C 5 reads -76 ps (e = -2), C 6 +244 ps: stop at C* = 6. At C 5, F 0 -> 4 (2|e|) reads 0: F1 = 4.
     # C 4 from F1 + 16 = 20 reads 0: F2 = 20, the centre (farther from the ends). The probe holds
-    # F 12 ... 28; F 12 and 27 read -4 and +4, so d = 1 ... 14 enter the slope. Probe ends at
-    # update 23 + 34, K^f at + 20, g/K^f at + 11, lock 16 later.
+    # F 12 ... 28; F 12 and 27 read -4 and +4, so d = 1 ... 14 enter the slope. Search and crossing
+    # codes are held three updates, probe codes two: the search ends at update 23, the probe at
+    # 32 + 34, K^f at + 20, g/K^f at + 11, lock 16 later.
     sequencer, history = cold(Line.linear(206, 80, 5), 400)
     events = [text for _, text in sequencer.events]
     assert "stop at C* = 6" in events
@@ -139,24 +140,26 @@ def test_cold_start_known_answer():
     assert "probe at C 4, F 12 ... 28" in events
     assert [d for d, _ in sequencer.points] == list(range(1, 15))
     assert sequencer.kf_code == 63 and sequencer.ncs == 16 and not sequencer.fallback
-    assert loop.lock_update(history) == 104
+    assert loop.lock_update(history) == 113
     assert sequencer.word == (4, 20)
-    assert figures.lock_time_us(104, 400) == pytest.approx(2.08)
+    assert figures.lock_time_us(113, 400) == pytest.approx(2.26)
 
 
 def test_crossing_steps_two_e_then_e_after_a_change_of_sign():
     # fine 8 ps (K = 0.8): at C 4, F 0 reads -200 ps (-4): F + 8 reads +56 (+1), then steps of 1
     line = Line.linear(206, 80, 8)
     _, history = cold(line, 1e6 / (824 + 320 * 4 + 200))
-    first = [u.read_f for u in history if u.step == 3 and u.read_c == 4][:8]
-    assert first == [0, 0, 8, 8, 7, 7, 6, 6]
+    first = [u.read_f for u in history if u.step == 3 and u.read_c == 4][:9]
+    assert first == [0, 0, 0, 8, 8, 8, 7, 7, 7]
 
 
-def test_each_code_of_steps_two_and_three_is_held_two_updates():
+def test_search_and_crossing_codes_are_held_three_updates_and_probe_codes_two():
     _, history = cold(Line.linear(206, 80, 5), 400)
     codes = [(u.read_c, u.read_f) for u in history if u.step in (2, 3)]
     runs = [len(list(group)) for _, group in itertools.groupby(codes)]
-    assert min(runs[1:-1]) == 2
+    # C 1 ... 6 of the search, F 0 and 4 at C 5, F 20 at C 4, the probe's F 12 ... 28, then the
+    # arithmetic at the centre F 20
+    assert runs[1:10] == [3] * 9 and runs[10:-1] == [2] * 17
 
 
 def test_least_squares_slope_in_register_codes():
@@ -209,11 +212,12 @@ def test_slope_needs_three_readings_and_a_positive_slope():
 
 
 def test_crossing_gives_up_after_24_readings():
-    # readings -1, +1 in turn never reach zero: one reading every other update
+    # readings -1, +1 in turn never reach zero: one reading every third update
     sequencer = Sequencer()
     sequencer.state, sequencer.c1, sequencer.c, sequencer.acc = CROSS, 3, 3, track.acc_of(30)
-    failed_at = next(n for n in range(1, 80) if sequencer.update((0x07, 0x1F)[(n // 2) % 2]) and sequencer.failed)
-    assert failed_at == 47 and sequencer.cause == 11
+    sequencer.reading = -1
+    failed_at = next(n for n in range(1, 80) if sequencer.update((0x07, 0x1F)[(n // 3) % 2]) and sequencer.failed)
+    assert failed_at == 1 + 23 * 3 and sequencer.cause == 11
 
 
 def test_probe_ends_at_the_first_saturated_reading_after_the_linear_range():
@@ -255,7 +259,7 @@ def test_fallback_when_no_pair_fits():
     sequencer, history = cold(Line.linear(575, 80, 5), 400)
     assert sequencer.fallback and sequencer.ncs == 16 and sequencer.kf_code == 63
     assert "probe at C 0, F 2 ... 18" in [text for _, text in sequencer.events]
-    assert loop.lock_update(history) == 107
+    assert loop.lock_update(history) == 112
 
 
 def test_line_too_short_is_cal_fail():
@@ -273,7 +277,7 @@ def test_gain_outside_its_window_is_cal_fail():
 def test_big_frequency_step_loses_lock_and_relocks_at_one_period():
     # 600 to 400 MHz: the line is 833 ps early, 17 readings of -4 in a row
     line = Line.linear(206, 80, 5)
-    sequencer, history = cold(line, 600, 400, period_at=lambda n: 1e6 / 600 if n <= 100 else 2500.0)
+    sequencer, history = cold(line, 600, 400, period_at=lambda n: 1e6 / 600 if n <= 150 else 2500.0)
     assert sequencer.losses == 1 and sequencer.restarts == 1
     assert sequencer.locked
     c, f = sequencer.word
@@ -282,7 +286,8 @@ def test_big_frequency_step_loses_lock_and_relocks_at_one_period():
 
 def test_500_to_550_step_is_tracked_without_loss():
     line = Line.linear(206, 80, 5)
-    sequencer, history = cold(line, 500, 200, period_at=lambda n: 2000.0 if n <= 120 else 1e6 / 550)
+    sequencer, history = cold(line, 500, 250, period_at=lambda n: 2000.0 if n <= 150 else 1e6 / 550)
+    assert loop.lock_update(history) < 150
     assert sequencer.losses == 0 and sequencer.locked
-    settled = next(u.n for u in history if u.n > 120 and abs(u.e) <= 1)
-    assert settled - 120 <= 30
+    settled = next(u.n for u in history if u.n > 150 and abs(u.e) <= 1)
+    assert settled - 150 <= 30

@@ -13,12 +13,12 @@ from cocotb.triggers import Timer
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model import params, track  # noqa: E402
+from model import track  # noqa: E402
 from model.line import Line  # noqa: E402
+from model.tdc import read_spacings  # noqa: E402
 from model.sequencer import TRACK, Sequencer  # noqa: E402
 
 SEQUENCER = Sequencer
-CORNERS = ("tt", "ss", "ff")
 PCLK_PS = 10_000
 WINDOW_PS = 1024 * PCLK_PS
 LOCK_LIMIT = 400          # updates from rst_n to lock
@@ -115,7 +115,7 @@ class Harness:
             self.mismatches.append(f"update {n}: " + ", ".join(f"{key} RTL {rtl[key]} model {mine[key]}" for key in differ))
         record = {"n": n, "e": track.error_of(reading), "restart": restart, "fclk": self.fclk_mhz,
                   "lock_out": int(dut.locked.value), "cal_fail": int(dut.cal_fail.value),
-                  "losses": int(seq.loss_toggle.value), **rtl}
+                  "losses": int(dut.u_regs.losses.value), **rtl}
         self.history.append(record)
 
         self.byte = self.reading(rtl["word"])
@@ -341,29 +341,19 @@ def directed_clocks(line):
     return [(c, 1e6 / line.rise(c, 0)) for c in range(8) if 400 <= 1e6 / line.rise(c, 0) <= 600]
 
 
-def plan(lines):
-    """(name, corner, case coroutine, arguments) of every case."""
-    cases = []
-    for corner in CORNERS:
-        for fclk in (400, 500, 600):
-            cases.append((f"cold_start_{corner}_{fclk}", corner, case_lock, (fclk,)))
-    for corner in CORNERS:
-        for fclk in range(400, 601, 2):
-            cases.append((f"sweep_{corner}_{fclk}", corner, case_lock, (fclk,)))
-    for corner in CORNERS:
-        for c, fclk in directed_clocks(lines[corner]):
-            cases.append((f"directed_{corner}_c{c}_{fclk:.2f}", corner, case_lock, (fclk,)))
-    for corner in CORNERS:
-        cases.append((f"step_{corner}_500_550", corner, case_step, (500, 550)))
-        cases.append((f"step_{corner}_550_500", corner, case_step, (550, 500)))
-        cases.append((f"loss_{corner}_600_400", corner, case_big_step, ()))
-        cases.append((f"loss_{corner}_forced", corner, case_loss, ()))
-    # the clock watch's judgement does not depend on the line's corner
+def plan(line, corner):
+    """(name, case coroutine, arguments) of every case at this corner's line and TDC."""
+    cases = [(f"cold_start_{corner}_{fclk}", case_lock, (fclk,)) for fclk in (400, 500, 600)]
+    cases += [(f"sweep_{corner}_{fclk}", case_lock, (fclk,)) for fclk in range(400, 601, 2)]
+    cases += [(f"directed_{corner}_c{c}_{fclk:.2f}", case_lock, (fclk,)) for c, fclk in directed_clocks(line)]
+    cases += [(f"step_{corner}_500_550", case_step, (500, 550)),
+              (f"step_{corner}_550_500", case_step, (550, 500)),
+              (f"loss_{corner}_600_400", case_big_step, ()),
+              (f"loss_{corner}_forced", case_loss, ())]
     for f_upd, expect_fail in ((50, False), (62.5, False), (75, False), (0, True), (45, True), (80, True), (125, True)):
-        cases.append((f"clock_tt_{f_upd}", "tt", case_clock, (f_upd, expect_fail)))
-    cases.append(("stop_in_window_tt", "tt", case_stop_in_window, ()))
-    for corner in CORNERS:
-        cases.append((f"short_line_{corner}", corner, case_short_line, ()))
+        cases.append((f"clock_{corner}_{f_upd}", case_clock, (f_upd, expect_fail)))
+    cases += [(f"stop_in_window_{corner}", case_stop_in_window, ()),
+              (f"short_line_{corner}", case_short_line, ())]
     return cases
 
 
@@ -389,10 +379,11 @@ async def reset_unknowns(dut):
 @cocotb.test()
 async def logic_bench(dut):
     results = pathlib.Path(os.environ["LOGIC_RESULTS"])
-    folder = pathlib.Path(os.environ["LOGIC_PARAMS"])
+    corner = os.environ["LOGIC_CORNER"]
     chosen = [name for name in os.environ.get("LOGIC_CASES", "").split(",") if name]
-    models = {corner: params.read(folder / f"{corner}.txt") for corner in CORNERS}
-    cases = plan({corner: model[0] for corner, model in models.items()})
+    line = Line.from_table(os.environ["LOGIC_LINE"])
+    tdc = read_spacings(os.environ["LOGIC_TDC"])
+    cases = plan(line, corner)
     if chosen:
         unknown = set(chosen) - {name for name, *_ in cases}
         if unknown:
@@ -407,8 +398,7 @@ async def logic_bench(dut):
         Clock(dut.pclk, PCLK_PS, "ps").start()
         write({"reset_unknown_outputs": await reset_unknowns(dut)})
         write({"plan": [name for name, *_ in cases]})
-        for name, corner, case, arguments in cases:
-            line, tdc = models[corner]
+        for name, case, arguments in cases:
             h = Harness(dut, line, tdc, 500)
             notes = []
             await case(h, notes, *arguments)

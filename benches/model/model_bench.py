@@ -36,9 +36,9 @@ def fail(message):
     sys.exit(1)
 
 
-def block_runs(folder, vdd, corner):
-    """The line and TDC block runs side by side; returns the paths of their tables."""
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+def block_runs(folder, vdd, corner, jobs=2):
+    """The line and TDC block runs, side by side with two jobs; returns the paths of their tables."""
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
         tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, False)
         line_run.result()
@@ -80,6 +80,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--line", help="a saved line table instead of the block runs (design runs)")
     parser.add_argument("--tdc", help="a saved TDC spacing file, with --line")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="block runs at once")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     started = time.time()
@@ -93,7 +94,7 @@ def main():
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
         if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
             fail("SIGNOFF_DIR is not set: the model bench runs under signoff")
-        line_path, tdc_path = block_runs(folder, float(os.environ["SIGNOFF_VDD"]), corner)
+        line_path, tdc_path = block_runs(folder, float(os.environ["SIGNOFF_VDD"]), corner, args.jobs)
     line = Line.from_table(line_path)
     tdc = read_spacings(tdc_path)
 
@@ -118,6 +119,11 @@ def main():
     passed = [r for r in results.values() if "failure" not in r]
     if passed:
         top = max(passed, key=lambda r: r["bandwidth"])
+        steps = {r["fclk"]: figures.handover_step_ps(line, r["sequencer"].ncs) + (r["sequencer"].ncs,) for r in passed}
+        at = max(steps, key=lambda fclk: steps[fclk][0])
+        step_ps, edge, c, f, c_after, ncs = steps[at]
+        print(f"# largest hand-over step: {edge} edge, C {c} F {f} -> C {c_after} with N^cs {ncs} (lock at {at:.0f} MHz)")
+        out["handover_step_ps"] = step_ps
         out.update(bandwidth_at_mhz=top["fclk"], loop_gain_at_top=top["gain"],
                    kf_error_max_pct=100 * max(abs(r["kf_error"]) for r in passed),
                    lock_updates_max=max(r["lock"] for r in passed),

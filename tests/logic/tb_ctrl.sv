@@ -70,6 +70,26 @@ module tb_ctrl;
         return q;
     endfunction
 
+    // Scripted readings: e = script[F - Fz(C) + 8] within 8 codes of the crossing Fz(C) =
+    // script_f1 + (script_c1 - C) script_n, saturated beyond; sets K^f and N^cs exactly.
+    bit script_on = 1'b0;
+    int script[17];
+    int script_f1 = 20, script_c1 = 4, script_n = 24;
+
+    function automatic int script_e(input int cc, input int ff);
+        int dd;
+        dd = ff - (script_f1 + (script_c1 - cc) * script_n);
+        if (dd < -8) return -4;
+        if (dd > 8) return 4;
+        return script[dd + 8];
+    endfunction
+
+    function automatic logic [7:0] therm(input int ev);
+        logic [7:0] q;
+        for (int i = 0; i < 8; i++) q[i] = (i < ev + 4);
+        return q;
+    endfunction
+
     function automatic int ones_minus4(input logic [7:0] q);
         int n;
         n = 0;
@@ -87,6 +107,7 @@ module tb_ctrl;
 
     always @(negedge ck_upd) begin
         if (force_en)   tdc <= force_val;
+        else if (script_on) tdc <= therm(script_e(word_c(word), word_f(word)));
         else if (stale) tdc <= tdc_of(line_ps(word_c(word_prev), word_f(word_prev)));
         else            tdc <= tdc_of(line_ps(word_c(word), word_f(word)));
         word_prev <= word;
@@ -96,6 +117,14 @@ module tb_ctrl;
     // Checks and monitors
     // ---------------------------------------------------------------------------------------------
     int n_pass = 0, n_fail = 0;
+
+    // CODE read with psel held: every change must come with a pclk rising edge (5 ns + k 10 ns)
+    bit code_watch = 1'b0;
+    int code_changes = 0, code_off_edge = 0;
+    always @(prdata) if (code_watch) begin
+        code_changes++;
+        if ($time % 10000 != 5000) code_off_edge++;
+    end
 
     task automatic check(input bit ok, input string what);
         if (ok) n_pass++;
@@ -108,9 +137,9 @@ module tb_ctrl;
     localparam int S_RESET = 0, S_SEARCH = 1, S_CROSS = 2, S_PROBE = 3, S_DIVIDE = 4, S_TRACK = 5,
                    S_FAIL = 6;
 
-    // Reference of the lock rules, the hold-two rule and step 1 on every restart, checked at every
-    // update against the sequencer.
-    int  ref_run_lock = 0, ref_run_sat = 0;
+    // Reference of the lock rules, the hold rules and step 1 on every restart, checked at every
+    // update against the sequencer. The sequencer acts on the reading registered at the edge before.
+    int  ref_run_lock = 0, ref_run_sat = 0, ev_registered = 0;
     bit  ref_locked = 1'b0;
     int  lock_mismatch = 0, hold_violations = 0, restart_bad = 0, restarts = 0;
     int  held = 0, prev_state = S_RESET;
@@ -119,7 +148,8 @@ module tb_ctrl;
     bit  restart_now;
 
     always @(posedge ck_upd) begin
-        ev          = ones_minus4(tdc);
+        ev            = ev_registered;
+        ev_registered = ones_minus4(tdc);
         state_now   = int'(dut.u_seq.state);
         word_before = word;
         restart_now = dut.u_seq.restart;
@@ -145,9 +175,14 @@ module tb_ctrl;
                 $display("lock rule mismatch at %0t ns: reference %0d, sequencer %0d, state %0d, e %0d, run %0d",
                          $time / 1000, ref_locked, dut.u_seq.locked, state_now, ev, ref_run_lock);
         end
-        // steps 2 and 3 hold every code for two updates
+        // steps 2 and 3 hold a search or crossing code three updates, a probe code two
         if (word !== word_before) begin
-            if ((state_now == S_SEARCH || state_now == S_CROSS || state_now == S_PROBE) && held < 2) hold_violations++;
+            if (((state_now == S_SEARCH || state_now == S_CROSS) && held < 3)
+                || (state_now == S_PROBE && held != 2)) begin
+                hold_violations++;
+                if (hold_violations <= 3)
+                    $display("hold: code held %0d updates in state %0d at %0t ns", held, state_now, $time / 1000);
+            end
             held = 1;
         end else begin
             held++;
@@ -208,7 +243,7 @@ module tb_ctrl;
 
     task automatic reset_all();
         rst_n = 1'b0; presetn = 1'b0;
-        force_en = 1'b0; stale = 1'b0;
+        force_en = 1'b0; stale = 1'b0; script_on = 1'b0;
         #50000;
         presetn = 1'b1;
         if (ck_on) begin
@@ -359,7 +394,7 @@ module tb_ctrl;
                      100 * kf_err_worst, lock_upd_best, lock_upd_worst);
         end
         check(lock_mismatch == 0, $sformatf("lock rule: sequencer agrees with the reference (%0d mismatches)", lock_mismatch));
-        check(hold_violations == 0, $sformatf("steps 2 and 3 hold each code two updates (%0d violations)", hold_violations));
+        check(hold_violations == 0, $sformatf("steps 2 and 3 hold each code three updates, a probe code two (%0d violations)", hold_violations));
 
         // ---- short end: lock at C = 0 with F1 < Ncs, Ncs derived from Kf
         for (int k = 0; k < 5; k++) begin
@@ -435,6 +470,7 @@ module tb_ctrl;
               "loss: a run of 15 broken by one zero reading, then 15 more, keeps lock");
         r0 = restarts;
         saturate(16);
+        wait_updates(1);
         check(restarts == r0 + 1 && dut.u_seq.state == S_RESET && word == 20'd0 && !dut.u_seq.locked,
               "loss: 16 saturated readings in a row restart at step 1 with C = 0, F = 0");
         force_en = 1'b0;
@@ -498,7 +534,6 @@ module tb_ctrl;
               $sformatf("GAIN.g written 0, Kf and Ncs read-only: %h", d));
         wait_updates(8);
         check(dut.u_seq.gain_sh == 2'd2, "GAIN.g = 0 reaches the sequencer as g = 1/4");
-        apb_write(A_GAIN, 32'h0001_0000);
         apb_read(A_TDC, d);
         check($signed(d[3:0]) >= -1 && $signed(d[3:0]) <= 1 && d[15:8] != 8'h00,
               $sformatf("TDC in lock %h", d));
@@ -517,6 +552,10 @@ module tb_ctrl;
         check(dut.u_seq.cause == 4'd5, $sformatf("CTRL.restart restarts the sequencer (cause %0d)", dut.u_seq.cause));
         run_to_lock(150, n);
         check(dut.u_seq.locked, "relock with a lock run of 8");
+        check(dut.u_seq.gain_kf == 10'((8192 + dut.u_seq.kf / 2) / dut.u_seq.kf),
+              $sformatf("gain: g/Kf = %0d/256 for g = 1/4 and Kf = %0d/128 after step 3", dut.u_seq.gain_kf,
+                        dut.u_seq.kf));
+        apb_write(A_GAIN, 32'h0001_0000);
         check(lock_mismatch == 0, "lock run of 8 agrees with the reference");
         apb_write(A_LOCK_CFG, 32'h0000_1010);
         apb_write(A_CLKWIN, 32'h0456_0123);
@@ -532,6 +571,118 @@ module tb_ctrl;
         apb_read(A_STATUS, d);
         check(d[0] == 1'b1 && d[6:4] == 3'd4, $sformatf("STATUS read-only bits ignore writes: %h", d));
         check(pready === 1'b1, "pready is 1");
+
+        // ---- directed cases of the review's slips ----------------------------------------------
+
+        // gain window: scripted probes give K^f codes 31, 32, 126 and 128 (127 is not reachable by the
+        // least-squares slope of whole readings), and crossings N^cs 7, 8, 40 and 41 apart
+        set_clock_mhz(500.0);
+        script = '{-1, -1, -1, -1, -1, -1, -1, -1, 0, 1, 1, 1, 1, 2, 2, 2, 2};
+        script_case("kf_31", 20, 24, 8'd31, 7'd24, 4'd9);
+        script = '{-1, -1, -1, -1, -1, -1, -1, -1, 0, 1, 1, 1, 1, 1, 1, 3, 3};
+        script_case("kf_32", 20, 24, 8'd32, 7'd24, 4'd0);
+        script = '{-4, -4, -4, -4, -3, -3, -2, -2, 0, 1, 3, 3, 4, 4, 4, 4, 4};
+        script_case("kf_126", 20, 24, 8'd126, 7'd24, 4'd0);
+        script = '{-4, -4, -4, -4, -4, -2, -1, -1, 0, 2, 3, 4, 4, 4, 4, 4, 4};
+        script_case("kf_128", 20, 24, 8'd128, 7'd24, 4'd9);
+        script = '{-4, -4, -3, -3, -2, -2, -1, -1, 0, 1, 1, 2, 2, 3, 3, 4, 4};
+        script_case("ncs_7", 12, 7, 8'd70, 7'd7, 4'd10);
+        script_case("ncs_8", 12, 8, 8'd70, 7'd8, 4'd0);
+        script_case("ncs_40", 12, 40, 8'd70, 7'd40, 4'd0);
+        script_case("ncs_41", 12, 41, 8'd70, 7'd41, 4'd10);
+
+        // crossing limit: readings of -1 and +1 beside a crossing with no zero bin; cal_fail at the
+        // 24th reading of the first crossing
+        script = '{-4, -4, -3, -3, -2, -2, -1, -1, 1, 1, 1, 2, 2, 3, 3, 4, 4};
+        script_f1 = 20; script_c1 = 4; script_n = 24;
+        reset_all();
+        script_on = 1'b1;
+        n = 0;
+        r0 = 0;
+        while (!dut.u_seq.failed && n < 400) begin
+            @(posedge ck_upd);
+            if (dut.u_seq.state == S_CROSS && dut.u_seq.hold == 2'd0 && !dut.u_seq.pass) r0++;
+            n++;
+        end
+        #2;
+        check(dut.u_seq.failed && dut.u_seq.cause == 4'd11 && r0 == 24,
+              $sformatf("crossing limit: cal_fail cause 11 at the 24th reading (cause %0d after %0d readings)",
+                        dut.u_seq.cause, r0));
+        script_on = 1'b0;
+
+        // loss of lock before lock: 16 saturated readings in step 4 restart at step 1 (cause 1), and
+        // COUNTS counts no loss
+        set_line(190.0, 95.0, 47.5, 0.50);
+        set_clock_mhz(500.0);
+        reset_all();
+        n = 0;
+        while (dut.u_seq.state != S_TRACK && n < 300) begin @(posedge ck_upd); n++; end
+        #2;
+        r0 = restarts;
+        check(!dut.u_seq.locked, "loss before lock: step 4 entered unlocked");
+        saturate(16);
+        wait_updates(1);
+        check(restarts == r0 + 1 && dut.u_seq.state == S_RESET && dut.u_seq.cause == 4'd1,
+              $sformatf("loss before lock: restart at step 1 with cause 1 (cause %0d)", dut.u_seq.cause));
+        force_en = 1'b0;
+        run_to_lock(200, n);
+        wait_ns(500);
+        apb_read(A_COUNTS, d);
+        check(dut.u_seq.locked && d == 32'h0000_0001, $sformatf("loss before lock: no loss counted, COUNTS %h", d));
+
+        // a zero reading below F = 8 or above F = 55 in step 4 makes no hand-over
+        force_val = 8'h0F;
+        force_en = 1'b1;
+        wait_updates(3);
+        r0 = word_c(word);
+        @(negedge ck_upd);
+        force dut.u_track.acc_q = 10'(5 * 16);
+        #1 release dut.u_track.acc_q;
+        wait_updates(3);
+        check(int'(dut.u_track.c) == r0 && dut.u_track.f == 6'd5,
+              $sformatf("zero reading at F = 5: no hand-over (C %0d -> %0d, F %0d)", r0, dut.u_track.c, dut.u_track.f));
+        @(negedge ck_upd);
+        force dut.u_track.acc_q = 10'(59 * 16);
+        #1 release dut.u_track.acc_q;
+        wait_updates(3);
+        check(int'(dut.u_track.c) == r0 && dut.u_track.f == 6'd59,
+              $sformatf("zero reading at F = 59: no hand-over (C %0d -> %0d, F %0d)", r0, dut.u_track.c, dut.u_track.f));
+        force_en = 1'b0;
+
+        // rst_n alone (presetn high): COUNTS unchanged, then one more lock
+        set_line(190.0, 95.0, 47.5, 0.50);
+        cold_start("rst_n_alone", 500.0, 150, 0);
+        wait_ns(500);
+        apb_write(A_COUNTS, 32'h0);
+        apb_read(A_COUNTS, d);
+        check(d == 32'h0, $sformatf("rst_n alone: COUNTS cleared (%h)", d));
+        run_to_lock(150, n);
+        wait_ns(500);
+        @(negedge ck_upd);
+        rst_n = 1'b0;
+        wait_ns(200);
+        rst_n = 1'b1;
+        wait_ns(500);
+        apb_read(A_COUNTS, d);
+        check(d == 32'h0, $sformatf("rst_n alone: COUNTS still 0 after rst_n (%h)", d));
+        run_to_lock(150, n);
+        wait_ns(500);
+        apb_read(A_COUNTS, d);
+        check(d == 32'h0000_0001, $sformatf("rst_n alone: one lock after it, COUNTS %h", d));
+
+        // the status reaches pclk through its handshake: CODE changes only at pclk edges while
+        // ck_upd's edges (400 MHz, every 10 ns from 0) fall between them
+        set_clock_mhz(400.0);
+        reset_all();
+        @(posedge pclk);
+        #1 psel = 1'b1; pwrite = 1'b0; paddr = A_CODE; penable = 1'b0;
+        code_watch = 1'b1; code_changes = 0; code_off_edge = 0;
+        run_to_lock(200, n);
+        code_watch = 1'b0;
+        #1 psel = 1'b0;
+        check(code_changes >= 10 && code_off_edge == 0,
+              $sformatf("status handshake: CODE read changed %0d times, %0d of them off a pclk edge",
+                        code_changes, code_off_edge));
 
         // ---- clock watch: in range, out of range, stopped, changed
         clock_case("ck_upd_50", 50.0, 0);
@@ -625,6 +776,28 @@ module tb_ctrl;
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish;
     end
+
+    // A scripted cold start: the K^f and N^cs it must reach, and the failure cause (0: lock).
+    task automatic script_case(input string name, input int f1, input int ncs_true, input logic [7:0] kf_want,
+                               input logic [6:0] ncs_want, input logic [3:0] cause);
+        int n;
+        script_f1 = f1; script_c1 = 4; script_n = ncs_true;
+        reset_all();
+        script_on = 1'b1;
+        n = 0;
+        while (!dut.u_seq.failed && !dut.u_seq.locked && n < 400) begin @(posedge ck_upd); n++; end
+        #2;
+        if (cause == 4'd0)
+            check(dut.u_seq.locked && dut.u_seq.kf == kf_want && dut.u_seq.ncs == ncs_want,
+                  $sformatf("%s: locks with Kf %0d/128 and Ncs %0d (locked %0d, Kf %0d, Ncs %0d)", name, kf_want,
+                            ncs_want, dut.u_seq.locked, dut.u_seq.kf, dut.u_seq.ncs));
+        else
+            check(dut.u_seq.failed && dut.u_seq.cause == cause && (cause == 4'd9 ? dut.u_seq.kf == kf_want
+                                                                                 : dut.u_seq.ncs == ncs_want),
+                  $sformatf("%s: cal_fail cause %0d (failed %0d, cause %0d, Kf %0d, Ncs %0d)", name, cause,
+                            dut.u_seq.failed, dut.u_seq.cause, dut.u_seq.kf, dut.u_seq.ncs));
+        script_on = 1'b0;
+    endtask
 
     // n saturated readings, +4 and -4 in turn
     task automatic saturate(input int n);
