@@ -268,6 +268,34 @@ async def case_loss(h, notes, fclk=500, after=400):
         notes.append("no loss of lock")
 
 
+async def case_loss_before_lock(h, notes, fclk=500, after=400):
+    """Step 4 entered, then loss_run readings of -4 before lock: a restart at step 1 with cause 1,
+    no loss counted, and a lock at one period."""
+    h.set_clock(fclk)
+    await h.reset()
+    record = await h.run(LOCK_LIMIT, until=lambda r: r["state"] == TRACK or r["failed"])
+    if record is None or record["state"] != TRACK or record["locked"]:
+        notes.append("step 4 not entered unlocked")
+        return
+    losses = record["losses"]
+    start = len(h.history)
+    for _ in range(16):
+        await h.update(0x00)
+    await h.run(after)
+    after_loss = h.history[start:]
+    restarts = [r for r in after_loss if r["state"] == 0 and h.history[r["n"] - 2]["state"] != 0]
+    relock = next((r for r in after_loss if r["locked"]), None)
+    if len(restarts) != 1 or restarts[0]["cause"] != 1:
+        notes.append(f"{len(restarts)} restarts at step 1 (causes {[r['cause'] for r in restarts]}): one with cause 1 wanted")
+    if h.history[-1]["losses"] != losses:
+        notes.append("COUNTS.losses changed by a loss before lock")
+    if relock is None or abs(h.line_periods(relock["word"]) - 1) > PERIOD_TOLERANCE:
+        notes.append("no lock at one period after the restart")
+    elif restarts:
+        h.summary = (f"restart at step 1 {restarts[0]['n'] - start} updates after the readings began, lock "
+                     f"{relock['n'] - restarts[0]['n']} updates later at {h.line_periods(relock['word']):.3f} T")
+
+
 async def case_clock(h, notes, f_upd_mhz, expect_fail, windows=2.2):
     """ck_upd at f_upd_mhz (0: stopped) for about two windows of the clock watch."""
     if f_upd_mhz == 0:
@@ -349,7 +377,8 @@ def plan(line, corner):
     cases += [(f"step_{corner}_500_550", case_step, (500, 550)),
               (f"step_{corner}_550_500", case_step, (550, 500)),
               (f"loss_{corner}_600_400", case_big_step, ()),
-              (f"loss_{corner}_forced", case_loss, ())]
+              (f"loss_{corner}_forced", case_loss, ()),
+              (f"loss_{corner}_before_lock", case_loss_before_lock, ())]
     for f_upd, expect_fail in ((50, False), (62.5, False), (75, False), (0, True), (45, True), (80, True), (125, True)):
         cases.append((f"clock_{corner}_{f_upd}", case_clock, (f_upd, expect_fail)))
     cases += [(f"stop_in_window_{corner}", case_stop_in_window, ()),

@@ -52,7 +52,8 @@ if yosys -q -l "$out/yosys.log" -p "read_slang rtl/*.sv; synth -top picoskew_ctr
         check -assert; select -assert-none t:*DLATCH* t:*dlatch*; stat;
         rename picoskew_ctrl picoskew_ctrl_gl; write_verilog -noattr $out/picoskew_ctrl_gl.v" >/dev/null 2>&1; then
     pass=$((pass + 1))
-    echo "yosys: picoskew_ctrl $(grep -E '^ +[0-9]+ +cells$' "$out/yosys.log" | tail -1 | tr -s ' '), no latch"
+    flops=$(awk '/^ +[0-9]+ +cells$/ {n = 0} /^ +[0-9]+ +\$_S?DFF/ {n += $1} END {print n}' "$out/yosys.log")
+    echo "yosys: picoskew_ctrl $(grep -E '^ +[0-9]+ +cells$' "$out/yosys.log" | tail -1 | tr -s ' '), $flops flops, no latch"
 else
     echo "FAIL: yosys synthesis (see $out/yosys.log)"; fail=$((fail + 1))
 fi

@@ -40,29 +40,34 @@ dynamics. The loop bench's TDC block run sweeps n4 − n0 and prints the zero bi
 
 ### 1.3 Logic
 
-A reading taken at update n belongs to the word set at update n - 1. The filter keeps acc in 6.4
-fixed point (F + n/16) and, on a nonzero reading, steps
+A reading taken at update n belongs to the word set at update n - 1. The logic registers it at
+update n and applies it at update n + 1, so the sequencer and the filter act at update n on e[n-1],
+the reading taken at the update before. The filter keeps acc in 6.4 fixed point (F + n/16) and, on
+a nonzero e[n-1], steps
 
-    acc[n] = sat( acc[n-1] - sgn(e) round( |e| 2^(11 - gain_sh) / Kf_code ) )
+    acc[n] = sat( acc[n-1] - sgn(e[n-1]) ⌊( |e[n-1]| gain_kf + 8 ) / 16⌋ )
 
-in acc LSBs, with halves rounded away from zero, Kf_code = 128 K̂f (a code of 0 is read as 1), and
-saturation at 0 and 63 + 15/16. In the same update, F < 8 hands down (C - 1, acc + 16 N̂cs) and
-F > 55 hands up (C + 1, acc - 16 N̂cs), each saturated again, and C saturates at 0 and 7. A zero
-reading changes nothing.
+in acc LSBs, with gain_kf = 256 g/K̂f from the sequencer's divider (section 2) and saturation at
+0 and 63 + 15/16. In the same update, F < 8 hands down (C - 1, acc + 16 N̂cs) and F > 55 hands up
+(C + 1, acc - 16 N̂cs), each saturated again, and C saturates at 0 and 7. A zero reading changes
+nothing.
 
-Small-signal, with K = (∂L_r/∂F)/t_TDC the line's gain in TDC steps per fine code and g = 2^-gain_sh,
-the line error e_L obeys e_L[n] = (1 - G) e_L[n-1] with
+Small-signal, with K = (∂L_r/∂F)/t_TDC the line's gain in TDC steps per fine code, the line error
+e_L obeys e_L[n] = e_L[n-1] - G e_L[n-2] with
 
-    G = g K / K̂f
+    G = K gain_kf / 256 = g K / K̂f
 
-so the transfer from the clock period to the line delay is H(z) = G / (1 - (1 - G) z^-1).
+so the transfer from the clock period to the line delay is H(z) = G z^-2 / (1 - z^-1 + G z^-2),
+stable for 0 < G < 1. Its -3 dB frequency is 1.88 MHz at G = 1/8 and 5.48 MHz at G = 1/4 with
+75 MHz updates, which is why g = 1/8 is the default.
 
 ## 2 Sequencer
 
 The model's sequencer follows picoskew_seq update for update: the same states, the same word at
 every ck_upd edge, the same K̂f and N̂cs registers, flags and causes (the rules are those of
-picoskew control logic, section 3). Every restart enters at step 1. In steps 2 and 3 each
-new code is held for two updates and only the second reading after it is used. Early is e ≤ -1,
+picoskew control logic, section 3). Every restart enters at step 1. In steps 2 and 3 a search or
+crossing code is held for three updates and a probe code for two, and only the last registered
+reading after it is used. Early is e ≤ -1,
 late is every other reading (a zero too). Outside step 4 the word is loaded as a preset, so its
 fraction is cleared.
 
@@ -75,12 +80,14 @@ The steps run as the following table states.
 | 3a first crossing | at C1 from F = 0, F moved toward the crossing by 2\|e\|, by \|e\| from the first change of sign | a zero reading: F1 = F |
 | 3b second crossing | at C1 - 1 from F1 + 16, or at C1 + 1 from F1 - 16 when C1 = 0, both limited to 0 … 63; a side whose search reaches F = 0 late or F = 63 early gives way to the other once | a zero reading: F2 = F, N̂cs = \|F2 - F1\| |
 | 3c probe | the 17 codes s … s + 16, s = Fc - 8 limited to 0 … 47, Fc the crossing farther from the ends of the fine range | readings with \|e\| ≤ 3, up to the first ±4 after one |
-| 3d arithmetic | num and den in 8 updates, K̂f in 1 + 10 + 1, N̂cs = round(8/K̂f) in 10 + 1 more where no pair fitted | K̂f and N̂cs inside their windows |
-| 4 tracking | the filter with K̂f and N̂cs, from (C, Fc) | lock after 16 updates in a row with \|e\| ≤ 1; 16 in a row with \|e\| = 4 restart at step 1 |
+| 3d arithmetic | num and den in 8 updates, K̂f in 1 + 10 + 1, N̂cs = round(8/K̂f) in 10 + 1 more where no pair fitted, g/K̂f in 10 + 1 last | K̂f and N̂cs inside their windows |
+| 4 tracking | the filter with g/K̂f and N̂cs, from (C, Fc) | lock after 16 updates in a row with \|e\| ≤ 1; 16 in a row with \|e\| = 4 restart at step 1 |
 
 With d = F - s, the slope's sums give num = n Σde - Σd Σe and den = n Σd² - (Σd)², and
 
     Kf_code = min( q(128 num + ⌊den/2⌋, den), 255 )        N̂cs = min( q(1024 + ⌊Kf_code/2⌋, Kf_code), 127 )
+
+    gain_kf = min( q(2^(15 - gain_sh) + ⌊Kf_code/2⌋, Kf_code), 1023 )
 
 where q is the logic's restoring divider of 10 quotient bits, ⌊a/b⌋ or 1023 when that does not fit.
 1024 is 128 times the whole line's designed coarse step of 8 TDC steps (2 t_TDC a segment).
@@ -100,7 +107,8 @@ The model bench prints the following figures at its corner.
 |---|---|
 | fine_step_tdc | largest whole-line move of one fine code, 4 \|D(C, F + 1) - D(C, F)\| / t_TDC, over C 0 … 7, F 0 … 62 and both edges; step 3 walks the whole fine range, so every code counts |
 | lock_time_us | N · 8 / f_clk at 400 MHz, with N the ck_upd edges from the release of reset up to the one at which locked is asserted |
-| bandwidth_mhz | -3 dB frequency of H(z) at the update rate f_clk/8, with G linearised at the lock code after a cold start; highest over 400 … 600 MHz in 2 MHz steps |
+| bandwidth_mhz | -3 dB frequency of H(z) at the update rate f_clk/8 (the first at which \|H\| falls below 1/√2), with G linearised at the lock code after a cold start; highest over 400 … 600 MHz in 2 MHz steps |
+| handover_step_ps | largest move of one segment's delay at a hand-over, \|D(C ± 1, F1 ∓ N̂cs) - D(C, F1)\| with F1 < 8 or F1 > 55 the code the step reached, over every coarse code and both edges, with the N̂cs of each cold start over 400 … 600 MHz; clk90 follows segment 1, so this is its step until the loop corrects it |
 
 A cold start that raises cal_fail, does not lock within 400 updates, or locks with the line more
 than 5 % away from one period fails the bench. The bench also prints t_TDC, the zero bin's width,
@@ -112,6 +120,8 @@ number of clock frequencies that used the N̂cs fallback.
 - The segments are equal and carry no mismatch.
 - A word acts on the line from the update after it is set; the timing of the load within the
   update is not modelled.
+- handover_step_ps takes the fine axis as linear between F = 0, 32 and 63, so a coarse step that is
+  uneven along F is seen only at those codes.
 - n0's duty cycle comes from the line block run, whose clock is 250 MHz.
 - The clock watch, the registers, hold, bypass and override are not modelled. A restart ordered by
   the clock watch or the registers enters the model as an input.
@@ -126,25 +136,26 @@ number of clock frequencies that used the N̂cs fallback.
 The logic bench (`benches/logic/run.py`, `make logic`) runs picoskew_ctrl in Icarus under cocotb,
 with pclk at 100 MHz. At every ck_upd edge the model's line and TDC turn the logic's word into the
 next reading, and the model's sequencer, fed the same reading and the logic's restart requests,
-must give the same word, state, lock and failure flags, cause, K̂f and N̂cs. An update that differs
-fails its case. The line and TDC of each corner are read from model/params/CORNER.txt, which
-`make logic-params` writes from the model bench's block runs at tt, ss and ff. Every case is
-limited by a count of updates.
+must give the same word, state, lock and failure flags, cause, K̂f, N̂cs and g/K̂f. An update that
+differs fails its case. The bench runs at one corner: it first makes the same line and TDC block
+runs as the model bench at that corner (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST) and reads no
+stored table. Every case is limited by a count of updates.
 
 The cases are listed below.
 
-| case | corners | passes when |
-|---|---|---|
-| cold start at 400, 500, 600 MHz | tt, ss, ff | lock within 400 updates at 1 ± 0.05 T with \|K̂f/K - 1\| ≤ 15 %, and the locked output follows |
-| 400 … 600 MHz in 2 MHz steps | tt, ss, ff | as a cold start |
-| 4 D(C, 0) = T for every C inside the band | tt, ss, ff | as a cold start |
-| 500 → 550 and 550 → 500 MHz after the first judged window | tt, ss, ff | no restart or loss, \|e\| ≤ 1 from at most 30 updates after the step, locked output high two windows later |
-| 600 → 400 MHz before a window is judged | tt, ss, ff | lock kept at one period, or one loss of lock, step 1 and lock again at one period |
-| 16 readings of -4 in lock | tt, ss, ff | one loss of lock (cause 1), step 1, lock again at one period |
-| ck_upd at 50, 62.5, 75 MHz | tt | no cal_fail, locked output high after two windows |
-| ck_upd at 0, 45, 80, 125 MHz | tt | cal_fail set, locked output low after two windows |
-| ck_upd stopped 2 µs inside a window | tt | no cal_fail or restart, locked output low while stopped and high a window after the return |
-| a line half as long as the corner's, 400 MHz | tt, ss, ff | cal_fail, locked output low |
+| case | passes when |
+|---|---|
+| cold start at 400, 500, 600 MHz | lock within 400 updates at 1 ± 0.05 T with \|K̂f/K - 1\| ≤ 15 %, and the locked output follows |
+| 400 … 600 MHz in 2 MHz steps | as a cold start |
+| 4 D(C, 0) = T for every C inside the band | as a cold start |
+| 500 → 550 and 550 → 500 MHz after the first judged window | no restart or loss, \|e\| ≤ 1 from at most 30 updates after the step, locked output high two windows later |
+| 600 → 400 MHz before a window is judged | lock kept at one period, or one loss of lock, step 1 and lock again at one period |
+| 16 readings of -4 in lock | one loss of lock (cause 1), step 1, lock again at one period |
+| 16 readings of -4 in step 4 before lock | one restart at step 1 (cause 1), no loss counted, lock at one period |
+| ck_upd at 50, 62.5, 75 MHz | no cal_fail, locked output high after two windows |
+| ck_upd at 0, 45, 80, 125 MHz | cal_fail set, locked output low after two windows |
+| ck_upd stopped 2 µs inside a window | no cal_fail or restart, locked output low while stopped and high a window after the return |
+| the corner's line scaled to 0.8 T at its longest code, 400 MHz | cal_fail, locked output low |
 
 The bench prints one line a case and then `failures` (failed cases) and `reset_unknown_outputs`
 (output bits X or Z with rst_n and presetn asserted and every input driven). It exits non-zero only

@@ -41,7 +41,7 @@ read 0 and ignore writes.
 | 0x0C | GAIN | kf | 7:0 | RO | 0x40 | K̂f in TDC steps per fine code, unsigned Q1.7 (0x40 = 0.5, the default until step 3 ends) |
 | 0x0C | GAIN | ncs | 14:8 | RO | 16 | N̂cs in fine codes (16, the default, until step 3 ends) |
 | 0x0C | GAIN | g | 16 | RW | 1 | tracking gain: 1 gives g = 1/8, 0 gives g = 1/4; it takes effect when step 3 next forms g/K̂f |
-| 0x10 | TDC | e | 3:0 | RO | 0 | last reading e = ones − 4, two's complement, −4 … +4 |
+| 0x10 | TDC | e | 3:0 | RO | 0 | the registered reading e = ones − 4 that the next update applies, two's complement, −4 … +4 |
 | 0x10 | TDC | q | 15:8 | RO | 0x0F | the tdc[7:0] bits of that reading |
 | 0x14 | LOCK_CFG | lock_run | 4:0 | RW | 16 | lock after this many updates in a row with \|e\| ≤ 1; 0 means 32 |
 | 0x14 | LOCK_CFG | loss_run | 12:8 | RW | 16 | restart after this many updates in a row with \|e\| = 4; 0 means 32 |
@@ -74,8 +74,9 @@ STATUS.cause takes the values below. A restart (causes 1 to 6) always enters ste
 
 ## 4 Timing across the clock domains
 
-STATUS (except cal_fail and clk_stopped), CODE, GAIN.kf, GAIN.ncs, TDC and the events counted in
-COUNTS come from the ck_upd domain as a copy that a handshake refreshes continuously. A read returns
+STATUS (except cal_fail and clk_stopped), CODE, GAIN.kf, GAIN.ncs and TDC come from the ck_upd
+domain as a copy that a handshake refreshes continuously, and the events counted in COUNTS cross
+as requests that act on their rising edge only, so rst_n alone never moves COUNTS. A read returns
 a state at most 6 pclk periods plus 3 ck_upd periods old. A write to GAIN.g or LOCK_CFG reaches the
 sequencer within 6 ck_upd periods plus 3 pclk periods, and a restart command acts within 4 ck_upd
 periods plus 2 pclk periods. While ck_upd is stopped the copies keep their last values, and a

@@ -12,7 +12,7 @@ modules below.
 |---|---|---|
 | picoskew_ctrl | both | top level |
 | picoskew_seq | ck_upd | steps 1 to 4, gain estimate, lock and loss of lock |
-| picoskew_track | ck_upd | tracking filter and the word register |
+| picoskew_track | ck_upd | reading register, tracking filter and the word register |
 | picoskew_clkwatch | both | Gray counter on ck_upd, windows and judgement on pclk |
 | picoskew_regs | pclk | APB registers, cal_fail, lock and loss counts |
 | picoskew_cdc_bus | both | bus crossing by a continuous two-phase handshake |
@@ -36,11 +36,14 @@ The ports of picoskew_ctrl are listed below.
 
 ## 2 Timing of a reading
 
-The TDC's output register loads at ckr edge 7 after ck_upd, and the logic reads it at the next
-ck_upd edge. A reading taken at update n belongs to the word set at update n − 1, and to no older
-word (doc/blocks.md, Retiming and read-out timing). The sequencer decides on the reading present at
-an edge and loads the resulting code into the word at that same edge, through picoskew_track's
-preset input.
+The TDC's output register loads at ckr edge 7 after ck_upd, and picoskew_track registers its
+reading (e = ones − 4) at the next ck_upd edge. A reading taken at update n belongs to the word set
+at update n − 1, and to no older word (doc/blocks.md, Retiming and read-out timing). The sequencer
+and the filter act on the registered reading at the edge after it was taken, so a word set at update
+n is answered at update n + 2: the loop has two updates of delay. The sequencer loads the code it
+decides into the word at that same edge, through picoskew_track's preset input. The path from tdc
+ends at the reading register, and the update path holds a multiply by g/K̂f, two saturating adds
+and the word's decode, with no divide.
 
 ## 3 Start-up sequence
 
@@ -57,13 +60,16 @@ as late. Below half a period the line reads late (the TDC sees the falling edge)
 only at the first late reading after an early one has been seen, at C = C*, and step 3 starts at
 C1 = C* − 1. When C = 7 is reached with no stop, step 3 starts at C1 = 7.
 
-### 3.3 Each code held for two updates [case 1]
+### 3.3 Codes held for three updates, probe codes for two [case 1]
 
-In steps 2 and 3 every new code is held for two updates, and only the second reading after it is
-used. The first reading is then at least one full update after the word reached reg1, whatever the
-load edge turns out to be at a corner or after a later change of the read-out, so the search never
-records C* one step too high. The model must use the same rule, and the flow must constrain the
-code and tdc paths as multicycle paths that end at those edges.
+In steps 2 and 3 a search or crossing code is held for three updates, and only the third
+registered reading after it is used. The first registered reading after a new code belongs to the
+word before it, and the second is the first that belongs to the code, so a search or crossing
+decision has one update to spare whatever the load edge turns out to be at a corner or after a
+later change of the read-out, and the search never records C* one step too high. A probe code is
+held for two updates and its second registered reading is used: a probe step moves the line by one
+fine code, less than a TDC step, and the 17 codes then cost 17 updates less of lock time. The model
+uses the same rules. Every path is timed at its real period.
 
 ### 3.4 Step 3: gain estimate [O2]
 
@@ -81,7 +87,8 @@ code and tdc paths as multicycle paths that end at those edges.
 4. Arithmetic. num and den of the slope are formed in 8 updates and divided in 10 (section 6).
    Where no pair fitted (lock at C = 0 with F1 < N_cs, the short end), N̂cs = 8/K̂f in 10 more
    updates, from the chain's designed ratio Δc/t_TDC = 2 and K̂f counted over four segments, and
-   STATUS.ncs_derived is set. The word is meanwhile held at the centre crossing.
+   STATUS.ncs_derived is set. Last, the same divider forms the filter's gain g/K̂f in 10 more
+   updates, with g as GAIN.g stands then. The word is meanwhile held at the centre crossing.
 5. Windows. K̂f must lie in 0.25 … 0.99 (cause 9; the upper limit keeps a code inside the zero
    bin) and N̂cs in 8 … 40 (cause 10, below the 48 at which the hand-over thresholds F < 8 and
    F > 55 would meet). A crossing not found within 24 readings is cause 11.
@@ -91,9 +98,9 @@ STATUS.cal_fail restarts it (cause 6).
 
 ### 3.5 Step 4: tracking and lock [O5]
 
-picoskew_track is preset to the centre crossing and then tracks on every update with K̂f, N̂cs and
-g (GAIN.g) as the sequencer and the registers drive them, handing over between coarse codes at
-F < 8 and F > 55. The sequencer locks after 16 updates in a row with |e| ≤ 1 (LOCK_CFG.lock_run),
+picoskew_track is preset to the centre crossing and then tracks on every update with g/K̂f and
+N̂cs from step 3, handing over between coarse codes at F < 8 and F > 55. A zero reading changes
+nothing, so it never hands over. A write to GAIN.g takes effect when step 3 next forms g/K̂f. The sequencer locks after 16 updates in a row with |e| ≤ 1 (LOCK_CFG.lock_run),
 and restarts at step 1 after 16 updates in a row with |e| = 4 (LOCK_CFG.loss_run, cause 1). Such a
 restart after lock is counted in COUNTS.losses; every lock is counted in COUNTS.locks.
 
@@ -106,11 +113,13 @@ while ck_upd is stopped is carried out on the first edges after it returns.
 
 ### 3.7 Lock time
 
-Step 1 takes 4 updates, the probe 34, the arithmetic 20 (31 with a derived N̂cs) and the lock run 16;
-the search and the two crossings take the rest. Against the testbench's line model, lock is reached
-88 to 104 updates after rst_n across 400 to 600 MHz at six line corners (one of them with uneven TDC
-steps), and in 121 updates where both sides of the second crossing are tried. At 400 MHz (ck_upd at
-50 MHz) 104 updates are 2.1 µs.
+Step 1 takes 4 updates, the probe 34, the arithmetic 31 (42 with a derived N̂cs) and the lock run
+16; the search and the two crossings take the rest, three updates a code. Against the line model of
+tests/logic/tb_ctrl.sv, lock is reached 105 to 129 updates after rst_n across 400 to 600 MHz at six
+line corners (one of them with uneven TDC steps), in 144 updates with no stop up to C = 7 and in
+149 where both sides of the second crossing are tried (make rtl-test). At 400 MHz (ck_upd at
+50 MHz) 129 updates are 2.58 µs. The model bench gives each corner's figure from its block runs
+(picoskew loop model, section 3).
 
 ## 4 Clock watch [L3]
 
@@ -160,7 +169,9 @@ as long as both clocks run, so a reset of one side alone is mended by the next t
 
 Restart requests cross by a four-phase handshake with their cause (picoskew_cdc_req), acted on at
 the rising edge of the request only, so that a reset of either side alone never orders a restart.
-Lock and loss events cross as toggles inside the status copy; they are at least 16 updates apart.
+Lock and loss events cross the same way, one request synchroniser each, into the COUNTS counters, so
+rst_n alone (presetn high) never moves COUNTS. Two events of one kind less than a handshake apart
+would merge into one; locks are more than 60 updates apart.
 
 ## 6 Fixed-point formats
 
@@ -175,6 +186,9 @@ The formats of the gain estimate and the filter's inputs are listed below.
 | num = nΣde − ΣdΣe, den = nΣd² − (Σd)² | 24-bit two's complement | 0 < num, den < 2^15 when valid |
 | K̂f = round(128·num/den) | restoring division, one bit an update, 10 quotient bits | overflow reads as 255 |
 | derived N̂cs = round(1024/K̂f) | same divider | |
+| g/K̂f = round(2^(15−gain_sh)/K̂f code) (gain_kf) | same divider, unsigned Q2.8 | 32 … 256 inside the K̂f window |
+| acc | unsigned 6.4, F + n/16 | 0 … 63 + 15/16, saturating |
+| filter step | round(\|e\|·gain_kf/16) acc LSBs, halves up, against the sign of e | at most 16 codes |
 
 ## 7 Not built
 
