@@ -12,7 +12,7 @@
 //     Kf = (n*Sde - Sd*Se) / (n*Sdd - Sd*Sd)      TDC steps per fine code
 //   For 17 points 0 < num, den < 2^15. num and den take eight updates of shift and add in the
 //   divider's own registers; the restoring divider, one quotient bit an update, then gives
-//   kf = round(128*num/den) in Q1.7 (the format of picoskew_track's preset_kf).
+//   kf = round(128*num/den) in Q1.7 (the format of GAIN.kf).
 //   The same divider gives the derived coarse step Ncs = round(1024/kf), that is Ncs = 8/Kf: a
 //   coarse step is 2 t_TDC by design and Kf is counted over the four segments. Last, it gives the
 //   filter's gain gain_kf = round(2^(15 - gain_sh)/kf), g/Kf in Q2.8, so the update path

@@ -103,9 +103,10 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 | t_TDC (ps) | ≈ Δc/2 | 40.8 | 57.4 | 30.0 | loop (block run) |
 | K = 4·Δf/t_TDC | 0.4–0.6 | 0.44 | 0.49 | **0.39** | loop (block run) |
 | fine step, whole line (TDC steps) | ≤ 1 | 0.45 | 0.55 | 0.40 | model |
-| lock time from reset, 400 MHz (µs) | ≤ 3 | 1.90 | 1.78 | 2.08 | model |
-| bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 3.50 | 3.59 | 3.39 | model |
-| logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 (343 cases against the model at tt, ss and ff) | | | logic |
+| lock time from reset, 400 MHz (µs) | ≤ 3 (budget ≤ 2.7) | 2.32 | 2.14 | 2.58 | model |
+| bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 1.91 | 1.96 | 1.85 | model |
+| clk90 step at a hand-over, worst over 400 to 600 MHz (ps) | ≤ 10 | **21.0** | **39.7** | **17.9** | model |
+| logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 (121 cases) | 0 (120 cases) | 0 (121 cases) | logic |
 | div8: count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div8 |
 | div8 settle (ps) | ≤ 0.6 T at 600 MHz (1,000 ps) | 557 | 777 | 408 | div8 |
 | rx delay rise / fall at 500 MHz (ps) | | 183.5 / 184.0 | 258.6 / 249.1 | 136.1 / 137.6 | rx |
@@ -115,6 +116,10 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 | clk0/clk90 slew 10–90 % (ps) | | 76.9 | 113.6 | 52.3 | taper |
 | devices in dll_core | ≈ 2,700 | 3,468 MOS (648 of them in the copy latches), 137 cap_cmim, 1 rppd | | | counted from the netlists |
 
+The fine step, lock time, bandwidth, hand-over step and logic rows are from `signoff sim` runs of
+the model and logic benches at each corner with the loop of two updates of delay (schematic block
+runs), not from CI's run. The hand-over step misses its 10 ps because the coarse steps are uneven
+and the sequencer hands over every step with one N̂cs (doc/failures.md 39, signoff/pending).
 The segment's coarse steps at tt are 90.6, 83.5, 73.3, 76.9, 76.5, 77.1 and 77.5 ps (seg bench,
 tt, design run): the first two are long, so a hand-over between C = 0 and 1 lands about 3 fine
 codes off (doc/failures.md 34). The retime bench (design runs at tt, ss and ff, on the cells with the copy latches) finds en1 a
@@ -142,8 +147,8 @@ that everything that failed is listed in signoff/pending with its reason.
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
 The sign-off runs the benches that its rows read (seg, line, model, logic and loop); retime, tdc,
 div8, rx and taper are design benches, run with `signoff sim`, whose figures are quoted here and in
-doc/design_review.rst with their runs. `make logic-params` remakes the logic bench's corner files from
-the model bench's block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
+doc/design_review.rst with their runs. `make logic` runs the logic bench at tt, ss and ff, each run
+against the model of its own block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
 every retiming flop and copy latch at 1 and then at 0 with the logic held in reset [O1]: the reset
 word reached all four registers and n1…n4 toggled every cycle in every run (design run, schematic).
 `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
@@ -157,7 +162,7 @@ the named cells, and such figures are printed as behav_… and sign nothing.
 |---|---|
 | cells/ | leaf cells (xschem .sch) and the SPICE levels above them (segment, tdc, dll_core) |
 | rtl/ | the logic in SystemVerilog: picoskew_ctrl (top), the sequencer, the tracking filter, the clock watch, the APB registers and their clock-domain crossings |
-| model/ | the sampled loop model (numpy, scipy) and model/params/, the logic bench's line and TDC of each corner (written by `make logic-params`) |
+| model/ | the sampled loop model (numpy, scipy) |
 | benches/ | the seg, line and retime benches and the block decks; benches/loop/ the loop bench (block runs, the fitted line model, the settling run, the transistor starts, the Icarus replay); benches/model/ the model bench; benches/logic/ the logic bench (cocotb); benches/behav/ behavioural models for design runs, never in a signed figure |
 | tests/ | pytest tests of the measurements, the model and the logic bench; tests/logic/ the logic's Icarus benches (make rtl-test); tests/cases/ inputs the project wrote |
 | signoff/ | the configuration, the locked limits (an equal copy), signoff/pending |

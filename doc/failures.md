@@ -248,3 +248,12 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    probe's points end at the first saturated reading after a kept one (picoskew_seq, and the model
    with it); K̂f is then within 11 % there. tb_ctrl holds the case with a line model whose output is
    high 400 ps longer than half a period.
+39. **A hand-over moves clk90 by 18 to 40 ps** (model bench, handover_step_ps, block runs of the
+   schematic at tt, ss and ff: 21.0, 39.7 and 17.9 ps against 10 ps). The sequencer takes one N̂cs
+   from one pair of crossings and hands over every coarse step with it, but the coarse steps are
+   uneven (tt, F = 0: 92.2, 84.0, 73.3, 76.7, 76.9, 77.0 and 76.9 ps, so N_cs runs from 16.1 to
+   20.3 fine codes), and each crossing is found anywhere in a zero bin about two fine codes wide.
+   The worst case, ss at 526 MHz, measured N̂cs = 20 across the first coarse step (18.0 codes
+   there, the rest from the zero bin) and handed over with it at C = 3 → 2, whose step is 14.4
+   codes: 40 ps. Fix: not made here; even coarse steps (failure 34) are the circuit's part, and
+   the row stays in signoff/pending.

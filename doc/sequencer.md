@@ -179,7 +179,7 @@ The formats of the gain estimate and the filter's inputs are listed below.
 
 | quantity | format | range |
 |---|---|---|
-| K̂f (GAIN.kf, preset_kf) | unsigned Q1.7 | 0.25 … 0.99 accepted |
+| K̂f (GAIN.kf) | unsigned Q1.7 | 0.25 … 0.99 accepted |
 | N̂cs (GAIN.ncs, preset_ncs) | unsigned integer, fine codes | 8 … 40 accepted |
 | probe offset d = F − s | unsigned, 5 bits | 0 … 16 |
 | n, Σd, Σd², Σe, Σd·e | 5, 8, 11 bits unsigned; 7, 11 bits signed | 17 points at most |
