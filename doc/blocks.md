@@ -85,4 +85,5 @@ its falling output edge to its rising one: reg(k) sees reg(k−1)'s old word at 
 the new one a period later, for any D below T/2 less the latch's delay. The word walks down the
 line one segment a period, so reg1 loads three edges earlier than the last copy, and the enable
 decodes (c = 3). The reading that the logic takes at an update belongs to the word it set at the
-update before: one update of loop delay, and never a reading of an older word.
+update before, and never to an older word; the logic registers it and applies it at the next update
+(two updates of loop delay).
