@@ -103,5 +103,5 @@ ck_upd edges only, once in eight ckr edges: reg1 loads 1.5 T after edge 0 and re
 after edge 4 (at most 4.5 T + 3D after edge 0, under 6 T for D below T/2), so the word is still at
 least 2 T from its next change at edge 8. reg1's setup leaves the logic 1.5 T after ckr's edge 0,
 less div8's delay to ck_upd and the flop's setup, for its word output. The reading that the logic
-takes at an update belongs to the word it set at the update before: one update of loop delay in the
-line, and never a reading of an older word.
+takes at an update belongs to the word it set at the update before: and never to an older word; the logic registers
+it and applies it at the next update (two updates of loop delay).
