@@ -91,6 +91,12 @@ loop-o1: build
 	@mkdir -p build/loop
 	signoff sim benches/loop/o1.toml loop --corner tt,ss,ff --at fclk_mhz=600 --out build/loop/o1 2>&1 | tee build/loop/o1.log
 
+.PHONY: loop-reltol
+# the start in lock at the loop decks' reltol and at 1e-4 from one word, tt, 600 MHz
+loop-reltol: build
+	@mkdir -p build/loop
+	signoff sim benches/loop/reltol.toml loop --corner tt --at fclk_mhz=600 --out build/loop/reltol_tt600 2>&1 | tee build/loop/reltol_tt600.log
+
 .PHONY: loop-full
 # the whole core on transistors from 6 fine codes off lock, 24 updates, tt at 400 and 600 MHz
 # (about an hour a run on one thread; the two run side by side)

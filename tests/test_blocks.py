@@ -385,3 +385,65 @@ def test_zero_bin_needs_both_edges():
         blocks.zero_bin([], [])
     with pytest.raises(blocks.BlockError):
         blocks.zero_bin([0.0, float("nan"), 1e-12], [3, 4, 5])
+
+
+# ---- the chain run at the codes around lock
+
+def test_chain_codes_span_and_range_ends():
+    assert blocks.chain_codes(3, 30) == [(3, f) for f in range(26, 35)]
+    assert blocks.chain_codes(0, 2)[0] == (0, 0) and blocks.chain_codes(7, 62)[-1] == (7, 63)
+
+
+def chain_file(tmp_path, codes, period, rise_of, fall_of, lag=300e-12, step=2e-12):
+    """wrdata of n0..n4: n0 rises at each period's start plus lag; every segment of the edge that
+    enters under code i delays its rising edge by rise_of(i) and its falling edge by fall_of(i)."""
+    periods = blocks.CHAIN_WARMUP + len(codes) + 2
+    t = np.arange(0, blocks.TDC_T0 + (periods + 1) * period, step)
+    nodes = np.zeros((5, t.size))
+    for n in range(periods):
+        i = min(max(n - blocks.CHAIN_WARMUP - 1, 0), len(codes) - 1)
+        r0 = blocks.TDC_T0 + n * period + lag
+        for k in range(5):
+            r, f = r0 + k * rise_of(i), r0 + period / 2 + k * fall_of(i)
+            nodes[k] += np.clip((t - r) / 30e-12 + 0.5, 0, 1) - np.clip((t - f) / 30e-12 + 0.5, 0, 1)
+    path = tmp_path / "chain.txt"
+    np.savetxt(path, np.column_stack([c for k in range(5) for c in (t, 1.2 * nodes[k])]))
+    return path
+
+
+def test_chain_measure_known_answer(tmp_path):
+    period = 2e-9
+    codes = blocks.chain_codes(3, 30, 2)
+    rise = lambda i: period / 4 + (i - 2) * 3e-12                   # noqa: E731
+    fall = lambda i: period / 4 + (i - 2) * 3e-12 + 5e-12           # noqa: E731
+    out = blocks.chain_measure(chain_file(tmp_path, codes, period, rise, fall), 1.2, codes, period)
+    for i, code in enumerate(codes):
+        assert out[code]["diff_ps"] == pytest.approx((i - 2) * 12.0, abs=0.3)
+        assert out[code]["diff_fall_ps"] == pytest.approx((i - 2) * 12.0 + 20.0, abs=0.3)
+        assert out[code]["seg_ps"] == pytest.approx([rise(i) * 1e12] * 4, abs=0.3)
+
+
+def test_chain_measure_missing_edge_fails(tmp_path):
+    period = 2e-9
+    codes = blocks.chain_codes(3, 30, 1)
+    path = chain_file(tmp_path, codes, period, lambda i: period / 4, lambda i: period / 4)
+    data = np.loadtxt(path)
+    data[:, 9] = 0.0                                               # n4 never rises
+    np.savetxt(path, data)
+    with pytest.raises(blocks.BlockError):
+        blocks.chain_measure(path, 1.2, codes, period)
+
+
+def test_nearest_zero_picks_the_code_nearest_the_centre_both_ways():
+    chain = {(3, f): {"diff_ps": 18.0 * (f - 30)} for f in range(26, 35)}
+    assert blocks.nearest_zero(chain, 6.0) == (3, 30)
+    assert blocks.nearest_zero(chain, 12.0) == (3, 31)
+    assert blocks.nearest_zero(chain, -30.0) == (3, 28)
+    assert blocks.nearest_zero(chain, 9.0) == (3, 30)              # a tie takes the lower code
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_zero({}, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_zero({(3, 30): {"diff_ps": float("nan")}}, 0.0)
+    backwards = {(3, f): {"diff_ps": -18.0 * (f - 30)} for f in range(26, 35)}
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_zero(backwards, 0.0)

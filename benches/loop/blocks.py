@@ -398,6 +398,101 @@ def tdc_step(folder, vdd, sweep=True):
     return out
 
 
+# ---- four chained segments at the codes around lock
+CHAIN_SPAN = 4        # fine codes each side of the fitted lock code
+CHAIN_WARMUP = 3      # periods at the first code before the first measured edge
+RX_ESTIMATE = 200e-12  # rx's delay, about (rx bench): only places the word's moves
+
+
+def chain_codes(c, f, span=CHAIN_SPAN):
+    """Codes of the chain run: F from f - span to f + span at coarse code c, inside 0 ... 63."""
+    return [(c, g) for g in range(max(0, f - span), min(NF - 1, f + span) + 1)]
+
+
+def chain_deck(folder, codes, period, n0_lag):
+    """rx, drv0 and four segments as dll_core chains them, every node loaded as there. Each
+    register takes the word from one bus, so a new code holds in all four from the next edge on;
+    the bus moves 5T/8 after n0 rises, an eighth of a period clear of reg4's load (n4 falling, T/2
+    after n0 near lock) and reg1's (n1 falling, 3T/4)."""
+    schedule = [codes[0]] * CHAIN_WARMUP + list(codes)
+    stop = TDC_T0 + (len(schedule) + 2) * period
+    times = [TDC_T0 + n * period + n0_lag + 5 * period / 8 for n in range(len(schedule))]
+    words = [word_bits(c, f) for c, f in schedule]
+    bus = " ".join(f"d{b}" for b in range(20))
+    lines = header_lines("* picoskew chain block run: rx, drv0 and four segments with dll_core's node loads")
+    lines += [
+        f".param tper={period} stop={stop}",
+        "* pad clock as in the loop bench, falling first so n0 rises at each period's start",
+        f"vck cks 0 pulse({{vdd}} 0 {TDC_T0} 80p 80p {{tper/2-80p}} {{tper}})",
+        "rck cks ck_in 50",
+        "cpad ck_in 0 250f",
+        "xrx ck_in rxo vdd 0 rx",
+        "xdrv0 rxo n0 ck0 vdd 0 drv",
+        "cw_ck0 ck0 0 5f",
+    ]
+    for k in range(1, 5):
+        copies = " ".join(f"q{k}_{b}" for b in range(20))
+        lines.append(f"xseg{k} n{k - 1} n{k} {bus} {copies} vdd vdd 0 segment")
+    taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
+    lines += node_loads("n4", taps)
+    lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
+    for b in range(20):
+        lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
+        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += [".option method=trap klu", f".tran 10p {stop} 0 50p"]
+    lines += [".control", "set num_threads=1", "run",
+              f"wrdata {folder / 'chain.txt'} v(n0) v(n1) v(n2) v(n3) v(n4)", ".endc", ".end"]
+    path = folder / "chain.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def chain_measure(path, vdd, codes, period):
+    """Per code: n4 - n0 as the TDC sees it (n4's edge against the next n0 edge), rising and
+    falling, and each segment's rising delay, from the first edge that enters under the code."""
+    names = [f"n{k}" for k in range(5)]
+    cols = measure.read_wrdata(path, names)
+    half = vdd / 2
+    rises = {n: measure.crossings(*cols[n], half, True) for n in names}
+    falls = {n: measure.crossings(*cols[n], half, False) for n in names}
+    out = {}
+    for index, code in enumerate(codes):
+        n = CHAIN_WARMUP + index + 1
+        start = TDC_T0 + n * period
+        r = [edge_in(rises["n0"], start, start + period, f"n0 rising, chain code {code}")]
+        f = [first_after(falls["n0"], r[0], period, f"n0 falling, chain code {code}")]
+        for k in range(1, 5):
+            r.append(first_after(rises[f"n{k}"], r[-1], period / 2, f"n{k} rising, chain code {code}"))
+            f.append(first_after(falls[f"n{k}"], f[-1], period / 2, f"n{k} falling, chain code {code}"))
+        r_next = first_after(rises["n0"], r[0] + period / 2, period, "next n0 rising")
+        f_next = first_after(falls["n0"], f[0] + period / 2, period, "next n0 falling")
+        out[code] = {"diff_ps": (r[4] - r_next) * 1e12, "diff_fall_ps": (f[4] - f_next) * 1e12,
+                     "seg_ps": [(r[k] - r[k - 1]) * 1e12 for k in range(1, 5)]}
+    return out
+
+
+def chain_run(folder, vdd, period, codes, n0_lag):
+    """One run of the four chained segments over codes; n0_lag places the word's moves."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = chain_deck(folder, codes, period, n0_lag)
+    seconds = run_ngspice(folder, deck)
+    return {"codes": chain_measure(folder / "chain.txt", vdd, codes, period), "core_s": seconds}
+
+
+def nearest_zero(chain, zero_ps):
+    """The chain's code whose n4 - n0 lies nearest the TDC's zero-bin centre; the lower code on a tie."""
+    if not chain:
+        raise BlockError("the chain run measured no code")
+    for code, row in chain.items():
+        if not math.isfinite(row["diff_ps"]):
+            raise BlockError(f"chain code {code}: n4 - n0 is not finite")
+    diffs = [row["diff_ps"] for _, row in sorted(chain.items())]
+    if np.any(np.diff(diffs) <= 0):
+        raise BlockError(f"the chain's n4 - n0 does not grow with the code: {diffs}")
+    return min(sorted(chain), key=lambda code: abs(chain[code]["diff_ps"] - zero_ps))
+
+
 # ================================================================================================
 # Table and fit (no simulation)
 # ================================================================================================

@@ -10,6 +10,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -23,18 +24,23 @@ import measure  # noqa: E402
 import replay   # noqa: E402
 
 GAIN_SH = 2              # g = 1/4
-SETTLE_UPDATES = 24      # settling run: preset edge, settling, then 16 to judge lock
-SETTLE_OFFSET = 6        # settling start, fine codes from the fitted lock code
+OFF_GAIN_SH = 2          # off-lock start: g = 1/4, so each saturated reading moves the word by over two codes
+LOOP_DELAY = 0           # updates from a reading's edge to the edge that sets its word
+SETTLE_OFFSET = 5        # settling start, fine codes from the fitted lock code (4 at least)
 LOCK_UPDATES = 16
-START_CYCLES = 24        # each transistor start: two readings and the loads after them
+HOLD_UPDATES = 2         # the start in lock's window: its last whole update periods
+HOLD_CYCLES = 32         # start in lock
+OFF_CYCLES = 24          # off-lock start, which also hands over
 O1_CYCLES = 20           # [O1] starts: the reset word loads within eight cycles and walks to reg4 in three
 O1_SETTLED = 13          # periods after which n1 to n4 must toggle every cycle
-SWEEP_FCLK_MHZ = 600     # the TDC's zero-bin sweep is the same block run at either clock: made at 600 MHz only
 O1_PRESET = {"kf_code": 64, "ncs": 16}   # [O1] the filter's gains, which do not act while reset is held
-OFF_LOCK_TDC = 4.0       # off-lock start, in TDC steps of line error
-HANDOVER_TDC = 2.0       # hand-over start: the line early by this many TDC steps at F = 56
+OFF_LOCK_TDC = 3.5       # off-lock start: the line early (late) by at least this many TDC steps at F = 56 (7)
+MOVE_CODES = 2           # the off-lock start's corrections must move the joint code by more than this
 STEPS_TRANSISTOR = 100  # trap, at most this many points a cycle: edge times in the starts
 STEPS_SETTLE = 50       # the settling run judges only the readings
+# the loop decks' solver options; the starts' figures were compared with reltol 1e-4 (doc/loop_reltol.md)
+RELTOL = 2e-3
+SOLVER = "method=trap klu reltol={reltol:g} chgtol=1e-15 abstol=1e-10"
 RESET_RELEASE = 0.3e-9     # before the supply reaches vdd/2, so no ck_upd edge can fall on it
 CLOCK_START = 2e-9
 
@@ -132,7 +138,7 @@ def bits_sum(prefix, count, half):
     return " + ".join(f"{1 << k}*(v({prefix}{k}) gt {half})" for k in range(count))
 
 
-def control_lines(folder, period, stop, half, vectors, steps=100):
+def control_lines(folder, period, stop, half, vectors, steps=100, reltol=RELTOL):
     """Transient and the columns written: bit groups as numbers, so the file stays small."""
     step = period / steps
     lets = [f"let {name} = {expr}" for name, expr in vectors.items() if expr]
@@ -140,8 +146,8 @@ def control_lines(folder, period, stop, half, vectors, steps=100):
     save = " ".join(name if vectors[name] else f"v({name})" for name in names)
     return [
         # reltol 2e-3 with xtrtol 7 (.spiceinit): three times faster than reltol 1e-3 alone on the
-        # first loop; the effect on edge times is judged by the hold start's DJ (a noiseless run)
-        ".option method=trap klu reltol=2e-3 chgtol=1e-15 abstol=1e-10",
+        # first loop; the start in lock's figures are compared at reltol 1e-4 by --reltol-compare
+        f".option {SOLVER.format(reltol=reltol)}",
         f".tran {step:.4g} {stop:.6g} uic",
         ".control",
         "set num_threads=1",
@@ -154,7 +160,7 @@ def control_lines(folder, period, stop, half, vectors, steps=100):
     ], names + ["vdds", "isup"]
 
 
-def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=None, reset_held=False):
+def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=None, reset_held=False, reltol=RELTOL):
     """The whole core with the logic; a behavioural core (design runs) starts from power-up, unset."""
     half = vdd / 2
     tdc = " ".join(f"tdc{k}" for k in range(8))
@@ -178,7 +184,7 @@ def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=Non
         "word": bits_sum("w", 20, half),
         **{f"reg{j + 1}": bits_sum(f"xdut.q{p}", 20, half) for j, p in enumerate("abcd")},
     }
-    control, names = control_lines(folder, period, stop, half, vectors, STEPS_TRANSISTOR)
+    control, names = control_lines(folder, period, stop, half, vectors, STEPS_TRANSISTOR, reltol)
     lines += control
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -351,12 +357,23 @@ def replay_check(folder, preset, tdc, words):
     return len(differ)
 
 
+def settle_updates(offset, fit, gain_sh):
+    """Updates of the settling run, by count: the preset edge, the updates that close `offset` fine
+    codes at the smallest step a reading of 2 makes (2·g/K̂f) down to 1.5 t_TDC from lock, the loop
+    delay, two for the overshoot, then LOCK_UPDATES to judge lock."""
+    kf = fit["kf_code"] / 128
+    step = 2 * 2.0 ** -gain_sh / kf
+    left = max(0.0, offset - 1.5 / fit["k"])
+    return 1 + math.ceil(left / step) + LOOP_DELAY + 2 + LOCK_UPDATES
+
+
 def settle(folder, fit, preset, period, vdd, line, edge):
     folder.mkdir(exist_ok=True)
     line_table_vh(folder, line["full"], line["drv"], word_of(preset["c"], preset["f"]), edge, period)
     vvp = compile_logic(folder, "settle_cosim", preset, [HERE / "line_model.v", HERE / "settle_cosim.v"])
     core = settle_core(folder)
-    deck, names = settle_deck(folder, period, vdd, vvp, core, edge, SETTLE_UPDATES)
+    updates = settle_updates(SETTLE_OFFSET, fit, preset["gain_sh"])
+    deck, names = settle_deck(folder, period, vdd, vvp, core, edge, updates)
     reversals = finish_run(folder, start_run(folder, deck))
     cols, edges, tdc, words = readings(folder, names, period, vdd)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
@@ -368,36 +385,32 @@ def settle(folder, fit, preset, period, vdd, line, edge):
     for k, (reading, w) in enumerate(zip(e, words)):
         c, f = code_of(w)
         print(f"# settle update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")
-    return {"locked": locked, "word": words[-1], "reversals": reversals, "replay_differ": differ,
+    return {"locked": locked, "word": words[-1], "reversals": reversals, "replay_differ": differ, "updates": len(e),
             "start_offset": abs(joints[-1] - measure.joint_code(word_of(preset["c"], preset["f"]), preset["ncs"]))}
 
 
-def choose_starts(fit, full, settled_word, period, t_tdc):
-    """The three transistor starts: in lock, off lock, and at a hand-over. The hand-over start is
-    F = 56 with the line early by nearest HANDOVER_TDC steps, or, where no coarse code leaves the
-    line early at F = 56 (lock near C = 0), F = 7 with the line late, which must hand down."""
-    c0, f0 = code_of(settled_word)
-    codes = max(3, math.ceil(OFF_LOCK_TDC * t_tdc / (4 * fit["delta_f_ps"] * 1e-12)))
-    f_off = f0 + codes if f0 + codes <= 63 else f0 - codes
-    starts = {"hold": (c0, f0), "off": (c0, f_off)}
-    error = {(c, f): (4 * full["rise"][c][f] * 1e-12 - period) / t_tdc for c in range(8) for f in (7, 56)}
-    up = [(c, 56) for c in range(7) if error[(c, 56)] <= -0.5]
-    down = [(c, 7) for c in range(1, 8) if error[(c, 7)] >= 0.5]
+def off_start(fit, full, period, t_tdc, zero):
+    """The off-lock start, which also hands over: F = 56 at the coarse code that leaves the line
+    early by OFF_LOCK_TDC steps or more (nearest that), or, where none does (lock near C = 0),
+    F = 7 with the line late by as much, which must hand down. Errors are counted from the zero-bin
+    centre on the fitted table."""
+    error = {(c, f): (4 * full["rise"][c][f] * 1e-12 - period - zero) / t_tdc for c in range(8) for f in (7, 56)}
+    up = [(c, 56) for c in range(7) if error[(c, 56)] <= -OFF_LOCK_TDC]
+    down = [(c, 7) for c in range(1, 8) if error[(c, 7)] >= OFF_LOCK_TDC]
     if up:
-        start = min(up, key=lambda cf: abs(error[cf] + HANDOVER_TDC))
+        start = max(up, key=lambda cf: error[cf])
     elif down:
-        start = min(down, key=lambda cf: abs(error[cf] - HANDOVER_TDC))
+        start = min(down, key=lambda cf: error[cf])
     else:
-        raise measure.MeasureError("no coarse code leaves the line early at F = 56 or late at F = 7")
-    starts["handover"] = start
-    return starts, {"off_codes": f_off - f0, "handover_error_tdc": error[start], "handover_direction": 1 if start[1] == 56 else -1}
+        raise measure.MeasureError(f"no coarse code leaves the line {OFF_LOCK_TDC} steps early at F = 56 or late at F = 7")
+    return start, error[start], 1 if start[1] == 56 else -1
 
 
-def transistor_start(folder, name, preset, start, period, vdd):
+def transistor_start(folder, name, preset, start, period, vdd, cycles, reltol=RELTOL):
     folder.mkdir(exist_ok=True)
     p = dict(preset, c=start[0], f=start[1])
     vvp = compile_logic(folder, "track_cosim", p)
-    deck, names = transistor_deck(folder, name, period, vdd, vvp, word_of(*start), START_CYCLES)
+    deck, names = transistor_deck(folder, name, period, vdd, vvp, word_of(*start), cycles, reltol=reltol)
     return p, names, start_run(folder, deck)
 
 
@@ -444,24 +457,24 @@ def judge_o1(folder, name, p, names, process, period, vdd):
             f"{name}_cosim_reversals": reversals}
 
 
-def judge_start(folder, name, p, names, process, period, vdd, t_tdc, handover=0):
+def judge_start(folder, name, p, names, process, period, vdd, t_tdc, zero, handover=0):
+    """Count, sign, registers, runts and replay of one transistor start."""
     reversals = finish_run(folder, process)
     cols, edges, tdc, words = readings(folder, names, period, vdd)
     half = vdd / 2
-    n = {k: measure.crossings(*cols[f"xdut.n{k}"], half, True) for k in range(5)}
     ckr = measure.crossings(*cols["xdut.ckr"], half, True)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
-    # readings 1 and 2 belong to the start word and to the first corrected word
-    count = measure.count_check(e[1:], edges[1:], ckr, n[0], n[4], period, t_tdc)
+    # reading 0 falls on the preset edge; from reading 1 on, each compared with its n4 - n0
+    count = measure.count_check(e[1:], edges[1:], ckr, cols["xdut.n0"], cols["xdut.n4"], half, period, t_tdc, zero)
     words_in = []
     for k, edge in enumerate(edges):
         at = edge + 6.5 * period
         if at > cols["reg1"][0][-1]:
             break
         words_in.append([int(measure.code_samples(*cols[f"reg{j}"], np.array([at]), 20)[0]) for j in range(1, 5)])
-    sign = measure.sign_check(e, words, words_in, p["ncs"], handover)
-    if len(count) < 2 or sign["checked"] < 2:
-        raise measure.MeasureError(f"{name}: {len(count)} readings and {sign['checked']} loads in the run; two of each are needed")
+    sign = measure.sign_check(e, words, words_in, p["ncs"], handover, LOOP_DELAY)
+    if len(count) < 2 or sign["checked"] < 1:
+        raise measure.MeasureError(f"{name}: {len(count)} readings and {sign['checked']} loads in the run; two and one are needed")
     # runts from the third cycle on: the line's first edges pass its power-up state
     window = (CLOCK_START + 3 * period, cols["clk90"][0][-1])
     runts = sum(measure.runts(measure.crossings(*cols[col], half, True), measure.crossings(*cols[col], half, False),
@@ -472,40 +485,50 @@ def judge_start(folder, name, p, names, process, period, vdd, t_tdc, handover=0)
                f"{name}_runts": runts, f"{name}_cosim_reversals": reversals, f"{name}_replay_differ": differ}
     for c in count:
         print(f"# {name} reading at {c['t'] * 1e9:8.2f} ns: e = {c['e']:+d}, n4 - n0 = {c['diff'] * 1e12:+8.1f} ps"
-              f" ({c['diff'] / t_tdc:+.2f} t_TDC) {'ok' if c['ok'] else 'WRONG COUNT'}")
+              f" ({(c['diff'] - zero) / t_tdc:+.2f} t_TDC from the zero-bin centre, count {c['expected']:+d})"
+              f" {'ok' if c['ok'] else 'WRONG COUNT'}")
     for line in sign["log"]:
         print(f"# {name} {line}")
-    if handover:
-        figures[f"{name}_loads_to_next_coarse"] = sign["coarse_loads"]
     passed = (figures[f"{name}_count_errors"] == 0 and sign["errors"] == 0
-              and sign["register_errors"] == 0 and runts == 0 and differ == 0
-              and (not handover or sign["coarse_loads"] == 1))
-    return passed, figures, cols, edges
+              and sign["register_errors"] == 0 and runts == 0 and differ == 0)
+    return passed, figures, {"cols": cols, "edges": edges, "e": e, "words": words, "sign": sign, "count": count}
 
 
-def hold_figures(cols, period, vdd, edges):
+def judge_off(name, run, period, vdd, direction, p):
+    """The off-lock start: its readings before the first load saturated, the word moved the right
+    way by more than MOVE_CODES fine codes, the hand-over in the first correction's one load, and
+    the clk90 glitch at that load."""
+    e, words, sign, cols, edges = run["e"], run["words"], run["sign"], run["cols"], run["edges"]
+    first = 1 + LOOP_DELAY
+    if len(words) <= first or len(e) <= first:
+        raise measure.MeasureError(f"{name}: no update that sets the first correction's word")
+    # the readings taken at the start word, before the first correction can reach the line
+    stale = [int(x) for x in e[1:first + 1]]
+    saturated = all(x == -4 * direction for x in stale)
+    checked = sign["checked"]
+    move = direction * (measure.joint_code(words[checked], p["ncs"]) - measure.joint_code(words[0], p["ncs"]))
+    one_load = sign["coarse_loads"] == first
     half = vdd / 2
-    window = (edges[1], cols["clk0"][0][-1])
-    r0, r9 = measure.crossings(*cols["clk0"], half, True), measure.crossings(*cols["clk90"], half, True)
-    f0, f9 = measure.crossings(*cols["clk0"], half, False), measure.crossings(*cols["clk90"], half, False)
-    rise = measure.phase_figures(r0, r9, period, window)
-    fall = measure.phase_figures(f0, f9, period, window)
-    figures = {
-        "static_error_ps": rise["error"] * 1e12,
-        "static_error_fall_ps": fall["error"] * 1e12,
-        "dj_pp_ps": rise["pp"] * 1e12,
-        "power_mw": measure.mean_power(cols["isup"][0], cols["vdds"][1], cols["isup"][1], window) * 1e3,
-    }
-    nodes = [measure.crossings(*cols[f"xdut.n{k}"], half, True) for k in range(5)]
-    for k in range(1, 5):
-        d = measure.pair_delays(nodes[k - 1], nodes[k][(nodes[k] >= window[0]) & (nodes[k] <= window[1])], period)
-        if d.size < 8:
-            raise measure.MeasureError(f"segment {k}: only {d.size} edges in the window")
-        figures[f"hold_seg{k}_ps"] = float(d.mean()) * 1e12
-    figures["hold_seg1_less_quarter_line_ps"] = figures["hold_seg1_ps"] - sum(figures[f"hold_seg{k}_ps"] for k in range(1, 5)) / 4
-    high = measure.pulse_widths(measure.crossings(*cols["xdut.n4"], half, True), measure.crossings(*cols["xdut.n4"], half, False), window)
-    figures["hold_n4_high_min_ps"] = float(high.min()) * 1e12
-    return figures
+    t_set = edges[first]
+    loads = [t for t in measure.changes(*cols["reg1"]) if t > t_set]
+    if not loads:
+        raise measure.MeasureError(f"{name}: reg1 never loaded the hand-over word")
+    glitch = max(measure.handover_glitch(measure.crossings(*cols["clk0"], half, rising),
+                                         measure.crossings(*cols["clk90"], half, rising), loads[0], period)
+                 for rising in (True, False))
+    print(f"# {name}: readings at the start word {stale}, joint code moved {move:+d} fine codes,"
+          f" hand-over at update {sign['coarse_loads']} (first correction at {first}), reg1 loaded it at {loads[0] * 1e9:.3f} ns")
+    figures = {f"{name}_saturated": int(saturated), f"{name}_move_codes": move,
+               f"{name}_loads_to_next_coarse": sign["coarse_loads"], "handover_glitch_ps": glitch * 1e12}
+    return bool(saturated and move > MOVE_CODES and one_load), figures
+
+
+def judge_hold(name, run, period, vdd):
+    figures, verdict = measure.hold_figures(run["cols"], run["edges"], run["e"], period, vdd / 2, HOLD_UPDATES)
+    lo, hi = verdict["window"]
+    print(f"# {name} window {lo * 1e9:.2f} to {hi * 1e9:.2f} ns: readings {verdict['readings']},"
+          f" register changes from its start {len(verdict['changes'])}{' IN LOCK' if verdict['ok'] else ' NOT IN LOCK'}")
+    return verdict["ok"], figures
 
 
 def behavioural_core(folder, cells):
@@ -544,8 +567,8 @@ def full_run(folder, preset, fit, period, vdd, updates, behav):
         print(f"# full update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")
     figures = {"full_locked": measure.lock_state(e[1:], joints[1:], LOCK_UPDATES),
                "full_cosim_reversals": reversals, "full_replay_differ": replay_check(folder, p, tdc, words)}
-    tail = edges[-9] if len(edges) > 9 else edges[1]
-    for key, value in hold_figures(cols, period, vdd, [edges[0], tail]).items():
+    hold, _ = measure.hold_figures(cols, edges, e, period, vdd / 2, HOLD_UPDATES)
+    for key, value in hold.items():
         figures["full_" + key.replace("hold_", "")] = value
     for name, value in figures.items():
         measure.finite(name, float(value))
@@ -557,6 +580,8 @@ def main():
     parser.add_argument("--full", type=int, metavar="N", help="a whole-core run of N updates from off lock (design runs)")
     parser.add_argument("--behav", default="", help="with --full: cells run on their behavioural models (benches/behav/)")
     parser.add_argument("--o1", action="store_true", help="only the O1 starts, every flop at 1 and at 0 (design runs)")
+    parser.add_argument("--reltol-compare", action="store_true",
+                        help="the start in lock at the loop's reltol and at 1e-4 from the same word (design run)")
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
@@ -575,55 +600,103 @@ def main():
             print(f"{name} = {float(measure.finite(name, float(value))):.6g}")
         return
 
-    # block runs at this corner
+    # block runs at this corner: the line's table and the TDC's step and zero bin
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
-        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, fclk == SWEEP_FCLK_MHZ)
+        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, True)
         grid, tdc = line_run.result(), tdc_run.result()
     t_tdc = tdc["t_tdc_ps"] * 1e-12
+    zero = tdc["zero_ps"] * 1e-12
     full = blocks.full_table(grid)
     fit = blocks.derive(full, tdc["t_tdc_ps"], period * 1e12)
     edge = grid["slew_ps"] * 1e-12 / 0.8
     preset = {"kf_code": fit["kf_code"], "ncs": fit["ncs_code"], "gain_sh": GAIN_SH}
     print(f"# block runs: t_TDC {tdc['t_tdc_ps']:.2f} ps, delta_c {fit['delta_c_ps']:.2f} ps, delta_f {fit['delta_f_ps']:.3f} ps,"
           f" N_cs {fit['ncs']:.2f}, K {fit['k']:.3f}, lock code C {fit['c']}, F {fit['f']}")
+    print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps")
+    print(f"# solver: {SOLVER.format(reltol=RELTOL)}, xtrtol 7, trap at most {STEPS_TRANSISTOR} points a cycle"
+          f" (starts) and {STEPS_SETTLE} (settling run); block runs at reltol 1e-4")
     figures = {"t_tdc_ps": tdc["t_tdc_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],
-               "fit_lock_in_tracking": fit["tracking"]}
-    if "zero_ps" in tdc:
-        print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps")
-        figures["tdc_zero_ps"] = tdc["zero_ps"]
+               "fit_lock_in_tracking": fit["tracking"], "tdc_zero_ps": tdc["zero_ps"], "reltol": RELTOL}
 
     if args.full:
         full_run(folder / "full", preset, fit, period, vdd, args.full, [c for c in args.behav.split(",") if c])
         return
 
-    # settling run from off lock
+    # the chained segments at the codes around the fitted lock, beside the settling run from off lock
+    n0_lag = blocks.RX_ESTIMATE + grid["drv_rise_ps"] * 1e-12
+    codes = blocks.chain_codes(fit["c"], fit["f"])
     f_start = fit["f"] + SETTLE_OFFSET if fit["f"] + SETTLE_OFFSET <= 55 else fit["f"] - SETTLE_OFFSET
-    s = settle(folder / "settle", fit, dict(preset, c=fit["c"], f=f_start), period, vdd,
-               {"full": full, "drv": {"rise": grid["drv_rise_ps"] * 1e-12, "fall": grid["drv_fall_ps"] * 1e-12}}, edge)
-    figures.update({"settle_locked": s["locked"], "settle_start_offset_codes": s["start_offset"],
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        chain_run = pool.submit(blocks.chain_run, folder / "block_chain", vdd, period, codes, n0_lag)
+        if not args.reltol_compare:
+            settle_run = pool.submit(settle, folder / "settle", fit, dict(preset, c=fit["c"], f=f_start), period, vdd,
+                                     {"full": full, "drv": {"rise": grid["drv_rise_ps"] * 1e-12, "fall": grid["drv_fall_ps"] * 1e-12}},
+                                     edge)
+        chain = chain_run.result()["codes"]
+        s = None if args.reltol_compare else settle_run.result()
+    for code, row in sorted(chain.items()):
+        fitted = 4 * full["rise"][code[0]][code[1]] - period * 1e12
+        print(f"# chain C {code[0]} F {code[1]:2d}: n4 - n0 {row['diff_ps']:+7.1f} ps rising, {row['diff_fall_ps']:+7.1f} ps falling"
+              f" (fitted line {fitted:+7.1f} ps); segments {', '.join(f'{d:.1f}' for d in row['seg_ps'])} ps")
+    hold_code = blocks.nearest_zero(chain, tdc["zero_ps"])
+    figures.update({"hold_start_c": hold_code[0], "hold_start_f": hold_code[1],
+                    "hold_start_chain_error_tdc": (chain[hold_code]["diff_ps"] - tdc["zero_ps"]) / tdc["t_tdc_ps"]})
+
+    if args.reltol_compare:
+        reltol_compare(folder, preset, hold_code, period, vdd, t_tdc, zero, figures)
+        return
+
+    figures.update({"settle_locked": s["locked"], "settle_updates": s["updates"], "settle_start_offset_codes": s["start_offset"],
                     "settle_cosim_reversals": s["reversals"], "settle_replay_differ": s["replay_differ"]})
 
-    # transistor starts, run side by side
-    starts, about = choose_starts(fit, full, s["word"], period, t_tdc)
-    figures.update({"off_start_codes": about["off_codes"], "handover_start_error_tdc": about["handover_error_tdc"],
-                    "handover_direction": about["handover_direction"]})
-    running = {}
-    for name, start in starts.items():
-        running[name] = transistor_start(folder / name, name, preset, start, period, vdd)
-        print(f"# {name} start: C {start[0]}, F {start[1]}")
+    # two transistor starts side by side: in lock, and off lock through a hand-over
+    off_code, off_error, direction = off_start(fit, full, period, t_tdc, zero)
+    figures.update({"off_start_error_tdc": off_error, "handover_direction": direction})
+    running = {"hold": transistor_start(folder / "hold", "hold", preset, hold_code, period, vdd, HOLD_CYCLES),
+               "off": transistor_start(folder / "off", "off", dict(preset, gain_sh=OFF_GAIN_SH), off_code, period, vdd, OFF_CYCLES)}
+    print(f"# hold start: C {hold_code[0]}, F {hold_code[1]}, {HOLD_CYCLES} cycles; off start: C {off_code[0]}, F {off_code[1]},"
+          f" {off_error:+.2f} t_TDC from the zero-bin centre, {OFF_CYCLES} cycles")
     passed = {}
     for name, (p, names, process) in running.items():
-        direction = about["handover_direction"] if name == "handover" else 0
-        ok, fig, cols, edges = judge_start(folder / name, name, p, names, process, period, vdd, t_tdc, direction)
-        passed[name] = ok
+        ok, fig, run = judge_start(folder / name, name, p, names, process, period, vdd, t_tdc, zero,
+                                   direction if name == "off" else 0)
         figures.update(fig)
         if name == "hold":
-            figures.update(hold_figures(cols, period, vdd, edges))
-    figures["cosim_reversals"] = s["reversals"] + sum(figures[f"{n}_cosim_reversals"] for n in starts)
-    # the settling run must have started at least 4 fine codes from where it settled
+            held, fig = judge_hold(name, run, period, vdd)
+        else:
+            held, fig = judge_off(name, run, period, vdd, direction, p)
+        figures.update(fig)
+        passed[name] = ok and held
+    figures["cosim_reversals"] = s["reversals"] + sum(figures[f"{n}_cosim_reversals"] for n in running)
     figures["locked"] = int(bool(s["locked"] and s["start_offset"] >= 4 and s["replay_differ"] == 0 and all(passed.values())))
-    print("# static_error_ps, static_error_fall_ps, dj_pp_ps and power_mw come from the transistor start in lock (hold)")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["core_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    print("# static_error_ps, static_error_fall_ps, dj_pp_ps, power_mw and the segment delays come from the start in lock"
+          " (hold) over its window; handover_glitch_ps from the off-lock start (off)")
+    for name, value in figures.items():
+        measure.finite(name, float(value))
+        print(f"{name} = {float(value):.6g}")
+
+
+def reltol_compare(folder, preset, code, period, vdd, t_tdc, zero, figures):
+    """A design run: the start in lock twice from the same word, at the loop's reltol and at 1e-4,
+    side by side, and the difference of each figure."""
+    tolerances = {"loose": RELTOL, "tight": 1e-4}
+    running = {name: transistor_start(folder / f"hold_{name}", "hold", preset, code, period, vdd, HOLD_CYCLES, reltol)
+               for name, reltol in tolerances.items()}
+    results = {}
+    for name, (p, names, process) in running.items():
+        ok, fig, run = judge_start(folder / f"hold_{name}", "hold", p, names, process, period, vdd, t_tdc, zero)
+        held, hold = judge_hold("hold", run, period, vdd)
+        results[name] = {**fig, **hold, "in_lock": int(ok and held)}
+    for key in results["loose"]:
+        for name in tolerances:
+            figures[f"{name}_{key}"] = results[name][key]
+        if key.endswith("_ps") or key == "power_mw":
+            figures[f"difference_{key}"] = results["loose"][key] - results["tight"][key]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["core_minutes"] = (used.ru_utime + used.ru_stime) / 60
     for name, value in figures.items():
         measure.finite(name, float(value))
         print(f"{name} = {float(value):.6g}")

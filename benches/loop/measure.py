@@ -118,15 +118,39 @@ def code_samples(t, v, at, bits):
     return whole.astype(int)
 
 
-def count_check(e, updates, ckr, n0, n4, period, t_tdc):
-    """Each reading against the edge difference it measured. The reading taken at an update was
-    sampled at the third ckr edge before it (the TDC register loads one edge after the sense
-    amplifiers, and ck_upd follows the edge after that); it compared n4's edge with the n0 edge that
-    made that ckr edge. Right: within one step of (n4 - n0)/t_TDC, or beyond 3 steps when saturated."""
+# A reading may differ from the count of n4 - n0 by this much beyond half a step (t_TDC): the
+# chain's steps are not equal, so a bin edge lies up to about a quarter step from its ideal place.
+BIN_EDGE_TOL = 0.25
+
+
+def expected_count(diff, zero, t_tdc):
+    """The reading that n4 - n0 = diff should give: (diff - zero) / t_TDC rounded, saturated at +-4."""
+    return int(max(-4, min(4, round((diff - zero) / t_tdc))))
+
+
+def count_ok(reading, diff, zero, t_tdc, tol=BIN_EDGE_TOL):
+    """A reading is right within half a step of (diff - zero) / t_TDC, widened by tol at each bin
+    edge; a saturated reading is right from 3.5 - tol steps on."""
+    steps = (diff - zero) / t_tdc
+    if reading >= 4:
+        return steps >= 3.5 - tol
+    if reading <= -4:
+        return steps <= -3.5 + tol
+    return abs(reading - steps) <= 0.5 + tol
+
+
+def count_check(e, updates, ckr, n0_wave, n4_wave, half, period, t_tdc, zero):
+    """Each reading against the edge difference it measured, about the zero-bin centre zero. The
+    TDC compares rising edges: n0's and n4's are taken from their waveforms here. The reading taken
+    at an update was sampled at the third ckr edge before it (the TDC register loads one edge after
+    the sense amplifiers, and ck_upd follows the edge after that); it compared n4's edge with the n0
+    edge that made that ckr edge."""
     out = []
     ckr = np.asarray(ckr, float)
-    n0 = np.asarray(n0, float)
-    n4 = np.asarray(n4, float)
+    n0 = crossings(*n0_wave, half, True)
+    n4 = crossings(*n4_wave, half, True)
+    if not (math.isfinite(t_tdc) and t_tdc > 0 and math.isfinite(zero)):
+        raise MeasureError(f"t_TDC {t_tdc} and the zero-bin centre {zero} must be finite, t_TDC positive")
     for reading, t_upd in zip(e, updates):
         before = ckr[ckr < t_upd]
         if before.size < 3:
@@ -138,51 +162,49 @@ def count_check(e, updates, ckr, n0, n4, period, t_tdc):
         t0 = mine[-1]
         if t_sample - t0 > period:
             raise MeasureError(f"the sampling edge at {t_sample:.4g} s has no n0 edge in the period before it")
+        if n4.size == 0:
+            raise MeasureError("n4 has no rising edge")
         k = int(np.argmin(np.abs(n4 - t0)))
         diff = float(n4[k] - t0)
         if abs(diff) > period / 2:
             raise MeasureError(f"no n4 edge within half a period of n0's edge at {t0:.4g} s")
-        steps = diff / t_tdc
         reading = int(reading)
-        if reading == 4:
-            ok = steps >= 3.0
-        elif reading == -4:
-            ok = steps <= -3.0
-        else:
-            ok = abs(reading - steps) <= 1.0
-        out.append({"t": float(t_upd), "e": reading, "diff": diff, "ok": bool(ok)})
+        out.append({"t": float(t_upd), "e": reading, "diff": diff, "expected": expected_count(diff, zero, t_tdc),
+                    "ok": bool(count_ok(reading, diff, zero, t_tdc))})
     return out
 
 
-def sign_check(e, words, registers, ncs, handover=0):
-    """Each update's word against its reading (the right sign) and against what reg1 to reg4 then
-    hold (bit for bit). e[k] is the reading taken at update k, words[k] the word set there, and
-    registers[k] the four registers' words sampled after they have loaded it. Update 0 is the preset.
-    A reading of 2 or more steps must move the joint code J = C·ncs + F unless it is at a range end;
-    a zero reading must leave the word alone. coarse_loads: the first update whose word holds the
-    next coarse code in the handover direction (+1 up, -1 down), 0 if none."""
+def sign_check(e, words, registers, ncs, handover=0, delay=0):
+    """Each update's word against the reading that set it (the right sign) and against what reg1 to
+    reg4 then hold (bit for bit). e[k] is the reading taken at update k, words[k] the word set there,
+    and registers[k] the four registers' words sampled after they have loaded it. Update 0 is the
+    preset; the reading of update k sets the word of update k + delay. A reading of 2 or more steps
+    must move the joint code J = C·ncs + F unless it is at a range end; a zero reading must leave
+    the word alone. coarse_loads: the first update whose word holds the next coarse code in the
+    handover direction (+1 up, -1 down), 0 if none."""
     errors = register_errors = checked = 0
     coarse_loads = 0
     log = []
     c_start = code_of(words[0])[0]
-    for k in range(1, min(len(e), len(words), len(registers))):
+    for k in range(1, min(len(words), len(registers), len(e) + delay)):
         checked += 1
+        reading = int(e[k - delay]) if k - delay >= 1 else 0
         before, after = joint_code(words[k - 1], ncs), joint_code(words[k], ncs)
         move = after - before
         c, f = code_of(words[k])
-        at_end = (e[k] > 0 and c == 0 and f == 0) or (e[k] < 0 and c == 7 and f == 63)
-        if e[k] == 0:
+        at_end = (reading > 0 and c == 0 and f == 0) or (reading < 0 and c == 7 and f == 63)
+        if reading == 0:
             right = move == 0
-        elif e[k] > 0:
-            right = move < 0 or (move == 0 and (abs(e[k]) < 2 or at_end))
+        elif reading > 0:
+            right = move < 0 or (move == 0 and (abs(reading) < 2 or at_end))
         else:
-            right = move > 0 or (move == 0 and (abs(e[k]) < 2 or at_end))
+            right = move > 0 or (move == 0 and (abs(reading) < 2 or at_end))
         errors += 0 if right else 1
         wrong_regs = [j + 1 for j, w in enumerate(registers[k]) if w != words[k]]
         register_errors += len(wrong_regs)
         if handover and not coarse_loads and c == c_start + handover:
             coarse_loads = k
-        log.append(f"update {k}: e = {int(e[k]):+d}, J {before} -> {after} (C {c}, F {f})"
+        log.append(f"update {k}: reading {reading:+d}, J {before} -> {after} (C {c}, F {f})"
                    f"{'' if right else ' WRONG SIGN'}{' registers ' + str(wrong_regs) + ' differ' if wrong_regs else ''}")
     return {"errors": errors, "register_errors": register_errors, "checked": checked,
             "coarse_loads": coarse_loads, "log": log}
@@ -210,3 +232,80 @@ def runts(rises, falls, period, window):
     edges = sorted(float(t) for t in np.r_[np.asarray(rises, float), np.asarray(falls, float)] if lo <= t <= hi)
     widths = np.diff(edges)
     return int(np.sum(widths < period / 4) + np.sum(widths > period))
+
+
+def changes(t, v):
+    """Times at which a bit group written as one number (code_samples' columns) moves off its
+    whole value: each sample whose rounded value differs from the one before it."""
+    t = np.asarray(t, float)
+    whole = np.rint(np.asarray(v, float))
+    if t.shape != whole.shape or t.size < 2 or not np.all(np.isfinite(whole)):
+        raise MeasureError("a register column needs matching, finite time and value arrays")
+    return t[1:][np.diff(whole) != 0]
+
+
+def hold_window(edges, e, change_times, updates):
+    """The start in lock's window: its last `updates` whole update periods, from update edge
+    edges[-1 - updates] to edges[-1], judged on the readings taken at the edges inside it. It
+    holds only if every such reading is 0 and no register changed from the window's start on."""
+    edges = np.asarray(edges, float)
+    e = np.asarray(e, int)
+    if updates < 1 or edges.size < updates + 2 or e.size != edges.size:
+        raise MeasureError(f"{edges.size} update edges and {e.size} readings; {updates + 2} edges with a reading each are needed")
+    lo, hi = float(edges[-1 - updates]), float(edges[-1])
+    judged = e[-updates:]
+    late = [float(t) for t in np.asarray(change_times, float) if t >= lo]
+    return {"window": (lo, hi), "readings": [int(x) for x in judged], "nonzero": int(np.sum(judged != 0)),
+            "changes": late, "ok": bool(np.all(judged == 0) and not late)}
+
+
+def hold_figures(cols, edges, e, period, half, updates):
+    """Static error (rising and falling 90 degree edges), DJ, power and the segment delays over the
+    start in lock's window (hold_window), with the window's verdict. cols holds clk0, clk90,
+    xdut.n0 ... xdut.n4, reg1 ... reg4, isup and vdds as (t, v)."""
+    moved = np.concatenate([changes(*cols[f"reg{j}"]) for j in range(1, 5)])
+    verdict = hold_window(edges, e, moved, updates)
+    window = verdict["window"]
+    r0, r9 = crossings(*cols["clk0"], half, True), crossings(*cols["clk90"], half, True)
+    f0, f9 = crossings(*cols["clk0"], half, False), crossings(*cols["clk90"], half, False)
+    rise = phase_figures(r0, r9, period, window)
+    fall = phase_figures(f0, f9, period, window)
+    figures = {
+        "static_error_ps": rise["error"] * 1e12,
+        "static_error_fall_ps": fall["error"] * 1e12,
+        "dj_pp_ps": rise["pp"] * 1e12,
+        "dj_fall_pp_ps": fall["pp"] * 1e12,
+        "power_mw": mean_power(cols["isup"][0], cols["vdds"][1], cols["isup"][1], window) * 1e3,
+    }
+    nodes = [crossings(*cols[f"xdut.n{k}"], half, True) for k in range(5)]
+    for k in range(1, 5):
+        d = pair_delays(nodes[k - 1], nodes[k][(nodes[k] >= window[0]) & (nodes[k] <= window[1])], period)
+        if d.size < 8:
+            raise MeasureError(f"segment {k}: only {d.size} edges in the window")
+        figures[f"hold_seg{k}_ps"] = float(d.mean()) * 1e12
+    figures["hold_seg1_less_quarter_line_ps"] = figures["hold_seg1_ps"] - sum(figures[f"hold_seg{k}_ps"] for k in range(1, 5)) / 4
+    high = pulse_widths(nodes[4], crossings(*cols["xdut.n4"], half, False), window)
+    figures["hold_n4_high_min_ps"] = float(high.min()) * 1e12
+    figures["hold_window_ns"] = (window[1] - window[0]) * 1e9
+    figures["hold_window_nonzero_readings"] = verdict["nonzero"]
+    figures["hold_window_register_changes"] = len(verdict["changes"])
+    return figures, verdict
+
+
+def handover_glitch(t0_edges, t90_edges, t_load, period):
+    """How far the first clk90 edge after a coarse load (t_load) lies outside the interval between
+    clk90's delay (against clk0) on the edge before the load and on the second edge after it; 0
+    inside. Seconds, for one direction of edge (pass rising or falling edges of both clocks)."""
+    t90 = np.asarray(t90_edges, float)
+    if not math.isfinite(t_load) or t90.size == 0 or not np.all(np.isfinite(t90)):
+        raise MeasureError("the glitch needs a finite load time and finite clk90 edges")
+    before = t90[t90 < t_load]
+    after = t90[t90 > t_load]
+    if before.size < 1 or after.size < 2:
+        raise MeasureError(f"{before.size} clk90 edges before the load and {after.size} after it; 1 and 2 are needed")
+    picked = np.array([before[-1], after[0], after[1]])
+    delays = pair_delays(t0_edges, picked, period)
+    if delays.size != 3:
+        raise MeasureError("a clk90 edge around the load has no clk0 edge in the period before it")
+    old, first, new = delays
+    return float(max(0.0, first - max(old, new), min(old, new) - first))
