@@ -390,7 +390,8 @@ def test_zero_bin_needs_both_edges():
 # ---- the chain run at the codes around lock
 
 def test_chain_codes_span_and_range_ends():
-    assert blocks.chain_codes(3, 30) == [(3, f) for f in range(26, 35)]
+    assert blocks.chain_codes(3, 30) == [(3, f) for f in range(30 - blocks.CHAIN_SPAN, 31 + blocks.CHAIN_SPAN)]
+    assert blocks.chain_codes(3, 30, 4) == [(3, f) for f in range(26, 35)]
     assert blocks.chain_codes(0, 2)[0] == (0, 0) and blocks.chain_codes(7, 62)[-1] == (7, 63)
 
 

@@ -399,8 +399,10 @@ def tdc_step(folder, vdd, sweep=True):
 
 
 # ---- four chained segments at the codes around lock
-CHAIN_SPAN = 4        # fine codes each side of the fitted lock code
-CHAIN_WARMUP = 3      # periods at the first code before the first measured edge
+CHAIN_SPAN = 3        # fine codes each side of the fitted lock code
+# periods at the first code before the first measured edge: the registers power up at any code,
+# and at C = 7 a falling edge takes two and a half periods of 600 MHz to reach reg4
+CHAIN_WARMUP = 6
 RX_ESTIMATE = 200e-12  # rx's delay, about (rx bench): only places the word's moves
 
 
@@ -409,7 +411,7 @@ def chain_codes(c, f, span=CHAIN_SPAN):
     return [(c, g) for g in range(max(0, f - span), min(NF - 1, f + span) + 1)]
 
 
-def chain_deck(folder, codes, period, n0_lag):
+def chain_deck(folder, codes, period, n0_lag, options):
     """rx, drv0 and four segments as dll_core chains them, every node loaded as there. Each
     register takes the word from one bus, so a new code holds in all four from the next edge on;
     the bus moves 5T/8 after n0 rises, an eighth of a period clear of reg4's load (n4 falling, T/2
@@ -439,7 +441,7 @@ def chain_deck(folder, codes, period, n0_lag):
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
         lines.append(f"rw{b} w{b} d{b} 200")
-    lines += [".option method=trap klu", f".tran 10p {stop} 0 50p"]
+    lines += [f".option {options}", f".tran 10p {stop} 0 50p"]
     lines += [".control", "set num_threads=1", "run",
               f"wrdata {folder / 'chain.txt'} v(n0) v(n1) v(n2) v(n3) v(n4)", ".endc", ".end"]
     path = folder / "chain.sp"
@@ -471,11 +473,12 @@ def chain_measure(path, vdd, codes, period):
     return out
 
 
-def chain_run(folder, vdd, period, codes, n0_lag):
-    """One run of the four chained segments over codes; n0_lag places the word's moves."""
+def chain_run(folder, vdd, period, codes, n0_lag, options):
+    """One run of the four chained segments over codes; n0_lag places the word's moves, and options
+    are the solver's (the loop decks' own, so the chain predicts what the transistor starts see)."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = chain_deck(folder, codes, period, n0_lag)
+    deck = chain_deck(folder, codes, period, n0_lag, options)
     seconds = run_ngspice(folder, deck)
     return {"codes": chain_measure(folder / "chain.txt", vdd, codes, period), "core_s": seconds}
 

@@ -615,7 +615,8 @@ def main():
           f" N_cs {fit['ncs']:.2f}, K {fit['k']:.3f}, lock code C {fit['c']}, F {fit['f']}")
     print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps")
     print(f"# solver: {SOLVER.format(reltol=RELTOL)}, xtrtol 7, trap at most {STEPS_TRANSISTOR} points a cycle"
-          f" (starts) and {STEPS_SETTLE} (settling run); block runs at reltol 1e-4")
+          f" (starts) and {STEPS_SETTLE} (settling run); the chain run at the same options, 50 ps at most;"
+          f" the line and TDC block runs at the configuration's options (reltol 1e-4), 50 ps at most")
     figures = {"t_tdc_ps": tdc["t_tdc_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],
                "fit_lock_in_tracking": fit["tracking"], "tdc_zero_ps": tdc["zero_ps"], "reltol": RELTOL}
 
@@ -628,7 +629,7 @@ def main():
     codes = blocks.chain_codes(fit["c"], fit["f"])
     f_start = fit["f"] + SETTLE_OFFSET if fit["f"] + SETTLE_OFFSET <= 55 else fit["f"] - SETTLE_OFFSET
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        chain_run = pool.submit(blocks.chain_run, folder / "block_chain", vdd, period, codes, n0_lag)
+        chain_run = pool.submit(blocks.chain_run, folder / "block_chain", vdd, period, codes, n0_lag, SOLVER.format(reltol=RELTOL))
         if not args.reltol_compare:
             settle_run = pool.submit(settle, folder / "settle", fit, dict(preset, c=fit["c"], f=f_start), period, vdd,
                                      {"full": full, "drv": {"rise": grid["drv_rise_ps"] * 1e-12, "fall": grid["drv_fall_ps"] * 1e-12}},
