@@ -3,7 +3,8 @@
 // ------------------------------------------------------------------------------------------------
 // line_table.vh is written by the loop bench from its own block runs at the corner: START_WORD (the
 // registers' word at time 0, as the transistor runs set it by .ic), n0's period, first rise and high
-// time, and rise[] and fall[] of one segment for every code (index C * 64 + F), all in ps. Each edge
+// time, a step to period_after and high_after after step_cycles cycles (0: none), and rise[] and
+// fall[] of one segment for every code (index C * 64 + F), all in ps. Each edge
 // takes the code that its segment's register holds when the edge enters; a register loads on its
 // segment's falling output edge, reg1 only while en1 is high, reg(k) from reg(k-1)'s copy latch,
 // which passes while segment k-1's output is high.
@@ -22,6 +23,8 @@ module line_model (
     output reg         n4
 );
     real period, first_rise, high_time;
+    real period_after, high_after;
+    integer step_cycles;
     real rise [0:511];
     real fall [0:511];
     `include "line_table.vh"
@@ -45,7 +48,8 @@ module line_model (
         end
     endfunction
 
-    // n0
+    // n0, with a clock step after step_cycles cycles where that is not 0
+    integer cycle = 0;
     initial begin
         #(first_rise);
         forever begin
@@ -53,6 +57,11 @@ module line_model (
             #(high_time);
             n0 = 1'b0;
             #(period - high_time);
+            cycle = cycle + 1;
+            if (step_cycles != 0 && cycle == step_cycles) begin
+                period = period_after;
+                high_time = high_after;
+            end
         end
     end
 

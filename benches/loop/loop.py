@@ -264,15 +264,19 @@ def full_instance(lines, name):
     return tokens
 
 
-def line_table_vh(folder, full, drv, start_word, edge, period):
+def line_table_vh(folder, full, drv, start_word, edge, period, step=None):
     """The fitted line's delays for line_model.v. n0 rises where the pad's falling edge puts it in
     the transistor core (rx and drv0, RX_ESTIMATE and drv0's own delay), at the pad's period, and
     stays high for half a period plus drv0's fall less rise delay; the dac bridge's half ramp is
-    taken off so that n0 crosses vdd/2 there."""
+    taken off so that n0 crosses vdd/2 there. step = (cycles, new period): the period changes
+    after that many n0 cycles (none when step_cycles is 0)."""
     first = CLOCK_START + period / 2 + RX_ESTIMATE + drv["rise"] - edge / 2
     high = period / 2 + drv["fall"] - drv["rise"]
+    cycles, after = step or (0, period)
     lines = [f"localparam logic [19:0] START_WORD = 20'h{start_word:05x};", "initial begin",
-             f"    period = {period * 1e12:.4f};", f"    first_rise = {first * 1e12:.4f};", f"    high_time = {high * 1e12:.4f};"]
+             f"    period = {period * 1e12:.4f};", f"    first_rise = {first * 1e12:.4f};", f"    high_time = {high * 1e12:.4f};",
+             f"    step_cycles = {int(cycles)};", f"    period_after = {after * 1e12:.4f};",
+             f"    high_after = {(after / 2 + drv['fall'] - drv['rise']) * 1e12:.4f};"]
     for c in range(8):
         for f in range(64):
             lines.append(f"    rise[{c * 64 + f}] = {full['rise'][c][f]:.4f}; fall[{c * 64 + f}] = {full['fall'][c][f]:.4f};")
@@ -280,7 +284,7 @@ def line_table_vh(folder, full, drv, start_word, edge, period):
     (folder / "line_table.vh").write_text("\n".join(lines) + "\n")
 
 
-def settle_deck(folder, period, vdd, vvp, core, edge, updates):
+def settle_deck(folder, period, vdd, vvp, core, edge, updates, stop=None):
     path_core, en1, nodes = core
     half = vdd / 2
     tdc = " ".join(f"tdc{k}" for k in range(8))
@@ -292,7 +296,7 @@ def settle_deck(folder, period, vdd, vvp, core, edge, updates):
     lines += cosim_lines(vvp, inputs, outputs)
     lines += dac_lines("dacw", [f"d_w{k}" for k in range(19, -1, -1)], [f"w{k}" for k in range(19, -1, -1)], 50e-12)
     lines += dac_lines("dacn", [f"d_n{k}" for k in range(5)], [f"n{k}" for k in range(5)], edge)
-    stop = CLOCK_START + (updates * 8 + 4) * period
+    stop = stop or CLOCK_START + (updates * 8 + 4) * period
     vectors = {"ck_upd": "", "clk0": "", "clk90": "", "xdut.ckr": "", **{f"n{k}": "" for k in range(5)},
                "tdcb": bits_sum("tdc", 8, half), "word": bits_sum("w", 20, half)}
     control, names = control_lines(folder, period, stop, half, vectors, STEPS_SETTLE)

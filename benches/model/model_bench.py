@@ -18,6 +18,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
+sys.path.insert(0, str(HERE))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from model import ModelError, figures, loop  # noqa: E402
@@ -76,13 +77,32 @@ def print_start(result):
               f" -> C {u.c} F {u.f:2d}{' locked' if u.locked else ''}")
 
 
+def agree_bench(corner):
+    import agree
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        fail("SIGNOFF_DIR is not set: the agree bench runs under signoff")
+    try:
+        out, failures = agree.run(folder, float(os.environ["SIGNOFF_VDD"]), corner)
+    except (agree.AgreeError, agree.loop.replay.ReplayError) as error:
+        fail(str(error))
+    for name, value in out.items():
+        print(f"{name} = {float(measure.finite(name, float(value))):.6g}")
+    if failures:
+        fail("; ".join(failures))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--line", help="a saved line table instead of the block runs (design runs)")
     parser.add_argument("--tdc", help="a saved TDC spacing file, with --line")
+    parser.add_argument("--agree", action="store_true", help="the agree bench: model against transistors on a clock step")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     started = time.time()
+    if args.agree:
+        agree_bench(corner)
+        return
 
     if args.line or args.tdc:
         if not (args.line and args.tdc):

@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------------------------------------
+# agree.py  Agree bench: model against transistors on a clock step
+# ------------------------------------------------------------------------------------------------
+
+import concurrent.futures
+import math
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import blocks   # noqa: E402
+import loop     # noqa: E402
+import measure  # noqa: E402
+from model.line import Line  # noqa: E402
+from model.loop import run as model_run  # noqa: E402
+from model.sequencer import Sequencer  # noqa: E402
+from model.tdc import Tdc  # noqa: E402
+
+FROM_MHZ, TO_MHZ = 500, 550
+MODEL_LOCK_UPDATES = 64    # model at 500 MHz from the fitted code to its own lock word
+BEFORE_UPDATES = 4         # settling run: updates at 500 MHz before the step
+SETTLE_BAND = 1            # settled: the joint code within this many fine codes of its final value
+SETTLE_TAIL = 8            # the final value: median of the joint code over the run's last updates
+AFTER_MARGIN = 8           # settling run: updates after the step beyond the model's settling and tail
+STEP_CYCLES = 32           # the whole core at the step: two corrections loaded and held
+# a word change must move n4 - n0 as the fitted line has it, within this fraction of the fitted
+# move and this many TDC steps
+MOVE_TOL = 0.35
+MOVE_TOL_TDC = 0.15
+
+
+class AgreeError(Exception):
+    """The agree bench can't give its figures, or the line moved otherwise than its fit."""
+
+
+# ================================================================================================
+# Settling time, defined once for model and transistors
+# ================================================================================================
+
+def settling_updates(joints, step, band=SETTLE_BAND, tail=SETTLE_TAIL):
+    """Updates from the step (index `step` is the first update after it) until the joint code
+    enters and stays within band codes of its final value, the median of its last `tail` updates.
+    The run must hold the tail after that point, or the code did not settle within it."""
+    joints = np.asarray(joints, float)
+    if step < 0 or joints.size < step + tail or not np.all(np.isfinite(joints)):
+        raise AgreeError(f"{joints.size} updates with the step at {step}: {tail} after it at least")
+    final = float(np.median(joints[-tail:]))
+    outside = np.flatnonzero(np.abs(joints[step:] - final) > band)
+    settled = step + (int(outside[-1]) + 1 if outside.size else 0)
+    if joints.size - settled < tail:
+        raise AgreeError(f"the joint code did not settle within the run: last outside the band at update {settled - 1}")
+    return settled - step
+
+
+def settling_error_pct(model_updates, transistor_updates):
+    if transistor_updates <= 0:
+        raise AgreeError(f"the transistor side settled in {transistor_updates} updates")
+    return 100 * abs(model_updates - transistor_updates) / transistor_updates
+
+
+# ================================================================================================
+# Model side
+# ================================================================================================
+
+def model_step(line, tdc, code, kf_code, ncs, gain_sh):
+    """The model's lock word at FROM_MHZ from code, then the step: (word before it, joint codes
+    after each update of the step run, the step's index)."""
+    t_from, t_to = 1e6 / FROM_MHZ, 1e6 / TO_MHZ
+    sequencer, _ = model_run(line, tdc, t_from, MODEL_LOCK_UPDATES, Sequencer.tracking(*code, kf_code, ncs, gain_sh))
+    start = sequencer.word
+    updates = BEFORE_UPDATES + MODEL_LOCK_UPDATES
+    _, history = model_run(line, tdc, t_from, updates, Sequencer.tracking(*start, kf_code, ncs, gain_sh),
+                           period_at=lambda n: t_from if n <= BEFORE_UPDATES else t_to)
+    return start, [u.c * ncs + u.f for u in history], BEFORE_UPDATES
+
+
+# ================================================================================================
+# Transistor side
+# ================================================================================================
+
+def settle_step(folder, preset, fit, line, edge, vdd, after):
+    """The settling run through the step: fitted line, TDC and div8 on transistors, the logic
+    co-simulated; BEFORE_UPDATES at FROM_MHZ, then `after` updates at TO_MHZ."""
+    folder.mkdir(exist_ok=True)
+    t_from, t_to = 1e-6 / FROM_MHZ, 1e-6 / TO_MHZ
+    # the step on an n0 cycle a few periods after the last update before it
+    step_cycles = BEFORE_UPDATES * 8 + 4
+    loop.line_table_vh(folder, line["full"], line["drv"], loop.word_of(preset["c"], preset["f"]), edge, t_from,
+                       (step_cycles, t_to))
+    vvp = loop.compile_logic(folder, "settle_cosim", preset, [loop.HERE / "line_model.v", loop.HERE / "settle_cosim.v"])
+    core = loop.settle_core(folder)
+    stop = loop.CLOCK_START + step_cycles * t_from + (after * 8 + 4) * t_to
+    deck, names = loop.settle_deck(folder, t_from, vdd, vvp, core, edge, 0, stop)
+    reversals = loop.finish_run(folder, loop.start_run(folder, deck))
+    cols, edges, tdc, words = loop.readings(folder, names, t_to, vdd)
+    e = np.array([bin(t).count("1") - 4 for t in tdc])
+    joints = [measure.joint_code(w, preset["ncs"]) for w in words]
+    differ = loop.replay_check(folder, preset, tdc, words)
+    n0 = measure.crossings(*cols["n0"], vdd / 2, True)
+    t_step = loop.CLOCK_START + step_cycles * t_from
+    first_after = int(np.searchsorted(edges, t_step + 0.5 * t_to))
+    for k, (reading, w) in enumerate(zip(e, words)):
+        c, f = measure.code_of(w)
+        print(f"# settle_step update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}"
+              f"{'  (first after the step)' if k == first_after else ''}")
+    periods = np.diff(n0)
+    if periods.size < 2 or not (abs(periods[-1] - t_to) < 2e-12 and abs(periods[0] - t_from) < 2e-12):
+        raise AgreeError("the settling run's n0 did not step from the first clock to the second")
+    return {"joints": joints, "step": first_after, "words": words, "reversals": reversals, "replay_differ": differ,
+            "word_before": words[first_after - 1]}
+
+
+def line_moves(cols, half, period, ncs, rise_of):
+    """n4 - n0 (rising, as the TDC sees it) for each word that all four registers hold across an
+    edge's whole passage, then its change at each word change against the fitted line's
+    4·(D(new) - D(old)). rise_of(c, f): one segment's fitted rising delay (s)."""
+    n0 = measure.crossings(*cols["xdut.n0"], half, True)
+    n4 = measure.crossings(*cols["xdut.n4"], half, True)
+    held = {}
+    order = []
+    for t0 in n0[2:-1]:
+        samples = [measure.code_samples(*cols[f"reg{j}"], np.array([t0, t0 + period]), 20) for j in range(1, 5)]
+        words = {int(w) for pair in samples for w in pair}
+        if len(words) != 1:
+            continue
+        word = words.pop()
+        k = int(np.argmin(np.abs(n4 - (t0 + period))))
+        later = n0[n0 > t0 + period / 2]
+        if later.size == 0 or abs(n4[k] - later[0]) > period / 2:
+            continue
+        held.setdefault(word, []).append(n4[k] - later[0])
+        if not order or order[-1] != word:
+            order.append(word)
+    moves = []
+    for old, new in zip(order, order[1:]):
+        measured = float(np.mean(held[new]) - np.mean(held[old]))
+        fitted = 4 * (rise_of(*measure.code_of(new)) - rise_of(*measure.code_of(old)))
+        moves.append({"old": old, "new": new, "measured": measured, "fitted": fitted})
+    return moves
+
+
+def move_ok(move, t_tdc):
+    return abs(move["measured"] - move["fitted"]) <= MOVE_TOL * abs(move["fitted"]) + MOVE_TOL_TDC * t_tdc
+
+
+# ================================================================================================
+# Bench
+# ================================================================================================
+
+def run(folder, vdd, corner):
+    """Block runs, the model and the settling run through the step, then the whole core at the
+    step; returns the figures, or raises AgreeError where the line moved otherwise than its fit."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
+        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, True)
+        grid, tdc_block = line_run.result(), tdc_run.result()
+    t_tdc = tdc_block["t_tdc_ps"] * 1e-12
+    zero = tdc_block["zero_ps"] * 1e-12
+    full = blocks.full_table(grid)
+    t_from, t_to = 1e-6 / FROM_MHZ, 1e-6 / TO_MHZ
+    fit = blocks.derive(full, tdc_block["t_tdc_ps"], t_from * 1e12)
+    preset = {"kf_code": fit["kf_code"], "ncs": fit["ncs_code"], "gain_sh": loop.GAIN_SH}
+    edge = grid["slew_ps"] * 1e-12 / 0.8
+    print(f"# block runs: t_TDC {tdc_block['t_tdc_ps']:.2f} ps, zero bin {tdc_block['zero_ps']:+.1f} ps, K {fit['k']:.3f},"
+          f" N_cs {fit['ncs']:.2f}, lock at {FROM_MHZ} MHz C {fit['c']}, F {fit['f']}")
+
+    # model
+    line = Line.from_table(folder / "block_line" / blocks.TABLE_NAME)
+    tdc = Tdc(tdc_block["spacings_ps"])
+    start, model_joints, model_index = model_step(line, tdc, (fit["c"], fit["f"]), preset["kf_code"], preset["ncs"], preset["gain_sh"])
+    model_updates = settling_updates(model_joints, model_index)
+    print(f"# model: lock word at {FROM_MHZ} MHz C {start[0]}, F {start[1]}; joint code through the step {model_joints}")
+
+    # settling run from the model's lock word, through the step
+    after = model_updates + SETTLE_TAIL + AFTER_MARGIN
+    settle = settle_step(folder / "settle_step", dict(preset, c=start[0], f=start[1]), fit,
+                         {"full": full, "drv": {"rise": grid["drv_rise_ps"] * 1e-12, "fall": grid["drv_fall_ps"] * 1e-12}},
+                         edge, vdd, after)
+    transistor_updates = settling_updates(settle["joints"], settle["step"])
+
+    # the whole core at the step: the word held before it, the clock already at TO_MHZ
+    code = measure.code_of(settle["word_before"])
+    p, names, process = loop.transistor_start(folder / "step", "step", preset, code, t_to, vdd, STEP_CYCLES)
+    ok, figures, result = loop.judge_start(folder / "step", "step", p, names, process, t_to, vdd, t_tdc, zero)
+    moves = line_moves(result["cols"], vdd / 2, t_to, preset["ncs"], lambda c, f: full["rise"][c][f] * 1e-12)
+    for m in moves:
+        (c0, f0), (c1, f1) = measure.code_of(m["old"]), measure.code_of(m["new"])
+        print(f"# step word C {c0} F {f0} -> C {c1} F {f1}: n4 - n0 moved {m['measured'] * 1e12:+.1f} ps,"
+              f" fitted line {m['fitted'] * 1e12:+.1f} ps {'ok' if move_ok(m, t_tdc) else 'OTHERWISE THAN THE FIT'}")
+    wrong = sum(1 for m in moves if not move_ok(m, t_tdc))
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.update({
+        "t_tdc_ps": tdc_block["t_tdc_ps"], "tdc_zero_ps": tdc_block["zero_ps"],
+        "settle_model_updates": model_updates, "settle_transistor_updates": transistor_updates,
+        "settle_step_cosim_reversals": settle["reversals"], "settle_step_replay_differ": settle["replay_differ"],
+        "step_line_moves": len(moves), "step_line_moves_otherwise": wrong,
+        "settling_error_pct": settling_error_pct(model_updates, transistor_updates),
+        "core_minutes": (used.ru_utime + used.ru_stime) / 60,
+    })
+    print(f"# settling_error_pct: model (model/, fitted to this run's block runs) against the settling run settle_step"
+          f" (fitted line, TDC and div8 on transistors), {FROM_MHZ} -> {TO_MHZ} MHz at {corner}; the count, sign and"
+          f" line moves from the whole core at the step (step)")
+    failures = []
+    if not ok:
+        failures.append("the whole core at the step read a wrong count or moved a word the wrong way")
+    if len(moves) < 2:
+        failures.append(f"the whole core at the step held {len(moves)} word changes; two are needed")
+    if wrong:
+        failures.append(f"{wrong} word changes moved the line otherwise than its fit")
+    if settle["replay_differ"]:
+        failures.append("the settling run's words differ from their replay")
+    return figures, failures
