@@ -23,9 +23,9 @@ import blocks   # noqa: E402
 import measure  # noqa: E402
 import replay   # noqa: E402
 
-GAIN_SH = 2              # g = 1/4
+GAIN_SH = 3              # g = 1/8
 OFF_GAIN_SH = 2          # off-lock start: g = 1/4, so each saturated reading moves the word by over two codes
-LOOP_DELAY = 0           # updates from a reading's edge to the edge that sets its word
+LOOP_DELAY = 1           # updates from a reading's edge to the edge that applies it
 SETTLE_OFFSET = 5        # settling start, fine codes from the fitted lock code (4 at least)
 LOCK_UPDATES = 16
 HOLD_UPDATES = 2         # the start in lock's window: its last whole update periods

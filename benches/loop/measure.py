@@ -188,7 +188,7 @@ def sign_check(e, words, registers, ncs, handover=0, delay=0):
     c_start = code_of(words[0])[0]
     for k in range(1, min(len(words), len(registers), len(e) + delay)):
         checked += 1
-        reading = int(e[k - delay]) if k - delay >= 1 else 0
+        reading = int(e[k - delay]) if k - delay >= 0 else 0
         before, after = joint_code(words[k - 1], ncs), joint_code(words[k], ncs)
         move = after - before
         c, f = code_of(words[k])
