@@ -41,7 +41,9 @@ STEPS_SETTLE = 50       # the settling run judges only the readings
 # the loop decks' solver options; the starts' figures were compared with reltol 1e-4 (doc/loop_reltol.md)
 RELTOL = 2e-3
 SOLVER = "method=trap klu reltol={reltol:g} chgtol=1e-15 abstol=1e-10"
-RESET_RELEASE = 0.3e-9     # before the supply reaches vdd/2, so no ck_upd edge can fall on it
+# The logic leaves reset after div8's power-up edge (near 1.5 ns) and 8 ckr edges before its first
+# counted one, so the preset edge's reading, which the next edge applies, is a reading of the line.
+RESET_RELEASE = 3e-9
 CLOCK_START = 2e-9
 
 
@@ -468,8 +470,8 @@ def judge_start(folder, name, p, names, process, period, vdd, t_tdc, zero, hando
     half = vdd / 2
     ckr = measure.crossings(*cols["xdut.ckr"], half, True)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
-    # reading 0 falls on the preset edge; from reading 1 on, each compared with its n4 - n0
-    count = measure.count_check(e[1:], edges[1:], ckr, cols["xdut.n0"], cols["xdut.n4"], half, period, t_tdc, zero)
+    # every reading against its n4 - n0, the preset edge's too: the next edge applies it
+    count = measure.count_check(e, edges, ckr, cols["xdut.n0"], cols["xdut.n4"], half, period, t_tdc, zero)
     words_in = []
     for k, edge in enumerate(edges):
         at = edge + 6.5 * period
@@ -503,11 +505,11 @@ def judge_off(name, run, period, vdd, direction, p):
     way by more than MOVE_CODES fine codes, the hand-over in the first correction's one load, and
     the clk90 glitch at that load."""
     e, words, sign, cols, edges = run["e"], run["words"], run["sign"], run["cols"], run["edges"]
-    first = 1 + LOOP_DELAY
+    first = LOOP_DELAY          # the update that sets the word of the preset edge's reading
     if len(words) <= first or len(e) <= first:
         raise measure.MeasureError(f"{name}: no update that sets the first correction's word")
     # the readings taken at the start word, before the first correction can reach the line
-    stale = [int(x) for x in e[1:first + 1]]
+    stale = [int(x) for x in e[:first + 1]]
     saturated = all(x == -4 * direction for x in stale)
     checked = sign["checked"]
     move = direction * (measure.joint_code(words[checked], p["ncs"]) - measure.joint_code(words[0], p["ncs"]))
