@@ -70,7 +70,8 @@ def settling_error_pct(model_updates, transistor_updates):
 
 def model_step(line, tdc, code, kf_code, ncs, gain_sh):
     """The model's lock word at FROM_MHZ from code, then the step: (word before it, joint codes
-    after each update of the step run, the step's index)."""
+    after each update of the step run, the index of the first update that reads the line at the
+    new period)."""
     t_from, t_to = 1e6 / FROM_MHZ, 1e6 / TO_MHZ
     sequencer, _ = model_run(line, tdc, t_from, MODEL_LOCK_UPDATES, Sequencer.tracking(*code, kf_code, ncs, gain_sh))
     start = sequencer.word
@@ -103,15 +104,21 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
     joints = [measure.joint_code(w, preset["ncs"]) for w in words]
     differ = loop.replay_check(folder, preset, tdc, words)
     n0 = measure.crossings(*cols["n0"], vdd / 2, True)
-    t_step = loop.CLOCK_START + step_cycles * t_from
-    first_after = int(np.searchsorted(edges, t_step + 0.5 * t_to))
+    periods = np.diff(n0)
+    short = np.flatnonzero(np.abs(periods - t_to) < 2e-12)
+    if periods.size < 2 or short.size == 0 or abs(periods[0] - t_from) >= 2e-12 or np.any(np.abs(periods[short[0]:] - t_to) >= 2e-12):
+        raise AgreeError("the settling run's n0 did not step once from the first clock to the second")
+    t_step = n0[short[0]]
+    # the first update whose reading was sampled after the step (the third ckr edge before it)
+    ckr = measure.crossings(*cols["xdut.ckr"], vdd / 2, True)
+    sampled = np.array([ckr[ckr < t][-3] if np.sum(ckr < t) >= 3 else -1.0 for t in edges])
+    first_after = int(np.argmax(sampled > t_step))
+    if sampled[first_after] <= t_step:
+        raise AgreeError("no update of the settling run read the line after the step")
     for k, (reading, w) in enumerate(zip(e, words)):
         c, f = measure.code_of(w)
         print(f"# settle_step update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}"
               f"{'  (first after the step)' if k == first_after else ''}")
-    periods = np.diff(n0)
-    if periods.size < 2 or not (abs(periods[-1] - t_to) < 2e-12 and abs(periods[0] - t_from) < 2e-12):
-        raise AgreeError("the settling run's n0 did not step from the first clock to the second")
     return {"joints": joints, "step": first_after, "words": words, "reversals": reversals, "replay_differ": differ,
             "word_before": words[first_after - 1]}
 
