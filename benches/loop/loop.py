@@ -516,16 +516,27 @@ def judge_off(name, run, period, vdd, direction, p):
     one_load = sign["coarse_loads"] == first
     half = vdd / 2
     t_set = edges[first]
-    loads = [t for t in measure.changes(*cols["reg1"]) if t > t_set]
-    if not loads:
+    seen = [t for t in measure.changes(*cols["reg1"]) if t > t_set]
+    if not seen:
         raise measure.MeasureError(f"{name}: reg1 never loaded the hand-over word")
-    glitch = max(measure.handover_glitch(measure.crossings(*cols["clk0"], half, rising),
-                                         measure.crossings(*cols["clk90"], half, rising), loads[0], period)
-                 for rising in (True, False))
+    # reg1 loads on n1's falling edge; its probe shows the word some time after that edge
+    n1_falls = measure.crossings(*cols["xdut.n1"], half, False)
+    before = n1_falls[(n1_falls > t_set) & (n1_falls < seen[0])]
+    if before.size == 0:
+        raise measure.MeasureError(f"{name}: no n1 falling edge between the update and reg1's new word")
+    t_load = float(before[-1])
+    r0, r9 = measure.crossings(*cols["clk0"], half, True), measure.crossings(*cols["clk90"], half, True)
+    f0, f9 = measure.crossings(*cols["clk0"], half, False), measure.crossings(*cols["clk90"], half, False)
+    rise = measure.handover_glitch(r0, r9, t_load, period)
+    # the falling edge that follows the first rising edge after the load; the load edge's own
+    # falling edge at clk90 passed under the old word
+    fall = measure.handover_glitch(f0, f9, float(r9[r9 > t_load][0]), period)
     print(f"# {name}: readings at the start word {stale}, joint code moved {move:+d} fine codes,"
-          f" hand-over at update {sign['coarse_loads']} (first correction at {first}), reg1 loaded it at {loads[0] * 1e9:.3f} ns")
+          f" hand-over at update {sign['coarse_loads']} (first correction at {first}), reg1 loaded it on n1 falling"
+          f" at {t_load * 1e9:.3f} ns; clk90 glitch {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling")
     figures = {f"{name}_saturated": int(saturated), f"{name}_move_codes": move,
-               f"{name}_loads_to_next_coarse": sign["coarse_loads"], "handover_glitch_ps": glitch * 1e12}
+               f"{name}_loads_to_next_coarse": sign["coarse_loads"], "handover_glitch_ps": max(rise, fall) * 1e12,
+               "handover_glitch_rise_ps": rise * 1e12, "handover_glitch_fall_ps": fall * 1e12}
     return bool(saturated and move > MOVE_CODES and one_load), figures
 
 
@@ -588,6 +599,7 @@ def main():
     parser.add_argument("--o1", action="store_true", help="only the O1 starts, every flop at 1 and at 0 (design runs)")
     parser.add_argument("--reltol-compare", action="store_true",
                         help="the start in lock at the loop's reltol and at 1e-4 from the same word (design run)")
+    parser.add_argument("--word", help="with --reltol-compare: C,F,t_TDC_ps,zero_ps,kf_code,ncs from a named loop run, in place of the block runs")
     args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir():
@@ -604,6 +616,13 @@ def main():
             figures.update(judge_o1(folder / name, name, p, names, process, period, vdd))
         for name, value in figures.items():
             print(f"{name} = {float(measure.finite(name, float(value))):.6g}")
+        return
+
+    if args.reltol_compare and args.word:
+        c, f, t_tdc_ps, zero_ps, kf_code, ncs = (float(x) for x in args.word.split(","))
+        figures = {"hold_start_c": c, "hold_start_f": f, "t_tdc_ps": t_tdc_ps, "tdc_zero_ps": zero_ps}
+        preset = {"kf_code": int(kf_code), "ncs": int(ncs), "gain_sh": GAIN_SH}
+        reltol_compare(folder, preset, (int(c), int(f)), period, vdd, t_tdc_ps * 1e-12, zero_ps * 1e-12, figures)
         return
 
     # block runs at this corner: the line's table and the TDC's step and zero bin

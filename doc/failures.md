@@ -151,6 +151,30 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    Fix: t1 of the ref taper from 1.1/0.55 to 0.7/0.35 µm (ckr later), and the sweep loads ckr with
    div8; the sweep's centre is then +6 (tt), −4.5 (ss) and +5.5 ps (ff). A NAND2 in t1's place
    tracked ss no better.
+39. **The settled word was a fine code long in the transistor core** (loop bench, tt, 600 MHz,
+   run loop_tt600_c): the chain of four segments (rx, drv0 and dll_core's node loads, the loop
+   decks' solver options) put n4 − n0 31 ps above the fitted line at every code from F 46 to 52,
+   segments 2 to 4 each 4 to 8 ps longer than segment 1. The settling run settled at C 0, F 50,
+   where the chain reads +42 ps against a zero-bin centre of +6 ps, so a start in lock there reads +1
+   and moves. The design review's S4 (59 ps at ff, 400 MHz) is the same fault. Fix: the start in lock takes
+   the chain's code nearest the zero-bin centre (C 0, F 48, +8.2 ps), and its window fails the run on
+   any nonzero reading or register change.
+40. **The chain run's registers powered up at a long code** (loop bench, chain block run, tt,
+   600 MHz): with three warm-up periods reg4 held its power-up code until its fifth falling edge,
+   n3 to n4 took 995 ps, and the first measured code had no n4 edge within half a period. Fix: six
+   warm-up periods at the first code.
+41. **Design configurations ran their block runs at ngspice's default tolerance** (reltol.toml,
+   o1.toml and full.toml had no [spice] options, so the header set none): t_TDC came out 43.95 ps
+   against 40.80 ps and the zero bin −15.0 to +32.8 ps against −15.0 to +27.0 ps (tt, 600 MHz,
+   runs reltol_tt600_a and loop_tt600_a). Fix: each carries the sign-off configuration's
+   reltol 1e-4.
+42. **The preset edge's reading moved the word** (loop bench, reltol comparison run reltol_tt600_b,
+   tt, 600 MHz): with two updates of delay the filter registers the reading at the preset edge and
+   applies it at the next. That edge was div8's power-up edge near 1.5 ns, whose TDC byte was
+   0x00 (e = −4), so the start in lock left its word two codes long at update 1 and read +1 from
+   there. Fix: the logic leaves reset at 3 ns, after div8's power-up edge and before its first
+   counted edge, so the preset edge's reading is a reading of the line, and the count check judges
+   it with the others.
 
 ## Loop model
 
