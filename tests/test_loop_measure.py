@@ -271,7 +271,7 @@ def test_hold_figures_rise_and_fall_offsets_apart():
     assert figures["dj_pp_ps"] < 0.5 and figures["dj_fall_pp_ps"] < 0.5
     assert figures["power_mw"] == pytest.approx(2.4, rel=0.01)
     assert figures["hold_seg1_ps"] == pytest.approx(T / 4 * 1e12, abs=0.5)
-    assert figures["hold_window_ns"] == pytest.approx(16 * T * 1e9)
+    assert figures["hold_window_ns"] == pytest.approx(32 * T * 1e9)     # no change: from the first edge
     # the other way round
     figures, _ = measure.hold_figures(*hold_cols(-7e-12, +3e-12)[:1], edges, e, T, 0.6, 2)
     assert figures["static_error_ps"] == pytest.approx(7.0, abs=0.3)
@@ -279,29 +279,35 @@ def test_hold_figures_rise_and_fall_offsets_apart():
 
 
 def test_hold_window_word_change_inside_and_outside():
-    e = None
-    cols, edges = hold_cols(0.0, 0.0, change_at=1.5e-9 + 4 * T)       # before the window (edges 2 to 4)
+    cols, edges = hold_cols(0.0, 0.0, change_at=1.5e-9 + 4 * T)       # before the second edge
     e = np.zeros(edges.size, int)
-    _, verdict = measure.hold_figures(cols, edges, e, T, 0.6, 2)
+    figures, verdict = measure.hold_figures(cols, edges, e, T, 0.6, 2)
     assert verdict["ok"] and verdict["changes"] == []
-    cols, _ = hold_cols(0.0, 0.0, change_at=edges[-2] + 3 * T)        # inside it
+    assert verdict["window"] == (edges[1], edges[-1]) and figures["hold_window_ns"] == pytest.approx(24 * T * 1e9)
+    cols, _ = hold_cols(0.0, 0.0, change_at=edges[-2] + 3 * T)        # inside the last two periods
     figures, verdict = measure.hold_figures(cols, edges, e, T, 0.6, 2)
     assert not verdict["ok"] and len(verdict["changes"]) == 1
     assert figures["hold_window_register_changes"] == 1
-    cols, _ = hold_cols(0.0, 0.0, change_at=edges[-1] + 2 * T)        # after its last edge: still the run's window
+    cols, _ = hold_cols(0.0, 0.0, change_at=edges[-1] + 2 * T)        # after the last edge: no window
     assert not measure.hold_figures(cols, edges, e, T, 0.6, 2)[1]["ok"]
 
 
 def test_hold_window_readings():
     edges = np.arange(5) * 8 * T
-    assert measure.hold_window(edges, [4, 2, 0, 0, 0], [], 2)["ok"]
-    assert measure.hold_window(edges, [0, 0, 0, 0, 0], [edges[1] + T], 2)["ok"]
-    for bad in ([0, 0, 0, 1, 0], [0, 0, 0, 0, -1]):
+    # no change: the window runs from the first edge, and every reading after it counts
+    verdict = measure.hold_window(edges, [0, 0, 0, 0, 0], [], 2)
+    assert verdict["ok"] and verdict["window"] == (edges[0], edges[4])
+    for bad in ([0, 0, 0, 1, 0], [0, 1, 0, 0, 0], [0, 0, 0, 0, -1]):
         verdict = measure.hold_window(edges, bad, [], 2)
         assert not verdict["ok"] and verdict["nonzero"] == 1
-    assert measure.hold_window(edges, [0, 0, 0, 0, 0], [], 2)["window"] == (edges[2], edges[4])
+    # a correction before the window: readings up to its first edge are not judged
+    verdict = measure.hold_window(edges, [4, 2, 0, 0, 0], [edges[1] + T, edges[1] + 3 * T], 2)
+    assert verdict["ok"] and verdict["window"] == (edges[2], edges[4]) and verdict["readings"] == [0, 0]
+    # a change too late for two whole periods after it
+    verdict = measure.hold_window(edges, [0, 0, 0, 0, 0], [edges[2] + T], 2)
+    assert not verdict["ok"] and verdict["changes"] == [edges[2] + T]
     with pytest.raises(measure.MeasureError):
-        measure.hold_window(edges[:3], [0, 0, 0], [], 2)
+        measure.hold_window(edges[:2], [0, 0], [], 2)
     with pytest.raises(measure.MeasureError):
         measure.hold_window(edges, [0, 0, 0], [], 2)
 

@@ -28,8 +28,10 @@ OFF_GAIN_SH = 2          # off-lock start: g = 1/4, so each saturated reading mo
 LOOP_DELAY = 1           # updates from a reading's edge to the edge that applies it
 SETTLE_OFFSET = 5        # settling start, fine codes from the fitted lock code (4 at least)
 LOCK_UPDATES = 16
-HOLD_UPDATES = 2         # the start in lock's window: its last whole update periods
-HOLD_CYCLES = 32         # start in lock
+HOLD_UPDATES = 2         # the start in lock's window: whole update periods after its last register change
+# start in lock: the preset edge near cycle 7 and two update periods after it; a correction
+# (two word changes with two updates of delay) would need about 48 cycles
+HOLD_CYCLES = 26
 OFF_CYCLES = 24          # off-lock start, which also hands over
 O1_CYCLES = 20           # [O1] starts: the reset word loads within eight cycles and walks to reg4 in three
 O1_SETTLED = 13          # periods after which n1 to n4 must toggle every cycle

@@ -245,18 +245,29 @@ def changes(t, v):
 
 
 def hold_window(edges, e, change_times, updates):
-    """The start in lock's window: its last `updates` whole update periods, from update edge
-    edges[-1 - updates] to edges[-1], judged on the readings taken at the edges inside it. It
-    holds only if every such reading is 0 and no register changed from the window's start on."""
+    """The start in lock's window: whole update periods from the first update edge after the last
+    register change to the run's last update edge, `updates` of them at least, judged on the
+    readings taken inside it (at its edges after the first). It holds only if the run leaves that
+    many periods after its last change and every reading inside is 0; a change after the last
+    edge leaves no window."""
     edges = np.asarray(edges, float)
     e = np.asarray(e, int)
-    if updates < 1 or edges.size < updates + 2 or e.size != edges.size:
-        raise MeasureError(f"{edges.size} update edges and {e.size} readings; {updates + 2} edges with a reading each are needed")
-    lo, hi = float(edges[-1 - updates]), float(edges[-1])
-    judged = e[-updates:]
-    late = [float(t) for t in np.asarray(change_times, float) if t >= lo]
+    if updates < 1 or edges.size < updates + 1 or e.size != edges.size:
+        raise MeasureError(f"{edges.size} update edges and {e.size} readings; {updates + 1} edges with a reading each are needed")
+    changes_at = np.asarray(change_times, float)
+    last = float(changes_at.max()) if changes_at.size else -math.inf
+    after = np.flatnonzero(edges > last)
+    start = int(after[0]) if after.size else edges.size - 1
+    periods = edges.size - 1 - start
+    lo, hi = float(edges[start]), float(edges[-1])
+    if periods < updates:
+        # too short: judged over the run's last `updates` periods, where the changes lie
+        start = edges.size - 1 - updates
+        lo = float(edges[start])
+    judged = e[start + 1:]
+    late = [float(t) for t in changes_at if t >= lo]
     return {"window": (lo, hi), "readings": [int(x) for x in judged], "nonzero": int(np.sum(judged != 0)),
-            "changes": late, "ok": bool(np.all(judged == 0) and not late)}
+            "changes": late, "ok": bool(periods >= updates and np.all(judged == 0))}
 
 
 def hold_figures(cols, edges, e, period, half, updates):
