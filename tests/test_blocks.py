@@ -390,8 +390,8 @@ def test_zero_bin_needs_both_edges():
 # ---- the chain run at the codes around lock
 
 def test_chain_codes_span_and_range_ends():
-    assert blocks.chain_codes(3, 30) == [(3, f) for f in range(30 - blocks.CHAIN_SPAN, 31 + blocks.CHAIN_SPAN)]
-    assert blocks.chain_codes(3, 30, 4) == [(3, f) for f in range(26, 35)]
+    assert blocks.chain_codes(3, 30) == [(3, f) for f in range(30 - blocks.CHAIN_BELOW, 31 + blocks.CHAIN_ABOVE)]
+    assert blocks.chain_codes(3, 30, 4, 4) == [(3, f) for f in range(26, 35)]
     assert blocks.chain_codes(0, 2)[0] == (0, 0) and blocks.chain_codes(7, 62)[-1] == (7, 63)
 
 
@@ -414,7 +414,7 @@ def chain_file(tmp_path, codes, period, rise_of, fall_of, lag=300e-12, step=2e-1
 
 def test_chain_measure_known_answer(tmp_path):
     period = 2e-9
-    codes = blocks.chain_codes(3, 30, 2)
+    codes = blocks.chain_codes(3, 30, 2, 2)
     rise = lambda i: period / 4 + (i - 2) * 3e-12                   # noqa: E731
     fall = lambda i: period / 4 + (i - 2) * 3e-12 + 5e-12           # noqa: E731
     out = blocks.chain_measure(chain_file(tmp_path, codes, period, rise, fall), 1.2, codes, period)
@@ -426,7 +426,7 @@ def test_chain_measure_known_answer(tmp_path):
 
 def test_chain_measure_missing_edge_fails(tmp_path):
     period = 2e-9
-    codes = blocks.chain_codes(3, 30, 1)
+    codes = blocks.chain_codes(3, 30, 1, 1)
     path = chain_file(tmp_path, codes, period, lambda i: period / 4, lambda i: period / 4)
     data = np.loadtxt(path)
     data[:, 9] = 0.0                                               # n4 never rises
@@ -445,6 +445,12 @@ def test_nearest_zero_picks_the_code_nearest_the_centre_both_ways():
         blocks.nearest_zero({}, 0.0)
     with pytest.raises(blocks.BlockError):
         blocks.nearest_zero({(3, 30): {"diff_ps": float("nan")}}, 0.0)
+    # a centre beyond the chain's end codes by more than half a step
+    assert blocks.nearest_zero(chain, -80.0) == (3, 26)
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_zero(chain, -82.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.nearest_zero(chain, 82.0)
     backwards = {(3, f): {"diff_ps": -18.0 * (f - 30)} for f in range(26, 35)}
     with pytest.raises(blocks.BlockError):
         blocks.nearest_zero(backwards, 0.0)

@@ -399,16 +399,18 @@ def tdc_step(folder, vdd, sweep=True):
 
 
 # ---- four chained segments at the codes around lock
-CHAIN_SPAN = 3        # fine codes each side of the fitted lock code
+# fine codes below and above the fitted lock code: the chain ran 31 (tt, 600 MHz) and 57 ps
+# (ff, 400 MHz) longer than four fitted segments, 2 and 5 codes
+CHAIN_BELOW, CHAIN_ABOVE = 6, 2
 # periods at the first code before the first measured edge: the registers power up at any code,
 # and at C = 7 a falling edge takes two and a half periods of 600 MHz to reach reg4
 CHAIN_WARMUP = 6
 RX_ESTIMATE = 200e-12  # rx's delay, about (rx bench): only places the word's moves
 
 
-def chain_codes(c, f, span=CHAIN_SPAN):
-    """Codes of the chain run: F from f - span to f + span at coarse code c, inside 0 ... 63."""
-    return [(c, g) for g in range(max(0, f - span), min(NF - 1, f + span) + 1)]
+def chain_codes(c, f, below=CHAIN_BELOW, above=CHAIN_ABOVE):
+    """Codes of the chain run: F from f - below to f + above at coarse code c, inside 0 ... 63."""
+    return [(c, g) for g in range(max(0, f - below), min(NF - 1, f + above) + 1)]
 
 
 def chain_deck(folder, codes, period, n0_lag, options):
@@ -493,6 +495,9 @@ def nearest_zero(chain, zero_ps):
     diffs = [row["diff_ps"] for _, row in sorted(chain.items())]
     if np.any(np.diff(diffs) <= 0):
         raise BlockError(f"the chain's n4 - n0 does not grow with the code: {diffs}")
+    # an end code is nearest only if the centre lies within its half step
+    if not diffs[0] - (diffs[1] - diffs[0]) / 2 <= zero_ps <= diffs[-1] + (diffs[-1] - diffs[-2]) / 2:
+        raise BlockError(f"the chain's codes do not bracket the zero-bin centre {zero_ps:+.1f} ps: n4 - n0 {diffs[0]:+.1f} to {diffs[-1]:+.1f} ps")
     return min(sorted(chain), key=lambda code: abs(chain[code]["diff_ps"] - zero_ps))
 
 
