@@ -34,7 +34,10 @@ def test_off_start_early_at_f56_by_the_nearest_code_past_the_distance():
     code, error, _ = loop.off_start({}, full, period, T_TDC, -20e-12)
     assert code == (4, 56) and error == pytest.approx(-4.5)
     code, error, _ = loop.off_start({}, full, period, T_TDC, 20e-12)
-    assert code == (5, 56) and error == pytest.approx(-3.5)
+    assert code == (4, 56) and error == pytest.approx(-5.5)    # C = 5 at -3.5 is short of 4 steps
+    # the chain's offset moves the estimate: 40 ps longer than the fit
+    code, error, _ = loop.off_start({}, full, period, T_TDC, 0.0, 40e-12)
+    assert code == (4, 56) and error == pytest.approx(-4.0)
 
 
 def test_off_start_mirror_near_c0():

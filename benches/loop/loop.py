@@ -36,7 +36,9 @@ OFF_CYCLES = 24          # off-lock start, which also hands over
 O1_CYCLES = 20           # [O1] starts: the reset word loads within eight cycles and walks to reg4 in three
 O1_SETTLED = 13          # periods after which n1 to n4 must toggle every cycle
 O1_PRESET = {"kf_code": 64, "ncs": 16}   # [O1] the filter's gains, which do not act while reset is held
-OFF_LOCK_TDC = 3.5       # off-lock start: the line early (late) by at least this many TDC steps at F = 56 (7)
+# off-lock start: the line early (late) by at least this many TDC steps at F = 56 (7), 3.5 and
+# half a step for the estimate of the fitted line moved by the chain run's offset
+OFF_LOCK_TDC = 4.0
 MOVE_CODES = 2           # the off-lock start's corrections must move the joint code by more than this
 STEPS_TRANSISTOR = 100  # trap, at most this many points a cycle: edge times in the starts
 STEPS_SETTLE = 50       # the settling run judges only the readings
@@ -397,12 +399,12 @@ def settle(folder, fit, preset, period, vdd, line, edge):
             "start_offset": abs(joints[-1] - measure.joint_code(word_of(preset["c"], preset["f"]), preset["ncs"]))}
 
 
-def off_start(fit, full, period, t_tdc, zero):
+def off_start(fit, full, period, t_tdc, zero, shift=0.0):
     """The off-lock start, which also hands over: F = 56 at the coarse code that leaves the line
     early by OFF_LOCK_TDC steps or more (nearest that), or, where none does (lock near C = 0),
     F = 7 with the line late by as much, which must hand down. Errors are counted from the zero-bin
-    centre on the fitted table."""
-    error = {(c, f): (4 * full["rise"][c][f] * 1e-12 - period - zero) / t_tdc for c in range(8) for f in (7, 56)}
+    centre on the fitted table moved by shift (s), the chain run's mean offset from it."""
+    error = {(c, f): (4 * full["rise"][c][f] * 1e-12 + shift - period - zero) / t_tdc for c in range(8) for f in (7, 56)}
     up = [(c, 56) for c in range(7) if error[(c, 56)] <= -OFF_LOCK_TDC]
     down = [(c, 7) for c in range(1, 8) if error[(c, 7)] >= OFF_LOCK_TDC]
     if up:
@@ -679,7 +681,9 @@ def main():
                     "settle_cosim_reversals": s["reversals"], "settle_replay_differ": s["replay_differ"]})
 
     # two transistor starts side by side: in lock, and off lock through a hand-over
-    off_code, off_error, direction = off_start(fit, full, period, t_tdc, zero)
+    shift = float(np.mean([row["diff_ps"] - (4 * full["rise"][c][f] - period * 1e12) for (c, f), row in chain.items()])) * 1e-12
+    off_code, off_error, direction = off_start(fit, full, period, t_tdc, zero, shift)
+    figures["chain_less_fit_ps"] = shift * 1e12
     figures.update({"off_start_error_tdc": off_error, "handover_direction": direction})
     running = {"hold": transistor_start(folder / "hold", "hold", preset, hold_code, period, vdd, HOLD_CYCLES),
                "off": transistor_start(folder / "off", "off", dict(preset, gain_sh=OFF_GAIN_SH), off_code, period, vdd, OFF_CYCLES)}
