@@ -175,6 +175,15 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    there. Fix: the logic leaves reset at 3 ns, after div8's power-up edge and before its first
    counted edge, so the preset edge's reading is a reading of the line, and the count check judges
    it with the others.
+43. **The preset edge's reading at ff, 400 MHz was a step high** (loop bench, loop_ff400_e, start
+   in lock at C 6, F 43): the TDC read +1 where n4 − n0 was +11.2 ps, 0.17 t_TDC above the sweep's
+   zero-bin centre (+6.0 ps, bin −9.0 to +20.9 ps), so the count check failed, the word moved to
+   F 42 at the next update and the window never opened. That reading was sampled on the line's
+   fourth cycle, after cycles at +42 and +18 ps, and the two readings after it (+6.3 and −5.4 ps)
+   read 0. Not fixed: whether the core's bin edge lies 10 ps below the sweep's (as in failure 31)
+   or the first cycles disturb the TDC has not been looked at on its chain's waveforms. The same
+   run's off-lock start began only 2.4 t_TDC early, because the fitted line was 57 ps short of the
+   chain; the off-lock start's distance is now taken on the fitted line moved by the chain's offset.
 
 ## Loop model
 
