@@ -413,14 +413,36 @@ def chain_codes(c, f, below=CHAIN_BELOW, above=CHAIN_ABOVE):
     return [(c, g) for g in range(max(0, f - below), min(NF - 1, f + above) + 1)]
 
 
+def segment_ports():
+    """The segment subcircuit's ports, from cells/segment.sp."""
+    text = (ROOT / "cells" / "segment.sp").read_text()
+    found = re.search(r"(?mi)^\.subckt\s+segment\s+(.*(?:\n\+.*)*)", text)
+    if not found:
+        raise BlockError("cells/segment.sp has no subcircuit segment")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def chain_segment(k, bus, ports):
+    """Segment k of the chain with its register on the bus and always enabled: clocked by its own
+    output (d, q and en ports) or by its input node's first tap (ckt, d, eni and eno ports)."""
+    if "ckt" in ports:
+        return f"xseg{k} n{k - 1} n{k} t{k - 1}a {bus} vdd eno{k} vdd 0 segment"
+    copies = " ".join(f"q{k}_{b}" for b in range(20))
+    return f"xseg{k} n{k - 1} n{k} {bus} {copies} vdd vdd 0 segment"
+
+
 def chain_deck(folder, codes, period, n0_lag, options):
     """rx, drv0 and four segments as dll_core chains them, every node loaded as there. Each
-    register takes the word from one bus, so a new code holds in all four from the next edge on;
-    the bus moves 5T/8 after n0 rises, an eighth of a period clear of reg4's load (n4 falling, T/2
-    after n0 near lock) and reg1's (n1 falling, 3T/4)."""
+    register takes the word from one bus, so a new code holds in all four from the next edge on.
+    A register clocked by its own output loads on n(k) falling, so the bus moves 5T/8 after n0
+    rises, an eighth of a period clear of reg4's load (T/2 near lock) and reg1's (3T/4); one
+    clocked by its input loads on n(k-1) falling, so the bus moves T/8 after n0 rises, between
+    reg3's load (0) and reg4's (T/4)."""
+    ports = segment_ports()
     schedule = [codes[0]] * CHAIN_WARMUP + list(codes)
     stop = TDC_T0 + (len(schedule) + 2) * period
-    times = [TDC_T0 + n * period + n0_lag + 5 * period / 8 for n in range(len(schedule))]
+    lag = period / 8 if "ckt" in ports else 5 * period / 8
+    times = [TDC_T0 + n * period + n0_lag + lag for n in range(len(schedule))]
     words = [word_bits(c, f) for c, f in schedule]
     bus = " ".join(f"d{b}" for b in range(20))
     lines = header_lines("* picoskew chain block run: rx, drv0 and four segments with dll_core's node loads")
@@ -434,11 +456,13 @@ def chain_deck(folder, codes, period, n0_lag, options):
         "xdrv0 rxo n0 ck0 vdd 0 drv",
         "cw_ck0 ck0 0 5f",
     ]
-    for k in range(1, 5):
-        copies = " ".join(f"q{k}_{b}" for b in range(20))
-        lines.append(f"xseg{k} n{k - 1} n{k} {bus} {copies} vdd vdd 0 segment")
+    lines += [chain_segment(k, bus, ports) for k in range(1, 5)]
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
     lines += node_loads("n4", taps)
+    if "ckt" in ports:
+        # the registers start at the first code: their operating point fails to converge otherwise
+        for k in range(1, 5):
+            lines += register_ic(f"xseg{k}", words[0], float(os.environ["SIGNOFF_VDD"]))
     lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
