@@ -454,3 +454,16 @@ def test_nearest_zero_picks_the_code_nearest_the_centre_both_ways():
     backwards = {(3, f): {"diff_ps": -18.0 * (f - 30)} for f in range(26, 35)}
     with pytest.raises(blocks.BlockError):
         blocks.nearest_zero(backwards, 0.0)
+
+
+def test_chain_segment_follows_the_segment_ports():
+    bus = " ".join(f"d{b}" for b in range(20))
+    clocked_by_output = ["in", "out"] + [f"d{b}" for b in range(20)] + [f"q{b}" for b in range(20)] + ["en", "vdd", "vss"]
+    line = blocks.chain_segment(2, bus, clocked_by_output).split()
+    assert line[:3] == ["xseg2", "n1", "n2"] and len(line) == 1 + len(clocked_by_output) + 1
+    assert line[3:23] == bus.split() and line[-4:] == ["vdd", "vdd", "0", "segment"]
+    clocked_by_input = ["in", "out", "ckt"] + [f"d{b}" for b in range(20)] + ["eni", "eno", "vdd", "vss"]
+    line = blocks.chain_segment(3, bus, clocked_by_input).split()
+    assert line[:4] == ["xseg3", "n2", "n3", "t2a"] and len(line) == 1 + len(clocked_by_input) + 1
+    assert line[4:24] == bus.split() and line[24:26] == ["vdd", "eno3"]
+    assert blocks.segment_ports()[:2] == ["in", "out"]
