@@ -40,51 +40,83 @@ the bench named. Random jitter is not estimated yet (the noise bench is pending)
 
 ### Transistor loop (bench loop)
 
-The loop bench follows the specification's two-run scheme. At its own corner it first makes block
-runs (rx, drv0 and one segment over 24 codes, rise and fall, the TDC chain's step and, in the
-600 MHz run, a sweep of n4 − n0 across the TDC's zero bin), and takes the
-line's table, K̂f and N̂cs from them. A settling run follows: the line as an event-driven model fitted
-to that table, the taps, tapers, TDC, div8 and load enables on transistors, the tracking filter
-co-simulated, starting 6 fine codes above the fitted lock code and running 24 updates. Three starts
-of the whole dll_core on transistors then run 24 cycles each: in lock at the settled word, about
-4 t_TDC above lock, and at a hand-over (F = 56 with the line early, or F = 7 with it late where lock
-lies near C = 0). locked is 1 only when the settling run held |e| ≤ 1 for its last 16 updates and
-every start read the right count against n4 − n0, moved the word the right way, loaded it into all
-four registers bit for bit, showed no runt at n1…n4 or clk90 (no pulse under T/4 or over T) and
-replayed bit for bit through the RTL in Icarus alone. Static error, DJ, power and the segment delays
-come from the start in lock.
+The loop bench follows the specification's two-run scheme, all at its own corner and clock. It
+first makes two block runs side by side: rx, drv0 and one segment over 24 codes (rise and fall
+delay), and the TDC chain's step with a sweep of n4 − n0 across its zero bin. The bin's centre
+(tdc_zero_ps) is the zero of every reading. K̂f, N̂cs and the lock code come from the segment's
+table. Two runs follow side by side. The chain run takes the four segments as dll_core chains them
+(rx, drv0 and every node's loads, each register fed from one word bus) through the nine codes from
+six below the fitted lock code to two above it. The settling run takes the line as an event-driven
+model fitted to the table, with the taps, tapers, TDC, div8 and load enables on transistors and
+the tracking filter co-simulated (g = 1/8, two updates of delay). It starts 5 fine codes above the
+fitted lock and runs for as many updates as a reading of 2 needs to close that offset, two more,
+and 16 to judge lock (22 to 23 updates).
 
-The figures are from the sign-off run of CI (`.ci/run` in a clean clone, schematic).
+Two starts of the whole dll_core on transistors then run side by side, the logic co-simulated.
 
-| figure | limit | tt 400 | tt 600 | ss 400 | ss 600 | ff 400 | ff 600 |
-|---|---|---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| settling run locked / its cosim reversals | | 1 / 1,783 | 1 / 1,148 | 1 / 1,171 | 1 / 1,885 | 1 / 197 | 1 / 678 |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 8.4 | 6.5 | 4.9 | 0.8 | 10.6 | 3.4 |
-| static error, falling (ps) | stretch ≤ 20 | 9.3 | 9.7 | 12.7 | 6.6 | 13.3 | 3.2 |
-| DJ, rising, pp (ps) | ≤ 10 | 9.0 | 8.9 | 7.5 | 7.7 | **10.5** | 5.8 |
-| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.40 | 3.53 | 2.15 | 2.76 | 2.80 | 4.04 |
-| segments 1…4 (ps) | T/4 | 626.7, 632.6, 631.8, 633.6 | 415.9, 421.8, 422.3, 422.7 | 618.9, 627.4, 628.0, 628.3 | 411.5, 415.2, 415.5, 416.1 | 630.1, 637.0, 632.7, 635.7 | 415.1, 419.8, 420.0, 420.8 |
-| segment 1 − line/4 (ps) | | −4.5 | −4.8 | −6.7 | −3.1 | −3.7 | −3.8 |
-| t_TDC (ps) / K / N_cs, block runs | | 40.8 / 0.445 / 16.9 | 40.8 / 0.444 / 20.3 | 57.4 / 0.492 / 18.1 | 57.4 / 0.492 / 18.1 | 30.0 / 0.386 / 19.5 | 30.0 / 0.385 / 18.4 |
-| TDC zero-bin centre, n4 − n0 (ps), block sweep | | | +6.0 | | −5.9 | | +6.0 |
+| start | word | cycles | judged on |
+|---|---|---|---|
+| hold | the chain run's code whose n4 − n0 lies nearest the zero-bin centre | 26 | its window: the whole update periods after its last register change, two at least, in which every reading must be 0 |
+| off | F = 56 with the line early by 4 TDC steps or more (or F = 7 with it late where lock lies near C = 0), judged on the fitted line moved by the chain run's offset; g = 1/4 | 24 | its readings at the start word saturated, its first correction a hand-over in one load that moves the word by more than two fine codes, and handover_glitch_ps |
 
-Every run locked: every settling run held |e| ≤ 1 for its last 16 updates, and in every start each
-reading lay within a step of n4 − n0, every correction had the right sign, all four registers held
-each word bit for bit, no node showed a runt and every run replayed bit for bit through the RTL.
-Two changes made that so (doc/failures.md 31 and 38). The TDC's zero bin sat off centre, so it read
-high against n0 and n4: the ref path's taper is trimmed, and the loop bench's TDC block run now
-sweeps n4 − n0 across the bin and prints its centre. And reg(k)'s copy of reg(k − 1) raced when the
-segment's delay came near the flop's clock-to-q plus setup (at ss, 600 MHz, reg3 and reg4 missed
-words): each segment now passes its word on through lock-up latches, so the word walks down the
-line one segment a period. DJ is 10.5 ps at ff, 400 MHz (limit 10), where the transistor line at
-the settled word was 59 ps longer than the fitted line model had it: the first reading was two steps
-high and the word moved by two fine codes inside the measured window. Power at ff, 600 MHz is 4.04
-mW; the limit is stated at tt, 600 MHz (3.53 mW). The figures of this table are from the sign-off
-run of CI. A loop run at one corner and clock took 28 to 37 minutes of wall time there, sharing
-eight cores with the other benches, and about 41 core-minutes (the total less the other benches'
-own counts). The whole of CI took 47.1 minutes and 337 core-minutes, over the 45 minutes and 300
-core-minutes it is held to (signoff/pending `ci_budget`).
+In both starts each reading must equal the count of its n4 − n0, less the zero-bin centre, within
+half a TDC step widened by a quarter step at each bin edge (a saturated reading from 3.25 steps
+on); each correction must move the word the right way and reach all four registers bit for bit;
+no node may show a runt; and the words must replay bit for bit through the RTL in Icarus alone.
+The logic leaves reset after div8's power-up edge, so the preset edge's reading, which the next
+edge applies, is a reading of the line and is judged with the others. locked is 1 only when all of
+that holds and the settling run held |e| ≤ 1 for its last 16 updates after starting at least 4
+fine codes from where it settled. Static error (rising and falling 90° edges), DJ, power and the
+segment delays come from the hold start's window. handover_glitch_ps is how far the first clk90
+edge after reg1 loads the hand-over word (on n1's falling edge) lies outside the interval between
+clk90's delay on the edge before the load and on the second edge after it, rising and falling.
+
+The solver options are given in the following table; the loop's own options were compared with
+reltol 1e-4 on the hold start (Loop solver tolerance, section 2).
+
+| part | options |
+|---|---|
+| line and TDC block runs | the configuration's reltol 1e-4, trap, 50 ps at most a step |
+| chain run, settling run, starts | trap, klu, reltol 2e-3, chgtol 1e-15, abstol 1e-10, xtrtol 7; 50 ps at most a step (chain), 50 (settling run) and 100 points a cycle (starts) |
+
+The figures of each run are listed in the following table (schematic, `signoff sim
+signoff/picoskew.toml loop`, run folders under build/sim).
+
+| figure | limit | tt 600 | ff 400 |
+|---|---|---|---|
+| run | | loop_tt600_e | loop_ff400_e |
+| locked | 1 | 1 | **0** |
+| hold start in lock (window, readings) | | yes: 14.1 to 40.8 ns, readings 0, 0 | no: the preset edge read +1 at +0.19 t_TDC |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 3.35 | 2.7 |
+| static error, falling (ps) | stretch ≤ 20 | 6.33 | 4.9 |
+| DJ, rising, pp (ps) | ≤ 10 | 0.45 | 4.3 (a word change inside) |
+| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 3.49 | 2.76 |
+| handover_glitch_ps | ≤ 5 | **54.0** | **9.9** |
+| segments 1…4 (ps) | T/4 | 413.0, 418.1, 417.8, 417.7 | 621.8, 628.3, 625.0, 628.1 |
+| t_TDC (ps) / zero-bin centre (ps) | | 40.8 / +6.0 | 30.0 / +6.0 |
+| chain less fitted line (ps) / hold code | | +31 / C 0, F 48 | +49 to +61 / C 6, F 43 |
+| cosim reversals (settling run; starts) | | 1,178; 0 | 194; 0 |
+| wall time / core-minutes | | 34.3 / 48.3 | 43.3 / 67.5 |
+
+At tt, 600 MHz the start in lock was in lock: the chain's code C 0, F 48 read 0 at every update,
+no register changed, and DJ over its two update periods is 0.45 ps, against 8.9 ps in the earlier
+bench, whose window opened at the first update and was not judged in lock. The off-lock start handed down from C 3, F 7 to
+C 2, F 24 in one load, but the first edge through each segment after its register loaded came
+about 60 ps late (535 to 539 ps against 476 before the load and 481 to 483 after it). clk90's
+first edge after the load therefore lay 54.0 ps outside its old and new delay: the select settles
+after the next edge has entered (the design review's S1), and handover_glitch is not met. At ff,
+400 MHz the run did not lock (failure 43). The start in lock's preset-edge reading was +1 at
++0.19 t_TDC from the sweep's centre, and the off-lock start began only 2.4 t_TDC early, on a
+fitted line 57 ps short of the chain. That run was made before the chain run reached six codes
+below the fitted lock and before the off-lock start's distance took the chain's offset. tt 400,
+ss 400 and ff 600 MHz were not run with these starts.
+
+A loop run is priced by the CPU time of its child processes. At tt, 600 MHz that was 48.3
+core-minutes (34.3 minutes wall, the machine's eight cores near full load). Each part's own
+process took the following minutes: line block run 6.9, TDC block run with its sweep 3.5, chain
+run 5.0, settling run (23 updates) 14.1, start in lock (26 cycles) 13.3, off-lock start (24
+cycles) 12.3. The CI table holds the loop at about 27 core-minutes a run, so the two-run scheme
+with these counts costs nearly twice its share (signoff/pending, ci_budget).
 
 ### Blocks
 
@@ -146,7 +178,7 @@ doc/design_review.rst with their runs. `make logic-params` remakes the logic ben
 the model bench's block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
 every retiming flop and copy latch at 1 and then at 0 with the logic held in reset [O1]: the reset
 word reached all four registers and n1…n4 toggled every cycle in every run (design run, schematic).
-`make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
+`make loop-reltol` runs the start in lock twice from one word, at the loop decks' reltol and at 1e-4, and prints each figure's difference (tt, 600 MHz). `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
 the named cells, and such figures are printed as behav_… and sign nothing.
