@@ -467,3 +467,14 @@ def test_chain_segment_follows_the_segment_ports():
     assert line[:4] == ["xseg3", "n2", "n3", "t2a"] and len(line) == 1 + len(clocked_by_input) + 1
     assert line[4:24] == bus.split() and line[24:26] == ["vdd", "eno3"]
     assert blocks.segment_ports()[:2] == ["in", "out"]
+
+
+def test_chain_ic_holds_each_register_at_the_code():
+    ports = ["in", "out"] + [f"d{b}" for b in range(20)] + [f"q{b}" for b in range(20)] + ["en", "vdd", "vss"]
+    bits = blocks.word_bits(5, 33)
+    lines = blocks.chain_ic(2, bits, 1.2, ports)
+    assert len(lines) == 40
+    # bit 0 of C = 5 is 1, bit 1 is 0
+    assert lines[0] == ".ic v(xseg2.xf.xr0.m1)=1.2 v(xseg2.xf.xr0.m2)=0 v(xseg2.xf.xr0.s1)=0 v(xseg2.r0)=1.2"
+    assert lines[1] == ".ic v(xseg2.xl.m0)=1.2 v(xseg2.xl.mb0)=0 v(q2_0)=1.2"
+    assert lines[2] == ".ic v(xseg2.xf.xr1.m1)=0 v(xseg2.xf.xr1.m2)=1.2 v(xseg2.xf.xr1.s1)=1.2 v(xseg2.r1)=0"

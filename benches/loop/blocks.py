@@ -402,9 +402,7 @@ def tdc_step(folder, vdd, sweep=True):
 # fine codes below and above the fitted lock code: the chain ran 31 (tt, 600 MHz) and 57 ps
 # (ff, 400 MHz) longer than four fitted segments, 2 and 5 codes
 CHAIN_BELOW, CHAIN_ABOVE = 6, 2
-# periods at the first code before the first measured edge: the registers power up at any code,
-# and at C = 7 a falling edge takes two and a half periods of 600 MHz to reach reg4
-CHAIN_WARMUP = 6
+CHAIN_WARMUP = 3      # periods at the first code before the first measured edge
 RX_ESTIMATE = 200e-12  # rx's delay, about (rx bench): only places the word's moves
 
 
@@ -429,6 +427,22 @@ def chain_segment(k, bus, ports):
         return f"xseg{k} n{k - 1} n{k} t{k - 1}a {bus} vdd eno{k} vdd 0 segment"
     copies = " ".join(f"q{k}_{b}" for b in range(20))
     return f"xseg{k} n{k - 1} n{k} {bus} {copies} vdd vdd 0 segment"
+
+
+def chain_ic(k, bits, vdd, ports):
+    """.ic lines that hold segment k's register (and its copy latches, where it has them) at bits.
+    A flop holds its state on m1 (master) and s1 (slave): r = m1 = not m2 = not s1; a copy latch on
+    m and mb: q = m = not mb."""
+    seg = f"xseg{k}"
+    if "ckt" in ports:
+        return register_ic(seg, bits, vdd)
+    lines = []
+    for b, bit in enumerate(bits):
+        hi, lo = (vdd, 0) if bit else (0, vdd)
+        flop = f"{seg}.xf.xr{b}"
+        lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
+        lines.append(f".ic v({seg}.xl.m{b})={hi:.4g} v({seg}.xl.mb{b})={lo:.4g} v(q{k}_{b})={hi:.4g}")
+    return lines
 
 
 def chain_deck(folder, codes, period, n0_lag, options):
@@ -459,10 +473,11 @@ def chain_deck(folder, codes, period, n0_lag, options):
     lines += [chain_segment(k, bus, ports) for k in range(1, 5)]
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
     lines += node_loads("n4", taps)
-    if "ckt" in ports:
-        # the registers start at the first code: their operating point fails to converge otherwise
-        for k in range(1, 5):
-            lines += register_ic(f"xseg{k}", words[0], float(os.environ["SIGNOFF_VDD"]))
+    # every register and copy latch at the first code: from its own operating point a register can
+    # start at C = 7, and at ss the line then took ten periods to pass its first clean edge
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for k in range(1, 5):
+        lines += chain_ic(k, words[0], vdd, ports)
     lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")

@@ -161,8 +161,10 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    any nonzero reading or register change.
 40. **The chain run's registers powered up at a long code** (loop bench, chain block run, tt,
    600 MHz): with three warm-up periods reg4 held its power-up code until its fifth falling edge,
-   n3 to n4 took 995 ps, and the first measured code had no n4 edge within half a period. Fix: six
-   warm-up periods at the first code.
+   n3 to n4 took 995 ps, and the first measured code had no n4 edge within half a period. Six
+   warm-up periods were still short at ss, 600 MHz (loop_ss600_f): n3's first clean edge came in
+   the tenth period, and that run stopped at the chain. Fix: every register and copy latch of the
+   chain starts at the first code by .ic, with three warm-up periods.
 41. **Design configurations ran their block runs at ngspice's default tolerance** (reltol.toml,
    o1.toml and full.toml had no [spice] options, so the header set none): t_TDC came out 43.95 ps
    against 40.80 ps and the zero bin −15.0 to +32.8 ps against −15.0 to +27.0 ps (tt, 600 MHz,
