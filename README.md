@@ -108,8 +108,10 @@ after the next edge has entered (the design review's S1), and handover_glitch is
 400 MHz the run did not lock (failure 43). The start in lock's preset-edge reading was +1 at
 +0.19 t_TDC from the sweep's centre, and the off-lock start began only 2.4 t_TDC early, on a
 fitted line 57 ps short of the chain. That run was made before the chain run reached six codes
-below the fitted lock and before the off-lock start's distance took the chain's offset. tt 400,
-ss 400 and ff 600 MHz were not run with these starts.
+below the fitted lock and before the off-lock start's distance took the chain's offset. The run
+at ss, 600 MHz (loop_ss600_f) stopped at its chain run, whose registers took ten periods to pass
+their power-up code (failure 40); the chain now starts every register at its first code, and that
+run was not repeated. tt 400, ss 400 and ff 600 MHz were not run with these starts.
 
 A loop run is priced by the CPU time of its child processes. At tt, 600 MHz that was 48.3
 core-minutes (34.3 minutes wall, the machine's eight cores near full load). Each part's own
