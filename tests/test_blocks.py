@@ -398,11 +398,12 @@ def test_chain_codes_span_and_range_ends():
 def chain_file(tmp_path, codes, period, rise_of, fall_of, lag=300e-12, step=2e-12):
     """wrdata of n0..n4: n0 rises at each period's start plus lag; every segment of the edge that
     enters under code i delays its rising edge by rise_of(i) and its falling edge by fall_of(i)."""
-    periods = blocks.CHAIN_WARMUP + len(codes) + 2
+    periods = blocks.CHAIN_WARMUP + blocks.CHAIN_HOLD * len(codes) + 2
     t = np.arange(0, blocks.TDC_T0 + (periods + 1) * period, step)
     nodes = np.zeros((5, t.size))
     for n in range(periods):
-        i = min(max(n - blocks.CHAIN_WARMUP - 1, 0), len(codes) - 1)
+        # the code moves during period WARMUP + HOLD i; the next edge on carries it
+        i = min(max((n - blocks.CHAIN_WARMUP - 1) // blocks.CHAIN_HOLD, 0), len(codes) - 1)
         r0 = blocks.TDC_T0 + n * period + lag
         for k in range(5):
             r, f = r0 + k * rise_of(i), r0 + period / 2 + k * fall_of(i)

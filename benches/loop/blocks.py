@@ -403,6 +403,9 @@ def tdc_step(folder, vdd, sweep=True):
 # (ff, 400 MHz) longer than four fitted segments, 2 and 5 codes
 CHAIN_BELOW, CHAIN_ABOVE = 6, 2
 CHAIN_WARMUP = 3      # periods at the first code before the first measured edge
+# periods a code is held: the edge of the second is measured. Moved every period, the bus sits an
+# eighth of a period from the nearest load, and at ss, 600 MHz F 16 read 32 ps shorter than F 15.
+CHAIN_HOLD = 2
 RX_ESTIMATE = 200e-12  # rx's delay, about (rx bench): only places the word's moves
 
 
@@ -453,7 +456,7 @@ def chain_deck(folder, codes, period, n0_lag, options):
     clocked by its input loads on n(k-1) falling, so the bus moves T/8 after n0 rises, between
     reg3's load (0) and reg4's (T/4)."""
     ports = segment_ports()
-    schedule = [codes[0]] * CHAIN_WARMUP + list(codes)
+    schedule = [codes[0]] * CHAIN_WARMUP + [code for code in codes for _ in range(CHAIN_HOLD)]
     stop = TDC_T0 + (len(schedule) + 2) * period
     lag = period / 8 if "ckt" in ports else 5 * period / 8
     times = [TDC_T0 + n * period + n0_lag + lag for n in range(len(schedule))]
@@ -500,7 +503,7 @@ def chain_measure(path, vdd, codes, period):
     falls = {n: measure.crossings(*cols[n], half, False) for n in names}
     out = {}
     for index, code in enumerate(codes):
-        n = CHAIN_WARMUP + index + 1
+        n = CHAIN_WARMUP + CHAIN_HOLD * index + CHAIN_HOLD
         start = TDC_T0 + n * period
         r = [edge_in(rises["n0"], start, start + period, f"n0 rising, chain code {code}")]
         f = [first_after(falls["n0"], r[0], period, f"n0 falling, chain code {code}")]

@@ -164,7 +164,10 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    n3 to n4 took 995 ps, and the first measured code had no n4 edge within half a period. Six
    warm-up periods were still short at ss, 600 MHz (loop_ss600_f): n3's first clean edge came in
    the tenth period, and that run stopped at the chain. Fix: every register and copy latch of the
-   chain starts at the first code by .ic, with three warm-up periods.
+   chain starts at the first code by .ic, with three warm-up periods. That chain run (ss, 600 MHz,
+   chain_ss600_g, codes moved every period) then read F 16 32 ps shorter than F 15: the bus moved an
+   eighth of a period from the nearest load. Each code is now held two periods and the second
+   period's edge measured.
 41. **Design configurations ran their block runs at ngspice's default tolerance** (reltol.toml,
    o1.toml and full.toml had no [spice] options, so the header set none): t_TDC came out 43.95 ps
    against 40.80 ps and the zero bin −15.0 to +32.8 ps against −15.0 to +27.0 ps (tt, 600 MHz,
