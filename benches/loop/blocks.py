@@ -29,7 +29,11 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # ---- line run timing
 LINE_T = 4e-9
 LINE_T0 = 2e-9
-LINE_WARMUP = 2       # periods before the first measured code (drv0's delay is taken from rx's output)
+LINE_WARMUP = 2       # codes before the first measured one (drv0's delay is taken from rx's output)
+# Each code is held for two periods and measured in the second. The register loads as n0 falls, so
+# a falling edge that meets a new code crosses a and b while the fine switches move, and only the
+# second period's falling edge is the code's own.
+LINE_HOLD = 2
 CODE_LAG = 0.3e-9     # the word moves this long after the pad's falling edge
 WORD_EDGE = 80e-12
 
@@ -135,15 +139,30 @@ def node_loads(node, taps=NODE_TAPS, unloaded=()):
     return lines
 
 
-def line_deck(folder, codes):
+def register_ic(seg, bits, vdd):
+    """.ic lines that start a segment's register at bits and its enable flop and latch high: without
+    them the operating point of the bistable flops failed to converge at tt."""
+    lines = []
+    for b, bit in enumerate(bits):
+        hi, lo = (vdd, 0) if bit else (0, vdd)
+        flop = f"{seg}.xf.xr{b}"
+        lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
+        if b < 3:
+            lines.append(f".ic v({flop}.m2b)={hi:.4g} v({flop}.s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
+    lines.append(f".ic v({seg}.xf.xre.m1)={vdd:.4g} v({seg}.xf.xre.m2)=0 v({seg}.xf.xre.s1)=0 v({seg}.xf.en)={vdd:.4g}"
+                 f" v({seg}.xf.lm)={vdd:.4g} v({seg}.xf.lmb)=0")
+    return lines
+
+
+def line_deck(folder, codes, hold=LINE_HOLD):
     steps = LINE_WARMUP + len(codes)
-    stop = LINE_T0 + (steps + 1) * LINE_T
+    stop = LINE_T0 + (hold * steps + 1) * LINE_T
     schedule = [codes[0]] * LINE_WARMUP + list(codes)
-    # the register loads on n1 falling, T/2 + D after the pad edge, between two moves of the word
-    times = [LINE_T0 + CODE_LAG + n * LINE_T for n in range(steps)]
+    # the register loads on n0 falling, T/2 after the pad edge, twice between two moves of the word;
+    # its enable input is held high and its clock is n0's first tap
+    times = [LINE_T0 + CODE_LAG + hold * n * LINE_T for n in range(steps)]
     words = [word_bits(c, f) for c, f in schedule]
     d = " ".join(f"d{b}" for b in range(20))
-    q = " ".join(f"q{b}" for b in range(20))
     lines = header_lines("* picoskew line block run: rx, drv0 and one segment with dll_core's node loads")
     lines += [
         f".param tper={LINE_T} stop={stop}",
@@ -152,12 +171,12 @@ def line_deck(folder, codes):
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
         "xrx ck_in rxo vdd 0 rx",
-        "xdrv0 rxo n0 ck0 vdd 0 drv",
-        "cw_ck0 ck0 0 5f",
-        f"xseg n0 n1 {d} {q} vdd vdd 0 segment",
+        "xdrv0 rxo n0 vdd 0 drv",
+        f"xseg n0 n1 t0a {d} vdd eno vdd 0 segment",
     ]
     lines += node_loads("n1")
-    lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
+    lines += register_ic("xseg", words[0], float(os.environ["SIGNOFF_VDD"]))
+    lines += ["* code word through 200 ohm with 80 ps edges, one code every two periods"]
     for b in range(20):
         lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
         lines.append(f"rw{b} w{b} d{b} 200")
@@ -197,8 +216,8 @@ def slew(t, v, start, vdd, rising, what):
     return b - a
 
 
-def line_measure(path, vdd, codes):
-    """Per code rise and fall delay n0 -> n1, drv0's delays, slews, rx's duty."""
+def line_measure(path, vdd, codes, hold=LINE_HOLD):
+    """Per code rise and fall delay n0 -> n1, drv0's delays, slews, rx's duty; hold: periods a code."""
     cols = measure.read_wrdata(path, ["rxo", "n0", "n1"])
     half = vdd / 2
     edges = {(name, rising): measure.crossings(*cols[name], half, rising)
@@ -207,7 +226,7 @@ def line_measure(path, vdd, codes):
     slews = {"n0_rise_slew_ps": [], "n0_fall_slew_ps": []}
     for index, code in enumerate(codes):
         n = LINE_WARMUP + index
-        start = LINE_T0 + n * LINE_T
+        start = LINE_T0 + hold * n * LINE_T
         r0 = edge_in(edges[("n0", True)], start + LINE_T, start + 2 * LINE_T, f"n0 rising, code {code}")
         # both edges of the period after the load, which is on n1 falling
         f0 = edge_in(edges[("n0", False)], start + 1.5 * LINE_T, start + 2 * LINE_T, f"n0 falling, code {code}")
@@ -282,20 +301,18 @@ def tdc_deck(folder, delays, name):
         "* n0-like node: drv0 from the pad edge, a segment input and two taps",
         f"vr sr 0 pulse({{vdd}} 0 {TDC_T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rr sr pr 50",
-        "xd0 pr n0 ck0 vdd 0 drv",
-        "cw_ck0 ck0 0 5f",
+        "xd0 pr n0 vdd 0 drv",
         "xc0 n0 c0a c0o 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_c0o c0o 0 5f",
         "xt0a n0 t0a vdd 0 tap",
-        "* t0a: the clk0 taper's input, about 2 fF of gate and 5 fF of wire",
-        "ct0a t0a 0 7f",
+        "* t0a: the clk0 taper's input and seg1's register clock buffer, about 6 fF of gate and 6 fF of wire",
+        "ct0a t0a 0 12f",
         "xt0b n0 refi vdd 0 tap",
-        "* n4-like node: a segment's drv, whose ck branch clocks its register (about 50 fF)",
+        "* n4-like node: a segment's drv",
         "* the line's edge moves against ref by a set delay each cycle",
         "vl sl 0 pwl(" + " ".join(points) + ")",
         "rl sl pl 50",
-        "xd4 pl n4 ck4 vdd 0 drv",
-        "cl_ck4 ck4 0 50f",
+        "xd4 pl n4 vdd 0 drv",
         "xc4 n4 duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
         "cw_dumo dumo 0 5f",
         "xt4a n4 t4a vdd 0 tap",

@@ -188,7 +188,7 @@ def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=Non
         **{f"xdut.n{k}": "" for k in range(5)},
         "tdcb": bits_sum("tdc", 8, half),
         "word": bits_sum("w", 20, half),
-        **{f"reg{j + 1}": bits_sum(f"xdut.q{p}", 20, half) for j, p in enumerate("abcd")},
+        **{f"reg{k}": bits_sum(f"xdut.xseg{k}.r", 20, half) for k in range(1, 5)},
     }
     control, names = control_lines(folder, period, stop, half, vectors, STEPS_TRANSISTOR, reltol)
     lines += control
@@ -200,17 +200,22 @@ def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=Non
 def ic_lines(word, vdd):
     """Every retiming flop at the start word, and rx's bias at mid-supply, by .ic.
 
-    The flop (cells/rflop.sch) holds its state on m1 (master) and s1 (slave): r = m1 = not m2 = not s1;
-    its copy latch (cells/copy.sch) on m and mb: q = m = not mb.
+    A flop (cells/rflop.sch, cflop.sch) holds its state on m1 (master) and s1 (slave): r = m1 = not m2
+    = not s1; a coarse bit's flop also on m2b and s2 (= m1) for rb. The enable flops and latches start
+    low, and high only for the all-ones word of the O1 start.
     """
     lines = [f".ic v(xdut.xrx.a)={vdd / 2:.4g} v(xdut.xrx.b)={vdd / 2:.4g}"]
-    for k, port in enumerate("abcd"):
-        seg = f"xdut.xseg{k + 1}"
+    on = vdd if word == (1 << 20) - 1 else 0
+    for k in range(1, 5):
+        seg = f"xdut.xseg{k}"
         for b in range(20):
             hi, lo = (vdd, 0) if (word >> b) & 1 else (0, vdd)
             flop = f"{seg}.xf.xr{b}"
             lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
-            lines.append(f".ic v({seg}.xl.m{b})={hi:.4g} v({seg}.xl.mb{b})={lo:.4g} v(xdut.q{port}{b})={hi:.4g}")
+            if b < 3:
+                lines.append(f".ic v({flop}.m2b)={hi:.4g} v({flop}.s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
+        lines.append(f".ic v({seg}.xf.xre.m1)={on:.4g} v({seg}.xf.xre.m2)={vdd - on:.4g} v({seg}.xf.xre.s1)={vdd - on:.4g}"
+                     f" v({seg}.xf.en)={on:.4g} v({seg}.xf.lm)={on:.4g} v({seg}.xf.lmb)={vdd - on:.4g}")
     return lines
 
 
@@ -233,15 +238,15 @@ def settle_core(folder):
             kept.append(line)
             continue
         tokens = line.split()
-        drop = bool(tokens) and tokens[0].lower() in ("xrx", "xdrv0", "cw_ck0", "xseg1", "xseg2", "xseg3", "xseg4", "xdum", "cw_dumo")
+        drop = bool(tokens) and tokens[0].lower() in ("xrx", "xdrv0", "xseg1", "xseg2", "xseg3", "xseg4", "xdum", "cw_dumo")
         if drop:
             dropped.add(tokens[0].lower())
             names[tokens[0].lower()] = tokens
             continue
         kept.append(line)
-    if len(dropped) != 9:
+    if len(dropped) != 8:
         fail(f"cells/dll_core.sp: expected the line's eight instances, found {sorted(dropped)}")
-    en1 = full_instance(lines, "xseg1")[1 + 2 + 40]
+    en1 = full_instance(lines, "xseg1")[1 + 3 + 20]
     nodes = [names["xdrv0"][2]] + [full_instance(lines, f"xseg{k}")[2] for k in range(1, 5)]
     rest = "\n".join(kept)
     if re.search(r"\bvdd_line\b", rest):
@@ -425,7 +430,7 @@ def transistor_start(folder, name, preset, start, period, vdd, cycles, reltol=RE
 
 
 def o1_start(folder, name, preset, ic_word, period, vdd):
-    """[O1] Every retiming flop and copy latch at ic_word, the logic held in reset, so it sends
+    """[O1] Every retiming flop, enable flop and latch at ic_word, the logic held in reset, so it sends
     its reset word (C = 0, F = 0) throughout."""
     folder.mkdir(exist_ok=True)
     p = dict(preset, c=0, f=0)
@@ -523,20 +528,22 @@ def judge_off(name, run, period, vdd, direction, p):
     seen = [t for t in measure.changes(*cols["reg1"]) if t > t_set]
     if not seen:
         raise measure.MeasureError(f"{name}: reg1 never loaded the hand-over word")
-    # reg1 loads on n1's falling edge; its probe shows the word some time after that edge
-    n1_falls = measure.crossings(*cols["xdut.n1"], half, False)
-    before = n1_falls[(n1_falls > t_set) & (n1_falls < seen[0])]
+    # reg1 loads on a falling edge of its clock node (n1, its output, or n0 through a tap where the
+    # segment has a ckt port); its probe shows the word some time after that edge
+    clock = "xdut.n0" if "ckt" in blocks.segment_ports() else "xdut.n1"
+    clock_falls = measure.crossings(*cols[clock], half, False)
+    before = clock_falls[(clock_falls > t_set) & (clock_falls < seen[0])]
     if before.size == 0:
-        raise measure.MeasureError(f"{name}: no n1 falling edge between the update and reg1's new word")
+        raise measure.MeasureError(f"{name}: no falling edge of {clock} between the update and reg1's new word")
     t_load = float(before[-1])
     r0, r9 = measure.crossings(*cols["clk0"], half, True), measure.crossings(*cols["clk90"], half, True)
     f0, f9 = measure.crossings(*cols["clk0"], half, False), measure.crossings(*cols["clk90"], half, False)
     rise = measure.handover_glitch(r0, r9, t_load, period)
-    # the falling edge that follows the first rising edge after the load; the load edge's own
-    # falling edge at clk90 passed under the old word
-    fall = measure.handover_glitch(f0, f9, float(r9[r9 > t_load][0]), period)
+    # the first falling edge after the load, and the one after the first rising edge
+    fall = max(measure.handover_glitch(f0, f9, t_load, period),
+               measure.handover_glitch(f0, f9, float(r9[r9 > t_load][0]), period))
     print(f"# {name}: readings at the start word {stale}, joint code moved {move:+d} fine codes,"
-          f" hand-over at update {sign['coarse_loads']} (first correction at {first}), reg1 loaded it on n1 falling"
+          f" hand-over at update {sign['coarse_loads']} (first correction at {first}), reg1 loaded it on {clock} falling"
           f" at {t_load * 1e9:.3f} ns; clk90 glitch {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling")
     figures = {f"{name}_saturated": int(saturated), f"{name}_move_codes": move,
                f"{name}_loads_to_next_coarse": sign["coarse_loads"], "handover_glitch_ps": max(rise, fall) * 1e12,

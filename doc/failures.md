@@ -151,7 +151,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    Fix: t1 of the ref taper from 1.1/0.55 to 0.7/0.35 µm (ckr later), and the sweep loads ckr with
    div8; the sweep's centre is then +6 (tt), −4.5 (ss) and +5.5 ps (ff). A NAND2 in t1's place
    tracked ss no better.
-39. **The settled word was a fine code long in the transistor core** (loop bench, tt, 600 MHz,
+41. **The settled word was a fine code long in the transistor core** (loop bench, tt, 600 MHz,
    run loop_tt600_c): the chain of four segments (rx, drv0 and dll_core's node loads, the loop
    decks' solver options) put n4 − n0 31 ps above the fitted line at every code from F 46 to 52,
    segments 2 to 4 each 4 to 8 ps longer than segment 1. The settling run settled at C 0, F 50,
@@ -159,7 +159,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    and moves. The design review's S4 (59 ps at ff, 400 MHz) is the same fault. Fix: the start in lock takes
    the chain's code nearest the zero-bin centre (C 0, F 48, +8.2 ps), and its window fails the run on
    any nonzero reading or register change.
-40. **The chain run's registers powered up at a long code** (loop bench, chain block run, tt,
+42. **The chain run's registers powered up at a long code** (loop bench, chain block run, tt,
    600 MHz): with three warm-up periods reg4 held its power-up code until its fifth falling edge,
    n3 to n4 took 995 ps, and the first measured code had no n4 edge within half a period. Six
    warm-up periods were still short at ss, 600 MHz (loop_ss600_f): n3's first clean edge came in
@@ -168,19 +168,19 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    chain_ss600_g, codes moved every period) then read F 16 32 ps shorter than F 15: the bus moved an
    eighth of a period from the nearest load. Each code is now held two periods and the second
    period's edge measured.
-41. **Design configurations ran their block runs at ngspice's default tolerance** (reltol.toml,
+43. **Design configurations ran their block runs at ngspice's default tolerance** (reltol.toml,
    o1.toml and full.toml had no [spice] options, so the header set none): t_TDC came out 43.95 ps
    against 40.80 ps and the zero bin −15.0 to +32.8 ps against −15.0 to +27.0 ps (tt, 600 MHz,
    runs reltol_tt600_a and loop_tt600_a). Fix: each carries the sign-off configuration's
    reltol 1e-4.
-42. **The preset edge's reading moved the word** (loop bench, reltol comparison run reltol_tt600_b,
+44. **The preset edge's reading moved the word** (loop bench, reltol comparison run reltol_tt600_b,
    tt, 600 MHz): with two updates of delay the filter registers the reading at the preset edge and
    applies it at the next. That edge was div8's power-up edge near 1.5 ns, whose TDC byte was
    0x00 (e = −4), so the start in lock left its word two codes long at update 1 and read +1 from
    there. Fix: the logic leaves reset at 3 ns, after div8's power-up edge and before its first
    counted edge, so the preset edge's reading is a reading of the line, and the count check judges
    it with the others.
-43. **The preset edge's reading at ff, 400 MHz was a step high** (loop bench, loop_ff400_e, start
+45. **The preset edge's reading at ff, 400 MHz was a step high** (loop bench, loop_ff400_e, start
    in lock at C 6, F 43): the TDC read +1 where n4 − n0 was +11.2 ps, 0.17 t_TDC above the sweep's
    zero-bin centre (+6.0 ps, bin −9.0 to +20.9 ps), so the count check failed, the word moved to
    F 42 at the next update and the window never opened. That reading was sampled on the line's
@@ -275,6 +275,39 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    −141.6, ss −394.0, ff +25.9; margin400_ps tt +66.9, ss −84.3; clock_to_q_ps 322 at ss against
    265.9 before. Open: whether the latches' load on ck and on r or the walk's word arriving
    through a latch slows the register has not been looked at on the waveforms.
+
+39. **Loaded on the output's falling edge, the register could not reach the selects in T/2 − D**
+   (retime bench, schematic, commit a9bf473: one word bus, the enable walking through a latch and a
+   flop in each segment, no copy latches, the register clocked from the second tap on the output
+   node through two inverters, coarse flops with their own q and qb into a NAND3 and an inverter).
+   margin600_ps −106.0 (tt), −292.3 (ss), +50.6 (ff); margin400_ps +215.4, −109.1, +290.6; the
+   enable run −140.3 at tt. At ss, 600 MHz the path from n1 falling took 683 ps against a window
+   of about 417 ps: register clock 329 ps (the 0.6/0.3 µm tap alone 95 ps), clock-to-q 253 ps,
+   decode 168 ps. Stages at ss ran 90 to 110 ps each at fan-outs of 3 to 5, so the plan's split
+   (80 + 160 + 60 ps) is out of reach for any register behind a tap. Cause: the window, not the
+   path. Fix: each register loads on its segment's falling input edge, clocked from the first tap on
+   the input node (t0a to t3a, which also feed the clk0 and clk90 tapers equally). While the input
+   is low every entry NAND output is high for any select, so no coarse node depends on the code and
+   the path has T/2 whatever D is. Retime bench, same cells: margin_ps +232.9 (tt), +23.3 (ss),
+   +399.9 (ff), no runt, every load taken and none spurious. Sizing on the way (design runs of one
+   segment at ss): the coarse flops' slave TGs at 1.6 µm and master inverters at 2.4/1.2 µm took
+   40 ps off clock-to-q against 0.8 µm and 1.2/0.6 µm; a lighter clock buffer (1/0.5 into 5/2.5 µm)
+   was 11 ps slower. The enable run's spurious loads at the start (one at each corner) were the
+   bench's: dll_core's enable flop powered up high. The bench now resets it for 0.5 ns and sets the
+   segment's enable flop low by .ic.
+
+40. **A falling edge that meets a new code takes part of the new fine load** (seg bench, ss, the
+   registers loaded on the input's falling edge, one code a period): rise_fall_ps 382.4, at C 7
+   F 63 (fall 1,107 ps against a rise of 1,489 ps, with C 1 F 0 next) and 344 ps at C 6 F 0 (C 1
+   F 63 next). The fine switches of the next code move about 650 ps after n0 falls, while that
+   falling edge still crosses a and b, so its delay lies between the two codes'; the coarse
+   change never shows, since every entry output is high while the input is low. In the loop a code
+   moves by a tracking step or a hand-over, and one falling edge gets a delay between the old and
+   new code's. Fix in the benches: the line block runs (seg, retime, loop and model benches) hold
+   each code two periods and measure the second, at twice the run time. The same tt lock run
+   stopped at its operating point (gmin and source stepping failed on the register's flops); the
+   line block runs now start the register at the first code and its enable flop and latch high by
+   .ic.
 
 ## Logic
 
