@@ -124,6 +124,18 @@ run 5.0, settling run (23 updates) 14.1, start in lock (26 cycles) 13.3, off-loc
 cycles) 12.3. The CI table holds the loop at about 27 core-minutes a run, so the two-run scheme
 with these counts costs nearly twice its share (signoff/pending, ci_budget).
 
+### Model against transistors (bench agree)
+
+The agree bench is the model bench's script with `--agree`. At its corner it makes the same block
+runs as the loop bench, runs the model through a 500 → 550 MHz clock step from its 500 MHz lock,
+and runs the settling run through the same step from that word. The settling time is the number
+of updates from the first reading after the step until the joint code C·N̂cs + F stays within one
+code of its final value, taken the same way from both, and settling_error_pct compares them. The
+whole core on transistors then starts at the step, and each reading's count, each correction's
+sign and each word change's move of n4 − n0 against the fitted line are judged. The one run made,
+at tt (agree_tt_a), stopped in its settling run on a time step (failure 46), ten updates after the
+step, with the joint code at 58 against the model's 57; no figure of the bench has been measured.
+
 ### Blocks
 
 | figure | limit or aim | tt | ss | ff | run |
