@@ -222,7 +222,7 @@ the named cells, and such figures are printed as behav_… and sign nothing.
 | cells/ | leaf cells (xschem .sch) and the SPICE levels above them (segment, tdc, dll_core) |
 | rtl/ | the logic in SystemVerilog: picoskew_ctrl (top), the sequencer, the tracking filter, the clock watch, the APB registers and their clock-domain crossings |
 | model/ | the sampled loop model (numpy, scipy) and model/params/, the logic bench's line and TDC of each corner (written by `make logic-params`) |
-| benches/ | the seg, line and retime benches and the block decks; benches/loop/ the loop bench (block runs, the fitted line model, the settling run, the transistor starts, the Icarus replay); benches/model/ the model bench; benches/logic/ the logic bench (cocotb); benches/behav/ behavioural models for design runs, never in a signed figure |
+| benches/ | the seg, line and retime benches and the block decks; benches/loop/ the loop bench (block runs, the fitted line model, the settling run, the transistor starts, the Icarus replay); benches/model/ the model bench and the agree bench (agree.py); benches/logic/ the logic bench (cocotb); benches/behav/ behavioural models for design runs, never in a signed figure |
 | tests/ | pytest tests of the measurements, the model and the logic bench; tests/logic/ the logic's Icarus benches (make rtl-test); tests/cases/ inputs the project wrote |
 | signoff/ | the configuration, the locked limits (an equal copy), signoff/pending |
-| doc/ | blocks.md (ports and timing), failures.md, design_review.rst (the review findings and what covers them), sequencer.md, registers.md, model.md, attempts/ |
+| doc/ | blocks.md (ports and timing), failures.md, design_review.rst (the review findings and what covers them), sequencer.md, registers.md, model.md, loop_reltol.md (the loop's solver options against reltol 1e-4), attempts/ |

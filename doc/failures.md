@@ -189,12 +189,12 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    or the first cycles disturb the TDC has not been looked at on its chain's waveforms. The same
    run's off-lock start began only 2.4 t_TDC early, because the fitted line was 57 ps short of the
    chain; the off-lock start's distance is now taken on the fitted line moved by the chain's offset.
-
 46. **The agree bench's settling run stopped on a time step** (agree_tt_a, tt, 500 → 550 MHz, on the
    cells with the copy latches): ngspice gave up with 'timestep too small' at 253.8 ns, ten updates
    after the clock step, amid the co-simulation's 'XSPICE time is behind vtime' messages. Up to there
    the joint code had moved from 65 to 58, one code behind the model. Not fixed: the cause has not
    been looked at, and the bench has given no settling_error_pct.
+
 ## Loop model
 
 32. **The N̂cs fallback was a quarter of the coarse step** (model bench on the saved ss block tables
