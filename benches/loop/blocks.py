@@ -487,9 +487,9 @@ def chain_deck(folder, codes, period, n0_lag, options):
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
         "xrx ck_in rxo vdd 0 rx",
-        "xdrv0 rxo n0 ck0 vdd 0 drv",
-        "cw_ck0 ck0 0 5f",
     ]
+    # drv has a ck branch only where the segment clocks its register from its own output
+    lines += ["xdrv0 rxo n0 vdd 0 drv"] if "ckt" in ports else ["xdrv0 rxo n0 ck0 vdd 0 drv", "cw_ck0 ck0 0 5f"]
     lines += [chain_segment(k, bus, ports) for k in range(1, 5)]
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
     lines += node_loads("n4", taps)
