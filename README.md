@@ -115,7 +115,9 @@ at ss, 600 MHz (loop_ss600_f) stopped at its chain run, whose registers took ten
 their power-up code (failure 42); the chain now starts every register at its first code, and that
 run was not repeated. tt 400, ss 400 and ff 600 MHz were not run with these starts. Every figure of this section is from the
 cells with the copy latches; the present cells walk an enable instead (doc/blocks.md) and have
-not been run in the loop bench.
+not been run in the loop bench. Only its chain run was checked on them (tt, 600 MHz, C 0, F 43 to
+51, run chain_tt600_i): n4 − n0 grew from −127.3 to +30.2 ps, with no code out of order, in 5.9
+core-minutes.
 
 A loop run is priced by the CPU time of its child processes. At tt, 600 MHz that was 48.3
 core-minutes (34.3 minutes wall, the machine's eight cores near full load). Each part's own
