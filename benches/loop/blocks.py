@@ -415,6 +415,151 @@ def tdc_step(folder, vdd, sweep=True):
     return out
 
 
+# ---- four chained segments at the codes around lock
+# fine codes below and above the fitted lock code: the chain ran 31 (tt, 600 MHz) and 57 ps
+# (ff, 400 MHz) longer than four fitted segments, 2 and 5 codes
+CHAIN_BELOW, CHAIN_ABOVE = 6, 2
+CHAIN_WARMUP = 3      # periods at the first code before the first measured edge
+# periods a code is held: the edge of the second is measured. Moved every period, the bus sits an
+# eighth of a period from the nearest load, and at ss, 600 MHz F 16 read 32 ps shorter than F 15.
+CHAIN_HOLD = 2
+RX_ESTIMATE = 200e-12  # rx's delay, about (rx bench): only places the word's moves
+
+
+def chain_codes(c, f, below=CHAIN_BELOW, above=CHAIN_ABOVE):
+    """Codes of the chain run: F from f - below to f + above at coarse code c, inside 0 ... 63."""
+    return [(c, g) for g in range(max(0, f - below), min(NF - 1, f + above) + 1)]
+
+
+def segment_ports():
+    """The segment subcircuit's ports, from cells/segment.sp."""
+    text = (ROOT / "cells" / "segment.sp").read_text()
+    found = re.search(r"(?mi)^\.subckt\s+segment\s+(.*(?:\n\+.*)*)", text)
+    if not found:
+        raise BlockError("cells/segment.sp has no subcircuit segment")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def chain_segment(k, bus, ports):
+    """Segment k of the chain with its register on the bus and always enabled: clocked by its own
+    output (d, q and en ports) or by its input node's first tap (ckt, d, eni and eno ports)."""
+    if "ckt" in ports:
+        return f"xseg{k} n{k - 1} n{k} t{k - 1}a {bus} vdd eno{k} vdd 0 segment"
+    copies = " ".join(f"q{k}_{b}" for b in range(20))
+    return f"xseg{k} n{k - 1} n{k} {bus} {copies} vdd vdd 0 segment"
+
+
+def chain_ic(k, bits, vdd, ports):
+    """.ic lines that hold segment k's register (and its copy latches, where it has them) at bits.
+    A flop holds its state on m1 (master) and s1 (slave): r = m1 = not m2 = not s1; a copy latch on
+    m and mb: q = m = not mb."""
+    seg = f"xseg{k}"
+    if "ckt" in ports:
+        return register_ic(seg, bits, vdd)
+    lines = []
+    for b, bit in enumerate(bits):
+        hi, lo = (vdd, 0) if bit else (0, vdd)
+        flop = f"{seg}.xf.xr{b}"
+        lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
+        lines.append(f".ic v({seg}.xl.m{b})={hi:.4g} v({seg}.xl.mb{b})={lo:.4g} v(q{k}_{b})={hi:.4g}")
+    return lines
+
+
+def chain_deck(folder, codes, period, n0_lag, options):
+    """rx, drv0 and four segments as dll_core chains them, every node loaded as there. Each
+    register takes the word from one bus, so a new code holds in all four from the next edge on.
+    A register clocked by its own output loads on n(k) falling, so the bus moves 5T/8 after n0
+    rises, an eighth of a period clear of reg4's load (T/2 near lock) and reg1's (3T/4); one
+    clocked by its input loads on n(k-1) falling, so the bus moves T/8 after n0 rises, between
+    reg3's load (0) and reg4's (T/4)."""
+    ports = segment_ports()
+    schedule = [codes[0]] * CHAIN_WARMUP + [code for code in codes for _ in range(CHAIN_HOLD)]
+    stop = TDC_T0 + (len(schedule) + 2) * period
+    lag = period / 8 if "ckt" in ports else 5 * period / 8
+    times = [TDC_T0 + n * period + n0_lag + lag for n in range(len(schedule))]
+    words = [word_bits(c, f) for c, f in schedule]
+    bus = " ".join(f"d{b}" for b in range(20))
+    lines = header_lines("* picoskew chain block run: rx, drv0 and four segments with dll_core's node loads")
+    lines += [
+        f".param tper={period} stop={stop}",
+        "* pad clock as in the loop bench, falling first so n0 rises at each period's start",
+        f"vck cks 0 pulse({{vdd}} 0 {TDC_T0} 80p 80p {{tper/2-80p}} {{tper}})",
+        "rck cks ck_in 50",
+        "cpad ck_in 0 250f",
+        "xrx ck_in rxo vdd 0 rx",
+    ]
+    # drv has a ck branch only where the segment clocks its register from its own output
+    lines += ["xdrv0 rxo n0 vdd 0 drv"] if "ckt" in ports else ["xdrv0 rxo n0 ck0 vdd 0 drv", "cw_ck0 ck0 0 5f"]
+    lines += [chain_segment(k, bus, ports) for k in range(1, 5)]
+    taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
+    lines += node_loads("n4", taps)
+    # every register and copy latch at the first code: from its own operating point a register can
+    # start at C = 7, and at ss the line then took ten periods to pass its first clean edge
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for k in range(1, 5):
+        lines += chain_ic(k, words[0], vdd, ports)
+    lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
+    for b in range(20):
+        lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
+        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += [f".option {options}", f".tran 10p {stop} 0 50p"]
+    lines += [".control", "set num_threads=1", "run",
+              f"wrdata {folder / 'chain.txt'} v(n0) v(n1) v(n2) v(n3) v(n4)", ".endc", ".end"]
+    path = folder / "chain.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def chain_measure(path, vdd, codes, period):
+    """Per code: n4 - n0 as the TDC sees it (n4's edge against the next n0 edge), rising and
+    falling, and each segment's rising delay, from the first edge that enters under the code."""
+    names = [f"n{k}" for k in range(5)]
+    cols = measure.read_wrdata(path, names)
+    half = vdd / 2
+    rises = {n: measure.crossings(*cols[n], half, True) for n in names}
+    falls = {n: measure.crossings(*cols[n], half, False) for n in names}
+    out = {}
+    for index, code in enumerate(codes):
+        n = CHAIN_WARMUP + CHAIN_HOLD * index + CHAIN_HOLD
+        start = TDC_T0 + n * period
+        r = [edge_in(rises["n0"], start, start + period, f"n0 rising, chain code {code}")]
+        f = [first_after(falls["n0"], r[0], period, f"n0 falling, chain code {code}")]
+        for k in range(1, 5):
+            r.append(first_after(rises[f"n{k}"], r[-1], period / 2, f"n{k} rising, chain code {code}"))
+            f.append(first_after(falls[f"n{k}"], f[-1], period / 2, f"n{k} falling, chain code {code}"))
+        r_next = first_after(rises["n0"], r[0] + period / 2, period, "next n0 rising")
+        f_next = first_after(falls["n0"], f[0] + period / 2, period, "next n0 falling")
+        out[code] = {"diff_ps": (r[4] - r_next) * 1e12, "diff_fall_ps": (f[4] - f_next) * 1e12,
+                     "seg_ps": [(r[k] - r[k - 1]) * 1e12 for k in range(1, 5)]}
+    return out
+
+
+def chain_run(folder, vdd, period, codes, n0_lag, options):
+    """One run of the four chained segments over codes; n0_lag places the word's moves, and options
+    are the solver's (the loop decks' own, so the chain predicts what the transistor starts see)."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = chain_deck(folder, codes, period, n0_lag, options)
+    seconds = run_ngspice(folder, deck)
+    return {"codes": chain_measure(folder / "chain.txt", vdd, codes, period), "core_s": seconds}
+
+
+def nearest_zero(chain, zero_ps):
+    """The chain's code whose n4 - n0 lies nearest the TDC's zero-bin centre; the lower code on a tie."""
+    if not chain:
+        raise BlockError("the chain run measured no code")
+    for code, row in chain.items():
+        if not math.isfinite(row["diff_ps"]):
+            raise BlockError(f"chain code {code}: n4 - n0 is not finite")
+    diffs = [row["diff_ps"] for _, row in sorted(chain.items())]
+    if np.any(np.diff(diffs) <= 0):
+        raise BlockError(f"the chain's n4 - n0 does not grow with the code: {diffs}")
+    # an end code is nearest only if the centre lies within its half step
+    if not diffs[0] - (diffs[1] - diffs[0]) / 2 <= zero_ps <= diffs[-1] + (diffs[-1] - diffs[-2]) / 2:
+        raise BlockError(f"the chain's codes do not bracket the zero-bin centre {zero_ps:+.1f} ps: n4 - n0 {diffs[0]:+.1f} to {diffs[-1]:+.1f} ps")
+    return min(sorted(chain), key=lambda code: abs(chain[code]["diff_ps"] - zero_ps))
+
+
 # ================================================================================================
 # Table and fit (no simulation)
 # ================================================================================================
