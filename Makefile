@@ -97,3 +97,16 @@ loop-o1: build
 loop-full: build
 	@mkdir -p build/loop
 	signoff sim benches/loop/full.toml loop --corner tt --out build/loop/full_tt 2>&1 | tee build/loop/full_tt.log
+
+.PHONY: crossings
+# the blocks' shortest benches at the crossing corners (benches/crossings.toml), one run at a time;
+# the figures are read into doc/crossings.md
+CROSS_BENCHES ?= rx div8 taper tdc line retime
+CROSS_CORNERS ?= ss_cold ff_hot
+crossings: build
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$${b}_$$c \
+	    >build/crossings/$${b}_$$c.log 2>&1 || echo "$$b at $$c: signoff sim failed (build/crossings/$${b}_$$c.log)"; \
+	done; done

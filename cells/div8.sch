@@ -332,6 +332,54 @@ C {capa.sym} 2100 2000 0 0 {name=Cw_out m=1 value=20f footprint=1206 device="cer
 C {lab_pin.sym} 2100 1970 0 1 {name=l215 lab=out}
 C {lab_pin.sym} 2100 2030 0 1 {name=l216 lab=vss}
 T {wire estimate: 100 um to the logic's clock root} 2140 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=M0n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} -20 2300 0 0 {name=l301 lab=y0}
+C {lab_pin.sym} 20 2330 0 1 {name=l302 lab=yb0}
+C {lab_pin.sym} 20 2300 0 1 {name=l303 lab=vdd}
+T {yb0 = not y0, a minimum inverter for the keeper} 40 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2300 0 0 {name=M0o l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2270 0 1 {name=l304 lab=yb0}
+C {lab_pin.sym} 280 2300 0 0 {name=l305 lab=y0}
+C {lab_pin.sym} 320 2330 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 320 2300 0 1 {name=l307 lab=vss}
+T {minimum inverter, nmos side} 340 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2300 0 0 {name=M0p l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 580 2300 0 0 {name=l309 lab=yb0}
+C {lab_pin.sym} 620 2330 0 1 {name=l310 lab=y0}
+C {lab_pin.sym} 620 2300 0 1 {name=l311 lab=vdd}
+T {weak keeper on y0: a parked clock at 125 C leaks y0 in about 250 ns} 640 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=M0q l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2270 0 1 {name=l312 lab=y0}
+C {lab_pin.sym} 880 2300 0 0 {name=l313 lab=yb0}
+C {lab_pin.sym} 920 2330 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 920 2300 0 1 {name=l315 lab=vss}
+T {weak keeper on y0, nmos side; the precharge and evaluate pairs overpower both} 940 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2300 0 0 {name=M1n l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 1 {name=l316 lab=vdd}
+C {lab_pin.sym} 1180 2300 0 0 {name=l317 lab=y1}
+C {lab_pin.sym} 1220 2330 0 1 {name=l318 lab=yb1}
+C {lab_pin.sym} 1220 2300 0 1 {name=l319 lab=vdd}
+T {as M0n} 1240 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2300 0 0 {name=M1o l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2270 0 1 {name=l320 lab=yb1}
+C {lab_pin.sym} 1480 2300 0 0 {name=l321 lab=y1}
+C {lab_pin.sym} 1520 2330 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 1520 2300 0 1 {name=l323 lab=vss}
+T {as M0o} 1540 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2300 0 0 {name=M1p l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2270 0 1 {name=l324 lab=vdd}
+C {lab_pin.sym} 1780 2300 0 0 {name=l325 lab=yb1}
+C {lab_pin.sym} 1820 2330 0 1 {name=l326 lab=y1}
+C {lab_pin.sym} 1820 2300 0 1 {name=l327 lab=vdd}
+T {as M0p, on y1} 1840 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2300 0 0 {name=M1q l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2270 0 1 {name=l328 lab=y1}
+C {lab_pin.sym} 2080 2300 0 0 {name=l329 lab=yb1}
+C {lab_pin.sym} 2120 2330 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 2120 2300 0 1 {name=l331 lab=vss}
+T {as M0q, on y1} 2140 2345 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=ck}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=out}
 C {opin.sym} -300 -120 0 0 {name=p3 lab=s0}

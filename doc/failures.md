@@ -34,6 +34,16 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    loaded more than the real line (141 ps against the line's 75.8 ps), so t_TDC came out 65.7 ps and
    Δc/t_TDC 1.15 instead of ≈ 2 (K 0.28). Fix: the tdc bench measures Δc on the real coarse cell.
 
+10a. **div8 made spurious edges with its clock parked at fast process and 125 °C** (div8 bench at
+   the crossing corner ff_hot, 1.14 V: 2 count errors, 8 spurious edges on s0, s1, s2 and out about
+   250 ns into a 2 µs park). A TSPC stage whose clock parks high holds its precharge node y on
+   charge alone, and the off precharge pmos lifts a low y past the evaluate nmos threshold. A weak
+   inverter from t to y held y but formed a latch with the evaluate stage, and the divider stopped
+   counting. Fix: each TSPC stage has a minimum inverter from y and a weak keeper (0.15/1 µm) back onto
+   y, which follows y itself. Settle at 600 MHz grew from 557 to 640.7 ps (tt) and from 777 to
+   885.4 ps (ss) against the 1,000 ps budget; no count error or spurious edge at tt, ss, ff, ss_cold
+   and ff_hot (design runs).
+
 ## Clock path (rx, tap, taper)
 
 11. **rx output slow** (86 ps rise, 207/219 ps delay at tt): the keeper's long gates loaded node d,

@@ -1,0 +1,46 @@
+# picoskew crossing corners
+
+## 1 Corners
+
+The sign-off corners pair slow devices with a low supply and heat, and fast devices with a high
+supply and cold. The crossing corners turn one of those pairings round, so that a block which relies
+on speed and leakage moving together is caught. Each takes the passives of the opposite process
+corner.
+
+| corner | process | supply | temperature | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.26 V | −40 °C | bcs |
+| ff_hot | ff | 1.14 V | 125 °C | wcs |
+
+`make crossings` runs each block's shortest bench once at both corners, through
+`benches/crossings.toml`, which includes no limits: the figures are printed and read here, not
+judged by the sign-off. They are design runs on the schematic.
+
+## 2 Results
+
+The figures below are from `make crossings` runs (schematic), with the sign-off corners' figures
+of the same benches beside them where the README quotes them.
+
+| bench | figure | ss_cold | ff_hot |
+|---|---|---|---|
+| rx | delay rise / fall at 500 MHz (ps) | 193.3 / 188.1 | 175.6 / 173.1 |
+| rx | duty at its output (%) | 49.74 | 49.87 |
+| rx | output transitions while parked, edges missed at restart | 0, 0 | 0, 0 |
+| div8 | count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 |
+| div8 | settle (ps), limit 0.6 T at 600 MHz (1,000 ps) | 749.7 | 549.0 |
+| taper | tap and taper delay, rise / fall (ps) | 237.3 / 238.6 | 211.7 / 212.7 |
+| taper | clk0/clk90 slew 10–90 %, rise / fall (ps) | 72.0 / 67.5 | 78.1 / 79.1 |
+
+The first div8 run at ff_hot failed: 2 count errors and 8 spurious edges on s0, s1, s2 and out,
+about 250 ns into the parked window. A TSPC stage whose clock parks in its evaluate phase holds its
+precharge node only on charge, and at 125 °C on fast devices the off precharge pmos lifts it past the
+evaluate nmos threshold. Both TSPC stages now have a weak keeper on that node (picoskew failures,
+section Divider). The table gives the mended cell. At the sign-off corners the mended div8 settles
+in 640.7 ps (tt), 885.4 ps (ss) and 479.7 ps (ff) with no count error or spurious edge (div8 bench,
+design runs).
+
+## 3 Not run
+
+The tdc bench ran past its 30-minute limit at ss_cold on a loaded machine and has no figure yet; its
+limit in the crossing configuration is now 60 minutes. The line and retime benches have not been
+run at the crossing corners.
