@@ -100,3 +100,16 @@ loop-full: build
 agree: build
 	@mkdir -p build/agree
 	signoff sim benches/model/agree.toml agree --corner tt --out build/agree/tt 2>&1 | tee build/agree/tt.log
+
+.PHONY: crossings
+# the blocks' shortest benches at the crossing corners (benches/crossings.toml), one run at a time;
+# the figures are read into doc/crossings.md
+CROSS_BENCHES ?= rx div8 taper tdc line retime
+CROSS_CORNERS ?= ss_cold ff_hot
+crossings: build
+	@mkdir -p build/crossings
+	@failed=0; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$${b}_$$c \
+	    >build/crossings/$${b}_$$c.log 2>&1 || { echo "$$b at $$c: signoff sim failed (build/crossings/$${b}_$$c.log)"; failed=1; }; \
+	done; done; exit $$failed

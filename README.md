@@ -192,7 +192,7 @@ t0a and t1a now drive besides the tapers.
 The fine step, lock time, bandwidth, hand-over step and logic rows are from `signoff sim` runs of
 the model and logic benches at each corner with the loop of two updates of delay (schematic block
 runs), not from CI's run. The hand-over step misses its 10 ps because the coarse steps are uneven
-and the sequencer hands over every step with one N̂cs (doc/failures.md 41, signoff/pending).
+and the sequencer hands over every step with one N̂cs (doc/failures.md 47, signoff/pending).
 
 ## Using it
 
