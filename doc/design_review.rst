@@ -10,21 +10,24 @@ and against the budgets (B1 to B5), and six smaller faults were named and handle
 The revised plan was read once more and three cases held (cases 1 to 3). The first loop was then
 reviewed with every analog block as a first-cut schematic, the tracking filter and the loop bench,
 and one segment was simulated at 600 MHz to look at its fine node and both edges (R1 to R8). The
-plan as revised after that review was read once more (R9 to R13). Every finding changed the design,
-and no limit of the specification was eased.
+plan as revised after that review was read once more (R9 to R13). The loop that locked at every
+corner was reviewed in its netlists, benches, logic and CI cost (S1 to S10), and the plan revised
+after it was read once more (S11 to S15). Every finding changed the design, and no limit of the
+specification was eased.
 
 Severity is judged as follows. A high finding breaks the loop's function or a row of the
 specification in ordinary use. A medium finding breaks a row at one corner or in one mode, or leaves
 a test unable to decide. A low finding costs area or time, or concerns how a figure is stated.
 
 Every figure names its bench and corner. Circuit figures are from schematic runs, since no block is
-drawn yet. make rtl-test runs the logic's Icarus benches and its Yosys synthesis (tb_track 142
-passed, tb_ctrl 3,171 passed, synthesis of picoskew_ctrl to 4,623 cells with no latch, tb_gl 7
-passed with 0 mismatches in 12,880 comparisons against the RTL, in all 3,321 passed and 0 failed,
-reset_unknown_outputs = 0). The logic bench runs picoskew_ctrl against the loop model in 343 cases
-at tt, ss and ff (failures = 0, reset_unknown_outputs = 0). Its line and TDC tables come from the
-model bench's block runs of the sign-off run on the final segment (schematic). A row marked pending
-names its entry in the sign-off's pending list (signoff/pending).
+drawn yet. make rtl-test runs the logic's Icarus benches and its Yosys synthesis (tb_track 152
+passed, tb_ctrl 3,194 passed, synthesis of picoskew_ctrl to 4,484 cells and 549 flops with no latch,
+tb_gl 7 passed with 0 mismatches in 12,880 comparisons against the RTL, in all 3,354 passed and 0
+failed). The logic bench makes its own block runs at each corner and runs picoskew_ctrl against
+that corner's model in 120 to 121 cases (design runs at tt, ss and ff: failures = 0,
+reset_unknown_outputs = 0). The rows of the R findings quote the runs made before the S findings
+changed the design. A row marked pending names its entry in the sign-off's pending list
+(signoff/pending).
 
 2 Findings
 ----------
@@ -434,6 +437,139 @@ The findings are listed below with their failing case, severity, fix and the run
        estimated from the planned floorplan at 7 fF each (35 µm of route). The run with the
        extracted fine cell is pending under ``fine_layout``.
      - seg bench at ss: d00_ps 269.7, margin_short 10.6 % (sign-off run, schematic)
+   * - S1 The coarse select settles after the next edge enters
+     - Loaded on the segment's falling output edge, the register had T/2 − D (T/4 in lock) for
+       drv's clock branch, a 226 to 322 ps flop, qb's inverter and a NOR3 with three series pmos:
+       margin600_ps −141.6 (tt) and −394.0 (ss), 2 and 4 runts (retime bench, copy-latch cells).
+     - high
+     - One word bus and a walking enable (S3); the coarse bits' flops (cells/cflop.sch) drive a
+       NAND3 and an inverter from q and qb, with no series pmos stack. Clocked from a tap on the
+       output node, the path missed by 140.3 ps (tt) and 292.3 ps (ss), so the register now loads
+       on the segment's falling input edge, clocked from the input node's first tap: while the
+       input is low every entry NAND is high whatever the select, and the selects get T/2. This
+       departs from the specification's statement that each register is clocked by its own
+       segment's output edge, and is written down as such (picoskew blocks, Retiming). The retime
+       bench joins the sign-off with rows retime_margin (≥ 0) and retime_runts (0).
+     - retime bench, design runs (schematic, commit e37aab1): margin_ps 232.9 (tt), 23.3 (ss),
+       399.9 (ff); runts 0, 0, 0; no load missed or spurious. At ss the path from the input's fall
+       to the last select is 784.5 ps of the 833 ps half period. Output-edge attempt: retime_a1
+       runs, margin_ps −140.3, −292.3, +28.6
+   * - S2 Nothing measures what a hand-over does to clk90
+     - With one N̂cs for every coarse step, a hand-over moves segment 1 by Δc_k − N̂cs·Δf, and a
+       late select can delay the first edge after the load; neither was measured.
+     - medium
+     - The loop's off-lock start prints handover_glitch_ps (≤ 5 ps) and the model bench
+       handover_step_ps (≤ 10 ps), rows of the project's own.
+     - Pending (handover_step, handover_glitch). model bench, design runs: handover_step_ps 21.0
+       (tt), 39.7 (ss), 17.9 (ff), from the long first coarse step and one N̂cs for every step
+       (design failures 47). loop bench, design runs on the copy-latch cells: handover_glitch_ps
+       54.0 (tt, 600 MHz), 9.9 (ff, 400 MHz)
+   * - S3 The copy latches cost a fifth of every transistor run
+     - 648 of 3,468 MOS were lock-up latches passing each register's word to the next, loading the
+       register clock (clock-to-q 322 ps at ss against 266 ps).
+     - low
+     - The four registers load from one word bus, each with its own enable; en(k) is en(k − 1)
+       through one lock-up latch, retimed in segment k, so the word walks a segment a period.
+     - dll_core: 3,020 MOS, 137 cap_cmim, 1 rppd (counted from the netlists); retime bench as for
+       S1
+   * - S4 DJ and static error are not measured in lock
+     - The start in lock began at the settled word of the fitted line; at ff, 400 MHz the
+       transistor line was 59 ps longer, the first reading was +2 and the word moved inside the
+       window, so 10.45 ps was a correction, not DJ.
+     - high
+     - The start in lock takes the word whose n4 − n0, in a block run of the four chained
+       segments, lies nearest the run's own zero-bin centre, and is judged over whole update
+       periods after its last register change: any nonzero reading or register change fails it.
+       The function that takes the hold figures has tests with unequal rise and fall offsets and a
+       word change inside and outside the window.
+     - loop bench, design runs on the copy-latch cells: tt 600 MHz in lock, DJ 0.45 ps pp, static
+       error 3.35 ps rising and 6.33 ps falling (loop_tt600_e); ff 400 MHz not in lock (first
+       reading +1 at +0.19 t_TDC, design failures 45, pending under lock and dj)
+   * - S5 The logic bench runs against a committed cache of old block runs
+     - model/params held block tables written before the copy latches and the TDC trim.
+     - medium
+     - The logic bench makes its own block runs at each corner and closes its loops around that
+       corner's model; model/params is gone, and the locked row logic_bench holds at every
+       corner.
+     - logic bench, design runs: failures 0 in 121 (tt), 120 (ss) and 121 (ff) cases,
+       reset_unknown_outputs 0
+   * - S6 The path from the TDC reading to the word is ten times its window
+     - tdc through the ones count, a 14-by-8 divide, two saturating adds and the decode took
+       26.1 ns at slow against one ckr period (Yosys and OpenSTA on the kit's cells).
+     - high
+     - The reading is registered at the update edge and applied at the next (two updates of
+       delay); the divide became a multiply by g/K̂f formed once in step 3 by a sequential
+       divider; search and crossing codes are held three updates and probe codes two; the model
+       follows.
+     - make rtl-test 3,354 passed; Yosys 4,484 cells, 549 flops, no latch. The timing of the
+       routed logic is pending under the flow bench (setup_slack, hold_slack)
+   * - S7 COUNTS counts a lock or a loss that never happened
+     - rst_n alone (presetn high) moved COUNTS from 1 to 2.
+     - medium
+     - Lock and loss events cross to pclk through the request synchroniser, which acts on a rising
+       request only.
+     - tb_ctrl: rst_n alone leaves COUNTS unchanged (make rtl-test)
+   * - S8 Rules of the specification can be broken without a test failing
+     - A zero reading at F < 8 or F > 55 making a hand-over, changed gain-window or crossing
+       limits, loss allowed only after lock, the status handshake replaced by a direct assignment
+       and rst_n never applied alone all passed 3,321 tests.
+     - medium
+     - A directed case in tb_ctrl for each; each was run against a copy of the RTL with the slip put
+       in and failed there. The planted logic fault (loss_only_after_lock) is one of them.
+     - make rtl-test (tb_ctrl 3,194 passed). The fault, run on a patched copy through the logic
+       bench, gave failures = 1 at tt, ss and ff (design runs); the sign-off's faults check runs it
+       in CI
+   * - S9 The loop's figures rest on looser settings and loose checks than stated
+     - The loop decks set reltol 2e-3; the count check passed a reading of 2 at 1.1 steps; the
+       falling-edge test repeated the rising one.
+     - medium
+     - Each reading is held to half a step about the run's own zero-bin centre; tests at ±2 against
+       ±1 step and a swapped-edge test; the loop's solver options are printed with its figures.
+     - Start in lock at tt, 600 MHz, from one word at reltol 2e-3 and 1e-4 (reltol_tt600_c, copy-
+       latch cells): static error +1.00 ps rising and +1.15 ps falling, DJ +0.23 ps, segments
+       +0.5 to +0.8 ps. The falling figure moves by more than 1 ps, so the setting stays open
+       (pending under loop_reltol)
+   * - S10 CI can't hold what is still to be built
+     - 337 core-minutes and 47 minutes already, with agree, mismatch, path90, noise, the flow and
+       four fault reruns still to come: about 600 core-minutes.
+     - medium (CI can't finish)
+     - A budget for each bench (385 core-minutes and 55 minutes on 8 cores in all); agree by the
+       two-run scheme; the seg sweep kept to the codes its rows read, with the full sweep a make
+       target; block runs near the clock's lock; faults on benches under 5 core-minutes a corner.
+     - Pending under ci_budget with each bench's cost (README, CI's table)
+   * - S11 The retiming budget can't be met as split
+     - At ss the path was 183 + 226 + 275 ps against 80 + 160 + 60 ps, and a stronger clock branch
+       on drv cost 6 ps of D(0,0).
+     - medium
+     - drv's clock branch is gone; the register clock comes from a tap that every node already
+       carries. Measured at ss from the input's fall, the terms are still over their split, and the
+       window they must fit is T/2 (S1).
+     - retime bench, design run at ss: register clock 397.7 ps, clock-to-q 253.7 ps, select
+       167.0 ps; seg bench, design runs: D(0,0) 187.2 ps (tt) and 261.6 ps (ss)
+   * - S12 Two updates of delay at g = 1/4 break the bandwidth row
+     - 5.48 MHz at 600 MHz with K̂f exact, 7.46 MHz with K̂f 15 % low.
+     - high
+     - g = 1/8 by default, and the model's transfer G·z⁻²/(1 − z⁻¹ + G·z⁻²).
+     - model bench, design runs: bandwidth_mhz 1.91 (tt), 1.96 (ss), 1.85 (ff)
+   * - S13 The loop's line in CI's table was priced below its cycles
+     - With two updates of delay a correction reaches reg4 about 2.7 updates after its reading.
+     - medium
+     - The start in lock from the chained segments' word (26 cycles) and one off-lock start through
+       a hand-over (24 cycles).
+     - loop bench, design runs: 48.3 (tt, 600 MHz) and 67.5 (ff, 400 MHz) core-minutes against
+       about 27 a run (pending under ci_budget)
+   * - S14 agree by the two-run scheme could not fail on a fault in the line
+     - The settling run's line is fitted to the same block runs as the model's.
+     - medium
+     - The whole-core start at the step measures n4 − n0 for each word change over at least two
+       corrections against the fitted line, and fails where the line moves otherwise.
+     - Built (benches/model/agree.py); its only run (tt, copy-latch cells) stopped on a time step
+       in the settling run (design failures 46), so it has no figure (pending under agreement)
+   * - S15 The lock-time budget still assumed one update of delay
+     - 135 updates (2.70 µs) at ff, 400 MHz, 149 with a line 8 to 10 % faster.
+     - medium
+     - Probe codes are held two updates, search and crossing codes three.
+     - model bench, design runs: lock_time_us 2.32 (tt), 2.14 (ss), 2.58 (ff)
 
 3 Cases of the second review
 ----------------------------
