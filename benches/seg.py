@@ -4,11 +4,12 @@
 # ------------------------------------------------------------------------------------------------
 """One segment between rx and drv0 in front and the next node's load behind, as in dll_core.
 
-A first run sweeps 94 codes (97 with the repeats), each held two periods, and measures the rise and
-fall delay n0 -> n1 of each.
-A second run measures the codes at which the rising delay is T/4 at 400 and 600 MHz.
+Every code is held two periods and its rise and fall delay n0 -> n1 is measured. The first run
+takes every C at F = 0 and F = 63 and the slew code (--full: the whole sweep of sweep_codes()).
+Further runs take the codes of that sweep that bracket T/4 at 400 and 600 MHz, and the lock codes.
 """
 
+import argparse
 import os
 import pathlib
 import sys
@@ -20,6 +21,7 @@ import blocks  # noqa: E402
 import seg_post  # noqa: E402
 
 LOCK_TARGETS = {400: 625e-12, 600: 417e-12}
+ROUNDS = 3      # runs after the first one to bracket the lock points
 
 
 def sweep_codes():
@@ -34,6 +36,16 @@ def sweep_codes():
     codes += [(c, 0) for c in range(1, 7)] + [(c, 63) for c in range(1, 7)]
     codes.append(blocks.SLEW_CODE)
     return with_repeats(codes)
+
+
+def corner_codes():
+    """Every C at F = 0 going up, the slew code, every C at F = 63 going down: F never drops."""
+    return [(c, 0) for c in range(8)] + [blocks.SLEW_CODE] + [(c, 63) for c in reversed(range(8))]
+
+
+def rising_order(codes):
+    """The codes with the slew code, F ascending, and the repeats."""
+    return with_repeats(sorted(set(codes) | {blocks.SLEW_CODE}, key=lambda cf: (cf[1], cf[0])))
 
 
 def with_repeats(codes):
@@ -61,35 +73,47 @@ def write_table(path, grid):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="segment bench")
+    parser.add_argument("--full", action="store_true", help="sweep the whole grid in the first run")
+    full = parser.parse_args().full
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    grid = list(dict.fromkeys(sweep_codes()))
     try:
-        sweep, core_s = measure(folder / "sweep", sweep_codes())
-        write_table(folder / "seg_delays.txt", sweep)
+        measured, core_s = measure(folder / "sweep", sweep_codes() if full else corner_codes())
+        for round_ in range(1, ROUNDS + 1):
+            rise = {code: d[0] for code, d in measured.items()}
+            need = seg_post.codes_to_run(rise, grid, LOCK_TARGETS.values())
+            if not need:
+                break
+            more, seconds = measure(folder / f"lock{round_}", rising_order(need))
+            measured.update({code: more[code] for code in need})
+            core_s += seconds
+        else:
+            raise blocks.BlockError(f"the lock points were not bracketed after {ROUNDS} runs")
+        swept = {code: d for code, d in measured.items() if code in grid}
+        write_table(folder / "seg_delays.txt", swept)
         rise = seg_post.read_table(folder / "seg_delays.txt")
         figures = seg_post.figures(rise)
-
         locks = {mhz: seg_post.lock_code(rise, target) for mhz, target in LOCK_TARGETS.items()}
-        lock_codes = list(dict.fromkeys(locks.values()))
-        if blocks.SLEW_CODE not in lock_codes:
-            lock_codes.append(blocks.SLEW_CODE)
-        at_lock, lock_s = measure(folder / "lock", with_repeats(lock_codes))
-        core_s += lock_s
     except (blocks.BlockError, ValueError, OSError, KeyError) as err:
         print(f"seg bench failed: {err}", file=sys.stderr)
         return 1
 
-    fall = {code: d[1] for code, d in sweep.items()}
-    rise_all = {code: d[0] for code, d in sweep.items()}
-    figures["rise_fall_ps"] = seg_post.rise_fall(rise_all, fall) * 1e12
-    lock_rise = {locks[m]: at_lock[locks[m]][0] for m in locks}
-    lock_fall = {locks[m]: at_lock[locks[m]][1] for m in locks}
-    figures["rise_fall_lock_ps"] = seg_post.rise_fall(lock_rise, lock_fall) * 1e12
-    for mhz, (c, f) in locks.items():
-        figures[f"lock{mhz}_c"] = c
-        figures[f"lock{mhz}_f"] = f
-        figures[f"lock{mhz}_rise_ps"] = at_lock[(c, f)][0] * 1e12
-        figures[f"lock{mhz}_fall_ps"] = at_lock[(c, f)][1] * 1e12
+    rise = {code: d[0] for code, d in measured.items()}
+    fall = {code: d[1] for code, d in measured.items()}
+    figures["rise_fall_ps"] = seg_post.rise_fall({code: rise[code] for code in swept},
+                                                 {code: fall[code] for code in swept}) * 1e12
+    figures["rise_fall_lock_ps"] = seg_post.rise_fall({locks[m]: rise[locks[m]] for m in locks},
+                                                      {locks[m]: fall[locks[m]] for m in locks}) * 1e12
+    for mhz, code in locks.items():
+        figures[f"lock{mhz}_c"], figures[f"lock{mhz}_f"] = code
+        figures[f"lock{mhz}_rise_ps"] = rise[code] * 1e12
+        figures[f"lock{mhz}_fall_ps"] = fall[code] * 1e12
+    figures["swept_codes"] = len(swept)
     figures["core_minutes"] = core_s / 60
+    if not full:
+        print(f"# rise_fall_ps is the worst over the {len(swept)} swept codes (every C at F = 0 and 63, the slew"
+              " code and the codes that bracket the lock points); make seg-full takes it over the whole sweep")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -1,9 +1,9 @@
 """Figures of the seg bench from its table of measured delays.
 
 benches/seg.py writes seg_delays.txt in the run folder: one line per code, "C F D" with D in seconds
-(rising edge, in -> out, one segment between a real driver and its next-stage load). The bench
-sweeps every C at F = 0 and at F = 63, and every F at C = 0; other codes (every fourth F at C = 7)
-are used where they are. These functions read that table and give the bench's figures:
+(rising edge, in -> out, one segment between a real driver and its next-stage load). The table holds
+every C at F = 0 and at F = 63; other codes are used where they are. These functions read that table
+and give the bench's figures:
 
   dc_ps        mean coarse step over C = 0..6 of D(C+1, F) - D(C, F), F = 0 and F = 63
   df_ps        mean fine step, (D(C, 63) - D(C, 0)) / 63 over every C
@@ -13,6 +13,7 @@ are used where they are. These functions read that table and give the bench's fi
   n_cs         dc / df, the coarse step in fine codes
   fine_inl_lsb worst distance of D(0, F) from the line through D(0, 0) and D(0, 63), in steps
   fine_dnl_lsb worst |D(0, F + 1) - D(0, F) - step| / step, step = (D(0, 63) - D(0, 0)) / 63
+               (these two only when the table holds every F at C = 0)
   margin_short_pct  100 * J(417 ps) / J_max
   margin_long_pct   100 * (J_max - J(625 ps)) / J_max
 
@@ -21,6 +22,11 @@ the measured table in the coarse row the loop tracks in: the highest C whose D(C
 below D (row 0 if none); F is interpolated linearly between the two measured fine codes of that row
 that bracket D, and extrapolated with the row's end step beyond its ends (so a lock point outside
 the range gives a negative margin instead of none).
+
+The codes the full sweep measures form the grid. codes_to_run() picks, from a partial table, the grid
+codes that still have to be measured so that each lock point is bracketed by the same two codes of
+its row as in the full sweep, and the lock codes themselves. On a row whose delay grows with F the
+margins and lock codes are then exactly those of the full sweep.
 """
 
 NC, NF = 8, 64
@@ -28,9 +34,7 @@ NC, NF = 8, 64
 
 def required():
     """Codes the bench must have measured."""
-    need = {(c, f) for c in range(NC) for f in (0, NF - 1)}
-    need |= {(0, f) for f in range(NF)}
-    return need
+    return {(c, f) for c in range(NC) for f in (0, NF - 1)}
 
 
 def read_table(path):
@@ -66,30 +70,70 @@ def row(d, c):
     return sorted((f, v) for (cc, f), v in d.items() if cc == c)
 
 
+def row_pair(pts, target):
+    """The two measured (F, D) points of a row that row_f draws its line through."""
+    for a, b in zip(pts, pts[1:]):
+        if a[1] <= target <= b[1] and b[1] > a[1]:
+            return a, b
+    if target < pts[0][1]:
+        return pts[0], pts[1]
+    return pts[-2], pts[-1]
+
+
 def row_f(pts, target):
     """Fine code at which one coarse row reaches target, linear between measured codes."""
-    for (f0, lo), (f1, hi) in zip(pts, pts[1:]):
-        if lo <= target <= hi and hi > lo:
-            return f0 + (f1 - f0) * (target - lo) / (hi - lo)
-    (fa, da), (fb, db) = pts[0], pts[1]
-    if target < da:
-        return fa + (target - da) * (fb - fa) / (db - da)
-    (fa, da), (fb, db) = pts[-2], pts[-1]
-    return fb + (target - db) * (fb - fa) / (db - da)
+    (f0, lo), (f1, hi) = row_pair(pts, target)
+    return f0 + (f1 - f0) * (target - lo) / (hi - lo)
+
+
+def row_of(d, target):
+    """The coarse row the loop tracks in: the highest C with D(C, 0) at or below target, else 0."""
+    rows = [c for c in range(NC) if d[(c, 0)] <= target]
+    return max(rows) if rows else 0
 
 
 def j_of(d, n_cs, target):
-    rows = [c for c in range(NC) if d[(c, 0)] <= target]
-    c = max(rows) if rows else 0
+    c = row_of(d, target)
     return c * n_cs + row_f(row(d, c), target)
 
 
 def lock_code(d, target):
     """Whole code (C, F) at which the rising delay reaches target, in the row j_of uses."""
-    rows = [c for c in range(NC) if d[(c, 0)] <= target]
-    c = max(rows) if rows else 0
+    c = row_of(d, target)
     f = int(round(row_f(row(d, c), target)))
     return c, min(max(f, 0), NF - 1)
+
+
+def codes_to_run(d, grid, targets, window=4):
+    """Grid codes not yet in d that bracket each target as the whole grid would, and the lock codes.
+
+    d must hold required(); only its grid codes set the brackets and lock codes. Where the two
+    measured codes around a target are not neighbours in the grid's row, the grid codes within window
+    of the estimate and the nearest one each side of it are returned; run them and ask again until
+    nothing is returned.
+    """
+    grid = set(grid)
+    on_grid = {code: v for code, v in d.items() if code in grid}
+    missing = sorted(required() - set(on_grid))
+    if missing:
+        raise ValueError(f'{len(missing)} required codes not measured, first {missing[0]}')
+    need = set()
+    for target in targets:
+        c = row_of(on_grid, target)
+        pts = row(on_grid, c)
+        estimate = row_f(pts, target)
+        (fa, _), (fb, _) = row_pair(pts, target)
+        between = [f for cc, f in grid if cc == c and fa < f < fb]
+        if not between:
+            need.add(lock_code(on_grid, target))
+            continue
+        below = [f for f in between if f <= estimate]
+        above = [f for f in between if f > estimate]
+        near = {f for f in between if abs(f - estimate) <= window}
+        near |= {max(below)} if below else set()
+        near |= {min(above)} if above else set()
+        need |= {(c, f) for f in near}
+    return need - set(d)
 
 
 def rise_fall(rise, fall):
@@ -109,21 +153,21 @@ def figures(d, short_s=417e-12, long_s=625e-12):
     if dc <= 0 or df <= 0:
         raise ValueError(f'delay does not grow with the code: dc = {dc}, df = {df}')
     overlap = min((d[(c, top)] - d[(c, 0)]) / (d[(c + 1, 0)] - d[(c, 0)]) for c in range(NC - 1))
-    step0 = (d[(0, top)] - d[(0, 0)]) / top
-    inl = max(abs(d[(0, f)] - d[(0, 0)] - f * step0) for f in range(NF)) / step0
-    dnl = max(abs(d[(0, f + 1)] - d[(0, f)] - step0) for f in range(top)) / step0
     n_cs = dc / df
     j_max = (NC - 1) * n_cs + top
-    return {
+    out = {
         'dc_ps': dc * 1e12,
         'df_ps': df * 1e12,
         'd00_ps': d[(0, 0)] * 1e12,
         'span_ps': (d[(NC - 1, top)] - d[(0, 0)]) * 1e12,
         'fine_overlap': overlap,
         'n_cs': n_cs,
-        'fine_inl_lsb': inl,
-        'fine_dnl_lsb': dnl,
         'margin_short_pct': 100 * j_of(d, n_cs, short_s) / j_max,
         'margin_long_pct': 100 * (j_max - j_of(d, n_cs, long_s)) / j_max,
     }
+    if all((0, f) in d for f in range(NF)):
+        step0 = (d[(0, top)] - d[(0, 0)]) / top
+        out['fine_inl_lsb'] = max(abs(d[(0, f)] - d[(0, 0)] - f * step0) for f in range(NF)) / step0
+        out['fine_dnl_lsb'] = max(abs(d[(0, f + 1)] - d[(0, f)] - step0) for f in range(top)) / step0
+    return out
 
