@@ -4,9 +4,15 @@
 # ------------------------------------------------------------------------------------------------
 """A drv copy, four segments on one word bus as in dll_core, and the next node's load.
 
-The word is C = 0, F = 0 for the first 10 cycles and C = 7, F = 63 after. Every enable is held high,
-so each register loads the bus on every edge. n4 is judged in a window of whole periods at each
-code once every register holds it (the long line is 3.5 periods at ss).
+The word is C = 0, F = 0 from power-up and C = 7, F = 63 from cycle 7. seg1's enable is held high
+and the others follow it down the line, so each register loads the bus on every falling edge of its
+input. n4 is judged in two whole periods at each code once every register holds it:
+
+  cycles  0-4   power-up, the enables come up and every register takes C = 0, F = 0
+  cycles  5-6   judged at C = 0, F = 0
+  cycles  7-12  the word moves, the registers load C = 7, F = 63 within a period, and the first
+                edge through four long segments reaches n4 (4.6 periods after the move at ss)
+  cycles 13-14  judged at C = 7, F = 63
 """
 
 import os
@@ -20,10 +26,10 @@ sys.path.insert(0, str(HERE / "loop"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 
-SWITCH_CYCLE = 10
-CYCLES = 26
-# whole periods, at C = 0, F = 0 and C = 7, F = 63, from a period after reg4 took the new word
-WINDOWS = {"short": (5, 10), "long": (19, 25)}
+SWITCH_CYCLE = 7
+CYCLES = 15
+# whole periods at C = 0, F = 0 and C = 7, F = 63
+WINDOWS = {"short": (5, 7), "long": (13, 15)}
 CODES = {"short": (0, 0), "long": (7, 63)}
 T0 = 1e-9
 MARGIN = 40e-12

@@ -104,7 +104,7 @@ def lock_code(d, target):
     return c, min(max(f, 0), NF - 1)
 
 
-def codes_to_run(d, grid, targets, window=4):
+def codes_to_run(d, grid, targets, window=2):
     """Grid codes not yet in d that bracket each target as the whole grid would, and the lock codes.
 
     d must hold required(); only its grid codes set the brackets and lock codes. Where the two

@@ -67,3 +67,13 @@ def test_two_faults_in_either_order(first):
 def test_no_edges_fail():
     with pytest.raises(line.LineError):
         line.line_runts([], [], T, (0, 10 * T))
+
+
+def test_windows_fit_the_schedule():
+    """Each window lies whole inside the run and on one code, the long one six periods after the
+    move (the first edge through four long segments is 4.6 periods after it at ss)."""
+    short, long = line.WINDOWS['short'], line.WINDOWS['long']
+    assert 0 < short[0] < short[1] <= line.SWITCH_CYCLE
+    assert long[0] - line.SWITCH_CYCLE >= 6
+    assert long[0] < long[1] <= line.CYCLES
+    assert short[1] - short[0] >= 2 and long[1] - long[0] >= 2

@@ -15,9 +15,25 @@ def test_small_drops_and_rises_run_once():
     assert seg.with_repeats(codes) == codes
 
 
-def test_sweep_holds_every_required_code_and_the_repeats():
+def test_full_sweep_holds_every_row_end_row_zero_and_the_repeats():
     codes = seg.sweep_codes()
     need = {(c, f) for c in range(8) for f in (0, 63)} | {(0, f) for f in range(64)}
     assert need <= set(codes)
     repeats = [b for a, b in zip(codes, codes[1:]) if a == b]
     assert repeats == [(7, 0), (1, 0), (3, 32)]
+
+
+def test_corner_codes_hold_the_required_codes_and_never_drop_f():
+    codes = seg.corner_codes()
+    assert set(codes) == {(c, f) for c in range(8) for f in (0, 63)} | {seg.blocks.SLEW_CODE}
+    assert seg.with_repeats(codes) == codes
+
+
+def test_rising_order_adds_the_slew_code_and_sorts_by_f():
+    assert seg.rising_order({(5, 7), (2, 12), (0, 40), (0, 39)}) == [
+        (5, 7), (2, 12), (3, 32), (0, 39), (0, 40)]
+
+
+def test_grid_is_the_full_sweep_without_repeats():
+    grid = list(dict.fromkeys(seg.sweep_codes()))
+    assert len(grid) == len(set(grid)) == 64 + 17 + 12 + 1

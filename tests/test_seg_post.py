@@ -167,3 +167,83 @@ def test_rise_fall_different_codes_fail():
         seg_post.rise_fall({(0, 0): 1e-10}, {(0, 1): 1e-10})
     with pytest.raises(ValueError):
         seg_post.rise_fall({}, {})
+
+
+# ---- choice of the codes to run after the first run
+
+def grid_codes():
+    return list(dict.fromkeys(bench_codes() + [(3, 32)]))
+
+
+def corner_table(d, extra=()):
+    codes = {(c, f) for c in range(8) for f in (0, 63)} | {(3, 32)} | set(extra)
+    return {(c, f): d[c][f] for c, f in codes}
+
+
+def run_until_done(d, targets, rounds=5):
+    """Runs codes_to_run on a known line until it asks for nothing; the table and the runs."""
+    table, runs = corner_table(d), []
+    for _ in range(rounds):
+        need = seg_post.codes_to_run(table, grid_codes(), targets)
+        if not need:
+            return table, runs
+        runs.append(need)
+        table.update({(c, f): d[c][f] for c, f in need})
+    raise AssertionError('codes_to_run did not settle')
+
+
+def test_sparse_row_needs_only_the_lock_code():
+    # 417 ps in row 3 (410 ps at F = 0, grid F 0, 32, 63): lock F = 1.75 -> 2
+    d = linear()
+    need = seg_post.codes_to_run(corner_table(d), grid_codes(), [417e-12])
+    assert need == {(3, 2)}
+
+
+def test_row_zero_brackets_by_neighbouring_codes():
+    # 417 ps in row 0 when D(0, 0) = 300 ps, D(1, 0) = 440 ps: F = 117 / 4 = 29.25
+    d = linear(d0=300e-12, dc=140e-12)
+    table, runs = run_until_done(d, [417e-12])
+    assert runs == [{(0, 28), (0, 29), (0, 30), (0, 31)}]
+    assert seg_post.lock_code(table, 417e-12) == (0, 29)
+
+
+def test_row_seven_brackets_by_every_fourth_code():
+    # 625 ps in row 7 when D(7, 0) = 200 + 7 * 50 = 550 ps: F = 75 / 4 = 18.75 -> 19, grid 16 and 20
+    d = linear(d0=200e-12, dc=50e-12)
+    table, runs = run_until_done(d, [625e-12])
+    assert runs == [{(7, 16), (7, 20)}, {(7, 19)}]
+
+
+@pytest.mark.parametrize('bump', [0.0, 0.45, -0.45])
+def test_reduced_table_gives_the_full_sweep_figures(bump):
+    # a bowed row 0 (INL up to 0.45 step) and a lock point there; the margins and lock codes of
+    # the chosen codes must equal those of the whole grid
+    d = linear(d0=300e-12, dc=140e-12)
+    for f in range(64):
+        d[0][f] += bump * 4e-12 * (1 - ((f - 31.5) / 31.5) ** 2)
+    targets = [417e-12, 625e-12]
+    table, _ = run_until_done(d, targets)
+    full = {(c, f): d[c][f] for c, f in grid_codes()}
+    for name in ('margin_short_pct', 'margin_long_pct', 'fine_overlap', 'dc_ps', 'df_ps', 'd00_ps', 'span_ps'):
+        assert seg_post.figures(table)[name] == pytest.approx(seg_post.figures(full)[name], rel=1e-12)
+    for target in targets:
+        assert seg_post.lock_code(table, target) == seg_post.lock_code(full, target)
+
+
+def test_a_lock_code_off_the_grid_does_not_move_the_bracket():
+    d = linear()
+    table = corner_table(d, extra=[(3, 2)])
+    assert seg_post.codes_to_run(table, grid_codes(), [417e-12]) == set()
+
+
+def test_codes_to_run_without_a_required_code_fails():
+    table = corner_table(linear())
+    del table[(5, 63)]
+    with pytest.raises(ValueError):
+        seg_post.codes_to_run(table, grid_codes(), [417e-12])
+
+
+def test_row_zero_figures_only_with_the_whole_row(tmp_path):
+    fig = seg_post.figures(seg_post.read_table(write(tmp_path, linear(), list(corner_table(linear())))))
+    assert 'fine_inl_lsb' not in fig and 'fine_dnl_lsb' not in fig
+    assert fig['fine_overlap'] == pytest.approx(63 * 4 / 70, rel=1e-4)
