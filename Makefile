@@ -94,6 +94,12 @@ loop-o1: build
 	@mkdir -p build/loop
 	signoff sim benches/loop/o1.toml loop --corner tt,ss,ff --at fclk_mhz=600 --out build/loop/o1 2>&1 | tee build/loop/o1.log
 
+.PHONY: seg-full
+# the seg bench over its whole sweep (94 codes, fine INL and DNL of row 0), tt, ss and ff
+seg-full: build
+	@mkdir -p build/seg
+	signoff sim benches/seg_full.toml seg --corner tt,ss,ff --out build/seg/full 2>&1 | tee build/seg/full.log
+
 .PHONY: loop-full
 # the whole core on transistors from 6 fine codes off lock, 24 updates, tt at 400 and 600 MHz
 # (about an hour a run on one thread; the two run side by side)
