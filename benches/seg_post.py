@@ -109,8 +109,8 @@ def codes_to_run(d, grid, targets, window=2):
 
     d must hold required(); only its grid codes set the brackets and lock codes. Where the two
     measured codes around a target are not neighbours in the grid's row, the grid codes within window
-    of the estimate and the nearest one each side of it are returned; run them and ask again until
-    nothing is returned.
+    of the estimate and the nearest one each side of it are returned, with the three codes nearest
+    the estimate as likely lock codes; run them and ask again until nothing is returned.
     """
     grid = set(grid)
     on_grid = {code: v for code, v in d.items() if code in grid}
@@ -132,6 +132,8 @@ def codes_to_run(d, grid, targets, window=2):
         near = {f for f in between if abs(f - estimate) <= window}
         near |= {max(below)} if below else set()
         near |= {min(above)} if above else set()
+        guess = min(max(int(round(estimate)), 1), NF - 2)
+        near |= {guess - 1, guess, guess + 1}
         need |= {(c, f) for f in near}
     return need - set(d)
 

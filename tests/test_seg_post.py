@@ -211,7 +211,22 @@ def test_row_seven_brackets_by_every_fourth_code():
     # 625 ps in row 7 when D(7, 0) = 200 + 7 * 50 = 550 ps: F = 75 / 4 = 18.75 -> 19, grid 16 and 20
     d = linear(d0=200e-12, dc=50e-12)
     table, runs = run_until_done(d, [625e-12])
-    assert runs == [{(7, 16), (7, 20)}, {(7, 19)}]
+    assert runs == [{(7, 16), (7, 18), (7, 19), (7, 20)}]
+    assert seg_post.lock_code(table, 625e-12) == (7, 19)
+
+
+def test_a_lock_point_outside_the_first_bracket_takes_another_run():
+    # row 7 bowed 10 ps low in the middle: the line through F = 0 and 63 misses the grid's bracket
+    d = linear(d0=200e-12, dc=50e-12)
+    for f in range(1, 63):
+        d[7][f] -= 10e-12 * (1 - abs(f - 31.5) / 31.5)
+    table, runs = run_until_done(d, [625e-12])
+    full = {(c, f): d[c][f] for c, f in grid_codes()}
+    assert len(runs) == 2
+    assert seg_post.lock_code(table, 625e-12) == seg_post.lock_code(full, 625e-12)
+    assert seg_post.lock_code(table, 625e-12) in table
+    assert seg_post.figures(table)['margin_long_pct'] == pytest.approx(
+        seg_post.figures(full)['margin_long_pct'], rel=1e-12)
 
 
 @pytest.mark.parametrize('bump', [0.0, 0.45, -0.45])
