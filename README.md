@@ -92,16 +92,16 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 
 | figure | limit or aim | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| seg margin_short (%) | ≥ 10 | 25.2 | 11.3 | 45.7 | seg (tt, ss: present cells, see below) |
-| seg margin_long (%) | ≥ 10 | 48.7 | 71.6 | 18.1 | seg (as above) |
-| fine overlap 63·Δf/Δc, worst C | ≥ 1 (budget ≥ 2.3) | 3.09 | 3.45 | 2.62 | seg (as above) |
-| D(0,0) (ps) | aim ≤ 190 tt, ≤ 270 ss | 187.0 | 261.4 | 141.4 | seg (as above) |
-| D(7,63) − D(0,0) (ps) | aim ≥ 800 at tt | 842.9 | 1,228 | 589.5 | seg (as above) |
-| Δc / Δf (ps) | | 79.6 / 4.54 | 111.7 / 7.08 | 58.3 / 2.89 | seg (as above) |
-| fall − rise, worst over the swept codes (ps) | ≤ 10 | 4.2 | 5.3 | 3.9 | seg |
-| fall − rise at the 400 and 600 MHz lock codes (ps) | ≤ 5 | 3.0 | 3.8 | 1.9 | seg |
-| fine INL, C = 0 row (LSB) | | 0.66 | 0.57 | 0.64 | seg |
-| runts at n4, four segments at C = 0, F = 0 and C = 7, F = 63, 600 MHz | 0 | 0 | 0 | 0 | line |
+| seg margin_short (%) | ≥ 10 | 25.2 | 11.3 | 46.3 | seg (present cells, see below) |
+| seg margin_long (%) | ≥ 10 | 48.8 | 71.5 | 17.4 | seg (as above) |
+| fine overlap 63·Δf/Δc, worst C | ≥ 1 (budget ≥ 2.3) | 3.09 | 3.48 | 2.63 | seg (as above) |
+| D(0,0) (ps) | aim ≤ 190 tt, ≤ 270 ss | 187.2 | 261.6 | 137.0 | seg (as above) |
+| D(7,63) − D(0,0) (ps) | aim ≥ 800 at tt | 843.0 | 1,228 | 590.5 | seg (as above) |
+| Δc / Δf (ps) | | 79.6 / 4.54 | 111.9 / 7.08 | 58.4 / 2.89 | seg (as above) |
+| fall − rise, worst over the swept codes (ps) | ≤ 10 | 5.0 | 5.0 | 3.8 | seg (as above) |
+| fall − rise at the 400 and 600 MHz lock codes (ps) | ≤ 5 | 1.1 | 3.8 | 1.5 | seg (as above) |
+| fine INL, C = 0 row (LSB) | | 0.50 | 0.34 | 0.64 | seg, whole sweep (ff: earlier cells) |
+| runts at n4, four segments at C = 0, F = 0 and C = 7, F = 63, 600 MHz | 0 | 0 | 0 | 0 | line (tt, ss: 15 cycles, commit b4f9a68; ff: earlier run, 26 cycles) |
 | t_TDC (ps) | ≈ Δc/2 | 40.8 | 57.4 | 30.0 | loop (block run) |
 | K = 4·Δf/t_TDC | 0.4–0.6 | 0.44 | 0.49 | **0.39** | loop (block run) |
 | fine step, whole line (TDC steps) | ≤ 1 | 0.45 | 0.55 | 0.40 | model |
@@ -119,15 +119,28 @@ core-minutes it is held to (signoff/pending `ci_budget`).
 | retime runts | 0 | 0 | 0 | 0 | retime |
 | devices in dll_core | ≈ 2,700 | 3,020 MOS, 137 cap_cmim, 1 rppd | | | counted from the netlists |
 
-The rising-edge figures of the seg rows at tt and ss are from the seg bench's sweep runs on the
-present cells (registers on the input's falling edge, commit 12a09d1, one code a period): its rising
-edges are clean, but its falling edges took part of the next code's fine load (doc/failures.md 40),
-so the fall − rise rows and the ff column are from the earlier cells until the seg bench, which now
-holds each code two periods, has been rerun. The ff column was not rerun. The segment's coarse steps
-at tt are 92.4, 84.0, 73.8, 77.2, 76.1, 76.1 and 77.2 ps (same run): the first two are long, so a
+The seg rows are from runs of the seg bench as the sign-off runs it, on the present cells (registers
+loaded on the segment's falling input edge, each code held two periods), schematic, commit ca94776
+at tt and ss and 92415d9 at ff. A first run takes every C at F = 0 and F = 63 and the slew code
+(C = 3, F = 32). Further runs take the codes of the whole sweep that bracket 417 and 625 ps in the
+coarse row the loop tracks in, and the two lock codes, so the margins, the lock codes, the overlap,
+Δc, Δf, D(0,0) and the span are read from the same codes as over the whole sweep (`make seg-full`,
+94 codes). Only the fall − rise row is taken over fewer codes, the 17 of the first run (19 at ff,
+where 625 ps lies in row 7). The whole sweep's design runs of the same cells gave at tt and ss
+D(0,0) 187.2 and 261.6 ps, margins 25.21 and 11.28 % (short) and 48.82 and 71.57 % (long), overlap
+3.08 and 3.455, fall − rise 5.29 and 6.25 ps (both at C = 7, F = 63, which the first run holds) and
+1.14 and 3.78 ps at the lock codes, and the fine INL row above. One code measured in two runs, after
+the same code, differed by up to 3 ps at ss (D(5,0) 828.1 against 825.1 ps), and the figures of
+the two sweeps differ by no more than that. The runs took 9.2, 8.3 and 10.3 core-minutes at tt, ss and ff. The coarse steps at tt are 92.4, 84.0, 73.8, 77.2, 76.1,
+76.1 and 77.2 ps (sweep run of commit 12a09d1, one code a period): the first two are long, so a
 hand-over between C = 0 and 1 lands about 3 fine codes off (doc/failures.md 34). B2 at 3.2 µm and A2
 at 2.4 µm shortened the first two to 91.2 and 82.7 ps against 92.1 and 84.5 ps (line block deck at
 C = 0…7, F = 0, tt, design runs), too little to keep.
+
+The line bench judges n4 over two whole periods at C = 0, F = 0 from power-up (cycles 5 and 6) and
+two at C = 7, F = 63 (cycles 13 and 14), the word moving at cycle 7. The first edge through four long
+segments reached n4 3.55 periods after the move at tt and 4.66 at ss (runs at 600 MHz, commit
+b4f9a68), so the second window starts 6 periods after it.
 
 The retime rows are from design runs of the retime bench on the present cells (registers loaded on
 the segment's falling input edge from one word bus, schematic, commit e37aab1), 8.5, 7.1 and 10.7
