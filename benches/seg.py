@@ -112,8 +112,8 @@ def main():
     figures["swept_codes"] = len(swept)
     figures["core_minutes"] = core_s / 60
     if not full:
-        print(f"# rise_fall_ps is the worst over the {len(swept)} swept codes (every C at F = 0 and 63, the slew"
-              " code and the codes that bracket the lock points); make seg-full takes it over the whole sweep")
+        print(f"# rise_fall_ps is the worst over the {len(swept)} swept codes (both ends of every coarse row,"
+              " the slew code and the codes that bracket the lock points); make seg-full takes it over the whole sweep")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

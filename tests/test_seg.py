@@ -37,3 +37,30 @@ def test_rising_order_adds_the_slew_code_and_sorts_by_f():
 def test_grid_is_the_full_sweep_without_repeats():
     grid = list(dict.fromkeys(seg.sweep_codes()))
     assert len(grid) == len(set(grid)) == 64 + 17 + 12 + 1
+
+
+def fake_measure(runs):
+    """A line of D = 200 + 70 C + 4 F ps, fall 2 ps later, that records each run's codes."""
+    def measure(folder, codes):
+        runs.append(list(codes))
+        return {(c, f): ((200 + 70 * c + 4 * f) * 1e-12, (202 + 70 * c + 4 * f) * 1e-12) for c, f in codes}, 60.0
+    return measure
+
+
+def test_bench_reduced_and_full_give_the_same_rows(tmp_path, monkeypatch, capsys):
+    figures = {}
+    for mode, argv in (('reduced', ['seg.py']), ('full', ['seg.py', '--full'])):
+        runs = []
+        monkeypatch.setattr(seg, 'measure', fake_measure(runs))
+        monkeypatch.setattr(sys, 'argv', argv)
+        monkeypatch.setenv('SIGNOFF_DIR', str(tmp_path / mode))
+        (tmp_path / mode).mkdir()
+        assert seg.main() == 0
+        lines = [ln.split(' = ') for ln in capsys.readouterr().out.splitlines() if not ln.startswith('#')]
+        figures[mode] = {name: float(value) for name, value in lines}
+        assert len(runs) == 2
+    assert figures['reduced']['swept_codes'] == 17
+    for name in ('margin_short_pct', 'margin_long_pct', 'fine_overlap', 'd00_ps', 'span_ps',
+                 'lock400_c', 'lock400_f', 'lock600_c', 'lock600_f', 'rise_fall_lock_ps'):
+        assert figures['reduced'][name] == figures['full'][name]
+    assert figures['reduced']['rise_fall_ps'] == figures['full']['rise_fall_ps'] == 2
