@@ -80,16 +80,16 @@ def main():
     grid = list(dict.fromkeys(sweep_codes()))
     try:
         measured, core_s = measure(folder / "sweep", sweep_codes() if full else corner_codes())
-        for round_ in range(1, ROUNDS + 1):
+        for run in range(1, ROUNDS + 2):
             rise = {code: d[0] for code, d in measured.items()}
             need = seg_post.codes_to_run(rise, grid, LOCK_TARGETS.values())
             if not need:
                 break
-            more, seconds = measure(folder / f"lock{round_}", rising_order(need))
+            if run > ROUNDS:
+                raise blocks.BlockError(f"the lock points were not bracketed after {ROUNDS} runs")
+            more, seconds = measure(folder / f"lock{run}", rising_order(need))
             measured.update({code: more[code] for code in need})
             core_s += seconds
-        else:
-            raise blocks.BlockError(f"the lock points were not bracketed after {ROUNDS} runs")
         swept = {code: d for code, d in measured.items() if code in grid}
         write_table(folder / "seg_delays.txt", swept)
         rise = seg_post.read_table(folder / "seg_delays.txt")
