@@ -159,8 +159,8 @@ step, with the joint code at 58 against the model's 57; no figure of the bench h
 | bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 1.91 | 1.96 | 1.85 | model |
 | clk90 step at a hand-over, worst over 400 to 600 MHz (ps) | ≤ 10 | **21.0** | **39.7** | **17.9** | model |
 | logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 (121 cases) | 0 (120 cases) | 0 (121 cases) | logic |
-| div8: count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div8 |
-| div8 settle (ps) | ≤ 0.6 T at 600 MHz (1,000 ps) | 557 | 777 | 408 | div8 |
+| div8: count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div8 (keepers, design runs) |
+| div8 settle (ps) | ≤ 0.6 T at 600 MHz (1,000 ps) | 640.7 | 885.4 | 479.7 | div8 (keepers, design runs) |
 | rx delay rise / fall at 500 MHz (ps) | | 183.5 / 184.0 | 258.6 / 249.1 | 136.1 / 137.6 | rx |
 | rx duty at its output (%) | 50 | 50.02 | 49.52 | 50.07 | rx |
 | rx output transitions while parked | 0 | 0 | 0 | 0 | rx |
@@ -198,9 +198,10 @@ the segment's falling input edge from one word bus, schematic, commit e37aab1), 
 core-minutes at tt, ss and ff. At ss, 600 MHz the path from n0 falling to the last select takes 784.5 ps of the 833 ps half
 period: register clock 397.7 ps (the input node's tap and two inverters), clock-to-q 253.7 ps and
 the NAND3 decode with its inverter 167.0 ps, against the plan's 80, 160 and 60 ps (doc/failures.md
-39). The tdc, div8, rx and taper rows are from design runs of the earlier segment; those benches
-were not rerun, and the taper bench does not carry the register clock buffer (about 4.5 fF) that
-t0a and t1a now drive besides the tapers.
+39). The tdc, rx and taper rows are from design runs of the earlier segment; those benches were
+not rerun, and the taper bench does not carry the register clock buffer (about 4.5 fF) that t0a and
+t1a now drive besides the tapers. The div8 rows are from design runs of the div8 bench after its
+TSPC stages gained keepers (doc/failures.md 48), which the crossing corner ff_hot made necessary.
 
 The fine step, lock time, bandwidth, hand-over step and logic rows are from `signoff sim` runs of
 the model and logic benches at each corner with the loop of two updates of delay (schematic block
@@ -234,7 +235,11 @@ run, schematic, on the cells with the copy latches; not rerun on the present cel
 1e-4, and prints each figure's difference (tt, 600 MHz). `make loop-full` runs the whole core on transistors from 6 fine codes off lock for 24
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
-the named cells, and such figures are printed as behav_… and sign nothing.
+the named cells, and such figures are printed as behav_… and sign nothing. `make seg-full` runs the
+seg bench over its whole sweep (94 codes) at tt, ss and ff. `make agree` runs the agree bench at tt
+(benches/model/agree.toml), kept out of the sign-off until its settling run completes. `make
+crossings` runs the rx, div8, taper, tdc, line and retime benches at the crossing corners ss_cold and
+ff_hot (doc/crossings.md).
 
 ## Layout of the repository
 
