@@ -462,8 +462,9 @@ The findings are listed below with their failing case, severity, fix and the run
        handover_step_ps (≤ 10 ps), rows of the project's own.
      - Pending (handover_step, handover_glitch). model bench, design runs: handover_step_ps 21.0
        (tt), 39.7 (ss), 17.9 (ff), from the long first coarse step and one N̂cs for every step
-       (design failures 47). loop bench, design runs on the copy-latch cells: handover_glitch_ps
-       54.0 (tt, 600 MHz), 9.9 (ff, 400 MHz)
+       (design failures 47). loop bench, CI's sign-off run (present cells): handover_glitch_ps
+       20.3 and 36.6 (tt, 400 and 600 MHz), 52.8 and 59.1 (ss), 41.4 and 11.5 (ff), every one on
+       the falling clk90 edge; the rising edge lies within 1.1 ps
    * - S3 The copy latches cost a fifth of every transistor run
      - 648 of 3,468 MOS were lock-up latches passing each register's word to the next, loading the
        register clock (clock-to-q 322 ps at ss against 266 ps).
@@ -482,9 +483,11 @@ The findings are listed below with their failing case, severity, fix and the run
        periods after its last register change: any nonzero reading or register change fails it.
        The function that takes the hold figures has tests with unequal rise and fall offsets and a
        word change inside and outside the window.
-     - loop bench, design runs on the copy-latch cells: tt 600 MHz in lock, DJ 0.45 ps pp, static
-       error 3.35 ps rising and 6.33 ps falling (loop_tt600_e); ff 400 MHz not in lock (first
-       reading +1 at +0.19 t_TDC, design failures 45, pending under lock and dj)
+     - loop bench, CI's sign-off run (present cells): the start was judged in lock at tt 400, ss
+       400 and 600 and ff 600 MHz, DJ 0.49 to 1.09 ps pp there; at tt 600 MHz one +1 reading moved
+       the word and the 26-cycle start left no two clean update periods after it, and at ff 400 MHz
+       the window read −1 twice (pending under lock_tt and lock). DJ is at most 4.64 ps at every
+       run
    * - S5 The logic bench runs against a committed cache of old block runs
      - model/params held block tables written before the copy latches and the TDC trim.
      - medium
@@ -556,8 +559,8 @@ The findings are listed below with their failing case, severity, fix and the run
      - medium
      - The start in lock from the chained segments' word (26 cycles) and one off-lock start through
        a hand-over (24 cycles).
-     - loop bench, design runs: 48.3 (tt, 600 MHz) and 67.5 (ff, 400 MHz) core-minutes against
-       about 27 a run (pending under ci_budget)
+     - loop bench, CI's sign-off run: 43.7 to 63.7 core-minutes a run, 311.5 for six, against
+       160 (pending under ci_budget)
    * - S14 agree by the two-run scheme could not fail on a fault in the line
      - The settling run's line is fitted to the same block runs as the model's.
      - medium

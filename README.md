@@ -34,10 +34,10 @@ specification's architecture; what is not built yet in signoff/pending.
 
 ## Results
 
-Every figure is from a schematic simulation (no block is drawn or extracted yet). The run named
-is `bench, corner`: the seg, line, model, logic and loop figures come from the sign-off run
-(`signoff run signoff/picoskew.toml`, which is what CI runs), the others from `signoff sim` runs of
-the bench named. Random jitter is not estimated yet (the noise bench is pending).
+Every figure is from a schematic simulation (no block is drawn or extracted yet). The loop figures
+come from CI's sign-off run (`signoff run signoff/picoskew.toml` in `.ci/run` on a clean clone of
+commit c8519fe); the others name their runs. Random jitter is not estimated yet (the noise bench is
+pending).
 
 ### Transistor loop (bench loop)
 
@@ -81,50 +81,39 @@ reltol 1e-4 on the hold start (Loop solver tolerance, section 2).
 | line and TDC block runs | the configuration's reltol 1e-4, trap, 50 ps at most a step |
 | chain run, settling run, starts | trap, klu, reltol 2e-3, chgtol 1e-15, abstol 1e-10, xtrtol 7; 50 ps at most a step (chain), 50 (settling run) and 100 points a cycle (starts) |
 
-The figures of each run are listed in the following table (schematic, `signoff sim
-signoff/picoskew.toml loop`, run folders under build/sim).
+The figures of each run are listed in the following table (CI's sign-off run on a clean clone of
+commit c8519fe, schematic, the present cells: one word bus, registers loaded on the segment's
+falling input edge, div8 with keepers).
 
-| figure | limit | tt 600 | ff 400 |
-|---|---|---|---|
-| run | | loop_tt600_e | loop_ff400_e |
-| locked | 1 | 1 | **0** |
-| hold start in lock (window, readings) | | yes: 14.1 to 40.8 ns, readings 0, 0 | no: the preset edge read +1 at +0.19 t_TDC |
-| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 3.35 | 2.7 |
-| static error, falling (ps) | stretch ≤ 20 | 6.33 | 4.9 |
-| DJ, rising, pp (ps) | ≤ 10 | 0.45 | 4.3 (a word change inside) |
-| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 3.49 | 2.76 |
-| handover_glitch_ps | ≤ 5 | **54.0** | **9.9** |
-| segments 1…4 (ps) | T/4 | 413.0, 418.1, 417.8, 417.7 | 621.8, 628.3, 625.0, 628.1 |
-| t_TDC (ps) / zero-bin centre (ps) | | 40.8 / +6.0 | 30.0 / +6.0 |
-| chain less fitted line (ps) / hold code | | +31 / C 0, F 48 | +49 to +61 / C 6, F 43 |
-| cosim reversals (settling run; starts) | | 1,178; 0 | 194; 0 |
-| wall time / core-minutes | | 34.3 / 48.3 | 43.3 / 67.5 |
+| figure | limit | tt 400 | tt 600 | ss 400 | ss 600 | ff 400 | ff 600 |
+|---|---|---|---|---|---|---|---|
+| locked | 1 | **0** | **0** | 1 | 1 | **0** | **0** |
+| start in lock judged in lock | | yes | no: 8 register changes | yes | yes | no: readings −1, −1 | yes |
+| off-lock move of the joint code (fine codes, > 2 asked) | | **2** | 3 | 3 | 3 | **2** | **2** |
+| static error, rising (ps) | ≤ 20 (stretch ≤ 10) | 0.32 | 4.91 | 4.45 | 1.84 | 3.47 | 0.01 |
+| static error, falling (ps) | stretch ≤ 20 | 0.94 | 8.13 | 11.84 | 5.41 | 2.50 | 0.46 |
+| DJ, rising, pp (ps) | ≤ 10 | 1.09 | 4.64 | 0.75 | 0.49 | 1.78 | 0.89 |
+| power, analog supply (mW) | ≤ 4 at tt, 600 MHz | 2.31 | 3.44 | 2.10 | 2.69 | 2.68 | 3.91 |
+| handover_glitch_ps (falling edge; rising ≤ 1.1) | ≤ 5 | **20.3** | **36.6** | **52.8** | **59.1** | **41.4** | **11.5** |
+| segments 1…4 (ps) | T/4 | 618.0, 623.8, 622.3, 623.4 | 414.0, 419.7, 419.8, 419.9 | 617.1, 625.1, 624.8, 624.5 | 409.7, 413.2, 413.2, 412.9 | 615.8, 621.3, 619.0, 620.5 | 411.6, 416.1, 416.1, 416.2 |
+| t_TDC (ps) / zero-bin centre (ps) | | 40.8 / +6.0 | 40.8 / +6.0 | 57.4 / −5.9 | 57.4 / −5.9 | 30.0 / +6.0 | 30.0 / +6.0 |
+| chain less fitted line (ps) / hold code | | +45 / C 3, F 39 | +21 / C 0, F 50 | +33 / C 0, F 50 | +24 / C 0, F 21 | +56 / C 6, F 42 | +33 / C 2, F 49 |
+| settling run's cosim reversals (starts: 0) | | 949 | 1,351 | 1,369 | 1,874 | 190 | 1,156 |
+| wall time / core-minutes | | 52 / 55.5 | 43 / 47.1 | 46 / 48.3 | 43 / 43.7 | 52 / 63.7 | 47 / 53.2 |
 
-At tt, 600 MHz the start in lock was in lock: the chain's code C 0, F 48 read 0 at every update,
-no register changed, and DJ over its two update periods is 0.45 ps, against 8.9 ps in the earlier
-bench, whose window opened at the first update and was not judged in lock. The off-lock start handed down from C 3, F 7 to
-C 2, F 24 in one load, but the first edge through each segment after its register loaded came
-about 60 ps late (535 to 539 ps against 476 before the load and 481 to 483 after it). clk90's
-first edge after the load therefore lay 54.0 ps outside its old and new delay: the select settles
-after the next edge has entered (the design review's S1), and handover_glitch is not met. At ff,
-400 MHz the run did not lock (failure 45). The start in lock's preset-edge reading was +1 at
-+0.19 t_TDC from the sweep's centre, and the off-lock start began only 2.4 t_TDC early, on a
-fitted line 57 ps short of the chain. That run was made before the chain run reached six codes
-below the fitted lock and before the off-lock start's distance took the chain's offset. The run
-at ss, 600 MHz (loop_ss600_f) stopped at its chain run, whose registers took ten periods to pass
-their power-up code (failure 42); the chain now starts every register at its first code, and that
-run was not repeated. tt 400, ss 400 and ff 600 MHz were not run with these starts. Every figure of this section is from the
-cells with the copy latches; the present cells walk an enable instead (doc/blocks.md) and have
-not been run in the loop bench. Only its chain run was checked on them (tt, 600 MHz, C 0, F 43 to
-51, run chain_tt600_i): n4 − n0 grew from −127.3 to +30.2 ps, with no code out of order, in 5.9
-core-minutes.
-
-A loop run is priced by the CPU time of its child processes. At tt, 600 MHz that was 48.3
-core-minutes (34.3 minutes wall, the machine's eight cores near full load). Each part's own
-process took the following minutes: line block run 6.9, TDC block run with its sweep 3.5, chain
-run 5.0, settling run (23 updates) 14.1, start in lock (26 cycles) 13.3, off-lock start (24
-cycles) 12.3. The CI table holds the loop at about 27 core-minutes a run, so the two-run scheme
-with these counts costs nearly twice its share (signoff/pending, ci_budget).
+Every settling run locked, and in every start each reading lay within its tolerance of n4 − n0,
+every correction had the right sign and reached all four registers bit for bit, no node showed a
+runt and every replay through the RTL agreed. locked is 0 at four runs for two reasons. The off-lock
+start asks a saturated reading to move the word by more than two fine codes; with g = 1/4 in that
+start and K̂f 0.44 (tt) or 0.39 (ff) it moved 2, and 3 at ss. At tt, 600 MHz the core read the chain
+run's word (C 0, F 50, +0.21 t_TDC by the chain run) as +1 once, and the corrected word reached reg4
+less than two update periods before the 26-cycle start ended; at ff, 400 MHz it read −1 at both
+updates of the window. DJ is met at every run, from a window judged in lock at four of them (the
+tt 600 MHz window holds the word's walk, the ff 400 MHz window two −1 readings). The hand-over
+glitch misses at every run, on the falling clk90 edge alone: the registers load as the segment's
+input falls, so the falling edge in flight meets the new code (doc/failures.md 40), while the rising
+edge lies within 1.1 ps of its interval. The loop runs took 311.5 core-minutes in all against the
+160 that the CI table gives them (signoff/pending, ci_budget).
 
 ### Model against transistors (bench agree)
 
@@ -154,10 +143,10 @@ step, with the joint code at 58 against the model's 57; no figure of the bench h
 | runts at n4, four segments at C = 0, F = 0 and C = 7, F = 63, 600 MHz | 0 | 0 | 0 | 0 | line (tt, ss: 15 cycles, commit b4f9a68; ff: earlier run, 26 cycles) |
 | t_TDC (ps) | ≈ Δc/2 | 40.8 | 57.4 | 30.0 | loop (block run) |
 | K = 4·Δf/t_TDC | 0.4–0.6 | 0.44 | 0.49 | **0.39** | loop (block run) |
-| fine step, whole line (TDC steps) | ≤ 1 | 0.45 | 0.55 | 0.40 | model |
-| lock time from reset, 400 MHz (µs) | ≤ 3 (budget ≤ 2.7) | 2.32 | 2.14 | 2.58 | model |
-| bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 1.91 | 1.96 | 1.85 | model |
-| clk90 step at a hand-over, worst over 400 to 600 MHz (ps) | ≤ 10 | **21.0** | **39.7** | **17.9** | model |
+| fine step, whole line (TDC steps) | ≤ 1 | 0.45 | 0.50 | 0.40 | model (CI) |
+| lock time from reset, 400 MHz (µs) | ≤ 3 (budget ≤ 2.7) | 2.32 | 2.20 | 2.58 | model (CI) |
+| bandwidth, highest over 400 to 600 MHz (MHz) | ≤ 5 | 1.90 | 1.96 | 1.95 | model (CI) |
+| clk90 step at a hand-over, worst over 400 to 600 MHz (ps) | ≤ 10 | **20.8** | **39.7** | **18.1** | model (CI) |
 | logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 (121 cases) | 0 (120 cases) | 0 (121 cases) | logic |
 | div8: count errors, spurious edges after a 2 µs park | 0, 0 | 0, 0 | 0, 0 | 0, 0 | div8 (keepers, design runs) |
 | div8 settle (ps) | ≤ 0.6 T at 600 MHz (1,000 ps) | 640.7 | 885.4 | 479.7 | div8 (keepers, design runs) |
@@ -166,8 +155,8 @@ step, with the joint code at 58 against the model's 57; no figure of the bench h
 | rx output transitions while parked | 0 | 0 | 0 | 0 | rx |
 | tap + taper delay into the sampler load, 600 MHz (ps) | | 226.3 | 323.3 | 162.1 | taper |
 | clk0/clk90 slew 10–90 % (ps) | | 76.9 | 113.6 | 52.3 | taper |
-| retime margin, lock and longest tracking codes, 400 and 600 MHz (ps) | ≥ 0 | 232.9 | 23.3 | 399.9 | retime |
-| retime runts | 0 | 0 | 0 | 0 | retime |
+| retime margin, lock and longest tracking codes, 400 and 600 MHz (ps) | ≥ 0 | 232.9 | 23.3 | 399.9 | retime (CI) |
+| retime runts | 0 | 0 | 0 | 0 | retime (CI) |
 | devices in dll_core | ≈ 2,700 | 3,020 MOS, 137 cap_cmim, 1 rppd | | | counted from the netlists |
 
 The seg rows are from runs of the seg bench as the sign-off runs it, on the present cells (registers
@@ -207,6 +196,25 @@ The fine step, lock time, bandwidth, hand-over step and logic rows are from `sig
 the model and logic benches at each corner with the loop of two updates of delay (schematic block
 runs), not from CI's run. The hand-over step misses its 10 ps because the coarse steps are uneven
 and the sequencer hands over every step with one N̂cs (doc/failures.md 47, signoff/pending).
+
+### CI
+
+CI's own run (`.ci/run` on a clean clone of commit c8519fe, 8 cores, shared with nothing else)
+spent its time as listed below. The sign-off's spec check took 64 minutes wall. Wall times run from
+a bench's start to its end with the other benches running beside it.
+
+| bench | runs | wall a run (min) | core-minutes, all runs | plan's CI table |
+|---|---|---|---|---|
+| loop | 6 | 43 to 52 | 311.5 | 160 |
+| seg | 3 | 11 to 14 | 25.9 | 20 |
+| line | 3 | 7 to 14 | 20.9 | 25 with retime |
+| retime | 3 | 6 to 10 | 36.9 | (with line) |
+| model | 3 | 11 to 12 | about 19 (not printed) | 20 with logic |
+| logic | 3 | 11 to 13 | about 20 (not printed) | (with model) |
+
+The benches' sum is about 435 core-minutes against the 385 that the whole specification is held to,
+with mismatch, path90, noise, the flow and three faults still to come (signoff/pending, ci_budget).
+A 2-core machine would not finish CI within its 120 minutes.
 
 ## Using it
 
