@@ -200,8 +200,10 @@ and the sequencer hands over every step with one N̂cs (doc/failures.md 47, sign
 ### CI
 
 CI's own run (`.ci/run` on a clean clone of commit c8519fe, 8 cores, shared with nothing else)
-spent its time as listed below. The sign-off's spec check took 64 minutes wall. Wall times run from
-a bench's start to its end with the other benches running beside it.
+spent its time as listed below. The whole of `.ci/run` took 74.9 minutes wall and 467 core-minutes
+(user and system time), of which the sign-off's spec check took 64 minutes and its faults check 9.2
+(the logic fault rerunning the logic bench at tt, ss and ff). Wall times run from a bench's start to
+its end with the other benches running beside it.
 
 | bench | runs | wall a run (min) | core-minutes, all runs | plan's CI table |
 |---|---|---|---|---|
