@@ -139,9 +139,10 @@ def node_loads(node, taps=NODE_TAPS, unloaded=()):
     return lines
 
 
-def register_ic(seg, bits, vdd):
-    """.ic lines that start a segment's register at bits and its enable flop and latch high: without
-    them the operating point of the bistable flops failed to converge at tt."""
+def register_ic(seg, bits, vdd, enabled=True):
+    """.ic lines that start a segment's register at bits and its enable flop and latch high (or low,
+    enabled False): without them the operating point of the bistable flops failed to converge at tt."""
+    on = vdd if enabled else 0.0
     lines = []
     for b, bit in enumerate(bits):
         hi, lo = (vdd, 0) if bit else (0, vdd)
@@ -149,8 +150,8 @@ def register_ic(seg, bits, vdd):
         lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
         if b < 3:
             lines.append(f".ic v({flop}.m2b)={hi:.4g} v({flop}.s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
-    lines.append(f".ic v({seg}.xf.xre.m1)={vdd:.4g} v({seg}.xf.xre.m2)=0 v({seg}.xf.xre.s1)=0 v({seg}.xf.en)={vdd:.4g}"
-                 f" v({seg}.xf.lm)={vdd:.4g} v({seg}.xf.lmb)=0")
+    lines.append(f".ic v({seg}.xf.xre.m1)={on:.4g} v({seg}.xf.xre.m2)={vdd - on:.4g} v({seg}.xf.xre.s1)={vdd - on:.4g}"
+                 f" v({seg}.xf.en)={on:.4g} v({seg}.xf.lm)={on:.4g} v({seg}.xf.lmb)={vdd - on:.4g}")
     return lines
 
 

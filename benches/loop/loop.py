@@ -205,17 +205,9 @@ def ic_lines(word, vdd):
     low, and high only for the all-ones word of the O1 start.
     """
     lines = [f".ic v(xdut.xrx.a)={vdd / 2:.4g} v(xdut.xrx.b)={vdd / 2:.4g}"]
-    on = vdd if word == (1 << 20) - 1 else 0
+    bits = [(word >> b) & 1 for b in range(20)]
     for k in range(1, 5):
-        seg = f"xdut.xseg{k}"
-        for b in range(20):
-            hi, lo = (vdd, 0) if (word >> b) & 1 else (0, vdd)
-            flop = f"{seg}.xf.xr{b}"
-            lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
-            if b < 3:
-                lines.append(f".ic v({flop}.m2b)={hi:.4g} v({flop}.s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
-        lines.append(f".ic v({seg}.xf.xre.m1)={on:.4g} v({seg}.xf.xre.m2)={vdd - on:.4g} v({seg}.xf.xre.s1)={vdd - on:.4g}"
-                     f" v({seg}.xf.en)={on:.4g} v({seg}.xf.lm)={on:.4g} v({seg}.xf.lmb)={vdd - on:.4g}")
+        lines += blocks.register_ic(f"xdut.xseg{k}", bits, vdd, enabled=word == (1 << 20) - 1)
     return lines
 
 
