@@ -9,7 +9,7 @@ from scipy import optimize, signal
 
 from . import ModelError
 from .loop import UPDATE_DIVIDE
-from .rules import C_MAX, F_HIGH, F_LOW, F_MAX, GAIN_ONE
+from .rules import C_MAX, F_HIGH, F_LOW, F_MAX, GAIN_ONE, NCS_WINDOW
 
 
 def fine_step_tdc(line, tdc):
@@ -35,6 +35,32 @@ def handover_step_ps(line, ncs):
                 if step > worst[0]:
                     worst = (step, edge, c, f, c_after)
     return worst
+
+
+def crossing_step_ps(line, k, ncs):
+    """Largest move of one segment's delay at a hand-over across coarse step k (C k to k + 1) with
+    this N^cs, both ways and both edges."""
+    if not isinstance(ncs, int) or not 0 < ncs <= F_MAX or not 0 <= k < C_MAX:
+        raise ModelError(f"N^cs {ncs!r} at coarse step {k!r}")
+    worst = 0.0
+    for table in (line.segment_rise, line.segment_fall):
+        for f in range(F_LOW):
+            worst = max(worst, abs(float(table[k, min(f + ncs, F_MAX)]) - float(table[k + 1, f])))
+        for f in range(F_HIGH + 1, F_MAX + 1):
+            worst = max(worst, abs(float(table[k + 1, max(f - ncs, 0)]) - float(table[k, f])))
+    return worst
+
+
+def handover_floor_ps(line):
+    """The lowest handover_step_ps that an N^cs rule can reach on this line: (ps with the best whole
+    N^cs for each coarse step, those N^cs, ps with the best single N^cs for every step, that N^cs),
+    N^cs inside the sequencer's window."""
+    choices = range(NCS_WINDOW[0], NCS_WINDOW[1] + 1)
+    moves = [[crossing_step_ps(line, k, n) for n in choices] for k in range(C_MAX)]
+    best = [min(range(len(choices)), key=row.__getitem__) for row in moves]
+    single = min(range(len(choices)), key=lambda i: max(row[i] for row in moves))
+    return (max(row[i] for row, i in zip(moves, best)), [choices[i] for i in best],
+            max(row[single] for row in moves), choices[single])
 
 
 def lock_time_us(updates, fclk_mhz):

@@ -114,6 +114,31 @@ def test_hand_over_step_needs_a_whole_n_cs(ncs):
         figures.handover_step_ps(Line.linear(206, 80, 5), ncs)
 
 
+def test_hand_over_floor_takes_the_best_n_cs_of_each_step_and_of_all():
+    even = [80] * 7
+    assert figures.handover_floor_ps(Line.linear(206, 80, 5)) == (pytest.approx(0), [16] * 7, pytest.approx(0), 16)
+    # a first step of 100 ps: 20 codes there alone, one N^cs of 18 splits it 10 ps each way
+    floor, best, one, one_ncs = figures.handover_floor_ps(line_with_coarse_steps([100] + even[1:], [100] + even[1:]))
+    assert (floor, best, one, one_ncs) == (pytest.approx(0), [20] + [16] * 6, pytest.approx(10), 18)
+
+
+def test_hand_over_floor_in_both_orders_and_on_the_fall():
+    even = [80] * 7
+    steps = [93] + even[1:5] + [81, 80]
+    assert figures.handover_floor_ps(line_with_coarse_steps(steps, steps))[:2] == (pytest.approx(2), [19] + [16] * 6)
+    steps = [81] + even[1:5] + [93, 80]
+    assert figures.handover_floor_ps(line_with_coarse_steps(steps, steps))[:2] == (pytest.approx(2), [16] * 5 + [19, 16])
+    # the rise wants 16 codes at step 3 and the fall 14: 15 leaves 5 ps on each
+    floor, best, _, _ = figures.handover_floor_ps(line_with_coarse_steps(even, even[:3] + [70] + even[4:]))
+    assert floor == pytest.approx(5) and best[3] == 15
+
+
+@pytest.mark.parametrize("k, ncs", [(0, 0), (0, 16.0), (0, None), (7, 16), (-1, 16)])
+def test_crossing_step_needs_a_whole_n_cs_and_a_coarse_step(k, ncs):
+    with pytest.raises(ModelError):
+        figures.crossing_step_ps(Line.linear(206, 80, 5), k, ncs)
+
+
 # ---- the bench
 
 def bench(*args, env=None):

@@ -144,6 +144,9 @@ def main():
         step_ps, edge, c, f, c_after, ncs = steps[at]
         print(f"# largest hand-over step: {edge} edge, C {c} F {f} -> C {c_after} with N^cs {ncs} (lock at {at:.0f} MHz)")
         out["handover_step_ps"] = step_ps
+        floor, best, out["handover_one_ncs_floor_ps"], one = figures.handover_floor_ps(line)
+        print(f"# hand-over floor: N^cs {best} by coarse step, {one} for every step")
+        out["handover_floor_ps"] = floor
         out.update(bandwidth_at_mhz=top["fclk"], loop_gain_at_top=top["gain"],
                    kf_error_max_pct=100 * max(abs(r["kf_error"]) for r in passed),
                    lock_updates_max=max(r["lock"] for r in passed),
