@@ -113,7 +113,11 @@ The model bench prints the following figures at its corner.
 A cold start that raises cal_fail, does not lock within 400 updates, or locks with the line more
 than 5 % away from one period fails the bench. The bench also prints t_TDC, the zero bin's width,
 the gains and codes reached at 400 MHz, the largest K̂f error against K at the lock code, and the
-number of clock frequencies that used the N̂cs fallback.
+number of clock frequencies that used the N̂cs fallback. Two floors of handover_step_ps follow
+from the line alone: handover_floor_ps takes for each coarse step the whole N̂cs in 8 … 40 that
+moves the line least there, and handover_one_ncs_floor_ps takes the one N̂cs that does best over
+every step. No rule for N̂cs can do better than the first, and no rule with one N̂cs better than
+the second.
 
 ## 4 Limits of the model
 
