@@ -345,10 +345,10 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    the row stays in signoff/pending.
 49. **An N̂cs for each coarse step still misses the hand-over row at ss** (numpy study on the model
    bench's block tables, schematic, tt, ss and ff, 400 to 600 MHz; handover_step attempts, section
-   1, attempt 3). With the step between the calibration's crossings measured at the centres of their
-   zero bins and the other steps scaled from it by the chain's designed ratios, the worst hand-over
-   is 7.8, 11.7 and 5.3 ps at tt, ss and ff. At ss a fine code is 7.1 ps and the best whole N̂cs of
-   each step already leaves 4.7 ps, so every step must get exactly its best code; but the TDC reads
-   only the rising edge, and the coarse steps' rise and fall differ there by up to a code (C 2 to 3:
-   14.4 codes rising, 15.0 falling). Fix: not made; the rule was not built, and the row stays
-   pending (the circuit must make the coarse steps even on both edges).
+   1, attempt 3). With the step between the calibration's crossings measured in half codes at the
+   centres of their zero bins and the other steps scaled from it by the chain's designed ratios, the
+   worst hand-over is 7.8, 11.7 and 5.3 ps at tt, ss and ff. At ss a fine code is 7.1 ps and the
+   best whole N̂cs of each step already leaves 4.7 ps, so every step must get exactly its best code;
+   but the TDC reads only the rising edge, and the coarse steps' rise and fall differ there by up to
+   a code (C 2 to 3: 14.4 codes rising, 15.0 falling). Fix: not made; the rule was not built, and
+   the row stays pending (the circuit must make the coarse steps even on both edges).

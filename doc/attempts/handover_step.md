@@ -23,6 +23,7 @@ filter's gain or the logic, so lock_time_us and bandwidth_mhz are those of the s
 | 3 | (a) an N̂cs for each coarse step: the step between the calibration's crossings measured at the centres of their zero bins, the others scaled from it by the chain's designed step ratios | 7.8 / 11.7 / 6.1 | 2.32 / 2.20 / 2.58 | 1.90 / 1.96 / 1.95 | study on runs A |
 | 3 | (a) as above, the measured step kept in half codes until the scaling | 7.8 / 11.7 / 5.3 | | | study on runs A |
 | 3 | (a) as above, both neighbours of C1 measured | 7.8 / 11.7 / 5.3 | | | study on runs A |
+| 3 | (a) as above, the measured rising step scaled by the tt run's rising steps and every step given the mean of its rising and falling steps | 7.8 / 11.1 / 6.6 | | | study on runs A |
 | 3 | (a) the probe split over both crossings, N̂cs from the least-squares intercepts (4 and 8 codes a side) | 7.3 / 11.7 / 6.6 and 7.3 / 11.7 / 5.0 | | | study on runs A |
 | 3 | (a) bound: the rising edge's step at the crossing measured exactly, every unmeasured step given its best whole N̂cs | 5.0 / 9.7 / 3.7 | | | study on runs A |
 | 3 | (a) floor: the best whole N̂cs for each coarse step | 4.5 / 4.7 / 3.7 | | | model bench, runs B (handover_floor_ps) |
@@ -35,7 +36,8 @@ CORNER`, schematic block runs, cold starts at 400 to 600 MHz in 2 MHz steps, loc
 tables, the model's TDC readings and the model's cold starts (the sequencer's crossings F1 and F2),
 and take each rule's worst hand-over over every coarse code, F < 8 and F > 55, both edges and every
 cold start, as handover_step_ps does. Runs B are the model bench again at the three corners, which
-prints the two floors (handover_floor_ps, handover_one_ncs_floor_ps). The designed step ratios of
+prints the two floors (handover_floor_ps, handover_one_ncs_floor_ps), 9.8, 7.6 and 9.7 minutes of
+wall time; their other figures equal runs A's. The designed step ratios of
 attempt 3 are the tt run's coarse steps at F = 0, rise and fall averaged (91.4, 83.7, 74.6, 77.0,
 76.7, 76.5 and 75.0 ps), over 76.0 ps.
 
@@ -54,14 +56,16 @@ attempt 3. Splitting only orders the remaining fine moves and needs the step's N
 Attempt 3 (an N̂cs for each step) meets the row at tt and ff in the study but not at ss, where a
 fine code is 7.1 ps a segment and the floor is 4.7 ps, so every step's N̂cs must be the best whole
 code exactly. The TDC reads only the rising edge, and at ss the coarse steps' rise and fall differ
-by up to a code (C 2 to 3: 14.4 codes rising, 15.0 falling; C 6 to 7: 15.4 and 14.5). At 400 MHz
-the crossings lie at C 2 and 3, the rising step reads 14.0 codes, and the designed ratios carry it
-to C 5 to 6, whose best is 15: 11.7 ps. The steps at ss are also uneven beyond the first two (102
-to 111 ps rising for C 2 to 7), which the tt ratios don't follow. A better measurement does not
-close it: the least-squares intercepts at both crossings give the same 11.7 ps, and even an exact
-rising-edge step with the best value at every unmeasured step leaves 9.7 ps at ss. The zero-bin
-search at the second crossing would cost no lock time (both edges of the bin take at most 13
-updates at tt and ff and 11 at ss, within the arithmetic's 31), but was not built.
+by up to a code (C 2 to 3: 14.4 codes rising, 15.0 falling; C 6 to 7: 15.4 and 14.5). At 400 MHz the
+crossings lie at C 2 and 3, the rising step reads 14.0 codes, and the designed ratios carry it to C
+5 to 6, whose best is 15: 11.7 ps. The steps at ss are also uneven beyond the first two (102 to 111
+ps rising for C 2 to 7), which the tt ratios don't follow; ratios that also carry the tt run's
+difference between rise and fall still leave 11.1 ps at ss, at C 6 to 7. A better measurement does
+not close it: the least-squares intercepts at both crossings give the same 11.7 ps, and even an
+exact rising-edge step with the best value at every unmeasured step leaves 9.7 ps at ss, 0.3 ps
+inside the row with values that the logic can't know. The zero-bin search at the second crossing
+would cost no lock time (both edges of the bin take at most 13 updates at tt and ff and 11 at ss,
+within the arithmetic's 31), but was not built.
 
 An N̂cs learnt at each step's first crossing in tracking does not change the figure: the row counts
 that first crossing, whose move is the error of the estimate it was made with.
