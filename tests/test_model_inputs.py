@@ -162,3 +162,23 @@ def test_bench_fails_when_a_cold_start_fails():
     done = bench("--line", str(CASES / "model_line_short.txt"), "--tdc", str(TDC))
     assert done.returncode != 0
     assert "lock_time_us" not in done.stdout and "bandwidth_mhz" not in done.stdout
+
+
+def test_bench_prints_the_fine_step_before_the_cold_starts_fail():
+    # 4 x 11 ps a code against 40 ps: K^f past its window at every clock, the fine step still printed
+    done = bench("--line", str(CASES / "model_line_steep.txt"), "--tdc", str(TDC))
+    assert done.returncode != 0
+    out = figures_of(done.stdout)
+    assert out["fine_step_tdc"] == pytest.approx(1.1)
+    assert out["sweep_failures"] == 101 and "lock_time_us" not in out
+
+
+def test_a_start_the_model_cannot_run_fails_that_start_only():
+    # the fall grows 15 ps a code: n4's high pulse outlasts the period at some clocks, and those
+    # starts fail without stopping the others or the figures
+    done = bench("--line", str(CASES / "model_line_slow_fall.txt"), "--tdc", str(TDC))
+    assert done.returncode != 0
+    out = figures_of(done.stdout)
+    assert out["fine_step_tdc"] == pytest.approx(1.5)
+    assert 0 < out["sweep_failures"] < out["sweep_points"] == 101
+    assert "n4's high pulse" in done.stdout

@@ -23,6 +23,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 from model import ModelError, figures, loop  # noqa: E402
 from model.line import Line  # noqa: E402
+from model.sequencer import Sequencer  # noqa: E402
 from model.tdc import read_spacings, write_spacings  # noqa: E402
 
 SPACING_NAME = "tdc_spacings.txt"
@@ -52,8 +53,15 @@ def block_runs(folder, vdd, corner, jobs=2):
 def cold_start(line, tdc, fclk_mhz):
     """From reset to lock at one clock frequency; a dict with the failure, if any, under 'failure'."""
     period = 1e6 / fclk_mhz
-    sequencer, history = loop.run(line, tdc, period, LOCK_LIMIT, until_locked=True)
-    result = {"fclk": fclk_mhz, "sequencer": sequencer, "history": history, "lock": loop.lock_update(history)}
+    sequencer = Sequencer()
+    result = {"fclk": fclk_mhz, "sequencer": sequencer, "history": [], "lock": None}
+    try:
+        sequencer, history = loop.run(line, tdc, period, LOCK_LIMIT, sequencer, until_locked=True)
+    except ModelError as error:
+        # a line that the model can't run at this clock fails this start, not the bench's figures
+        result["failure"] = str(error)
+        return result
+    result.update(history=history, lock=loop.lock_update(history))
     c, f = sequencer.word
     if sequencer.cal_fail:
         result["failure"] = f"cal_fail, {sequencer.cal_fail}"
@@ -64,9 +72,20 @@ def cold_start(line, tdc, fclk_mhz):
     else:
         gain = figures.loop_gain(line, tdc, c, f, sequencer.gain_kf)
         true_kf = line.fine_slope(c, f) / tdc.step_ps
-        result.update(gain=gain, bandwidth=figures.bandwidth_hz(gain, fclk_mhz * 1e6 / loop.UPDATE_DIVIDE),
-                      kf_error=sequencer.kf_code / 128 / true_kf - 1)
+        try:
+            bandwidth = figures.bandwidth_hz(gain, fclk_mhz * 1e6 / loop.UPDATE_DIVIDE)
+        except ModelError as error:
+            result["failure"] = str(error)
+            return result
+        result.update(gain=gain, bandwidth=bandwidth, kf_error=sequencer.kf_code / 128 / true_kf - 1)
     return result
+
+
+def print_figures(out):
+    for name, value in out.items():
+        if not np.isfinite(value):
+            fail(f"{name} is not finite")
+        print(f"{name} = {float(value):.6g}", flush=True)
 
 
 def print_start(result):
@@ -121,7 +140,9 @@ def main():
     # fine step
     step, edge, c, f = figures.fine_step_tdc(line, tdc)
     print(f"# largest fine move: {edge} edge, C {c}, F {f} -> {f + 1}")
-    out = {"t_tdc_ps": tdc.step_ps, "zero_bin_ps": float(tdc.spacings[3]), "fine_step_tdc": step}
+    # printed before the cold starts, which a fine step past one TDC step can stop
+    print_figures({"t_tdc_ps": tdc.step_ps, "zero_bin_ps": float(tdc.spacings[3]), "fine_step_tdc": step})
+    out = {}
 
     # cold starts over the band
     results = {fclk: cold_start(line, tdc, float(fclk)) for fclk in SWEEP_MHZ}
@@ -154,10 +175,7 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# block runs {usage.ru_utime + usage.ru_stime:.0f} core-s, bench {time.time() - started:.0f} s wall")
-    for name, value in out.items():
-        if not np.isfinite(value):
-            fail(f"{name} is not finite")
-        print(f"{name} = {float(value):.6g}")
+    print_figures(out)
     if failed:
         fail(f"{len(failed)} of {len(results)} cold starts failed, first at {min(failed)} MHz: {failed[min(failed)]}")
 
