@@ -157,27 +157,31 @@ def test_bench_fails_without_its_run_folder():
     assert bench().returncode != 0
 
 
-def test_bench_fails_when_a_cold_start_fails():
-    # the line reaches T = 2500 ps only above C 7: cal_fail at 400 MHz, so no lock time
+def test_a_failed_cold_start_leaves_its_rows_unprinted():
+    # the line reaches T = 2500 ps only above C 7: cal_fail at 400 MHz, so no lock time and no
+    # bandwidth, rows that then fail without a value; the bench itself ran to its end
     done = bench("--line", str(CASES / "model_line_short.txt"), "--tdc", str(TDC))
-    assert done.returncode != 0
+    assert done.returncode == 0, done.stderr
     assert "lock_time_us" not in done.stdout and "bandwidth_mhz" not in done.stdout
+    assert figures_of(done.stdout)["sweep_failures"] > 0
+    assert "cold starts failed" in done.stderr
 
 
-def test_bench_prints_the_fine_step_before_the_cold_starts_fail():
-    # 4 x 11 ps a code against 40 ps: K^f past its window at every clock, the fine step still printed
+def test_bench_prints_the_fine_step_when_every_cold_start_fails():
+    # 4 x 11 ps a code against 40 ps: K^f past its window at every clock; the fine step row is
+    # judged on its figure, and the rows of the starts have none
     done = bench("--line", str(CASES / "model_line_steep.txt"), "--tdc", str(TDC))
-    assert done.returncode != 0
+    assert done.returncode == 0, done.stderr
     out = figures_of(done.stdout)
     assert out["fine_step_tdc"] == pytest.approx(1.1)
-    assert out["sweep_failures"] == 101 and "lock_time_us" not in out
+    assert out["sweep_failures"] == 101 and "lock_time_us" not in out and "handover_step_ps" not in out
 
 
 def test_a_start_the_model_cannot_run_fails_that_start_only():
     # the fall grows 15 ps a code: n4's high pulse outlasts the period at some clocks, and those
     # starts fail without stopping the others or the figures
     done = bench("--line", str(CASES / "model_line_slow_fall.txt"), "--tdc", str(TDC))
-    assert done.returncode != 0
+    assert done.returncode == 0, done.stderr
     out = figures_of(done.stdout)
     assert out["fine_step_tdc"] == pytest.approx(1.5)
     assert 0 < out["sweep_failures"] < out["sweep_points"] == 101

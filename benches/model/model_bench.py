@@ -140,7 +140,7 @@ def main():
     # fine step
     step, edge, c, f = figures.fine_step_tdc(line, tdc)
     print(f"# largest fine move: {edge} edge, C {c}, F {f} -> {f + 1}")
-    # printed before the cold starts, which a fine step past one TDC step can stop
+    # the fine step figures, ahead of the cold starts
     print_figures({"t_tdc_ps": tdc.step_ps, "zero_bin_ps": float(tdc.spacings[3]), "fine_step_tdc": step})
     out = {}
 
@@ -176,8 +176,12 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# block runs {usage.ru_utime + usage.ru_stime:.0f} core-s, bench {time.time() - started:.0f} s wall")
     print_figures(out)
+    # A failed start is the model's result, not a failed simulation: the bench ends normally, so that
+    # signoff keeps the figures above, and lock_time_us (400 MHz) and bandwidth_mhz (every clock),
+    # left unprinted, fail as rows without a value.
     if failed:
-        fail(f"{len(failed)} of {len(results)} cold starts failed, first at {min(failed)} MHz: {failed[min(failed)]}")
+        print(f"model bench: {len(failed)} of {len(results)} cold starts failed, first at {min(failed)} MHz:"
+              f" {failed[min(failed)]}", file=sys.stderr)
 
 
 if __name__ == "__main__":
