@@ -343,3 +343,13 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    there, the rest from the zero bin) and handed over with it at C = 3 → 2, whose step is 14.4
    codes: 40 ps. Fix: not made here; even coarse steps (failure 34) are the circuit's part, and
    the row stays in signoff/pending.
+49. **A failed cold start voided the model bench's figures** (model bench, tt, on a copy with the fine
+   cell's last thermometer bit drawn fifteen times too large). The bench exited non-zero when any of
+   its 101 cold starts failed, and signoff keeps no figure of a run that exits non-zero: it printed
+   fine_step_tdc = 1.22, but the row read "not measured". A fine step past one TDC step also makes
+   some starts skip the zero bin (4 of 101 here, cause 11), so the fine step row could never fail on
+   its own figure. A start that the model could not run (n4's high pulse longer than the period, a
+   loop gain outside 0 … 1) stopped the bench before it printed anything. Fix: a start's model error
+   fails that start only, the fine step is printed first, and the bench ends normally after failed
+   starts, which leave lock_time_us (400 MHz) and bandwidth_mhz (every clock) without a value, so
+   those rows fail.

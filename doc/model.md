@@ -111,7 +111,8 @@ The model bench prints the following figures at its corner.
 | handover_step_ps | largest move of one segment's delay at a hand-over, \|D(C ± 1, F1 ∓ N̂cs) - D(C, F1)\| with F1 < 8 or F1 > 55 the code the step reached, over every coarse code and both edges, with the N̂cs of each cold start over 400 … 600 MHz; clk90 follows segment 1, so this is its step until the loop corrects it |
 
 A cold start that raises cal_fail, does not lock within 400 updates, or locks with the line more
-than 5 % away from one period fails the bench. The bench also prints t_TDC, the zero bin's width,
+than 5 % away from one period fails. The bench then prints no bandwidth_mhz, nor lock_time_us if
+the start at 400 MHz failed, so those rows fail. The bench also prints t_TDC, the zero bin's width,
 the gains and codes reached at 400 MHz, the largest K̂f error against K at the lock code, and the
 number of clock frequencies that used the N̂cs fallback.
 
