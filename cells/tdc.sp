@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------------
+* tdc.sp  Phase detector: two NAND chains and their flops
+* ------------------------------------------------------------------------------------------------
 * tdc: the phase detector of picoskew.  Two complementary chains of NAND2 stages (other input tied
 * high) carry the line's edge (in = n4 through a tap, inverted): chain c from in through a
 * transmission gate, chain b from in through an inverter, so that c(k) and b(k) switch together in
