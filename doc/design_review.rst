@@ -57,7 +57,7 @@ The findings are listed below with their failing case, severity, fix and the run
        in reset: from every flop at 1 and from every flop at 0, at tt, ss and ff, no register sample off the
        reset word (0 of 8 each), and n1 to n4 missed no rising edge and showed no runt from cycle 13 on (design run, schematic).
        Rerun on the present cells (one word bus, every retiming flop, cflop, enable flop and enable
-       latch at 1 and at 0; runs o1_tt, o1_ss, o1_ff of commit 42a47f3): the same, 0 of 8 at every
+       latch at 1 and at 0; runs o1_tt, o1_ss, o1_ff, the cells as at commit 42a47f3): the same, 0 of 8 at every
        corner. Line bench, 600 MHz, four segments at C = 7,
        F = 63: runts_c7_f63 0 at tt, ss and ff (sign-off run, schematic).
    * - O2 Gain estimate runs off the fine range

@@ -240,7 +240,7 @@ doc/design_review.rst with their runs. `make logic` runs the logic bench at tt, 
 against the model of its own block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
 every retiming flop, enable flop and enable latch at 1 and then at 0 with the logic held in reset
 [O1]: the reset word reached all four registers and n1…n4 toggled every cycle in every run (design
-runs o1_tt, o1_ss and o1_ff of commit 42a47f3, schematic, present cells: one word bus and the
+runs o1_tt, o1_ss and o1_ff, schematic, the cells as at commit 42a47f3, present cells: one word bus and the
 walking enable; no register sample off the reset word, no missed edge and no runt from cycle 13 on,
 about 6 to 9 minutes wall a corner with its two starts side by side).
 `make loop-reltol` runs the start in lock twice from one word, at the loop decks' reltol and at
