@@ -30,6 +30,7 @@ of the same benches beside them where the README quotes them.
 | div8 | settle (ps), limit 0.6 T at 600 MHz (1,000 ps) | 749.7 | 549.0 |
 | taper | tap and taper delay, rise / fall (ps) | 237.3 / 238.6 | 211.7 / 212.7 |
 | taper | clk0/clk90 slew 10–90 %, rise / fall (ps) | 72.0 / 67.5 | 78.1 / 79.1 |
+| line | runts at n4, four segments at C = 0, F = 0 and C = 7, F = 63, 600 MHz | 0 | 0 |
 
 The first div8 run at ff_hot failed: 2 count errors and 8 spurious edges on s0, s1, s2 and out,
 about 250 ns into the parked window. A TSPC stage whose clock parks in its evaluate phase holds its
@@ -42,5 +43,6 @@ design runs).
 ## 3 Not run
 
 The tdc bench ran past its 30-minute limit at ss_cold on a loaded machine, and the second attempts
-at both corners (60-minute limit) were stopped to free the machine, so it has no figure yet. The line
-and retime benches have not been run at the crossing corners on the present registers.
+at both corners (60-minute limit) were stopped to free the machine, so it has no figure yet. The retime
+bench has not been run at the crossing corners. The line bench ran on the present cells (one word
+bus and the walking enable), 5.8 and 5.6 core-minutes at ss_cold and ff_hot.
