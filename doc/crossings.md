@@ -31,6 +31,9 @@ of the same benches beside them where the README quotes them.
 | taper | tap and taper delay, rise / fall (ps) | 237.3 / 238.6 | 211.7 / 212.7 |
 | taper | clk0/clk90 slew 10–90 %, rise / fall (ps) | 72.0 / 67.5 | 78.1 / 79.1 |
 | line | runts at n4, four segments at C = 0, F = 0 and C = 7, F = 63, 600 MHz | 0 | 0 |
+| retime | margin_ps, worst of 400 and 600 MHz (ps) | 193.4 | 290.8 |
+| retime | clock / clock-to-q / select (ps) | 302.0 / 205.7 / 143.6 | 251.8 / 159.6 / 123.8 |
+| retime | runts (pulses shorter than T/2 − 40 ps), longest shortfall (ps) | **2**, 58.7 | **3**, 98.4 |
 
 The first div8 run at ff_hot failed: 2 count errors and 8 spurious edges on s0, s1, s2 and out,
 about 250 ns into the parked window. A TSPC stage whose clock parks in its evaluate phase holds its
@@ -43,6 +46,17 @@ design runs).
 ## 3 Not run
 
 The tdc bench ran past its 30-minute limit at ss_cold on a loaded machine, and the second attempts
-at both corners (60-minute limit) were stopped to free the machine, so it has no figure yet. The retime
-bench has not been run at the crossing corners. The line bench ran on the present cells (one word
+at both corners (60-minute limit) were stopped to free the machine, so it has no figure yet. The line bench ran on the present cells (one word
 bus and the walking enable), 5.8 and 5.6 core-minutes at ss_cold and ff_hot.
+
+## 4 Open findings
+
+The retime bench kept every register load right at both crossing corners (no load missed or
+spurious, no wrong cycle, margin 193.4 ps at ss_cold and 290.8 ps at ff_hot), but its runts figure
+is 2 at ss_cold and 3 at ff_hot, all in its 400 MHz walk, with pulses short of T/2 by up to 58.7 and
+98.4 ps. At the sign-off corners it is 0. That walk loads deliberate jumps of one to two coarse
+steps besides the tracking moves, and a load that changes the segment's delay between a rising and
+a falling edge shortens one pulse by that change. Whether these pulses are that, or a select
+settling into an edge, has not been traced yet, so the finding stays open in the sign-off's pending
+list under crossings. Runs retime_ss_cold and retime_ff_hot (`make crossings
+CROSS_BENCHES=retime`, schematic, about 8 core-minutes each).
