@@ -59,4 +59,4 @@ steps besides the tracking moves, and a load that changes the segment's delay be
 a falling edge shortens one pulse by that change. Whether these pulses are that, or a select
 settling into an edge, has not been traced yet, so the finding stays open in the sign-off's pending
 list under crossings. Runs retime_ss_cold and retime_ff_hot (`make crossings
-CROSS_BENCHES=retime`, schematic, about 8 core-minutes each).
+CROSS_BENCHES=retime`, schematic, about 11 core-minutes each).
