@@ -102,10 +102,13 @@ loop-full: build
 	signoff sim benches/loop/full.toml loop --corner tt --out build/loop/full_tt 2>&1 | tee build/loop/full_tt.log
 
 .PHONY: agree
-# the agree bench at tt (benches/model/agree.toml), outside the sign-off until its settling run completes
+# the sign-off's agree bench at tt, ss and ff, one corner at a time (two ngspice runs each)
+AGREE_CORNERS := tt ss ff
 agree: build
-	@mkdir -p build/agree
-	signoff sim benches/model/agree.toml agree --corner tt --out build/agree/tt 2>&1 | tee build/agree/tt.log
+	@mkdir -p build/sim
+	@set -o pipefail; for c in $(AGREE_CORNERS); do \
+	  signoff sim signoff/picoskew.toml agree --corner $$c --out build/sim/agree_$$c 2>&1 | tee build/sim/agree_$$c.log || exit 1; \
+	done
 
 .PHONY: crossings
 # the blocks' shortest benches at the crossing corners (benches/crossings.toml), one run at a time;

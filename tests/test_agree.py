@@ -86,3 +86,80 @@ def test_line_moves_known_answer():
     assert moves[1]["measured"] == pytest.approx(16e-12, abs=0.5e-12)
     assert moves[0]["fitted"] == pytest.approx(8e-12) and moves[1]["fitted"] == pytest.approx(16e-12)
     assert all(agree.move_ok(m, 40e-12) for m in moves)
+
+
+def test_settling_pair_cuts_the_model_to_the_settling_window():
+    # the model ran on to a new final value that the settling run's window never reaches
+    model = [20] * 2 + [18, 16] + [15] * 12 + [12] * 20
+    transistors = [20] * 3 + [19, 17, 16] + [15] * 8
+    assert agree.settling_pair(model, 2, transistors, 3) == (1, 2)
+    # unequal values in both orders
+    assert agree.settling_pair(transistors, 3, model[:13], 2) == (2, 1)
+    # uncut, the model's final value would be 12
+    assert agree.settling_updates(model, 2) == 14
+
+
+def test_settling_pair_model_shorter_than_the_window_fails():
+    with pytest.raises(agree.AgreeError):
+        agree.settling_pair([20] * 2 + [15] * 6, 2, [20] * 3 + [15] * 10, 3)
+
+
+def test_n0_edges_step_after_the_named_cycles():
+    rises, falls = agree.n0_edges(1e-9, 1e-9, 2e-9, 3, 0.9e-9, 1.8e-9, 12e-9)
+    assert rises == pytest.approx([1e-9, 3e-9, 5e-9, 7e-9, 8.8e-9, 10.6e-9])
+    assert falls == pytest.approx([2e-9, 4e-9, 6e-9, 7.9e-9, 9.7e-9, 11.5e-9])
+
+
+def test_n0_source_ramps_after_the_bridge_delay():
+    line = agree.n0_source(np.array([1e-9]), np.array([2e-9]), 100e-12, 1.2)
+    assert line.startswith("vn0 n0 0 pwl(0 0 ")
+    values = [float(x) for x in line[line.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    delay = agree.loop.BRIDGE_DELAY
+    assert times == pytest.approx([0, 1e-9 + delay, 1.1e-9 + delay, 2e-9 + delay, 2.1e-9 + delay], abs=1e-18)
+    assert levels == [0, 0, 1.2, 1.2, 0]
+
+
+def clock(period, count, lost=(), start=1e-9, step=10e-12):
+    """A square wave of `count` periods with the named pulses left out."""
+    t = np.arange(0, start + (count + 1) * period, step)
+    v = np.zeros_like(t)
+    for k in range(count):
+        if k not in lost:
+            r = start + k * period
+            v[(t >= r) & (t < r + period / 2)] = 1.2
+    return t, v
+
+
+def test_missing_edges_counts_lost_pulses():
+    period = 2e-9
+    cols = {"a": clock(period, 20), "b": clock(period, 20, lost=(5, 6, 12))}
+    window = (1e-9, 1e-9 + 19 * period)
+    assert agree.missing_edges(cols, ["a", "b"], period, window, 0.6) == {"a": 0, "b": 3}
+    cols = {"a": clock(period, 20, lost=(3,)), "b": clock(period, 20)}
+    assert agree.missing_edges(cols, ["a", "b"], period, window, 0.6) == {"a": 1, "b": 0}
+
+
+def fake_settle_deck(text):
+    def settle_deck(folder, period, vdd, vvp, core, edge, updates, stop=None):
+        path = folder / "loop.sp"
+        path.write_text(text)
+        return path, ["ck_upd", "n0", "n1", "tdcb"]
+    return settle_deck
+
+
+def test_step_deck_moves_n0_off_the_cosimulation(tmp_path, monkeypatch):
+    text = ("adacn [d_n0 d_n1 d_n2 d_n3 d_n4] [n0 n1 n2 n3 n4] dacn\n"
+            "wrdata loop.txt v(ck_upd) v(n0) v(n1) tdcb\n")
+    monkeypatch.setattr(agree.loop, "settle_deck", fake_settle_deck(text))
+    deck, names = agree.step_deck(tmp_path, 2e-9, 1.2, None, None, 100e-12, 1e-7, "vn0 n0 0 pwl(0 0)")
+    written = deck.read_text()
+    assert "[n0_cosim n1 n2 n3 n4] dacn\nvn0 n0 0 pwl(0 0)\n" in written
+    assert "v(n0) v(n0_cosim) v(n1)" in written
+    assert names == ["ck_upd", "n0", "n0_cosim", "n1", "tdcb"]
+
+
+def test_step_deck_unexpected_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(agree.loop, "settle_deck", fake_settle_deck("wrdata loop.txt v(n0) v(n1)\n"))
+    with pytest.raises(agree.AgreeError):
+        agree.step_deck(tmp_path, 2e-9, 1.2, None, None, 100e-12, 1e-7, "vn0 n0 0 pwl(0 0)")

@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------------------------------------
 
 import concurrent.futures
-import math
 import pathlib
 import resource
 import sys
+import time
 
 import numpy as np
 
@@ -24,10 +24,10 @@ from model.tdc import Tdc  # noqa: E402
 
 FROM_MHZ, TO_MHZ = 500, 550
 MODEL_LOCK_UPDATES = 64    # model at 500 MHz from the fitted code to its own lock word
-BEFORE_UPDATES = 4         # settling run: updates at 500 MHz before the step
+BEFORE_UPDATES = 2         # settling run: updates at 500 MHz before the step
 SETTLE_BAND = 1            # settled: the joint code within this many fine codes of its final value
-SETTLE_TAIL = 8            # the final value: median of the joint code over the run's last updates
-AFTER_MARGIN = 8           # settling run: updates after the step beyond the model's settling and tail
+SETTLE_TAIL = 6            # the final value: median of the joint code over the window's last updates
+AFTER_MARGIN = 6           # settling run: updates after the step beyond the model's settling and tail
 STEP_CYCLES = 32           # the whole core at the step: two corrections loaded and held
 # a word change must move n4 - n0 as the fitted line has it, within this fraction of the fitted
 # move and this many TDC steps
@@ -58,6 +58,17 @@ def settling_updates(joints, step, band=SETTLE_BAND, tail=SETTLE_TAIL):
     return settled - step
 
 
+def settling_pair(model_joints, model_step, transistor_joints, transistor_step):
+    """(model, transistor) settling updates, each over the same number of updates after its step:
+    the model's run is cut to the settling run's length, so both final values come from the same
+    updates after the step."""
+    after = len(transistor_joints) - transistor_step
+    if len(model_joints) - model_step < after:
+        raise AgreeError(f"the model ran {len(model_joints) - model_step} updates after the step, the settling run {after}")
+    return (settling_updates(model_joints[:model_step + after], model_step),
+            settling_updates(transistor_joints, transistor_step))
+
+
 def settling_error_pct(model_updates, transistor_updates):
     if transistor_updates <= 0:
         raise AgreeError(f"the transistor side settled in {transistor_updates} updates")
@@ -85,6 +96,58 @@ def model_step(line, tdc, code, kf_code, ncs, gain_sh):
 # Transistor side
 # ================================================================================================
 
+def n0_edges(first, high, period, cycles, high_after, period_after, stop):
+    """(rising, falling) times of line_model.v's n0: its period and high time change after
+    `cycles` periods."""
+    rises, falls = [], []
+    t, k = first, 0
+    while t < stop:
+        rises.append(t)
+        falls.append(t + (high if k < cycles else high_after))
+        t += period if k < cycles else period_after
+        k += 1
+    return np.array(rises), np.array(falls)
+
+
+def n0_source(rises, falls, edge, vdd):
+    """A PWL source for n0 with the dac bridge's ramps: each starts one bridge delay after the
+    logic's edge."""
+    points = ["0 0"]
+    for r, f in zip(rises, falls):
+        for t, a, b in ((r, 0, vdd), (f, vdd, 0)):
+            start = t + loop.BRIDGE_DELAY
+            points += [f"{start:.9e} {a:g}", f"{start + edge:.9e} {b:g}"]
+    return "vn0 n0 0 pwl(" + " ".join(points) + ")"
+
+
+def step_deck(folder, t_from, vdd, vvp, core, edge, stop, n0_line):
+    """The loop bench's settling deck with n0 from a PWL source and the logic's own n0 on a spare
+    node (n0_cosim). A d_cosim output event that falls in an interval that ngspice then rejects is
+    not sent again, since Icarus can't step back; after the clock step that lost n0 edges for 16
+    periods at a time, so the analog n0 must not pass through the co-simulation."""
+    deck, names = loop.settle_deck(folder, t_from, vdd, vvp, core, edge, 0, stop)
+    text = deck.read_text()
+    dac = "adacn [d_n0 d_n1 d_n2 d_n3 d_n4] [n0 n1 n2 n3 n4] dacn"
+    save = " v(n0) v(n1)"
+    if text.count(dac) != 1 or text.count(save) != 1:
+        raise AgreeError(f"{deck}: the settling deck's n0 bridge or its saved columns are not as expected")
+    text = text.replace(dac, f"adacn [d_n0 d_n1 d_n2 d_n3 d_n4] [n0_cosim n1 n2 n3 n4] dacn\n{n0_line}")
+    text = text.replace(save, " v(n0) v(n0_cosim) v(n1)")
+    deck.write_text(text)
+    return deck, names[:names.index("n0") + 1] + ["n0_cosim"] + names[names.index("n0") + 1:]
+
+
+def missing_edges(cols, names, period, window, half):
+    """Rising edges missing (gaps of more than 1.5 periods) on each named node inside the window."""
+    out = {}
+    for name in names:
+        rises = measure.crossings(*cols[name], half, True)
+        inside = rises[(rises >= window[0]) & (rises <= window[1])]
+        gaps = np.diff(np.r_[window[0], inside, window[1]])
+        out[name] = int(np.sum(np.maximum(np.floor(gaps / period - 0.5), 0)))
+    return out
+
+
 def settle_step(folder, preset, fit, line, edge, vdd, after):
     """The settling run through the step: fitted line, TDC and div8 on transistors, the logic
     co-simulated; BEFORE_UPDATES at FROM_MHZ, then `after` updates at TO_MHZ."""
@@ -97,7 +160,12 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
     vvp = loop.compile_logic(folder, "settle_cosim", preset, [loop.HERE / "line_model.v", loop.HERE / "settle_cosim.v"])
     core = loop.settle_core(folder)
     stop = loop.CLOCK_START + step_cycles * t_from + (after * 8 + 4) * t_to
-    deck, names = loop.settle_deck(folder, t_from, vdd, vvp, core, edge, 0, stop)
+    # the same n0 as line_table_vh gives line_model.v
+    drv = line["drv"]
+    first = loop.CLOCK_START + t_from / 2 + loop.RX_ESTIMATE + drv["rise"] - edge / 2
+    rises, falls = n0_edges(first, t_from / 2 + drv["fall"] - drv["rise"], t_from, step_cycles,
+                            t_to / 2 + drv["fall"] - drv["rise"], t_to, stop)
+    deck, names = step_deck(folder, t_from, vdd, vvp, core, edge, stop, n0_source(rises, falls, edge, vdd))
     reversals = loop.finish_run(folder, loop.start_run(folder, deck))
     cols, edges, tdc, words = loop.readings(folder, names, t_to, vdd)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
@@ -109,6 +177,12 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
     if periods.size < 2 or short.size == 0 or abs(periods[0] - t_from) >= 2e-12 or np.any(np.abs(periods[short[0]:] - t_to) >= 2e-12):
         raise AgreeError("the settling run's n0 did not step once from the first clock to the second")
     t_step = n0[short[0]]
+    # n1 to n4 come through the co-simulation: a lost edge there would be a reading of no line
+    window = (n0[1], n0[-1])
+    missing = missing_edges(cols, ["n1", "n2", "n3", "n4"], t_from, window, vdd / 2)
+    lost = missing_edges(cols, ["n0_cosim"], t_from, window, vdd / 2)["n0_cosim"]
+    print(f"# settle_step: rising edges missing n1..n4 {list(missing.values())}; the logic's own n0 (n0_cosim, not"
+          f" used) {lost}; time reversals {reversals}")
     # the first update whose reading was sampled after the step (the third ckr edge before it)
     ckr = measure.crossings(*cols["xdut.ckr"], vdd / 2, True)
     sampled = np.array([ckr[ckr < t][-3] if np.sum(ckr < t) >= 3 else -1.0 for t in edges])
@@ -119,8 +193,10 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
         c, f = measure.code_of(w)
         print(f"# settle_step update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}"
               f"{'  (first after the step)' if k == first_after else ''}")
+    if any(missing.values()):
+        raise AgreeError(f"the settling run lost line edges in the co-simulation: {missing}")
     return {"joints": joints, "step": first_after, "words": words, "reversals": reversals, "replay_differ": differ,
-            "word_before": words[first_after - 1]}
+            "word_before": words[first_after - 1], "n0_cosim_missing": lost}
 
 
 def line_moves(cols, half, period, ncs, rise_of):
@@ -163,6 +239,7 @@ def move_ok(move, t_tdc):
 def run(folder, vdd, corner):
     """Block runs, the model and the settling run through the step, then the whole core at the
     step; returns the figures, or raises AgreeError where the line moved otherwise than its fit."""
+    started = time.time()
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
         tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, True)
@@ -181,25 +258,35 @@ def run(folder, vdd, corner):
     line = Line.from_table(folder / "block_line" / blocks.TABLE_NAME)
     tdc = Tdc(tdc_block["spacings_ps"])
     start, model_joints, model_index = model_step(line, tdc, (fit["c"], fit["f"]), preset["kf_code"], preset["ncs"], preset["gain_sh"])
-    model_updates = settling_updates(model_joints, model_index)
+    model_alone = settling_updates(model_joints, model_index)
     print(f"# model: lock word at {FROM_MHZ} MHz C {start[0]}, F {start[1]}; joint code through the step {model_joints}")
 
-    # settling run from the model's lock word, through the step
-    after = model_updates + SETTLE_TAIL + AFTER_MARGIN
-    settle = settle_step(folder / "settle_step", dict(preset, c=start[0], f=start[1]), fit,
-                         {"full": full, "drv": {"rise": grid["drv_rise_ps"] * 1e-12, "fall": grid["drv_fall_ps"] * 1e-12}},
-                         edge, vdd, after)
-    transistor_updates = settling_updates(settle["joints"], settle["step"])
-
-    # the whole core at the step: the word held before it, the clock already at TO_MHZ
-    code = measure.code_of(settle["word_before"])
-    p, names, process = loop.transistor_start(folder / "step", "step", preset, code, t_to, vdd, STEP_CYCLES)
+    # The whole core at the step starts from the model's lock word with the clock at TO_MHZ, beside
+    # the settling run from the same word, so the two ngspice runs share the wall time.
+    p, names, process = loop.transistor_start(folder / "step", "step", preset, start, t_to, vdd, STEP_CYCLES)
+    try:
+        after = model_alone + SETTLE_TAIL + AFTER_MARGIN
+        settle = settle_step(folder / "settle_step", dict(preset, c=start[0], f=start[1]), fit,
+                             {"full": full, "drv": {"rise": grid["drv_rise_ps"] * 1e-12, "fall": grid["drv_fall_ps"] * 1e-12}},
+                             edge, vdd, after)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
     ok, figures, result = loop.judge_start(folder / "step", "step", p, names, process, t_to, vdd, t_tdc, zero)
     moves = line_moves(result["cols"], vdd / 2, t_to, preset["ncs"], lambda c, f: full["rise"][c][f] * 1e-12)
     for m in moves:
         (c0, f0), (c1, f1) = measure.code_of(m["old"]), measure.code_of(m["new"])
         print(f"# step word C {c0} F {f0} -> C {c1} F {f1}: n4 - n0 moved {m['measured'] * 1e12:+.1f} ps,"
               f" fitted line {m['fitted'] * 1e12:+.1f} ps {'ok' if move_ok(m, t_tdc) else 'OTHERWISE THAN THE FIT'}")
+
+    held = settle["word_before"] == loop.word_of(*start)
+    print(f"# settle_step: joint code {settle['joints']}, the step read first at update {settle['step']};"
+          f" the word before it {'is' if held else 'is not'} the model's lock word")
+    model_updates, transistor_updates = settling_pair(model_joints, model_index, settle["joints"], settle["step"])
+    print(f"# settling time (updates from the first reading after the step until the joint code stays within"
+          f" {SETTLE_BAND} code of the median of the window's last {SETTLE_TAIL}): model {model_updates},"
+          f" settling run {transistor_updates}")
     wrong = sum(1 for m in moves if not move_ok(m, t_tdc))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -207,9 +294,11 @@ def run(folder, vdd, corner):
         "t_tdc_ps": tdc_block["t_tdc_ps"], "tdc_zero_ps": tdc_block["zero_ps"],
         "settle_model_updates": model_updates, "settle_transistor_updates": transistor_updates,
         "settle_step_cosim_reversals": settle["reversals"], "settle_step_replay_differ": settle["replay_differ"],
+        "settle_step_updates_after": len(settle["joints"]) - settle["step"], "settle_step_held_start": int(held),
         "step_line_moves": len(moves), "step_line_moves_otherwise": wrong,
         "settling_error_pct": settling_error_pct(model_updates, transistor_updates),
         "core_minutes": (used.ru_utime + used.ru_stime) / 60,
+        "wall_minutes": (time.time() - started) / 60,
     })
     print(f"# settling_error_pct: model (model/, fitted to this run's block runs) against the settling run settle_step"
           f" (fitted line, TDC and div8 on transistors), {FROM_MHZ} -> {TO_MHZ} MHz at {corner}; the count, sign and"
