@@ -176,18 +176,20 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
     short = np.flatnonzero(np.abs(periods - t_to) < 2e-12)
     if periods.size < 2 or short.size == 0 or abs(periods[0] - t_from) >= 2e-12 or np.any(np.abs(periods[short[0]:] - t_to) >= 2e-12):
         raise AgreeError("the settling run's n0 did not step once from the first clock to the second")
-    t_step = n0[short[0]]
+    # the first n0 edge that closes a period of the second clock
+    t_new = n0[short[0] + 1]
     # n1 to n4 come through the co-simulation: a lost edge there would be a reading of no line
     window = (n0[1], n0[-1])
     missing = missing_edges(cols, ["n1", "n2", "n3", "n4"], t_from, window, vdd / 2)
     lost = missing_edges(cols, ["n0_cosim"], t_from, window, vdd / 2)["n0_cosim"]
     print(f"# settle_step: rising edges missing n1..n4 {list(missing.values())}; the logic's own n0 (n0_cosim, not"
           f" used) {lost}; time reversals {reversals}")
-    # the first update whose reading was sampled after the step (the third ckr edge before it)
+    # The first update whose reading measured a period of the second clock: it was sampled at the
+    # third ckr edge before the update, which the n0 edge closing that period made.
     ckr = measure.crossings(*cols["xdut.ckr"], vdd / 2, True)
     sampled = np.array([ckr[ckr < t][-3] if np.sum(ckr < t) >= 3 else -1.0 for t in edges])
-    first_after = int(np.argmax(sampled > t_step))
-    if sampled[first_after] <= t_step:
+    first_after = int(np.argmax(sampled > t_new))
+    if sampled[first_after] <= t_new:
         raise AgreeError("no update of the settling run read the line after the step")
     for k, (reading, w) in enumerate(zip(e, words)):
         c, f = measure.code_of(w)
@@ -200,23 +202,27 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
 
 
 def line_moves(cols, half, period, ncs, rise_of):
-    """n4 - n0 (rising, as the TDC sees it) for each word that all four registers hold across an
-    edge's whole passage, then its change at each word change against the fitted line's
-    4·(D(new) - D(old)). rise_of(c, f): one segment's fitted rising delay (s)."""
+    """n4 - n0 (rising, as the TDC sees it) for each word that all four registers hold, unchanged,
+    from an n0 edge until that edge leaves n4, then its change at each word change against the
+    fitted line's 4·(D(new) - D(old)). rise_of(c, f): one segment's fitted rising delay (s)."""
     n0 = measure.crossings(*cols["xdut.n0"], half, True)
     n4 = measure.crossings(*cols["xdut.n4"], half, True)
+    changes = np.concatenate([measure.changes(*cols[f"reg{j}"]) for j in range(1, 5)])
     held = {}
     order = []
     for t0 in n0[2:-1]:
-        samples = [measure.code_samples(*cols[f"reg{j}"], np.array([t0, t0 + period]), 20) for j in range(1, 5)]
-        words = {int(w) for pair in samples for w in pair}
+        k = int(np.argmin(np.abs(n4 - (t0 + period))))
+        later = n0[n0 > t0 + period / 2]
+        if later.size == 0 or abs(n4[k] - later[0]) > period / 2 or n4[k] <= t0:
+            continue
+        # no register may move while the edge passes the four segments
+        if np.any((changes >= t0 - period / 8) & (changes <= n4[k] + period / 8)):
+            continue
+        at = np.array([(t0 + n4[k]) / 2])
+        words = {int(measure.code_samples(*cols[f"reg{j}"], at, 20)[0]) for j in range(1, 5)}
         if len(words) != 1:
             continue
         word = words.pop()
-        k = int(np.argmin(np.abs(n4 - (t0 + period))))
-        later = n0[n0 > t0 + period / 2]
-        if later.size == 0 or abs(n4[k] - later[0]) > period / 2:
-            continue
         held.setdefault(word, []).append(n4[k] - later[0])
         if not order or order[-1] != word:
             order.append(word)
