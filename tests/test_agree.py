@@ -163,3 +163,24 @@ def test_step_deck_unexpected_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(agree.loop, "settle_deck", fake_settle_deck("wrdata loop.txt v(n0) v(n1)\n"))
     with pytest.raises(agree.AgreeError):
         agree.step_deck(tmp_path, 2e-9, 1.2, None, None, 100e-12, 1e-7, "vn0 n0 0 pwl(0 0)")
+
+
+def test_first_reading_after_the_step():
+    t_from, t_to = 2e-9, 1.8e-9
+    n0 = np.r_[1e-9 + t_from * np.arange(6), 11e-9 + t_to * np.arange(1, 12)]
+    ckr = n0 + 0.3e-9
+    updates = ckr[[3, 5, 6, 9]] + 2.5 * t_to    # each third ckr edge after the one it reads
+    # the reading sampled at the step's n0 edge (11 ns) measured the last long period
+    assert agree.first_reading_after(n0, ckr, updates, t_from, t_to) == 2
+    # one update whose reading closes the first short period
+    later = ckr[[4, 6, 10]] + 2.5 * t_to
+    assert agree.first_reading_after(n0, ckr, later, t_from, t_to) == 1
+
+
+def test_first_reading_after_no_step_or_two_steps_fails():
+    t = 1e-9 + 2e-9 * np.arange(10)
+    with pytest.raises(agree.AgreeError):
+        agree.first_reading_after(t, t + 0.3e-9, t[5:] + 4e-9, 2e-9, 1.8e-9)
+    back = np.r_[t[:5], t[4] + 1.8e-9 * np.arange(1, 4), t[4] + 5.4e-9 + 2e-9 * np.arange(1, 3)]
+    with pytest.raises(agree.AgreeError):
+        agree.first_reading_after(back, back + 0.3e-9, back[5:] + 4e-9, 2e-9, 1.8e-9)

@@ -148,6 +148,22 @@ def missing_edges(cols, names, period, window, half):
     return out
 
 
+def first_reading_after(n0, ckr, updates, t_from, t_to):
+    """The first update whose reading measured a period of the second clock. n0 must step once
+    from t_from to t_to. A reading was sampled at the third ckr edge before its update, which the
+    n0 edge closing the measured period made."""
+    periods = np.diff(n0)
+    short = np.flatnonzero(np.abs(periods - t_to) < 2e-12)
+    if (periods.size < 2 or short.size == 0 or abs(periods[0] - t_from) >= 2e-12
+            or np.any(np.abs(periods[short[0]:] - t_to) >= 2e-12)):
+        raise AgreeError("the settling run's n0 did not step once from the first clock to the second")
+    t_new = n0[short[0] + 1]
+    sampled = np.array([ckr[ckr < t][-3] if np.sum(ckr < t) >= 3 else -1.0 for t in updates])
+    if not np.any(sampled > t_new):
+        raise AgreeError("no update of the settling run read the line after the step")
+    return int(np.argmax(sampled > t_new))
+
+
 def settle_step(folder, preset, fit, line, edge, vdd, after):
     """The settling run through the step: fitted line, TDC and div8 on transistors, the logic
     co-simulated; BEFORE_UPDATES at FROM_MHZ, then `after` updates at TO_MHZ."""
@@ -172,25 +188,13 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
     joints = [measure.joint_code(w, preset["ncs"]) for w in words]
     differ = loop.replay_check(folder, preset, tdc, words)
     n0 = measure.crossings(*cols["n0"], vdd / 2, True)
-    periods = np.diff(n0)
-    short = np.flatnonzero(np.abs(periods - t_to) < 2e-12)
-    if periods.size < 2 or short.size == 0 or abs(periods[0] - t_from) >= 2e-12 or np.any(np.abs(periods[short[0]:] - t_to) >= 2e-12):
-        raise AgreeError("the settling run's n0 did not step once from the first clock to the second")
-    # the first n0 edge that closes a period of the second clock
-    t_new = n0[short[0] + 1]
     # n1 to n4 come through the co-simulation: a lost edge there would be a reading of no line
     window = (n0[1], n0[-1])
     missing = missing_edges(cols, ["n1", "n2", "n3", "n4"], t_from, window, vdd / 2)
     lost = missing_edges(cols, ["n0_cosim"], t_from, window, vdd / 2)["n0_cosim"]
     print(f"# settle_step: rising edges missing n1..n4 {list(missing.values())}; the logic's own n0 (n0_cosim, not"
           f" used) {lost}; time reversals {reversals}")
-    # The first update whose reading measured a period of the second clock: it was sampled at the
-    # third ckr edge before the update, which the n0 edge closing that period made.
-    ckr = measure.crossings(*cols["xdut.ckr"], vdd / 2, True)
-    sampled = np.array([ckr[ckr < t][-3] if np.sum(ckr < t) >= 3 else -1.0 for t in edges])
-    first_after = int(np.argmax(sampled > t_new))
-    if sampled[first_after] <= t_new:
-        raise AgreeError("no update of the settling run read the line after the step")
+    first_after = first_reading_after(n0, measure.crossings(*cols["xdut.ckr"], vdd / 2, True), edges, t_from, t_to)
     for k, (reading, w) in enumerate(zip(e, words)):
         c, f = measure.code_of(w)
         print(f"# settle_step update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}"
