@@ -61,10 +61,9 @@ def word(c, f):
     return c | ((f & 1) << 3) | (((f >> 1) & 1) << 4) | (((1 << (f >> 2)) - 1) << 5)
 
 
-def test_line_moves_known_answer():
-    period, step = 2e-9, 5e-12
-    words = [word(2, 30)] * 10 + [word(2, 31)] * 10 + [word(2, 33)] * 10
-    diff = {word(2, 30): 40e-12, word(2, 31): 48e-12, word(2, 33): 64e-12}
+def step_columns(period, words, diff, load_at, step=5e-12):
+    """n0, n4 and reg1 to reg4 for 31 periods; reg(j) takes period k's word load_at + j ps after
+    that period's n0 edge."""
     t = np.arange(0, 32 * period, step)
     n0 = np.zeros_like(t)
     n4 = np.zeros_like(t)
@@ -76,9 +75,16 @@ def test_line_moves_known_answer():
         r4 = r + period + diff[w]
         n4 += np.clip((t - r4) / 30e-12 + 0.5, 0, 1) - np.clip((t - r4 - period / 2) / 30e-12 + 0.5, 0, 1)
         for j in range(1, 5):
-            inside = (t >= r - period / 2 + j * 1e-12) & (t < r + period / 2 + j * 1e-12)
+            inside = (t >= r + load_at + j * 1e-12) & (t < r + period + load_at + j * 1e-12)
             regs[j][inside] = w
-    cols = {"xdut.n0": (t, 1.2 * n0), "xdut.n4": (t, 1.2 * n4), **{f"reg{j}": (t, regs[j]) for j in range(1, 5)}}
+    return {"xdut.n0": (t, 1.2 * n0), "xdut.n4": (t, 1.2 * n4), **{f"reg{j}": (t, regs[j]) for j in range(1, 5)}}
+
+
+def test_line_moves_known_answer():
+    period = 2e-9
+    words = [word(2, 30)] * 10 + [word(2, 31)] * 10 + [word(2, 33)] * 10
+    diff = {word(2, 30): 40e-12, word(2, 31): 48e-12, word(2, 33): 64e-12}
+    cols = step_columns(period, words, diff, -period / 2)
     fitted = {(2, 30): 100e-12, (2, 31): 102e-12, (2, 33): 106e-12}
     moves = agree.line_moves(cols, 0.6, period, 20, lambda c, f: fitted[(c, f)])
     assert len(moves) == 2
@@ -184,3 +190,11 @@ def test_first_reading_after_no_step_or_two_steps_fails():
     back = np.r_[t[:5], t[4] + 1.8e-9 * np.arange(1, 4), t[4] + 5.4e-9 + 2e-9 * np.arange(1, 3)]
     with pytest.raises(agree.AgreeError):
         agree.first_reading_after(back, back + 0.3e-9, back[5:] + 4e-9, 2e-9, 1.8e-9)
+
+
+def test_line_moves_skip_passages_with_a_register_change():
+    period = 2e-9
+    words = [word(2, 30), word(2, 31)] * 15
+    diff = {word(2, 30): 40e-12, word(2, 31): 48e-12}
+    # the word alternates each period and loads while each edge passes the line: no passage counts
+    assert agree.line_moves(step_columns(period, words, diff, period / 2), 0.6, period, 20, lambda c, f: 0.0) == []
