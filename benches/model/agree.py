@@ -185,7 +185,7 @@ def settle_step(folder, preset, fit, line, edge, vdd, after):
     reversals = loop.finish_run(folder, loop.start_run(folder, deck))
     cols, edges, tdc, words = loop.readings(folder, names, t_to, vdd)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
-    joints = [measure.joint_code(w, preset["ncs"]) for w in words]
+    joints = [int(measure.joint_code(w, preset["ncs"])) for w in words]
     differ = loop.replay_check(folder, preset, tdc, words)
     n0 = measure.crossings(*cols["n0"], vdd / 2, True)
     # n1 to n4 come through the co-simulation: a lost edge there would be a reading of no line

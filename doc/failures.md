@@ -204,6 +204,26 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    after the clock step, amid the co-simulation's 'XSPICE time is behind vtime' messages. Up to there
    the joint code had moved from 65 to 58, one code behind the model. Not fixed: the cause has not
    been looked at, and the bench has given no settling_error_pct.
+49. **The agree bench's settling run lost n0 edges in the co-simulation** (agree bench, tt,
+   500 → 550 MHz, present cells, the same block tables as a loop bench run at tt, 600 MHz, in a
+   design run of the settling run alone). Its deck is the loop bench's settling deck, and the
+   clock step is made by line_model.v, which changes n0's period after a count of cycles. The run
+   went past the 253.8 ns of failure 46 and completed at 445 ns, but n0, which the logic makes and
+   d_cosim hands to a dac bridge, had no rising edge from 317.1 to 346.2 ns and then lost every
+   other one, while the logic's own n1 to n4 kept every edge. The bench then stopped on its own
+   check that n0 steps once. Cause: an output event that d_cosim sends in a time step which
+   ngspice then rejects is not sent again, since Icarus can't step back (1,449 'time reversal'
+   messages in that run), so a lost n0 edge leaves the TDC and div8 without their clock. The loop
+   bench's settling run at tt, 600 MHz lost one n4 edge the same way. Whether the time-step stop of
+   failure 46 had the same cause was not shown: the cells with copy latches were not rerun. Fix:
+   the settling run's n0 comes from a PWL source with line_model.v's edges, each ramp one bridge
+   delay after the logic's edge, and the logic's n0 goes to a spare node whose lost edges are
+   counted. A rising edge missing at n1 to n4 fails the run. Two faults of the bench's own
+   judging came out in its first tt run: the step's first update was taken one update early (the
+   reading sampled at the step's n0 edge still measures the last long period), and the line moves
+   sampled the registers while they loaded. The first reading after the step is now the one whose
+   sampling edge follows the first n0 edge that closes a short period, and a word's n4 − n0 is
+   taken only over passages in which no register loads.
 
 ## Loop model
 
