@@ -224,9 +224,11 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    sampled the registers while they loaded. The first reading after the step is now the one whose
    sampling edge follows the first n0 edge that closes a short period, and a word's n4 − n0 is
    taken only over passages in which no register loads. At ff (agree_ff) the same loss left n2
-   without a rising edge for the run's first 28.2 ns (12 edges), while n1, n3 and n4 kept theirs.
+   without a rising edge for the run's first 28.2 ns (17 rising edges counted missing), while n1,
+   n3 and n4 kept theirs.
    In the settling core n2 and n3 drive only tap loads, so a lost edge there fails no reading; the
-   run now fails on a lost edge at n1 (clk90) or n4 (the TDC) and prints those at n2 and n3.
+   run now fails on a lost edge at n1 (clk90) or n4 (the TDC) and prints those at n2 and n3. Its
+   rerun (agree_ff_b) lost the same 17 edges at n2 and gave settling_error_pct 15.4 %.
 
 ## Loop model
 
