@@ -204,7 +204,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    after the clock step, amid the co-simulation's 'XSPICE time is behind vtime' messages. Up to there
    the joint code had moved from 65 to 58, one code behind the model. Not fixed: the cause has not
    been looked at, and the bench has given no settling_error_pct.
-49. **The agree bench's settling run lost n0 edges in the co-simulation** (agree bench, tt,
+51. **The agree bench's settling run lost n0 edges in the co-simulation** (agree bench, tt,
    500 → 550 MHz, present cells, the same block tables as a loop bench run at tt, 600 MHz, in a
    design run of the settling run alone). Its deck is the loop bench's settling deck, and the
    clock step is made by line_model.v, which changes n0's period after a count of cycles. The run
