@@ -660,3 +660,47 @@ def derive(full, t_tdc_ps, period_ps):
         "j": lock_c * round(ncs) + lock_f,
         "tracking": int(tracking),
     }
+
+
+# ================================================================================================
+# Shorter block runs for the loop bench
+# ================================================================================================
+
+# zero-bin sweep of the loop bench: the measured bin edges (-33 to -9 ps below, 21 to 27 ps above
+# at tt, ss and ff) with two points to spare below and three above, on the same 6 ps grid
+LOOP_TDC_SWEEP_PS = range(-48, 43, 6)
+
+
+def tdc_step_sweep(folder, vdd, sweep_ps=LOOP_TDC_SWEEP_PS):
+    """tdc_step over a given zero-bin sweep (ps, 0 among them): the first cycle at zero delay gives
+    t_TDC, and every cycle, that one included, the zero bin."""
+    delays = sorted(set(sweep_ps))
+    if 0 not in delays or len(delays) < 3:
+        raise BlockError(f"the zero-bin sweep must hold 0 and three delays or more: {delays}")
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    delays = [0.0] + [d * 1e-12 for d in delays if d != 0]
+    deck = tdc_deck(folder, delays, "tdc_step")
+    seconds = run_ngspice(folder, deck)
+    line_delay, ones, spacings = tdc_cycles(tdc_columns(folder / "tdc_step.txt"), vdd, len(delays))
+    lo, hi, centre = zero_bin(line_delay, ones)
+    return {"t_tdc_ps": float(spacings[0].mean()) * 1e12, "spacings_ps": [float(s) * 1e12 for s in spacings[0]],
+            "zero_lo_ps": lo * 1e12, "zero_hi_ps": hi * 1e12, "zero_ps": centre * 1e12, "core_s": seconds}
+
+
+def line_end_codes():
+    """Every C at F = 0 and 63, walked up and down, then the slew code. Between its ends the fine
+    code is linear to within 3 ps a segment at F = 32 (tt, ss, ff), under one fine code."""
+    return [(c, 0) for c in range(NC)] + [(c, NF - 1) for c in range(NC - 1, -1, -1)] + [SLEW_CODE]
+
+
+def line_table_ends(folder, vdd):
+    """line_table over line_end_codes; writes line_table.txt, which read_table does not take."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = line_end_codes()
+    deck = line_deck(folder, codes)
+    seconds = run_ngspice(folder, deck)
+    grid, figures = line_measure(folder / "line.txt", vdd, codes)
+    write_table(folder / TABLE_NAME, grid, figures, os.environ.get("SIGNOFF_CORNER", "?"))
+    return {"grid": grid, **figures, "core_s": seconds}

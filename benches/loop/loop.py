@@ -13,6 +13,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -24,21 +25,32 @@ import measure  # noqa: E402
 import replay   # noqa: E402
 
 GAIN_SH = 3              # g = 1/8
-OFF_GAIN_SH = 2          # off-lock start: g = 1/4, so each saturated reading moves the word by over two codes
+# off-lock start: g = 1/4, the largest g the GAIN register sets. A saturated reading then moves the
+# accumulator by 1/K^f (2.0 to 2.6 codes), of which the word's whole F shows 2 upward, so the start
+# runs until both readings taken at the start word are loaded in all four registers and judges their move.
+OFF_GAIN_SH = 2
+OFF_STALE = 2            # readings taken at the start word: the preset edge's and the next
 LOOP_DELAY = 1           # updates from a reading's edge to the edge that applies it
 SETTLE_OFFSET = 5        # settling start, fine codes from the fitted lock code (4 at least)
 LOCK_UPDATES = 16
 HOLD_UPDATES = 2         # the start in lock's window: whole update periods after its last register change
+HOLD_NAMES = ("hold_a", "hold_b")   # the start in lock, and its one rerun from a corrected word
+CORRECTION = {"span": "the middle of its n4 - n0 span at the start word moved onto the zero-bin centre at the chain run's slope",
+              "logic": "the word the logic moved to", "sign": "one fine code against its readings"}
 # start in lock: the preset edge near cycle 7 and two update periods after it; a correction
 # (two word changes with two updates of delay) would need about 48 cycles
 HOLD_CYCLES = 26
-OFF_CYCLES = 24          # off-lock start, which also hands over
+# off-lock start, which also hands over: the third update (near cycle 23) and 6.5 periods for its
+# word to reach reg4 and be sampled there
+OFF_CYCLES = 31
 O1_CYCLES = 20           # [O1] starts: the reset word loads within eight cycles and walks to reg4 in three
 O1_SETTLED = 13          # periods after which n1 to n4 must toggle every cycle
 O1_PRESET = {"kf_code": 64, "ncs": 16}   # [O1] the filter's gains, which do not act while reset is held
 # off-lock start: the line early (late) by at least this many TDC steps at F = 56 (7), 3.5 and
 # half a step for the estimate of the fitted line moved by the chain run's offset
 OFF_LOCK_TDC = 4.0
+# chain run: fine codes above the fitted lock code; the chain has read 1 to 5 codes below it
+CHAIN_ABOVE = 1
 MOVE_CODES = 2           # the off-lock start's corrections must move the joint code by more than this
 STEPS_TRANSISTOR = 100  # trap, at most this many points a cycle: edge times in the starts
 STEPS_SETTLE = 50       # the settling run judges only the readings
@@ -54,6 +66,14 @@ CLOCK_START = 2e-9
 def fail(message):
     print(f"loop bench: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def wall_note(what, since):
+    """Prints a stage's wall time and the core-minutes of every finished run so far."""
+    now = time.monotonic()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {what}: {(now - since) / 60:.1f} minutes wall; {(used.ru_utime + used.ru_stime) / 60:.1f} core-minutes so far")
+    return now
 
 
 # ---- word and code ------------------------------------------------------------------------------
@@ -502,18 +522,14 @@ def judge_start(folder, name, p, names, process, period, vdd, t_tdc, zero, hando
 
 
 def judge_off(name, run, period, vdd, direction, p):
-    """The off-lock start: its readings before the first load saturated, the word moved the right
-    way by more than MOVE_CODES fine codes, the hand-over in the first correction's one load, and
-    the clk90 glitch at that load."""
+    """The off-lock start: its readings at the start word saturated, their corrections moved the word
+    the right way by more than MOVE_CODES fine codes, the hand-over in the first correction's one
+    load, and the clk90 glitch at that load."""
     e, words, sign, cols, edges = run["e"], run["words"], run["sign"], run["cols"], run["edges"]
     first = LOOP_DELAY          # the update that sets the word of the preset edge's reading
     if len(words) <= first or len(e) <= first:
         raise measure.MeasureError(f"{name}: no update that sets the first correction's word")
-    # the readings taken at the start word, before the first correction can reach the line
-    stale = [int(x) for x in e[:first + 1]]
-    saturated = all(x == -4 * direction for x in stale)
-    checked = sign["checked"]
-    move = direction * (measure.joint_code(words[checked], p["ncs"]) - measure.joint_code(words[0], p["ncs"]))
+    stale, saturated, move = measure.saturated_move(e, words, sign["checked"], p["ncs"], direction, OFF_STALE)
     one_load = sign["coarse_loads"] == first
     half = vdd / 2
     t_set = edges[first]
@@ -534,7 +550,7 @@ def judge_off(name, run, period, vdd, direction, p):
     # the first falling edge after the load, and the one after the first rising edge
     fall = max(measure.handover_glitch(f0, f9, t_load, period),
                measure.handover_glitch(f0, f9, float(r9[r9 > t_load][0]), period))
-    print(f"# {name}: readings at the start word {stale}, joint code moved {move:+d} fine codes,"
+    print(f"# {name}: g = 1/{1 << p['gain_sh']}, readings at the start word {stale}, their corrections moved the joint code {move:+d} fine codes,"
           f" hand-over at update {sign['coarse_loads']} (first correction at {first}), reg1 loaded it on {clock} falling"
           f" at {t_load * 1e9:.3f} ns; clk90 glitch {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling")
     figures = {f"{name}_saturated": int(saturated), f"{name}_move_codes": move,
@@ -628,11 +644,13 @@ def main():
         reltol_compare(folder, preset, (int(c), int(f)), period, vdd, t_tdc_ps * 1e-12, zero_ps * 1e-12, figures)
         return
 
-    # block runs at this corner: the line's table and the TDC's step and zero bin
+    # block runs at this corner: the line at the ends of every coarse code, the TDC's step and zero bin
+    stage = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
-        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, True)
+        line_run = pool.submit(blocks.line_table_ends, folder / "block_line", vdd)
+        tdc_run = pool.submit(blocks.tdc_step_sweep, folder / "block_tdc", vdd)
         grid, tdc = line_run.result(), tdc_run.result()
+    stage = wall_note("line and TDC block runs", stage)
     t_tdc = tdc["t_tdc_ps"] * 1e-12
     zero = tdc["zero_ps"] * 1e-12
     full = blocks.full_table(grid)
@@ -641,7 +659,9 @@ def main():
     preset = {"kf_code": fit["kf_code"], "ncs": fit["ncs_code"], "gain_sh": GAIN_SH}
     print(f"# block runs: t_TDC {tdc['t_tdc_ps']:.2f} ps, delta_c {fit['delta_c_ps']:.2f} ps, delta_f {fit['delta_f_ps']:.3f} ps,"
           f" N_cs {fit['ncs']:.2f}, K {fit['k']:.3f}, lock code C {fit['c']}, F {fit['f']}")
-    print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps")
+    print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps"
+          f" ({len(blocks.LOOP_TDC_SWEEP_PS)} delays from {blocks.LOOP_TDC_SWEEP_PS[0]} to {blocks.LOOP_TDC_SWEEP_PS[-1]} ps);"
+          f" line block run at {len(blocks.line_end_codes())} codes")
     print(f"# solver: {SOLVER.format(reltol=RELTOL)}, xtrtol 7, trap at most {STEPS_TRANSISTOR} points a cycle"
           f" (starts) and {STEPS_SETTLE} (settling run); the chain run at the same options, 50 ps at most;"
           f" the line and TDC block runs at the configuration's options (reltol 1e-4), 50 ps at most")
@@ -654,7 +674,7 @@ def main():
 
     # the chained segments at the codes around the fitted lock, beside the settling run from off lock
     n0_lag = blocks.RX_ESTIMATE + grid["drv_rise_ps"] * 1e-12
-    codes = blocks.chain_codes(fit["c"], fit["f"])
+    codes = blocks.chain_codes(fit["c"], fit["f"], above=CHAIN_ABOVE)
     f_start = fit["f"] + SETTLE_OFFSET if fit["f"] + SETTLE_OFFSET <= 55 else fit["f"] - SETTLE_OFFSET
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         chain_run = pool.submit(blocks.chain_run, folder / "block_chain", vdd, period, codes, n0_lag, SOLVER.format(reltol=RELTOL))
@@ -664,13 +684,16 @@ def main():
                                      edge)
         chain = chain_run.result()["codes"]
         s = None if args.reltol_compare else settle_run.result()
+    stage = wall_note("chain and settling runs", stage)
     for code, row in sorted(chain.items()):
         fitted = 4 * full["rise"][code[0]][code[1]] - period * 1e12
         print(f"# chain C {code[0]} F {code[1]:2d}: n4 - n0 {row['diff_ps']:+7.1f} ps rising, {row['diff_fall_ps']:+7.1f} ps falling"
               f" (fitted line {fitted:+7.1f} ps); segments {', '.join(f'{d:.1f}' for d in row['seg_ps'])} ps")
     hold_code = blocks.nearest_zero(chain, tdc["zero_ps"])
+    per_code = measure.chain_slope(chain)
     figures.update({"hold_start_c": hold_code[0], "hold_start_f": hold_code[1],
-                    "hold_start_chain_error_tdc": (chain[hold_code]["diff_ps"] - tdc["zero_ps"]) / tdc["t_tdc_ps"]})
+                    "hold_start_chain_error_tdc": (chain[hold_code]["diff_ps"] - tdc["zero_ps"]) / tdc["t_tdc_ps"],
+                    "chain_ps_per_code": per_code * 1e12})
 
     if args.reltol_compare:
         reltol_compare(folder, preset, hold_code, period, vdd, t_tdc, zero, figures)
@@ -684,27 +707,45 @@ def main():
     off_code, off_error, direction = off_start(fit, full, period, t_tdc, zero, shift)
     figures["chain_less_fit_ps"] = shift * 1e12
     figures.update({"off_start_error_tdc": off_error, "handover_direction": direction})
-    running = {"hold": transistor_start(folder / "hold", "hold", preset, hold_code, period, vdd, HOLD_CYCLES),
-               "off": transistor_start(folder / "off", "off", dict(preset, gain_sh=OFF_GAIN_SH), off_code, period, vdd, OFF_CYCLES)}
-    print(f"# hold start: C {hold_code[0]}, F {hold_code[1]}, {HOLD_CYCLES} cycles; off start: C {off_code[0]}, F {off_code[1]},"
-          f" {off_error:+.2f} t_TDC from the zero-bin centre, {OFF_CYCLES} cycles")
+    off = transistor_start(folder / "off", "off", dict(preset, gain_sh=OFF_GAIN_SH), off_code, period, vdd, OFF_CYCLES)
+    hold = transistor_start(folder / HOLD_NAMES[0], HOLD_NAMES[0], preset, hold_code, period, vdd, HOLD_CYCLES)
+    print(f"# {HOLD_NAMES[0]} start: C {hold_code[0]}, F {hold_code[1]}, {HOLD_CYCLES} cycles; off start: C {off_code[0]}, F {off_code[1]},"
+          f" {off_error:+.2f} t_TDC from the zero-bin centre, {OFF_CYCLES} cycles, g = 1/{1 << OFF_GAIN_SH} (GAIN register)")
     passed = {}
-    for name, (p, names, process) in running.items():
-        ok, fig, run = judge_start(folder / name, name, p, names, process, period, vdd, t_tdc, zero,
-                                   direction if name == "off" else 0)
+    code = hold_code
+    for index, name in enumerate(HOLD_NAMES):
+        ok, fig, run = judge_start(folder / name, name, *hold, period, vdd, t_tdc, zero)
+        held, held_fig = judge_hold(name, run, period, vdd)
         figures.update(fig)
-        if name == "hold":
-            held, fig = judge_hold(name, run, period, vdd)
-        else:
-            held, fig = judge_off(name, run, period, vdd, direction, p)
-        figures.update(fig)
-        passed[name] = ok and held
-    figures["cosim_reversals"] = s["reversals"] + sum(figures[f"{n}_cosim_reversals"] for n in running)
-    figures["locked"] = int(bool(s["locked"] and s["start_offset"] >= 4 and s["replay_differ"] == 0 and all(passed.values())))
+        figures.update({f"{name}_start_c": code[0], f"{name}_start_f": code[1], f"{name}_in_lock": int(held)})
+        figures.update({f"{name}_{key.replace('hold_', '')}": value for key, value in held_fig.items()})
+        passed[name] = ok
+        judged, judged_fig = name, held_fig
+        if held or index == len(HOLD_NAMES) - 1:
+            break
+        # the rerun's word comes from this start's own readings; the registers settle at power-up,
+        # and the logic moves them only after its preset edge
+        moved = [t for j in range(1, 5) for t in measure.changes(*run["cols"][f"reg{j}"]) if t > run["edges"][0]]
+        code, basis = measure.hold_correction(run["count"], min(moved, default=math.inf), code,
+                                              code_of(run["words"][-1]), zero, per_code)
+        print(f"# {name} not in lock: {HOLD_NAMES[index + 1]} from C {code[0]}, F {code[1]}, {CORRECTION[basis]}")
+        hold = transistor_start(folder / HOLD_NAMES[index + 1], HOLD_NAMES[index + 1], preset, code, period, vdd, HOLD_CYCLES)
+    figures["hold_in_lock"] = int(held)
+    figures["hold_reruns"] = HOLD_NAMES.index(judged)
+    figures.update(judged_fig)
+    ok, fig, run = judge_start(folder / "off", "off", *off, period, vdd, t_tdc, zero, direction)
+    figures.update(fig)
+    moved_ok, fig = judge_off("off", run, period, vdd, direction, off[0])
+    figures.update(fig)
+    passed["off"] = ok and moved_ok
+    stage = wall_note("transistor starts", stage)
+    figures["cosim_reversals"] = s["reversals"] + sum(figures[f"{n}_cosim_reversals"] for n in passed)
+    figures["locked"] = int(bool(s["locked"] and s["start_offset"] >= 4 and s["replay_differ"] == 0 and all(passed.values())
+                                 and held))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["core_minutes"] = (used.ru_utime + used.ru_stime) / 60
-    print("# static_error_ps, static_error_fall_ps, dj_pp_ps, power_mw and the segment delays come from the start in lock"
-          " (hold) over its window; handover_glitch_ps from the off-lock start (off)")
+    print(f"# static_error_ps, static_error_fall_ps, dj_pp_ps, power_mw and the hold_ segment delays come from the start in lock"
+          f" {judged} over its window; handover_glitch_ps from the off-lock start (off)")
     for name, value in figures.items():
         measure.finite(name, float(value))
         print(f"{name} = {float(value):.6g}")

@@ -169,7 +169,8 @@ def count_check(e, updates, ckr, n0_wave, n4_wave, half, period, t_tdc, zero):
         if abs(diff) > period / 2:
             raise MeasureError(f"no n4 edge within half a period of n0's edge at {t0:.4g} s")
         reading = int(reading)
-        out.append({"t": float(t_upd), "e": reading, "diff": diff, "expected": expected_count(diff, zero, t_tdc),
+        out.append({"t": float(t_upd), "t_sample": float(t_sample), "e": reading, "diff": diff,
+                    "expected": expected_count(diff, zero, t_tdc),
                     "ok": bool(count_ok(reading, diff, zero, t_tdc))})
     return out
 
@@ -320,3 +321,63 @@ def handover_glitch(t0_edges, t90_edges, t_load, period):
         raise MeasureError("a clk90 edge around the load has no clk0 edge in the period before it")
     old, first, new = delays
     return float(max(0.0, first - max(old, new), min(old, new) - first))
+
+
+def chain_slope(chain):
+    """Seconds of n4 - n0 a fine code: the least-squares slope of the chain run's rising n4 - n0
+    (ps) over F, from codes of one coarse code."""
+    codes = sorted(chain)
+    if len(codes) < 2 or len({c for c, _ in codes}) != 1:
+        raise MeasureError(f"a slope needs two chain codes or more at one coarse code, got {codes}")
+    f = np.array([code[1] for code in codes], float)
+    d = np.array([chain[code]["diff_ps"] for code in codes], float)
+    if not np.all(np.isfinite(d)):
+        raise MeasureError("a chain code's n4 - n0 is not finite")
+    slope = float(np.polyfit(f, d, 1)[0]) * 1e-12
+    if slope <= 0:
+        raise MeasureError(f"the chain's n4 - n0 does not grow with F (slope {slope * 1e12:.2f} ps a code)")
+    return slope
+
+
+def hold_correction(count, first_change, start_code, end_code, zero, per_code):
+    """The code of the start in lock's rerun, from the first start's transistor readings (count_check
+    entries). The move puts the middle of the n4 - n0 span read at the start word (readings sampled
+    before first_change, the first register change) on the zero-bin centre, at per_code seconds a
+    fine code. A move of 0 takes the word the logic moved to (end_code), or where it stayed, one code
+    against the sign of the nonzero readings. Returns (code, basis)."""
+    if not (math.isfinite(per_code) and per_code > 0 and math.isfinite(zero) and not math.isnan(first_change)):
+        raise MeasureError(f"a code step {per_code} and a zero-bin centre {zero} must be finite, the step positive")
+    at_start = [c["diff"] for c in count if c["t_sample"] < first_change]
+    if not at_start or not all(math.isfinite(d) for d in at_start):
+        raise MeasureError("no finite reading was taken at the start word")
+    middle = (min(at_start) + max(at_start)) / 2
+    move = math.floor((zero - middle) / per_code + 0.5)
+    c, f = start_code
+    if move:
+        code, basis = (c, f + move), "span"
+    elif tuple(end_code) != tuple(start_code):
+        code, basis = tuple(end_code), "logic"
+    else:
+        total = sum(int(x["e"]) for x in count)
+        if total == 0:
+            raise MeasureError("the start read 0 throughout and kept its word: nothing to correct from")
+        code, basis = (c, f - (1 if total > 0 else -1)), "sign"
+    if not (0 <= code[0] <= 7 and 0 <= code[1] <= 63):
+        raise MeasureError(f"the corrected code {code} lies outside the word's range")
+    return code, basis
+
+
+def saturated_move(e, words, checked, ncs, direction, stale):
+    """The off-lock start's stale readings (the first `stale`, taken before any correction reached
+    the line) and the move of the joint code they made, in fine codes the way of direction (+1 up),
+    from the preset word to the word that applies the last of them (update `stale`, one update of
+    delay); `checked`, the loads verified in all four registers, must reach it."""
+    if direction not in (1, -1) or stale < 1:
+        raise MeasureError(f"direction {direction} must be +1 or -1 and stale {stale} at least 1")
+    if len(e) < stale or checked < stale or len(words) <= stale:
+        raise MeasureError(f"{len(e)} readings, {len(words)} words and {checked} checked loads; the {stale} stale"
+                           f" readings and their words are needed")
+    readings = [int(x) for x in e[:stale]]
+    saturated = all(x == -4 * direction for x in readings)
+    move = direction * (joint_code(int(words[stale]), ncs) - joint_code(int(words[0]), ncs))
+    return readings, saturated, move
