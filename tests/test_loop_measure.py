@@ -221,6 +221,7 @@ def test_count_check_uses_the_third_ckr_edge_before_the_update():
     args = ([update], ckr, wave(n0, period / 2), wave(n4, period / 2), 0.6, period, t_tdc, 0.0)
     assert measure.count_check([2], *args)[0]["ok"]
     assert not measure.count_check([3], *args)[0]["ok"]
+    assert measure.count_check([2], *args)[0]["t_sample"] == pytest.approx(ckr[8])
 
 
 def test_count_check_fails_without_edges_or_with_a_bad_step():
