@@ -87,10 +87,11 @@ code_of = measure.code_of
 
 # ---- logic --------------------------------------------------------------------------------------
 
-def compile_logic(folder, top, preset, extra=()):
+def compile_logic(folder, top, preset, extra=(), overrides=None):
     vvp = folder / f"{top}.vvp"
     params = [f"-P{top}.{name}={preset[key]}" for name, key in
               (("PRESET_C", "c"), ("PRESET_F", "f"), ("PRESET_KF", "kf_code"), ("PRESET_NCS", "ncs"), ("GAIN_SH", "gain_sh"))]
+    params += [f"-P{top}.{name}={value}" for name, value in (overrides or {}).items()]
     sources = [ROOT / "rtl/picoskew_track.sv", HERE / "track_cosim.v", *extra]
     argv = ["iverilog", "-g2012", "-Wno-timescale", "-I", str(folder), "-s", top, "-o", str(vvp), *params, *map(str, sources)]
     done = subprocess.run(argv, capture_output=True, text=True)
@@ -164,8 +165,9 @@ def bits_sum(prefix, count, half):
     return " + ".join(f"{1 << k}*(v({prefix}{k}) gt {half})" for k in range(count))
 
 
-def control_lines(folder, period, stop, half, vectors, steps=100, reltol=RELTOL):
-    """Transient and the columns written: bit groups as numbers, so the file stays small."""
+def control_lines(folder, period, stop, half, vectors, steps=100, reltol=RELTOL, stop_when=None):
+    """Transient and the columns written: bit groups as numbers, so the file stays small; stop_when,
+    a condition that ends the run before `stop`."""
     step = period / steps
     lets = [f"let {name} = {expr}" for name, expr in vectors.items() if expr]
     names = list(vectors)
@@ -177,6 +179,7 @@ def control_lines(folder, period, stop, half, vectors, steps=100, reltol=RELTOL)
         f".tran {step:.4g} {stop:.6g} uic",
         ".control",
         "set num_threads=1",
+        *([f"stop when {stop_when}"] if stop_when else []),
         "run",
         "let isup = -i(vsup)",
         *lets,
@@ -307,7 +310,9 @@ def line_table_vh(folder, full, drv, start_word, edge, period, step=None):
     (folder / "line_table.vh").write_text("\n".join(lines) + "\n")
 
 
-def settle_deck(folder, period, vdd, vvp, core, edge, updates, stop=None):
+def settle_deck(folder, period, vdd, vvp, core, edge, updates, stop=None, watch=False):
+    """watch: the logic is settle_watch, whose last output bit ends the run once the loop has held
+    |e| <= 1 long enough; `updates` stays the limit."""
     path_core, en1, nodes = core
     half = vdd / 2
     tdc = " ".join(f"tdc{k}" for k in range(8))
@@ -316,13 +321,17 @@ def settle_deck(folder, period, vdd, vvp, core, edge, updates, stop=None):
     lines.append(f"xdut clk0 clk90 ck_upd {tdc} en1 n0 n1 n2 n3 n4 vdd 0 settle_core")
     inputs = ["rsta", "ck_upd", *(f"tdc{k}" for k in range(7, -1, -1)), "en1"]
     outputs = [*(f"e{k}" for k in range(3, -1, -1)), *(f"w{k}" for k in range(19, -1, -1)), *(f"n{k}" for k in range(5))]
+    outputs += ["settled"] if watch else []
     lines += cosim_lines(vvp, inputs, outputs)
     lines += dac_lines("dacw", [f"d_w{k}" for k in range(19, -1, -1)], [f"w{k}" for k in range(19, -1, -1)], 50e-12)
     lines += dac_lines("dacn", [f"d_n{k}" for k in range(5)], [f"n{k}" for k in range(5)], edge)
+    if watch:
+        lines += dac_lines("dacs", ["d_settled"], ["settled"], 50e-12) + ["rsettled settled 0 1meg"]
     stop = stop or CLOCK_START + (updates * 8 + 4) * period
     vectors = {"ck_upd": "", "clk0": "", "clk90": "", "xdut.ckr": "", **{f"n{k}": "" for k in range(5)},
                "tdcb": bits_sum("tdc", 8, half), "word": bits_sum("w", 20, half)}
-    control, names = control_lines(folder, period, stop, half, vectors, STEPS_SETTLE)
+    control, names = control_lines(folder, period, stop, half, vectors, STEPS_SETTLE,
+                                   stop_when=f"v(settled) > {half:.4g}" if watch else None)
     lines += control
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -397,16 +406,20 @@ def settle_updates(offset, fit, gain_sh):
 def settle(folder, fit, preset, period, vdd, line, edge):
     folder.mkdir(exist_ok=True)
     line_table_vh(folder, line["full"], line["drv"], word_of(preset["c"], preset["f"]), edge, period)
-    vvp = compile_logic(folder, "settle_cosim", preset, [HERE / "line_model.v", HERE / "settle_cosim.v"])
+    vvp = compile_logic(folder, "settle_watch", preset, [HERE / "line_model.v", HERE / "settle_cosim.v", HERE / "settle_watch.v"],
+                        {"RUN": LOCK_UPDATES})
     core = settle_core(folder)
     updates = settle_updates(SETTLE_OFFSET, fit, preset["gain_sh"])
-    deck, names = settle_deck(folder, period, vdd, vvp, core, edge, updates)
+    deck, names = settle_deck(folder, period, vdd, vvp, core, edge, updates, watch=True)
     reversals = finish_run(folder, start_run(folder, deck))
     cols, edges, tdc, words = readings(folder, names, period, vdd)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
     joints = [measure.joint_code(w, preset["ncs"]) for w in words]
-    if len(e) < LOCK_UPDATES + 2:
-        raise measure.MeasureError(f"settling run: {len(e)} updates, {LOCK_UPDATES + 2} needed")
+    if len(e) < LOCK_UPDATES + 1:
+        raise measure.MeasureError(f"settling run: {len(e)} updates, {LOCK_UPDATES + 1} needed")
+    limit = CLOCK_START + (updates * 8 + 4) * period
+    print(f"# settling run: {'stopped by the lock flag' if cols['ck_upd'][0][-1] < limit - period else 'ran to its limit'}"
+          f" at {cols['ck_upd'][0][-1] * 1e9:.1f} ns, {len(e)} of at most {updates} updates")
     locked = measure.lock_state(e[1:], joints[1:], LOCK_UPDATES)
     differ = replay_check(folder, preset, tdc, words)
     for k, (reading, w) in enumerate(zip(e, words)):
