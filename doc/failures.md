@@ -205,6 +205,33 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    the joint code had moved from 65 to 58, one code behind the model. Not fixed: the cause has not
    been looked at, and the bench has given no settling_error_pct.
 
+49. **The start in lock began at a word the core did not read as 0** (loop bench, CI's sign-off run
+   and runs loop_tt600_b and loop_ff400_b, start hold_a at the chain run's code nearest the zero-bin
+   centre). At tt, 600 MHz (C 0, F 50) the preset edge's reading was +1 at n4 − n0 = +24.7 ps and the
+   next 0 at +13.5 ps. The filter presets its accumulator at F.0, so a +1 takes F down a code at once
+   (g/K̂f is 0.28 codes) while a −1 does not, and the word walked to F 49 inside the window. At ff,
+   400 MHz (C 6, F 42) the core read −1 at −23.3 and −23.9 ps, 22 ps below the chain run at that
+   code. In every start in lock of CI's run the preset edge's n4 − n0 lay 6 to 20 ps above the next
+   reading at the same word, so a code chosen on a separate run of the chained segments does not
+   place the word to within a code. Fix in the bench: a start in lock that reads nonzero or changes a register in
+   its window is rerun once (hold_b) from a word taken from its own readings, with the middle of the
+   n4 − n0 span read at the start word moved onto the zero-bin centre at the chain run's slope. hold_b
+   read 0 throughout at tt, 600 MHz (F 49, +7.5, −4.2 and −5.4 ps) and ff, 400 MHz (F 44, +10.9, +2.2
+   and +3.1 ps).
+50. **The off-lock start judged one correction of two codes** (loop bench, CI's sign-off run at
+   tt 400, ff 400 and ff 600 MHz: the joint code moved 2 codes against more than 2). g = 1/4 is the
+   largest gain the GAIN register sets (gain_sh 2 or 3), and a saturated reading moves the
+   accumulator by about 1/K̂f, 2.0 to 2.6 codes, of which the whole F shows 2 upward and 3 downward.
+   The 24-cycle start ended before the second stale reading's word reached reg4, so only the first
+   correction was judged. Fix: the start runs 31 cycles, so both readings taken at the start word
+   load all four registers, and their move is judged together against MOVE_CODES = 2 (+5 codes at
+   tt, 600 MHz, run loop_tt600_b, and at ff, 400 MHz, run loop_ff400_b).
+51. **The settling run's lock flag stopped it before the bench's rule held** (loop bench,
+   loop_tt600_b). The flag counted 16 readings in a row with |e| ≤ 1, but the bench also asks the
+   words of those updates to lie within two fine codes; the run stopped at update 20 with F moving
+   from 48 to 51 over the last 16, and settle_locked read 0. Fix: the flag (settle_watch.v) applies
+   the bench's own rule, and the bench still judges the readings it recorded.
+
 ## Loop model
 
 32. **The N̂cs fallback was a quarter of the coarse step** (model bench on the saved ss block tables
