@@ -467,7 +467,12 @@ The findings are listed below with their failing case, severity, fix and the run
        (tt), 39.7 (ss), 17.9 (ff), from the long first coarse step and one N̂cs for every step
        (design failures 47). loop bench, CI's sign-off run (present cells): handover_glitch_ps
        20.3 and 36.6 (tt, 400 and 600 MHz), 52.8 and 59.1 (ss), 41.4 and 11.5 (ff), every one on
-       the falling clk90 edge; the rising edge lies within 1.1 ps
+       the falling clk90 edge; the rising edge lies within 1.1 ps. Attempts 2 and 3 on
+       handover_step (doc/attempts, numpy study on the model bench's block tables): the best
+       single N̂cs leaves 11.8, 16.2 and 9.5 ps, an N̂cs for each coarse step 7.8, 11.7 and 5.3 ps,
+       and the best whole N̂cs at every step 4.6, 4.7 and 3.7 ps; at ss the rising and falling
+       coarse steps differ by up to a code, so the row needs the circuit's coarse steps even on
+       both edges
    * - S3 The copy latches cost a fifth of every transistor run
      - 648 of 3,468 MOS were lock-up latches passing each register's word to the next, loading the
        register clock (clock-to-q 322 ps at ss against 266 ps).
@@ -486,11 +491,12 @@ The findings are listed below with their failing case, severity, fix and the run
        periods after its last register change: any nonzero reading or register change fails it.
        The function that takes the hold figures has tests with unequal rise and fall offsets and a
        word change inside and outside the window.
-     - loop bench, CI's sign-off run (present cells): the start was judged in lock at tt 400, ss
-       400 and 600 and ff 600 MHz, DJ 0.49 to 1.09 ps pp there; at tt 600 MHz one +1 reading moved
-       the word and the 26-cycle start left no two clean update periods after it, and at ff 400 MHz
-       the window read −1 twice (pending under lock_tt and lock). DJ is at most 4.64 ps at every
-       run
+     - loop bench, CI's sign-off run of c8519fe: judged in lock at four runs; at tt 600 MHz one +1
+       reading moved the word and at ff 400 MHz the window read −1 twice. Where the start in lock
+       is not in lock, it now runs once more (hold_b) from a word corrected by its own transistor
+       readings (design failures 52). Design runs of the present bench at every corner and both
+       clocks: in lock at all six, hold_b at tt 600 MHz (C 0, F 49) and ff 400 MHz (C 6, F 44),
+       DJ 0.35 to 2.06 ps pp rising
    * - S5 The logic bench runs against a committed cache of old block runs
      - model/params held block tables written before the copy latches and the TDC trim.
      - medium
@@ -542,7 +548,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - A budget for each bench (385 core-minutes and 55 minutes on 8 cores in all); agree by the
        two-run scheme; the seg sweep kept to the codes its rows read, with the full sweep a make
        target; block runs near the clock's lock; faults on benches under 5 core-minutes a corner.
-     - Pending under ci_budget with each bench's cost (README, CI's table)
+     - Pending under ci_budget with each bench's cost (README, CI's table). The agree bench runs
+       at 33 to 38 core-minutes a corner against 15, and the circuit fault on the model bench at
+       about 9 a corner against 5
    * - S11 The retiming budget can't be met as split
      - At ss the path was 183 + 226 + 275 ps against 80 + 160 + 60 ps, and a stronger clock branch
        on drv cost 6 ps of D(0,0).
@@ -562,15 +570,22 @@ The findings are listed below with their failing case, severity, fix and the run
      - medium
      - The start in lock from the chained segments' word (26 cycles) and one off-lock start through
        a hand-over (24 cycles).
-     - loop bench, CI's sign-off run: 43.7 to 63.7 core-minutes a run, 311.5 for six, against
-       160 (pending under ci_budget)
+     - loop bench, CI's sign-off run of c8519fe: 43.7 to 63.7 core-minutes a run, 311.5 for six,
+       against 160. Shorter block runs (17 line codes, 16 TDC delays, 8 chain codes) and a settling
+       run stopped by its lock rule saved less than the off-lock start's 7 more cycles and the
+       start in lock's rerun cost: 34.4 to 77.8 core-minutes a run, 298 for six (design runs;
+       pending under ci_budget)
    * - S14 agree by the two-run scheme could not fail on a fault in the line
      - The settling run's line is fitted to the same block runs as the model's.
      - medium
      - The whole-core start at the step measures n4 − n0 for each word change over at least two
        corrections against the fitted line, and fails where the line moves otherwise.
-     - Built (benches/model/agree.py); its only run (tt, copy-latch cells) stopped on a time step
-       in the settling run (design failures 46), so it has no figure (pending under agreement)
+     - agree bench in the sign-off (design runs, schematic, present cells): settling_error_pct 10
+       (tt), 0 (ss), 15.4 % (ff); in the whole-core start 4 readings with the right count, the
+       first two corrections of the right sign, and two word changes moving n4 − n0 by −42.9 and
+       −17.1 ps against the fit's −36.1 and −18.1 ps at tt. The time-step stop of its first run
+       did not recur on the present cells; lost n0 edges in the co-simulation were mended with a
+       PWL n0 (design failures 51)
    * - S15 The lock-time budget still assumed one update of delay
      - 135 updates (2.70 µs) at ff, 400 MHz, 149 with a line 8 to 10 % faster.
      - medium

@@ -42,36 +42,44 @@ pending).
 ### Transistor loop (bench loop)
 
 The loop bench follows the specification's two-run scheme, all at its own corner and clock. It
-first makes two block runs side by side: rx, drv0 and one segment over 24 codes (rise and fall
-delay), and the TDC chain's step with a sweep of n4 − n0 across its zero bin. The bin's centre
-(tdc_zero_ps) is the zero of every reading. K̂f, N̂cs and the lock code come from the segment's
-table. Two runs follow side by side. The chain run takes the four segments as dll_core chains them
-(rx, drv0 and every node's loads, each register fed from one word bus) through the nine codes from
-six below the fitted lock code to two above it. The settling run takes the line as an event-driven
-model fitted to the table, with the taps, tapers, TDC, div8 and load enables on transistors and
-the tracking filter co-simulated (g = 1/8, two updates of delay). It starts 5 fine codes above the
-fitted lock and runs for as many updates as a reading of 2 needs to close that offset, two more,
-and 16 to judge lock (22 to 23 updates).
+first makes two block runs side by side: rx, drv0 and one segment over 17 codes (every C at F = 0
+and F = 63, and the slew code; between its ends the fine code is linear to within 3 ps a segment),
+and the TDC chain's step with a sweep of n4 − n0 over 16 delays across its zero bin. The bin's
+centre (tdc_zero_ps) is the zero of every reading. K̂f, N̂cs and the lock code come from the
+segment's table. Two runs follow side by side. The chain run takes the four segments as dll_core
+chains them (rx, drv0 and every node's loads, each register fed from one word bus) through the
+eight codes from six below the fitted lock code to one above it. The settling run takes the line as
+an event-driven model fitted to the table, with the taps, tapers, TDC, div8 and load enables on
+transistors and the tracking filter co-simulated (g = 1/8, two updates of delay). It starts 5 fine
+codes above the fitted lock and stops once its last 16 readings hold |e| ≤ 1 with their words within
+two fine codes (18 to 22 updates), the update count of the earlier fixed-length run kept as its
+limit.
 
 Two starts of the whole dll_core on transistors then run side by side, the logic co-simulated.
 
 | start | word | cycles | judged on |
 |---|---|---|---|
-| hold | the chain run's code whose n4 − n0 lies nearest the zero-bin centre | 26 | its window: the whole update periods after its last register change, two at least, in which every reading must be 0 |
-| off | F = 56 with the line early by 4 TDC steps or more (or F = 7 with it late where lock lies near C = 0), judged on the fitted line moved by the chain run's offset; g = 1/4 | 24 | its readings at the start word saturated, its first correction a hand-over in one load that moves the word by more than two fine codes, and handover_glitch_ps |
+| hold_a | the chain run's code whose n4 − n0 lies nearest the zero-bin centre | 26 | its window: the whole update periods after its last register change, two at least, in which every reading must be 0 |
+| hold_b | run only where hold_a was not in lock: hold_a's word corrected from hold_a's own readings (the middle of the n4 − n0 span it read, moved onto the zero-bin centre at the chain run's slope; else the word the logic moved to; else one code against the readings' sign) | 26 | as hold_a; a hold_b not in lock fails the run |
+| off | F = 56 with the line early by 4 TDC steps or more (or F = 7 with it late where lock lies near C = 0), judged on the fitted line moved by the chain run's offset; g = 1/4 | 31 | its two readings taken at the start word saturated, a hand-over in one coarse load, the two corrections together moving the word the right way by more than two fine codes, and handover_glitch_ps |
 
-In both starts each reading must equal the count of its n4 − n0, less the zero-bin centre, within
-half a TDC step widened by a quarter step at each bin edge (a saturated reading from 3.25 steps
-on); each correction must move the word the right way and reach all four registers bit for bit;
-no node may show a runt; and the words must replay bit for bit through the RTL in Icarus alone.
-The logic leaves reset after div8's power-up edge, so the preset edge's reading, which the next
-edge applies, is a reading of the line and is judged with the others. locked is 1 only when all of
-that holds and the settling run held |e| ≤ 1 for its last 16 updates after starting at least 4
-fine codes from where it settled. Static error (rising and falling 90° edges), DJ, power and the
-segment delays come from the hold start's window. handover_glitch_ps is how far the first clk90
-edge after reg1 loads the hand-over word lies outside the interval between clk90's delay on the
-edge before the load and on the second edge after it, rising and falling. The load is the falling
-edge that clocks reg1: n1's with the copy latches, n0's (through its tap) in the present cells.
+g = 1/4 is the largest gain the GAIN register sets. A saturated reading then moves the accumulator
+by 2.0 to 2.6 fine codes, of which the word's whole F shows 2 upward, so the off-lock start runs until
+both readings taken at the start word have reached all four registers and judges their sum.
+
+In every start each reading must equal the count of its n4 − n0, less the zero-bin centre, within
+half a TDC step widened by a quarter step at each bin edge (a saturated reading from 3.25 steps on);
+each correction must move the word the right way and reach all four registers bit for bit; no node
+may show a runt; and the words must replay bit for bit through the RTL in Icarus alone. The logic
+leaves reset after div8's power-up edge, so the preset edge's reading, which the next edge applies,
+is a reading of the line and is judged with the others. locked is 1 only when all of that holds,
+the start in lock (hold_a, or its rerun hold_b) was in lock over its window, and the settling run
+met its lock rule after starting at least 4 fine codes from where it settled. Static error (rising
+and falling 90° edges), DJ, power and the segment delays come from the window of the start in lock
+that was judged. handover_glitch_ps is how far the first clk90 edge after reg1 loads the hand-over
+word lies outside the interval between clk90's delay on the edge before the load and on the second
+edge after it, rising and falling. The load is the falling edge of n0 (through its tap) that
+clocks reg1.
 
 The solver options are given in the following table; the loop's own options were compared with
 reltol 1e-4 on the hold start (Loop solver tolerance, section 2).
@@ -117,15 +125,34 @@ edge lies within 1.1 ps of its interval. The loop runs took 311.5 core-minutes i
 
 ### Model against transistors (bench agree)
 
-The agree bench is the model bench's script with `--agree`. At its corner it makes the same block
-runs as the loop bench, runs the model through a 500 → 550 MHz clock step from its 500 MHz lock,
-and runs the settling run through the same step from that word. The settling time is the number
-of updates from the first reading after the step until the joint code C·N̂cs + F stays within one
-code of its final value, taken the same way from both, and settling_error_pct compares them. The
-whole core on transistors then starts at the step, and each reading's count, each correction's
-sign and each word change's move of n4 − n0 against the fitted line are judged. The one run made,
-at tt (agree_tt_a), stopped in its settling run on a time step (failure 46), ten updates after the
-step, with the joint code at 58 against the model's 57; no figure of the bench has been measured.
+The agree bench is the model bench's script with `--agree`. At its corner it makes two block
+runs, the segment's table over 24 codes and the TDC step with its zero-bin sweep, runs the model
+through a 500 → 550 MHz clock step from its 500 MHz lock, and runs the settling run through the same
+step from that word, two updates before the step and the model's settling time and twelve updates
+after it. Beside it, a start of the whole core on transistors (32 cycles) begins at the step from the
+model's 500 MHz lock word. The settling time is the number of updates from the first reading of a
+whole 550 MHz period until the joint code C·N̂cs + F stays within one code of the median of the
+window's last six, taken the same way from both sides over the settling run's window, and
+settling_error_pct compares them. The whole-core start is judged on each reading's count, the first
+two corrections' sign and each word change's move of n4 − n0 against the fitted line, measured over
+passages in which no register loads.
+
+The settling run's n0 is a PWL source with the edges of the line model, because an edge that d_cosim
+sends in a time step that ngspice then rejects is not sent again (doc/failures.md 51). A lost rising
+edge at n1 (clk90) or n4 (the TDC's input) fails the run, and lost edges at n2 and n3, which drive
+only tap loads there, are printed.
+
+Design runs of the bench as the sign-off runs it (schematic, present cells) gave the following
+figures.
+
+| figure | limit | tt (agree_tt_b) | ss (agree_ss) | ff (agree_ff_b) |
+|---|---|---|---|---|
+| settling_error_pct | ≤ 20 | 10 | 0 | 15.4 |
+| settling time, model / transistors (updates) | | 9 / 10 | 8 / 8 | 15 / 13 |
+| whole-core start: readings, count and sign errors | | 4, 0, 0 | 4, 0, 0 | 4, 0, 0 |
+| n4 − n0 moves, measured / fitted (ps) | | −42.9 / −36.1, −17.1 / −18.1 | −36.7 / −28.3, −30.5 / −28.3 | −27.9 / −23.1, −11.9 / −11.6 |
+| lost edges at n2 and n3 (settling run) | | 0 | 0 | 17 at n2 in the first 28.2 ns |
+| core-minutes / wall (min) | | 37.9 / 23.7 | 33.4 / 20.6 | 34.0 / 20.7 |
 
 ### Blocks
 
@@ -197,6 +224,21 @@ the model and logic benches at each corner with the loop of two updates of delay
 runs), not from CI's run. The hand-over step misses its 10 ps because the coarse steps are uneven
 and the sequencer hands over every step with one N̂cs (doc/failures.md 47, signoff/pending).
 
+### Planted faults
+
+Each fault is a patch in tests/faults/ that the sign-off's faults check applies to a copy of the
+project, and whose row must then fail. Its first lines say that it is a deliberate test bug.
+
+| fault | slip | bench and row that must fail | figure with the patch (design runs on patched copies) |
+|---|---|---|---|
+| loss_only_after_lock | the sequencer counts saturated readings in step 4 only once it has locked | logic, logic_bench | failures = 1 at tt, ss and ff |
+| thermometer_unit_fifteenfold | the fine cell's last thermometer bit drawn with its unit caps at m = 30 and its switches at m = 15, on a and b | model, fine_step (≤ 1) | fine_step_tdc 1.22 (tt), 1.36 (ss), 1.07 (ff) against 0.45, 0.50, 0.40 unpatched |
+
+With the second patch some of the model's cold starts skip the zero bin, so the model bench leaves
+lock_time_us or bandwidth_mhz without a value where a start failed and ends normally, and the rows
+without a value fail (doc/failures.md 50). The model bench costs 8.7 to 9.5 core-minutes a corner on
+a shared machine, over the 5 that the plan aims a fault at; its line block run is most of it.
+
 ### CI
 
 CI's own run (`.ci/run` on a clean clone of commit c8519fe, 8 cores, shared with nothing else)
@@ -234,7 +276,7 @@ sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIG
 that everything that failed is listed in signoff/pending with its reason.
 
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
-The sign-off runs the benches that its rows read (seg, line, retime, model, logic and loop); tdc,
+The sign-off runs the benches that its rows read (seg, line, retime, model, logic, loop and agree); tdc,
 div8, rx and taper are design benches, run with `signoff sim`, whose figures are quoted here and in
 doc/design_review.rst with their runs. `make logic` runs the logic bench at tt, ss and ff, each run
 against the model of its own block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
@@ -248,8 +290,8 @@ about 6 to 9 minutes wall a corner with its two starts side by side).
 updates at tt, 400 and 600 MHz (about an hour a run on one thread); `python3 benches/loop/loop.py
 --full N --behav CELL,...` in the same bench puts the behavioural models of benches/behav/ in place of
 the named cells, and such figures are printed as behav_… and sign nothing. `make seg-full` runs the
-seg bench over its whole sweep (94 codes) at tt, ss and ff. `make agree` runs the agree bench at tt
-(benches/model/agree.toml), kept out of the sign-off until its settling run completes. `make
+seg bench over its whole sweep (94 codes) at tt, ss and ff. `make agree` runs the sign-off's agree
+bench at tt, ss and ff, one corner at a time. `make
 crossings` runs the rx, div8, taper, tdc, line and retime benches at the crossing corners ss_cold and
 ff_hot (doc/crossings.md).
 
