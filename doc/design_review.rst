@@ -494,7 +494,7 @@ The findings are listed below with their failing case, severity, fix and the run
      - loop bench, CI's sign-off run of c8519fe: judged in lock at four runs; at tt 600 MHz one +1
        reading moved the word and at ff 400 MHz the window read −1 twice. Where the start in lock
        is not in lock, it now runs once more (hold_b) from a word corrected by its own transistor
-       readings (design failures 52). Design runs of the present bench at every corner and both
+       readings (design failures 52). CI's sign-off run of 77ca498 at every corner and both
        clocks: in lock at all six, hold_b at tt 600 MHz (C 0, F 49) and ff 400 MHz (C 6, F 44),
        DJ 0.35 to 2.06 ps pp rising
    * - S5 The logic bench runs against a committed cache of old block runs
@@ -548,9 +548,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - A budget for each bench (385 core-minutes and 55 minutes on 8 cores in all); agree by the
        two-run scheme; the seg sweep kept to the codes its rows read, with the full sweep a make
        target; block runs near the clock's lock; faults on benches under 5 core-minutes a corner.
-     - Pending under ci_budget with each bench's cost (README, CI's table). The agree bench runs
-       at 33 to 38 core-minutes a corner against 15, and the circuit fault on the model bench at
-       about 9 a corner against 5
+     - Pending under ci_budget with each bench's cost (README, CI's table). CI's run of 77ca498:
+       66.5 minutes wall; the agree bench 24.1 to 33.8 core-minutes a corner against 15, and the
+       circuit fault on the model bench at about 9 a corner against 5
    * - S11 The retiming budget can't be met as split
      - At ss the path was 183 + 226 + 275 ps against 80 + 160 + 60 ps, and a stronger clock branch
        on drv cost 6 ps of D(0,0).
@@ -573,14 +573,14 @@ The findings are listed below with their failing case, severity, fix and the run
      - loop bench, CI's sign-off run of c8519fe: 43.7 to 63.7 core-minutes a run, 311.5 for six,
        against 160. Shorter block runs (17 line codes, 16 TDC delays, 8 chain codes) and a settling
        run stopped by its lock rule saved less than the off-lock start's 7 more cycles and the
-       start in lock's rerun cost: 34.4 to 77.8 core-minutes a run, 298 for six (design runs;
-       pending under ci_budget)
+       start in lock's rerun cost: 30.4 to 57.4 core-minutes a run, 235.5 for six (CI's run of
+       77ca498; pending under ci_budget)
    * - S14 agree by the two-run scheme could not fail on a fault in the line
      - The settling run's line is fitted to the same block runs as the model's.
      - medium
      - The whole-core start at the step measures n4 − n0 for each word change over at least two
        corrections against the fitted line, and fails where the line moves otherwise.
-     - agree bench in the sign-off (design runs, schematic, present cells): settling_error_pct 10
+     - agree bench in the sign-off (CI's run of 77ca498, schematic, present cells): settling_error_pct 10
        (tt), 0 (ss), 15.4 % (ff); in the whole-core start 4 readings with the right count, the
        first two corrections of the right sign, and two word changes moving n4 − n0 by −42.9 and
        −17.1 ps against the fit's −36.1 and −18.1 ps at tt. The time-step stop of its first run
