@@ -568,12 +568,13 @@ The findings are listed below with their failing case, severity, fix and the run
    * - S13 The loop's line in CI's table was priced below its cycles
      - With two updates of delay a correction reaches reg4 about 2.7 updates after its reading.
      - medium
-     - The start in lock from the chained segments' word (26 cycles) and one off-lock start through
-       a hand-over (24 cycles).
+     - The start in lock from the chained segments' word (26 cycles, rerun once from its own
+       readings where it is not in lock) and one off-lock start through a hand-over (31 cycles, so
+       that both corrections from the start word reach reg4).
      - loop bench, CI's sign-off run of c8519fe: 43.7 to 63.7 core-minutes a run, 311.5 for six,
        against 160. Shorter block runs (17 line codes, 16 TDC delays, 8 chain codes) and a settling
-       run stopped by its lock rule saved less than the off-lock start's 7 more cycles and the
-       start in lock's rerun cost: 30.4 to 57.4 core-minutes a run, 235.5 for six (CI's run of
+       run stopped by its lock rule, against the off-lock start's 7 more cycles and the start in
+       lock's rerun: 30.4 to 57.4 core-minutes a run, 235.5 for six (CI's run of
        77ca498; pending under ci_budget)
    * - S14 agree by the two-run scheme could not fail on a fault in the line
      - The settling run's line is fitted to the same block runs as the model's.
