@@ -249,7 +249,8 @@ CI's own run (`.ci/run` on a clean clone of commit 77ca498, 8 cores, shared with
 took 66.5 minutes wall in all, of which the sign-off's spec check took 56.8 minutes and its faults
 check 8.6 (the logic fault rerunning the logic bench and the circuit fault rerunning the model bench,
 each at tt, ss and ff). The benches' time is listed below; core-minutes are the figures that each
-bench prints (user and system time of its simulations), and the model and logic benches print none.
+bench prints (user and system time of its simulations; for the model and logic benches, the
+core-seconds of their block runs and Icarus given in their logs).
 Wall times run from a run's first file to its log, with the other benches running beside it.
 
 | bench | runs | wall a run (min) | core-minutes, all runs | plan's CI table |
@@ -259,12 +260,12 @@ Wall times run from a run's first file to its log, with the other benches runnin
 | seg | 3 | 5 to 7 | 16.7 | 20 |
 | line | 3 | 5 to 7 | 16.6 | 25 with retime |
 | retime | 3 | 4 to 5 | 26.0 | (with line) |
-| model | 3 | 6 | not printed (9 a run in design runs) | 20 with logic |
-| logic | 3 | 8 to 9 | not printed | (with model) |
-| faults (2) | 6 | 8.6 for the check | not printed | 20 for four |
+| model | 3 | 6 | 17.4 | 20 with logic |
+| logic | 3 | 8 to 9 | 21.0 | (with model) |
+| faults (2) | 6 | 8.6 for the check | not printed (about 38, as the model and logic runs) | 20 for four |
 
-The benches that print their cost come to 379.4 core-minutes, with the model, logic and fault runs
-besides; the whole specification is held to 385, and mismatch, path90, noise, the flow and two
+The benches come to 417.8 core-minutes, and about 456 with the faults' reruns, where the whole
+specification is held to 385, and mismatch, path90, noise, the flow and two
 faults are still to come (signoff/pending, ci_budget). The loop's cost is two starts of 26 and 31
 cycles at about 125 time points a cycle, a third start where the start in lock reruns, and block,
 chain and settling runs of 12 to 20 core-minutes. A 2-core machine would not finish CI within its
