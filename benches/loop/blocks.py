@@ -275,16 +275,19 @@ def write_table(path, grid, figures, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
-def line_table(folder, vdd):
-    """One run of rx, drv0 and one segment over the line codes; writes line_table.txt."""
+def line_table(folder, vdd, codes=None):
+    """One run of rx, drv0 and one segment over the line codes (or the codes given); writes
+    line_table.txt. Only the whole code set is read back, because read_table wants every code."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    codes = line_codes()
+    whole = codes is None
+    codes = line_codes() if whole else codes
     deck = line_deck(folder, codes)
     seconds = run_ngspice(folder, deck)
     grid, figures = line_measure(folder / "line.txt", vdd, codes)
     write_table(folder / TABLE_NAME, grid, figures, os.environ.get("SIGNOFF_CORNER", "?"))
-    grid, _ = read_table(folder / TABLE_NAME)
+    if whole:
+        grid, _ = read_table(folder / TABLE_NAME)
     return {"grid": grid, **figures, "core_s": seconds}
 
 
@@ -693,14 +696,3 @@ def line_end_codes():
     code is linear to within 3 ps a segment at F = 32 (tt, ss, ff), under one fine code."""
     return [(c, 0) for c in range(NC)] + [(c, NF - 1) for c in range(NC - 1, -1, -1)] + [SLEW_CODE]
 
-
-def line_table_ends(folder, vdd):
-    """line_table over line_end_codes; writes line_table.txt, which read_table does not take."""
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    codes = line_end_codes()
-    deck = line_deck(folder, codes)
-    seconds = run_ngspice(folder, deck)
-    grid, figures = line_measure(folder / "line.txt", vdd, codes)
-    write_table(folder / TABLE_NAME, grid, figures, os.environ.get("SIGNOFF_CORNER", "?"))
-    return {"grid": grid, **figures, "core_s": seconds}

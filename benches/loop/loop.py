@@ -660,7 +660,7 @@ def main():
     # block runs at this corner: the line at the ends of every coarse code, the TDC's step and zero bin
     stage = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        line_run = pool.submit(blocks.line_table_ends, folder / "block_line", vdd)
+        line_run = pool.submit(blocks.line_table, folder / "block_line", vdd, blocks.line_end_codes())
         tdc_run = pool.submit(blocks.tdc_step_sweep, folder / "block_tdc", vdd)
         grid, tdc = line_run.result(), tdc_run.result()
     stage = wall_note("line and TDC block runs", stage)
