@@ -21,7 +21,7 @@ module settle_watch #(
     wire [28:0] inner;
     wire        rst_n  = din[10];
     wire        ck_upd = din[9];
-    wire [7:0]  tdc    = din[8:1];
+    wire signed [3:0] e = inner[28:25];
     wire [19:0] word   = inner[24:5];
 
     settle_cosim #(
@@ -31,10 +31,8 @@ module settle_watch #(
         .din(din), .dout(inner)
     );
 
-    // reading and joint code
-    wire [3:0] ones = 4'(tdc[0]) + 4'(tdc[1]) + 4'(tdc[2]) + 4'(tdc[3])
-                    + 4'(tdc[4]) + 4'(tdc[5]) + 4'(tdc[6]) + 4'(tdc[7]);
-    wire       near = (ones >= 4'd3) && (ones <= 4'd5);
+    // joint code
+    wire       near = (e >= -4'sd1) && (e <= 4'sd1);
     integer    fine, joint, b;
     always @* begin
         fine = word[3] + 2 * word[4];
@@ -43,17 +41,15 @@ module settle_watch #(
         joint = word[2:0] * PRESET_NCS + fine;
     end
 
-    // reading at the rising edge, judged with the word it leaves at the falling edge
-    reg preset_edge, judge, near_q, settled;
+    // the filter's registered reading, judged with the word it leaves at the falling edge
+    reg preset_edge, judge, settled;
     always @(posedge ck_upd or negedge rst_n)
         if (!rst_n) begin
             preset_edge <= 1'b1;
             judge       <= 1'b0;
-            near_q      <= 1'b0;
         end else begin
             preset_edge <= 1'b0;
             judge       <= !preset_edge;
-            near_q      <= near;
         end
 
     // the last RUN judged updates
@@ -70,7 +66,7 @@ module settle_watch #(
                 ok_hist[k]    = ok_hist[k - 1];
                 joint_hist[k] = joint_hist[k - 1];
             end
-            ok_hist[0]    = near_q;
+            ok_hist[0]    = near;
             joint_hist[0] = joint;
             if (filled < RUN)
                 filled = filled + 1;
