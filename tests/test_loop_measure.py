@@ -416,3 +416,16 @@ def test_pulse_widths_and_runts():
     assert measure.runts(rises[keep], falls[keep], period, (0, 19e-9)) >= 1
     with pytest.raises(measure.MeasureError):
         measure.pulse_widths([], [], (0, 1))
+
+
+def test_missing_rises_counts_gaps_and_both_ends():
+    period = 2e-9
+    rises = np.arange(20) * period + 0.5e-9
+    window = (-1e-9, 20 * period)
+    assert measure.missing_rises(rises, period, window) == 0
+    assert measure.missing_rises(np.delete(rises, [5, 6, 12]), period, window) == 3
+    # a lost first or last edge counts as well as one inside
+    assert measure.missing_rises(rises[1:], period, window) == 1
+    assert measure.missing_rises(rises[:-2], period, window) == 2
+    # half a period late is not a lost edge
+    assert measure.missing_rises(rises + period / 2, period, window) == 0

@@ -422,10 +422,16 @@ def settle(folder, fit, preset, period, vdd, line, edge):
           f" at {cols['ck_upd'][0][-1] * 1e9:.1f} ns, {len(e)} of at most {updates} updates")
     locked = measure.lock_state(e[1:], joints[1:], LOCK_UPDATES)
     differ = replay_check(folder, preset, tdc, words)
+    # Edges the co-simulation lost (failure 51) are counted, not failed: they can only shift the word
+    # this run hands to the starts, which judge their own readings.
+    window = (CLOCK_START + 3 * period, cols["ck_upd"][0][-1])
+    lost = {k: measure.missing_rises(measure.crossings(*cols[f"n{k}"], vdd / 2, True), period, window) for k in range(5)}
+    print(f"# settling run: rising edges lost in the co-simulation n0..n4 {list(lost.values())}")
     for k, (reading, w) in enumerate(zip(e, words)):
         c, f = code_of(w)
         print(f"# settle update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")
     return {"locked": locked, "word": words[-1], "reversals": reversals, "replay_differ": differ, "updates": len(e),
+            "lost_edges": sum(lost.values()),
             "start_offset": abs(joints[-1] - measure.joint_code(word_of(preset["c"], preset["f"]), preset["ncs"]))}
 
 
@@ -478,10 +484,7 @@ def o1_verdict(cols, period, vdd, reset_word, settled):
     for k in range(1, 5):
         rises = measure.crossings(*cols[f"xdut.n{k}"], half, True)
         falls = measure.crossings(*cols[f"xdut.n{k}"], half, False)
-        inside = rises[(rises >= window[0]) & (rises <= window[1])]
-        # a rising edge every period: gaps, and the stretches before the first and after the last
-        gaps = np.diff(np.r_[window[0], inside, window[1]])
-        missing += int(np.sum(np.maximum(np.floor(gaps / period - 0.5), 0)))
+        missing += measure.missing_rises(rises, period, window)
         runts += measure.runts(rises, falls, period, window)
     return wrong, missing, runts
 
@@ -713,7 +716,8 @@ def main():
         return
 
     figures.update({"settle_locked": s["locked"], "settle_updates": s["updates"], "settle_start_offset_codes": s["start_offset"],
-                    "settle_cosim_reversals": s["reversals"], "settle_replay_differ": s["replay_differ"]})
+                    "settle_cosim_reversals": s["reversals"], "settle_replay_differ": s["replay_differ"],
+                    "settle_lost_edges": s["lost_edges"]})
 
     # two transistor starts side by side: in lock, and off lock through a hand-over
     shift = float(np.mean([row["diff_ps"] - (4 * full["rise"][c][f] - period * 1e12) for (c, f), row in chain.items()])) * 1e-12

@@ -226,6 +226,15 @@ def pulse_widths(rises, falls, window):
     return np.array(out)
 
 
+def missing_rises(rises, period, window):
+    """Rising edges missing from a clock of this period inside the window: each gap, and the
+    stretches before the first and after the last, of more than 1.5 periods."""
+    rises = np.asarray(rises, float)
+    inside = rises[(rises >= window[0]) & (rises <= window[1])]
+    gaps = np.diff(np.r_[window[0], inside, window[1]])
+    return int(np.sum(np.maximum(np.floor(gaps / period - 0.5), 0)))
+
+
 def runts(rises, falls, period, window):
     """Pulses, high or low, narrower than a quarter period or wider than a period (a cycle swallowed)
     between the edges inside the window."""

@@ -139,13 +139,7 @@ def step_deck(folder, t_from, vdd, vvp, core, edge, stop, n0_line):
 
 def missing_edges(cols, names, period, window, half):
     """Rising edges missing (gaps of more than 1.5 periods) on each named node inside the window."""
-    out = {}
-    for name in names:
-        rises = measure.crossings(*cols[name], half, True)
-        inside = rises[(rises >= window[0]) & (rises <= window[1])]
-        gaps = np.diff(np.r_[window[0], inside, window[1]])
-        out[name] = int(np.sum(np.maximum(np.floor(gaps / period - 0.5), 0)))
-    return out
+    return {name: measure.missing_rises(measure.crossings(*cols[name], half, True), period, window) for name in names}
 
 
 def first_reading_after(n0, ckr, updates, t_from, t_to):
