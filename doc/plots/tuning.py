@@ -64,14 +64,15 @@ def main():
             ax.plot(f, d, "-o", ms=2.5, lw=1, color=colours(c / 7.5), label=f"C = {c}")
         for mhz, quarter in QUARTER_PS.items():
             ax.axhline(quarter, ls="--", lw=0.8, color="0.4")
-            ax.text(64, quarter + 12, f"T/4, {mhz} MHz", ha="right", va="bottom", fontsize=7, color="0.3",
-                    bbox={"fc": "white", "ec": "none", "pad": 0.5})
         ax.set_title(corner, fontsize=9)
         ax.set_xlabel("fine code F", fontsize=8)
         ax.set_xlim(-2, 65)
         ax.tick_params(labelsize=7)
         ax.grid(lw=0.3, color="0.85")
     axes[0].set_ylabel("segment delay, rising (ps)", fontsize=8)
+    for mhz, quarter in QUARTER_PS.items():
+        axes[-1].text(66, quarter, f"T/4 at\n{mhz} MHz", ha="left", va="center", fontsize=6, color="0.3",
+                      clip_on=False)
     axes[0].legend(fontsize=6, loc="upper left", ncol=2, frameon=False)
 
     names = ", ".join(pathlib.Path(folder).name for folder in args.folders)
