@@ -34,6 +34,8 @@ specification's architecture; what is not built yet in signoff/pending.
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives every row of the specification with its figure at each corner, its source and its run.
+
 Every figure is from a schematic simulation (no block is drawn or extracted yet). The loop, agree,
 model, logic, retime and line figures come from CI's sign-off run (`signoff run
 signoff/picoskew.toml` in `.ci/run` on a clean clone of commit 77ca498); the others name their runs. Random jitter is not estimated yet (the noise bench is
