@@ -240,10 +240,11 @@ handshakes. pclk must run whenever locked or cal_fail is used, because both are 
 
 Each figure below names the run that made it. The runs are listed in the following table.
 
-| run                    | what was run                                                                                                                                                                     | source                                                                         |
-|------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------------------------------|
-| CI                     | CI's sign-off run (`signoff run signoff/picoskew.toml` in `.ci/run` on a clean clone of commit 77ca498), every bench that a row reads, at tt, ss and ff and at each row's clocks | schematic, and for the model rows the model on that run's schematic block runs |
-| seg_tt, seg_ss, seg_ff | seg bench design runs for the tuning curves (`signoff sim signoff/picoskew.toml seg --corner X`), commit c1573b6, whose circuits, benches and model are those of 77ca498         | schematic                                                                      |
+| run                    | what was run                                                                                                                                                                                               | source                                                                         |
+|------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------------------------------|
+| CI                     | CI's sign-off run (`signoff run signoff/picoskew.toml` in `.ci/run` on a clean clone of commit 77ca498), every bench that a row reads, at tt, ss and ff and at each row's clocks                           | schematic, and for the model rows the model on that run's schematic block runs |
+| seg_tt, seg_ss, seg_ff | seg bench design runs for the tuning curves (`signoff sim signoff/picoskew.toml seg --corner X`), commit c1573b6, whose circuits, benches and model are those of 77ca498                                   | schematic                                                                      |
+| model_tt               | the model bench's script at tt with one block run at a time (`benches/model/model_bench.py --jobs 1`, given the tt header and the cells' netlists as signoff gives them), commit c1573b6, 9.2 core-minutes | model (schematic block runs)                                                   |
 
 CI's run took 66.5 minutes wall on 8 cores. The benches of the rows marked "not measured in the runs
 named here" were not part of it.
@@ -369,7 +370,8 @@ the model's cold start on the block tables of the model bench in CI's run at tt 
 schematic block runs, the same start whose lock time is the tt figure of the lock_time row). The
 script runs the model again on those tables, checks each update against the trace that the bench
 printed, and runs on for 40 updates after lock. The upper panel is the whole line's rising delay for
-the word set at each update, and the lower panel the TDC reading.
+the word set at each update, and the lower panel the TDC reading. The run model_tt printed the same
+trace, update for update, and the same figures.
 
 ![Model lock transient from reset at 400 MHz, tt](lock_transient.png)
 
