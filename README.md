@@ -9,7 +9,7 @@ forms the error arithmetically, with a zero bin one TDC step wide, and normalise
 estimate of the line's gain, as in the all-digital phase-domain synthesizer (Staszewski et al.,
 ISSCC 2004). It is delivered as circuits (xschem schematics and SPICE), synthesisable
 SystemVerilog (picoskew_ctrl: start-up sequencer, tracking filter, clock watch and APB registers), a
-sampled loop model, and, later, a datasheet.
+sampled loop model and a datasheet (doc/datasheet.md).
 
 ## Block diagram
 
