@@ -364,6 +364,14 @@ async def case_short_line(h, notes, fclk=400):
         notes.append(f"cal_fail {last['cal_fail']}, locked output {last['lock_out']} after the failure")
 
 
+async def case_activity(h, notes, fclk=600, updates=1000):
+    """Lock, then the stretch that activity.sv dumps from 32 updates after lock."""
+    h.set_clock(fclk)
+    await h.reset()
+    if await lock_at_one_period(h, notes):
+        await h.run(32 + updates)
+
+
 def directed_clocks(line):
     """Clocks at which the line at some C, F = 0 is one period exactly, inside 400 ... 600 MHz."""
     return [(c, 1e6 / line.rise(c, 0)) for c in range(8) if 400 <= 1e6 / line.rise(c, 0) <= 600]
@@ -371,6 +379,8 @@ def directed_clocks(line):
 
 def plan(line, corner):
     """(name, case coroutine, arguments) of every case at this corner's line and TDC."""
+    if os.environ.get("LOGIC_ACTIVITY"):
+        return [(f"activity_{corner}_600", case_activity, ())]
     cases = [(f"cold_start_{corner}_{fclk}", case_lock, (fclk,)) for fclk in (400, 500, 600)]
     cases += [(f"sweep_{corner}_{fclk}", case_lock, (fclk,)) for fclk in range(400, 601, 2)]
     cases += [(f"directed_{corner}_c{c}_{fclk:.2f}", case_lock, (fclk,)) for c, fclk in directed_clocks(line)]

@@ -39,6 +39,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="block runs at once")
     parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
     parser.add_argument("--module", default=str(HERE / "bench.py"), help="the cocotb test module")
+    parser.add_argument("--vcd", help="only the activity case: a VCD of picoskew_ctrl in lock, to this file")
     parser.add_argument("--out", help="the cocotb folder (default: cocotb in SIGNOFF_DIR, else build/logic_bench)")
     args = parser.parse_args()
     started = time.time()
@@ -79,22 +80,29 @@ def main():
     results = out / "results.jsonl"
     out.mkdir(parents=True, exist_ok=True)
     results.unlink(missing_ok=True)
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + ([HERE / "activity.sv"] if args.vcd else [])
     runner = get_runner("icarus")
+    if args.vcd:
+        # cocotb passes vvp -none unless its own FST dump is on, which would silence the VCD
+        plain = runner._test_command
+        runner._test_command = lambda: [[("-vcd" if a == "-none" else a) for a in cmd] for cmd in plain()]
     try:
         runner.build(sources=sources, hdl_toplevel="picoskew_ctrl", build_dir=out / "sim_build", always=True,
-                     timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=out / "build.log")
+                     timescale=("1ps", "1ps"), build_args=["-g2012"] + (["-s", "picoskew_activity"] if args.vcd else []),
+                     log_file=out / "build.log")
     except Exception as error:      # the runner raises on a compile error
         fail(f"Icarus build failed ({error}); see {out / 'build.log'}")
 
     sys.path.insert(0, str(module.parent))
     environment = {"LOGIC_RESULTS": str(results), "LOGIC_CORNER": corner, "LOGIC_LINE": str(line_path),
                    "LOGIC_TDC": str(tdc_path), "LOGIC_CASES": ",".join(args.case),
+                   "LOGIC_ACTIVITY": "1" if args.vcd else "",
                    "PYTHONPATH": os.pathsep.join([str(module.parent), str(HERE)])}
     try:
         runner.test(test_module=module.stem, hdl_toplevel="picoskew_ctrl", build_dir=out / "sim_build",
                     test_dir=out, extra_env=environment, results_xml=str(out / "results.xml"),
-                    timescale=("1ps", "1ps"), log_file=out / "sim.log", pre_cmd=None)
+                    timescale=("1ps", "1ps"), log_file=out / "sim.log", pre_cmd=None,
+                    plusargs=[f"+activity={pathlib.Path(args.vcd).resolve()}"] if args.vcd else [])
     except Exception as error:
         fail(f"simulation failed ({error}); see {out / 'sim.log'}")
 
