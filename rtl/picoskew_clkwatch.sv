@@ -13,9 +13,11 @@ module picoskew_clkwatch (
     input  logic [11:0] win_lo,
     input  logic [11:0] win_hi,
     input  logic        seq_locked,      // sequencer locked, in pclk
+    input  logic        hold,            // hold mode, in pclk
     output logic        active,          // an edge within the last 64 pclk cycles
     output logic        clk_ok,          // running, last window good, no stop since
     output logic        clk_stopped,     // last window saw no edge
+    output logic        awaiting,        // stopped in hold: the release waits for a count in CLKWIN
     output logic        ev_no_count,
     output logic        ev_out_of_window,
     output logic        ev_changed,
@@ -101,6 +103,7 @@ module picoskew_clkwatch (
             ev_no_count      <= 1'b0;
             ev_out_of_window <= 1'b0;
             ev_changed       <= 1'b0;
+            awaiting         <= 1'b0;
         end else begin
             bin_prev         <= bin_p;
             active           <= active_d;
@@ -110,6 +113,7 @@ module picoskew_clkwatch (
             ev_changed       <= 1'b0;
             if (!seq_locked) ref_valid <= 1'b0;
             if (stopping) unconfirmed <= 1'b1;
+            if (stopping && hold) awaiting <= 1'b1;
 
             if (returned) begin
                 // edges are back: a fresh window
@@ -133,10 +137,11 @@ module picoskew_clkwatch (
                     returns     <= '0;
                     clk_stopped <= 1'b1;
                     clock_bad   <= 1'b1;
-                    ev_no_count <= 1'b1;
+                    ev_no_count <= !hold;
                 end else if (judged) begin
                     returns <= '0;
                     count   <= acc_sum;
+                    if (in_window) awaiting <= 1'b0;
                     if (!in_window) begin
                         clock_bad        <= 1'b1;
                         ev_out_of_window <= 1'b1;

@@ -9,6 +9,7 @@ module picoskew_ctrl (
     input  logic        ck_upd,
     input  logic        rst_n,
     input  logic [7:0]  tdc,
+    input  logic        hold,                 // asynchronous, synchronised into both domains
     output logic [19:0] word,
     output logic        locked,
     output logic        cal_fail,
@@ -25,6 +26,10 @@ module picoskew_ctrl (
 );
     localparam logic [7:0] KF_DEFAULT  = 8'd64;
     localparam logic [6:0] NCS_DEFAULT = 7'd16;
+    localparam logic [1:0] MODE_HOLD     = 2'd1;
+    localparam logic [1:0] MODE_BYPASS   = 2'd2;
+    localparam logic [1:0] MODE_OVERRIDE = 2'd3;
+    localparam int         CFG_W         = 23;
 
     // ---------------------------------------------------------------------------------------------
     // ck_upd domain
@@ -39,12 +44,34 @@ module picoskew_ctrl (
     logic signed [3:0] e;
     logic              restart;
     logic [3:0]        restart_cause;
-    logic [10:0]       cfg_u;                 // g, lock_run, loss_run
+    logic [CFG_W-1:0]  cfg_u;                 // hold, mode, override C and F, g, lock_run, loss_run
     logic [7:0]        tdc_last;
+
+    // modes: hold by the pin at once, by CTRL.mode or a stop in hold through the configuration
+    // crossing; a release is followed by four more held updates
+    logic       hold_pin_u, hold_u, freeze, park;
+    logic [1:0] mode_u;
+    logic [2:0] release_wait, park_c;
+    logic [5:0] park_f;
+
+    picoskew_sync u_hold_sync_u (.ck(ck_upd), .rst_n, .d(hold), .q(hold_pin_u));
+
+    assign mode_u = cfg_u[21:20];
+    assign hold_u = hold_pin_u || cfg_u[22];
+    assign freeze = hold_u || (release_wait != 3'd0);
+    assign park   = (mode_u == MODE_BYPASS) || (mode_u == MODE_OVERRIDE);
+    assign park_c = (mode_u == MODE_OVERRIDE) ? cfg_u[19:17] : 3'd0;
+    assign park_f = (mode_u == MODE_OVERRIDE) ? cfg_u[16:11] : 6'd0;
+
+    always_ff @(posedge ck_upd or negedge rst_n) begin
+        if (!rst_n)                    release_wait <= 3'd0;
+        else if (hold_u)               release_wait <= 3'd4;
+        else if (release_wait != 3'd0) release_wait <= release_wait - 3'd1;
+    end
 
     picoskew_seq #(.KF_DEFAULT(KF_DEFAULT), .NCS_DEFAULT(NCS_DEFAULT)) u_seq (
         .ck_upd, .rst_n, .e,
-        .restart, .restart_cause,
+        .restart, .restart_cause, .freeze, .park, .park_c, .park_f,
         .lock_run(cfg_u[9:5]), .loss_run(cfg_u[4:0]), .gain_sh({1'b1, cfg_u[10]}),
         .c, .f,
         .preset, .preset_c, .preset_f, .kf, .gain_kf, .ncs, .ncs_derived,
@@ -53,7 +80,7 @@ module picoskew_ctrl (
 
     picoskew_track u_track (
         .ck_upd, .rst_n, .tdc,
-        .preset, .preset_c, .preset_f, .gain_kf, .preset_ncs(ncs),
+        .preset, .freeze, .preset_c, .preset_f, .gain_kf, .preset_ncs(ncs),
         .word, .e, .c, .f
     );
 
@@ -89,8 +116,20 @@ module picoskew_ctrl (
     logic [4:0]  lock_run, loss_run;
     logic [11:0] win_lo, win_hi;
 
-    picoskew_cdc_bus #(.W(11), .RESET({1'b1, 5'd16, 5'd16})) u_cfg_cdc (
-        .ck_a(pclk), .rst_a_n(presetn), .d_a({gain_g, lock_run, loss_run}),
+    logic       hold_pin_p, hold_p, awaiting;
+    logic [1:0] mode;
+    logic [3:0] override_c;
+    logic [2:0] override_c_clamped;
+    logic [5:0] override_f;
+
+    picoskew_sync u_hold_sync_p (.ck(pclk), .rst_n(presetn), .d(hold), .q(hold_pin_p));
+
+    assign hold_p             = hold_pin_p || (mode == MODE_HOLD);
+    assign override_c_clamped = (override_c > 4'd7) ? 3'd7 : override_c[2:0];
+
+    picoskew_cdc_bus #(.W(CFG_W), .RESET({1'b0, 2'd0, 3'd0, 6'd0, 1'b1, 5'd16, 5'd16})) u_cfg_cdc (
+        .ck_a(pclk), .rst_a_n(presetn),
+        .d_a({hold_p || awaiting, mode, override_c_clamped, override_f, gain_g, lock_run, loss_run}),
         .ck_b(ck_upd), .rst_b_n(rst_n), .q_b(cfg_u)
     );
 
@@ -121,8 +160,8 @@ module picoskew_ctrl (
 
     picoskew_clkwatch u_clkwatch (
         .ck_upd, .rst_n, .pclk, .presetn,
-        .win_lo, .win_hi, .seq_locked(p_locked),
-        .active(), .clk_ok, .clk_stopped,
+        .win_lo, .win_hi, .seq_locked(p_locked), .hold(hold_p),
+        .active(), .clk_ok, .clk_stopped, .awaiting,
         .ev_no_count, .ev_out_of_window, .ev_changed, .count(clk_count)
     );
 
@@ -132,7 +171,7 @@ module picoskew_ctrl (
         .st_ncs_derived(p_ncs_derived), .st_c(p_c), .st_f(p_f), .st_kf(p_kf), .st_ncs(p_ncs),
         .st_e(p_e), .st_tdc(p_tdc), .lock_event(p_lock_event), .loss_event(p_loss_event),
         .clk_ok, .clk_stopped, .ev_no_count, .ev_out_of_window, .ev_changed,
-        .gain_g, .lock_run, .loss_run, .win_lo, .win_hi,
+        .gain_g, .lock_run, .loss_run, .win_lo, .win_hi, .mode, .override_c, .override_f,
         .restart_send, .restart_cause(restart_cause_p),
         .locked, .cal_fail
     );

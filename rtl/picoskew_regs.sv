@@ -45,6 +45,9 @@ module picoskew_regs #(
     output logic [4:0]  loss_run,
     output logic [11:0] win_lo,
     output logic [11:0] win_hi,
+    output logic [1:0]  mode,
+    output logic [3:0]  override_c,
+    output logic [5:0]  override_f,
 
     // restart request to the sequencer
     output logic        restart_send,
@@ -64,6 +67,7 @@ module picoskew_regs #(
     localparam logic [5:0] A_LOCK_CFG = 6'h05;
     localparam logic [5:0] A_CLKWIN   = 6'h06;
     localparam logic [5:0] A_COUNTS   = 6'h07;
+    localparam logic [5:0] A_OVERRIDE = 6'h08;
 
     localparam logic [3:0] CAUSE_WINDOW   = 4'd2;
     localparam logic [3:0] CAUSE_NO_COUNT = 4'd3;
@@ -77,25 +81,34 @@ module picoskew_regs #(
     assign word_addr = paddr[7:2];
     assign pready    = 1'b1;
 
-    logic wr_ctrl, wr_status, wr_gain, wr_lock_cfg, wr_clkwin, wr_counts;
+    logic wr_ctrl, wr_status, wr_gain, wr_lock_cfg, wr_clkwin, wr_counts, wr_override;
     assign wr_ctrl     = wr && word_addr == A_CTRL;
     assign wr_status   = wr && word_addr == A_STATUS;
     assign wr_gain     = wr && word_addr == A_GAIN;
     assign wr_lock_cfg = wr && word_addr == A_LOCK_CFG;
     assign wr_clkwin   = wr && word_addr == A_CLKWIN;
     assign wr_counts   = wr && word_addr == A_COUNTS;
+    assign wr_override = wr && word_addr == A_OVERRIDE;
 
     // ---------------------------------------------------------------------------------------------
     // Configuration
     // ---------------------------------------------------------------------------------------------
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
-            gain_g   <= 1'b1;
-            lock_run <= 5'd16;
-            loss_run <= 5'd16;
-            win_lo   <= CLKWIN_LO;
-            win_hi   <= CLKWIN_HI;
+            gain_g     <= 1'b1;
+            lock_run   <= 5'd16;
+            loss_run   <= 5'd16;
+            win_lo     <= CLKWIN_LO;
+            win_hi     <= CLKWIN_HI;
+            mode       <= 2'd0;
+            override_c <= 4'd0;
+            override_f <= 6'd0;
         end else begin
+            if (wr_ctrl) mode <= pwdata[5:4];
+            if (wr_override) begin
+                override_c <= pwdata[3:0];
+                override_f <= pwdata[13:8];
+            end
             if (wr_gain) gain_g <= pwdata[16];
             if (wr_lock_cfg) begin
                 lock_run <= pwdata[4:0];
@@ -161,6 +174,7 @@ module picoskew_regs #(
         prdata = '0;
         if (psel && !pwrite) begin
             case (word_addr)
+                A_CTRL:     prdata = {26'd0, mode, 4'd0};
                 A_STATUS:   prdata = {20'd0, st_cause, 1'b0, st_step, st_ncs_derived, clk_stopped,
                                       cal_fail, locked};
                 A_CODE:     prdata = {18'd0, st_f, 5'd0, st_c};
@@ -169,6 +183,7 @@ module picoskew_regs #(
                 A_LOCK_CFG: prdata = {19'd0, loss_run, 3'd0, lock_run};
                 A_CLKWIN:   prdata = {4'd0, win_hi, 4'd0, win_lo};
                 A_COUNTS:   prdata = {losses, locks};
+                A_OVERRIDE: prdata = {18'd0, override_f, 4'd0, override_c};
                 default:    prdata = '0;
             endcase
         end

@@ -37,6 +37,10 @@ module picoskew_seq #(
     input  logic signed [3:0] e,           // the reading registered at the last edge
     input  logic       restart,
     input  logic [3:0] restart_cause,
+    input  logic       freeze,              // hold: every register kept, the word too
+    input  logic       park,                // bypass or override: step 1 kept, the word at park_c, park_f
+    input  logic [2:0] park_c,
+    input  logic [5:0] park_f,
     input  logic [4:0] lock_run,
     input  logic [4:0] loss_run,
     input  logic [1:0] gain_sh,
@@ -68,6 +72,7 @@ module picoskew_seq #(
     localparam logic [2:0] S_FAIL   = 3'd6;
 
     localparam logic [3:0] CAUSE_LOSS    = 4'd1;
+    localparam logic [3:0] CAUSE_MODE    = 4'd7;
     localparam logic [3:0] CAUSE_RANGE   = 4'd8;
     localparam logic [3:0] CAUSE_KF      = 4'd9;
     localparam logic [3:0] CAUSE_NCS     = 4'd10;
@@ -271,6 +276,12 @@ module picoskew_seq #(
         if (restart) begin
             state_d       = S_RESET;
             cause_d       = restart_cause;
+        end else if (park) begin
+            state_d       = S_RESET;
+            cause_d       = CAUSE_MODE;
+        end else if (freeze) begin
+            hold_d        = hold;
+            preset_d      = 1'b0;
         end else begin
             case (state)
                 // ---- step 1: C = 0, F = 0 for four updates
@@ -517,8 +528,9 @@ module picoskew_seq #(
             endcase
         end
 
-        // every entry to step 1: C = 0, F = 0, acc cleared, default gains
-        if (state_d == S_RESET && (restart || state != S_RESET)) begin
+        // every entry to step 1: C = 0, F = 0, acc cleared, default gains; bypass and override stay
+        // at this entry and so restart at step 1 when they end
+        if (state_d == S_RESET && (restart || park || state != S_RESET)) begin
             code_c        = 3'd0;
             code_f        = 6'd0;
             preset_d      = 1'b1;
@@ -536,6 +548,10 @@ module picoskew_seq #(
             locked_d      = 1'b0;
             run_lock_d    = '0;
             run_sat_d     = '0;
+        end
+        if (park) begin
+            code_c = park_c;
+            code_f = park_f;
         end
     end
 

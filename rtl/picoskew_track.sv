@@ -17,6 +17,7 @@ module picoskew_track (
     input  logic              rst_n,
     input  logic [7:0]        tdc,
     input  logic              preset,
+    input  logic              freeze,
     input  logic [2:0]        preset_c,
     input  logic [5:0]        preset_f,
     input  logic [9:0]        gain_kf,
@@ -69,12 +70,12 @@ module picoskew_track (
                     :           $signed({5'd0, acc1});
     assign acc2 = (acc2_raw < 15'sd0) ? '0 : (acc2_raw > ACC_MAX) ? ACC_W'(ACC_MAX) : acc2_raw[ACC_W-1:0];
 
-    // next state: preset, else the zero bin, else the step
+    // next state: preset, else hold or the zero bin, else the step
     always_comb begin
         if (preset) begin
             c_d   = preset_c;
             acc_d = {preset_f, 4'd0};
-        end else if (e == 4'sd0) begin
+        end else if (freeze || e == 4'sd0) begin
             c_d   = c_q;
             acc_d = acc_q;
         end else begin

@@ -43,7 +43,7 @@ module track_cosim #(
 
     picoskew_track u_track (
         .ck_upd(ck_upd), .rst_n(rst_n), .tdc(tdc),
-        .preset(pend), .preset_c(3'(PRESET_C)), .preset_f(6'(PRESET_F)),
+        .preset(pend), .freeze(1'b0), .preset_c(3'(PRESET_C)), .preset_f(6'(PRESET_F)),
         .gain_kf(10'(GAIN_KF)), .preset_ncs(7'(PRESET_NCS)),
         .word(word), .e(e), .c(c), .f(f)
     );

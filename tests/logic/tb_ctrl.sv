@@ -17,6 +17,8 @@ module tb_ctrl;
     logic [31:0] prdata;
     logic        pready;
 
+    logic        hold = 1'b0;
+
     picoskew_ctrl dut (.*);
 
     real t_upd   = 20000.0;      // ck_upd period, ps

@@ -6,6 +6,7 @@ module tb_gl;
     logic        ck_upd = 1'b0, pclk = 1'b0;
     logic        rst_n, presetn;
     logic [7:0]  tdc = 8'h0F;
+    logic        hold = 1'b0;
     logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [7:0]  paddr = 8'h00;
     logic [31:0] pwdata = 32'h0;
@@ -14,11 +15,11 @@ module tb_gl;
     logic [31:0] prdata, prdata_gl;
 
     picoskew_ctrl dut (
-        .ck_upd, .rst_n, .tdc, .word, .locked, .cal_fail,
+        .ck_upd, .rst_n, .tdc, .hold, .word, .locked, .cal_fail,
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready
     );
     picoskew_ctrl_gl gl (
-        .ck_upd, .rst_n, .tdc, .word(word_gl), .locked(locked_gl), .cal_fail(cal_fail_gl),
+        .ck_upd, .rst_n, .tdc, .hold, .word(word_gl), .locked(locked_gl), .cal_fail(cal_fail_gl),
         .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata(prdata_gl),
         .pready(pready_gl)
     );

@@ -5,6 +5,7 @@
 `timescale 1ns/1ps
 module tb_track;
     logic        ck_upd = 1'b0, rst_n, preset = 1'b0;   // rst_n unknown until the bench pulls it low
+    logic        freeze = 1'b0;
     logic [7:0]  tdc = 8'h0F;
     logic [2:0]  preset_c = 3'd0;
     logic [5:0]  preset_f = 6'd0;
