@@ -9,7 +9,7 @@ import sys
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -27,6 +27,10 @@ KF_TOLERANCE = 0.15
 SETTLE_LIMIT = 30         # updates after a frequency step
 CDC_UPDATES = 8           # updates for a flag to reach the pclk outputs
 MISMATCH_LINES = 4
+CTRL, OVERRIDE = 0x00, 0x20
+MODE_TRACK, MODE_HOLD, MODE_BYPASS, MODE_OVERRIDE = 0, 1, 2, 3
+CAUSE_MODE = 7
+RELEASE_LIMIT = 6         # updates from a release of hold to |e| <= 1
 
 
 # ================================================================================================
@@ -56,6 +60,21 @@ class Harness:
         upd = round(8 * self.period_ps)
         self.high_ps, self.low_ps = upd // 2, upd - upd // 2
 
+    async def write(self, address, data):
+        """One APB write on pclk."""
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value, dut.pwrite.value, dut.penable.value = 1, 1, 0
+        dut.paddr.value, dut.pwdata.value = address, data
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await RisingEdge(dut.pclk)
+        dut.psel.value, dut.pwrite.value, dut.penable.value = 0, 0, 0
+
+    def write_soon(self, address, data):
+        """The write runs beside the updates."""
+        cocotb.start_soon(self.write(address, data))
+
     def reading(self, word):
         c, f = decode(word)
         return self.tdc.byte(self.line.rise(c, f), self.line.fall(c, f), self.line.n0_high_ps(self.period_ps),
@@ -66,6 +85,7 @@ class Harness:
         dut.ck_upd.value = 0
         dut.rst_n.value = 0
         dut.presetn.value = 0
+        dut.hold.value = 0
         await Timer(50_000, "ps")
         dut.presetn.value = 1
         await Timer(20_000, "ps")
@@ -92,6 +112,9 @@ class Harness:
         restart = int(seq.restart.value)
         restart_cause = int(seq.restart_cause.value)
         cfg = int(dut.cfg_u.value)
+        freeze, park = int(dut.freeze.value), int(dut.park.value)
+        park_code = (int(dut.park_c.value), int(dut.park_f.value))
+        hold = int(dut.hold_u.value)
         model.gain_sh = 2 | cfg >> 10 & 1
         model.lock_count = (cfg >> 5 & 31) or 32
         model.loss_count = (cfg & 31) or 32
@@ -100,7 +123,10 @@ class Harness:
         dut.ck_upd.value = 1
         await Timer(self.high_ps, "ps")
 
-        model.update(reading, bool(restart), restart_cause)
+        if freeze or park:
+            held_update(model, reading, restart, restart_cause, park, park_code)
+        else:
+            model.update(reading, bool(restart), restart_cause)
         rtl = {"word": int(dut.word.value), "state": int(seq.state.value),
                "locked": int(seq.locked.value), "failed": int(seq.failed.value),
                "cause": int(seq.cause.value), "kf": int(seq.kf.value),
@@ -114,6 +140,7 @@ class Harness:
         if differ:
             self.mismatches.append(f"update {n}: " + ", ".join(f"{key} RTL {rtl[key]} model {mine[key]}" for key in differ))
         record = {"n": n, "e": track.error_of(reading), "restart": restart, "fclk": self.fclk_mhz,
+                  "freeze": freeze, "park": park, "hold": hold,
                   "lock_out": int(dut.locked.value), "cal_fail": int(dut.cal_fail.value),
                   "losses": int(dut.u_regs.losses.value), **rtl}
         self.history.append(record)
@@ -138,6 +165,16 @@ class Harness:
     def kf_error(self, record):
         c, f = decode(record["word"])
         return record["kf"] / 128 / (self.line.fine_slope(c, f) / self.tdc.step_ps) - 1
+
+
+def held_update(model, reading, restart, cause, park, code):
+    """One edge of hold, bypass or override around the model: the reading is registered and nothing
+    else moves but a restart; bypass and override keep step 1 with the word at their code."""
+    model.reading = track.error_of(reading)
+    model.updates += 1
+    if restart or park:
+        model.enter_reset(cause if restart else CAUSE_MODE)
+        model.c, model.acc = (code[0], track.acc_of(code[1])) if park else (0, 0)
 
 
 # ================================================================================================
@@ -364,6 +401,149 @@ async def case_short_line(h, notes, fclk=400):
         notes.append(f"cal_fail {last['cal_fail']}, locked output {last['lock_out']} after the failure")
 
 
+def relock_after(h, notes, start, cause=None):
+    """After update start: step 1 visited (with this cause), then lock with the line at one period,
+    kept to the end."""
+    after = h.history[start:]
+    entry = next((r for r in after if r["state"] == 0 and not r["park"] and (cause is None or r["cause"] == cause)), None)
+    if entry is None:
+        notes.append(f"step 1 not visited{'' if cause is None else f' with cause {cause}'}")
+        return None
+    relock = next((r for r in after if r["n"] > entry["n"] and r["locked"]), None)
+    if relock is None:
+        notes.append("no lock after step 1")
+        return None
+    periods, end = h.line_periods(relock["word"]), h.line_periods(h.history[-1]["word"])
+    h.summary = (f"step 1 {entry['n'] - start} updates after the change (cause {entry['cause']}), lock "
+                 f"{relock['n'] - entry['n']} updates later at {periods:.3f} T, {end:.3f} T at the end")
+    if abs(periods - 1) > PERIOD_TOLERANCE or abs(end - 1) > PERIOD_TOLERANCE:
+        notes.append(f"line at {periods:.3f} T at lock and {end:.3f} T at the end")
+    if not h.history[-1]["locked"]:
+        notes.append("lock not kept to the end")
+    return relock
+
+
+def updates_in(h, windows):
+    return round(windows * WINDOW_PS / (h.high_ps + h.low_ps))
+
+
+async def case_hold_new_clock(h, notes, f_from=400, f_to=600):
+    """Locked past a judged window, hold by CTRL.mode, the clock moves to f_to in hold and hold is
+    released after the next judged windows: step 1 (cause 4), then lock at one period."""
+    h.set_clock(f_from)
+    await h.reset()
+    if not await lock_at_one_period(h, notes):
+        return
+    await h.run(updates_in(h, 2.2))
+    h.write_soon(CTRL, MODE_HOLD << 4)
+    await h.run(CDC_UPDATES)
+    start = len(h.history)
+    h.set_clock(f_to)
+    await h.run(updates_in(h, 2.5))
+    h.write_soon(CTRL, MODE_TRACK << 4)
+    await h.run(LOCK_LIMIT)
+    frozen = [r for r in h.history[start:] if r["freeze"] and r["state"] == TRACK]
+    if not frozen or any(r["word"] != frozen[0]["word"] for r in frozen):
+        notes.append("hold never reached the sequencer, or the word moved in it")
+    relock_after(h, notes, start, cause=4)
+
+
+async def case_parked(h, notes, mode, fclk=500):
+    """Locked, then bypass or override at the lock code with C + 4, then track again: the word and
+    the locked output in the mode, then step 1 and lock at one period."""
+    h.set_clock(fclk)
+    await h.reset()
+    record = await lock_at_one_period(h, notes)
+    if not record:
+        return
+    c, f = decode(record["word"])
+    want = (min(c + 4, 7), f) if mode == MODE_OVERRIDE else (0, 0)
+    if mode == MODE_OVERRIDE:
+        h.write_soon(OVERRIDE, (c + 4) | f << 8)
+        await h.run(CDC_UPDATES)
+    h.write_soon(CTRL, mode << 4)
+    await h.run(2 * CDC_UPDATES)
+    last = h.history[-1]
+    if decode(last["word"]) != want or last["lock_out"] or last["cause"] != CAUSE_MODE:
+        notes.append(f"in the mode: C, F {decode(last['word'])} (wanted {want}), locked output "
+                     f"{last['lock_out']}, cause {last['cause']}")
+    start = len(h.history)
+    h.write_soon(CTRL, MODE_TRACK << 4)
+    await h.run(LOCK_LIMIT)
+    relock_after(h, notes, start)
+
+
+async def case_idle_in_hold(h, notes, f_to, expect_fail=False, fclk=500, park_us=50.0):
+    """Locked past a judged window, the hold pin high, the clock parked, then back at f_to with the
+    pin low at once. At fclk: the word kept bit for bit, cal_fail 0, |e| <= 1 soon after the release;
+    15 % away: step 1 and lock at one period; outside CLKWIN: cal_fail."""
+    h.set_clock(fclk)
+    await h.reset()
+    if not await lock_at_one_period(h, notes):
+        return
+    await h.run(updates_in(h, 2.2))
+    h.dut.hold.value = 1
+    await h.run(CDC_UPDATES)
+    held = h.history[-1]["word"]
+    start = len(h.history)
+    await h.stop(park_us * 1e6)
+    h.set_clock(f_to)
+    h.dut.hold.value = 0
+    await h.run(updates_in(h, 3.0))
+    after = h.history[start:]
+    ever_fail = any(r["cal_fail"] for r in after)
+    if f_to == fclk:
+        release = next((i for i, r in enumerate(after) if not r["hold"]), None)
+        if release is None:
+            notes.append("the release was never honoured")
+            return
+        frozen = after[:release + 4]
+        unsettled = [i for i, r in enumerate(after[release:], 1) if abs(r["e"]) > 1]
+        settled = unsettled[-1] + 1 if unsettled else 1
+        h.summary = (f"release honoured {release} updates after the return, |e| <= 1 from update {settled} "
+                     f"after it, cal_fail {int(ever_fail)}")
+        if any(r["word"] != held or r["state"] != TRACK for r in frozen):
+            notes.append("the word or the step moved in hold")
+        if ever_fail or any(r["restart"] for r in after):
+            notes.append(f"cal_fail {int(ever_fail)}, restarts {sum(r['restart'] for r in after)} after the park")
+        if settled > RELEASE_LIMIT:
+            notes.append(f"|e| <= 1 held only from update {settled} after the release")
+    elif expect_fail:
+        last = h.history[-1]
+        h.summary = f"cal_fail {last['cal_fail']}, cause {last['cause']}, locked output {last['lock_out']}"
+        if not last["cal_fail"] or last["lock_out"]:
+            notes.append(f"cal_fail {last['cal_fail']}, locked output {last['lock_out']}: cal_fail wanted")
+    else:
+        await h.run(LOCK_LIMIT)
+        relock_after(h, notes, start, cause=4)
+
+
+async def case_stop_in_window_hold(h, notes, fclk=500, stop_us=2.0):
+    """Locked past a judged window, the hold pin high, ck_upd stops inside a window for stop_us and
+    the pin falls at the return: the word kept, no cal_fail, no restart, lock output high again."""
+    h.set_clock(fclk)
+    await h.reset()
+    if not await lock_at_one_period(h, notes):
+        return
+    await h.run(updates_in(h, 1.5) - len(h.history))
+    h.dut.hold.value = 1
+    await h.run(CDC_UPDATES)
+    held = h.history[-1]["word"]
+    start = len(h.history)
+    await h.stop(stop_us * 1e6)
+    h.dut.hold.value = 0
+    await h.run(updates_in(h, 2.5))
+    after = h.history[start:]
+    release = next((i for i, r in enumerate(after) if not r["hold"]), None)
+    h.summary = f"release honoured {release} updates after the return, locked output {after[-1]['lock_out']} at the end"
+    if release is None or any(r["word"] != held for r in after[:release + 4]):
+        notes.append("the word moved in hold, or the release was never honoured")
+    if any(r["cal_fail"] or r["restart"] for r in h.history) or not all(r["locked"] for r in after):
+        notes.append("cal_fail, a restart or a loss of lock")
+    if not after[-1]["lock_out"]:
+        notes.append("locked output low at the end")
+
+
 async def case_activity(h, notes, fclk=600, updates=1000):
     """Lock, then the stretch that activity.sv dumps from 32 updates after lock."""
     h.set_clock(fclk)
@@ -393,6 +573,13 @@ def plan(line, corner):
         cases.append((f"clock_{corner}_{f_upd}", case_clock, (f_upd, expect_fail)))
     cases += [(f"stop_in_window_{corner}", case_stop_in_window, ()),
               (f"short_line_{corner}", case_short_line, ())]
+    cases += [(f"hold_{corner}_400_600", case_hold_new_clock, ()),
+              (f"override_{corner}", case_parked, (MODE_OVERRIDE,)),
+              (f"bypass_{corner}", case_parked, (MODE_BYPASS,)),
+              (f"idle_in_hold_{corner}_500", case_idle_in_hold, (500,)),
+              (f"idle_in_hold_{corner}_600", case_idle_in_hold, (600,)),
+              (f"idle_in_hold_{corner}_700", case_idle_in_hold, (700, True)),
+              (f"stop_in_window_hold_{corner}", case_stop_in_window_hold, ())]
     return cases
 
 
@@ -409,7 +596,7 @@ async def reset_unknowns(dut):
     dut.rst_n.value = 0
     dut.presetn.value = 0
     dut.tdc.value = 0x0F
-    for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "hold"):
         getattr(dut, name).value = 0
     await Timer(20_000, "ps")
     return sum(unknown_bits(getattr(dut, name)) for name in ("word", "locked", "cal_fail", "prdata", "pready"))
