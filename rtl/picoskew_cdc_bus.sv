@@ -21,12 +21,15 @@ module picoskew_cdc_bus #(
     logic [W-1:0] hold;
     logic         req, ack, req_b, ack_a;
 
-    // source
-    always_ff @(posedge ck_a or negedge rst_a_n) begin
+    // source, clocked only to start a transfer
+    logic ck_a_load;
+    picoskew_clkgate u_gate_a (.ck(ck_a), .enable(req == ack_a), .gck(ck_a_load));
+
+    always_ff @(posedge ck_a_load or negedge rst_a_n) begin
         if (!rst_a_n) begin
             hold <= RESET;
             req  <= 1'b0;
-        end else if (req == ack_a) begin
+        end else begin
             hold <= d_a;
             req  <= !req;
         end
@@ -37,11 +40,14 @@ module picoskew_cdc_bus #(
     // destination
     picoskew_sync u_req_sync (.ck(ck_b), .rst_n(rst_b_n), .d(req), .q(req_b));
 
-    always_ff @(posedge ck_b or negedge rst_b_n) begin
+    logic ck_b_load;
+    picoskew_clkgate u_gate_b (.ck(ck_b), .enable(req_b != ack), .gck(ck_b_load));
+
+    always_ff @(posedge ck_b_load or negedge rst_b_n) begin
         if (!rst_b_n) begin
             q_b <= RESET;
             ack <= 1'b0;
-        end else if (req_b != ack) begin
+        end else begin
             q_b <= hold;
             ack <= req_b;
         end

@@ -93,7 +93,11 @@ module picoskew_regs #(
     // ---------------------------------------------------------------------------------------------
     // Configuration
     // ---------------------------------------------------------------------------------------------
-    always_ff @(posedge pclk or negedge presetn) begin
+    // clocked only by a write
+    logic ck_write;
+    picoskew_clkgate u_write_gate (.ck(pclk), .enable(wr), .gck(ck_write));
+
+    always_ff @(posedge ck_write or negedge presetn) begin
         if (!presetn) begin
             gain_g     <= 1'b1;
             lock_run   <= 5'd16;
@@ -146,8 +150,6 @@ module picoskew_regs #(
         if (!presetn) begin
             cal_fail    <= 1'b0;
             failed_prev <= 1'b0;
-            locks       <= '0;
-            losses      <= '0;
             locked      <= 1'b0;
         end else begin
             failed_prev <= st_failed;
@@ -156,7 +158,18 @@ module picoskew_regs #(
             // sticky until written; a new failure in the same cycle wins
             if (ev_no_count || ev_out_of_window || (st_failed && !failed_prev)) cal_fail <= 1'b1;
             else if (clear_fail) cal_fail <= 1'b0;
+        end
+    end
 
+    // counts, clocked only by an event or a write
+    logic ck_count;
+    picoskew_clkgate u_count_gate (.ck(pclk), .enable(wr_counts || lock_event || loss_event), .gck(ck_count));
+
+    always_ff @(posedge ck_count or negedge presetn) begin
+        if (!presetn) begin
+            locks  <= '0;
+            losses <= '0;
+        end else begin
             if (wr_counts) begin
                 locks  <= '0;
                 losses <= '0;

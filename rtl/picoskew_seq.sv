@@ -557,9 +557,37 @@ module picoskew_seq #(
 
     always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= S_RESET;
+            state      <= S_RESET;
+            hold       <= 2'd0;
+            locked     <= 1'b0;
+            run_lock   <= '0;
+            run_sat    <= '0;
+            cause      <= '0;
+            lock_event <= 1'b0;
+            loss_event <= 1'b0;
+        end else begin
+            state      <= state_d;
+            hold       <= hold_d;
+            locked     <= locked_d;
+            run_lock   <= run_lock_d;
+            run_sat    <= run_sat_d;
+            cause      <= cause_d;
+            lock_event <= lock_event_d;
+            loss_event <= loss_event_d;
+        end
+    end
+
+    // The calibration registers keep their values in step 4, after a failure and in hold, so their
+    // clock is gated off there.
+    logic bank_en, ck_bank;
+    assign bank_en = restart || park
+                   || !(freeze || ((state == S_TRACK || state == S_FAIL) && state_d == state));
+
+    picoskew_clkgate u_bank_gate (.ck(ck_upd), .enable(bank_en), .gck(ck_bank));
+
+    always_ff @(posedge ck_bank or negedge rst_n) begin
+        if (!rst_n) begin
             cnt         <= '0;
-            hold        <= 2'd0;
             seen_early  <= 1'b0;
             pass        <= 1'b0;
             side_up     <= 1'b0;
@@ -588,16 +616,8 @@ module picoskew_seq #(
             gain_kf     <= GKF_DEFAULT;
             ncs         <= NCS_DEFAULT;
             ncs_derived <= 1'b0;
-            locked      <= 1'b0;
-            run_lock    <= '0;
-            run_sat     <= '0;
-            cause       <= '0;
-            lock_event  <= 1'b0;
-            loss_event  <= 1'b0;
         end else begin
-            state       <= state_d;
             cnt         <= cnt_d;
-            hold        <= hold_d;
             seen_early  <= seen_early_d;
             pass        <= pass_d;
             side_up     <= side_up_d;
@@ -626,12 +646,6 @@ module picoskew_seq #(
             gain_kf     <= gain_kf_d;
             ncs         <= ncs_d;
             ncs_derived <= ncs_derived_d;
-            locked      <= locked_d;
-            run_lock    <= run_lock_d;
-            run_sat     <= run_sat_d;
-            cause       <= cause_d;
-            lock_event  <= lock_event_d;
-            loss_event  <= loss_event_d;
         end
     end
 

@@ -45,19 +45,22 @@ run_bench() {
 run_bench tb_track rtl/picoskew_track.sv tests/logic/tb_track.sv
 run_bench tb_ctrl rtl/*.sv tests/logic/tb_ctrl.sv
 
-# Yosys (read_slang): the whole logic synthesisable, clean, no latch; its netlist is then simulated
-# beside the RTL
+# Yosys (read_slang): the whole logic synthesisable, clean, no latch but the kit's clock gate cell;
+# its netlist is then simulated beside the RTL
+liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 rm -f "$out/picoskew_ctrl_gl.v"
-if yosys -q -l "$out/yosys.log" -p "read_slang rtl/*.sv; synth -top picoskew_ctrl;
+if [ -f "$liberty" ] && yosys -q -l "$out/yosys.log" -p "read_liberty -lib $liberty; read_slang -D SYNTHESIS rtl/*.sv;
+        synth -top picoskew_ctrl;
         check -assert; select -assert-none t:*DLATCH* t:*dlatch*; stat;
         rename picoskew_ctrl picoskew_ctrl_gl; write_verilog -noattr $out/picoskew_ctrl_gl.v" >/dev/null 2>&1; then
     pass=$((pass + 1))
     flops=$(awk '/^ +[0-9]+ +cells$/ {n = 0} /^ +[0-9]+ +\$_S?DFF/ {n += $1} END {print n}' "$out/yosys.log")
-    echo "yosys: picoskew_ctrl $(grep -E '^ +[0-9]+ +cells$' "$out/yosys.log" | tail -1 | tr -s ' '), $flops flops, no latch"
+    gates=$(awk '/^ +[0-9]+ +cells$/ {n = 0} /^ +[0-9]+ +sg13g2_lgcp_1$/ {n = $1} END {print n}' "$out/yosys.log")
+    echo "yosys: picoskew_ctrl $(grep -E '^ +[0-9]+ +cells$' "$out/yosys.log" | tail -1 | tr -s ' '), $flops flops, $gates clock gates, no other latch"
 else
-    echo "FAIL: yosys synthesis (see $out/yosys.log)"; fail=$((fail + 1))
+    echo "FAIL: yosys synthesis (see $out/yosys.log, liberty $liberty)"; fail=$((fail + 1))
 fi
-run_bench tb_gl rtl/*.sv "$out/picoskew_ctrl_gl.v" tests/logic/tb_gl.sv
+run_bench tb_gl rtl/*.sv tests/logic/clkgate_cell.sv "$out/picoskew_ctrl_gl.v" tests/logic/tb_gl.sv
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]
