@@ -67,3 +67,17 @@ def test_bench_that_cannot_run_exits_non_zero(tmp_path):
                          (("--case", "no_such_case"), (LINE, TDC))):
         done, figures = bench(tmp_path, *args, tables=tables)
         assert done.returncode != 0 and "failures" not in figures, args
+
+
+def test_activity_dump_covers_1000_updates_in_lock(tmp_path):
+    vcd = tmp_path / "lock.vcd"
+    done, figures = bench(tmp_path, "--vcd", str(vcd))
+    assert done.returncode == 0, done.stderr
+    assert figures["failures"] == "0"
+    text = vcd.read_text()
+    assert "$scope module picoskew_ctrl $end" in text
+    clock = re.search(r"^\$var wire 1 (\S+) ck_upd \$end$", text, re.M).group(1)
+    rises = re.findall(rf"^1{re.escape(clock)}$", text, re.M)
+    # the dump opens on an edge after lock (its first value) and ends with the run 1,000 updates later
+    assert len(rises) == 1001
+    assert int(re.search(r"^#(\d+)$", text, re.M).group(1)) > 100 * 13_333

@@ -414,3 +414,13 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    fails that start only, the fine step is printed first, and the bench ends normally after failed
    starts, which leave lock_time_us (400 MHz) and bandwidth_mhz (every clock) without a value, so
    those rows fail.
+60. **The logic drew fourteen times its power row** (a trial of the kit's stock flow on
+   picoskew_ctrl as it stood, routed, slow corner, default activity, ck_upd at 75 MHz and pclk at
+   100 MHz: 6.76 mW, 1.8 mW of it in the clock trees, against 0.5 mW). Every one of its 528 flops
+   took every edge of its clock, though most of them change once per calibration, per crossing
+   transfer or per APB write. Fix: those registers are clocked through the kit's clock gate
+   (sg13g2_lgcp_1, through picoskew_clkgate), each gate enabled whenever one of its registers can
+   change; make rtl-test and the logic bench are unchanged update for update. In the logic bench's
+   dump of 1,000 updates in lock at 600 MHz (saved linear line table), the calibration registers'
+   clock has no edge and each crossing's gated clocks 222 or 223. The row stays pending until the
+   flow measures it with that activity.

@@ -8,11 +8,11 @@ low, and is 0 otherwise.
 
 ## 1 Register summary
 
-The eight registers are listed below with their reset values.
+The nine registers are listed below with their reset values.
 
 | address | name | reset | content |
 |---|---|---|---|
-| 0x00 | CTRL | 0x0000_0000 | restart command |
+| 0x00 | CTRL | 0x0000_0000 | restart command, mode |
 | 0x04 | STATUS | 0x0000_0010 | locked, cal_fail, clk_stopped, Ncs source, step, cause |
 | 0x08 | CODE | 0x0000_0000 | coarse and fine code of the word |
 | 0x0C | GAIN | 0x0001_1040 | K̂f, N̂cs, loop gain g |
@@ -20,6 +20,7 @@ The eight registers are listed below with their reset values.
 | 0x14 | LOCK_CFG | 0x0000_1010 | lock and loss-of-lock run lengths |
 | 0x18 | CLKWIN | 0x0320_01E0 | clock-watch window |
 | 0x1C | COUNTS | 0x0000_0000 | lock and loss-of-lock counts |
+| 0x20 | OVERRIDE | 0x0000_0000 | code of override mode |
 
 ## 2 Register fields
 
@@ -30,6 +31,7 @@ read 0 and ignore writes.
 | address | register | field | bits | access | reset | meaning |
 |---|---|---|---|---|---|---|
 | 0x00 | CTRL | restart | 0 | W | 0 | 1: restart the sequencer at step 1 (cause 5) |
+| 0x00 | CTRL | mode | 5:4 | RW | 0 | 0 track, 1 hold, 2 bypass, 3 override (section 7 of the sequencer description) |
 | 0x04 | STATUS | locked | 0 | RO | 0 | the locked output: the sequencer is locked and the clock watch finds the clock good (section 4 of the sequencer description) |
 | 0x04 | STATUS | cal_fail | 1 | W1C | 0 | the cal_fail output; set by a failed calibration or a bad clock window, held until 1 is written here; that write also restarts a sequencer stopped by a failed calibration (cause 6) |
 | 0x04 | STATUS | clk_stopped | 2 | RO | 0 | the last window of the clock watch saw no ck_upd edge; cleared when edges return |
@@ -49,13 +51,15 @@ read 0 and ignore writes.
 | 0x18 | CLKWIN | hi | 27:16 | RW | 800 | highest count accepted |
 | 0x1C | COUNTS | locks | 15:0 | WC | 0 | number of times lock was reached, saturating at 65,535 |
 | 0x1C | COUNTS | losses | 31:16 | WC | 0 | number of losses of lock, saturating at 65,535 |
+| 0x20 | OVERRIDE | c | 3:0 | RW | 0 | coarse code in override mode; values above 7 give 7 |
+| 0x20 | OVERRIDE | f | 13:8 | RW | 0 | fine code in override mode |
 
 The defaults of LOCK_CFG are the loop's rules. The CLKWIN defaults hold for pclk at 100 MHz, where a
 400 to 600 MHz clock gives 512 to 768 counts a window.
 
 ## 3 Causes
 
-STATUS.cause takes the values below. A restart (causes 1 to 6) always enters step 1; a failure
+STATUS.cause takes the values below. A restart (causes 1 to 7) always enters step 1; a failure
 (8 to 11) stops the sequencer with the word held, sets cal_fail, and shows step 0.
 
 | cause | event |
@@ -63,10 +67,11 @@ STATUS.cause takes the values below. A restart (causes 1 to 6) always enters ste
 | 0 | none since rst_n |
 | 1 | loss of lock: loss_run readings in a row with \|e\| = 4 in step 4 |
 | 2 | clock count outside CLKWIN, or edges returned four times with no window judged |
-| 3 | no ck_upd edge in a whole window (restart when edges return) |
+| 3 | no ck_upd edge in a whole window outside hold (restart when edges return) |
 | 4 | clock count more than 15 % away from the count stored in lock |
 | 5 | CTRL.restart |
 | 6 | retry: STATUS.cal_fail cleared while the sequencer was stopped |
+| 7 | bypass or override: step 1 is held until the mode returns to track or hold |
 | 8 | the first crossing is outside the fine range (F at 63 still early, or at 0 still late) |
 | 9 | K̂f outside 0.25 … 0.99, or fewer than three readings in the TDC's linear range, or a slope ≤ 0 |
 | 10 | N̂cs outside 8 … 40 |
@@ -77,8 +82,8 @@ STATUS.cause takes the values below. A restart (causes 1 to 6) always enters ste
 STATUS (except cal_fail and clk_stopped), CODE, GAIN.kf, GAIN.ncs and TDC come from the ck_upd
 domain as a copy that a handshake refreshes continuously, and the events counted in COUNTS cross
 as requests that act on their rising edge only, so rst_n alone never moves COUNTS. A read returns
-a state at most 6 pclk periods plus 3 ck_upd periods old. A write to GAIN.g or LOCK_CFG reaches the
-sequencer within 6 ck_upd periods plus 3 pclk periods, and a restart command acts within 4 ck_upd
+a state at most 6 pclk periods plus 3 ck_upd periods old. A write to GAIN.g, LOCK_CFG, CTRL.mode or OVERRIDE reaches
+the sequencer within 6 ck_upd periods plus 3 pclk periods, and a restart command acts within 4 ck_upd
 periods plus 2 pclk periods. While ck_upd is stopped the copies keep their last values, and a
 restart ordered then is carried out when edges return. STATUS.cause changes only when the sequencer
 acts on a restart, so it shows 3 for a stopped clock only after edges return, while

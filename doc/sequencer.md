@@ -18,6 +18,7 @@ modules below.
 | picoskew_cdc_bus | both | bus crossing by a continuous two-phase handshake |
 | picoskew_cdc_req | both | restart request with its cause, four-phase handshake |
 | picoskew_sync | any | two-flop synchroniser |
+| picoskew_clkgate | any | clock gate: the kit's sg13g2_lgcp_1, a latch and an AND in simulation |
 
 ## 1 Ports
 
@@ -28,6 +29,7 @@ The ports of picoskew_ctrl are listed below.
 | ck_upd | in | 1 | update clock, the reference divided by 8 |
 | rst_n | in | 1 | asynchronous reset of the ck_upd domain, active low |
 | tdc | in | 8 | TDC thermometer; e = ones − 4 |
+| hold | in | 1 | hold (section 7), asynchronous, synchronised into both domains |
 | word | out | 20 | pre-decoded code word (doc/blocks.md), changes only on ck_upd |
 | locked | out | 1 | sequencer locked and clock good (section 4.3), registered on pclk |
 | cal_fail | out | 1 | sticky failure flag, registered on pclk |
@@ -107,8 +109,9 @@ restart after lock is counted in COUNTS.losses; every lock is counted in COUNTS.
 ### 3.6 Restarts [L1]
 
 Every restart enters step 1, so tracking is reached only through the search from C = 0, which keeps
-the line off two periods. The causes are loss of lock, the clock watch (section 4), CTRL.restart and
-the retry after a failed calibration; doc/registers.md section 3 lists them. A restart ordered
+the line off two periods. The causes are loss of lock, the clock watch (section 4), CTRL.restart,
+the retry after a failed calibration and the end of bypass or override (section 7); the register
+map's section 3 lists them. A restart ordered
 while ck_upd is stopped is carried out on the first edges after it returns.
 
 ### 3.7 Lock time
@@ -190,15 +193,71 @@ The formats of the gain estimate and the filter's inputs are listed below.
 | acc | unsigned 6.4, F + n/16 | 0 … 63 + 15/16, saturating |
 | filter step | round(\|e\|·gain_kf/16) acc LSBs, halves up, against the sign of e | at most 16 codes |
 
-## 7 Not built
+## 7 Modes
 
-The modes (hold, bypass and register override), the OVERRIDE register, the hold pin, the handshake
-that carries mode changes, and the behaviour of the clock watch in hold are not built; picoskew_ctrl
-has no port or register for them. When they are built, these rules apply to them:
+CTRL.mode selects one of the four modes below. The hold pin holds in track and hold mode alike.
+Priority in ck_upd is rst_n, restart, bypass or override, hold.
 
-- In hold, a clock-watch count only sets STATUS.clk_stopped and qualifies the release; it never sets
-  cal_fail or orders a restart. Restart still outranks hold for every other cause.
-- The 15 % rule of 4.4 also applies while hold is on, before the release is honoured.
-- Leaving override or bypass restarts at step 1.
+| CTRL.mode | mode | word | sequencer | locked |
+|---|---|---|---|---|
+| 0 | track | from the sequencer and the filter | steps 1 to 4 | as section 4.3 |
+| 1 | hold | frozen, acc with its fraction | every register kept, no run counted | kept |
+| 2 | bypass | C = 0, F = 0 | held at the entry of step 1, cause 7 | 0 |
+| 3 | override | OVERRIDE.c (values above 7 give 7), OVERRIDE.f | held at the entry of step 1, cause 7 | 0 |
+
+### 7.1 Crossing into ck_upd
+
+CTRL.mode, the OVERRIDE code and the hold request of the pclk domain (CTRL.mode = 1, the
+synchronised pin, or a stop in hold that waits for its count) reach ck_upd with GAIN.g and LOCK_CFG
+through the configuration's bus crossing (section 5), so a mode and its code arrive together. The
+pin is also synchronised into ck_upd on its own and holds from the second ck_upd edge after it
+rises. The pin must stay high for at least 8 updates before ck_upd stops, so that the crossing
+carries the hold before the clock stops; otherwise the first edges after the return could track
+before the crossing delivers the wait of section 7.3.
+
+### 7.2 Hold
+
+In hold the reading register keeps loading, but no reading is used: the word, the accumulator with
+its fraction and every register of the sequencer keep their values, and neither the lock run nor the
+loss-of-lock run counts. After the release the word stays held for four more updates, so the first
+reading used belongs to a word held for at least four updates. A restart outranks hold: it enters
+step 1 (C = 0, F = 0), and the sequencer waits there until the release.
+
+### 7.3 Clock watch in hold [L4]
+
+A window with no count in hold sets STATUS.clk_stopped and drops locked (section 4.3), but it sets
+no cal_fail and orders no restart. After a stop in hold, the release is honoured only once a judged
+window lies inside CLKWIN, and tracking then resumes from the held codes. The 15 % rule of section
+4.4 and a count outside CLKWIN act in hold as they do outside it, so a clock that returns more than
+15 % away restarts at step 1 (cause 4) and one outside CLKWIN sets cal_fail (cause 2) and keeps the
+hold until a count lies inside CLKWIN again.
+
+### 7.4 Bypass and override [L1]
+
+In bypass and override the sequencer stays at the entry of step 1 with the word at the mode's code,
+and STATUS.cause reads 7. A return to track or hold therefore starts step 1 from its first update,
+and tracking is reached only through the search from C = 0.
+
+## 8 Clock gating [S16]
+
+Registers that load once per calibration, per transfer or per write are clocked through
+picoskew_clkgate, which synthesis maps to the kit's latch-based gate sg13g2_lgcp_1. Each gate's
+enable is true whenever one of its registers can change, so the gating leaves every update as it
+was. The gated groups are listed below.
+
+| group | clock | enabled when |
+|---|---|---|
+| sequencer's calibration registers (crossings, sums, divider, K̂f, N̂cs, g/K̂f) | ck_upd | outside step 4 and the failed state, and not in hold, or at a restart, bypass or override |
+| holding register of each bus crossing | source clock | a transfer starts |
+| destination register of each bus crossing | destination clock | a transfer arrives |
+| configuration (GAIN.g, LOCK_CFG, CLKWIN, CTRL.mode, OVERRIDE) | pclk | an APB write |
+| COUNTS | pclk | a lock or loss event, or a write to COUNTS |
+
+Yosys (make rtl-test) gives 593 flops and 7 gates. In the logic bench's dump of 1,000 updates in lock
+at 600 MHz (`--vcd`, saved linear line table), the calibration registers' clock has no edge and each
+crossing's gated clocks have 222 or 223 edges against 1,000 of ck_upd. The filter's registers, the
+sequencer's lock state, the clock watch and the synchronisers stay on the free-running clocks.
+
+## 9 Not built
 
 The first upward hand-over after a derived N̂cs does not yet measure N̂cs.
