@@ -147,6 +147,25 @@ module tb_gl;
         dc = 95.0;
         apb(1'b1, 8'h04, 32'h2);
 
+        // modes: hold by the pin, override above the lock code, bypass, hold by CTRL.mode, track
+        #3000000;
+        hold = 1'b1;
+        #1000000;
+        hold = 1'b0;
+        apb(1'b1, 8'h20, 32'h0000_1F0B);
+        apb(1'b1, 8'h00, 32'h30);
+        #500000;
+        read_all();
+        apb(1'b1, 8'h00, 32'h20);
+        #500000;
+        apb(1'b1, 8'h00, 32'h10);
+        #500000;
+        read_all();
+        apb(1'b1, 8'h00, 32'h00);
+        #3000000;
+        read_all();
+        check(locked && locked_gl, "netlist: locked again after the modes");
+
         // clock stopped for a window, then out of window
         #3000000;
         ck_on = 1'b0;
