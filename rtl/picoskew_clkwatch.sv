@@ -97,9 +97,7 @@ module picoskew_clkwatch (
             clk_stopped      <= 1'b0;
             clock_bad        <= 1'b0;
             unconfirmed      <= 1'b0;
-            ref_count        <= '0;
             ref_valid        <= 1'b0;
-            count            <= '0;
             ev_no_count      <= 1'b0;
             ev_out_of_window <= 1'b0;
             ev_changed       <= 1'b0;
@@ -140,7 +138,6 @@ module picoskew_clkwatch (
                     ev_no_count <= !hold;
                 end else if (judged) begin
                     returns <= '0;
-                    count   <= acc_sum;
                     if (in_window) awaiting <= 1'b0;
                     if (!in_window) begin
                         clock_bad        <= 1'b1;
@@ -151,16 +148,27 @@ module picoskew_clkwatch (
                     end else begin
                         clock_bad   <= 1'b0;
                         unconfirmed <= 1'b0;
-                        if (seq_locked && !ref_valid) begin
-                            ref_count <= acc_sum;
-                            ref_valid <= 1'b1;
-                        end
+                        if (seq_locked && !ref_valid) ref_valid <= 1'b1;
                     end
                 end
             end else begin
                 wcnt <= wcnt + 10'd1;
                 acc  <= acc_sum;
             end
+        end
+    end
+
+    // judged count and the count stored in lock, clocked only at the end of a window
+    logic ck_judge;
+    picoskew_clkgate u_judge_gate (.ck(pclk), .enable(window_end && !returned), .gck(ck_judge));
+
+    always_ff @(posedge ck_judge or negedge presetn) begin
+        if (!presetn) begin
+            count     <= '0;
+            ref_count <= '0;
+        end else if (judged) begin
+            count <= acc_sum;
+            if (in_window && seq_locked && !ref_valid) ref_count <= acc_sum;
         end
     end
 
