@@ -4,7 +4,8 @@
 //
 // Two clock domains: ck_upd (sequencer, tracking filter, reset rst_n) and pclk (APB, clock watch,
 // reset presetn). Every crossing goes through picoskew_cdc_bus, picoskew_cdc_req or the clock
-// watch's Gray counter; no other signal passes between the domains.
+// watch's Gray counter; no other signal passes between the domains. The hold pin belongs to
+// neither and is synchronised into each.
 module picoskew_ctrl (
     input  logic        ck_upd,
     input  logic        rst_n,
@@ -24,8 +25,8 @@ module picoskew_ctrl (
     output logic [31:0] prdata,
     output logic        pready
 );
-    localparam logic [7:0] KF_DEFAULT  = 8'd64;
-    localparam logic [6:0] NCS_DEFAULT = 7'd16;
+    localparam logic [7:0] KF_DEFAULT    = 8'd64;
+    localparam logic [6:0] NCS_DEFAULT   = 7'd16;
     localparam logic [1:0] MODE_HOLD     = 2'd1;
     localparam logic [1:0] MODE_BYPASS   = 2'd2;
     localparam logic [1:0] MODE_OVERRIDE = 2'd3;
@@ -47,8 +48,9 @@ module picoskew_ctrl (
     logic [CFG_W-1:0]  cfg_u;                 // hold, mode, override C and F, g, lock_run, loss_run
     logic [7:0]        tdc_last;
 
-    // modes: hold by the pin at once, by CTRL.mode or a stop in hold through the configuration
-    // crossing; a release is followed by four more held updates
+    // modes
+    // The pin holds from its own synchroniser, CTRL.mode and a stop in hold through the configuration
+    // crossing. Four more updates are held after a release.
     logic       hold_pin_u, hold_u, freeze, park;
     logic [1:0] mode_u;
     logic [2:0] release_wait, park_c;
