@@ -252,8 +252,9 @@ was. The gated groups are listed below.
 | destination register of each bus crossing | destination clock | a transfer arrives |
 | configuration (GAIN.g, LOCK_CFG, CLKWIN, CTRL.mode, OVERRIDE) | pclk | an APB write |
 | COUNTS | pclk | a lock or loss event, or a write to COUNTS |
+| clock watch's judged count and the count stored in lock | pclk | a window ends |
 
-Yosys (make rtl-test) gives 593 flops and 7 gates. In the logic bench's dump of 1,000 updates in lock
+Yosys (make rtl-test) gives 593 flops and 8 gates. In the logic bench's dump of 1,000 updates in lock
 at 600 MHz (`--vcd`, saved linear line table), the calibration registers' clock has no edge and each
 crossing's gated clocks have 222 or 223 edges against 1,000 of ck_upd. The filter's registers, the
 sequencer's lock state, the clock watch and the synchronisers stay on the free-running clocks.
