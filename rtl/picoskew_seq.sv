@@ -578,10 +578,10 @@ module picoskew_seq #(
     end
 
     // The calibration registers keep their values in step 4, after a failure and in hold, so their
-    // clock is gated off there.
-    logic bank_en, ck_bank;
-    assign bank_en = restart || park
-                   || !(freeze || ((state == S_TRACK || state == S_FAIL) && state_d == state));
+    // clock is gated off there. The enable is formed from the state alone, off the divider's path.
+    logic bank_en, ck_bank, loss;
+    assign loss    = saturated && (run_sat + 6'd1 == loss_target);
+    assign bank_en = restart || park || !(freeze || state == S_FAIL || (state == S_TRACK && !loss));
 
     picoskew_clkgate u_bank_gate (.ck(ck_upd), .enable(bank_en), .gck(ck_bank));
 

@@ -128,6 +128,29 @@ module tb_ctrl;
         if ($time % 10000 != 5000) code_off_edge++;
     end
 
+    // the calibration registers' clock gate closes only where none of them would load a new value
+    int gate_misses = 0, gate_closed = 0;
+    always @(posedge ck_upd) if (rst_n && !dut.u_seq.bank_en) begin
+        gate_closed++;
+        if ({
+                dut.u_seq.cnt_d, dut.u_seq.seen_early_d, dut.u_seq.pass_d, dut.u_seq.side_up_d,
+                dut.u_seq.tried_d, dut.u_seq.coarse_step_d, dut.u_seq.last_early_d, dut.u_seq.c1_d,
+                dut.u_seq.f1_d, dut.u_seq.f2_d, dut.u_seq.have2_d, dut.u_seq.beyond_d,
+                dut.u_seq.cc_d, dut.u_seq.fc_d, dut.u_seq.s_d, dut.u_seq.n_d, dut.u_seq.sd_d,
+                dut.u_seq.sdd_d, dut.u_seq.se_d, dut.u_seq.sde_d, dut.u_seq.dphase_d,
+                dut.u_seq.rem_d, dut.u_seq.dsh_d, dut.u_seq.quo_d, dut.u_seq.dbits_d,
+                dut.u_seq.kf_d, dut.u_seq.gain_kf_d, dut.u_seq.ncs_d, dut.u_seq.ncs_derived_d
+            } !== {
+                dut.u_seq.cnt, dut.u_seq.seen_early, dut.u_seq.pass, dut.u_seq.side_up,
+                dut.u_seq.tried, dut.u_seq.coarse_step, dut.u_seq.last_early, dut.u_seq.c1,
+                dut.u_seq.f1, dut.u_seq.f2, dut.u_seq.have2, dut.u_seq.beyond, dut.u_seq.cc,
+                dut.u_seq.fc, dut.u_seq.s, dut.u_seq.n, dut.u_seq.sd, dut.u_seq.sdd, dut.u_seq.se,
+                dut.u_seq.sde, dut.u_seq.dphase, dut.u_seq.rem, dut.u_seq.dsh, dut.u_seq.quo,
+                dut.u_seq.dbits, dut.u_seq.kf, dut.u_seq.gain_kf, dut.u_seq.ncs,
+                dut.u_seq.ncs_derived
+            }) gate_misses++;
+    end
+
     task automatic check(input bit ok, input string what);
         if (ok) n_pass++;
         else begin
@@ -774,6 +797,9 @@ module tb_ctrl;
         wait_ns(30000);
         check(restarts == r0 && locked && !cal_fail, $sformatf("clock +8 %%: no restart (%0d restarts)", restarts - r0));
         check(restart_bad == 0, $sformatf("every restart entered step 1 with the reset word (%0d bad)", restart_bad));
+        check(gate_misses == 0 && gate_closed > 1000,
+              $sformatf("calibration registers unchanged at the %0d edges with their gate closed (%0d would load)",
+                        gate_closed, gate_misses));
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish;
