@@ -238,6 +238,22 @@ In bypass and override the sequencer stays at the entry of step 1 with the word 
 and STATUS.cause reads 7. A return to track or hold therefore starts step 1 from its first update,
 and tracking is reached only through the search from C = 0.
 
+### 7.5 Results
+
+The logic bench at tt (block runs of the schematic, 128 cases, all passed with RTL of 24a0a98 and
+again with 78dc939 on the same block tables) gives the figures below for the modes. Each relock is
+at the line's stated length over the period.
+
+| case | result |
+|---|---|
+| hold at 400 MHz, clock to 600 MHz in hold, release | step 1 (cause 4) 436 updates after the change, lock at 1.000 T |
+| override at the lock code with C + 4, then track | step 1, lock 109 updates later at 1.002 T |
+| bypass, then track | step 1, lock 109 updates later at 1.002 T |
+| hold, clock parked 50 µs, back at 500 MHz | word kept bit for bit, cal_fail 0, release honoured 649 updates after the return, \|e\| ≤ 1 from the first update after it |
+| the same, back at 600 MHz | step 1 (cause 4), lock 113 updates later at 1.000 T |
+| the same, back at 700 MHz | cal_fail 1 (cause 2), locked 0 |
+| hold, clock stopped 2 µs inside a window | word kept, no cal_fail or restart, release honoured 647 updates after the return |
+
 ## 8 Clock gating [S16]
 
 Registers that load once per calibration, per transfer or per write are clocked through
@@ -247,7 +263,7 @@ was. The gated groups are listed below.
 
 | group | clock | enabled when |
 |---|---|---|
-| sequencer's calibration registers (crossings, sums, divider, K̂f, N̂cs, g/K̂f) | ck_upd | outside step 4 and the failed state, and not in hold, or at a restart, bypass or override |
+| sequencer's calibration registers (crossings, sums, divider, K̂f, N̂cs, g/K̂f) | ck_upd | outside step 4, the failed state and hold, and at a loss of lock, a restart, bypass or override |
 | holding register of each bus crossing | source clock | a transfer starts |
 | destination register of each bus crossing | destination clock | a transfer arrives |
 | configuration (GAIN.g, LOCK_CFG, CLKWIN, CTRL.mode, OVERRIDE) | pclk | an APB write |
