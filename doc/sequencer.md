@@ -240,9 +240,9 @@ and tracking is reached only through the search from C = 0.
 
 ### 7.5 Results
 
-The logic bench at tt (block runs of the schematic, 128 cases, all passed with RTL of 24a0a98 and
-again with 78dc939 on the same block tables) gives the figures below for the modes. Each relock is
-at the line's stated length over the period.
+The logic bench at tt (signoff sim, block runs of the schematic, then the present RTL again on the
+same block tables, 128 of 128 cases passed) gives the figures below for the modes. T is the clock
+period at the relock.
 
 | case | result |
 |---|---|
