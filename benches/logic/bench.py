@@ -448,9 +448,10 @@ async def case_hold_new_clock(h, notes, f_from=400, f_to=600):
     relock_after(h, notes, start, cause=4)
 
 
-async def case_parked(h, notes, mode, fclk=500):
-    """Locked, then bypass or override at the lock code with C + 4, then track again: the word and
-    the locked output in the mode, then step 1 and lock at one period."""
+async def case_parked(h, notes, mode, fclk=400):
+    """Locked, then bypass or override at the lock code with C + 4 (past 7 where the lock code is
+    long), then track again: the word and the locked output in the mode, then step 1 and lock at one
+    period."""
     h.set_clock(fclk)
     await h.reset()
     record = await lock_at_one_period(h, notes)
@@ -471,6 +472,7 @@ async def case_parked(h, notes, mode, fclk=500):
     h.write_soon(CTRL, MODE_TRACK << 4)
     await h.run(LOCK_LIMIT)
     relock_after(h, notes, start)
+    h.summary = f"C {want[0]} F {want[1]} in the mode; {h.summary}"
 
 
 async def case_idle_in_hold(h, notes, f_to, expect_fail=False, fclk=500, park_us=50.0):

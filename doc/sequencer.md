@@ -240,15 +240,15 @@ and tracking is reached only through the search from C = 0.
 
 ### 7.5 Results
 
-The logic bench at tt (signoff sim, block runs of the schematic, then the present RTL again on the
-same block tables, 128 of 128 cases passed) gives the figures below for the modes. T is the clock
+The logic bench at tt (block runs of the schematic made by signoff sim, then the present RTL and
+bench on those block tables, 128 of 128 cases passed in both) gives the figures below for the modes. T is the clock
 period at the relock.
 
 | case | result |
 |---|---|
 | hold at 400 MHz, clock to 600 MHz in hold, release | step 1 (cause 4) 436 updates after the change, lock at 1.000 T |
-| override at the lock code with C + 4, then track | step 1, lock 109 updates later at 1.002 T |
-| bypass, then track | step 1, lock 109 updates later at 1.002 T |
+| locked at 400 MHz (C 4, F 24), override at C + 4 (clamped to 7), then track | step 1, lock 115 updates later at 0.999 T |
+| locked at 400 MHz, bypass, then track | step 1, lock 115 updates later at 0.999 T |
 | hold, clock parked 50 µs, back at 500 MHz | word kept bit for bit, cal_fail 0, release honoured 649 updates after the return, \|e\| ≤ 1 from the first update after it |
 | the same, back at 600 MHz | step 1 (cause 4), lock 113 updates later at 1.000 T |
 | the same, back at 700 MHz | cal_fail 1 (cause 2), locked 0 |
