@@ -340,6 +340,22 @@ module tb_track;
             check(n_cases >= 6, $sformatf("closed loop: %0d cases read", n_cases));
         end
 
+        // freeze: readings registered but never applied, the fraction kept; preset still loads
+        preset_ncs = 7'd24; gain_kf = 10'd77;
+        load(3, 30);
+        apply(3);
+        w0 = word;
+        freeze = 1'b1;
+        for (int i = 0; i < 6; i++) upd_e(-4 + (i % 9));
+        check(word === w0 && dut.acc_q[3:0] !== 4'd0, "freeze: word and acc's fraction kept over 6 updates");
+        check(e == 4'sd1, "freeze: the reading register still loads");
+        load(5, 12);
+        check(word === word_of(5, 12), "freeze: a preset still loads");
+        freeze = 1'b0;
+        upd_e(-4);
+        upd_e(0);
+        check(word === word_of(5, 13), "freeze released: the reading is applied");
+
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish;
     end
