@@ -420,7 +420,10 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    took every edge of its clock, though most of them change once per calibration, per crossing
    transfer or per APB write. Fix: those registers are clocked through the kit's clock gate
    (sg13g2_lgcp_1, through picoskew_clkgate), each gate enabled whenever one of its registers can
-   change; make rtl-test and the logic bench are unchanged update for update. In the logic bench's
-   dump of 1,000 updates in lock at 600 MHz (saved linear line table), the calibration registers'
-   clock has no edge and each crossing's gated clocks 222 or 223. The row stays pending until the
-   flow measures it with that activity.
+   change, which puts 410 of Yosys's 593 flops behind 8 gates. make rtl-test passes, tb_ctrl
+   checks that no register behind the calibration registers' gate would have loaded while it was
+   closed, and the logic bench prints the same line for each of its 121 earlier cases as before
+   (tt block tables of the schematic, and the saved linear line table). In the logic bench's dump
+   of 1,000 updates in lock at 600 MHz (saved linear line table), the calibration registers' clock
+   has no edge and each crossing's gated clocks 222 or 223. The row stays pending until the flow
+   measures it with that activity.
