@@ -47,7 +47,7 @@ run_bench tb_ctrl rtl/*.sv tests/logic/tb_ctrl.sv
 
 # Yosys (read_slang): the whole logic synthesisable, clean, no latch but the kit's clock gate cell;
 # its netlist is then simulated beside the RTL
-liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+liberty=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 rm -f "$out/picoskew_ctrl_gl.v"
 if [ -f "$liberty" ] && yosys -q -l "$out/yosys.log" -p "read_liberty -lib $liberty; read_slang -D SYNTHESIS rtl/*.sv;
         synth -top picoskew_ctrl;
