@@ -51,15 +51,16 @@ module picoskew_ctrl (
     // modes
     // The pin holds from its own synchroniser, CTRL.mode and a stop in hold through the configuration
     // crossing. Four more updates are held after a release.
-    logic       hold_pin_u, hold_u, freeze, park;
+    logic       hold_pin_u, hold_u, freeze, park, pin_unseen;
     logic [1:0] mode_u;
     logic [2:0] release_wait, park_c;
+    logic [4:0] unseen_wait;
     logic [5:0] park_f;
 
     picoskew_sync u_hold_sync_u (.ck(ck_upd), .rst_n, .d(hold), .q(hold_pin_u));
 
     assign mode_u = cfg_u[21:20];
-    assign hold_u = hold_pin_u || cfg_u[22];
+    assign hold_u = hold_pin_u || cfg_u[22] || pin_unseen;
     assign freeze = hold_u || (release_wait != 3'd0);
     assign park   = (mode_u == MODE_BYPASS) || (mode_u == MODE_OVERRIDE);
     assign park_c = (mode_u == MODE_OVERRIDE) ? cfg_u[19:17] : 3'd0;
@@ -69,6 +70,24 @@ module picoskew_ctrl (
         if (!rst_n)                    release_wait <= 3'd0;
         else if (hold_u)               release_wait <= 3'd4;
         else if (release_wait != 3'd0) release_wait <= release_wait - 3'd1;
+    end
+
+    // The pin's hold is kept until the crossing shows it, because the clock may stop a few updates
+    // after the pin rises and the crossing's first transfer after the return can be older than the
+    // pin. A pulse too short to cross is let go after 32 updates.
+    always_ff @(posedge ck_upd or negedge rst_n) begin
+        if (!rst_n) begin
+            pin_unseen  <= 1'b0;
+            unseen_wait <= '0;
+        end else if (cfg_u[22] || (pin_unseen && unseen_wait == 5'd31)) begin
+            pin_unseen  <= 1'b0;
+            unseen_wait <= '0;
+        end else if (hold_pin_u) begin
+            pin_unseen  <= 1'b1;
+            unseen_wait <= '0;
+        end else if (pin_unseen) begin
+            unseen_wait <= unseen_wait + 5'd1;
+        end
     end
 
     picoskew_seq #(.KF_DEFAULT(KF_DEFAULT), .NCS_DEFAULT(NCS_DEFAULT)) u_seq (

@@ -31,6 +31,7 @@ CTRL, OVERRIDE = 0x00, 0x20
 MODE_TRACK, MODE_HOLD, MODE_BYPASS, MODE_OVERRIDE = 0, 1, 2, 3
 CAUSE_MODE = 7
 RELEASE_LIMIT = 6         # updates from a release of hold to |e| <= 1
+HOLD_BEFORE_STOP = 3      # updates the hold pin is high before ck_upd stops, the least allowed
 
 
 # ================================================================================================
@@ -485,7 +486,7 @@ async def case_idle_in_hold(h, notes, f_to, expect_fail=False, fclk=500, park_us
         return
     await h.run(updates_in(h, 2.2))
     h.dut.hold.value = 1
-    await h.run(CDC_UPDATES)
+    await h.run(HOLD_BEFORE_STOP)
     held = h.history[-1]["word"]
     start = len(h.history)
     await h.stop(park_us * 1e6)
@@ -510,6 +511,8 @@ async def case_idle_in_hold(h, notes, f_to, expect_fail=False, fclk=500, park_us
             notes.append(f"cal_fail {int(ever_fail)}, restarts {sum(r['restart'] for r in after)} after the park")
         if settled > RELEASE_LIMIT:
             notes.append(f"|e| <= 1 held only from update {settled} after the release")
+        if release < updates_in(h, 1.0) - CDC_UPDATES:
+            notes.append(f"release honoured {release} updates after the return, before a window was judged")
     elif expect_fail:
         last = h.history[-1]
         h.summary = f"cal_fail {last['cal_fail']}, cause {last['cause']}, locked output {last['lock_out']}"
@@ -529,7 +532,7 @@ async def case_stop_in_window_hold(h, notes, fclk=500, stop_us=2.0):
         return
     await h.run(updates_in(h, 1.5) - len(h.history))
     h.dut.hold.value = 1
-    await h.run(CDC_UPDATES)
+    await h.run(HOLD_BEFORE_STOP)
     held = h.history[-1]["word"]
     start = len(h.history)
     await h.stop(stop_us * 1e6)
@@ -540,6 +543,8 @@ async def case_stop_in_window_hold(h, notes, fclk=500, stop_us=2.0):
     h.summary = f"release honoured {release} updates after the return, locked output {after[-1]['lock_out']} at the end"
     if release is None or any(r["word"] != held for r in after[:release + 4]):
         notes.append("the word moved in hold, or the release was never honoured")
+    elif release < updates_in(h, 1.0) - CDC_UPDATES:
+        notes.append(f"release honoured {release} updates after the return, before a window was judged")
     if any(r["cal_fail"] or r["restart"] for r in h.history) or not all(r["locked"] for r in after):
         notes.append("cal_fail, a restart or a loss of lock")
     if not after[-1]["lock_out"]:

@@ -427,3 +427,12 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    of 1,000 updates in lock at 600 MHz (saved linear line table), the calibration registers' clock
    has no edge and each crossing's gated clocks 222 or 223. The row stays pending until the flow
    measures it with that activity.
+61. **A hold raised 3 updates before a stop was let go at the return** (logic bench, tt block tables
+   of the schematic, the hold pin high 3 updates before ck_upd stops for 2 µs inside a window, on the
+   logic before the fix). The release was honoured 2 updates after the return instead of after a
+   judged window. The pin held the sequencer through its own synchroniser, but the clock watch's
+   wait crossed in the configuration bus, and the transfer in flight at the stop had been loaded
+   before the pin reached pclk, so it delivered no hold once the pin's synchroniser had cleared.
+   Fix: the pin's hold is kept in ck_upd until the crossing shows it (or 32 updates after a pulse
+   too short to cross), and the hold cases of the logic bench raise the pin 3 updates before the
+   stop and fail a release honoured before a judged window.

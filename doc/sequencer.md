@@ -211,9 +211,10 @@ CTRL.mode, the OVERRIDE code and the hold request of the pclk domain (CTRL.mode 
 synchronised pin, or a stop in hold that waits for its count) reach ck_upd with GAIN.g and LOCK_CFG
 through the configuration's bus crossing (section 5), so a mode and its code arrive together. The
 pin is also synchronised into ck_upd on its own and holds from the second ck_upd edge after it
-rises. The pin must stay high for at least 8 updates before ck_upd stops, so that the crossing
-carries the hold before the clock stops; otherwise the first edges after the return could track
-before the crossing delivers the wait of section 7.3.
+rises. That hold is kept until the crossing shows it, because the transfer in flight when the clock
+stops can be older than the pin and is delivered first after the return. A pin pulse too short to
+cross is let go 32 updates after it ends. The pin must be high for at least 3 updates before ck_upd
+stops.
 
 ### 7.2 Hold
 
