@@ -250,10 +250,10 @@ period at the relock.
 | hold at 400 MHz, clock to 600 MHz in hold, release | step 1 (cause 4) 436 updates after the change, lock at 1.000 T |
 | locked at 400 MHz (C 4, F 24), override at C + 4 (clamped to 7), then track | step 1, lock 115 updates later at 0.999 T |
 | locked at 400 MHz, bypass, then track | step 1, lock 115 updates later at 0.999 T |
-| hold, clock parked 50 µs, back at 500 MHz | word kept bit for bit, cal_fail 0, release honoured 649 updates after the return, \|e\| ≤ 1 from the first update after it |
-| the same, back at 600 MHz | step 1 (cause 4), lock 113 updates later at 1.000 T |
+| hold pin raised 3 updates before the clock is parked for 50 µs, back at 500 MHz | word kept bit for bit, cal_fail 0, release honoured 646 updates after the return, \|e\| ≤ 1 from the first update after it |
+| the same, back at 600 MHz | step 1 (cause 4), lock 115 updates later at 1.000 T |
 | the same, back at 700 MHz | cal_fail 1 (cause 2), locked 0 |
-| hold, clock stopped 2 µs inside a window | word kept, no cal_fail or restart, release honoured 647 updates after the return |
+| hold pin raised 3 updates before the clock stops for 2 µs inside a window | word kept, no cal_fail or restart, release honoured 647 updates after the return |
 
 ## 8 Clock gating [S16]
 
