@@ -241,8 +241,8 @@ and tracking is reached only through the search from C = 0.
 
 ### 7.5 Results
 
-The logic bench at tt (block runs of the schematic made by signoff sim, then the present RTL and
-bench on those block tables, 128 of 128 cases passed in both) gives the figures below for the modes. T is the clock
+The logic bench at tt (signoff sim, block runs of the schematic, 128 of 128 cases passed) gives the
+figures below for the modes. T is the clock
 period at the relock.
 
 | case | result |
