@@ -37,6 +37,10 @@ module picoskew_seq #(
     input  logic signed [3:0] e,           // the reading registered at the last edge
     input  logic       restart,
     input  logic [3:0] restart_cause,
+    input  logic       freeze,              // hold: every register kept, the word too
+    input  logic       park,                // bypass or override: step 1 kept, the word at park_c, park_f
+    input  logic [2:0] park_c,
+    input  logic [5:0] park_f,
     input  logic [4:0] lock_run,
     input  logic [4:0] loss_run,
     input  logic [1:0] gain_sh,
@@ -68,6 +72,7 @@ module picoskew_seq #(
     localparam logic [2:0] S_FAIL   = 3'd6;
 
     localparam logic [3:0] CAUSE_LOSS    = 4'd1;
+    localparam logic [3:0] CAUSE_MODE    = 4'd7;
     localparam logic [3:0] CAUSE_RANGE   = 4'd8;
     localparam logic [3:0] CAUSE_KF      = 4'd9;
     localparam logic [3:0] CAUSE_NCS     = 4'd10;
@@ -271,6 +276,12 @@ module picoskew_seq #(
         if (restart) begin
             state_d       = S_RESET;
             cause_d       = restart_cause;
+        end else if (park) begin
+            state_d       = S_RESET;
+            cause_d       = CAUSE_MODE;
+        end else if (freeze) begin
+            hold_d        = hold;
+            preset_d      = 1'b0;
         end else begin
             case (state)
                 // ---- step 1: C = 0, F = 0 for four updates
@@ -517,8 +528,9 @@ module picoskew_seq #(
             endcase
         end
 
-        // every entry to step 1: C = 0, F = 0, acc cleared, default gains
-        if (state_d == S_RESET && (restart || state != S_RESET)) begin
+        // every entry to step 1: C = 0, F = 0, acc cleared, default gains; bypass and override stay
+        // at this entry and so restart at step 1 when they end
+        if (state_d == S_RESET && (restart || park || state != S_RESET)) begin
             code_c        = 3'd0;
             code_f        = 6'd0;
             preset_d      = 1'b1;
@@ -537,13 +549,45 @@ module picoskew_seq #(
             run_lock_d    = '0;
             run_sat_d     = '0;
         end
+        if (park) begin
+            code_c = park_c;
+            code_f = park_f;
+        end
     end
 
     always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= S_RESET;
+            state      <= S_RESET;
+            hold       <= 2'd0;
+            locked     <= 1'b0;
+            run_lock   <= '0;
+            run_sat    <= '0;
+            cause      <= '0;
+            lock_event <= 1'b0;
+            loss_event <= 1'b0;
+        end else begin
+            state      <= state_d;
+            hold       <= hold_d;
+            locked     <= locked_d;
+            run_lock   <= run_lock_d;
+            run_sat    <= run_sat_d;
+            cause      <= cause_d;
+            lock_event <= lock_event_d;
+            loss_event <= loss_event_d;
+        end
+    end
+
+    // The calibration registers keep their values in step 4, after a failure and in hold, so their
+    // clock is gated off there. The enable is formed from the state alone, off the divider's path.
+    logic bank_en, ck_bank, loss;
+    assign loss    = saturated && (run_sat + 6'd1 == loss_target);
+    assign bank_en = restart || park || !(freeze || state == S_FAIL || (state == S_TRACK && !loss));
+
+    picoskew_clkgate u_bank_gate (.ck(ck_upd), .enable(bank_en), .gck(ck_bank));
+
+    always_ff @(posedge ck_bank or negedge rst_n) begin
+        if (!rst_n) begin
             cnt         <= '0;
-            hold        <= 2'd0;
             seen_early  <= 1'b0;
             pass        <= 1'b0;
             side_up     <= 1'b0;
@@ -572,16 +616,8 @@ module picoskew_seq #(
             gain_kf     <= GKF_DEFAULT;
             ncs         <= NCS_DEFAULT;
             ncs_derived <= 1'b0;
-            locked      <= 1'b0;
-            run_lock    <= '0;
-            run_sat     <= '0;
-            cause       <= '0;
-            lock_event  <= 1'b0;
-            loss_event  <= 1'b0;
         end else begin
-            state       <= state_d;
             cnt         <= cnt_d;
-            hold        <= hold_d;
             seen_early  <= seen_early_d;
             pass        <= pass_d;
             side_up     <= side_up_d;
@@ -610,12 +646,6 @@ module picoskew_seq #(
             gain_kf     <= gain_kf_d;
             ncs         <= ncs_d;
             ncs_derived <= ncs_derived_d;
-            locked      <= locked_d;
-            run_lock    <= run_lock_d;
-            run_sat     <= run_sat_d;
-            cause       <= cause_d;
-            lock_event  <= lock_event_d;
-            loss_event  <= loss_event_d;
         end
     end
 

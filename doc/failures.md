@@ -417,3 +417,25 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    fails that start only, the fine step is printed first, and the bench ends normally after failed
    starts, which leave lock_time_us (400 MHz) and bandwidth_mhz (every clock) without a value, so
    those rows fail.
+60. **The logic drew fourteen times its power row** (a trial of the kit's stock flow on
+   picoskew_ctrl as it stood, routed, slow corner, default activity, ck_upd at 75 MHz and pclk at
+   100 MHz: 6.76 mW, 1.8 mW of it in the clock trees, against 0.5 mW). Every one of its 528 flops
+   took every edge of its clock, though most of them change once per calibration, per crossing
+   transfer or per APB write. Fix: those registers are clocked through the kit's clock gate
+   (sg13g2_lgcp_1, through picoskew_clkgate), each gate enabled whenever one of its registers can
+   change, which puts 410 of Yosys's 593 flops behind 8 gates. make rtl-test passes, tb_ctrl
+   checks that no register behind the calibration registers' gate would have loaded while it was
+   closed, and the logic bench prints the same line for each of its 121 earlier cases as before
+   (tt block tables of the schematic, and the saved linear line table). In the logic bench's dump
+   of 1,000 updates in lock at 600 MHz (saved linear line table), the calibration registers' clock
+   has no edge and each crossing's gated clocks 222 or 223. The row stays pending until the flow
+   measures it with that activity.
+61. **A hold raised 3 updates before a stop was let go at the return** (logic bench, tt block tables
+   of the schematic, the hold pin high 3 updates before ck_upd stops for 2 µs inside a window, on the
+   logic before the fix). The release was honoured 2 updates after the return instead of after a
+   judged window. The pin held the sequencer through its own synchroniser, but the clock watch's
+   wait crossed in the configuration bus, and the transfer in flight at the stop had been loaded
+   before the pin reached pclk, so it delivered no hold once the pin's synchroniser had cleared.
+   Fix: the pin's hold is kept in ck_upd until the crossing shows it (or 32 updates after a pulse
+   too short to cross), and the hold cases of the logic bench raise the pin 3 updates before the
+   stop and fail a release honoured before a judged window.
