@@ -128,8 +128,10 @@ The findings are listed below with their failing case, severity, fix and the run
      - tb_ctrl: every restart in the bench entered step 1 with the reset word (0 bad). Logic bench
        at tt, ss and ff: 16 readings of −4 in lock and a step from 600 to 400 MHz each restart at
        step 1 and lock again at 0.992 to 1.001 T, except at ss, where the 600 to 400 MHz step is
-       tracked without a loss (0.997 T). The cases in hold, override and bypass are pending under
-       ``modes``.
+       tracked without a loss (0.997 T). Logic bench at tt (design run of the modes, 128 of 128
+       cases): override at the lock code with C + 4 and bypass each restart at step 1 when left and
+       relock at 0.999 T; hold at 400 MHz resumed at 600 MHz restarts at step 1 and relocks at
+       1.000 T. At ss and ff these cases ran in Icarus only, on block tables of an earlier run.
    * - L2 Zero reading at the crossing
      - With the line at C* − 1 within half a TDC step of T, the readings −4, 0, +4 give no early
        then late pair, so the search runs on to 2T (or cal_fail at ff) in 8 to 12 % of the band.
@@ -158,8 +160,11 @@ The findings are listed below with their failing case, severity, fix and the run
      - In hold a count only sets STATUS.clk_stopped and qualifies the release, and tracking resumes
        from the held codes after one count inside the window. The priority is rst_n, restart, hold.
        The datasheet is to ask for hold at least 3 updates before the clock stops. The rules are
-       written (picoskew control logic, section 7) and case 3 adds to them, but hold is not built.
-     - pending under ``modes``
+       written (picoskew control logic, section 7) and case 3 adds to them.
+     - Logic bench at tt (design run, 128 of 128 cases): the pin raised 3 updates before a 50 µs
+       park, back at 500 MHz, keeps the word bit for bit with cal_fail 0 and |e| ≤ 1 from the first
+       update after the release; back at 600 MHz it restarts at step 1 and relocks at 1.000 T, and
+       at 700 MHz it sets cal_fail. A stop inside a window in hold keeps the word.
    * - L5 = O5
      - As O5.
      - high
@@ -233,7 +238,9 @@ The findings are listed below with their failing case, severity, fix and the run
      - medium
      - Mode changes cross by handshake. The status, GAIN.g, LOCK_CFG and the restart request already
        cross by handshake (picoskew control logic, section 5).
-     - pending under ``modes``
+     - Built: the mode, the OVERRIDE code and the hold request cross together through the
+       configuration bus handshake. tb_gl runs the netlist through hold, override, bypass and back
+       to track against the RTL.
    * - A parked clock
      - The AC-coupled receiver idles at its trip point and may chatter, and a TSPC divider may flip
        a leaking node into a spurious ck_upd edge.
