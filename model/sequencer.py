@@ -83,6 +83,7 @@ class Sequencer:
         self.last_early = False
         self.c1 = self.f1 = self.f2 = self.cc = self.fc = self.s = 0
         self.side_up = False
+        self.c_last = self.mark = 0
         self.enter_reset(0)
 
     @classmethod
@@ -93,6 +94,7 @@ class Sequencer:
         sequencer.gain_kf = gain_code(kf_code, gain_sh)
         sequencer.state = TRACK
         sequencer.c, sequencer.acc = c, track.acc_of(f)
+        sequencer.c_last = c
         return sequencer
 
     # ---- outputs
@@ -141,6 +143,7 @@ class Sequencer:
         self.second = False
         self.tried = False
         self.have2 = False
+        self.armed = False
         self.coarse = True
         self.kf_code, self.ncs, self.ncs_derived = KF_DEFAULT_CODE, NCS_DEFAULT, False
         self.gain_kf = GAIN_DEFAULT
@@ -303,12 +306,15 @@ class Sequencer:
             return
         self.state = TRACK
         self.lock_run = self.loss_run = 0
+        self.c_last = self.c
         self.note(f"step 4: tracking from C {self.cc}, F {self.fc}, K^f {self.kf_code}/128, N^cs {self.ncs},"
                   f" g/K^f {self.gain_kf}/256")
 
     # ---- step 4
     def follow(self, e, held):
         self.code = None
+        if self.ncs_derived:
+            self.measure_ncs(e)
         if not self.locked:
             self.lock_run = self.lock_run + 1 if abs(e) <= LOCK_ERROR else 0
             if self.lock_run == self.lock_count:
@@ -322,6 +328,24 @@ class Sequencer:
             self.restarts += 1
             self.note("loss of lock: restart at step 1")
             self.enter_reset(CAUSE_LOSS)
+
+    def measure_ncs(self, e):
+        """A derived N^cs measured at the first upward hand-over: F before it less F at the first zero
+        reading of the new coarse code. The reading one update after the hand-over still belongs to
+        the old code, so the measurement is armed only then."""
+        c, self.c_last = self.c_last, self.c
+        if self.c > c:
+            self.armed, self.mark = True, self.f + self.ncs
+        elif self.c != c:
+            self.armed = False
+        elif self.armed and e == 0:
+            self.armed = False
+            ncs = self.mark - self.f
+            if NCS_WINDOW[0] <= ncs <= NCS_WINDOW[1]:
+                self.ncs, self.ncs_derived = ncs, False
+                self.note(f"N^cs = {ncs} across the hand-over to C {self.c}")
+            else:
+                self.note(f"N^cs = {ncs} across the hand-over to C {self.c} outside the window, not taken")
 
     def stopped(self, e, held):
         pass

@@ -19,6 +19,9 @@
 //   multiplies and never divides.
 //   Crossings are tracked with steps of 2|e| fine codes (the default Kf = 0.5 at g = 1), halved to
 //   |e| from the first change of sign.
+//
+// A derived Ncs is measured in step 4 at the first upward hand-over: F before it (F after it plus
+// Ncs) less F at the first zero reading that belongs to the new coarse code.
 
 module picoskew_seq #(
     parameter logic [7:0]  KF_DEFAULT  = 8'd64,     // 0.5
@@ -128,6 +131,10 @@ module picoskew_seq #(
     logic [9:0]  quo, quo_d;
     logic [3:0]  dbits, dbits_d;
 
+    logic [2:0]  c_last, c_last_d;      // C at the last update, while a derived Ncs waits
+    logic        armed, armed_d;        // upward hand-over seen, no zero reading since
+    logic [5:0]  mark, mark_d;          // F before that hand-over
+
     logic [7:0]  kf_d;
     logic [9:0]  gain_kf_d;
     logic [6:0]  ncs_d;
@@ -222,6 +229,12 @@ module picoskew_seq #(
     assign rem_gkf  = (24'd1 << (5'd15 - {3'd0, gain_sh})) + {17'd0, kf_new[7:1]};   // 2^(15 - gain_sh) + kf/2
     assign dsh_gkf  = {7'd0, kf_new, 9'd0};
 
+    // Ncs across the hand-over
+    logic [6:0] ncs_meas;
+    logic       ncs_fits;
+    assign ncs_meas = {1'b0, mark} - {1'b0, f};
+    assign ncs_fits = !ncs_meas[6] && ncs_meas >= NCS_MIN && ncs_meas <= NCS_MAX;
+
     // run targets: 0 reads as 32
     logic [5:0] lock_target, loss_target;
     assign lock_target = (lock_run == 5'd0) ? 6'd32 : {1'b0, lock_run};
@@ -258,6 +271,9 @@ module picoskew_seq #(
         dsh_d          = dsh;
         quo_d          = quo;
         dbits_d        = dbits;
+        c_last_d       = c_last;
+        armed_d        = armed;
+        mark_d         = mark;
         kf_d           = kf;
         gain_kf_d      = gain_kf;
         ncs_d          = ncs;
@@ -490,6 +506,7 @@ module picoskew_seq #(
                                     state_d    = S_TRACK;
                                     run_lock_d = '0;
                                     run_sat_d  = '0;
+                                    c_last_d   = c;
                                 end
                             end
                         end
@@ -499,6 +516,25 @@ module picoskew_seq #(
                 // ---- step 4: picoskew_track runs; lock and loss of lock
                 S_TRACK: begin
                     preset_d = 1'b0;
+
+                    // derived Ncs: the reading one update after a hand-over still belongs to the
+                    // old coarse code, so the zero is taken from the update after that
+                    if (ncs_derived) begin
+                        c_last_d = c;
+                        if (c > c_last) begin
+                            armed_d = 1'b1;
+                            mark_d  = 6'(f + 6'(ncs));
+                        end else if (c != c_last) begin
+                            armed_d = 1'b0;
+                        end else if (armed && zero) begin
+                            armed_d = 1'b0;
+                            if (ncs_fits) begin
+                                ncs_d         = ncs_meas;
+                                ncs_derived_d = 1'b0;
+                            end
+                        end
+                    end
+
                     if (!locked) begin
                         if (mag <= 3'd1) begin
                             run_lock_d = run_lock + 6'd1;
@@ -540,6 +576,7 @@ module picoskew_seq #(
             pass_d        = 1'b0;
             tried_d       = 1'b0;
             have2_d       = 1'b0;
+            armed_d       = 1'b0;
             coarse_step_d = 1'b1;
             kf_d          = KF_DEFAULT;
             gain_kf_d     = GKF_DEFAULT;
@@ -578,10 +615,12 @@ module picoskew_seq #(
     end
 
     // The calibration registers keep their values in step 4, after a failure and in hold, so their
-    // clock is gated off there. The enable is formed from the state alone, off the divider's path.
-    logic bank_en, ck_bank, loss;
-    assign loss    = saturated && (run_sat + 6'd1 == loss_target);
-    assign bank_en = restart || park || !(freeze || state == S_FAIL || (state == S_TRACK && !loss));
+    // clock is gated off there. In step 4 it opens only while a derived Ncs waits for a hand-over
+    // and its zero reading. The enable is formed from registers alone, off the divider's path.
+    logic bank_en, ck_bank, loss, measuring;
+    assign loss      = saturated && (run_sat + 6'd1 == loss_target);
+    assign measuring = ncs_derived && (c != c_last || armed);
+    assign bank_en   = restart || park || !(freeze || state == S_FAIL || (state == S_TRACK && !loss && !measuring));
 
     picoskew_clkgate u_bank_gate (.ck(ck_upd), .enable(bank_en), .gck(ck_bank));
 
@@ -599,6 +638,9 @@ module picoskew_seq #(
             f2          <= '0;
             have2       <= 1'b0;
             beyond      <= 1'b0;
+            c_last      <= '0;
+            armed       <= 1'b0;
+            mark        <= '0;
             cc          <= '0;
             fc          <= '0;
             s           <= '0;
@@ -629,6 +671,9 @@ module picoskew_seq #(
             f2          <= f2_d;
             have2       <= have2_d;
             beyond      <= beyond_d;
+            c_last      <= c_last_d;
+            armed       <= armed_d;
+            mark        <= mark_d;
             cc          <= cc_d;
             fc          <= fc_d;
             s           <= s_d;
