@@ -262,6 +262,75 @@ def test_fallback_when_no_pair_fits():
     assert loop.lock_update(history) == 112
 
 
+def test_derived_n_cs_is_measured_at_the_first_upward_hand_over():
+    # L(C, F) = 2300 + 400 C + 20 F at 400 MHz: lock at C 0, F 10 with N^cs = 8 / K^f = 16 derived,
+    # against a coarse step of 20 codes. The period then grows by 2.5 ps an update to L(0, 60). The
+    # hand-over leaves C 0 at F 56 for C 1, F 40; the first zero of C 1 is read at F 38, the upper
+    # edge of its zero bin, approached from above: N^cs = 56 - 38 = 18.
+    line = Line.linear(575, 100, 5)
+    sequencer, history = cold(line, 400)
+    assert sequencer.fallback and sequencer.ncs == 16 and sequencer.word == (0, 10)
+    start = sequencer.updates
+    ramp = 400
+    sequencer, history = loop.run(line, Tdc.uniform(T_TDC), 2500.0, 600, sequencer,
+                                  period_at=lambda n: 2500.0 + 1000.0 * min(n, ramp) / ramp)
+    hand = next(u for u in history if u.c == 1)
+    assert (hand.read_c, hand.read_f, hand.f) == (0, 55, 40)
+    assert not sequencer.fallback and sequencer.ncs == 18
+    assert [text for n, text in sequencer.events if n > start] == ["N^cs = 18 across the hand-over to C 1"]
+    assert sequencer.locked and sequencer.restarts == 0 and sequencer.word[0] == 1
+
+
+def ones(e):
+    """A TDC byte that reads e."""
+    return (1 << (e + 4)) - 1
+
+
+def derived_at_c0_f55(ncs=12):
+    """Step 4 at C 0, F 55 + 15/16 with N^cs derived (K^f 0.5, g 1/8: a reading of 1 moves F 1/4)."""
+    sequencer = Sequencer.tracking(0, 55, 64, ncs)
+    sequencer.acc += 15
+    sequencer.ncs_derived = True
+    return sequencer
+
+
+def test_the_reading_after_a_hand_over_belongs_to_the_old_code():
+    # Each byte is applied one update after it is sent. -1 hands over to C 1, F 56 - 12 = 44 (3/16);
+    # the zero applied next still belongs to C 0 and only arms the measurement; +2 then moves F to
+    # 43 (11/16), and the zero after it measures 56 - 43 = 13
+    sequencer = derived_at_c0_f55()
+    words = [sequencer.update(ones(e)) for e in (-1, 0, 2, 0)]
+    assert words == [(0, 55), (1, 44), (1, 44), (1, 43)]
+    assert sequencer.fallback and sequencer.ncs == 12
+    assert sequencer.update(ones(0)) == (1, 43)
+    assert not sequencer.fallback and sequencer.ncs == 13
+
+
+def test_a_measurement_outside_the_window_is_dropped_and_the_next_hand_over_measures():
+    # after the hand-over to C 1, F 44, five readings of -4 move F to 49: 56 - 49 = 7 is dropped
+    sequencer = derived_at_c0_f55()
+    for e in (-1, 0, -4, -4, -4, -4, -4, 0, 0):
+        sequencer.update(ones(e))
+    assert sequencer.word == (1, 49) and sequencer.fallback and sequencer.ncs == 12
+    # -4s on to F 56 hand over to C 2, F 44; a zero two updates later measures 12
+    for e in (-4,) * 7 + (0, 0, 0):
+        sequencer.update(ones(e))
+    assert sequencer.word == (2, 44) and not sequencer.fallback and sequencer.ncs == 12
+
+
+def test_a_downward_hand_over_before_the_zero_disarms_the_measurement():
+    # readings of +3 take C 1 back below F 8 and hand down to C 0; a zero there measures nothing
+    sequencer = derived_at_c0_f55()
+    sequencer.update(ones(-1))
+    sequencer.update(ones(3))
+    while sequencer.word[0] == 1:
+        sequencer.update(ones(3))
+    for e in (0, 0, 0):
+        sequencer.update(ones(e))
+    assert sequencer.word[0] == 0 and sequencer.fallback and sequencer.ncs == 12
+    assert not any("N^cs" in text for _, text in sequencer.events)
+
+
 def test_line_too_short_is_cal_fail():
     # L(7, 63) = 2144 ps against T = 2500 ps
     sequencer, _ = cold(Line.linear(200, 30, 2), 400)

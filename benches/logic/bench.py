@@ -551,6 +551,62 @@ async def case_stop_in_window_hold(h, notes, fclk=500, stop_us=2.0):
         notes.append("locked output low at the end")
 
 
+async def case_short_end_handover(h, notes, fclk=600, ramp=500, after=100):
+    """The corner's line scaled to one period at fclk at C 0 and half its first coarse step in F: lock
+    at the short end with N^cs derived. The clock then falls over ramp updates until C 0, F 60 is one
+    period, and the first upward hand-over must measure N^cs: within a zero bin and a code of the
+    line's own step there, with lock kept. The fall ends before the clock watch judges its second
+    window."""
+    first_step = next((k for k in range(64) if h.line.rise(0, k) >= h.line.rise(1, 0)), 63)
+    scale = 1e6 / fclk / h.line.rise(0, first_step // 2)
+    longer = Line(h.line.segment_rise * scale, h.line.segment_fall * scale, h.line.duty)
+    longer.drv_skew_ps = h.line.drv_skew_ps
+    h.line = longer
+    h.set_clock(fclk)
+    await h.reset()
+    record = await lock_at_one_period(h, notes)
+    if record is None:
+        return
+    c, f = decode(record["word"])
+    derived = record["ncs"]
+    if c != 0 or not record["ncs_derived"]:
+        notes.append(f"locked at C {c}, F {f} with N^cs {derived}{' derived' if record['ncs_derived'] else ''}: "
+                     "the short end with a derived N^cs wanted")
+        return
+
+    # slow fall of the clock
+    first, last = h.period_ps, longer.rise(0, 60)
+    start = len(h.history)
+    for n in range(1, ramp + after + 1):
+        h.set_clock(1e6 / (first + (last - first) * min(n, ramp) / ramp))
+        await h.update()
+    moved = h.history[start:]
+
+    # the hand-over and the measurement
+    hand = next((i for i, r in enumerate(moved) if decode(r["word"])[0] != 0), None)
+    if hand is None or decode(moved[hand]["word"])[0] != 1:
+        notes.append("no hand-over from C 0 to C 1 in the fall")
+        return
+    measured = next((i for i, r in enumerate(moved) if not r["ncs_derived"]), None)
+    if measured is None or measured <= hand:
+        notes.append(f"N^cs {'never measured' if measured is None else 'measured before the hand-over'}")
+        return
+    mark = decode(moved[hand]["word"])[1] + derived
+    delay = longer.rise(0, mark)
+    above = next(k for k in range(64) if longer.rise(1, k) >= delay or k == 63)
+    below = max(above - 1, 0)
+    slope = longer.rise(1, above) - longer.rise(1, below) or 1.0
+    step = mark - (below + (delay - longer.rise(1, below)) / slope)
+    ncs = moved[measured]["ncs"]
+    bin_codes = h.tdc.step_ps / slope
+    h.summary = (f"N^cs {derived} derived at lock (C 0, F {f}); hand-over to C 1 at update {hand + 1} of the fall, "
+                 f"N^cs {ncs} measured {measured - hand} updates later against a step of {step:.1f} codes")
+    if abs(ncs - step) > bin_codes + 1:
+        notes.append(f"N^cs {ncs} against a step of {step:.1f} codes, beyond a zero bin ({bin_codes:.1f} codes) and one")
+    if any(r["state"] != TRACK or not r["locked"] for r in moved) or moved[-1]["ncs_derived"]:
+        notes.append("lock lost, a restart, or N^cs derived again in the fall")
+
+
 async def case_activity(h, notes, fclk=600, updates=1000):
     """Lock, then the stretch that activity.sv dumps from 32 updates after lock."""
     h.set_clock(fclk)
@@ -587,6 +643,7 @@ def plan(line, corner):
               (f"idle_in_hold_{corner}_600", case_idle_in_hold, (600,)),
               (f"idle_in_hold_{corner}_700", case_idle_in_hold, (700, True)),
               (f"stop_in_window_hold_{corner}", case_stop_in_window_hold, ())]
+    cases += [(f"short_end_handover_{corner}", case_short_end_handover, ())]
     return cases
 
 

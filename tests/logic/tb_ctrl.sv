@@ -139,7 +139,8 @@ module tb_ctrl;
                 dut.u_seq.cc_d, dut.u_seq.fc_d, dut.u_seq.s_d, dut.u_seq.n_d, dut.u_seq.sd_d,
                 dut.u_seq.sdd_d, dut.u_seq.se_d, dut.u_seq.sde_d, dut.u_seq.dphase_d,
                 dut.u_seq.rem_d, dut.u_seq.dsh_d, dut.u_seq.quo_d, dut.u_seq.dbits_d,
-                dut.u_seq.kf_d, dut.u_seq.gain_kf_d, dut.u_seq.ncs_d, dut.u_seq.ncs_derived_d
+                dut.u_seq.kf_d, dut.u_seq.gain_kf_d, dut.u_seq.ncs_d, dut.u_seq.ncs_derived_d,
+                dut.u_seq.c_last_d, dut.u_seq.armed_d, dut.u_seq.mark_d
             } !== {
                 dut.u_seq.cnt, dut.u_seq.seen_early, dut.u_seq.pass, dut.u_seq.side_up,
                 dut.u_seq.tried, dut.u_seq.coarse_step, dut.u_seq.last_early, dut.u_seq.c1,
@@ -147,7 +148,7 @@ module tb_ctrl;
                 dut.u_seq.fc, dut.u_seq.s, dut.u_seq.n, dut.u_seq.sd, dut.u_seq.sdd, dut.u_seq.se,
                 dut.u_seq.sde, dut.u_seq.dphase, dut.u_seq.rem, dut.u_seq.dsh, dut.u_seq.quo,
                 dut.u_seq.dbits, dut.u_seq.kf, dut.u_seq.gain_kf, dut.u_seq.ncs,
-                dut.u_seq.ncs_derived
+                dut.u_seq.ncs_derived, dut.u_seq.c_last, dut.u_seq.armed, dut.u_seq.mark
             }) gate_misses++;
     end
 
@@ -430,6 +431,28 @@ module tb_ctrl;
               "short end: C1 = 0 and STATUS says Ncs is derived");
         apb_read(A_STATUS, d);
         check(d[3] == 1'b1, $sformatf("short end: STATUS.ncs_derived read %h", d));
+
+        // ---- short end with a coarse step of 20.2 fine codes against the 16 derived from Kf, then the
+        //      clock falls from 600 MHz until C = 0, F = 60 is one period: the first upward hand-over
+        //      measures Ncs
+        set_line(358.0, 120.0, 47.5, 0.50);
+        cold_start("short_end_handover", 600.0, 150, 0);
+        check(dut.u_seq.ncs_derived === 1'b1 && dut.u_seq.ncs == 7'd16 && word_c(word) == 0,
+              $sformatf("short end before the fall: C %0d, Ncs %0d, derived %0d", word_c(word), dut.u_seq.ncs,
+                        dut.u_seq.ncs_derived));
+        r0 = restarts;
+        for (int i = 1; i <= 600; i++) begin
+            t_upd = 8.0e6 / 600.0 + (32.0 * (d0 + 60.0 * df) - 8.0e6 / 600.0) * (i < 500 ? i : 500) / 500.0;
+            @(posedge ck_upd);
+        end
+        #2;
+        check(!dut.u_seq.ncs_derived && dut.u_seq.ncs >= 7'd18 && dut.u_seq.ncs <= 7'd21 && word_c(word) == 1
+              && dut.u_seq.locked && restarts == r0,
+              $sformatf("short end, clock falling: Ncs %0d (derived %0d) against 20.2 at C %0d, locked %0d, %0d restarts",
+                        dut.u_seq.ncs, dut.u_seq.ncs_derived, word_c(word), dut.u_seq.locked, restarts - r0));
+        $display("gain short_end_handover: Ncs %0d measured across C 0 to 1 against 20.2 (16 derived)", dut.u_seq.ncs);
+        apb_read(A_STATUS, d);
+        check(d[3] == 1'b0, $sformatf("short end, clock falling: STATUS.ncs_derived read %h", d));
 
         // ---- short end with the output high 400 ps over half a period: the probe's last codes read
         //      the falling edge (e = +3, +2 after the +4s), which must stay out of the slope
