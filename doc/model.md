@@ -81,7 +81,7 @@ The steps run as the following table states.
 | 3b second crossing | at C1 - 1 from F1 + 16, or at C1 + 1 from F1 - 16 when C1 = 0, both limited to 0 … 63; a side whose search reaches F = 0 late or F = 63 early gives way to the other once | a zero reading: F2 = F, N̂cs = \|F2 - F1\| |
 | 3c probe | the 17 codes s … s + 16, s = Fc - 8 limited to 0 … 47, Fc the crossing farther from the ends of the fine range | readings with \|e\| ≤ 3, up to the first ±4 after one |
 | 3d arithmetic | num and den in 8 updates, K̂f in 1 + 10 + 1, N̂cs = round(8/K̂f) in 10 + 1 more where no pair fitted, g/K̂f in 10 + 1 last | K̂f and N̂cs inside their windows |
-| 4 tracking | the filter with g/K̂f and N̂cs, from (C, Fc) | lock after 16 updates in a row with \|e\| ≤ 1; 16 in a row with \|e\| = 4 restart at step 1 |
+| 4 tracking | the filter with g/K̂f and N̂cs, from (C, Fc); a derived N̂cs is measured at the first upward hand-over | lock after 16 updates in a row with \|e\| ≤ 1; 16 in a row with \|e\| = 4 restart at step 1 |
 
 With d = F - s, the slope's sums give num = n Σde - Σd Σe and den = n Σd² - (Σd)², and
 
@@ -91,6 +91,16 @@ With d = F - s, the slope's sums give num = n Σde - Σd Σe and den = n Σd² -
 
 where q is the logic's restoring divider of 10 quotient bits, ⌊a/b⌋ or 1023 when that does not fit.
 1024 is 128 times the whole line's designed coarse step of 8 TDC steps (2 t_TDC a segment).
+
+A derived N̂cs is replaced in step 4 by the first upward hand-over. At the update after the
+hand-over, C has risen and F = F_h (the word the hand-over set), and the mark F_h + N̂cs, the F
+before it, is kept. The reading applied there still belongs to the old coarse code, so it is not
+used. The first zero reading after that, at an update where the word's F is F_z, gives
+N̂cs = mark - F_z, which is taken, with the flag cleared, when it lies in 8 … 40. A value outside
+is dropped and the next upward hand-over measures again, and a downward hand-over before the zero
+drops the mark. F_z belongs to the word after the one that read zero, so it can differ from that
+word's F by one filter step. The zero is the edge of the zero bin that the loop comes from, so a
+measurement can fall up to a bin short or long.
 
 The sequencer stops with cal_fail, the word held, on any of the following:
 - the first crossing still early at F = 63 or still late at F = 0 (cause 8),
@@ -161,6 +171,7 @@ The cases are listed below.
 | ck_upd at 0, 45, 80, 125 MHz | cal_fail set, locked output low after two windows |
 | ck_upd stopped 2 µs inside a window | no cal_fail or restart, locked output low while stopped and high a window after the return |
 | the corner's line scaled to 0.8 T at its longest code, 400 MHz | cal_fail, locked output low |
+| the corner's line scaled to one period at 600 MHz, C 0 and half its first coarse step in F; after lock the clock falls over 500 updates until C 0, F 60 is one period, then 100 updates | lock at C 0 with N̂cs derived, a hand-over to C 1, N̂cs measured after it within a zero bin and one code of the line's step across it, lock kept without a restart |
 
 The bench prints one line a case and then `failures` (failed cases) and `reset_unknown_outputs`
 (output bits X or Z with rst_n and presetn asserted and every input driven). It exits non-zero only

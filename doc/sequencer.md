@@ -89,8 +89,9 @@ uses the same rules. Every path is timed at its real period.
 4. Arithmetic. num and den of the slope are formed in 8 updates and divided in 10 (section 6).
    Where no pair fitted (lock at C = 0 with F1 < N_cs, the short end), N̂cs = 8/K̂f in 10 more
    updates, from the chain's designed ratio Δc/t_TDC = 2 and K̂f counted over four segments, and
-   STATUS.ncs_derived is set. Last, the same divider forms the filter's gain g/K̂f in 10 more
-   updates, with g as GAIN.g stands then. The word is meanwhile held at the centre crossing.
+   STATUS.ncs_derived is set until step 4 measures N̂cs (section 3.6). Last, the same divider
+   forms the filter's gain g/K̂f in 10 more updates, with g as GAIN.g stands then. The word is
+   meanwhile held at the centre crossing.
 5. Windows. K̂f must lie in 0.25 … 0.99 (cause 9; the upper limit keeps a code inside the zero
    bin) and N̂cs in 8 … 40 (cause 10, below the 48 at which the hand-over thresholds F < 8 and
    F > 55 would meet). A crossing not found within 24 readings is cause 11.
@@ -106,7 +107,26 @@ nothing, so it never hands over. A write to GAIN.g takes effect when step 3 next
 and restarts at step 1 after 16 updates in a row with |e| = 4 (LOCK_CFG.loss_run, cause 1). Such a
 restart after lock is counted in COUNTS.losses; every lock is counted in COUNTS.locks.
 
-### 3.6 Restarts [L1]
+### 3.6 N̂cs measured at the first upward hand-over
+
+A derived N̂cs can be far from the line's coarse step, because it rests on the designed ratio
+alone. Step 4 therefore measures it across the first upward hand-over, where the loop finds the
+same delay one coarse code higher. The rule is given below.
+
+1. At the update after C rises, the sequencer keeps the mark F + N̂cs, that is the F before the
+   hand-over. The reading applied at that update still belongs to the old coarse code and is not
+   used.
+2. The next zero reading gives N̂cs = mark − F. A value in 8 … 40 replaces N̂cs and clears
+   STATUS.ncs_derived. A value outside is dropped, and the next upward hand-over measures again.
+3. A downward hand-over before that zero drops the mark.
+
+F at the zero belongs to the word after the one that read zero, and the zero lies at the edge of
+the zero bin the loop came from, so the measurement can be up to a bin (about 2 fine codes) and a
+filter step from the step across the hand-over. The registers (the last C, the mark and a flag)
+sit behind the calibration registers' clock gate, which opens in step 4 only while a derived N̂cs
+waits for its hand-over and zero.
+
+### 3.7 Restarts [L1]
 
 Every restart enters step 1, so tracking is reached only through the search from C = 0, which keeps
 the line off two periods. The causes are loss of lock, the clock watch (section 4), CTRL.restart,
@@ -114,7 +134,7 @@ the retry after a failed calibration and the end of bypass or override (section 
 map's section 3 lists them. A restart ordered
 while ck_upd is stopped is carried out on the first edges after it returns.
 
-### 3.7 Lock time
+### 3.8 Lock time
 
 Step 1 takes 4 updates, the probe 34, the arithmetic 31 (42 with a derived N̂cs) and the lock run
 16; the search and the two crossings take the rest, three updates a code. Against the line model of
@@ -264,18 +284,14 @@ was. The gated groups are listed below.
 
 | group | clock | enabled when |
 |---|---|---|
-| sequencer's calibration registers (crossings, sums, divider, K̂f, N̂cs, g/K̂f) | ck_upd | outside step 4, the failed state and hold, and at a loss of lock, a restart, bypass or override |
+| sequencer's calibration registers (crossings, sums, divider, K̂f, N̂cs, g/K̂f, the hand-over's mark) | ck_upd | outside step 4, the failed state and hold, at a loss of lock, a restart, bypass or override, and in step 4 while a derived N̂cs waits (section 3.6) |
 | holding register of each bus crossing | source clock | a transfer starts |
 | destination register of each bus crossing | destination clock | a transfer arrives |
 | configuration (GAIN.g, LOCK_CFG, CLKWIN, CTRL.mode, OVERRIDE) | pclk | an APB write |
 | COUNTS | pclk | a lock or loss event, or a write to COUNTS |
 | clock watch's judged count and the count stored in lock | pclk | a window ends |
 
-Yosys (make rtl-test) gives 593 flops and 8 gates. In the logic bench's dump of 1,000 updates in lock
+Yosys (make rtl-test) gives 609 flops and 8 gates. In the logic bench's dump of 1,000 updates in lock
 at 600 MHz (`--vcd`, saved linear line table), the calibration registers' clock has no edge and each
 crossing's gated clocks have 222 or 223 edges against 1,000 of ck_upd. The filter's registers, the
 sequencer's lock state, the clock watch and the synchronisers stay on the free-running clocks.
-
-## 9 Not built
-
-The first upward hand-over after a derived N̂cs does not yet measure N̂cs.
