@@ -439,3 +439,10 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    Fix: the pin's hold is kept in ck_upd until the crossing shows it (or 32 updates after a pulse
    too short to cross), and the hold cases of the logic bench raise the pin 3 updates before the
    stop and fail a release honoured before a judged window.
+90. **A derived N̂cs served every hand-over** (logic bench, case short_end_handover, tt block
+   tables of the schematic, the line scaled to one period at 600 MHz at C 0, F 10, the TDC
+   unscaled). Where no pair of crossings fits, N̂cs = 8/K̂f rests on the designed ratio Δc/t_TDC = 2
+   alone, and tracking kept it for every hand-over: 10 codes here against a step of 20.6 from C 0
+   to 1, so the first hand-over put the line about 10 codes long. Fix: the first upward hand-over
+   measures N̂cs (picoskew_seq, and the model with it), 19 codes 19 updates after the hand-over in
+   that case. tb_ctrl, the model tests and the logic bench case hold the rule.

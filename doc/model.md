@@ -171,7 +171,7 @@ The cases are listed below.
 | ck_upd at 0, 45, 80, 125 MHz | cal_fail set, locked output low after two windows |
 | ck_upd stopped 2 µs inside a window | no cal_fail or restart, locked output low while stopped and high a window after the return |
 | the corner's line scaled to 0.8 T at its longest code, 400 MHz | cal_fail, locked output low |
-| the corner's line scaled to one period at 600 MHz, C 0 and half its first coarse step in F; after lock the clock falls over 500 updates until C 0, F 60 is one period, then 100 updates | lock at C 0 with N̂cs derived, a hand-over to C 1, N̂cs measured after it within a zero bin and one code of the line's step across it, lock kept without a restart |
+| the corner's line scaled to one period at 600 MHz, C 0 and half its first coarse step in F; after lock the clock falls over 500 updates until C 0, F 60 is one period, then 100 updates, all before the clock watch judges its second window | lock at C 0 with N̂cs derived, a hand-over to C 1, N̂cs measured after it within a zero bin and one code of the line's step across it, lock kept without a restart |
 
 The bench prints one line a case and then `failures` (failed cases) and `reset_unknown_outputs`
 (output bits X or Z with rst_n and presetn asserted and every input driven). It exits non-zero only

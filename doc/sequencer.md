@@ -121,10 +121,20 @@ same delay one coarse code higher. The rule is given below.
 3. A downward hand-over before that zero drops the mark.
 
 F at the zero belongs to the word after the one that read zero, and the zero lies at the edge of
-the zero bin the loop came from, so the measurement can be up to a bin (about 2 fine codes) and a
-filter step from the step across the hand-over. The registers (the last C, the mark and a flag)
+the zero bin the loop came from, so the measurement can be up to a bin (1/K̂f, about 2 fine codes)
+and a filter step from the step across the hand-over. A clock that keeps moving adds its drift
+until the zero. The registers (the last C, the mark and a flag)
 sit behind the calibration registers' clock gate, which opens in step 4 only while a derived N̂cs
 waits for its hand-over and zero.
+
+The results below come from a lock at the short end followed by a slow fall of the clock until
+C 0, F 60 is one period. The fall leaves the band, so it ends before the clock watch judges its
+second window.
+
+| run | line | derived N̂cs | measured N̂cs | step across C 0 to 1 |
+|---|---|---|---|---|
+| logic bench, tt, block runs of the schematic (case short_end_handover) | tt line scaled to one period at 600 MHz at C 0, F 10; clock 600 to 304 MHz over 500 updates | 10 | 19, 19 updates after the hand-over | 20.6 codes |
+| tb_ctrl (make rtl-test) | linear, 4 (358 + 120 C + 5.94 F) ps; clock 600 to 350 MHz over 500 updates | 16 | 19 | 20.2 codes |
 
 ### 3.7 Restarts [L1]
 
@@ -261,7 +271,7 @@ and tracking is reached only through the search from C = 0.
 
 ### 7.5 Results
 
-The logic bench at tt (signoff sim, block runs of the schematic, 128 of 128 cases passed) gives the
+The logic bench at tt (signoff sim, block runs of the schematic, 129 of 129 cases passed) gives the
 figures below for the modes. T is the clock
 period at the relock.
 
