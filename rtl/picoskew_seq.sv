@@ -616,7 +616,7 @@ module picoskew_seq #(
 
     // The calibration registers keep their values in step 4, after a failure and in hold, so their
     // clock is gated off there. In step 4 it opens only while a derived Ncs waits for a hand-over
-    // and its zero reading. The enable is formed from registers alone, off the divider's path.
+    // and its zero reading. The enable is formed off the divider's path.
     logic bank_en, ck_bank, loss, measuring;
     assign loss      = saturated && (run_sat + 6'd1 == loss_target);
     assign measuring = ncs_derived && (c != c_last || armed);
