@@ -133,7 +133,7 @@ write, RO read-only, W write-only, W1C cleared by writing 1, WC cleared by any w
 | STATUS   | locked        | 0           | RO     | 0        | the locked output                                                                  |
 | STATUS   | cal_fail      | 1           | W1C    | 0        | the cal_fail output, cleared by writing 1, which also retries a failed calibration |
 | STATUS   | clk_stopped   | 2           | RO     | 0        | the last clock-watch window saw no ck_upd edge                                     |
-| STATUS   | ncs_derived   | 3           | RO     | 0        | N̂cs was taken from K̂f, as no pair of crossings fitted                              |
+| STATUS   | ncs_derived   | 3           | RO     | 0        | N̂cs taken from K̂f (no pair fitted); cleared by the first upward hand-over                      |
 | STATUS   | step          | 6:4         | RO     | 1        | sequencer step 1 … 4, 0 when stopped by a failed calibration                       |
 | STATUS   | cause         | 11:8        | RO     | 0        | cause of the last restart or failure                                               |
 | CODE     | c, f          | 2:0, 13:8   | RO     | 0        | coarse and fine code of the word                                                   |

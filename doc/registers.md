@@ -35,7 +35,7 @@ read 0 and ignore writes.
 | 0x04 | STATUS | locked | 0 | RO | 0 | the locked output: the sequencer is locked and the clock watch finds the clock good (section 4 of the sequencer description) |
 | 0x04 | STATUS | cal_fail | 1 | W1C | 0 | the cal_fail output; set by a failed calibration or a bad clock window, held until 1 is written here; that write also restarts a sequencer stopped by a failed calibration (cause 6) |
 | 0x04 | STATUS | clk_stopped | 2 | RO | 0 | the last window of the clock watch saw no ck_upd edge; cleared when edges return |
-| 0x04 | STATUS | ncs_derived | 3 | RO | 0 | 1: N̂cs was taken from K̂f and the chain's designed ratio, because no pair of crossings fitted |
+| 0x04 | STATUS | ncs_derived | 3 | RO | 0 | 1: N̂cs was taken from K̂f and the chain's designed ratio, because no pair of crossings fitted; cleared when the first upward hand-over measures N̂cs |
 | 0x04 | STATUS | step | 6:4 | RO | 1 | sequencer step: 1 reset, 2 coarse search, 3 gain estimate, 4 tracking, 0 stopped after a failed calibration |
 | 0x04 | STATUS | cause | 11:8 | RO | 0 | cause of the last restart or failure (section 3) |
 | 0x08 | CODE | c | 2:0 | RO | 0 | coarse code C of the word |
