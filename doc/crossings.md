@@ -34,6 +34,11 @@ of the same benches beside them where the README quotes them.
 | retime | margin_ps, worst of 400 and 600 MHz (ps) | 193.4 | 290.8 |
 | retime | clock / clock-to-q / select (ps) | 302.0 / 205.7 / 143.6 | 251.8 / 159.6 / 123.8 |
 | retime | runts (pulses shorter than T/2 − 40 ps), longest shortfall (ps) | **2**, 58.7 | **3**, 98.4 |
+| tdc | t_TDC, Δc / t_TDC | 42.87 ps, 2.27 | 38.62 ps, 2.27 |
+| tdc | offset, zero bin (ps) | 18.4, 36.67 to 47.95 | 16.1, 30.2 to 44.95 |
+| tdc | chain's first and last edge against the reference (ps) | −126.97, 173.1 | −114.71, 155.6 |
+| tdc | bubbles, register errors in 17 loads, register hold margin (ps) | 0, 0, 97.1 | 0, 0, 72.42 |
+| tdc | saff clock-to-q rise / fall (ps), offset and hysteresis (mV) | 165.6 / 165.8, 0.05, 2.20 | 129.4 / 129.4, −0.02, −2.86 |
 
 The first div8 run at ff_hot failed: 2 count errors and 8 spurious edges on s0, s1, s2 and out,
 about 250 ns into the parked window. A TSPC stage whose clock parks in its evaluate phase holds its
@@ -45,9 +50,10 @@ design runs).
 
 ## 3 Not run
 
-The tdc bench ran past its 30-minute limit at ss_cold on a loaded machine, and the second attempts
-at both corners (60-minute limit) were stopped to free the machine, so it has no figure yet. The line bench ran on the present cells (one word
-bus and the walking enable), 5.8 and 5.6 core-minutes at ss_cold and ff_hot.
+The tdc bench ran at both crossing corners one at a time on a loaded machine (31.7 minutes wall at
+ss_cold, 23.9 at ff_hot, one ngspice thread each; design runs tdc_ss_cold and tdc_ff_hot). The line
+bench ran on the present cells (one word bus and the walking enable), 5.8 and 5.6 core-minutes at
+ss_cold and ff_hot. None of these benches has been rerun with the drawn fine cell's extraction.
 
 ## 4 Open findings
 
