@@ -8,10 +8,10 @@ NETLISTS := $(patsubst cells/%.sch,build/sch/%.spice,$(SCH))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists test unit signoff lock
+.PHONY: all build netlists layout test unit signoff lock
 all: build signoff
 
-build: netlists build/loop/track_cosim.vvp
+build: netlists layout build/loop/track_cosim.vvp
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,12 @@ build/sch/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/sch -N $*.spice $< >build/sch/$*.log 2>&1 || { cat build/sch/$*.log; exit 1; }
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/sch/$*.log)"; exit 1; }
+
+# the fine cell drawn in Magic; the GDS is build output
+layout: build/layout/fine.gds
+build/layout/fine.gds: layout/fine.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1; test -s $@ || { tail build/layout/magic.log; exit 1; }
 
 # the project's own tests: measurements (pytest), the tracking filter (Icarus, Yosys), d_cosim
 unit:
