@@ -295,14 +295,19 @@ lab vdd metal1 0.3 [expr {$H - $rail / 2}]
 lab vss metal1 0.3 [expr {$rail / 2}]
 
 # ---- switches and load units under flops 3..19
-set ysw   -0.5                   ;# switch tops
-set ygnd  -1.9                   ;# switch ground rail centre
-set yb    -2.5                   ;# ub line (Metal4)
-set ya    -3.1                   ;# ua line (Metal4)
-set yc    [expr {$ya - 0.6 - 1.45}]   ;# unit centres
-r metal1 $xs(3) [expr {$ygnd - 0.2}] $Wtot [expr {$ygnd + 0.2}]
+set yc    -6.4                   ;# unit centres
+set yb    [expr {$yc + 3.28}]    ;# ub line (Metal4) under the b bus
+set ya    [expr {$yc - 3.28}]    ;# ua line (Metal4) under the a bus
+# a's switch sits under the units and b's over them, mirrored, so both nodes see alike
+set ysw(b) -0.5                  ;# switch tops
+set ysw(a) [expr {$yc - 4.5}]
+set ygnd(b) -1.9                 ;# switch ground rails
+set ygnd(a) [expr {$ysw(a) - 1.4}]
+foreach node {a b} {
+    r metal1 $xs(3) [expr {$ygnd($node) - 0.2}] $Wtot [expr {$ygnd($node) + 0.2}]
+}
 for {set k 3} {$k < 20} {incr k} {
-    r metal1 $xs($k) [expr {$ygnd - 0.2}] [expr {$xs($k) + 0.4}] 0
+    r metal1 $xs($k) [expr {$ygnd(a) - 0.2}] [expr {$xs($k) + 0.4}] 0
 }
 
 for {set k 3} {$k < 20} {incr k} {
@@ -311,28 +316,27 @@ for {set k 3} {$k < 20} {incr k} {
     elseif {$k == 4} { set sw {0.25 0.13 1}; set unit 1.7; set m 1 } \
     else { set sw {0.5 0.13 2}; set unit 1.7; set m 2 }
 
-    # switches: a's on the left, b's on the right, gates joined to q on one Metal1 bar
-    set gl {}; set gr {}
+    # switches: gate bars out to q, which runs down past both
     foreach node {a b} xg [list [expr {$X + 1.0}] [expr {$X + 5.0}]] {
-        lassign [place n [list {*}$sw u$node$k q$k vss] $xg $ysw] pads gbot gtop edge last
-        lappend gl [lindex $pads 1]; lappend gr $last
+        lassign [place n [list {*}$sw u$node$k q$k vss] $xg $ysw($node)] pads gbot gtop edge last
+        set yl [expr {$node eq "a" ? $ya : $yb}]
         foreach {net x} $pads {
             if {$net eq "vss"} {
-                r metal1 [expr {$x - 0.13}] $ygnd [expr {$x + 0.13}] $edge
+                r metal1 [expr {$x - 0.13}] $ygnd($node) [expr {$x + 0.13}] $edge
             } else {
                 via {via1 via2} $x [expr {$edge - 0.105}]
                 r metal1 [expr {$x - 0.145}] [expr {$edge - 0.34}] [expr {$x + 0.145}] $edge
                 r metal2 [expr {$x - 0.145}] [expr {$edge - 0.52}] [expr {$x + 0.145}] $edge
-                set yl [expr {$node eq "a" ? $ya : $yb}]
-                r metal3 [expr {$x - 0.1}] $yl [expr {$x + 0.1}] $edge
+                r metal3 [expr {$x - 0.1}] [expr {min($yl, $edge)}] [expr {$x + 0.1}] [expr {max($yl, $edge)}]
                 via via3 $x $yl
                 lappend drop($node) $x
             }
         }
+        r metal1 [lindex $pads 1] $gbot [expr {$qx($k) + 0.145}] $gtop
+        via via1 $qx($k) [expr {$gbot + 0.105}]
+        if {$node eq "a"} { set qbot [expr {$gbot + 0.105}] }
     }
-    r metal1 [lindex $gl 0] $gbot [expr {$qx($k) + 0.145}] $gtop
-    via via1 $qx($k) [expr {$gbot + 0.105}]
-    r metal2 [expr {$qx($k) - 0.1}] [expr {$gbot + 0.105}] [expr {$qx($k) + 0.1}] 0
+    r metal2 [expr {$qx($k) - 0.1}] $qbot [expr {$qx($k) + 0.1}] 0
     lab q$k metal2 $qx($k) -0.3
 
     # load units a b a b: bottom plates onto the ua and ub lines, top plates onto the a and b buses
@@ -348,7 +352,11 @@ for {set k 3} {$k < 20} {incr k} {
         move e [f [expr {$cx - ([lindex $cb 0] + [lindex $cb 2]) / 2}]]um
         move n [f [expr {$yc - ([lindex $cb 1] + [lindex $cb 3]) / 2}]]um
         set yl [expr {$node eq "a" ? $ya : $yb}]
-        r metal5 [expr {$cx - 0.3}] [expr {$yc + 1.0}] [expr {$cx + 0.3}] [expr {$yl + 0.105}]
+        if {$node eq "a"} {
+            r metal5 [expr {$cx - 0.3}] [expr {$yl - 0.105}] [expr {$cx + 0.3}] [expr {$yc - 1.0}]
+        } else {
+            r metal5 [expr {$cx - 0.3}] [expr {$yc + 1.0}] [expr {$cx + 0.3}] [expr {$yl + 0.105}]
+        }
         via via4 $cx $yl
         lappend drop($node) $cx
         if {$node eq "a"} {
