@@ -103,6 +103,7 @@ def enable_deck(folder, name, period, words, vdd):
     stop = T0 + (FRAME * (len(words) - 1) + ENABLED_AT + 3.5) * period
     times = [0.0] + [T0 + (FRAME * j + ENABLED_AT - 1) * period + LOGIC_LAG for j in range(1, len(words))]
     lines = blocks.header_lines(f"* picoskew retime enable: drv0, one segment loading on en1, {name}")
+    d = blocks.fine_dot()
     lines += [f".param tper={period} stop={stop}"]
     lines += segment_lines("ena", t1b_loaded=False)
     lines += [
@@ -112,7 +113,7 @@ def enable_deck(folder, name, period, words, vdd):
         "* pulse on dll_core's flop and an .ic on the segment's own",
         "vrst rstb 0 pwl(0 0 0.5n 0 0.6n {vdd})",
         "xena ena enab t1b c3 rstb vdd 0 sg13g2_dfrbp_1",
-        f".ic v(xseg.xf.xre.m1)=0 v(xseg.xf.xre.m2)={vdd} v(xseg.xf.xre.s1)={vdd} v(xseg.xf.en)=0",
+        f".ic v(xseg.xf.xre{d}m1)=0 v(xseg.xf.xre{d}m2)={vdd} v(xseg.xf.xre{d}s1)={vdd} v(xseg.xf.en)=0",
     ]
     lines += word_sources("u", "d", words, times)
     return finish(lines, folder, name, VECTORS + ["v(xseg.xf.en)", "v(xseg.xf.enb)"])

@@ -2,6 +2,7 @@
 # blocks.py  Line and TDC block runs at the loop's corner
 # ------------------------------------------------------------------------------------------------
 
+import functools
 import math
 import os
 import pathlib
@@ -139,18 +140,27 @@ def node_loads(node, taps=NODE_TAPS, unloaded=()):
     return lines
 
 
+@functools.lru_cache(maxsize=None)
+def fine_dot():
+    """The separator below the fine cell's flops in a net's path: the extracted cell is flat and
+    names the schematic's xr0.m1 xr0_m1 (ngspice ignores an .ic on a net that is not there)."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    return "_" if netlist and "xre_m1" in pathlib.Path(netlist).read_text() else "."
+
+
 def register_ic(seg, bits, vdd, enabled=True):
     """.ic lines that start a segment's register at bits and its enable flop and latch high (or low,
     enabled False): without them the operating point of the bistable flops failed to converge at tt."""
     on = vdd if enabled else 0.0
+    d = fine_dot()
     lines = []
     for b, bit in enumerate(bits):
         hi, lo = (vdd, 0) if bit else (0, vdd)
         flop = f"{seg}.xf.xr{b}"
-        lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
+        lines.append(f".ic v({flop}{d}m1)={hi:.4g} v({flop}{d}m2)={lo:.4g} v({flop}{d}s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
         if b < 3:
-            lines.append(f".ic v({flop}.m2b)={hi:.4g} v({flop}.s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
-    lines.append(f".ic v({seg}.xf.xre.m1)={on:.4g} v({seg}.xf.xre.m2)={vdd - on:.4g} v({seg}.xf.xre.s1)={vdd - on:.4g}"
+            lines.append(f".ic v({flop}{d}m2b)={hi:.4g} v({flop}{d}s2)={hi:.4g} v({seg}.rb{b})={lo:.4g}")
+    lines.append(f".ic v({seg}.xf.xre{d}m1)={on:.4g} v({seg}.xf.xre{d}m2)={vdd - on:.4g} v({seg}.xf.xre{d}s1)={vdd - on:.4g}"
                  f" v({seg}.xf.en)={on:.4g} v({seg}.xf.lm)={on:.4g} v({seg}.xf.lmb)={vdd - on:.4g}")
     return lines
 
@@ -460,8 +470,8 @@ def chain_ic(k, bits, vdd, ports):
     lines = []
     for b, bit in enumerate(bits):
         hi, lo = (vdd, 0) if bit else (0, vdd)
-        flop = f"{seg}.xf.xr{b}"
-        lines.append(f".ic v({flop}.m1)={hi:.4g} v({flop}.m2)={lo:.4g} v({flop}.s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
+        flop = f"{seg}.xf.xr{b}{fine_dot()}"
+        lines.append(f".ic v({flop}m1)={hi:.4g} v({flop}m2)={lo:.4g} v({flop}s1)={lo:.4g} v({seg}.r{b})={hi:.4g}")
         lines.append(f".ic v({seg}.xl.m{b})={hi:.4g} v({seg}.xl.mb{b})={lo:.4g} v(q{k}_{b})={hi:.4g}")
     return lines
 
