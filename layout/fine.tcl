@@ -295,12 +295,15 @@ lab vdd metal1 0.3 [expr {$H - $rail / 2}]
 lab vss metal1 0.3 [expr {$rail / 2}]
 
 # ---- switches and load units under flops 3..19
-set yc    -6.4                   ;# unit centres
-set yb    [expr {$yc + 3.28}]    ;# ub line (Metal4) under the b bus
-set ya    [expr {$yc - 3.28}]    ;# ua line (Metal4) under the a bus
+# The buses keep 3.28 from the other node's plates, twice TopMetal1's spacing: at 1.64 the thick
+# metal's sides coupled a to b by 16 fF, which the inverter between them doubles.
+set bus   4.1                    ;# bus edge from the unit centres
+set yc    -8.1                   ;# unit centres
+set yb    [expr {$yc + $bus + 0.82}]    ;# ub line (Metal4) under the b bus
+set ya    [expr {$yc - $bus - 0.82}]    ;# ua line (Metal4) under the a bus
 # a's switch sits under the units and b's over them, mirrored, so both nodes see alike
 set ysw(b) -0.5                  ;# switch tops
-set ysw(a) [expr {$yc - 4.5}]
+set ysw(a) [expr {$yc - $bus - 2.04}]
 set ygnd(b) -1.9                 ;# switch ground rails
 set ygnd(a) [expr {$ysw(a) - 1.4}]
 foreach node {a b} {
@@ -339,8 +342,10 @@ for {set k 3} {$k < 20} {incr k} {
     r metal2 [expr {$qx($k) - 0.1}] $qbot [expr {$qx($k) + 0.1}] 0
     lab q$k metal2 $qx($k) -0.3
 
-    # load units a b a b: bottom plates onto the ua and ub lines, top plates onto the a and b buses
-    set order [expr {$m == 1 ? "a b" : "a b a b"}]
+    # load units in pairs, mirrored from one flop to the next (a a b b, b b a a), so a and b meet
+    # once a flop, where TopMetal1 couples them, and share one centroid over two flops
+    set order [concat [lrepeat $m a] [lrepeat $m b]]
+    if {$k % 2 == 0} { set order [lreverse $order] }
     set i 0
     foreach node $order {
         set cx [expr {$X + 1.7 + $upitch * $i}]
@@ -360,9 +365,9 @@ for {set k 3} {$k < 20} {incr k} {
         via via4 $cx $yl
         lappend drop($node) $cx
         if {$node eq "a"} {
-            r metal6 [expr {$cx - 0.82}] [expr {$yc - 2.46}] [expr {$cx + 0.82}] [expr {$yc + 0.82}]
+            r metal6 [expr {$cx - 0.82}] [expr {$yc - $bus}] [expr {$cx + 0.82}] [expr {$yc + 0.82}]
         } else {
-            r metal6 [expr {$cx - 0.82}] [expr {$yc - 0.82}] [expr {$cx + 0.82}] [expr {$yc + 2.46}]
+            r metal6 [expr {$cx - 0.82}] [expr {$yc - 0.82}] [expr {$cx + 0.82}] [expr {$yc + $bus}]
         }
         incr i
     }
@@ -376,10 +381,10 @@ for {set k 3} {$k < 20} {incr k} {
 }
 
 # a and b buses on TopMetal1, labelled at the left, where the coarse stage meets them
-r metal6 $xs(3) [expr {$yc - 4.1}] [expr {$Wtot - 0.2}] [expr {$yc - 2.46}]
-r metal6 $xs(3) [expr {$yc + 2.46}] [expr {$Wtot - 0.2}] [expr {$yc + 4.1}]
-lab a metal6 [expr {$xs(3) + 0.82}] [expr {$yc - 3.28}]
-lab b metal6 [expr {$xs(3) + 0.82}] [expr {$yc + 3.28}]
+r metal6 $xs(3) [expr {$yc - $bus - 1.64}] [expr {$Wtot - 0.2}] [expr {$yc - $bus}]
+r metal6 $xs(3) [expr {$yc + $bus}] [expr {$Wtot - 0.2}] [expr {$yc + $bus + 1.64}]
+lab a metal6 [expr {$xs(3) + 0.82}] [expr {$yc - $bus - 0.82}]
+lab b metal6 [expr {$xs(3) + 0.82}] [expr {$yc + $bus + 0.82}]
 
 select top cell
 gds write fine.gds
