@@ -1,8 +1,7 @@
 # ------------------------------------------------------------------------------------------------
 # fine.tcl  Fine load and retiming register, drawn in Magic
 # ------------------------------------------------------------------------------------------------
-# Run from the project's root: magic -dnull -noconsole -rcfile <kit magicrc> layout/fine.tcl
-# Writes build/layout/fine.gds. Coordinates in um, on the kit's 5 nm grid.
+# Run by make layout from the project's root; writes build/layout/fine.gds. Coordinates in um.
 
 file mkdir build/layout
 cd build/layout
@@ -45,6 +44,9 @@ proc device {type w l nf x y} {
     } else {
         set gen sg13g2::sg13_lv_pmos; set contact {topc 0}
     }
+    # The generator's own vias break Metal2 spacing on minimum devices, and a gate pad joined over
+    # a long device's fingers comes 0.145 from its drain pads: vias are drawn here, gates joined
+    # only across two fingers.
     magic::gencell $gen m$ndev w [expr {$w / $nf}] l $l nf $nf {*}$contact conn_gates [expr {$nf > 1}] \
         viasrc 0 viadrn 0 viagate 0 guard 0
     select cell m$ndev
@@ -63,7 +65,7 @@ proc sdpitch {w l nf} {
 proc place {type spec xg ytop_or_bot} {
     lassign $spec w l nf d g s
     set p [sdpitch $w $l $nf]
-    set left [expr {$xg + 0.46}]
+    set left [expr {$xg + 0.46}]    ;# gate wire to first pad wire: 0.2 wires 0.21 apart, 0.05 spare
     set cx [expr {$nf == 1 ? $left + $p / 2 : $left + $p}]
     set bb [device $type $w $l $nf 0 0]
     set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
@@ -143,7 +145,8 @@ proc rowcell {name cols tracks ports} {
         set L [expr {$right + 0.2}]
     }
 
-    # ports: a Metal2 column each at the right, to the cell's edge or onto its rail
+    # ports: a Metal2 wire each at the right, to the cell's edge or onto its rail, 0.5 apart so
+    # that their 0.29 via covers on the tracks keep 0.21
     set x [expr {$L + 0.3}]
     foreach {net dir} $ports {
         dict lappend pins $net [list $x [expr {$dir eq "up" ? $H : 0}] $dir]
@@ -180,6 +183,7 @@ proc rowcell {name cols tracks ports} {
     # rails, taps and well
     r metal1 0 0 $W $rail
     r metal1 0 [expr {$H - $rail}] $W $H
+    # taps 0.66 long hold two contacts with the kit's cover at either end
     for {set x 0.5} {$x < $W - 1.4} {set x [expr {$x + 2.0}]} {
         r psc $x 0.15 [expr {$x + 0.66}] 0.45
         r nsc $x [expr {$H - 0.45}] [expr {$x + 0.66}] [expr {$H - 0.15}]
@@ -251,7 +255,7 @@ set ctlW [rowcell ctl $ctlcols {en enb ck ckb ckt ckx eni emi em1 em2 es1 lm lmb
 # ---- the top cell
 load fine -silent
 set ncol 17                      ;# switched loads 3..19
-set upitch 3.4                   ;# load unit pitch: TopMetal1 plates 1.64 wide need 1.64 apart
+set upitch 3.4                   ;# load unit pitch: TopMetal1 plates 1.64 wide, 1.64 apart, 0.12 spare
 set colW [expr {max($rW, 4 * $upitch)}]
 
 # register row: ctl, cflops 0..2, rflops 3..19; each flop's loads sit under it
