@@ -15,7 +15,9 @@ set pitch  0.42    ;# Metal3 track pitch: a 0.21 via cover on a 0.2 track keeps 
 set ntrack 16
 set yp     [expr {$t0 + $pitch * ($ntrack - 1) + 0.7}]   ;# pmos bottoms
 set H      18.1
-set shared {en enb ck ckb}  ;# tracks 0..3 in every cell, joined across the row
+# Shared tracks run the whole row, so they sit three tracks apart, with short local ones between:
+# at the track pitch ck, ckb, en and enb coupled by 85 to 90 fF each.
+set shared {en enb ck ckb}  ;# tracks 0, 3, 6 and 9 in every cell, joined across the row
 
 proc f {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 proc r {layer x1 y1 x2 y2} {
@@ -211,7 +213,7 @@ set flopcols {
     {{0.15 1.0 1 s1 q vdd}    {0.15 1.0 1 s1 q vss}}
 }
 set rports {d up q down}
-set rW [rowcell rflop $flopcols {en enb ck ckb d q mi m1 m2 s1} $rports]
+set rW [rowcell rflop $flopcols {en d q enb mi m1 ck m2 s1 ckb} $rports]
 
 set cflopcols {
     {{0.4 0.13 1 mi enb d}    {0.3 0.13 1 mi en d}}
@@ -228,7 +230,7 @@ set cflopcols {
     {{0.15 1.0 1 s2 qb vdd}   {0.15 1.0 1 s2 qb vss}}
 }
 set cports {d up q down qb down}
-set cW [rowcell cflop $cflopcols {en enb ck ckb d q qb mi m1 m2 s1 m2b s2} $cports]
+set cW [rowcell cflop $cflopcols {en d q enb qb mi ck m1 m2 ckb s1 m2b s2} $cports]
 
 # ---- the register's clock, enable and enable latch (cells/fine.sch), with the enable flop xre
 set ctlcols {
@@ -250,7 +252,7 @@ set ctlcols {
     {{1.2 0.13 1 eno lmb vdd} {0.6 0.13 1 eno lmb vss}}
 }
 set ctlports {ckt up eni up eno up vdd up vss down}
-set ctlW [rowcell ctl $ctlcols {en enb ck ckb ckt ckx eni emi em1 em2 es1 lm lmb eno vdd vss} $ctlports]
+set ctlW [rowcell ctl $ctlcols {en ckt ckx enb eni emi ck em1 em2 ckb es1 lm lmb eno vdd vss} $ctlports]
 
 # ---- the top cell
 load fine -silent
@@ -273,7 +275,7 @@ set Wtot $x
 r metal1 0 0 $Wtot $rail
 r metal1 0 [expr {$H - $rail}] $Wtot $H
 r nwell 0 [expr {$yp - 0.3}] $Wtot [expr {$H + 0.3}]
-foreach i {0 1 2 3} {
+foreach i {0 3 6 9} {
     set ty [expr {$t0 + $pitch * $i}]
     r metal3 0 [expr {$ty - 0.1}] $Wtot [expr {$ty + 0.1}]
 }

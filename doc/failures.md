@@ -414,3 +414,27 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    fails that start only, the fine step is printed first, and the bench ends normally after failed
    starts, which leave lock_time_us (400 MHz) and bandwidth_mhz (every clock) without a value, so
    those rows fail.
+
+## Fine cell layout
+
+55. **a and b carried loads 3.7 % apart in the first drawing** (fine_ab bench, extracted, tt, layout
+   of c537142). The units lay a b a b in one row with both switches above it and the ua and ub
+   lines (Metal4) between switches and units; the a bus ran below the row and the b bus above it,
+   over the lines, the switches and their ground rail. ca / cb: 85.4 / 87.4 fF with every unit off,
+   197.5 / 205.0 fF with every unit on. Moving the ua line under the a bus left 3.8 %, because a's
+   switch drops then crossed the unit row. Fix: a's switch and ground rail under the units and b's
+   over them, mirrored, each bottom-plate line under its own bus: 0.60 % (277b81a; attempts in
+   ab_balance).
+56. **TopMetal1 coupled a to b by 21 fF** (pex of 277b81a: the extracted netlist's capacitors
+   between a and b). The buses kept TopMetal1's minimum space (1.64 µm) from the other node's
+   plates, and a and b plates stood side by side three times a flop. a drives the NAND whose output
+   is b, so the two swing apart and the coupling counts about twice. Fix: the units in pairs,
+   mirrored from one flop to the next (a a b b, b b a a), which leaves one a–b neighbour a flop
+   and keeps the two nodes' centroids together over two flops, and the buses 3.28 µm from the other
+   node's plates: 6.9 fF, for 1,330 µm² more area (12,317 to 13,649 µm², 68fcefe).
+57. **The benches' .ic on the register flops was ignored on the extracted cell** (seg bench, tt,
+   extracted: "IC on non-existent node - xseg.xf.xr0.m1, ignored" for every flop). The extraction
+   is flat, and names the schematic's net xr0/m1 xr0_m1, while the benches wrote the schematic's
+   path xseg.xf.xr0.m1; the register then started from whatever operating point ngspice found.
+   Fix: the benches take the separator from the netlist (blocks.fine_dot: "_" where it holds
+   xre_m1, else "."), df0e955.
