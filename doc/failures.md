@@ -438,3 +438,17 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    path xseg.xf.xr0.m1; the register then started from whatever operating point ngspice found.
    Fix: the benches take the separator from the netlist (blocks.fine_dot: "_" where it holds
    xre_m1, else "."), df0e955.
+58. **The register's shared tracks coupled ck, ckb, en and enb by 85 to 90 fF a pair** (pex of
+   68fcefe). The four nets ran the whole 400 µm row on neighbouring Metal3 tracks at the track
+   pitch (0.42 µm); ck and ckb swing apart, and ck's edges kicked enb. Fix: the shared nets on
+   tracks 0, 3, 6 and 9, with the cells' short local tracks between them: ck to ckb 11.9 fF, en to
+   enb 7.0 fF, ck to enb 9.5 fF (395238f).
+59. **Extraction put the 600 MHz lock point out of reach at ss** (seg bench, extracted fine cell of
+   395238f against the schematic of c1573b6 with its estimated wire loads). D(0,0) rose from 187.2
+   to 325.0 ps at tt, and reached 461.2 ps at ss, above T/4 = 417 ps: margin_short −3.9 % against
+   10 %. With every unit off, a and b each carry about 68 fF in the extraction against 12.7 fF in
+   the schematic (5.65 fF through the off switches and 7 fF of estimated wire): TopMetal1's buses and
+   tabs (about 25 fF to ground and 7 fF to the other node), and each off unit's MIM in series with
+   its bottom plate's wiring (about 2 fF a bit). The unit array spans the register row, so the
+   buses cannot be much shorter. Fix: not made; the short end of the range needs a circuit change
+   (the coarse stages' drive or the load's topology), and range_short stays pending.
