@@ -238,13 +238,13 @@ C {lab_pin.sym} 5620 -1320 0 0 {name=l157 lab=ckb}
 C {lab_pin.sym} 5780 -1480 0 0 {name=l158 lab=q19}
 C {lab_pin.sym} 5780 -1360 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 5780 -1320 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=Ick1p l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -1000 0 0 {name=Ick1p l=0.13u w=6.0u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -970 0 0 {name=l185 lab=ckb}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l186 lab=ck}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l188 lab=vdd}
-T {Ick1p: ckb: 24 flops and the latch (about 1 um each) + 20 fF route} 1240 -1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=Ick1n l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Ick1p: ckb: 24 flops and the latch (about 1 um each) and 125 fF of drawn route; m=2, because at m=1 ckb fell as late as the enable flop's input (extracted)} 1240 -1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -900 0 0 {name=Ick1n l=0.13u w=3.0u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -930 0 0 {name=l189 lab=ckb}
 C {lab_pin.sym} 1180 -900 0 0 {name=l190 lab=ck}
 C {lab_pin.sym} 1220 -870 0 0 {name=l191 lab=vss}

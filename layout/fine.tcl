@@ -237,6 +237,7 @@ set ctlcols {
     {{2.0 0.13 1 ckx ckt vdd} {1.0 0.13 1 ckx ckt vss}}
     {{8.0 0.13 2 ck ckx vdd}  {4.0 0.13 2 ck ckx vss}}
     {{6.0 0.13 2 ckb ck vdd}  {3.0 0.13 2 ckb ck vss}}
+    {{6.0 0.13 2 ckb ck vdd}  {3.0 0.13 2 ckb ck vss}}
     {{0.4 0.13 1 emi vss eni} {0.3 0.13 1 emi vdd eni}}
     {{0.4 0.13 1 emi vdd en}  {0.3 0.13 1 emi vss en}}
     {{0.4 0.13 1 em1 ck emi}  {0.3 0.13 1 em1 ckb emi}}
