@@ -452,3 +452,11 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    its bottom plate's wiring (about 2 fF a bit). The unit array spans the register row, so the
    buses cannot be much shorter. Fix: not made; the short end of the range needs a circuit change
    (the coarse stages' drive or the load's topology), and range_short stays pending.
+60. **The enable flop missed its load on the extracted cell** (retime bench, tt, extracted fine
+   cell of 395238f: "en or enb does not switch around the enabled load at 9.042 ns"). In xre, m1
+   was written only to about 0.8 V while ck was low, because the drawn m1 carries 3.9 fF to m2,
+   across I1; and ckb, with 125 fF of drawn route against 20 fF estimated, fell about 120 ps after
+   ck rose, as the flop's input fell. The master's nmos pass gate, still open, pulled m1 back to
+   0.66 V, and en stopped near mid-supply. Doubling the ck to ckb inverter (e406180) lifted en to
+   0.73 V only. Fix: not made; retime_margin and retime_runts stay pending (attempts in
+   retime_margin, section "With the extracted fine cell").
