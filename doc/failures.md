@@ -447,9 +447,9 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    395238f against the schematic of c1573b6 with its estimated wire loads). D(0,0) rose from 187.2
    to 325.0 ps at tt, and reached 461.2 ps at ss, above T/4 = 417 ps: margin_short −3.9 % against
    10 %. With every unit off, a and b each carry about 68 fF in the extraction against 12.7 fF in
-   the schematic (5.65 fF through the off switches and 7 fF of estimated wire): TopMetal1's buses and
-   tabs (about 25 fF to ground and 7 fF to the other node), and each off unit's MIM in series with
-   its bottom plate's wiring (about 2 fF a bit). The unit array spans the register row, so the
+   the schematic (5.65 fF through the off switches and 7 fF of estimated wire): TopMetal1's buses
+   and tabs (about 25 fF to ground and 7 fF to the other node), and each off unit's MIM in series
+   with its bottom plate's wiring (about 2 fF a bit). The unit array spans the register row, so the
    buses cannot be much shorter. Fix: not made; the short end of the range needs a circuit change
    (the coarse stages' drive or the load's topology), and range_short stays pending.
 60. **The enable flop missed its load on the extracted cell** (retime bench, tt, extracted fine

@@ -38,7 +38,8 @@ The ports are labelled on metal in the top cell, as the following table gives th
 
 ## 2 Figures of the drawn cell
 
-The cell measures 398.6 × 34.2 µm, 13,649 µm² (fine.area_um2, signoff run of signoff/fine.toml).
+The cell measures 400.8 × 34.2 µm, 13,725 µm² (fine.area_um2, signoff run of signoff/fine.toml
+on e406180).
 
 The fine_ab bench ramps a and then b from 0.2 vdd to 0.8 vdd with the other node held, with every
 unit off and then every unit on, and reads each node's load from the charge. The wiring
@@ -51,12 +52,13 @@ The table gives both at every corner.
 | ss | 68.79 / 68.99 | 209.38 / 209.97 | 5.80 / 158.88 | 62.99 / 63.20 | 50.50 / 51.09 | 0.30 % |
 | ff | 67.00 / 67.24 | 181.98 / 182.57 | 5.56 / 131.48 | 61.43 / 61.68 | 50.50 / 51.09 | 0.36 % |
 
-The extracted figures are from `signoff run signoff/fine.toml` (fine_ab at each corner, layout of
-395238f), the bare ones from `signoff sim signoff/fine.toml fine_ab --schematic` (run folders
-build/sim/fine_ab_tt_sch, fine_ab_ss_sch and fine_ab_ff_sch). With the units on, a's wiring is
-24.9 fF to ground, 6.9 fF to b and about 1 fF to each pair of its own units' bottom plates, from
-the extracted netlist's capacitors. With them off, each unit's MIM in series with its bottom
-plate's wiring adds about 2 fF a bit more. The schematic had estimated 7 fF.
+The extracted figures are from `signoff run signoff/fine.toml` (fine_ab at each corner; the
+layouts of 395238f and e406180 give the same figures to 0.01 fF), the bare ones from
+`signoff sim signoff/fine.toml fine_ab --schematic` (run folders build/sim/fine_ab_tt_sch,
+fine_ab_ss_sch and fine_ab_ff_sch). In the extracted netlist a's wiring is 24.9 fF to ground,
+6.9 fF to b and about 1 fF to the bottom plates of each of its bits (17 fF), which the on switches
+ground. With the switches off those plates float, and the bits' MIMs in series with the plates'
+own wiring give about 30 fF in place of the 17 fF. The schematic had estimated 7 fF.
 
 The estimated wire loads that the schematic carried until the layout existed were removed with
 it: Cw_a and Cw_b (7 fF each), Cw_ck, Cw_ckb, Cw_en and Cw_enb (20 fF each) and Cw_eno (10 fF) in
@@ -65,13 +67,53 @@ SPICE level carried none.
 
 ## 3 The segment with the extracted cell
 
-The seg, line and retime benches were run with the extracted fine cell (the layout of 395238f) and
-with the schematic that still carried the estimated wire loads (c1573b6). The other cells are
-schematics in both. The following table gives the figures side by side at tt.
+The seg, line and retime benches were run with the extracted fine cell (the layout of 395238f, and
+of e406180 for the second retime run) and with the schematic that still carried the estimated wire
+loads (c1573b6, in a clean export of that commit). The other cells are schematics in both. The
+following table gives the figures side by side at tt, 600 MHz where the bench has a clock.
 
-SIDE_TABLE
+| figure | schematic with estimated wire loads | extracted fine cell |
+|---|---|---|
+| D(0,0) (ps) | 187.2 | 325.0 |
+| D(7,63) (ps) | 1,030.2 | 1,129.7 |
+| Δc, mean coarse step (ps) | 79.63 | 79.85 |
+| Δf, mean fine step (ps) | 4.543 | 3.904 |
+| fine overlap (at least 1) | 3.091 | 2.634 |
+| margin_short (at least 10 %) | 25.19 % | 11.41 % |
+| margin_long (at least 10 %) | 48.82 % | 64.15 % |
+| rise_fall (at most 10 ps) | 5.049 ps | 7.214 ps |
+| rise_fall_lock (at most 5 ps) | 1.135 ps | 1.121 ps |
+| lock codes (C, F) at 400 and 600 MHz | (5, 7) and (2, 12) | (3, 13) and (0, 24) |
+| runts at n4, C = 0, F = 0 and C = 7, F = 63 | 0 | 0 |
+| retime margin (at least 0 ps) | 232.9 ps | not measured: the enable run stops |
+| retime clock, clock to q, select (ps) | 283.8, 186.4, 136.8 | not measured |
+| core-minutes: seg, line, retime | 6.2, 5.6, 8.3 | 9.5, 7.6, not measured |
 
-EXT_CORNERS
+The runs are seg (build/sim/seg_tt_sch and seg_tt_ext), line (line_tt_sch and line_tt_ext) and
+retime (retime_tt_sch2; retime_tt_ext_v1 on 395238f and retime_tt_ext on e406180). With every
+unit off, a and b each carry about 62 fF of wiring against the 7 fF estimated, so D(0,0) rises by
+138 ps, and the fine step falls by 14 %, since the off units gain more wiring (about 62 fF) than
+the on units (about 51 fF). In the retime bench's enable run the enable flop xre does not load:
+en rises only to 0.58 V (0.73 V with the ck to ckb inverter doubled) at the enabled load, so the
+bench stops (design failures, item 60).
+
+The extracted cell was also run at ss and ff, where the following table gives its figures. The
+schematic's figures at those corners were not run here.
+
+| figure | ss | ff |
+|---|---|---|
+| D(0,0) (ps) | 461.2 | 233.3 |
+| D(7,63) (ps) | 1,631.2 | 797.8 |
+| Δc, Δf (ps) | 112.0, 6.118 | 58.57, 2.452 |
+| fine overlap | 2.974 | 2.216 |
+| margin_short, margin_long | **−3.90 %**, 87.47 % | 30.03 %, 30.97 % |
+| rise_fall, rise_fall_lock (ps) | 7.566, 3.900 | 4.225, 1.881 |
+| runts at n4 | not run | 0 |
+| retime margin (ps) | not run | 112.3 (clock 316.5, clock to q 333.6, select 102.6) |
+
+The runs are seg_ss_ext, seg_ff_ext, line_ff_ext and retime_ff_ext (layout of 395238f). At ss
+D(0,0) lies above T/4 at 600 MHz (417 ps), so the short end of the range is out of reach there
+(design failures, item 59).
 
 ## 4 Sign-off of the cell
 
@@ -82,8 +124,14 @@ area, and judges the project's row ab_balance, at most 2 % between the loads on 
 every unit off and on, at tt, ss and ff. The planted fault switch_gate_via leaves out the via from
 q11 to its b switch's gate bar, and lvs fails on it.
 
-SIGNOFF_RESULT
+On e406180 every check passed (SIGNOFF PASS): drc, lvs, pex, the area, ab_balance (0.33, 0.30
+and 0.36 % at tt, ss and ff) and the fault.
 
 ## 5 Open
 
-OPEN_TEXT
+Three rows of the specification fail with the extracted cell and stand in signoff/pending:
+range_short at ss (−3.90 %), and retime_margin and retime_runts, which the retime bench does not
+measure at tt. The line bench at ss and the retime bench at ss were not run. The benches that
+simulate the whole core (model, agree, logic and loop) were not run on the extracted cell; they
+take their blocks' register through the same enable flop, and the extracted segment costs about
+1.5 times the schematic's core-minutes (seg 9.5 against 6.2, line 7.6 against 5.6 at tt).
