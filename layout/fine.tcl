@@ -232,7 +232,8 @@ set cflopcols {
 set cports {d up q down qb down}
 set cW [rowcell cflop $cflopcols {en d q enb qb mi ck m1 m2 ckb s1 m2b s2} $cports]
 
-# ---- the register's clock, enable and enable latch (cells/fine.sch), with the enable flop xre
+# ---- the register's clock, enable and enable latch (cells/fine.sch), with the enable flop xre;
+# Ick1 (m = 2) takes two columns
 set ctlcols {
     {{2.0 0.13 1 ckx ckt vdd} {1.0 0.13 1 ckx ckt vss}}
     {{8.0 0.13 2 ck ckx vdd}  {4.0 0.13 2 ck ckx vss}}
@@ -257,7 +258,6 @@ set ctlW [rowcell ctl $ctlcols {en ckt ckx enb eni emi ck em1 em2 ckb es1 lm lmb
 
 # ---- the top cell
 load fine -silent
-set ncol 17                      ;# switched loads 3..19
 set upitch 3.4                   ;# load unit pitch: TopMetal1 plates 1.64 wide, 1.64 apart, 0.12 spare
 set colW [expr {max($rW, 4 * $upitch)}]
 
