@@ -108,12 +108,17 @@ schematic's figures at those corners were not run here.
 | fine overlap | 2.974 | 2.216 |
 | margin_short, margin_long | **−3.90 %**, 87.47 % | 30.03 %, 30.97 % |
 | rise_fall, rise_fall_lock (ps) | 7.566, 3.900 | 4.225, 1.881 |
-| runts at n4 | not run | 0 |
+| runts at n4 | 0 | 0 |
 | retime margin (ps) | not run | 112.3 (clock 316.5, clock to q 333.6, select 102.6) |
 
-The runs are seg_ss_ext, seg_ff_ext, line_ff_ext and retime_ff_ext (layout of 395238f). At ss
-D(0,0) lies above T/4 at 600 MHz (417 ps), so the short end of the range is out of reach there
-(design failures, item 59).
+The runs are seg_ss_ext, seg_ff_ext, line_ff_ext and retime_ff_ext (layout of 395238f) and
+line_ss_ext (e406180). At ss D(0,0) lies above T/4 at 600 MHz (417 ps), so the short end of the
+range is out of reach there (design failures, item 59).
+
+The model bench ran once on the extracted cell, at tt (e406180, build/sim/model_tt_ext): its
+block runs load the registers by .ic, and it gave fine_step 0.388 TDC steps, lock time 2.26 µs,
+bandwidth 1.91 MHz and handover_step 23.4 ps, which stays pending (20.8 ps on the schematic in CI's
+sign-off run of 77ca498).
 
 ## 4 Sign-off of the cell
 
@@ -131,7 +136,7 @@ and 0.36 % at tt, ss and ff) and the fault.
 
 Three rows of the specification fail with the extracted cell and stand in signoff/pending:
 range_short at ss (−3.90 %), and retime_margin and retime_runts, which the retime bench does not
-measure at tt. The line bench at ss and the retime bench at ss were not run. The benches that
-simulate the whole core (model, agree, logic and loop) were not run on the extracted cell; they
-take their blocks' register through the same enable flop, and the extracted segment costs about
-1.5 times the schematic's core-minutes (seg 9.5 against 6.2, line 7.6 against 5.6 at tt).
+measure at tt. The retime bench at ss was not run. The agree, logic and loop benches, and the model
+bench at ss and ff, were not run on the extracted cell; the loop's starts clock every segment's
+register through the same enable flop. The extracted segment costs about 1.5 times the
+schematic's core-minutes (seg 9.5 against 6.2, line 7.6 against 5.6 at tt).
