@@ -446,3 +446,49 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    to 1, so the first hand-over put the line about 10 codes long. Fix: the first upward hand-over
    measures N̂cs (picoskew_seq, and the model with it), 19 codes 19 updates after the hand-over in
    that case. tb_ctrl, the model tests and the logic bench case hold the rule.
+
+## Fine cell layout
+
+55. **a and b carried loads 3.7 % apart in the first drawing** (fine_ab bench, extracted, tt, layout
+   of c537142). The units lay a b a b in one row with both switches above it and the ua and ub
+   lines (Metal4) between switches and units; the a bus ran below the row and the b bus above it,
+   over the lines, the switches and their ground rail. ca / cb: 85.4 / 87.4 fF with every unit off,
+   197.5 / 205.0 fF with every unit on. Moving the ua line under the a bus left 3.8 %, because a's
+   switch drops then crossed the unit row. Fix: a's switch and ground rail under the units and b's
+   over them, mirrored, each bottom-plate line under its own bus: 0.60 % (277b81a; attempts in
+   ab_balance).
+56. **TopMetal1 coupled a to b by 21 fF** (pex of 277b81a: the extracted netlist's capacitors
+   between a and b). The buses kept TopMetal1's minimum space (1.64 µm) from the other node's
+   plates, and a and b plates stood side by side three times a flop. a drives the NAND whose output
+   is b, so the two swing apart and the coupling counts about twice. Fix: the units in pairs,
+   mirrored from one flop to the next (a a b b, b b a a), which leaves one a–b neighbour a flop
+   and keeps the two nodes' centroids together over two flops, and the buses 3.28 µm from the other
+   node's plates: 6.9 fF, for 1,330 µm² more area (12,317 to 13,649 µm², 68fcefe).
+57. **The benches' .ic on the register flops was ignored on the extracted cell** (seg bench, tt,
+   extracted: "IC on non-existent node - xseg.xf.xr0.m1, ignored" for every flop). The extraction
+   is flat, and names the schematic's net xr0/m1 xr0_m1, while the benches wrote the schematic's
+   path xseg.xf.xr0.m1; the register then started from whatever operating point ngspice found.
+   Fix: the benches take the separator from the netlist (blocks.fine_dot: "_" where it holds
+   xre_m1, else "."), df0e955.
+58. **The register's shared tracks coupled ck, ckb, en and enb by 85 to 90 fF a pair** (pex of
+   68fcefe). The four nets ran the whole 400 µm row on neighbouring Metal3 tracks at the track
+   pitch (0.42 µm); ck and ckb swing apart, and ck's edges kicked enb. Fix: the shared nets on
+   tracks 0, 3, 6 and 9, with the cells' short local tracks between them: ck to ckb 11.9 fF, en to
+   enb 7.0 fF, ck to enb 9.5 fF (395238f).
+59. **Extraction put the 600 MHz lock point out of reach at ss** (seg bench, extracted fine cell of
+   395238f against the schematic of c1573b6 with its estimated wire loads). D(0,0) rose from 187.2
+   to 325.0 ps at tt, and reached 461.2 ps at ss, above T/4 = 417 ps: margin_short −3.9 % against
+   10 %. With every unit off, a and b each carry about 68 fF in the extraction against 12.7 fF in
+   the schematic (5.65 fF through the off switches and 7 fF of estimated wire): TopMetal1's buses
+   and tabs (about 25 fF to ground and 7 fF to the other node), and each off unit's MIM in series
+   with its bottom plate's wiring (about 2 fF a bit). The unit array spans the register row, so the
+   buses cannot be much shorter. Fix: not made; the short end of the range needs a circuit change
+   (the coarse stages' drive or the load's topology), and range_short stays pending.
+62. **The enable flop missed its load on the extracted cell** (retime bench, tt, extracted fine
+   cell of 395238f: "en or enb does not switch around the enabled load at 9.042 ns"). In xre, m1
+   was written only to about 0.8 V while ck was low, because the drawn m1 carries 3.9 fF to m2,
+   across I1; and ckb, with 125 fF of drawn route against 20 fF estimated, fell about 120 ps after
+   ck rose, as the flop's input fell. The master's nmos pass gate, still open, pulled m1 back to
+   0.66 V, and en stopped near mid-supply. Doubling the ck to ckb inverter (e406180) lifted en to
+   0.73 V only. Fix: not made; retime_margin and retime_runts stay pending (attempts in
+   retime_margin, section "With the extracted fine cell").
