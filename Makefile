@@ -26,10 +26,17 @@ build/sch/%.spice: cells/%.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/sch/$*.log)"; exit 1; }
 
 # the fine cell drawn in Magic; the GDS is build output
-layout: build/layout/fine.gds
+layout: build/layout/fine.gds build/lvs/fine.spice
 build/layout/fine.gds: layout/fine.tcl
 	@mkdir -p build/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null >build/layout/magic.log 2>&1; test -s $@ || { tail build/layout/magic.log; exit 1; }
+
+# The layout's own schematic is fine's netlist less its estimated wire loads (Cw_*), which the
+# benches keep and the drawn cell has as extracted wiring. Generated here, never committed.
+build/lvs/fine.spice: build/sch/fine.spice
+	@mkdir -p build/lvs
+	grep -v '^Cw_' $< >$@
+	@! grep -qi '^c' $@ || { echo "$@: a capacitor other than the wire loads is left"; exit 1; }
 
 # the project's own tests: measurements (pytest), the tracking filter (Icarus, Yosys), d_cosim
 unit:

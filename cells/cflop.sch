@@ -102,6 +102,10 @@ C {lab_pin.sym} 2120 70 0 0 {name=l69 lab=s1}
 C {lab_pin.sym} 2120 130 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 2080 100 0 0 {name=l71 lab=q}
 C {lab_pin.sym} 2120 100 0 0 {name=l72 lab=vss}
+C {capa.sym} 2400 0 0 0 {name=Cw_q m=1 value=2f}
+C {lab_pin.sym} 2400 -30 0 0 {name=l73 lab=q}
+C {lab_pin.sym} 2400 30 0 0 {name=l74 lab=vss}
+T {Cw_q: estimated q route inside the flop row, 10 um x 0.2 fF/um} 2430 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=I2p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 0 {name=lI2p_d lab=m2b}
 C {lab_pin.sym} 880 300 0 0 {name=lI2p_g lab=m2}
@@ -146,3 +150,7 @@ C {lab_pin.sym} 2120 370 0 0 {name=lK3n_d lab=s2}
 C {lab_pin.sym} 2080 400 0 0 {name=lK3n_g lab=qb}
 C {lab_pin.sym} 2120 430 0 0 {name=lK3n_s lab=vss}
 C {lab_pin.sym} 2120 400 0 0 {name=lK3n_b lab=vss}
+C {capa.sym} 2400 300 0 0 {name=Cw_qb m=1 value=2f}
+C {lab_pin.sym} 2400 270 0 0 {name=lCw_qb_p lab=qb}
+C {lab_pin.sym} 2400 330 0 0 {name=lCw_qb_n lab=vss}
+T {Cw_qb: as Cw_q} 2430 290 0 0 0.15 0.15 {}

@@ -282,6 +282,10 @@ C {lab_pin.sym} 3320 -2930 0 0 {name=lIb1n_d lab=ck}
 C {lab_pin.sym} 3280 -2900 0 0 {name=lIb1n_g lab=ckx}
 C {lab_pin.sym} 3320 -2870 0 0 {name=lIb1n_s lab=vss}
 C {lab_pin.sym} 3320 -2900 0 0 {name=lIb1n_b lab=vss}
+C {capa.sym} 3300 -2600 0 0 {name=Cw_ck m=1 value=20f}
+C {lab_pin.sym} 3300 -2630 0 0 {name=lCw_ck_p lab=ck}
+C {lab_pin.sym} 3300 -2570 0 0 {name=lCw_ck_n lab=vss}
+T {Cw_ck: ck route along 20 flops, 100 um x 0.2 fF/um} 3330 -2610 0 0 0.15 0.15 {}
 C {cells/rflop.sym} 3600 -3400 0 0 {name=xre}
 C {lab_pin.sym} 3520 -3480 0 0 {name=lxre_d lab=eni}
 C {lab_pin.sym} 3520 -3440 0 0 {name=lxre_en lab=vdd}
@@ -335,6 +339,22 @@ C {lab_pin.sym} 4820 -2930 0 0 {name=lL2n_d lab=eno}
 C {lab_pin.sym} 4780 -2900 0 0 {name=lL2n_g lab=lmb}
 C {lab_pin.sym} 4820 -2870 0 0 {name=lL2n_s lab=vss}
 C {lab_pin.sym} 4820 -2900 0 0 {name=lL2n_b lab=vss}
+C {capa.sym} 4800 -2600 0 0 {name=Cw_eno m=1 value=10f}
+C {lab_pin.sym} 4800 -2630 0 0 {name=lCw_eno_p lab=eno}
+C {lab_pin.sym} 4800 -2570 0 0 {name=lCw_eno_n lab=vss}
+T {Cw_eno: eno route to the next segment, 50 um x 0.2 fF/um} 4830 -2610 0 0 0.15 0.15 {}
+C {capa.sym} 1200 -600 0 0 {name=Cw_ckb m=1 value=20f}
+C {lab_pin.sym} 1200 -630 0 0 {name=l201 lab=ckb}
+C {lab_pin.sym} 1200 -570 0 0 {name=l202 lab=vss}
+T {Cw_ckb: ckb route along 20 flops, 100 um x 0.2 fF/um} 1230 -610 0 0 0.15 0.15 {}
+C {capa.sym} 1800 -600 0 0 {name=Cw_enb m=1 value=20f}
+C {lab_pin.sym} 1800 -630 0 0 {name=l203 lab=enb}
+C {lab_pin.sym} 1800 -570 0 0 {name=l204 lab=vss}
+T {Cw_enb: enb route along 20 flops, 100 um x 0.2 fF/um} 1830 -610 0 0 0.15 0.15 {}
+C {capa.sym} 2400 -600 0 0 {name=Cw_en m=1 value=20f}
+C {lab_pin.sym} 2400 -630 0 0 {name=l205 lab=en}
+C {lab_pin.sym} 2400 -570 0 0 {name=l206 lab=vss}
+T {Cw_en: en route along 20 flops, 100 um x 0.2 fF/um} 2430 -610 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Ca3 model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l207 lab=a}
 C {lab_pin.sym} 0 1030 0 0 {name=l208 lab=ua3}
@@ -611,4 +631,11 @@ C {lab_pin.sym} 4800 1700 0 0 {name=l407 lab=ub19}
 C {lab_pin.sym} 4760 1730 0 0 {name=l408 lab=q19}
 C {lab_pin.sym} 4800 1760 0 0 {name=l409 lab=vss}
 C {lab_pin.sym} 4800 1730 0 0 {name=l410 lab=vss}
+C {capa.sym} -400 1000 0 0 {name=Cw_a m=1 value=7f}
+C {lab_pin.sym} -400 970 0 0 {name=l411 lab=a}
+C {lab_pin.sym} -400 1030 0 0 {name=l412 lab=vss}
+T {Cw_a: a and b each span half the unit array and reach the coarse exit: 35 um x 0.2 fF/um} -370 990 0 0 0.15 0.15 {}
+C {capa.sym} -400 1600 0 0 {name=Cw_b m=1 value=7f}
+C {lab_pin.sym} -400 1570 0 0 {name=l413 lab=b}
+C {lab_pin.sym} -400 1630 0 0 {name=l414 lab=vss}
 T {The 63-step load hangs half on a and half on b, so each edge meets one loaded rise and one loaded fall. The flops load d on ck rising when en = 1. ckt is a tap on the segment's input node, so ck rises as the input falls and the clock puts no load on the line. en is eni taken on ck; eno is en through a latch that holds while ck is high, so the next segment, which takes it on its own ck, loads one period after this one.} -600 -2200 0 0 0.2 0.2 {}

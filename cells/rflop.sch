@@ -101,3 +101,7 @@ C {lab_pin.sym} 2120 70 0 0 {name=l69 lab=s1}
 C {lab_pin.sym} 2120 130 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 2080 100 0 0 {name=l71 lab=q}
 C {lab_pin.sym} 2120 100 0 0 {name=l72 lab=vss}
+C {capa.sym} 2400 0 0 0 {name=Cw_q m=1 value=2f}
+C {lab_pin.sym} 2400 -30 0 0 {name=l73 lab=q}
+C {lab_pin.sym} 2400 30 0 0 {name=l74 lab=vss}
+T {Cw_q: estimated q route inside the flop row, 10 um x 0.2 fF/um} 2430 -10 0 0 0.15 0.15 {}
