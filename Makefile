@@ -75,6 +75,12 @@ logic: netlists
 	  signoff sim signoff/picoskew.toml logic --corner $$c --out build/sim/logic_$$c || exit 1; \
 	done
 
+# ---- flow bench: the logic through ORFS, two threads (about 40 core-minutes)
+.PHONY: flow
+flow: netlists
+	@mkdir -p build/sim
+	signoff sim signoff/picoskew.toml flow --out build/sim/flow
+
 # ---- design runs recorded in doc/ (not part of make test)
 .PHONY: loop-o1
 # [O1] the whole core from every flop at 1 and at 0 with the logic in reset, 600 MHz, tt, ss and ff
