@@ -19,13 +19,14 @@ foreach corner {slow fast typ} {
     read_spef -corner $corner $::env(FLOW_SPEF)
 }
 
-# ---- slack ----
+# ---- slack (seconds from the timer) ----
 foreach corner {slow fast} {
-    puts "flow: setup_slack_ns $corner [format %.4f [sta::worst_slack_corner $corner max]]"
-    puts "flow: hold_slack_ns $corner [format %.4f [sta::worst_slack_corner $corner min]]"
+    set scene [sta::find_scene $corner]
+    puts "flow: setup_slack_ns $corner [format %.4f [expr {1e9 * [sta::worst_slack_scene $scene max]}]]"
+    puts "flow: hold_slack_ns $corner [format %.4f [expr {1e9 * [sta::worst_slack_scene $scene min]}]]"
 }
-report_checks -path_delay max -corner slow -format full_clock_expanded -digits 3
-report_checks -path_delay min -corner fast -format full_clock_expanded -digits 3
+report_checks -path_delay max -scenes slow -format full_clock_expanded -digits 3
+report_checks -path_delay min -scenes fast -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # ---- antennas ----
@@ -36,6 +37,6 @@ puts "flow: antenna_nets [check_antennas]"
 read_vcd -scope picoskew_ctrl $::env(FLOW_VCD)
 source $::env(FLOW_ACTIVITY)
 report_activity_annotation
-report_power -corner typ -digits 4
-lassign [sta::design_power [sta::find_corner typ]] internal switching leakage total
+report_power -scene typ -digits 4
+lassign [sta::design_power [sta::find_scene typ]] internal switching leakage total
 puts "flow: power_w typ [format %.6e $total]"
