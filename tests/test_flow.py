@@ -84,8 +84,8 @@ def test_vcd_known_answer():
 def test_register_activity():
     counts, window = activity.read_vcd(CASES / "flow_lock_vcd.txt", "picoskew_ctrl")
     netlist = (CASES / "flow_netlist.v").read_text()
-    lines, mapped = activity.tcl(counts, window, netlist, min_mapped=0.7)
-    assert mapped == (3, 4)
+    lines, mapped = activity.tcl(counts, window, netlist, min_mapped=0.5)
+    assert mapped == (3, 6)
     found = {re.search(r"\{(.+)/Q\}", line).group(1): line for line in lines}
     assert set(found) == {r"q\[0\]$_DFF_PN0_", r"q\[1\]$_DFF_PN0_", "u_seq.locked$_DFFE_PN1P_"}
     assert found[r"q\[0\]$_DFF_PN0_"].endswith("-density 0.05 -duty 0.5000")

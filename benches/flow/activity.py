@@ -133,9 +133,13 @@ def tcl(counts, window_ps, netlist_text, min_mapped=MIN_MAPPED):
     lines, total = [], registers(netlist_text)
     if not total:
         raise ActivityError("the netlist has no register")
+
+    # A register with a bit outside its RTL range was renamed by synthesis, so none of its bits is trusted.
+    bits = {instance: register_bit(instance) for instance in total}
+    renamed = {re.sub(r"\[\d+\]$", "", bit) for bit in bits.values() if bit and bit not in counts}
     for instance in sorted(total):
-        bit = register_bit(instance)
-        if bit not in counts:
+        bit = bits[instance]
+        if bit not in counts or re.sub(r"\[\d+\]$", "", bit) in renamed:
             continue
         transitions, high_ps = counts[bit]
         density = transitions / (window_ps * 1e-3)          # per ns, the Liberty time unit

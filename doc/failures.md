@@ -414,3 +414,17 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    fails that start only, the fine step is printed first, and the bench ends normally after failed
    starts, which leave lock_time_us (400 MHz) and bandwidth_mhz (every clock) without a value, so
    those rows fail.
+65. **The cocotb runner silenced the lock run's dump** (flow bench design run, lock run on the
+   linear test line table, 600 MHz). cocotb's Icarus runner passes vvp `-none` whenever it does not
+   write its own dump, and its own dump is FST from time 0, which OpenSTA does not read and which
+   holds the whole acquisition. `$dumpvars` in a module of the bench's own wrote nothing. Fix: the
+   flow bench runs the logic bench's harness through a runner that drops `-none`, and its dump module
+   starts the VCD when the locked output rises, so the file holds lock alone.
+66. **The RTL's VCD annotated only the routed logic's ports** (flow bench design run, report.tcl on
+   the routed database of a flow run, typical corner). read_vcd matched 110 pins, every one a port,
+   because the routed netlist is flat and the VCD names signals by their module path; the registers'
+   outputs would have taken activity that OpenSTA propagates itself, not the run's. Fix: each
+   register's bit in the VCD is set on its Q pin by the name Yosys keeps (`u_seq.kf[3]$_DFFE_PN0P_`
+   takes `u_seq.kf[3]`). Synthesis renamed two registers past their RTL range (`u_seq.dphase[4]`,
+   `u_restart_cdc.pend_data[5]`), so a register with any such bit is left out whole. 538 of 550
+   registers map, and the bench fails below 95 %.
