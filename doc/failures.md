@@ -428,3 +428,11 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    takes `u_seq.kf[3]`). Synthesis renamed two registers past their RTL range (`u_seq.dphase[4]`,
    `u_restart_cdc.pend_data[5]`), so a register with any such bit is left out whole. 538 of 550
    registers map, and the bench fails below 95 %.
+67. **The routed logic draws 6.35 mW in lock against 0.5 mW** (flow bench, tt lock run at 600 MHz
+   with ck_upd at 75 MHz and pclk at 100 MHz, routed logic with its extracted parasitics, typical
+   Liberty). In lock the readings stay in the zero bin and the registers hardly change, so nearly all
+   of it is clock: the 550 registers' clock pins take 2.70 mW, the clock trees 2.62 mW (139 buffers,
+   each an sg13g2_buf_16 as the tree builder chose them) and the logic 1.03 mW. Fix: not made in this
+   logic. The registers must lose their clock where they idle and shrink to their ranges (the
+   review's S16), and the tree may be built of smaller buffers (CTS_BUF_LIST, not yet run); the row
+   stays pending.
