@@ -447,6 +447,29 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    measures N̂cs (picoskew_seq, and the model with it), 19 codes 19 updates after the hand-over in
    that case. tb_ctrl, the model tests and the logic bench case hold the rule.
 
+65. **The cocotb runner silenced the lock run's dump** (flow bench design run, lock run on the
+   linear test line table, 600 MHz). cocotb's Icarus runner passes vvp `-none` whenever it does not
+   write its own dump, and its own dump is FST from time 0, which OpenSTA does not read and which
+   holds the whole acquisition. `$dumpvars` in a module of the bench's own wrote nothing. Fix: the
+   flow bench runs the logic bench's harness through a runner that drops `-none`, and its dump module
+   starts the VCD when the locked output rises, so the file holds lock alone.
+66. **The RTL's VCD annotated only the routed logic's ports** (flow bench design run, report.tcl on
+   the routed database of a flow run, typical corner). read_vcd matched 110 pins, every one a port,
+   because the routed netlist is flat and the VCD names signals by their module path; the registers'
+   outputs would have taken activity that OpenSTA propagates itself, not the run's. Fix: each
+   register's bit in the VCD is set on its Q pin by the name Yosys keeps (`u_seq.kf[3]$_DFFE_PN0P_`
+   takes `u_seq.kf[3]`). Synthesis renamed two registers past their RTL range (`u_seq.dphase[4]`,
+   `u_restart_cdc.pend_data[5]`), so a register with any such bit is left out whole. 538 of 550
+   registers map, and the bench fails below 95 %.
+67. **The routed logic draws 6.35 mW in lock against 0.5 mW** (flow bench, tt lock run at 600 MHz
+   with ck_upd at 75 MHz and pclk at 100 MHz, routed logic with its extracted parasitics, typical
+   Liberty). In lock the readings stay in the zero bin and the registers hardly change, so nearly all
+   of it is clock: the 550 registers' clock pins take 2.70 mW, the clock trees 2.62 mW (139 buffers,
+   each an sg13g2_buf_16 as the tree builder chose them) and the logic 1.03 mW. Fix: not made in this
+   logic. The registers must lose their clock where they idle and shrink to their ranges (the
+   review's S16), and the tree may be built of smaller buffers (CTS_BUF_LIST, not yet run); the row
+   stays pending.
+
 ## Fine cell layout
 
 55. **a and b carried loads 3.7 % apart in the first drawing** (fine_ab bench, extracted, tt, layout
