@@ -99,8 +99,9 @@ def schedule(kicks, alone=()):
 
 
 def pad_pwl(period, cycles, vdd):
-    """Pad clock falling at T0 + n T, starting from vdd/2: the operating point then charges rx's
-    coupling capacitor to the clock's mean, and its baseline does not drift through the run."""
+    """Pad clock falling at T0 + n T, starting from vdd/2, so the operating point charges rx's
+    coupling capacitor near the clock's mean. rx's keeper still parks it, and its baseline settles
+    over the warm-up."""
     points = [(0.0, vdd / 2), (T0 - period / 2, vdd / 2), (T0 - period / 2 + 80e-12, vdd)]
     for n in range(cycles + 1):
         start = T0 + n * period
@@ -183,7 +184,7 @@ def kick_deck(folder, code, period, vdd, nodes, timing):
         points, width = kick_pulses(start, timing["crossing"][i], timing["slew"][i], kind)
         pulses[i] += points
         windows.append(width)
-    lines += ["* one kick a period, each between two reference periods"]
+    lines += ["* one kick a period, in groups between reference periods"]
     lines += [kick_source(f"k{i}", nodes[i][0], pulses[i]) for i in sorted(pulses) if pulses[i]]
     lines += ic + [f".param stop={T0 + cycles * period}"] + blocks.STEP_LINES
     lines += [".control", "set num_threads=1", "run", f"wrdata {folder / 'kicks.txt'} v(clk90)", ".endc", ".end"]

@@ -414,3 +414,22 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    fails that start only, the fine step is printed first, and the bench ends normally after failed
    starts, which leave lock_time_us (400 MHz) and bandwidth_mhz (every clock) without a value, so
    those rows fail.
+
+## Noise bench
+
+80. **The noise deck's operating point failed** (noise bench, tt, first deck). With the segment's
+   register, its enable flop and latch and the two sampler flops left free, every `.noise`
+   operating point needed gmin stepping, one ended in NaN on vdd, and the 14 analyses took 7.8
+   core-minutes. Cause: the bistable latches. Fix: the register's storage nodes are held by sources
+   at their state, and the sampler flops, which load clk90 with gates only, are left out of that
+   deck (33 core-seconds, every point converged).
+81. **rx's baseline drifts by 9 ps over the first 20 ns of a run** (noise bench, tt, kick run). The
+   operating point parks rx on its keeper, and its input node then settles to the clock's mean over
+   several periods. A line through the reference periods left errors of 0.3 to 0.6 ps early in the
+   run, as large as the smaller kicks' moves. Fix: the pad clock starts at vdd/2, 12 periods of
+   warm-up, and a cubic through two references on either side.
+82. **Kicks at rx's nodes moved every later edge** (noise bench, tt). A kick at b or d leaves part of
+   its charge on the input node's coupling capacitor through the feedback resistor and keeper, which
+   moved the following reference periods by up to 0.6 ps and spoiled the kicks read against them.
+   Fix: rx's nodes are kicked last, each kick alone between two references and read against the one
+   before it. The slow part is printed (`rx_left_ps_per_fc`, 0.51 ps/fC at tt) and not counted.
