@@ -39,7 +39,7 @@ BAND_LOW = 1e6
 PLOT_POINTS = 25
 
 T0 = 1e-9
-LOCK_ROWS = (0, 1, 2)
+LOCK_ROWS = (0, 1, 2, 3)
 TABLE_NAME = "noise_sources.txt"
 
 
@@ -459,7 +459,8 @@ def read_table(path):
 
 def lock_code(folder, vdd, period):
     """The clock's lock code by the model's rule on this corner's line block run, made over the
-    coarse rows that hold it at 600 MHz (C = 0 and 1 at tt, ss and ff, and the row above)."""
+    coarse rows that hold it at 600 MHz (C = 0 at tt and ss, 2 at ff) and the row above, which
+    the rule reads for the coarse step."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     codes = [(c, f) for c in LOCK_ROWS for f in (0, blocks.NF - 1)] + [blocks.SLEW_CODE]

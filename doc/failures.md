@@ -433,3 +433,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    moved the following reference periods by up to 0.6 ps and spoiled the kicks read against them.
    Fix: rx's nodes are kicked last, each kick alone between two references and read against the one
    before it. The slow part is printed (`rx_left_ps_per_fc`, 0.51 ps/fC at tt) and not counted.
+83. **The noise bench found no lock code at ff** (noise bench, ff, 600 MHz). Its line block run
+   covered C = 0 … 2, but the lock at ff lies at C = 2 (D(2, 0) = 269.6 ps, D(2, 63) = 450.2 ps
+   against T/4 = 416.7 ps), and the model's rule reads the row above the lock for the coarse step.
+   Fix: the run covers C = 0 … 3.
