@@ -57,12 +57,12 @@ kicks resolve.
 
 | corner | lock code | rj_rms_ps | L(1 MHz) | L(10 MHz) | L(100 MHz) | kick floor | rx_left_ps_per_fc | core-minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | C 0, F 51 | 0.404 | −133.4 dBc/Hz | −141.3 dBc/Hz | −144.6 dBc/Hz | 0.12 ps | 0.51 | 12.7 |
-| ss | C 0, F 22 | 0.678 | −129.8 dBc/Hz | −137.3 dBc/Hz | −140.0 dBc/Hz | 0.22 ps | 0.73 | 10.0 |
+| tt | C 0, F 51 | 0.404 | −133.4 dBc/Hz | −141.3 dBc/Hz | −144.6 dBc/Hz | 0.12 ps | 0.51 | 9.6 |
+| ss | C 0, F 22 | 0.678 | −129.8 dBc/Hz | −137.3 dBc/Hz | −140.0 dBc/Hz | 0.22 ps | 0.73 | 8.2 |
 | ff | C 2, F 51 | 0.283 | −135.9 dBc/Hz | −144.1 dBc/Hz | −147.7 dBc/Hz | 0.04 ps | 0.31 | 17.7 |
 
-The tt and ss runs were made with the line block run over C = 0 … 2 (failure 83), and the ff run
-with C = 0 … 3. The row C = 3 does not bear on a lock at C = 0, whose rule reads rows 0 and 1 only.
+Earlier runs at tt and ss, with the line block run over C = 0 … 2 only (failure 83), gave the same
+figures in 12.7 and 10.0 core-minutes on a more loaded machine.
 The rj row (at most 1 ps, a stretch row) is met at every corner run. Apart from clk90 and rx's
 input node, every kick moved the edge by 0.4 to 15 ps, so the floor can move one node's figure by up
 to about 40 % (n0's long kick at ss, 0.52 ps) and the leading nodes' figures (0.9 to 15 ps) by a few
@@ -90,7 +90,8 @@ equals the white one at 14, 11 and 17 MHz at tt, ss and ff, and of the rj figure
 
 ![Phase noise of the 90° edge by source, tt](noise_phase.png)
 
-The figure is drawn by `python3 doc/plot_noise.py build/sim/noise_tt` from the tt run above.
+The figure is drawn by `python3 doc/plot_noise.py build/sim/noise_tt` from the folder of the tt run
+above (`signoff sim signoff/picoskew.toml noise --corner tt --out build/sim/noise_tt`).
 
 ## 4 What the estimate leaves out
 
