@@ -63,6 +63,7 @@ kicks resolve.
 
 Earlier runs at tt and ss, with the line block run over C = 0 … 2 only (failure 83), gave the same
 figures in 12.7 and 10.0 core-minutes on a more loaded machine.
+
 The rj row (at most 1 ps, a stretch row) is met at every corner run. Apart from clk90 and rx's
 input node, every kick moved the edge by 0.4 to 15 ps, so the floor can move one node's figure by up
 to about 40 % (n0's long kick at ss, 0.52 ps) and the leading nodes' figures (0.9 to 15 ps) by a few
