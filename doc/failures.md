@@ -515,3 +515,26 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    0.66 V, and en stopped near mid-supply. Doubling the ck to ckb inverter (e406180) lifted en to
    0.73 V only. Fix: not made; retime_margin and retime_runts stay pending (attempts in
    retime_margin, section "With the extracted fine cell").
+
+## Noise bench
+
+80. **The noise deck's operating point failed** (noise bench, tt, first deck). With the segment's
+   register, its enable flop and latch and the two sampler flops left free, every `.noise`
+   operating point needed gmin stepping, one ended in NaN on vdd, and the 14 analyses took 7.8
+   core-minutes. Cause: the bistable latches. Fix: the register's storage nodes are held by sources
+   at their state, and the sampler flops, which load clk90 with gates only, are left out of that
+   deck (33 core-seconds, every point converged).
+81. **rx's baseline drifts by 9 ps over the first 20 ns of a run** (noise bench, tt, kick run). The
+   operating point parks rx on its keeper, and its input node then settles to the clock's mean over
+   several periods. A line through the reference periods left errors of 0.3 to 0.6 ps early in the
+   run, as large as the smaller kicks' moves. Fix: the pad clock starts at vdd/2, 12 periods of
+   warm-up, and a cubic through two references on either side.
+82. **Kicks at rx's nodes moved every later edge** (noise bench, tt). A kick at b or d leaves part of
+   its charge on the input node's coupling capacitor through the feedback resistor and keeper, which
+   moved the following reference periods by up to 0.6 ps and spoiled the kicks read against them.
+   Fix: rx's nodes are kicked last, each kick alone between two references and read against the one
+   before it. The slow part is printed (`rx_left_ps_per_fc`, 0.51 ps/fC at tt) and not counted.
+83. **The noise bench found no lock code at ff** (noise bench, ff, 600 MHz). Its line block run
+   covered C = 0 … 2, but the lock at ff lies at C = 2 (D(2, 0) = 269.6 ps, D(2, 63) = 450.2 ps
+   against T/4 = 416.7 ps), and the model's rule reads the row above the lock for the coarse step.
+   Fix: the run covers C = 0 … 3.
