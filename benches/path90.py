@@ -4,25 +4,13 @@
 # ------------------------------------------------------------------------------------------------
 """rx, the 0° path, segment 1 and the 90° path at a frozen code under supply steps and ripple.
 
-A line run of rx, drv0 and one segment at the ends of every coarse code gives the corner's lock
-code for the bench's clock, as the loop bench finds it. The path run then holds that code. Its
-instances are taken from the core's own netlist, so the bench keeps the core's rails. The supply
-schedule of the path run is listed below.
-
-  0 - 10 ns            warm-up at vdd
-  6 periods            no ripple
-  +10 mV, then -10 mV  each step 1 ns, 3 ns to settle, then 5 periods judged
-  back to vdd          1 ns, 3 ns to settle
-  100 ns               20 mV pp at 10 MHz, one ripple period judged
-
-Each rx edge in a judged window gives the delay of clk0 and of clk90 after it, and their
-difference. ripple_pp_ps is the peak-to-peak of that difference over the ripple period less its
-peak-to-peak with no ripple, the worse of the rising and falling edges.
+The frozen code is the corner's lock code for the bench's clock, fitted to a line run of this
+bench by the rule that the loop and retime benches use. The path's instances are taken from the
+core's own netlist, so the bench keeps the core's rails.
 """
 
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -33,7 +21,7 @@ sys.path.insert(0, str(HERE / "loop"))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 
-# ---- path run schedule (s)
+# ---- path run schedule (s): warm-up, no ripple, +10 mV, -10 mV, back, one ripple period
 T0 = 1e-9
 WARMUP = 10e-9
 FLAT_PERIODS = 6
