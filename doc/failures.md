@@ -20,17 +20,25 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    tmax is given. A 10 ps step matched 5 ps within 0.5 ps. The same held for the TDC bench (1 ps).
 6. **`{vdd/2}` inside a control-section `meas` is not evaluated.** The benches take the mid level
    from the supply source's value instead.
-75. **The unfiltered line misses the ripple row at tt, 400 MHz** (path90 bench, schematic, tt, with
-   vdd_line fed like vdd). Under 20 mV pp at 10 MHz on the supply, clk90 − clk0 moved 22.5 ps pp at
-   400 MHz (frozen at the lock code C 3, F 41) and 15.3 ps at 600 MHz (C 0, F 51) on the rising
-   edge, and 22.1 and 15.2 ps on the falling edge, against 20 ps. The ±10 mV steps gave −1.12 and
-   −0.77 ps/mV, and 20 mV times these is the ripple figure within 0.1 ps, so the ripple acts as a
-   slow change of the supply. Segment 1 moves 2.1 % per % of supply at both clocks, where the design
-   review took 1.8 to 1.9 % at ss and expected 16 ps at tt, 400 MHz. The identical taps and tapers of
-   the two paths cancel only their own share. Fix: not made. The line misses 15 ps, so the filtered vdd_line of the design
-   review's finding B5 is needed, with its drop carried in the range rows. A first-order filter of
-   40 Ω and 400 pF passes 0.71 of a 10 MHz ripple (calculated, not simulated), which would leave
-   about 16 ps at tt, 400 MHz, so its corner must lie lower than the review's values give.
+75. **The unfiltered line misses the ripple row at 400 MHz** (path90 bench, schematic, tt and ss,
+   with vdd_line fed like vdd). Under 20 mV pp at 10 MHz on the supply, clk90 − clk0 moved by the
+   figures below, each at the run's own lock code, against 20 ps.
+
+   | corner, clock | code | rising (ps pp) | falling (ps pp) | DC, rising (ps/mV) |
+   |---|---|---|---|---|
+   | tt, 400 MHz | C 3, F 41 | 22.5 | 22.1 | −1.12 |
+   | tt, 600 MHz | C 0, F 51 | 15.3 | 15.2 | −0.77 |
+   | ss, 400 MHz | C 0, F 51 | 23.9 | 25.0 | −1.21 |
+   | ss, 600 MHz | C 0, F 22 | 16.3 | 15.9 | −0.78 |
+
+   20 mV times the ±10 mV steps' sensitivity gives each rising figure within 0.7 ps, so the ripple
+   acts as a slow change of the supply. Segment 1 moves 2.0 to 2.1 % per % of supply, where the
+   design review took 1.8 to 1.9 % at ss and expected 16 ps at tt, 400 MHz. The identical taps and
+   tapers of the two paths cancel only their own share. Fix: not made. The line misses 15 ps at
+   every run, so the filtered vdd_line of the design review's finding B5 is needed, with its drop
+   carried in the range rows. A first-order filter of 40 Ω and 400 pF passes 0.71 of a 10 MHz ripple
+   (calculated, not simulated), which would leave about 18 ps at ss, 400 MHz, so its corner must lie
+   lower than the review's values give.
 
 ## Phase detector (tdc, saff) and divider
 
