@@ -20,8 +20,8 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    tmax is given. A 10 ps step matched 5 ps within 0.5 ps. The same held for the TDC bench (1 ps).
 6. **`{vdd/2}` inside a control-section `meas` is not evaluated.** The benches take the mid level
    from the supply source's value instead.
-75. **The unfiltered line misses the ripple row at 400 MHz** (path90 bench, schematic, tt and ss,
-   with vdd_line fed like vdd). Under 20 mV pp at 10 MHz on the supply, clk90 − clk0 moved by the
+75. **The unfiltered line misses the ripple row at 400 MHz** (path90 bench, schematic, tt, ss and
+   ff, with vdd_line fed like vdd). Under 20 mV pp at 10 MHz on the supply, clk90 − clk0 moved by the
    figures below, each at the run's own lock code, against 20 ps.
 
    | corner, clock | code | rising (ps pp) | falling (ps pp) | DC, rising (ps/mV) |
@@ -30,15 +30,17 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    | tt, 600 MHz | C 0, F 51 | 15.3 | 15.2 | −0.77 |
    | ss, 400 MHz | C 0, F 51 | 23.9 | 25.0 | −1.21 |
    | ss, 600 MHz | C 0, F 22 | 16.3 | 15.9 | −0.78 |
+   | ff, 400 MHz | C 6, F 47 | 19.7 | 19.7 | −0.99 |
+   | ff, 600 MHz | C 2, F 51 | 13.2 | 13.4 | −0.67 |
 
    20 mV times the ±10 mV steps' sensitivity gives each rising figure within 0.7 ps, so the ripple
-   acts as a slow change of the supply. Segment 1 moves 2.0 to 2.1 % per % of supply, where the
+   acts as a slow change of the supply. Segment 1 moves 1.9 to 2.1 % per % of supply, where the
    design review took 1.8 to 1.9 % at ss and expected 16 ps at tt, 400 MHz. The identical taps and
-   tapers of the two paths cancel only their own share. Fix: not made. The line misses 15 ps at
-   every run, so the filtered vdd_line of the design review's finding B5 is needed, with its drop
-   carried in the range rows. A first-order filter of 40 Ω and 400 pF passes 0.71 of a 10 MHz ripple
-   (calculated, not simulated), which would leave about 18 ps at ss, 400 MHz, so its corner must lie
-   lower than the review's values give.
+   tapers of the two paths cancel only their own share. Fix: not made. The line misses 15 ps in
+   every run but ff, 600 MHz, so the filtered vdd_line of the design review's finding B5 is needed,
+   with its drop carried in the range rows. A first-order filter of 40 Ω and 400 pF passes 0.71 of a
+   10 MHz ripple (calculated, not simulated), which would leave about 18 ps at ss, 400 MHz, so its
+   corner must lie lower than the review's values give.
 
 ## Phase detector (tdc, saff) and divider
 
