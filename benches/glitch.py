@@ -30,8 +30,9 @@ WARMUP = 2            # periods before the first code's HOLD
 WORD_LAG = 0.2        # the word moves this fraction of a period after n0 rises
 NC, NF = blocks.NC, blocks.NF
 F_LOW, F_HIGH = blocks.TRACK_F
-VECTORS = ["v(n0)", "v(n1)", "v(xseg.xf.ck)", "v(xseg.r2)", "v(xseg.r19)"]
-COLUMNS = ["n0", "n1", "ck", "q2", "q19"]
+WORD = [f"q{b}" for b in range(20)]
+VECTORS = ["v(n0)", "v(n1)", "v(xseg.a)", "v(xseg.b)", "v(xseg.xf.ck)"] + [f"v(xseg.r{b})" for b in range(20)]
+COLUMNS = ["n0", "n1", "a", "b", "ck"] + WORD
 
 
 class GlitchError(Exception):
@@ -162,15 +163,17 @@ def judge(cols, vdd, period, codes):
 
 
 def switch_times(cols, vdd, t_load):
-    """Register clock, coarse bit 2 and thermometer bit 19 after the load, against n0 falling (ps);
-    None for a bit that did not move."""
-    out = {}
-    for name in ("ck", "q2", "q19"):
-        if name not in cols:
-            continue
-        hits = np.concatenate([measure.crossings(*cols[name], vdd / 2, r) for r in (True, False)])
-        hits = np.sort(hits[(hits > t_load) & (hits < t_load + 2e-9)])
-        out[name] = float(hits[0] - t_load) * 1e12 if hits.size else None
+    """After the load, against n0 falling (ps): a and b crossing vdd/2, the register clock rising, and
+    the first and last register output that moved (None if none moved)."""
+    def first(name, rising):
+        hits = measure.crossings(*cols[name], vdd / 2, rising)
+        hits = hits[(hits > t_load) & (hits < t_load + 2e-9)]
+        return float(hits[0] - t_load) * 1e12 if hits.size else None
+
+    out = {"a": first("a", False), "b": first("b", True), "ck": first("ck", True)}
+    moved = [t for name in WORD for rising in (True, False) if (t := first(name, rising)) is not None]
+    out["q first"] = min(moved) if moved else None
+    out["q last"] = max(moved) if moved else None
     return out
 
 
