@@ -403,8 +403,8 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    600 MHz, C 1 F 38 → C 0 F 55, build/sim/glitch_ss1): that edge's delay was 685.9 ps against
    656.0 ps before the load and 649.5 ps after it, 29.9 ps outside (27.6 ps at 600 MHz); the
    opposite hand-over, which switches fine units off, stayed within 1.0 ps. The fine flops share the
-   coarse flops' clock and switch 521 to 650 ps after n0 falls, while b rises 500 to 525 ps after
-   it. At ff (build/sim/glitch_ff0) they switch before the edge reaches a, and both hand-overs at
+   coarse flops' clock, and the register's outputs move 521 to 650 ps after n0 falls, while b rises
+   500 to 525 ps after it. At ff (build/sim/glitch_ff0) they switch before the edge reaches a, and both hand-overs at
    400 MHz miss, by 40.0 and 50.1 ps. A later clock for the whole register clears the falling edge
    at ss but takes the coarse select's margin at ss, 600 MHz. Fine flops on their own later clock
    clear it at ss too, but the first rising edge then moves by 6.1 to 17.5 ps, more the later they

@@ -4,8 +4,9 @@ Each segment's register loads on the falling edge of the segment's input, taken 
 tap on the input node and the two-inverter clock buffer in the fine cell. The coarse and fine
 flops share that clock. The coarse select must settle within the low half period, because the
 entry NANDs ignore it only while the input is low. The fine switches can move at any time when no
-edge is crossing the exit nodes a and b. At the hand-over codes the falling edge is still crossing
-b when the fine flops switch, so it meets part of the new fine load with the old coarse path.
+edge is crossing the exit nodes a and b. At the hand-over codes the fine flops switch while the
+falling edge is still crossing b (ss) or before it reaches a (ff), so that edge meets part or all
+of the new fine load with the old coarse path.
 
 ## 1 Measurement
 
@@ -31,8 +32,8 @@ ss.
 | a falls | 223 | 315 |
 | b rises | 500 | 525 |
 | register clock rises | 397 | 395 |
-| first register output moves | 521 | 536 |
-| last register output moves | 650 | 615 |
+| first register output moves (q or qb) | 521 | 536 |
+| last register output moves (q or qb) | 650 | 615 |
 | n1 falls | 645 | 683 |
 
 ## 2 Attempts
@@ -53,14 +54,15 @@ At ff the clocks lock in rows C = 6 (400 MHz, F = 47, N_cs = 19) and C = 2 (600 
 N_cs = 18), and the hand-overs are C 6 F 55 ↔ C 7 F 37 and C 2 F 55 ↔ C 3 F 38.
 
 Attempt 1 moved the register clock 130 ps later (397 to 526 ps after n0 falls). The fine switches
-then move after b has settled (650 to 778 ps) and the falling edge is clean, but the coarse select
+then move after b has crossed vdd/2 (the register's outputs at 649 to 778 ps) and the falling edge
+is clean, but the coarse select
 moves as late, so the retime margin at ss, 600 MHz falls by about the same amount, to about
 −106 ps (estimated from the clock's shift; the retime bench was not run). It was not kept.
 
 Attempts 2 and 3 change the fine cell, so they were run on a scratch copy of its netlist and are
 not part of the design. The coarse and enable flops keep the present clock, which arrives 12 to
-14 ps earlier because the fine flops no longer load it. The fine switches move 663 to 909 ps after
-n0 falls in attempt 2 and 663 to 734 ps in attempt 3. Each clears the falling edge, but the first
+14 ps earlier because the fine flops no longer load it. The last fine flop switches 838 to 909 ps
+after n0 falls in attempt 2 and 663 to 734 ps in attempt 3. Each clears the falling edge, but the first
 rising edge after the load moves instead, by more the later the fine switches move. A unit is a
 cap_cmim to its node and an nmos switch to ground. A unit switched off while its node is high
 keeps its lower plate at ground, so the node's next fall pulls that plate below ground until the
@@ -70,7 +72,7 @@ moment of the period switches every unit cleanly. This explanation fits the figu
 checked on the units' lower plates, which the runs did not save.
 
 At ff, attempt 3 leaves the falling edge as it was. There the register clock rises 194 ps after
-n0 falls and the fine switches move at 255 to 379 ps, before the falling edge has reached a (445
+n0 falls and the register's outputs move at 255 to 379 ps, before the falling edge has reached a (445
 to 505 ps at 400 MHz in rows 6 and 7), so that edge takes the whole new fine load with the old
 coarse path. A fixed delay cannot serve both corners. At ss, 85 ps more than the present clock
 gives cleared the falling edge (attempt 3), and the fine switches must move before the next
@@ -90,15 +92,16 @@ cells); their power was not measured. The retime margin of attempt 3 is given in
 
 ## 4 Retime bench on attempt 3
 
-The retime bench was run at ss on attempt 3's scratch netlist (`RETIME_WORKERS=1 signoff sim
-signoff/picoskew.toml retime --corner ss --out build/sim/retime_ss_a3`, 7.1 core-minutes). Its
-window counts the fine switch gates as well as the selects. Its figures are compared below with
-the present design's at ss (CI's run of 77ca498).
+The retime bench was run at ss on the present design and on attempt 3's scratch netlist
+(`RETIME_WORKERS=1 signoff sim signoff/picoskew.toml retime --corner ss --out FOLDER`, folders
+build/sim/retime_ss0 and build/sim/retime_ss_a3, 5.1 and 7.1 minutes of wall time on one core).
+Its window counts the fine switch gates as well as the selects. The present design's margin
+equals CI's run of 77ca498 (23.25 ps).
 
-| figure | present design | attempt 3 |
+| figure (ss) | present design | attempt 3 |
 |---|---|---|
-| margin_ps (worst of 600 MHz, 400 MHz and the enable run) | 23.25 | 56.63 |
-| margin at 600 MHz (ps) | | 57.37 |
+| margin_ps, worst of 600 MHz, 400 MHz and the enable run | 23.25 | 56.63 |
+| margin at 600 MHz (ps) | 23.69 | 57.37 |
 | register clock, n0 falling to ck (ps) | 397.7 | 385.5 |
 | clock-to-q, the last q or qb (ps) | 253.7 | 348.3 |
 | whole path to the last select (ps) | 784.5 | 758.2 |
