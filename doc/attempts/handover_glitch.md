@@ -39,19 +39,23 @@ ss.
 ## 2 Attempts
 
 The glitch figures are from the glitch bench, the worst of the two loads at each clock. Attempt 3
-was also run at ff, with the present design beside it.
+was also run at tt and ff, with the present design beside it.
 
 | attempt | what changed | corner | glitch rising / falling, 400 MHz (ps) | glitch rising / falling, 600 MHz (ps) | run |
 |---|---|---|---|---|---|
 | 0 | present design | ss | 1.6 / 29.9 | 2.5 / 27.6 | build/sim/glitch_ss1 (commit 9e70745) |
+| 0 | present design | tt | 0.0 / 40.4 | 3.8 / 15.4 | build/sim/glitch_tt0 |
 | 0 | present design | ff | 0.0 / 50.1 | 0.2 / 17.1 | build/sim/glitch_ff0 |
 | 1 | the whole register on a delayed copy of ckt: sg13g2_dlygate4sd1_1 between ckt and the fine cell's clock input, in the segment | ss | 8.1 / 0.0 | 2.8 / 0.1 | build/sim/glitch_ss_a1 |
 | 2 | coarse and fine flops split: the 17 fine flops on their own clock, the register clock through sg13g2_dlygate4sd1_1 and a buffer pair (2/1 µm, 8/4 µm), with an inverter (6/3 µm) for its complement; their enable through the same delay cell and a buffer pair (2/1 µm, 4/2 µm), with an inverter (4/2 µm); coarse and enable flops as before | ss | 12.6 / 0.1 | 17.5 / 0.3 | build/sim/glitch_ss_a2 |
 | 3 | as 2, without the two delay cells | ss | 6.1 / 0.0 | 6.5 / 0.1 | build/sim/glitch_ss_a3 |
+| 3 | as 2, without the two delay cells | tt | 0.1 / 27.6 | 7.1 / 0.1 | build/sim/glitch_tt_a3 |
 | 3 | as 2, without the two delay cells | ff | 0.1 / 44.2 | 0.1 / 16.0 | build/sim/glitch_ff_a3 |
 
-At ff the clocks lock in rows C = 6 (400 MHz, F = 47, N_cs = 19) and C = 2 (600 MHz, F = 51,
-N_cs = 18), and the hand-overs are C 6 F 55 ↔ C 7 F 37 and C 2 F 55 ↔ C 3 F 38.
+At tt the clocks lock in rows C = 3 (400 MHz, F = 41, N_cs = 17) and C = 0 (600 MHz, F = 51,
+N_cs = 20), and the hand-overs are C 3 F 55 ↔ C 4 F 39 and C 0 F 55 ↔ C 1 F 36. At ff they lock
+in rows C = 6 (400 MHz, F = 47, N_cs = 19) and C = 2 (600 MHz, F = 51, N_cs = 18), with the
+hand-overs C 6 F 55 ↔ C 7 F 37 and C 2 F 55 ↔ C 3 F 38.
 
 Attempt 1 moved the register clock 130 ps later (397 to 526 ps after n0 falls). The fine switches
 then move after b has crossed vdd/2 (the register's outputs at 649 to 778 ps) and the falling edge
@@ -71,7 +75,8 @@ takes its charge from b. Because a and b are complementary, one of them is alway
 moment of the period switches every unit cleanly. This explanation fits the figures but was not
 checked on the units' lower plates, which the runs did not save.
 
-At ff, attempt 3 leaves the falling edge as it was. There the register clock rises 194 ps after
+At tt, attempt 3 clears the falling edge at 600 MHz but not at 400 MHz (27.6 ps), where lock lies
+in row 3 and a falls 402 to 458 ps after n0. At ff it leaves the falling edge as it was. There the register clock rises 194 ps after
 n0 falls and the register's outputs move at 255 to 379 ps, before the falling edge has reached a (445
 to 505 ps at 400 MHz in rows 6 and 7), so that edge takes the whole new fine load with the old
 coarse path. A fixed delay cannot serve both corners. At ss, 85 ps more than the present clock
@@ -114,8 +119,8 @@ keeps them on the coarse flops' load edge there.
 
 ## 5 Result
 
-The row stays unmet. The best attempt, 3, leaves 6.5 ps at ss but 44.2 ps at ff (glitch bench,
-rising at ss and falling at ff), and needs a change inside the fine cell, which was not made. No
-attempt was run at tt, and the loop bench was not run on any of them. A fix must time the fine
+The row stays unmet. The best attempt, 3, leaves 6.5 ps at ss, 27.6 ps at tt and 44.2 ps at ff
+(glitch bench, the rising edge at ss, the falling edge at 400 MHz at tt and ff), and needs a change
+inside the fine cell, which was not made. The loop bench was not run on any attempt. A fix must time the fine
 switches from the falling edge's own passage through the segment and switch each unit while its
 node is low, or make the unit insensitive to the switching instant.
