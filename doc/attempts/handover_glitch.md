@@ -21,11 +21,11 @@ rising and the falling edge. A run takes about 6 core-minutes at ss.
 
 At ss both clocks lock in row C = 0 (F = 51 at 400 MHz, F = 22 at 600 MHz, N_cs = 18), so both
 hand over between C 0 F 55 and C 1 F 38, where the delay is 645 to 660 ps. The loop bench measures
-clk90 on the off-lock start, whose correction moves the word by more fine codes than a hand-over,
-so its figures are larger than this bench's.
+clk90 through its taper on the off-lock start, whose load and codes differ from these, so its
+figures differ from this bench's (tt, 400 MHz: 20.3 ps in CI's loop run, 40.4 ps here).
 
-The times below are taken from the load edge (n0 falling) at vdd/2, from the glitch bench's runs at
-ss.
+The times below are taken from the load edge (n0 falling) at vdd/2, in the glitch bench's run at
+ss, 600 MHz (build/sim/glitch_ss1).
 
 | event (ps after n0 falls) | C 0 F 55 → C 1 F 38 | C 1 F 38 → C 0 F 55 |
 |---|---|---|
