@@ -38,12 +38,14 @@ ss, 600 MHz (build/sim/glitch_ss1).
 
 ## 2 Attempts
 
-The glitch figures are from the glitch bench, the worst of the two loads at each clock. Attempt 3
+The glitch figures are from the glitch bench (commit 433a9f4), the worst of the two loads at each
+clock. Every run in this record is of the schematic cells of 4e9dac2, before the fine cell's ck to
+ckb inverter was doubled. Attempt 3
 was also run at tt and ff, with the present design beside it.
 
 | attempt | what changed | corner | glitch rising / falling, 400 MHz (ps) | glitch rising / falling, 600 MHz (ps) | run |
 |---|---|---|---|---|---|
-| 0 | present design | ss | 1.6 / 29.9 | 2.5 / 27.6 | build/sim/glitch_ss1 (commit 9e70745) |
+| 0 | present design | ss | 1.6 / 29.9 | 2.5 / 27.6 | build/sim/glitch_ss1 |
 | 0 | present design | tt | 0.0 / 40.4 | 3.8 / 15.4 | build/sim/glitch_tt0 |
 | 0 | present design | ff | 0.0 / 50.1 | 0.2 / 17.1 | build/sim/glitch_ff0 |
 | 1 | the whole register on a delayed copy of ckt: sg13g2_dlygate4sd1_1 between ckt and the fine cell's clock input, in the segment | ss | 8.1 / 0.0 | 2.8 / 0.1 | build/sim/glitch_ss_a1 |
