@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# mismatch.py  Mismatch bench: segment 1 against a quarter of the line
+# ------------------------------------------------------------------------------------------------
+"""One sample: the 600 MHz lock code of this sample's line, then the whole line at that code.
+
+The search run takes rx, drv0 and one segment with dll_core's node loads through the ends of the
+tracking range of the first coarse rows, one code a period, F never dropping. The lock code follows
+the model's rule: the first row whose tracking range holds T/4, and F linear between its ends. The
+line run takes rx, drv0 and the four segments as dll_core chains them, every register preset to the
+lock code, and measures the second rising and falling edge through the line.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE / "loop"))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+
+FCLK = 600e6
+T0 = 0.2e-9
+
+# ---- search run
+SEARCH_ROWS = 3       # the 600 MHz lock lay in rows 0 to 2 at tt, ss and ff (loop bench)
+SEARCH_WARMUP = 2     # periods at the first code before the first measured edge
+CODE_LAG = 0.3e-9     # the word moves this long after the pad's falling edge
+
+# ---- line run
+LINE_PERIODS = 3.6    # the second rising edge leaves n4 within 3.5 periods at ss
+EDGE = 1              # which n0 edge of each kind is followed through the line (0 is the first)
+
+
+class MismatchError(Exception):
+    """The run can't give the figure."""
+
+
+# ================================================================================================
+# Search run
+# ================================================================================================
+
+def search_codes(rows=SEARCH_ROWS):
+    """Each row's tracking ends, the low ends going up and the high ends going down, so F never
+    drops: the first rising edge after fine units switch off is slow (segment bench)."""
+    lo, hi = blocks.TRACK_F
+    return [(c, lo) for c in range(rows)] + [(c, hi) for c in reversed(range(rows))]
+
+
+def search_deck(folder, codes, period):
+    schedule = [codes[0]] * SEARCH_WARMUP + list(codes)
+    stop = T0 + (len(schedule) + 1.5) * period
+    times = [T0 + n * period + CODE_LAG for n in range(len(schedule))]
+    words = [blocks.word_bits(c, f) for c, f in schedule]
+    bus = " ".join(f"d{b}" for b in range(20))
+    lines = blocks.header_lines("* picoskew mismatch search run: rx, drv0 and one segment with dll_core's node loads")
+    lines += [
+        f".param tper={period} stop={stop}",
+        "* pad clock falling first, so n0 rises at each period's start",
+        f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
+        "rck cks ck_in 50",
+        "cpad ck_in 0 250f",
+        "xrx ck_in rxo vdd 0 rx",
+        "xdrv0 rxo n0 vdd 0 drv",
+        f"xseg n0 n1 t0a {bus} vdd eno vdd 0 segment",
+    ]
+    lines += blocks.node_loads("n1")
+    lines += blocks.register_ic("xseg", words[0], float(os.environ["SIGNOFF_VDD"]))
+    lines += ["* code word, one a period, loaded as n0 falls and judged on the next rising edge"]
+    for b in range(20):
+        lines.append(f"vw{b} w{b} 0 {blocks.pwl([w[b] for w in words], times, '{vdd}', blocks.WORD_EDGE)}")
+        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += blocks.STEP_LINES
+    lines += [".control", "set num_threads=1", "run",
+              f"wrdata {folder / 'search.txt'} v(n0) v(n1)", ".endc", ".end"]
+    path = folder / "search.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def search_delays(path, vdd, codes, period):
+    """{code: rising delay n0 -> n1 (s)}, each from the rising edge after the code's load."""
+    cols = measure.read_wrdata(path, ["n0", "n1"])
+    r0 = measure.crossings(*cols["n0"], vdd / 2, True)
+    r1 = measure.crossings(*cols["n1"], vdd / 2, True)
+    delays = {}
+    for index, code in enumerate(codes):
+        start = T0 + (SEARCH_WARMUP + index + 1) * period
+        a = blocks.edge_in(r0, start, start + period, f"n0 rising, search code {code}")
+        b = blocks.first_after(r1, a, period / 2, f"n1 rising, search code {code}")
+        delays[code] = b - a
+    return delays
+
+
+def lock_code(delays, period):
+    """The model's rule on the tracking ends: the first row whose ends bracket T/4, F linear
+    between them, rounded to the nearest code."""
+    lo, hi = blocks.TRACK_F
+    target = period / 4
+    rows = sorted({c for c, _ in delays})
+    for c in rows:
+        if (c, lo) not in delays or (c, hi) not in delays:
+            raise MismatchError(f"row C = {c} lacks a tracking end")
+        short, long = delays[(c, lo)], delays[(c, hi)]
+        if not (math.isfinite(short) and math.isfinite(long)) or long <= short:
+            raise MismatchError(f"row C = {c}: delay does not grow with F ({short:.4g}, {long:.4g} s)")
+        if short <= target <= long:
+            return c, int(round(lo + (hi - lo) * (target - short) / (long - short)))
+    raise MismatchError(f"T/4 = {target * 1e12:.1f} ps lies outside the tracking ranges of rows "
+                        f"{rows[0]} to {rows[-1]}")
+
+
+# ================================================================================================
+# Line run
+# ================================================================================================
+
+def line_deck(folder, code, period):
+    ports = blocks.segment_ports()
+    bits = blocks.word_bits(*code)
+    bus = " ".join(f"d{b}" for b in range(20))
+    stop = T0 + LINE_PERIODS * period
+    lines = blocks.header_lines("* picoskew mismatch line run: rx, drv0 and four segments with dll_core's node loads")
+    lines += [
+        f".param tper={period} stop={stop}",
+        "* pad clock falling first, so n0 rises at each period's start",
+        f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
+        "rck cks ck_in 50",
+        "cpad ck_in 0 250f",
+        "xrx ck_in rxo vdd 0 rx",
+        "xdrv0 rxo n0 vdd 0 drv",
+    ]
+    lines += [blocks.chain_segment(k, bus, ports) for k in range(1, 5)]
+    taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
+    lines += blocks.node_loads("n4", taps)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for k in range(1, 5):
+        lines += blocks.chain_ic(k, bits, vdd, ports)
+    lines += ["* the lock code held on the bus; every register loads it again each period"]
+    lines += [f"vw{b} d{b} 0 {'{vdd}' if bits[b] else 0}" for b in range(20)]
+    lines += blocks.STEP_LINES
+    lines += [".control", "set num_threads=1", "run",
+              f"wrdata {folder / 'line.txt'} v(n0) v(n1) v(n2) v(n3) v(n4)", ".endc", ".end"]
+    path = folder / "line.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def traversal(edges, period, edge=EDGE):
+    """Times of one edge at n0 ... n4: n0's edge number edge, then the first crossing of each next
+    node within half a period (a segment is near T/4 at lock)."""
+    if len(edges[0]) <= edge:
+        raise MismatchError(f"n0 has {len(edges[0])} edges of this kind, edge {edge} asked")
+    times = [float(edges[0][edge])]
+    for k in range(1, len(edges)):
+        times.append(blocks.first_after(np.asarray(edges[k]), times[-1], period / 2, f"n{k}"))
+    return times
+
+
+def segment_figures(times):
+    """Segment delays and segment 1 less a quarter of the line (s), from one edge's n0 ... n4."""
+    if len(times) != 5 or not all(math.isfinite(t) for t in times):
+        raise MismatchError(f"an edge needs five finite times n0 ... n4: {times}")
+    segments = [b - a for a, b in zip(times, times[1:])]
+    if min(segments) <= 0:
+        raise MismatchError(f"a segment delay is not positive: {segments}")
+    line = times[4] - times[0]
+    return {"segments": segments, "line": line, "seg1_error": segments[0] - line / 4}
+
+
+def line_figures(path, vdd, period):
+    cols = measure.read_wrdata(path, [f"n{k}" for k in range(5)])
+    out = {}
+    for name, rising in (("rise", True), ("fall", False)):
+        edges = [measure.crossings(*cols[f"n{k}"], vdd / 2, rising) for k in range(5)]
+        out[name] = segment_figures(traversal(edges, period))
+    return out
+
+
+# ================================================================================================
+# Bench
+# ================================================================================================
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1 / FCLK
+    try:
+        codes = search_codes()
+        core_s = blocks.run_ngspice(folder, search_deck(folder, codes, period))
+        delays = search_delays(folder / "search.txt", vdd, codes, period)
+        code = lock_code(delays, period)
+        core_s += blocks.run_ngspice(folder, line_deck(folder, code, period))
+        figures = line_figures(folder / "line.txt", vdd, period)
+    except (blocks.BlockError, measure.MeasureError, MismatchError, OSError, KeyError, ValueError) as err:
+        print(f"mismatch bench failed: {err}", file=sys.stderr)
+        return 1
+
+    rise, fall = figures["rise"], figures["fall"]
+    print(f"seg1_error_ps = {rise['seg1_error'] * 1e12:.4f}")
+    print(f"seg1_error_fall_ps = {fall['seg1_error'] * 1e12:.4f}")
+    for k, (r, f) in enumerate(zip(rise["segments"], fall["segments"]), 1):
+        print(f"seg{k}_rise_ps = {r * 1e12:.4f}")
+        print(f"seg{k}_fall_ps = {f * 1e12:.4f}")
+    print(f"line_less_period_ps = {(rise['line'] - period) * 1e12:.4f}")
+    print(f"lock_c = {code[0]}")
+    print(f"lock_f = {code[1]}")
+    print(f"core_minutes = {core_s / 60:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
