@@ -376,6 +376,19 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    line block runs now start the register at the first code and its enable flop and latch high by
    .ic.
 
+70. **Segment 1 is about 4 ps shorter than a quarter of the line without mismatch** (mismatch_nominal
+   bench, tt, 600 MHz, schematic, the model's lock code C 0, F 51: segment 1 − line/4 = −3.58 ps
+   rising and −6.26 ps falling, segments 2 to 4 within 0.5 ps of one another). The systematic part
+   is meant to stay within 2 ps. drv0 copies a segment's output stage, so n0 carries n1…n4's load,
+   but drv0 is driven by rx, whose output edge is much sharper than a segment's exit node b with its
+   fine units: n0's 10–90 % edges are 77 ps rising and 63 ps falling against 115 and 108 ps on
+   n1…n4, and segment 1's entry stage switches sooner on the sharper edge. The model's rule reads
+   this fast segment in its block run of rx, drv0 and one segment, so at the rule's lock code the
+   whole line is 23 ps longer than the period, about 14 ps of it from segments 2 to 4 being 4.7 ps
+   slower each. Fix: not made here; drv0's input needs the exit
+   node's edge (a copy of the B1 stage and the fine load on a and b at a middle code, for example),
+   a change to dll_core.
+
 ## Logic
 
 36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
