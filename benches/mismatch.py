@@ -2,13 +2,17 @@
 # ------------------------------------------------------------------------------------------------
 # mismatch.py  Mismatch bench: segment 1 against a quarter of the line
 # ------------------------------------------------------------------------------------------------
-"""One sample: the 600 MHz lock code of this sample's line, then the whole line at that code.
+"""One sample: the 600 MHz lock code by the model's rule, then the whole line at that code.
 
 The search run takes rx, drv0 and one segment with dll_core's node loads through the ends of the
 tracking range of the first coarse rows, one code a period, F never dropping. The lock code follows
 the model's rule: the first row whose tracking range holds T/4, and F linear between its ends. The
 line run takes rx, drv0 and the four segments as dll_core chains them, every register preset to the
 lock code, and measures the second rising and falling edge through the line.
+
+Both decks list rx, drv0 and then a segment, so with one seed the search run's segment drew the
+same mismatch as segment 1 (tt: segment 1 within 3 ps of T/4 in every sample). The code therefore
+puts segment 1 at T/4, and the whole line lies off the period by the other segments' mismatch.
 """
 
 import math
