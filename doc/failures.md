@@ -389,6 +389,16 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    node's edge (a copy of the B1 stage and the fine load on a and b at a middle code, for example),
    a change to dll_core.
 
+71. **Device mismatch spreads segment 1 − line/4 beyond ±15 ps at 3 sigma** (mismatch bench, tt,
+   600 MHz, schematic, 20 samples, seeds 1 to 20, commit 1645adb): mean −2.30 ps, sigma 5.22 ps,
+   mean − 3 sigma −17.96 ps against −15 ps (worst sample −12.90 ps). Segments 2 to 4 spread by 7.6 to
+   9.2 ps one sigma over the samples, part of it the lock code moving between F 47 and 53 with
+   segment 1's own mismatch (the search run sets segment 1 at T/4). The kit's mismatch model draws
+   a width and a length offset of fixed size for every device (4 nm and 2 nm, one sigma) beside
+   the threshold and mobility terms, so at l = 0.13 µm each device varies by 1.5 % in length
+   whatever its width. Which devices of the segment set the spread was not measured. Fix: not made
+   here; the row stays pending, with the systematic part (failure 70) taking 2.3 ps of the mean.
+
 ## Logic
 
 36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
