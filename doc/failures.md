@@ -397,7 +397,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    a width and a length offset of fixed size for every device (4 nm and 2 nm, one sigma) beside
    the threshold and mobility terms, so at l = 0.13 µm each device varies by 1.5 % in length
    whatever its width. Which devices of the segment set the spread was not measured. Fix: not made
-   here; the row stays pending, with the systematic part (failure 70) taking 2.3 ps of the mean.
+   here; the row stays pending. The mean lies near the systematic part (−3.58 ps, failure 70).
 
 ## Logic
 
