@@ -87,7 +87,9 @@ def search_deck(folder, codes, period):
 
 
 def search_delays(path, vdd, codes, period):
-    """{code: rising delay n0 -> n1 (s)}, each from the rising edge after the code's load."""
+    """{code: rising delay n0 -> n1 (s)}, each from the rising edge after the code's load. A delay
+    may pass T/2 at the rows' long ends (ss: C 2, F 55), where the next load meets the edge in
+    flight; the rule reads those codes only where no lower row brackets T/4."""
     cols = measure.read_wrdata(path, ["n0", "n1"])
     r0 = measure.crossings(*cols["n0"], vdd / 2, True)
     r1 = measure.crossings(*cols["n1"], vdd / 2, True)
@@ -95,7 +97,7 @@ def search_delays(path, vdd, codes, period):
     for index, code in enumerate(codes):
         start = T0 + (SEARCH_WARMUP + index + 1) * period
         a = blocks.edge_in(r0, start, start + period, f"n0 rising, search code {code}")
-        b = blocks.first_after(r1, a, period / 2, f"n1 rising, search code {code}")
+        b = blocks.first_after(r1, a, period, f"n1 rising, search code {code}")
         delays[code] = b - a
     return delays
 
