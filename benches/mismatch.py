@@ -90,8 +90,8 @@ def search_delays(path, vdd, codes, period):
     """{code: rising delay n0 -> n1 (s)}, each from the rising edge after the code's load. A delay
     may pass T/2 at the rows' long ends (ss: C 2, F 55), where the next load meets the edge in
     flight; the rule reads those codes only where no lower row brackets T/4. At ss a code held one
-    period can also read between two codes (C 1, F 8 read 338.5 ps after C 0, F 8 at 314.6 ps), so
-    only the row that brackets T/4 is trusted, and its ends follow a change of C alone."""
+    period can also read between two codes (C 1, F 8 read 338.5 ps after C 0, F 8 at 314.6 ps); the
+    lock row there is 0, whose ends are the preset code and a change of C alone."""
     cols = measure.read_wrdata(path, ["n0", "n1"])
     r0 = measure.crossings(*cols["n0"], vdd / 2, True)
     r1 = measure.crossings(*cols["n1"], vdd / 2, True)
