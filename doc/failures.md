@@ -399,6 +399,14 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    whatever its width. Which devices of the segment set the spread was not measured. Fix: not made
    here; the row stays pending. The mean lies near the systematic part (−3.58 ps, failure 70).
 
+72. **At ss the mismatch bench's line run passed no edge through segment 4** (mismatch_nominal, ss,
+   600 MHz, schematic, the model's lock code C 0, F 24, registers preset by .ic, 3.6 periods). n0,
+   n1, n2 and n3 all start high. Segment 1 passed neither of n0's first edges (n1 first falls after
+   n0's second fall, at 3.82 ns), and n4 stayed high through the run although n3 fell at 4.82 ns and
+   rose at 5.07 ns, so the bench failed on n4 and printed no figure. At tt the same deck passed
+   n0's first edges through all four segments. Not traced to a block yet; the ss and ff samples
+   were not run. Fix: not made.
+
 ## Logic
 
 36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
