@@ -378,7 +378,8 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
 
 70. **Segment 1 is about 4 ps shorter than a quarter of the line without mismatch** (mismatch_nominal
    bench, tt, 600 MHz, schematic, the model's lock code C 0, F 51: segment 1 − line/4 = −3.58 ps
-   rising and −6.26 ps falling, segments 2 to 4 within 0.5 ps of one another). The systematic part
+   rising and −6.26 ps falling, segments 2 to 4 within 0.5 ps of one another; ff, C 2, F 51: −3.31
+   and −3.78 ps, segments 2 to 4 within 1.1 ps; ss gave no figure, failure 72). The systematic part
    is meant to stay within 2 ps. drv0 copies a segment's output stage, so n0 carries n1…n4's load,
    but drv0 is driven by rx, whose output edge is much sharper than a segment's exit node b with its
    fine units: n0's 10–90 % edges are 77 ps rising and 63 ps falling against 115 and 108 ps on
