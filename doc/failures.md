@@ -386,9 +386,8 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    n1…n4, and segment 1's entry stage switches sooner on the sharper edge. The model's rule reads
    this fast segment in its block run of rx, drv0 and one segment, so at the rule's lock code the
    whole line is 23 ps longer than the period, about 14 ps of it from segments 2 to 4 being 4.7 ps
-   slower each. Fix: not made here; drv0's input needs the exit
-   node's edge (a copy of the B1 stage and the fine load on a and b at a middle code, for example),
-   a change to dll_core.
+   slower each. Fix: not made here; drv0's input needs the exit node's edge (a copy of the B1 stage
+   and the fine load on a and b at a middle code, for example), a change to dll_core.
 
 71. **Device mismatch spreads segment 1 − line/4 beyond ±15 ps at 3 sigma** (mismatch bench, tt,
    600 MHz, schematic, 20 samples, seeds 1 to 20, commit 1645adb): mean −2.30 ps, sigma 5.22 ps,
