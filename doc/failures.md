@@ -412,6 +412,37 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    flops' clock is inside the fine cell, and the row stays in signoff/pending (handover_glitch
    attempts).
 
+70. **Segment 1 is about 4 ps shorter than a quarter of the line without mismatch** (mismatch_nominal
+   bench, tt, 600 MHz, schematic, the model's lock code C 0, F 51: segment 1 − line/4 = −3.58 ps
+   rising and −6.26 ps falling, segments 2 to 4 within 0.5 ps of one another; ff, C 2, F 51: −3.31
+   and −3.78 ps, segments 2 to 4 within 1.1 ps; ss gave no figure, failure 72). The systematic part
+   is meant to stay within 2 ps. drv0 copies a segment's output stage, so n0 carries n1…n4's load,
+   but drv0 is driven by rx, whose output edge is much sharper than a segment's exit node b with its
+   fine units: n0's 10–90 % edges are 77 ps rising and 63 ps falling against 115 and 108 ps on
+   n1…n4, and segment 1's entry stage switches sooner on the sharper edge. The model's rule reads
+   this fast segment in its block run of rx, drv0 and one segment, so at the rule's lock code the
+   whole line is 23 ps longer than the period, about 14 ps of it from segments 2 to 4 being 4.7 ps
+   slower each. Fix: not made here; drv0's input needs the exit node's edge (a copy of the B1 stage
+   and the fine load on a and b at a middle code, for example), a change to dll_core.
+
+71. **Device mismatch spreads segment 1 − line/4 beyond ±15 ps at 3 sigma** (mismatch bench, tt,
+   600 MHz, schematic, 20 samples, seeds 1 to 20, commit 1645adb): mean −2.30 ps, sigma 5.22 ps,
+   mean − 3 sigma −17.96 ps against −15 ps (worst sample −12.90 ps). Segments 2 to 4 spread by 7.6 to
+   9.2 ps one sigma over the samples, part of it the lock code moving between F 47 and 53 with
+   segment 1's own mismatch (the search run sets segment 1 at T/4). The kit's mismatch model draws
+   a width and a length offset of fixed size for every device (4 nm and 2 nm, one sigma) beside
+   the threshold and mobility terms, so at l = 0.13 µm each device varies by 1.5 % in length
+   whatever its width. Which devices of the segment set the spread was not measured. Fix: not made
+   here; the row stays pending. The mean lies near the systematic part (−3.58 ps, failure 70).
+
+72. **At ss the mismatch bench's line run passed no edge through segment 4** (mismatch_nominal, ss,
+   600 MHz, schematic, the model's lock code C 0, F 24, registers preset by .ic, 3.6 periods). n0,
+   n1, n2 and n3 all start high. Segment 1 passed neither of n0's first edges (n1 first falls after
+   n0's second fall, at 3.82 ns), and n4 stayed high through the run although n3 fell at 4.82 ns and
+   rose at 5.07 ns, so the bench failed on n4 and printed no figure. At tt the same deck passed
+   n0's first edges through all four segments. Not traced to a block yet; the ss and ff samples
+   were not run. Fix: not made.
+
 ## Logic
 
 36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
