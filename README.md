@@ -36,10 +36,11 @@ specification's architecture; what is not built yet in signoff/pending.
 
 The datasheet (doc/datasheet.md) gives every row of the specification with its figure at each corner, its source and its run.
 
-Every figure is from a schematic simulation (no block is drawn or extracted yet). The loop, agree,
-model, logic, retime and line figures come from CI's sign-off run (`signoff run
-signoff/picoskew.toml` in `.ci/run` on a clean clone of commit 77ca498); the others name their runs. Random jitter is not estimated yet (the noise bench is
-pending).
+Every figure of the line, the loop and the paths is from a schematic simulation; the fine cell is
+drawn and extracted, but the benches still simulate its schematic with estimated wire loads, because
+the extraction breaks three rows (section "Drawn fine cell" below). The loop, agree, model, logic,
+retime and line figures come from CI's sign-off run (`signoff run signoff/picoskew.toml` in
+`.ci/run` on a clean clone of commit 77ca498); the others name their runs.
 
 ### Transistor loop (bench loop)
 
@@ -232,6 +233,43 @@ attempts are recorded (doc/attempts/handover_step.md): even an N̂cs for each co
 whole value leaves 4.6, 4.7 and 3.7 ps, and at ss the rising and falling coarse steps differ by up to
 a code, so the row needs coarse steps even on both edges.
 
+### Mismatch, supply ripple, noise and the logic's flow
+
+These benches are newer than CI's run of 77ca498. The figures below are from design runs
+(`signoff sim signoff/picoskew.toml BENCH --corner X`, schematic) of the commits named.
+
+| bench | row (limit) | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| mismatch | seg1_mismatch, mean ± 3σ of 20 samples (±15 ps) | mean −2.30, σ 5.22, **−17.96** … 13.37 ps | not sampled | not sampled | mismatch_tt, 1645adb, 600 MHz, seeds 1 to 20 |
+| mismatch_nominal | systematic part, no mismatch (aim 2 ps) | −3.58 ps | the run stopped (failure 72) | −3.31 ps | mismatch_nominal_tt, _ff |
+| path90 | ripple, 400 / 600 MHz (≤ 20 ps) | **22.5** / 15.3 | **25.0** / 16.3 | 19.7 / 13.4 | path90_*, 46524dc |
+| noise | rj, estimate (≤ 1 ps, stretch) | 0.404 | 0.678 | 0.283 | noise_tt_final, noise_ss_final, noise_ff, 600 MHz |
+| flow | setup_slack, hold_slack (≥ 0 ns) | 0.031, 0.058 | | | flow_main, a06f922's logic |
+| flow | route_violations (0) | 0 | | | flow_main |
+| flow | logic_power, 75 MHz (≤ 0.5 mW) | **3.81** | | | flow_main |
+
+The mismatch row samples only at tt, as the row names no corners. The path90 bench's DC
+sensitivity of the 90° edge against the 0° edge is −1.12 ps/mV at tt, 400 MHz and −0.77 ps/mV at
+600 MHz; 20 mV of ripple times that sensitivity gives each figure to within 0.7 ps, so the filtered
+vdd_line is what the row needs (not built). The noise bench's figures are estimates from simulated
+sensitivities (charge kicks in one transient) and device noise (.noise at each node's crossing),
+because ngspice's devices are silent in transient (doc/noise.md); the phase noise of the 90° edge
+at tt is −133.4, −141.3 and −144.6 dBc/Hz at 1, 10 and 100 MHz. The flow bench runs the kit's stock
+OpenROAD flow on picoskew_ctrl with the logic bench's switching activity in lock; most of its power
+is the clock trees and the registers that still take a clock every cycle.
+
+### Drawn fine cell
+
+The fine cell with its register is drawn by layout/fine.tcl (Magic, the kit's generators) and
+signed off by signoff/fine.toml: zero DRC errors, an LVS match against its schematic less the
+estimated wire loads, extraction (capacitance only), 13,725 µm² (400.8 × 34.2 µm), and a and b
+loaded within 0.30 to 0.36 % of each other (fine_ab). With every unit off the extraction puts about
+62 fF of wiring on each of a and b against the 7 fF the schematic estimates. At tt D(0,0) grows
+from 187.2 to 325.0 ps, and at ss to 461.2 ps, above a quarter of the 600 MHz period, so
+range_short falls to −3.90 % there; the retime bench's enable run does not load at tt. The side by
+side figures are in doc/fine_layout.md, and signoff/pending (fine_extracted) keeps the extracted
+cell out of the other benches until those rows are mended.
+
 ### Planted faults
 
 Each fault is a patch in tests/faults/ that the sign-off's faults check applies to a copy of the
@@ -241,6 +279,7 @@ project, and whose row must then fail. Its first lines say that it is a delibera
 |---|---|---|---|
 | loss_only_after_lock | the sequencer counts saturated readings in step 4 only once it has locked | logic, logic_bench | failures = 1 at tt, ss and ff |
 | thermometer_unit_fifteenfold | the fine cell's last thermometer bit drawn with its unit caps at m = 30 and its switches at m = 15, on a and b | model, fine_step (≤ 1) | fine_step_tdc 1.22 (tt), 1.36 (ss), 1.07 (ff) against 0.45, 0.50, 0.40 unpatched |
+| switch_gate_via (signoff/fine.toml) | the via from q11 to its b switch's gate left out of the layout script | fine, lvs | lvs fails (signoff run of signoff/fine.toml) |
 
 With the second patch some of the model's cold starts skip the zero bin, so the model bench leaves
 lock_time_us or bandwidth_mhz without a value where a start failed and ends normally, and the rows
