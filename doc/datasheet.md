@@ -246,8 +246,17 @@ Each figure below names the run that made it. The runs are listed in the followi
 | seg_tt, seg_ss, seg_ff | seg bench design runs for the tuning curves (`signoff sim signoff/picoskew.toml seg --corner X`), commit c1573b6, whose circuits, benches and model are those of 77ca498                                   | schematic                                                                      |
 | model_tt               | the model bench's script at tt with one block run at a time (`benches/model/model_bench.py --jobs 1`, given the tt header and the cells' netlists as signoff gives them), commit c1573b6, 9.2 core-minutes | model (schematic block runs)                                                   |
 
-CI's run took 66.5 minutes wall on 8 cores. The benches of the rows marked "not measured in the runs
-named here" were not part of it.
+CI's run took 66.5 minutes wall on 8 cores. The benches of mismatch, path90, noise and the flow and
+the fine cell's configuration were not part of it; their figures come from the design runs in the
+following table, each a `signoff sim signoff/picoskew.toml BENCH --corner X` of the commit named.
+
+| run | what was run | source |
+|---|---|---|
+| mismatch_tt | mismatch bench, tt, 600 MHz, 20 samples with seeds 1 to 20, commit 1645adb | schematic with the kit's mismatch models |
+| path90_tt, path90_tt600, path90_ss, path90_ff | path90 bench at 400 and 600 MHz, commit 46524dc, vdd_line unfiltered | schematic |
+| noise_tt_final, noise_ss_final, noise_ff | noise bench at 600 MHz, commit 5a17856 | estimate from schematic sensitivities and device noise |
+| flow_main | flow bench (ORFS, slow and fast Liberty corners, 5 % derate, typical for power), the logic of commit a06f922 | routed logic |
+| fine configuration | `signoff run signoff/fine.toml` (drc, lvs, pex, area, fine_ab), commit e406180 and the present one | drawn and extracted layout |
 
 ### 7.2 Rows
 
@@ -268,19 +277,19 @@ is listed below with its limit and its figure at each corner.
 | static_error_fall | loop.static_error_fall_ps, 400 / 600 MHz (stretch) | ≤ 20           | 0.94 / 5.29                         | 11.84 / 5.41                        | 3.96 / 0.46                         | schematic                                    | CI                 |
 | dj                | loop.dj_pp_ps, 400 / 600 MHz                       | ≤ 10           | 1.09 / 0.35                         | 0.75 / 0.49                         | 2.06 / 0.89                         | schematic                                    | CI                 |
 | power             | loop.power_mw, 600 MHz                             | ≤ 4, tt only   | 3.41                                |                                     |                                     | schematic                                    | CI                 |
-| seg1_mismatch     | mismatch.seg1_error_ps, mean ± 3σ of 20 samples    | −15 … 15       | not measured in the runs named here | not measured in the runs named here | not measured in the runs named here | schematic                                    | mismatch bench     |
-| ripple            | path90.ripple_pp_ps, 400 / 600 MHz                 | ≤ 20           | not measured in the runs named here | not measured in the runs named here | not measured in the runs named here | schematic                                    | path90 bench       |
-| rj                | noise.rj_rms_ps (stretch, estimate)                | ≤ 1            | not measured in the runs named here | not measured in the runs named here | not measured in the runs named here | schematic                                    | noise bench        |
+| seg1_mismatch | mismatch.seg1_error_ps, mean ± 3σ of 20 samples | −15 … 15 | **−17.96 … 13.37** (mean −2.30, σ 5.22) | not sampled | not sampled | schematic, kit mismatch models | mismatch_tt |
+| ripple | path90.ripple_pp_ps, 400 / 600 MHz | ≤ 20 | **22.5** / 15.3 | **25.0** / 16.3 | 19.7 / 13.4 | schematic | path90_tt, path90_tt600, path90_ss, path90_ff |
+| rj | noise.rj_rms_ps (stretch, estimate) | ≤ 1 | 0.404 | 0.678 | 0.283 | estimate from schematic sensitivities and device noise | noise_tt_final, noise_ss_final, noise_ff |
 | lock_time         | model.lock_time_us, 400 MHz                        | ≤ 3            | 2.32                                | 2.20                                | 2.58                                | model (schematic block runs)                 | CI                 |
 | bandwidth         | model.bandwidth_mhz, highest over 400 to 600 MHz   | ≤ 5            | 1.90                                | 1.96                                | 1.95                                | model (schematic block runs)                 | CI                 |
 | agreement         | agree.settling_error_pct, 500 → 550 MHz            | ≤ 20           | 10.0                                | 0.0                                 | 15.4                                | model (schematic block runs) and schematic   | CI                 |
 | logic_bench       | logic.failures                                     | 0              | 0                                   | 0                                   | 0                                   | RTL against the model (schematic block runs) | CI                 |
 | reset_unknowns    | logic.reset_unknown_outputs                        | 0, tt only     | 0                                   |                                     |                                     | RTL (Icarus)                                 | CI                 |
-| setup_slack       | flow.setup_slack_ns, slow and fast Liberty corners | ≥ 0, tt only   | not measured in the runs named here |                                     |                                     | routed logic (ORFS)                          | flow bench         |
-| hold_slack        | flow.hold_slack_ns, slow and fast Liberty corners  | ≥ 0, tt only   | not measured in the runs named here |                                     |                                     | routed logic (ORFS)                          | flow bench         |
-| route_violations  | flow.route_violations                              | 0, tt only     | not measured in the runs named here |                                     |                                     | routed logic (ORFS)                          | flow bench         |
-| logic_power       | flow.power_mw, 75 MHz update clock                 | ≤ 0.5, tt only | not measured in the runs named here |                                     |                                     | routed logic (ORFS)                          | flow bench         |
-| fine_area         | fine.area_um2 (stretch)                            | reported       | not measured in the runs named here |                                     |                                     | extracted layout                             | fine configuration |
+| setup_slack | flow.setup_slack_ns, slow and fast Liberty corners | ≥ 0, tt only | 0.031 |  |  | routed logic (ORFS) | flow_main |
+| hold_slack | flow.hold_slack_ns, slow and fast Liberty corners | ≥ 0, tt only | 0.058 |  |  | routed logic (ORFS) | flow_main |
+| route_violations | flow.route_violations | 0, tt only | 0 |  |  | routed logic (ORFS) | flow_main |
+| logic_power | flow.power_mw, 75 MHz update clock | ≤ 0.5, tt only | **3.81** |  |  | routed logic (ORFS), lock activity | flow_main |
+| fine_area | fine.area_um2 (stretch) | reported | 13,725 µm² |  |  | drawn layout | fine configuration |
 | rise_fall         | seg.rise_fall_ps, worst over the swept codes       | ≤ 10           | 5.05                                | 4.96                                | 3.77                                | schematic                                    | CI                 |
 | rise_fall_lock    | seg.rise_fall_lock_ps, 400 and 600 MHz lock codes  | ≤ 5            | 1.14                                | 3.78                                | 1.47                                | schematic                                    | CI                 |
 | line_runts        | line.runts, 600 MHz                                | 0              | 0                                   | 0                                   | 0                                   | schematic                                    | CI                 |
@@ -303,8 +312,8 @@ codes that bracket the lock points, as section 9 plots. The agreement row compar
 settling time after a 500 → 550 MHz clock step with the settling run's (9 against 10 updates at tt,
 8 against 8 at ss, 15 against 13 at ff).
 
-The figures of mismatch, path90, noise, the flow and the fine cell's layout come from the runs of
-those benches, which were not part of CI's run of 77ca498. The mismatch bench takes the whole line
+The figures of mismatch, path90, noise, the flow and the fine cell's layout come from the design
+runs of section 7.1. The mismatch bench takes the whole line
 at a lock code in 20 fixed-seed samples and gives seg1 − line/4. The path90 bench takes rx, the 0°
 path, segment 1 and the 90° path at a frozen code under 20 mV pp of 10 MHz ripple. The noise bench
 estimates random jitter from .noise at the cycle's bias points and charge-kick sensitivities, since
@@ -314,12 +323,16 @@ from its drawn and extracted layout in a configuration of its own.
 
 ## 8 Unmet rows
 
-Two rows are measured and missed at every corner. Their best figures and reasons are given below.
+Five rows are measured and missed at one corner or more. Their best figures and reasons are given
+below.
 
 | row             | best figure                         | reason                                                                                                                                                              |
 |-----------------|-------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | handover_step   | 18.1 ps (ff), against 10 ps         | The coarse steps are uneven (at tt 92.4 ps from C = 0 to 1 against 74 to 77 ps for the others), and the sequencer hands over every coarse step with one N̂cs.        |
 | handover_glitch | 11.5 ps (ff, 600 MHz), against 5 ps | The registers load on the segment's falling input edge, so the falling clk90 edge in flight meets the new code. The rising edge lies within 1.1 ps of its interval. |
+| seg1_mismatch   | −17.96 ps (tt, mean − 3σ), against −15 ps | The systematic part is −3.6 ps at tt, because n0's edges are sharper than n1's to n4's (drv0 is driven by rx), and σ is 5.2 ps. |
+| ripple          | 13.4 ps (ff, 600 MHz); misses at tt and ss, 400 MHz (22.5, 25.0 ps) | The line moves 1.9 to 2.1 % per % of supply, and the filtered vdd_line is not built. |
+| logic_power     | 3.81 mW, against 0.5 mW | The clock trees and the registers that still take ck_upd and pclk every cycle draw most of it in lock. |
 
 Three attempts at handover_step are recorded (handover_step: attempts). The best single N̂cs for the
 line leaves 11.8, 16.2 and 9.5 ps at tt, ss and ff (handover_one_ncs_floor_ps in the same run), and
@@ -330,9 +343,11 @@ glitch is measured on the off-lock start, from the first clk90 edge after reg1 l
 word against the interval between clk90's delays on the edge before the load and on the second edge
 after it.
 
-The rows seg1_mismatch, ripple, rj, setup_slack, hold_slack, route_violations, logic_power and
-fine_area have no figure in the runs named here, because their benches and the fine cell's layout
-were not part of CI's run of 77ca498 (section 7.2).
+Three attempts at handover_glitch are recorded (handover_glitch: attempts). Clocking the fine flops
+later, apart from the coarse flops, clears the falling edge at ss (6.5 ps, rising) and raises the
+retime margin at ss to 56.6 ps, but leaves 27.6 and 44.2 ps at tt and ff, 400 MHz, since one fixed
+delay can't follow the edge at every corner; it needs a change inside the fine cell and is not in
+the design.
 
 ## 9 Tuning curves
 
@@ -383,8 +398,16 @@ not move again, and locked is asserted at update 116 (2.32 µs), 16 updates into
 
 ## 11 Phase noise by source
 
-The phase noise of the 90° output by source is plotted in doc/phase_noise.png.
+The phase noise of the 90° edge by source at tt, 600 MHz is plotted below from the noise bench's
+run noise_tt_final by doc/plot_noise.py. It is an estimate from simulated sensitivities and device
+noise (doc/noise.md).
+
+![Phase noise of the 90° edge by source, tt, 600 MHz (estimate)](noise_phase.png)
 
 ## 12 Fine cell layout
 
-The fine cell's drawn layout is shown in doc/fine_layout.png.
+The fine cell's drawn layout, 400.8 × 34.2 µm, is shown below, plotted from the GDS that
+`make layout` writes by layout/plot_fine.py. The register row lies above its switches and the
+interleaved load units of a and b.
+
+![The fine cell's layout](fine_layout.png)
