@@ -68,10 +68,11 @@ The ports of picoskew_ctrl are listed below.
 | word                                                           | out       | 20    | code word w0…w19, changes only on ck_upd            |
 | locked                                                         | out       | 1     | sequencer locked and clock good, registered on pclk |
 | cal_fail                                                       | out       | 1     | sticky failure flag, registered on pclk             |
+| hold                                                           | in        | 1     | hold request, asynchronous, synchronised in         |
 | pclk, presetn, psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in        |       | APB slave                                           |
 | prdata[31:0], pready                                           | out       |       | APB slave, no wait states                           |
 
-The modes of section 5.2 add the hold input. The word also leaves the IP for per-lane deskew lines
+The word also leaves the IP for per-lane deskew lines
 that share the master's code.
 
 ## 3 Supplies and operating conditions
@@ -191,7 +192,8 @@ drops about 70 pclk cycles after the last ck_upd edge of a stopped clock.
 
 ### 5.2 Hold, bypass and override
 
-This subsection gives the behaviour that the logic's modes implement. The mode is selected by
+The logic's modes behave as this subsection gives, in the logic bench's cases at tt (128 of 128
+cases in a design run; ss and ff ran in Icarus only, on block tables of an earlier run). The mode is selected by
 CTRL.mode and changes by a handshake between the pclk and ck_upd domains, so a mode change never
 passes through another mode for one update. The modes are listed below.
 
@@ -209,6 +211,19 @@ CLKWIN is needed before the release is honoured, and tracking then resumes from 
 15 % rule of section 5.1 applies in hold too, so a clock that returns at another frequency relocks
 through step 1. The priority is rst_n, then a restart, then hold. Hold must be asserted at least 3
 update cycles before the clock stops.
+
+The logic bench's mode cases gave the results below (design run logic_tt, the logic before N̂cs
+was measured at the first upward hand-over; the same cases passed again with that rule).
+
+| case | result |
+|---|---|
+| hold at 400 MHz, clock moved to 600 MHz, release | step 1, relock at 1.000 T |
+| override at the lock code with C + 4 (clamped to C 7), then track | step 1, relock at 0.999 T |
+| bypass, then track | step 1, relock at 0.999 T |
+| hold 3 updates before a 50 µs park, back at 500 MHz | word unchanged bit for bit, cal_fail 0, \|e\| ≤ 1 from the first update after the release |
+| the same, back at 600 MHz | step 1, relock at 1.000 T |
+| the same, back at 700 MHz | cal_fail 1 |
+| hold 3 updates before a 2 µs stop inside a window | word kept, no cal_fail or restart |
 
 ## 6 Integration
 
