@@ -86,7 +86,8 @@ The findings are listed below with their failing case, severity, fix and the run
        a node is the next segment's entry NANDs. One difference remains, because drv0 takes rx's
        sharp edge where a segment's drv takes the exit node b: it moves the TDC's zero by about −4
        (tt) to −8 ps (ss), which the TDC's trim takes in (Design failures 31). The mismatch bench,
-       which shows the systematic part without the loop, is pending under ``mismatch``.
+       which shows the systematic part without the loop, is built: −3.58 ps at tt and −3.31 ps at ff
+       (mismatch_nominal design runs, 600 MHz), against the 2 ps aimed at.
      - loop bench, start in lock, 400 and 600 MHz: hold_seg1_less_quarter_line_ps tt −4.5 and −4.8
        ps, ss −6.7 and −3.1 ps, ff −3.7 and −3.8 ps; every reading within a step of n4 − n0
        (sign-off run, schematic)
@@ -100,8 +101,10 @@ The findings are listed below with their failing case, severity, fix and the run
        its segment's falling output edge [R9], and reg(k) takes reg(k−1)'s word through that
        segment's lock-up latches a period later, so the word is in all four by edge 5 (Design
        failures 38). The TDC's output register loads at ckr edge 7 (en_tdc = (c = 2)). The flow is
-       to constrain both paths as multicycle paths (pending under ``flow``). The sweep of the word's
-       launch delay over a period is not built.
+       to constrain both paths as multicycle paths; the flow bench's constraints instead take tdc at
+       the ck_upd edge within one line-clock period and give word an output delay that leaves reg1
+       its setup, with no multicycle path. The sweep of the word's launch delay over a period is not
+       built.
      - Loop bench, every start: hold, off and handover_register_errors 0 at tt, ss and ff, 400 and
        600 MHz (sign-off run, schematic). Retime bench on the latch cells: loads_missed 0 of 17
        (tt), 13 (ss) and 23 (ff), loads_spurious 0, every enabled load taken (design runs,
@@ -225,14 +228,17 @@ The findings are listed below with their failing case, severity, fix and the run
        their registers move to a filtered rail (kit rppd of about 40 Ω and about 400 pF of MOS
        capacitance) with its 50 mV drop carried in D(0,0), and the taps and tapers stay on vdd.
        vdd_line is already a separate port of dll_core.
-     - pending under ``path90`` (the path90 bench is not built)
+     - path90 bench (design runs, schematic, vdd_line unfiltered): the 90° edge against the 0° edge
+       moves −1.12 ps/mV at tt, 400 MHz, and ripple_pp_ps is 22.5 (tt) and 25.0 ps (ss) at 400 MHz
+       and 19.7 ps at ff, against 20 ps. The unfiltered line misses 15 ps, so the filtered rail is
+       needed; it is not built (signoff/pending, path90).
    * - Logic supply kick missing from DJ
      - d_cosim carries no current, so the logic's switching never reaches the supply in the DJ run.
      - low (the scope of a figure)
      - The logic has its own supply pin vddd, and the datasheet is to state that DJ excludes it. The
        loop bench feeds the kit buffers between the logic and reg1 from vddd and measures power on
        vdd alone.
-     - Built in the loop bench. The datasheet's statement is pending under ``datasheet``.
+     - Built in the loop bench. The datasheet states that DJ excludes the logic's supply.
    * - Mode bits through plain synchronisers
      - A mode change crossing by plain synchronisers can pass through bypass for one update.
      - medium
@@ -250,7 +256,7 @@ The findings are listed below with their failing case, severity, fix and the run
      - rx bench at tt, ss and ff: 0 output transitions parked low and parked high (rx_park_toggles).
        div8 bench at tt, ss and ff: 0 spurious edges after 2 µs parked (spurious_edges). Logic bench
        at tt: ck_upd stopped for 2 µs inside a window gives no cal_fail and no restart. The loop
-       case with a 2 µs park in hold is pending under ``modes``.
+       case with a 50 µs park in hold keeps the word bit for bit (logic bench at tt, design run).
    * - Loop size
      - The first plan's loop needed 3,550 to 4,490 devices.
      - low (area and simulation time)
@@ -290,7 +296,8 @@ The findings are listed below with their failing case, severity, fix and the run
      - The clock count of the first judged window in lock is stored, and a judged count more than 15
        % away restarts at step 1 (cause 4), in track and before a hold release (section 3.2 below).
      - tb_ctrl: a 25 % step in lock restarts without cal_fail and relocks, and an 8 % step does not
-       restart. The part in hold is pending under ``modes``.
+       restart. In hold, a clock back at 600 MHz after a park at 400 MHz restarts at step 1 (logic
+       bench at tt, design run).
    * - Case 3 Partly filled clock-watch windows
      - A clock that stops or starts inside a window of 1,024 pclk cycles gives a low count, judged
        out of range, so cal_fail, a restart that outranks hold, and lost held codes or a lost lock
@@ -300,8 +307,8 @@ The findings are listed below with their failing case, severity, fix and the run
        a count only sets clk_stopped and qualifies the release (section 3.3 below).
      - tb_ctrl: a clock started 5 µs after reset, and one stopped and restarted inside a window,
        give no cal_fail and no restart. Logic bench at tt: a 2 µs stop inside a window gives locked
-       low while stopped and high again one window after the return, with no cal_fail. The part in
-       hold is pending under ``modes``.
+       low while stopped and high again one window after the return, with no cal_fail. In hold the
+       same stop keeps the word with no cal_fail or restart (design run).
    * - R1 Fine node shrinks the high pulse
      - One driver charged up to 460 fF through its pmos and discharged it through its nmos, so a
        segment's fall delay exceeded its rise delay by 18 to 436 ps. The falling 90° edge was 66.8
@@ -321,8 +328,9 @@ The findings are listed below with their failing case, severity, fix and the run
        cell will add wire capacitance to its nodes.
      - high (range_short)
      - Four stages at C = 0 (the entry NAND E1 on the node, A1, B1 and drv) and no input buffer,
-       with D(0,0) at most 190 ps at tt [R13]. The run with the extracted fine cell is pending under
-       ``fine_layout``.
+       with D(0,0) at most 190 ps at tt [R13]. With the drawn fine cell extracted, D(0,0) is 325.0 ps
+       at tt and 461.2 ps at ss (seg bench design runs), and range_short fails at ss; the benches
+       keep the schematic (signoff/pending, fine_extracted).
      - seg bench (sign-off run, schematic): d00_ps tt 192.9 (2.9 ps over the 190 ps aim), ss 269.7,
        ff 141.3; span_ps tt 841.6, ss 1,226, ff 589.9; margin_short tt 24.6 %, ss 10.6 %, ff 45.7 %;
        margin_long tt 49.4 %, ss 72.2 %, ff 18.1 %
@@ -444,8 +452,9 @@ The findings are listed below with their failing case, severity, fix and the run
        extracts (about 0.9 ps per fF at ss).
      - medium
      - D(0,0) at most 190 ps at tt and 270 ps at ss on the schematic, with the wire loads of a and b
-       estimated from the planned floorplan at 7 fF each (35 µm of route). The run with the
-       extracted fine cell is pending under ``fine_layout``.
+       estimated from the planned floorplan at 7 fF each (35 µm of route). The drawn cell
+       extracts about 62 fF on each, and margin_short at ss falls to −3.90 % (seg bench design run,
+       extracted); pending under ``fine_extracted``.
      - seg bench at ss: d00_ps 269.7, margin_short 10.6 % (sign-off run, schematic)
    * - S1 The coarse select settles after the next edge enters
      - Loaded on the segment's falling output edge, the register had T/2 − D (T/4 in lock) for
@@ -521,7 +530,8 @@ The findings are listed below with their failing case, severity, fix and the run
        divider; search and crossing codes are held three updates and probe codes two; the model
        follows.
      - make rtl-test 3,354 passed; Yosys 4,484 cells, 549 flops, no latch. The timing of the
-       routed logic is pending under the flow bench (setup_slack, hold_slack)
+       routed logic: setup slack 0.031 ns and hold slack 0.058 ns at the slow and fast corners with a
+       5 % derate (flow bench design run flow_main)
    * - S7 COUNTS counts a lock or a loss that never happened
      - rst_n alone (presetn high) moved COUNTS from 1 to 2.
      - medium
@@ -631,7 +641,8 @@ reading, before hold and the clock watch were built. Held for the plan.
 
 The rule is built in the clock watch and the sequencer (picoskew control logic, section 4.4). The
 count of the first judged window in lock is stored, and a judged count more than 15 % away restarts
-at step 1. Its part in hold, before a release is honoured, stays pending under ``modes``.
+at step 1. Its part in hold, before a release is honoured, is built (picoskew control logic,
+section 7) and passed the logic bench's hold cases at tt.
 
 3.3 Partly filled clock-watch windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -642,5 +653,5 @@ was checked by reading, before the clock watch was built. Held for the plan.
 
 Outside hold, only windows that began and ended with the clock running are judged, and this is built
 (picoskew control logic, section 4.2). The rule for hold, where a count only sets clk_stopped and
-qualifies the release, is written (picoskew control logic, section 7) and stays pending under
-``modes``.
+qualifies the release, is built (picoskew control logic, section 7) and passed the logic bench's
+hold cases at tt.
