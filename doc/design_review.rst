@@ -609,6 +609,17 @@ The findings are listed below with their failing case, severity, fix and the run
      - medium
      - Probe codes are held two updates, search and crossing codes three.
      - model bench, design runs: lock_time_us 2.32 (tt), 2.14 (ss), 2.58 (ff)
+   * - S16 The logic's power is fourteen times its row
+     - 6.76 mW at slow with the tool's default activity, against logic_power ≤ 0.5 mW.
+     - high (logic_power)
+     - The row is judged with the logic bench's activity in lock (a VCD of picoskew_ctrl written by
+       the flow bench's own lock run), and the calibration registers, the crossings' holding and
+       destination registers, the configuration, COUNTS and the clock watch's judged counts sit
+       behind the kit's clock gate (8 gates, 410 of 593 flops at the time). Every counter and sum
+       was checked against its range and none was narrowed.
+     - flow bench (design runs, typical, 75 MHz, lock activity): 6.35 mW before the gates and
+       3.81 mW with them (flow_main), against 0.5 mW; most of it is the clock trees and the
+       registers still clocked every cycle. Pending (logic_power)
 
 3 Cases of the second review
 ----------------------------
