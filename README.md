@@ -317,12 +317,13 @@ chain and settling runs of 12 to 20 core-minutes. A 2-core machine would not fin
 ## Using it
 
 Tools the project needs, all on this machine's image: `signoff` (the sign-off command), ngspice 45
-with d_cosim, xschem, Icarus Verilog, Yosys, Python 3, and the IHP SG13G2 kit under $PDK_ROOT; the
-Python packages numpy, scipy, pytest and cocotb come from PyPI (`.ci/run` installs them).
+with d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under
+$FLOW_HOME (default /opt/orfs/flow), Magic, Python 3, and the IHP SG13G2 kit under $PDK_ROOT; the
+Python packages numpy, scipy, pytest, cocotb and matplotlib come from PyPI (`.ci/run` installs them).
 
 On a fresh machine:
 
-    make          # build every netlist and the logic, then `signoff run` on every configuration in signoff/
+    make          # build every netlist, the logic and the fine cell's layout, then `signoff run` on every configuration in signoff/
     make test     # the project's own tests (measurements, tracking filter, d_cosim), then the same sign-off
 
 `.ci/run` installs the Python packages and calls `make test`, then prints signoff/pending. The
@@ -330,8 +331,9 @@ sign-off's last line is its verdict, and only `SIGNOFF PASS` is signed off; `SIG
 that everything that failed is listed in signoff/pending with its reason.
 
 Design runs: `signoff sim signoff/picoskew.toml BENCH --corner tt` runs one bench at one corner.
-The sign-off runs the benches that its rows read (seg, line, retime, model, logic, loop and agree); tdc,
-div8, rx and taper are design benches, run with `signoff sim`, whose figures are quoted here and in
+The sign-off runs the benches that its rows read (seg, line, retime, path90, mismatch, noise, model,
+agree, logic, flow and loop in signoff/picoskew.toml; drc, lvs, pex and fine_ab on the drawn fine
+cell in signoff/fine.toml); tdc, div8, rx, taper and mismatch_nominal are design benches, run with `signoff sim`, whose figures are quoted here and in
 doc/design_review.rst with their runs. `make logic` runs the logic bench at tt, ss and ff, each run
 against the model of its own block runs. `make loop-o1` runs the whole core at 600 MHz, tt, ss and ff, from
 every retiming flop, enable flop and enable latch at 1 and then at 0 with the logic held in reset
@@ -347,7 +349,10 @@ the named cells, and such figures are printed as behav_… and sign nothing. `ma
 seg bench over its whole sweep (94 codes) at tt, ss and ff. `make agree` runs the sign-off's agree
 bench at tt, ss and ff, one corner at a time. `make
 crossings` runs the rx, div8, taper, tdc, line and retime benches at the crossing corners ss_cold and
-ff_hot (doc/crossings.md).
+ff_hot (doc/crossings.md). `make layout` draws the fine cell (build/layout/fine.gds) and writes the
+netlist its layout is matched against. `signoff sim benches/glitch.toml glitch --corner X` runs one
+segment across a coarse hand-over at the lock codes and prints the glitch of each output edge
+(doc/attempts/handover_glitch.md).
 
 ## Layout of the repository
 
