@@ -403,6 +403,46 @@ def settle_updates(offset, fit, gain_sh):
     return 1 + math.ceil(left / step) + LOOP_DELAY + 2 + LOCK_UPDATES
 
 
+def n0_edges(first, high, period, cycles, high_after, period_after, stop):
+    """(rising, falling) times of line_model.v's n0: its period and high time change after
+    `cycles` periods."""
+    rises, falls = [], []
+    t, k = first, 0
+    while t < stop:
+        rises.append(t)
+        falls.append(t + (high if k < cycles else high_after))
+        t += period if k < cycles else period_after
+        k += 1
+    return np.array(rises), np.array(falls)
+
+
+def n0_source(rises, falls, edge, vdd):
+    """A PWL source for n0 with the dac bridge's ramps: each starts one bridge delay after the
+    logic's edge."""
+    points = ["0 0"]
+    for r, f in zip(rises, falls):
+        for t, a, b in ((r, 0, vdd), (f, vdd, 0)):
+            start = t + BRIDGE_DELAY
+            points += [f"{start:.9e} {a:g}", f"{start + edge:.9e} {b:g}"]
+    return "vn0 n0 0 pwl(" + " ".join(points) + ")"
+
+
+def pwl_n0(deck, names, n0_line):
+    """The settling deck with n0 from a PWL source and the logic's own n0 on a spare node
+    (n0_cosim). A d_cosim output event that falls in an interval that ngspice then rejects is not
+    sent again, since Icarus can't step back, and a lost n0 edge leaves the TDC and div8 without
+    their clock (failure 51), so the analog n0 must not pass through the co-simulation."""
+    text = deck.read_text()
+    dac = "adacn [d_n0 d_n1 d_n2 d_n3 d_n4] [n0 n1 n2 n3 n4] dacn"
+    save = " v(n0) v(n1)"
+    if text.count(dac) != 1 or text.count(save) != 1:
+        raise measure.MeasureError(f"{deck}: the settling deck's n0 bridge or its saved columns are not as expected")
+    text = text.replace(dac, f"adacn [d_n0 d_n1 d_n2 d_n3 d_n4] [n0_cosim n1 n2 n3 n4] dacn\n{n0_line}")
+    text = text.replace(save, " v(n0) v(n0_cosim) v(n1)")
+    deck.write_text(text)
+    return deck, names[:names.index("n0") + 1] + ["n0_cosim"] + names[names.index("n0") + 1:]
+
+
 def settle(folder, fit, preset, period, vdd, line, edge):
     folder.mkdir(exist_ok=True)
     line_table_vh(folder, line["full"], line["drv"], word_of(preset["c"], preset["f"]), edge, period)
@@ -411,6 +451,12 @@ def settle(folder, fit, preset, period, vdd, line, edge):
     core = settle_core(folder)
     updates = settle_updates(SETTLE_OFFSET, fit, preset["gain_sh"])
     deck, names = settle_deck(folder, period, vdd, vvp, core, edge, updates, watch=True)
+    # n0 as line_table_vh gives it to line_model.v, one bridge delay after the logic's edge
+    drv = line["drv"]
+    first = CLOCK_START + period / 2 + RX_ESTIMATE + drv["rise"] - edge / 2
+    high = period / 2 + drv["fall"] - drv["rise"]
+    rises, falls = n0_edges(first, high, period, 0, high, period, CLOCK_START + (updates * 8 + 4) * period)
+    deck, names = pwl_n0(deck, names, n0_source(rises, falls, edge, vdd))
     reversals = finish_run(folder, start_run(folder, deck))
     cols, edges, tdc, words = readings(folder, names, period, vdd)
     e = np.array([bin(t).count("1") - 4 for t in tdc])
@@ -422,11 +468,15 @@ def settle(folder, fit, preset, period, vdd, line, edge):
           f" at {cols['ck_upd'][0][-1] * 1e9:.1f} ns, {len(e)} of at most {updates} updates")
     locked = measure.lock_state(e[1:], joints[1:], LOCK_UPDATES)
     differ = replay_check(folder, preset, tdc, words)
-    # Edges the co-simulation lost (failure 51) are counted, not failed: they can only shift the word
-    # this run hands to the starts, which judge their own readings.
+    # Edges the co-simulation lost (failure 51) are counted, not failed: n0 comes from its PWL source,
+    # and a lost n1 to n4 edge can only shift the word this run hands to the starts, which judge
+    # their own readings.
     window = (CLOCK_START + 3 * period, cols["ck_upd"][0][-1])
-    lost = {k: measure.missing_rises(measure.crossings(*cols[f"n{k}"], vdd / 2, True), period, window) for k in range(5)}
-    print(f"# settling run: rising edges lost in the co-simulation n0..n4 {list(lost.values())}")
+    lost = {name: measure.missing_rises(measure.crossings(*cols[name], vdd / 2, True), period, window)
+            for name in ("n1", "n2", "n3", "n4")}
+    n0_lost = measure.missing_rises(measure.crossings(*cols["n0_cosim"], vdd / 2, True), period, window)
+    print(f"# settling run: rising edges lost in the co-simulation n1..n4 {list(lost.values())}; the logic's own n0"
+          f" (n0_cosim, not used) {n0_lost}")
     for k, (reading, w) in enumerate(zip(e, words)):
         c, f = code_of(w)
         print(f"# settle update {k:2d} at {edges[k] * 1e9:8.2f} ns: e = {int(reading):+d} -> C {c}, F {f}")

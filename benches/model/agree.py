@@ -96,45 +96,17 @@ def model_step(line, tdc, code, kf_code, ncs, gain_sh):
 # Transistor side
 # ================================================================================================
 
-def n0_edges(first, high, period, cycles, high_after, period_after, stop):
-    """(rising, falling) times of line_model.v's n0: its period and high time change after
-    `cycles` periods."""
-    rises, falls = [], []
-    t, k = first, 0
-    while t < stop:
-        rises.append(t)
-        falls.append(t + (high if k < cycles else high_after))
-        t += period if k < cycles else period_after
-        k += 1
-    return np.array(rises), np.array(falls)
-
-
-def n0_source(rises, falls, edge, vdd):
-    """A PWL source for n0 with the dac bridge's ramps: each starts one bridge delay after the
-    logic's edge."""
-    points = ["0 0"]
-    for r, f in zip(rises, falls):
-        for t, a, b in ((r, 0, vdd), (f, vdd, 0)):
-            start = t + loop.BRIDGE_DELAY
-            points += [f"{start:.9e} {a:g}", f"{start + edge:.9e} {b:g}"]
-    return "vn0 n0 0 pwl(" + " ".join(points) + ")"
-
-
 def step_deck(folder, t_from, vdd, vvp, core, edge, stop, n0_line):
-    """The loop bench's settling deck with n0 from a PWL source and the logic's own n0 on a spare
-    node (n0_cosim). A d_cosim output event that falls in an interval that ngspice then rejects is
-    not sent again, since Icarus can't step back; after the clock step that lost n0 edges for 16
-    periods at a time, so the analog n0 must not pass through the co-simulation."""
+    """The loop bench's settling deck with n0 from a PWL source (loop.pwl_n0)."""
     deck, names = loop.settle_deck(folder, t_from, vdd, vvp, core, edge, 0, stop)
-    text = deck.read_text()
-    dac = "adacn [d_n0 d_n1 d_n2 d_n3 d_n4] [n0 n1 n2 n3 n4] dacn"
-    save = " v(n0) v(n1)"
-    if text.count(dac) != 1 or text.count(save) != 1:
-        raise AgreeError(f"{deck}: the settling deck's n0 bridge or its saved columns are not as expected")
-    text = text.replace(dac, f"adacn [d_n0 d_n1 d_n2 d_n3 d_n4] [n0_cosim n1 n2 n3 n4] dacn\n{n0_line}")
-    text = text.replace(save, " v(n0) v(n0_cosim) v(n1)")
-    deck.write_text(text)
-    return deck, names[:names.index("n0") + 1] + ["n0_cosim"] + names[names.index("n0") + 1:]
+    try:
+        return loop.pwl_n0(deck, names, n0_line)
+    except measure.MeasureError as err:
+        raise AgreeError(str(err)) from err
+
+
+n0_edges = loop.n0_edges
+n0_source = loop.n0_source
 
 
 def missing_edges(cols, names, period, window, half):

@@ -139,9 +139,9 @@ passages in which no register loads.
 The settling run's n0 is a PWL source with the edges of the line model, because an edge that d_cosim
 sends in a time step that ngspice then rejects is not sent again (doc/failures.md 51). A lost rising
 edge at n1 (clk90) or n4 (the TDC's input) fails the run, and lost edges at n2 and n3, which drive
-only tap loads there, are printed. The loop bench's settling run prints the rising edges lost at n0
-to n4 (settle_lost_edges) and goes on, because it only picks the word the transistor starts begin
-from.
+only tap loads there, are printed. The loop bench's settling run takes n0 from the same PWL source,
+prints the rising edges lost at n1 to n4 (settle_lost_edges) and goes on, because it only picks the
+word the transistor starts begin from.
 
 CI's sign-off run (clean clone of commit 77ca498, schematic, present cells) gave the following
 figures.

@@ -250,9 +250,12 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    In the settling core n2 and n3 drive only tap loads, so a lost edge there fails no reading; the
    run now fails on a lost edge at n1 (clk90) or n4 (the TDC) and prints those at n2 and n3. Its
    rerun (agree_ff_b) lost the same 17 edges at n2 and gave settling_error_pct 15.4 %.
-   The loop bench's settling run now counts the rising edges lost at n0 to n4 and prints them
-   without failing, because that run only picks the word the transistor starts begin from, and
-   the starts judge their own readings.
+   The loop bench's settling run then counted the rising edges lost at n0 to n4 and printed them
+   without failing. CI's run of 7fbc2c9 counted 38 lost n0 edges at ss, 600 MHz, where the
+   settling run made 19 of its 24 updates and missed its lock rule, so locked was 0 there although
+   both transistor starts were in lock (45 lost at tt and 82 at ff, 600 MHz, where it still
+   locked). Fix: the loop bench's settling run takes n0 from the same PWL source as the agree
+   bench (loop.pwl_n0), and counts lost edges at n1 to n4 and on the logic's unused n0.
 
 52. **The start in lock began at a word the core did not read as 0** (loop bench, CI's sign-off run
    and runs loop_tt600_b and loop_ff400_b, start hold_a at the chain run's code nearest the zero-bin
