@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from model import track  # noqa: E402
 from model.line import Line  # noqa: E402
-from model.tdc import read_spacings  # noqa: E402
+from model.tdc import Tdc, read_spacings  # noqa: E402
 from model.sequencer import TRACK, Sequencer  # noqa: E402
 
 SEQUENCER = Sequencer
@@ -552,8 +552,8 @@ async def case_stop_in_window_hold(h, notes, fclk=500, stop_us=2.0):
 
 
 async def case_short_end_handover(h, notes, fclk=600, ramp=500, after=100):
-    """The corner's line scaled to one period at fclk at C 0 and half its first coarse step in F: lock
-    at the short end with N^cs derived. The clock then falls over ramp updates until C 0, F 60 is one
+    """The corner's line scaled to one period at fclk at C 0 and half its first coarse step in F, and
+    its TDC chain by as much, so K^f stays the corner's: lock at the short end with N^cs derived. The clock then falls over ramp updates until C 0, F 60 is one
     period, and the first upward hand-over must measure N^cs: within a zero bin and a code of the
     line's own step there, with lock kept. The fall ends before the clock watch judges its second
     window."""
@@ -562,6 +562,8 @@ async def case_short_end_handover(h, notes, fclk=600, ramp=500, after=100):
     longer = Line(h.line.segment_rise * scale, h.line.segment_fall * scale, h.line.duty)
     longer.drv_skew_ps = h.line.drv_skew_ps
     h.line = longer
+    # an unscaled chain put K^f above 0.99 at ff (cause 9)
+    h.tdc = Tdc(h.tdc.spacings * scale)
     h.set_clock(fclk)
     await h.reset()
     record = await lock_at_one_period(h, notes)

@@ -513,6 +513,13 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    to 1, so the first hand-over put the line about 10 codes long. Fix: the first upward hand-over
    measures N̂cs (picoskew_seq, and the model with it), 19 codes 19 updates after the hand-over in
    that case. tb_ctrl, the model tests and the logic bench case hold the rule.
+91. **The short-end case found no lock at ff** (logic bench, CI's run of 7fbc2c9, ff:
+   short_end_handover_ff, "no lock within 400 updates", step state 6, cause 9). The case scaled the
+   corner's line to one period at 600 MHz but left the TDC chain as it was, so K̂f, which grows
+   with the line's fine step over the TDC step, came out above 0.99 at ff and the sequencer
+   rightly failed the calibration. Fix: the case scales the TDC chain by the same factor, so K̂f
+   stays the corner's; on the same run's block tables the case passed at tt, ss and ff (design
+   runs with saved tables).
 
 65. **The cocotb runner silenced the lock run's dump** (flow bench design run, lock run on the
    linear test line table, 600 MHz). cocotb's Icarus runner passes vvp `-none` whenever it does not

@@ -133,7 +133,9 @@ second window.
 
 | run | line | derived N̂cs | measured N̂cs | step across C 0 to 1 |
 |---|---|---|---|---|
-| logic bench, tt, block runs of the schematic (case short_end_handover) | tt line scaled to one period at 600 MHz at C 0, F 10; clock 600 to 304 MHz over 500 updates | 10 | 19, 19 updates after the hand-over | 20.6 codes |
+| logic bench, tt (case short_end_handover, block tables of CI's run of 7fbc2c9) | tt line and TDC chain scaled to one period at 600 MHz at C 0, F 10 | 18 | 19, 5 updates after the hand-over | 20.6 codes |
+| the same, ss | ss line and chain scaled, C 0, F 9 | 17 | 17, 2 updates after | 18.3 codes |
+| the same, ff | ff line and chain scaled, C 0, F 12 | 20 | 22, 8 updates after | 24.3 codes |
 | tb_ctrl (make rtl-test) | linear, 4 (358 + 120 C + 5.94 F) ps; clock 600 to 350 MHz over 500 updates | 16 | 19 | 20.2 codes |
 
 ### 3.7 Restarts [L1]
