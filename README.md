@@ -292,7 +292,8 @@ CI's latest run, on a clean clone of commit 7fbc2c9, signed off the fine cell (S
 ended SIGNOFF FAIL on signoff/picoskew.toml: its spec check met 20 of 27 rows in 98 minutes, and
 two rows failed outside signoff/pending. At ss, 600 MHz the loop bench's settling run lost 38 n0
 edges in the co-simulation and missed its lock rule (locked 0), and the logic bench's short-end
-case found no lock at ff because it scaled the line and not the TDC chain. Both were bench faults,
+case found no lock at ff because it scaled the line and not the TDC chain, so the faults check
+could not judge loss_only_after_lock (thermometer_unit_fifteenfold was caught). Both were bench faults,
 mended afterwards (doc/failures.md 51 and 91): a design run of the loop bench at ss, 600 MHz then
 locked, and the case passed at tt, ss and ff on that run's block tables. The whole CI has not been
 run since. Its benches printed about 700 core-minutes, against the 385 the plan holds CI to
