@@ -82,10 +82,7 @@ def deck(folder, name, period, codes, vdd):
     lines += blocks.node_loads("n1")
     lines += blocks.register_ic("xseg", blocks.word_bits(*codes[0]), vdd)
     lines += ["* word bus through 200 ohm with 80 ps edges"]
-    for b in range(20):
-        bits = [(w >> b) & 1 for w in words]
-        lines.append(f"vw{b} w{b} 0 {blocks.pwl(bits, times, '{vdd}', blocks.WORD_EDGE)}")
-        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += blocks.word_sources([[(w >> b) & 1 for b in range(20)] for w in words], times)
     lines += blocks.STEP_LINES
     lines += [".control", "set num_threads=1", "run",
               f"wrdata {folder / (name + '.txt')} {' '.join(VECTORS)}", ".endc", ".end"]

@@ -76,9 +76,7 @@ def deck(folder, period):
     lines += blocks.node_loads("n4", taps)
     switch = T0 + SWITCH_CYCLE * period + blocks.CODE_LAG
     first, second = (blocks.word_bits(*CODES[k]) for k in ("short", "long"))
-    for b in range(20):
-        lines.append(f"vw{b} w{b} 0 {blocks.pwl([first[b], second[b]], [0.0, switch], '{vdd}', blocks.WORD_EDGE)}")
-        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += blocks.word_sources([first, second], [0.0, switch])
     lines += blocks.STEP_LINES
     lines += [".control", "set num_threads=1", "run",
               f"wrdata {folder / 'line.txt'} v(n0) v(n4)", ".endc", ".end"]

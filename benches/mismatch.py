@@ -75,9 +75,7 @@ def search_deck(folder, codes, period):
     lines += blocks.node_loads("n1")
     lines += blocks.register_ic("xseg", words[0], float(os.environ["SIGNOFF_VDD"]))
     lines += ["* code word, one a period, loaded as n0 falls and judged on the next rising edge"]
-    for b in range(20):
-        lines.append(f"vw{b} w{b} 0 {blocks.pwl([w[b] for w in words], times, '{vdd}', blocks.WORD_EDGE)}")
-        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += blocks.word_sources(words, times)
     lines += blocks.STEP_LINES
     lines += [".control", "set num_threads=1", "run",
               f"wrdata {folder / 'search.txt'} v(n0) v(n1)", ".endc", ".end"]

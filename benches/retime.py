@@ -54,12 +54,7 @@ VECTORS = (["v(n0)", "v(n1)", "v(xseg.xf.ck)"] + [f"v(xseg.xc.{s})" for s in pos
 
 def word_sources(prefix, node, words, times):
     """Twenty pwl sources, each bit of words[n] from times[n], through 200 ohm onto node{b}."""
-    lines = []
-    for b in range(20):
-        bits = [(w >> b) & 1 for w in words]
-        lines.append(f"v{prefix}{b} {prefix}{b} 0 {blocks.pwl(bits, times, '{vdd}', blocks.WORD_EDGE)}")
-        lines.append(f"r{prefix}{b} {prefix}{b} {node}{b} 200")
-    return lines
+    return blocks.word_sources([[(w >> b) & 1 for b in range(20)] for w in words], times, prefix, node)
 
 
 def segment_lines(en, t1b_loaded=True):

@@ -105,6 +105,17 @@ def run_ngspice(folder, deck):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
+def word_sources(words, times, prefix="w", node="d"):
+    """Twenty pwl sources, bit b of words[n] (twenty bits each) from times[n], through 200 ohm onto
+    node{b}."""
+    lines = []
+    for b in range(20):
+        bits = [w[b] for w in words]
+        lines.append(f"v{prefix}{b} {prefix}{b} 0 {pwl(bits, times, '{vdd}', WORD_EDGE)}")
+        lines.append(f"r{prefix}{b} {prefix}{b} {node}{b} 200")
+    return lines
+
+
 def header_lines(title):
     return [
         title,
@@ -188,9 +199,7 @@ def line_deck(folder, codes, hold=LINE_HOLD):
     lines += node_loads("n1")
     lines += register_ic("xseg", words[0], float(os.environ["SIGNOFF_VDD"]))
     lines += ["* code word through 200 ohm with 80 ps edges, one code every two periods"]
-    for b in range(20):
-        lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
-        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += word_sources(words, times)
     lines += STEP_LINES
     lines += [
         ".control",
@@ -513,9 +522,7 @@ def chain_deck(folder, codes, period, n0_lag, options):
     for k in range(1, 5):
         lines += chain_ic(k, words[0], vdd, ports)
     lines += ["* code word through 200 ohm with 80 ps edges, one code a period"]
-    for b in range(20):
-        lines.append(f"vw{b} w{b} 0 {pwl([w[b] for w in words], times, '{vdd}', WORD_EDGE)}")
-        lines.append(f"rw{b} w{b} d{b} 200")
+    lines += word_sources(words, times)
     lines += [f".option {options}", f".tran 10p {stop} 0 50p"]
     lines += [".control", "set num_threads=1", "run",
               f"wrdata {folder / 'chain.txt'} v(n0) v(n1) v(n2) v(n3) v(n4)", ".endc", ".end"]
