@@ -55,6 +55,16 @@ def search_codes(rows=SEARCH_ROWS):
     return [(c, lo) for c in range(rows)] + [(c, hi) for c in reversed(range(rows))]
 
 
+CLOCK_FRONT = [
+    "* pad clock falling first, so n0 rises at each period's start",
+    f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
+    "rck cks ck_in 50",
+    "cpad ck_in 0 250f",
+    "xrx ck_in rxo vdd 0 rx",
+    "xdrv0 rxo n0 vdd 0 drv",
+]
+
+
 def search_deck(folder, codes, period):
     schedule = [codes[0]] * SEARCH_WARMUP + list(codes)
     stop = T0 + (len(schedule) + 1.5) * period
@@ -64,12 +74,7 @@ def search_deck(folder, codes, period):
     lines = blocks.header_lines("* picoskew mismatch search run: rx, drv0 and one segment with dll_core's node loads")
     lines += [
         f".param tper={period} stop={stop}",
-        "* pad clock falling first, so n0 rises at each period's start",
-        f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
-        "rck cks ck_in 50",
-        "cpad ck_in 0 250f",
-        "xrx ck_in rxo vdd 0 rx",
-        "xdrv0 rxo n0 vdd 0 drv",
+        *CLOCK_FRONT,
         f"xseg n0 n1 t0a {bus} vdd eno vdd 0 segment",
     ]
     lines += blocks.node_loads("n1")
@@ -132,12 +137,7 @@ def line_deck(folder, code, period):
     lines = blocks.header_lines("* picoskew mismatch line run: rx, drv0 and four segments with dll_core's node loads")
     lines += [
         f".param tper={period} stop={stop}",
-        "* pad clock falling first, so n0 rises at each period's start",
-        f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
-        "rck cks ck_in 50",
-        "cpad ck_in 0 250f",
-        "xrx ck_in rxo vdd 0 rx",
-        "xdrv0 rxo n0 vdd 0 drv",
+        *CLOCK_FRONT,
     ]
     lines += [blocks.chain_segment(k, bus, ports) for k in range(1, 5)]
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
