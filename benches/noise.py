@@ -40,6 +40,7 @@ PLOT_POINTS = 25
 
 T0 = 1e-9
 LOCK_ROWS = (0, 1, 2, 3)
+LOCK_HOLD = 1              # periods a code in the line run: the lock rule reads rising delays only
 TABLE_NAME = "noise_sources.txt"
 
 
@@ -464,8 +465,8 @@ def lock_code(folder, vdd, period):
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     codes = [(c, f) for c in LOCK_ROWS for f in (0, blocks.NF - 1)] + [blocks.SLEW_CODE]
-    seconds = blocks.run_ngspice(folder, blocks.line_deck(folder, codes))
-    grid, _ = blocks.line_measure(folder / "line.txt", vdd, codes)
+    seconds = blocks.run_ngspice(folder, blocks.line_deck(folder, codes, hold=LOCK_HOLD))
+    grid, _ = blocks.line_measure(folder / "line.txt", vdd, codes, hold=LOCK_HOLD)
     ends = (0, blocks.NF - 1)
     rows = {side: [[float(np.interp(f, ends, [grid[(c, e)][k] for e in ends])) for f in range(blocks.NF)] for c in LOCK_ROWS]
             for k, side in enumerate(("rise", "fall"))}
