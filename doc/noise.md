@@ -11,8 +11,10 @@ random jitter.
 The noise bench (`benches/noise.py`) makes the estimate at one corner and 600 MHz, on the schematic,
 in four runs:
 
-1. A line block run of rx, drv0 and one segment over C = 0 … 3 at F = 0 and 63, from which the
-   model's lock rule gives the corner's lock code for 600 MHz.
+1. A line block run of rx, drv0 and one segment over C = 0 … 3 at F = 0 and 63, one period a code,
+   from which the model's lock rule gives the corner's lock code for 600 MHz. The rule reads rising
+   delays only. Each code's rising edge comes half a period after its word loads, and the falling
+   edge, which meets the word as it loads, is not used.
 2. A timing run of the 90° path at that code, which gives every node's crossing, its 10–90 % slew
    and the voltages of the whole path at each crossing.
 3. One transient with two charge kicks at every node of the path, each in a period of its own.
@@ -51,18 +53,38 @@ noise it has along the edge. Both choices make the estimate high. The band is 1 
 
 ## 3 Results
 
-The table below gives the estimate at each corner (noise bench, 600 MHz, schematic). The kick floor
-is the rms spread of the reference periods about their cubic, which bounds the smallest move the
-kicks resolve.
+The table below gives the estimate at each corner (noise bench, 600 MHz, schematic: tt and ss from
+design runs on 2701c15, ff from an earlier run with two periods a code in the line block run). The
+kick floor is the rms spread of the reference periods about their cubic, which bounds the smallest
+move the kicks resolve.
 
 | corner | lock code | rj_rms_ps | L(1 MHz) | L(10 MHz) | L(100 MHz) | kick floor | rx_left_ps_per_fc | core-minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | C 0, F 51 | 0.404 | −133.4 dBc/Hz | −141.3 dBc/Hz | −144.6 dBc/Hz | 0.12 ps | 0.51 | 9.6 |
-| ss | C 0, F 22 | 0.678 | −129.8 dBc/Hz | −137.3 dBc/Hz | −140.0 dBc/Hz | 0.22 ps | 0.73 | 8.2 |
+| tt | C 0, F 51 | 0.404 | −133.3 dBc/Hz | −141.3 dBc/Hz | −144.6 dBc/Hz | 0.09 ps | 0.51 | 12.4 |
+| ss | C 0, F 22 | 0.677 | −129.7 dBc/Hz | −137.3 dBc/Hz | −140.0 dBc/Hz | 0.21 ps | 0.50 | 10.4 |
 | ff | C 2, F 51 | 0.283 | −135.9 dBc/Hz | −144.1 dBc/Hz | −147.7 dBc/Hz | 0.04 ps | 0.31 | 17.7 |
 
-Earlier runs at tt and ss, with the line block run over C = 0 … 2 only (failure 83), gave the same
-figures in 12.7 and 10.0 core-minutes on a more loaded machine.
+Most of the bench's time goes into the charge-kick transient. The table below gives each run's time
+(noise bench, 600 MHz, schematic, wall seconds of each one-thread ngspice run on a machine carrying
+about seven other runs), with the line block run at two periods a code (design runs on 5312824) and
+at one (design runs on 2701c15).
+
+| run | simulated | tt, 2 periods | tt, 1 period | ss, 2 periods | ss, 1 period |
+|---|---|---|---|---|---|
+| line block run | 23.5 or 12.5 periods of 4 ns | 202 s | 123 s | 218 s | 124 s |
+| timing run | 6.6 periods of 1.67 ns | 62 s | 66 s | 53 s | 49 s |
+| charge kicks | 59.6 periods of 1.67 ns | 443 s | 507 s | 408 s | 387 s |
+| `.noise` | 14 nodes | 56 s | 54 s | 66 s | 68 s |
+| bench | | 12.72 core-min | 12.42 core-min | 12.35 core-min | 10.42 core-min |
+
+One period a code saves 80 to 95 core-seconds at each corner and leaves the lock code and every
+figure of the estimate as they were. The same kick deck took 443 and 507 s in two runs at tt, so the
+machine's load moves a run by almost as much. The kick transient's 59 periods (12 of warm-up, 25 for
+the other nodes' 18 kicks and their references, 20 for rx's 10 kicks, each alone between two
+references, and 2 after them) cost 6.5 to 8.5 core-seconds each. In the timing run ngspice spent 54
+of its 58 s of analysis loading the devices (its rusage), and about 520 of the circuit's 800
+transistors are the segment's register, which holds still, and the coarse cell that stands for the
+next segment's input. The bench therefore stays above the 10 core-minutes that the CI table gives its three runs.
 
 The rj row (at most 1 ps, a stretch row) is met at every corner run. Apart from clk90 and rx's
 input node, every kick moved the edge by 0.4 to 15 ps, so the floor can move one node's figure by up
