@@ -78,7 +78,8 @@ at one (design runs on 2701c15).
 | bench | | 12.72 core-min | 12.42 core-min | 12.35 core-min | 10.42 core-min |
 
 One period a code saves 80 to 95 core-seconds at each corner and leaves the lock code and every
-figure of the estimate as they were. The same kick deck took 443 and 507 s in two runs at tt, so the
+figure of the estimate as they were. At ff the line block run alone, at one period a code, gives
+the same lock code, C 2, F 51 (design run on 2701c15, 123 core-seconds). The same kick deck took 443 and 507 s in two runs at tt, so the
 machine's load moves a run by almost as much. The kick transient's 59 periods (12 of warm-up, 25 for
 the other nodes' 18 kicks and their references, 20 for rx's 10 kicks, each alone between two
 references, and 2 after them) cost 6.5 to 8.5 core-seconds each. In the timing run ngspice spent 54
