@@ -53,16 +53,15 @@ noise it has along the edge. Both choices make the estimate high. The band is 1 
 
 ## 3 Results
 
-The table below gives the estimate at each corner (noise bench, 600 MHz, schematic: tt and ss from
-design runs on 2701c15, ff from an earlier run with two periods a code in the line block run). The
-kick floor is the rms spread of the reference periods about their cubic, which bounds the smallest
-move the kicks resolve.
+The table below gives the estimate at each corner (noise bench, 600 MHz, schematic, design runs on
+2701c15). The kick floor is the rms spread of the reference periods about their cubic, which bounds
+the smallest move the kicks resolve.
 
 | corner | lock code | rj_rms_ps | L(1 MHz) | L(10 MHz) | L(100 MHz) | kick floor | rx_left_ps_per_fc | core-minutes |
 |---|---|---|---|---|---|---|---|---|
 | tt | C 0, F 51 | 0.404 | −133.3 dBc/Hz | −141.3 dBc/Hz | −144.6 dBc/Hz | 0.09 ps | 0.51 | 12.4 |
 | ss | C 0, F 22 | 0.677 | −129.7 dBc/Hz | −137.3 dBc/Hz | −140.0 dBc/Hz | 0.21 ps | 0.50 | 10.4 |
-| ff | C 2, F 51 | 0.283 | −135.9 dBc/Hz | −144.1 dBc/Hz | −147.7 dBc/Hz | 0.04 ps | 0.31 | 17.7 |
+| ff | C 2, F 51 | 0.284 | −135.9 dBc/Hz | −144.1 dBc/Hz | −147.7 dBc/Hz | 0.04 ps | 0.29 | 16.0 |
 
 Most of the bench's time goes into the charge-kick transient. The table below gives each run's time
 (noise bench, 600 MHz, schematic, wall seconds of each one-thread ngspice run on a machine carrying
@@ -78,14 +77,16 @@ at one (design runs on 2701c15).
 | bench | | 12.72 core-min | 12.42 core-min | 12.35 core-min | 10.42 core-min |
 
 One period a code saves 80 to 95 core-seconds at each corner and leaves the lock code and every
-figure of the estimate as they were. At ff the line block run alone, at one period a code, gives
-the same lock code, C 2, F 51 (design run on 2701c15, 123 core-seconds). The same kick deck took 443 and 507 s in two runs at tt, so the
-machine's load moves a run by almost as much. The kick transient's 59 periods (12 of warm-up, 25 for
-the other nodes' 18 kicks and their references, 20 for rx's 10 kicks, each alone between two
-references, and 2 after them) cost 6.5 to 8.5 core-seconds each. In the timing run ngspice spent 54
-of its 58 s of analysis loading the devices (its rusage), and about 520 of the circuit's 800
-transistors are the segment's register, which holds still, and the coarse cell that stands for the
-next segment's input. The bench therefore stays above the 10 core-minutes that the CI table gives its three runs.
+figure of the estimate as they were. At ff, run only with one period a code, the line block run
+took 122 s, the timing run 74 s, the kick transient (70.0 periods) 702 s and `.noise` (18 nodes)
+68 s, 16.04 core-minutes in all, and rj_rms_ps came out at 0.284 ps against 0.285 ps in CI's run of
+7fbc2c9. The same kick deck took 443 and 507 s in two runs at tt, so the machine's load moves a run
+by almost as much as the cut. The kick transient's 59 periods at tt (12 of warm-up, 25 for the other
+nodes' 18 kicks and their references, 20 for rx's 10 kicks, each alone between two references, and
+2 after them) cost 6.5 to 8.5 core-seconds each. In the timing run ngspice spent 54 of its 58 s of
+analysis loading the devices (its rusage), and about 520 of the circuit's 800 transistors are the
+segment's register, which holds still, and the coarse cell that stands for the next segment's input.
+The bench therefore stays above the 10 core-minutes that the CI table gives its three runs.
 
 The rj row (at most 1 ps, a stretch row) is met at every corner run. Apart from clk90 and rx's
 input node, every kick moved the edge by 0.4 to 15 ps, so the floor can move one node's figure by up
@@ -104,7 +105,7 @@ The estimate by source at tt is given below (noise bench, tt, 600 MHz, schematic
 | tap | t1a | 171 | −145.4 | −150.6 | −151.7 |
 | taper | x1, x2, clk90 | 184 | −139.0 | −147.5 | −151.6 |
 
-At ss the same sources give 423, 83, 220, 171, 304 and 322 fs, and at ff 141, 61, 171, 70, 95
+At ss the same sources give 418, 83, 225, 173, 307 and 320 fs, and at ff 141, 61, 173, 69, 95
 and 116 fs (noise bench, 600 MHz, schematic). At ff the lock lies at C = 2, so the edge crosses
 seven nodes of segment 1 (e3, a3, c3, a2, c2, a and b) and segment 1 leads. rx, the tap and the
 taper's first stage lead at tt and ss: their small devices drive their nodes slowly, so each is
@@ -124,7 +125,7 @@ above (`signoff sim signoff/picoskew.toml noise --corner tt --out build/sim/nois
   the line's slow noise is not counted either, which makes the line's flicker term high.
 - rx's slow part. rx's feedback resistor and keeper carry part of a kick at its nodes onto the input
   node's coupling capacitor, where it stays for many periods. `rx_left_ps_per_fc`, the largest
-  move left a period after an rx kick (0.3 to 0.7 ps/fC with the floor in it, against 1.1 to 8 ps/fC
+  move left a period after an rx kick (0.3 to 0.5 ps/fC with the floor in it, against 1.1 to 8 ps/fC
   in the kick's own period), shows its size. Only the part in the kick's own period is counted.
 - The 0° path, the pad clock's own jitter and supply noise. rx and drv0 are common to clk0 and
   clk90, so their part of this estimate does not appear in the skew between the two outputs.
