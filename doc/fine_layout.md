@@ -131,7 +131,7 @@ area, and judges the project's row ab_balance, at most 2 % between the loads on 
 every unit off and on, at tt, ss and ff. The planted fault switch_gate_via leaves out the via from
 q11 to its b switch's gate bar, and lvs fails on it. The planted fault b_unit_on_a joins b's pair of units for q19 to a in
 the schematic and the drawn cell alike, so lvs matches and ab_balance fails on it (9.79 to 10.17 %
-at tt, ss and ff, extracted layout, `signoff run signoff/fine.toml` on fault-s15's 6e5be69).
+at tt, ss and ff, extracted layout, `signoff run signoff/fine.toml` on 6e5be69).
 
 On e406180 every check passed (SIGNOFF PASS): drc, lvs, pex, the area, ab_balance (0.33, 0.30
 and 0.36 % at tt, ss and ff) and the fault.
