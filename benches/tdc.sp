@@ -8,16 +8,21 @@
 * delay relative to n0), bin_min_ps, bin_max_ps, bubbles (cycles whose word is no thermometer),
 * register_errors, reg_hold_margin_ps (the lone saff's clock-to-q with full-swing inputs, its
 * fastest, minus the register's closing time: ckb at vdd/2, both from ckr), and a lone saff's clock-to-q and systematic input offset, clocked by ckr.
+* After the sweep the line jumps back to -260 ps, so one more load turns every register bit from 1 to
+* 0. reg_ckq_rise_ps and reg_ckq_fall_ps are the register's slowest clock-to-q (ckr to q at vdd/2,
+* q loaded by its wire estimate), rising over the sweep's loads and falling at that last load.
 .include ../cells/tdc.sp
 .param tper = 2n
 .param t0 = 2n
-* sweep: 6 cycles of 10 ps, 134 of 3 ps, 6 of 10 ps
+* sweep: 6 cycles of 10 ps, 134 of 3 ps, 6 of 10 ps, then 5 cycles early for the falling load
 .param ncyc = 146
-.param tend = {t0 + (ncyc+2)*tper}
+.param nxcyc = 151
+.param tend = {t0 + (nxcyc+2)*tper}
 * C of the coarse cell goes 0 -> 1 between cycle 72 and 73
 .param tsw = {t0 + 72*tper + tper/4}
 * the control section reads these
 .csparam ncyc = {ncyc}
+.csparam nxcyc = {nxcyc}
 .csparam tper = {tper}
 .csparam vddc = {vdd}
 
@@ -36,7 +41,9 @@ c_n0seg n0 0 10f
 xr4 n0 ref vdd 0 tap
 
 * ---- line side: n4, its rising edge at t0 + k tper + dl(k), dl from the pwl (volts = ns) ------
-vdel del 0 pwl(0 -0.26 {t0+6*tper} -0.2 {t0+140*tper} 0.202 {t0+146*tper} 0.262 {t0+200*tper} 0.262)
+* The jump back is placed 1.5 ns into cycle 147, where the line is low at both ends and between.
+vdel del 0 pwl(0 -0.26 {t0+6*tper} -0.2 {t0+140*tper} 0.202 {t0+146*tper} 0.262
++ {t0+147*tper+1.475n} 0.262 {t0+147*tper+1.525n} -0.26 {t0+200*tper} -0.26)
 bl sl 0 v = (time - {t0} - v(del)*1e-9) < 0 ? 0 :
 + ( ((time - {t0} - v(del)*1e-9)/{tper} - floor((time - {t0} - v(del)*1e-9)/{tper}))*{tper} < {tper/2} ?
 +   {vdd}*min(1, ((time - {t0} - v(del)*1e-9)/{tper} - floor((time - {t0} - v(del)*1e-9)/{tper}))*{tper}/80e-12) :
@@ -166,12 +173,21 @@ while m lt 8
   let m = m + 1
 end
 
-* register: loads the saff word on the ckr edge when en = 1, holds otherwise
+* register: loads the saff word on the ckr edge when en = 1, holds otherwise; clock-to-q of each bit
+* that a load turns
+let nx = nxcyc
 let regerr = 0
 let loads = 0
 let rlast = 0
+let qnow = vector(8)
+let qlast = vector(8)
+let cqrise = 0
+let cqfall = 0
+let nrise = 0
+let nfall = 0
+let nbad = 0
 let k = 1
-while k lt n
+while k le nx
   let kp = k + 1
   meas tran tc when v(ckr)=$&vh rise=$&kp
   meas tran te find v(en) at=$&tc
@@ -180,8 +196,37 @@ while k lt n
   foreach b 0 1 2 3 4 5 6 7
     meas tran rv find v(q$b) at=$&tr
     let rw = rw + (rv gt vh) * 2^$b
+    let qnow[$b] = rv gt vh
   end
-  if k gt 8
+  if (k gt 8) and (te gt vh)
+    foreach b 0 1 2 3 4 5 6 7
+      if qnow[$b] ne qlast[$b]
+        let tq = 0
+        meas tran tq when v(q$b)=$&vh cross=1 from=$&tc to=$&tr
+        let cq = tq - tc
+        if cq le 0
+          let nbad = nbad + 1
+        else
+          if qnow[$b] gt 0
+            let nrise = nrise + 1
+            if cq gt cqrise
+              let cqrise = cq
+            end
+          else
+            let nfall = nfall + 1
+            if cq gt cqfall
+              let cqfall = cq
+            end
+          end
+        end
+      end
+    end
+  end
+  let qlast = qnow
+  if (k ge n) and (te gt vh) and (rw ne 0)
+    let regerr = regerr + 1
+  end
+  if (k gt 8) and (k lt n)
     if te gt vh
       let loads = loads + 1
       let cprev = code[k-1]
@@ -261,6 +306,14 @@ echo "edge7_ps = $&e7_ps"
 echo "bubbles = $&bub"
 echo "register_loads = $&loads"
 echo "register_errors = $&regerr"
+* a register bit that never turned both ways, or a turn not found, leaves no clock-to-q
+let cqr_ps = cqrise*1e12
+let cqf_ps = cqfall*1e12
+echo "reg_ckq_edges: $&nrise rising, $&nfall falling, $&nbad not found"
+if (nrise ge 8) and (nfall ge 8) and (nbad eq 0)
+  echo "reg_ckq_rise_ps = $&cqr_ps"
+  echo "reg_ckq_fall_ps = $&cqf_ps"
+end
 echo "reg_close_ps = $&tclose"
 echo "reg_hold_margin_ps = $&holdm"
 echo "ref_to_ckr_ps = $&ref_ckr"
