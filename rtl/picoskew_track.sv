@@ -97,38 +97,18 @@ module picoskew_track (
         end
     endgenerate
 
-    // The state and the word load only at a preset or a step, so their clock is gated off while the
-    // reading sits in the zero bin. The gate is written here, not taken from picoskew_clkgate, so
-    // that the filter still stands alone in its own benches.
-    logic load, ck_load;
-    assign load = preset || (!freeze && e != 4'sd0);
-`ifdef SYNTHESIS
-    sg13g2_lgcp_1 u_load_gate (.CLK(ck_upd), .GATE(load), .GCLK(ck_load));
-`else
-    logic load_open;
-
-    always_latch begin
-        if (!ck_upd) load_open = load;
-    end
-
-    assign ck_load = ck_upd && load_open;
-`endif
-
-    always_ff @(posedge ck_load or negedge rst_n) begin
+    always_ff @(posedge ck_upd or negedge rst_n) begin
         if (!rst_n) begin
             acc_q <= '0;
             c_q   <= '0;
             word  <= '0;
+            e     <= '0;
         end else begin
             acc_q <= acc_d;
             c_q   <= c_d;
             word  <= word_d;
+            e     <= e_d;
         end
-    end
-
-    always_ff @(posedge ck_upd or negedge rst_n) begin
-        if (!rst_n) e <= '0;
-        else        e <= e_d;
     end
 
     assign c = c_q;
