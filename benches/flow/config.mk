@@ -27,9 +27,6 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-# the tree builder takes sg13g2_buf_16 everywhere if let choose, and the tree then draws as much as
-# the registers it drives
-export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
 
 # decap cells are left out: fill cells alone are clean before detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

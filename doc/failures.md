@@ -543,6 +543,17 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    logic. The registers must lose their clock where they idle and shrink to their ranges (the
    review's S16), and the tree may be built of smaller buffers (CTS_BUF_LIST, not yet run); the row
    stays pending.
+68. **Trees of small buffers put the word past its output delay** (flow bench design runs flow_cts on
+   c534a73 and flow_cts2 on 60279f1, slow Liberty corner, routed logic with its extracted
+   parasitics: setup slack −0.124 and −0.203 ns at word[0] and word[1], against 0.031 ns with the
+   builder's sg13g2_buf_16). With CTS_BUF_LIST limited to sg13g2_buf_2 and sg13g2_buf_4, every
+   tree buffer is a buf_4, the trees are deeper and slower, and the builder placed three delay
+   buffers ahead of the registers' tree to match the gated branches. The word's clock arrived
+   1.29 ns (flow_cts, the word behind a gate of the tracking filter's own) and 1.35 ns (flow_cts2,
+   the word on ck_upd) after ck_upd, and the word settled 1.78 and 1.86 ns after it against
+   1.65 ns. Fix: not made. The small trees are not kept (the power row's attempt 3); a tree whose
+   word branch stays short (a strong root, or the word registers on a branch of their own) was
+   not run.
 
 ## Fine cell layout
 
