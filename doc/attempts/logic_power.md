@@ -70,9 +70,13 @@ needs are about 55 of them, about 0.25 mW on their own.
 
 ## 4 Not tried yet
 
-These steps were not run. A tree whose word branch stays short (a strong root buffer with small
-buffers below it, or the word registers on a branch of their own) could keep the small trees with
-timing closed. The clock watch can count ck_upd edges in its own domain and take the difference of
+These steps were not run through the flow. The delay buffers that put the word late come from the
+tree builder's balancing of the registers' trees against the gated branches. A trial of the tree
+builder alone on flow_cts2's placed database (slow Liberty, parasitics estimated from placement,
+before timing repair) put the word's clock 1.44 ns after ck_upd with sg13g2_buf_2 and buf_4,
+1.28 ns with an sg13g2_buf_16 root, 1.16 ns with the builder's own choice and 0.86 ns with small
+buffers and no balancing (-no_insertion_delay, through CTS_ARGS). That last tree must still be
+timed and repaired for hold between the gated and the free-running registers. The clock watch can count ck_upd edges in its own domain and take the difference of
 two Gray samples at each window's end, so that no sum changes at every pclk edge and the window is
 judged from a register. The crossings can send only when their word changes, which needs a way to
 refresh a destination whose reset came alone. The flow bench can take the gated clocks' activity
