@@ -554,6 +554,14 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    1.65 ns. Fix: not made. The small trees are not kept (the power row's attempt 3); a tree whose
    word branch stays short (a strong root, or the word registers on a branch of their own) was
    not run.
+69. **One TDC register bit stayed high at the load after the sweep** (tdc bench deck of c534a73 at ss,
+   schematic, run by ngspice directly as build/sim/tdc_ss_direct; register_errors = 1). The deck
+   now ends its sweep with the line 260 ps early for five cycles, so that one more load turns every
+   register bit from 1 to 0. Seven bits fell and one read high half a period after that load, and
+   the sweep's loads turned only seven bits from 0 to 1, so the deck printed no clock-to-q for
+   the register (the saffs' own is 211.3 ps rising and 212.2 ps falling in the same run). Fix: not
+   made. Whether the bit is a register fault, a saff that reads 1 with the line that early at ss,
+   or the deck's own stimulus was not traced; the run kept no waveforms.
 
 ## Fine cell layout
 
