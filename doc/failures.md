@@ -543,6 +543,26 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    logic. The registers must lose their clock where they idle and shrink to their ranges (the
    review's S16), and the tree may be built of smaller buffers (CTS_BUF_LIST, not yet run); the row
    stays pending.
+68. **Trees of small buffers put the word past its output delay** (flow bench design runs flow_cts on
+   c534a73 and flow_cts2 on 60279f1, slow Liberty corner, routed logic with its extracted
+   parasitics: setup slack −0.124 and −0.203 ns at word[0] and word[1], against 0.031 ns with the
+   builder's sg13g2_buf_16). With CTS_BUF_LIST limited to sg13g2_buf_2 and sg13g2_buf_4, every
+   tree buffer is a buf_4, the trees are deeper and slower, and the builder placed three delay
+   buffers ahead of the registers' tree to match the gated branches. The word's clock arrived
+   1.29 ns (flow_cts, the word behind a gate of the tracking filter's own) and 1.35 ns (flow_cts2,
+   the word on ck_upd) after ck_upd, and the word settled 1.78 and 1.86 ns after it against
+   1.65 ns. Fix: not made. The small trees are not kept (the power row's attempt 3); a tree whose
+   word branch stays short (a strong root, or the word registers on a branch of their own) was
+   not run.
+69. **One TDC register bit stayed high at the load after the sweep** (tdc bench deck of c534a73 at ss,
+   schematic, run by ngspice directly as build/sim/tdc_ss_direct; register_errors = 1). That deck
+   ended its sweep with the line 260 ps early for five cycles, so that one more load turns every
+   register bit from 1 to 0. Seven bits fell and one read high half a period after that load, and
+   the sweep's loads turned only seven bits from 0 to 1, so the deck printed no clock-to-q for
+   the register (the saffs' own is 211.3 ps rising and 212.2 ps falling in the same run). Fix: not
+   made, and the extension was taken out of the deck, which would otherwise count the bit as a
+   register error. Whether the bit is a register fault, a saff that reads 1 with the line that early at ss,
+   or the deck's own stimulus was not traced; the run kept no waveforms.
 
 ## Fine cell layout
 
