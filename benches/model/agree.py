@@ -217,9 +217,11 @@ def run(folder, vdd, corner):
     """Block runs, the model and the settling run through the step, then the whole core at the
     step; returns the figures, or raises AgreeError where the line moved otherwise than its fit."""
     started = time.time()
+    # the TDC over the loop bench's shorter zero-bin sweep: t_TDC as over the whole sweep, the
+    # zero-bin centre within 0.1 ps at tt, ss and ff (loop solver tolerance note, section 6)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         line_run = pool.submit(blocks.line_table, folder / "block_line", vdd)
-        tdc_run = pool.submit(blocks.tdc_step, folder / "block_tdc", vdd, True)
+        tdc_run = pool.submit(blocks.tdc_step_sweep, folder / "block_tdc", vdd)
         grid, tdc_block = line_run.result(), tdc_run.result()
     t_tdc = tdc_block["t_tdc_ps"] * 1e-12
     zero = tdc_block["zero_ps"] * 1e-12

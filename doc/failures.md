@@ -283,6 +283,12 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    words of those updates to lie within two fine codes; the run stopped at update 20 with F moving
    from 48 to 51 over the last 16, and settle_locked read 0. Fix: the flag (settle_watch.v) applies
    the bench's own rule, and the bench still judges the readings it recorded.
+92. **Fewer time points a cycle made the starts hardly faster** (loop bench, start in lock at tt,
+   600 MHz, from C 0, F 49). With the step limit at 50 points a cycle in place of 100 the start took
+   102 time points a cycle against 126, but each point needed more Newton iterations, so it ran 9.99
+   core-minutes against 10.38, and DJ grew from 0.38 to 2.50 ps. A start's cost is set by the devices
+   evaluated at each Newton iteration more than by the step limit. Fix: the starts keep 100 points a
+   cycle (Loop solver tolerance, section 4).
 
 ## Loop model
 

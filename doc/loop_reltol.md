@@ -50,3 +50,73 @@ The loop's figures are quoted at the loop's options with this comparison beside 
 errors at tt, 600 MHz may read up to about 1.2 ps high against reltol 1e-4, which leaves both far
 inside their limits; the setting is still listed as open in signoff/pending because it moves one
 figure by more than 1 ps.
+
+## 4 Time points a cycle and Newton tolerance
+
+Two settings of the starts were tried for speed, one at a time, on the start in lock at tt, 600 MHz,
+schematic, from the word the bench's own start in lock ended on (C 0, F 49, run base_tt600, hold_b),
+with the same logic and gains (K̂f code 57, N̂cs 20, g = 1/8). Each start went through the bench's
+transistor_start and judges, driven by a short script that is not part of the project, beside a
+reference start at the bench's settings (design run tt600: hold_ref, hold50_49, hold_vn1e-3). The
+reference repeated hold_b of base_tt600 to every printed digit. All three starts were in lock over
+the same window.
+
+The figures and costs of the three starts are listed in the following table.
+
+| figure | reference (100 points, vntol 1 µV) | 50 points a cycle | vntol 1 mV |
+|---|---|---|---|
+| static error, rising (ps) | 2.39 | 2.70 | 2.46 |
+| static error, falling (ps) | 5.35 | 5.56 | 5.36 |
+| DJ, rising, pp (ps) | 0.38 | 2.50 | 0.58 |
+| DJ, falling, pp (ps) | 0.42 | 2.04 | 0.37 |
+| power (mW) | 3.496 | 3.498 | 3.496 |
+| segment 1 … 4 (ps) | 411.5, 416.9, 416.5, 416.4 | 412.5, 417.3, 417.3, 416.8 | 411.6, 416.9, 416.5, 416.4 |
+| time points a cycle | 126 | 102 | 126 |
+| core-minutes | 10.38 | 9.99 | 9.42 |
+
+At 50 points a cycle the start took 19 % fewer time points but only 4 % less time, because each
+point needed more Newton iterations, and DJ grew by 2.1 ps, so the step limit stays at 100 points a
+cycle. The Newton voltage tolerance, left at its default of 1 µV, held every node near 0 V far
+tighter than reltol 2e-3 holds the others; at 1 mV the start took 9 % less time with the same time
+points, and moved no figure by more than 0.2 ps.
+
+## 5 Cost by part
+
+The bench's two runs at 600 MHz before any change (commit 5312824, schematic, runs loop_base_tt600
+and loop_base_ss600, each part's wall time from its run folder) cost as given in the following
+table. The core-minutes are the bench's own count after each part.
+
+| part | tt, 600 MHz | ss, 600 MHz |
+|---|---|---|
+| line block run (17 codes, reltol 1e-4) beside the TDC block run | 5.8 min wall (TDC 2.2) | 6.8 min wall (TDC 2.7) |
+| chain run beside the settling run | 5.2 and 11.2 min wall | 5.9 and 12.7 min wall |
+| settling run time points a cycle | 140 | 138 |
+| start in lock, off-lock start (26 and 31 cycles) | 10.1 and 11.7 min wall | 9.8 and 11.4 min wall |
+| rerun of the start in lock | 11.6 min wall (F 50 read +1) | none |
+| starts' time points a cycle, core-seconds a point | 126, about 0.18 | 122, about 0.18 |
+| core-minutes: block runs, chain and settling, starts | 8.0, 16.4, 30.8 | 8.7, 17.6, 19.1 |
+| whole run | 38.7 min wall, 55.2 core-minutes | 30.9 min wall, 45.4 core-minutes |
+
+The block, chain and settling runs alone take 24 to 26 core-minutes a run, about the whole
+27 core-minutes a run that the CI table allows the loop. The settling run spends its time points on
+the line model's edges and the co-simulation's events (about 140 a cycle at 50 points a cycle of
+step limit), and a start costs about 0.39 core-minutes a cycle against the 0.35 the table was priced at.
+
+## 6 The agree bench's TDC block run
+
+The agree bench measured the TDC over the whole zero-bin sweep (23 cycles, −78 to +48 ps), and now
+measures it over the loop bench's sweep (16 cycles, −48 to +42 ps on the same 6 ps grid), which holds
+both bin edges at every corner. Both sweeps were run once at each corner from the same netlists
+(design runs tdc_tt, tdc_ss and tdc_ff, schematic; the loop bench's sweep at tt and ss from runs
+base_tt600 and base_ss600). The results are listed in the following table.
+
+| corner | t_TDC, both sweeps (ps) | zero-bin centre, whole / loop sweep (ps) | difference (ps) | core-seconds, whole / loop sweep |
+|---|---|---|---|---|
+| tt | 40.806 | +5.953 / +5.930 | 0.023 | 221 / about 134 |
+| ss | 57.401 | −5.932 / −5.986 | 0.054 | 197 / about 162 |
+| ff | 29.956 | +6.0028 / +6.0027 | 0.0001 | 222 / 160 |
+
+t_TDC comes from the first cycle, which both decks share, and is the same to every printed digit. The
+zero-bin centre moves by less than 0.06 ps, because each bin edge is taken halfway between two
+measured delays and the cycle before each differs. The agree bench saves about one core-minute a
+run, outside its wall time, since the TDC run goes beside the longer line block run.
