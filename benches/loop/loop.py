@@ -57,6 +57,10 @@ STEPS_SETTLE = 50       # the settling run judges only the readings
 # the loop decks' solver options; the starts' figures were compared with reltol 1e-4 (doc/loop_reltol.md)
 RELTOL = 2e-3
 SOLVER = "method=trap klu reltol={reltol:g} chgtol=1e-15 abstol=1e-10"
+# Newton's voltage tolerance in the starts: the default 1 uV holds nodes near 0 V far tighter than
+# reltol 2e-3 holds the rest. 1 mV took 4 to 10 % off a start and moved no figure by more than
+# 0.2 ps at tt and ss, 600 MHz (loop solver tolerance note, section 4).
+START_NEWTON = "vntol=1e-3"
 # The logic leaves reset after div8's power-up edge (near 1.5 ns) and 8 ckr edges before its first
 # counted one, so the preset edge's reading, which the next edge applies, is a reading of the line.
 RESET_RELEASE = 3e-9
@@ -165,7 +169,7 @@ def bits_sum(prefix, count, half):
     return " + ".join(f"{1 << k}*(v({prefix}{k}) gt {half})" for k in range(count))
 
 
-def control_lines(folder, period, stop, half, vectors, steps=100, reltol=RELTOL, stop_when=None):
+def control_lines(folder, period, stop, half, vectors, steps=100, reltol=RELTOL, stop_when=None, newton=""):
     """Transient and the columns written: bit groups as numbers, so the file stays small; stop_when,
     a condition that ends the run before `stop`."""
     step = period / steps
@@ -175,7 +179,7 @@ def control_lines(folder, period, stop, half, vectors, steps=100, reltol=RELTOL,
     return [
         # reltol 2e-3 with xtrtol 7 (.spiceinit): three times faster than reltol 1e-3 alone on the
         # first loop; the start in lock's figures are compared at reltol 1e-4 by --reltol-compare
-        f".option {SOLVER.format(reltol=reltol)}",
+        f".option {' '.join(filter(None, (SOLVER.format(reltol=reltol), newton)))}",
         f".tran {step:.4g} {stop:.6g} uic",
         ".control",
         "set num_threads=1",
@@ -213,7 +217,7 @@ def transistor_deck(folder, name, period, vdd, vvp, start_word, cycles, core=Non
         "word": bits_sum("w", 20, half),
         **{f"reg{k}": bits_sum(f"xdut.xseg{k}.r", 20, half) for k in range(1, 5)},
     }
-    control, names = control_lines(folder, period, stop, half, vectors, STEPS_TRANSISTOR, reltol)
+    control, names = control_lines(folder, period, stop, half, vectors, STEPS_TRANSISTOR, reltol, newton=START_NEWTON)
     lines += control
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -728,7 +732,7 @@ def main():
     print(f"# TDC zero bin (reading 0): n4 - n0 from {tdc['zero_lo_ps']:.1f} to {tdc['zero_hi_ps']:.1f} ps"
           f" ({len(blocks.LOOP_TDC_SWEEP_PS)} delays from {blocks.LOOP_TDC_SWEEP_PS[0]} to {blocks.LOOP_TDC_SWEEP_PS[-1]} ps);"
           f" line block run at {len(blocks.line_end_codes())} codes")
-    print(f"# solver: {SOLVER.format(reltol=RELTOL)}, xtrtol 7, trap at most {STEPS_TRANSISTOR} points a cycle"
+    print(f"# solver: {SOLVER.format(reltol=RELTOL)}, xtrtol 7, trap at most {STEPS_TRANSISTOR} points a cycle and {START_NEWTON}"
           f" (starts) and {STEPS_SETTLE} (settling run); the chain run at the same options, 50 ps at most;"
           f" the line and TDC block runs at the configuration's options (reltol 1e-4), 50 ps at most")
     figures = {"t_tdc_ps": tdc["t_tdc_ps"], "k": fit["k"], "ncs": fit["ncs"], "fit_lock_c": fit["c"], "fit_lock_f": fit["f"],

@@ -13,13 +13,14 @@ The solver options of each part of the loop bench are given in the table below.
 | line and TDC block runs | the configuration's `reltol=1e-4`; trap, 50 ps at most a step |
 | chain run | trap, klu, reltol 2e-3, chgtol 1e-15, abstol 1e-10; 50 ps at most a step |
 | settling run | the same, xtrtol 7 (.spiceinit), at most 50 points a cycle |
-| transistor starts | the same, xtrtol 7, at most 100 points a cycle |
+| transistor starts | the same, xtrtol 7, at most 100 points a cycle, vntol 1e-3 (section 4) |
 
 ## 2 Comparison
 
 The start in lock was run twice side by side from the same word, C 0, F 48 (the chain run's code
 nearest the zero-bin centre in run loop_tt600_c), with the same logic and gains (K̂f code 57,
-N̂cs 20, g = 1/8), at the loop's options and at reltol 1e-4 with every other option unchanged.
+N̂cs 20, g = 1/8), at the loop's options and at reltol 1e-4 with every other option unchanged,
+both at the default vntol of 1 µV that the starts then used.
 Run: the loop bench's design option `--reltol-compare --word 0,48,40.80,6.0,57,20` under
 `signoff sim` (the configuration of `make loop-reltol`, with the word, t_TDC, zero-bin centre and
 gains of loop_tt600_c given in place of its own block runs), tt, 600 MHz, schematic, folder
@@ -80,17 +81,40 @@ cycle. The Newton voltage tolerance, left at its default of 1 µV, held every no
 tighter than reltol 2e-3 holds the others; at 1 mV the start took 9 % less time with the same time
 points, and moved no figure by more than 0.2 ps.
 
+The starts now run at vntol 1 mV. Every judged start of the bench's runs base_tt600 and base_ss600
+was repeated at vntol 1 mV from the same word, gains and logic, with the rest of its deck unchanged
+(design runs tt600: hold_vn1e-3, off_vn; ss600: hold_vn, off_vn); the block, chain and settling runs
+keep their options, so the bench picks the same words. Every start kept its verdict: in lock over the
+same window, no count, sign, register or replay error and no runt, and the off-lock start saturated,
+moved the joint code by 5 fine codes and handed over at its first correction. The figures are
+compared in the following table.
+
+| figure | tt 600, 1 µV | tt 600, 1 mV | ss 600, 1 µV | ss 600, 1 mV |
+|---|---|---|---|---|
+| static error, rising (ps) | 2.39 | 2.46 | 1.790 | 1.790 |
+| static error, falling (ps) | 5.35 | 5.36 | 5.452 | 5.466 |
+| DJ, rising / falling, pp (ps) | 0.38 / 0.42 | 0.58 / 0.37 | 0.477 / 0.276 | 0.524 / 0.277 |
+| power (mW) | 3.496 | 3.496 | 2.760 | 2.760 |
+| segment 1 … 4 (ps) | 411.5, 416.9, 416.5, 416.4 | 411.6, 416.9, 416.5, 416.4 | 409.76, 413.30, 413.21, 412.98 | 409.76, 413.30, 413.20, 412.98 |
+| hand-over glitch, falling / rising (ps) | 36.56 / 0.13 | 36.54 / 0.06 | 54.07 / 0.11 | 54.14 / 0.03 |
+| core-minutes, start in lock / off-lock start | 10.38 / about 10.8 | 9.42 / 10.36 | about 8.8 / about 10.3 | 7.97 / 9.64 |
+
+The largest move is DJ at tt, 0.20 ps, well inside the 1 ps the setting may move a figure. The
+starts save 4 to 10 % of their time, 1.4 (ss) to 2.4 core-minutes (tt, with its rerun) a run. The 1 µV core-minutes of base_ss600
+and of the off-lock start at tt are the bench's starts' share of its count by their wall times,
+since they ran side by side.
+
 ## 5 Cost by part
 
-The bench's two runs at 600 MHz before any change (commit 5312824, schematic, runs loop_base_tt600
-and loop_base_ss600, each part's wall time from its run folder) cost as given in the following
+The bench's two runs at 600 MHz before any change (commit 5312824, schematic, runs base_tt600 and
+base_ss600, each part's wall time from its run folder) cost as given in the following
 table. The core-minutes are the bench's own count after each part.
 
 | part | tt, 600 MHz | ss, 600 MHz |
 |---|---|---|
 | line block run (17 codes, reltol 1e-4) beside the TDC block run | 5.8 min wall (TDC 2.2) | 6.8 min wall (TDC 2.7) |
 | chain run beside the settling run | 5.2 and 11.2 min wall | 5.9 and 12.7 min wall |
-| settling run time points a cycle | 140 | 138 |
+| settling run time points a cycle | 141 | 132 |
 | start in lock, off-lock start (26 and 31 cycles) | 10.1 and 11.7 min wall | 9.8 and 11.4 min wall |
 | rerun of the start in lock | 11.6 min wall (F 50 read +1) | none |
 | starts' time points a cycle, core-seconds a point | 126, about 0.18 | 122, about 0.18 |
@@ -99,8 +123,9 @@ table. The core-minutes are the bench's own count after each part.
 
 The block, chain and settling runs alone take 24 to 26 core-minutes a run, about the whole
 27 core-minutes a run that the CI table allows the loop. The settling run spends its time points on
-the line model's edges and the co-simulation's events (about 140 a cycle at 50 points a cycle of
-step limit), and a start costs about 0.39 core-minutes a cycle against the 0.35 the table was priced at.
+the line model's edges and the co-simulation's events (132 to 141 a cycle at a step limit of 50
+points a cycle), and a start costs 0.38 to 0.40 core-minutes a cycle against the 0.35 that the
+table was priced at.
 
 ## 6 The agree bench's TDC block run
 
