@@ -100,9 +100,9 @@ compared in the following table.
 | core-minutes, start in lock / off-lock start | 10.38 / about 10.8 | 9.42 / 10.36 | about 8.8 / about 10.3 | 7.97 / 9.64 |
 
 The largest move is DJ at tt, 0.20 ps, well inside the 1 ps the setting may move a figure. The
-starts save 4 to 10 % of their time, 1.4 (ss) to 2.4 core-minutes (tt, with its rerun) a run. The 1 µV core-minutes of base_ss600
-and of the off-lock start at tt are the bench's starts' share of its count by their wall times,
-since they ran side by side.
+starts save 4 to 10 % of their time, 1.4 core-minutes a run at ss and 2.4 at tt, where the start in
+lock reran. The 1 µV core-minutes of base_ss600 and of the off-lock start at tt are the bench's
+starts' share of its count by their wall times, since they ran side by side.
 
 ## 5 Cost by part
 
