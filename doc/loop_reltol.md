@@ -104,6 +104,14 @@ starts save 4 to 10 % of their time, 1.4 core-minutes a run at ss and 2.4 at tt,
 lock reran. The 1 µV core-minutes of base_ss600 and of the off-lock start at tt are the bench's
 starts' share of its count by their wall times, since they ran side by side.
 
+The bench was then run whole at ss, 600 MHz with the starts at 1 mV (run vn_ss600, commit 01bdc33):
+it repeated the figures of hold_vn and off_vn above to every printed digit and was locked. It took
+22.5 minutes wall and 35.3 core-minutes (block runs 6.8, chain and settling runs 14.4, starts 14.1)
+against 45.4 for base_ss600, but its block, chain and settling runs, whose options did not change,
+also took 21.2 core-minutes against 26.3, because the machine carried less other load. Single runs
+on this machine thus spread by about 20 %, more than the Newton tolerance saves, and the setting is
+kept because it moves no figure by more than 0.2 ps, with its saving an estimate from single runs.
+
 ## 5 Cost by part
 
 The bench's two runs at 600 MHz before any change (commit 5312824, schematic, runs base_tt600 and
