@@ -90,7 +90,7 @@ reltol 1e-4 on the hold start (Loop solver tolerance, section 2).
 | part | options |
 |---|---|
 | line and TDC block runs | the configuration's reltol 1e-4, trap, 50 ps at most a step |
-| chain run, settling run, starts | trap, klu, reltol 2e-3, chgtol 1e-15, abstol 1e-10, xtrtol 7; 50 ps at most a step (chain), 50 (settling run) and 100 points a cycle (starts) |
+| chain run, settling run, starts | trap, klu, reltol 2e-3, chgtol 1e-15, abstol 1e-10, xtrtol 7; 50 ps at most a step (chain), 50 (settling run) and 100 points a cycle (starts); vntol 1 mV in the starts only |
 
 The figures of each run are listed in the following table (CI's sign-off run on a clean clone of
 commit 77ca498, schematic, the present cells: one word bus, registers loaded on the segment's
