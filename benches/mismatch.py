@@ -2,17 +2,15 @@
 # ------------------------------------------------------------------------------------------------
 # mismatch.py  Mismatch bench: segment 1 against a quarter of the line
 # ------------------------------------------------------------------------------------------------
-"""One sample: the 600 MHz lock code by the model's rule, then the whole line at that code.
+"""A sample is one line run: rx, drv0 and the four segments as dll_core chains them, every register
+preset to the corner's 600 MHz lock code, for the first rising edge of n0 through the line.
 
-The search run takes rx, drv0 and one segment with dll_core's node loads through the ends of the
-tracking range of the first coarse rows, one code a period, F never dropping. The lock code follows
-the model's rule: the first row whose tracking range holds T/4, and F linear between its ends. The
-line run takes rx, drv0 and the four segments as dll_core chains them, every register preset to the
-lock code, and measures the second rising and falling edge through the line.
-
-Both decks list rx, drv0 and then a segment, so with one seed the search run's segment drew the
-same mismatch as segment 1 (tt: segment 1 within 3 ps of T/4 in every sample). The code therefore
-puts segment 1 at T/4, and the whole line lies off the period by the other segments' mismatch.
+The corner's lock code is found on the nominal models (no seed): a search run takes rx, drv0 and one
+segment through the ends of the tracking range of the first coarse rows, and the model's rule picks
+the first row whose ends bracket T/4, F linear between them. That run prints the code it found beside
+the one in LOCK_CODE and fails where they differ by more than LOCK_CODE_SLACK. A sample runs at
+LOCK_CODE and fails where its own line lies more than LOCK_WINDOW off the period, so a code that no
+longer locks the line can't pass unseen.
 """
 
 import math
@@ -30,14 +28,30 @@ import measure  # noqa: E402
 FCLK = 600e6
 T0 = 0.2e-9
 
+# ---- the corner's lock code at 600 MHz, nominal models (mismatch_nominal)
+LOCK_CODE = {"tt": (0, 51), "ss": (0, 24), "ff": (2, 51)}
+LOCK_CODE_SLACK = 2     # fine codes the search may find off LOCK_CODE
+# A fine code moves the line by about 20 ps at tt; the line's own mismatch is about 12 ps one sigma.
+LOCK_WINDOW = 100e-12
+
 # ---- search run
 SEARCH_ROWS = 3       # the 600 MHz lock lay in rows 0 to 2 at tt, ss and ff (loop bench)
 SEARCH_WARMUP = 2     # periods at the first code before the first measured edge
 CODE_LAG = 0.3e-9     # the word moves this long after the pad's falling edge
 
 # ---- line run
-LINE_PERIODS = 3.6    # the second rising edge leaves n4 within 3.5 periods at ss
-EDGE = 1              # which n0 edge of each kind is followed through the line (0 is the first)
+# rx's receiver holds either state at the operating point, and the solver picked one or the other
+# (ss: no edge through the line). rx is started as after a falling pad edge, with n0 and n1 ... n4
+# high, so the pad rises first and n0 falls first. The first falling edge runs 11 ps a segment slower than later ones (tt), so the edges followed are
+# n0's first rise and, in the nominal run, the fall after it.
+RISE_TAIL = 0.6e-9    # after 1.5 periods: the first rise leaves n4 within it at tt, ss and ff
+FALL_TAIL = 0.5       # periods more for the fall after it
+
+
+# The PSP devices leave nodes between off transistors floating at the first guess, so the direct
+# solve fails and gmin stepping took 350 iterations (a third of a sample's time). A 1 Tohm shunt on
+# every node and source stepping alone need fewer.
+OP_LINES = [".option rshunt=1e12 gminsteps=0"]
 
 
 class MismatchError(Exception):
@@ -55,14 +69,18 @@ def search_codes(rows=SEARCH_ROWS):
     return [(c, lo) for c in range(rows)] + [(c, hi) for c in reversed(range(rows))]
 
 
-CLOCK_FRONT = [
-    "* pad clock falling first, so n0 rises at each period's start",
-    f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
-    "rck cks ck_in 50",
-    "cpad ck_in 0 250f",
-    "xrx ck_in rxo vdd 0 rx",
-    "xdrv0 rxo n0 vdd 0 drv",
-]
+def clock_front(rising_first):
+    """The pad clock, rx and drv0. Falling first, n0 rises at each period's start."""
+    levels = "0 {vdd}" if rising_first else "{vdd} 0"
+    return [
+        "* pad clock " + ("rising first, so n0 falls first" if rising_first else
+                          "falling first, so n0 rises at each period's start"),
+        f"vck cks 0 pulse({levels} {T0} 80p 80p {{tper/2-80p}} {{tper}})",
+        "rck cks ck_in 50",
+        "cpad ck_in 0 250f",
+        "xrx ck_in rxo vdd 0 rx",
+        "xdrv0 rxo n0 vdd 0 drv",
+    ]
 
 
 def search_deck(folder, codes, period):
@@ -74,7 +92,7 @@ def search_deck(folder, codes, period):
     lines = blocks.header_lines("* picoskew mismatch search run: rx, drv0 and one segment with dll_core's node loads")
     lines += [
         f".param tper={period} stop={stop}",
-        *CLOCK_FRONT,
+        *clock_front(False),
         f"xseg n0 n1 t0a {bus} vdd eno vdd 0 segment",
     ]
     lines += blocks.node_loads("n1")
@@ -125,19 +143,38 @@ def lock_code(delays, period):
                         f"{rows[0]} to {rows[-1]}")
 
 
+def corner_code(corner):
+    if corner not in LOCK_CODE:
+        raise MismatchError(f"no lock code for corner {corner!r}")
+    return LOCK_CODE[corner]
+
+
+def check_found(found, table):
+    """The searched code against the table's: same row, F within LOCK_CODE_SLACK."""
+    if found[0] != table[0] or abs(found[1] - table[1]) > LOCK_CODE_SLACK:
+        raise MismatchError(f"the search found C {found[0]}, F {found[1]}, and LOCK_CODE holds "
+                            f"C {table[0]}, F {table[1]}: set LOCK_CODE from this run")
+
+
 # ================================================================================================
 # Line run
 # ================================================================================================
 
-def line_deck(folder, code, period):
+def lean_header(title):
+    """blocks' deck header without the standard cells and the TDC, which the line run doesn't use."""
+    return [line for line in blocks.header_lines(title)
+            if not (line.startswith(".include") and ("sg13g2_stdcell" in line or line.endswith("tdc.sp")))]
+
+
+def line_deck(folder, code, period, fall=False):
     ports = blocks.segment_ports()
     bits = blocks.word_bits(*code)
     bus = " ".join(f"d{b}" for b in range(20))
-    stop = T0 + LINE_PERIODS * period
-    lines = blocks.header_lines("* picoskew mismatch line run: rx, drv0 and four segments with dll_core's node loads")
+    stop = T0 + 1.5 * period + RISE_TAIL + (FALL_TAIL * period if fall else 0)
+    lines = lean_header("* picoskew mismatch line run: rx, drv0 and four segments with dll_core's node loads")
     lines += [
         f".param tper={period} stop={stop}",
-        *CLOCK_FRONT,
+        *clock_front(True),
     ]
     lines += [blocks.chain_segment(k, bus, ports) for k in range(1, 5)]
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
@@ -145,9 +182,11 @@ def line_deck(folder, code, period):
     vdd = float(os.environ["SIGNOFF_VDD"])
     for k in range(1, 5):
         lines += blocks.chain_ic(k, bits, vdd, ports)
+    lines += ["* rx as after the pad's last fall, so the pad's first rise makes n0's first edge"]
+    lines += [f".ic v(xrx.c)=0 v(xrx.d)={vdd:.4g} v(rxo)=0 v(n0)={vdd:.4g}"]
     lines += ["* the lock code held on the bus; every register loads it again each period"]
     lines += [f"vw{b} d{b} 0 {'{vdd}' if bits[b] else 0}" for b in range(20)]
-    lines += blocks.STEP_LINES
+    lines += OP_LINES + blocks.STEP_LINES
     lines += [".control", "set num_threads=1", "run",
               f"wrdata {folder / 'line.txt'} v(n0) v(n1) v(n2) v(n3) v(n4)", ".endc", ".end"]
     path = folder / "line.sp"
@@ -155,12 +194,10 @@ def line_deck(folder, code, period):
     return path
 
 
-def traversal(edges, period, edge=EDGE):
-    """Times of one edge at n0 ... n4: n0's edge number edge, then the first crossing of each next
-    node within half a period (a segment is near T/4 at lock)."""
-    if len(edges[0]) <= edge:
-        raise MismatchError(f"n0 has {len(edges[0])} edges of this kind, edge {edge} asked")
-    times = [float(edges[0][edge])]
+def traversal(edges, start, period):
+    """Times of one edge at n0 ... n4: n0's first edge after start, then the first crossing of each
+    next node within half a period (a segment is near T/4 at lock)."""
+    times = [blocks.first_after(np.asarray(edges[0]), start, period, "n0")]
     for k in range(1, len(edges)):
         times.append(blocks.first_after(np.asarray(edges[k]), times[-1], period / 2, f"n{k}"))
     return times
@@ -177,13 +214,24 @@ def segment_figures(times):
     return {"segments": segments, "line": line, "seg1_error": segments[0] - line / 4}
 
 
-def line_figures(path, vdd, period):
+def line_figures(path, vdd, period, fall=True):
+    """Figures of n0's first rise after its first fall, and of the fall after that rise."""
     cols = measure.read_wrdata(path, [f"n{k}" for k in range(5)])
-    out = {}
-    for name, rising in (("rise", True), ("fall", False)):
-        edges = [measure.crossings(*cols[f"n{k}"], vdd / 2, rising) for k in range(5)]
-        out[name] = segment_figures(traversal(edges, period))
+    rises = [measure.crossings(*cols[f"n{k}"], vdd / 2, True) for k in range(5)]
+    falls = [measure.crossings(*cols[f"n{k}"], vdd / 2, False) for k in range(5)]
+    if len(falls[0]) == 0:
+        raise MismatchError("n0 never falls")
+    rise = traversal(rises, float(falls[0][0]), period)
+    out = {"rise": segment_figures(rise)}
+    if fall:
+        out["fall"] = segment_figures(traversal(falls, rise[0], period))
     return out
+
+
+def check_lock(line, period, window=LOCK_WINDOW):
+    if abs(line - period) > window:
+        raise MismatchError(f"the line is {(line - period) * 1e12:+.1f} ps off the period at the corner's "
+                            f"code, beyond {window * 1e12:.0f} ps: LOCK_CODE no longer locks it")
 
 
 # ================================================================================================
@@ -193,24 +241,34 @@ def line_figures(path, vdd, period):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    nominal = not os.environ.get("SIGNOFF_SEED")
     period = 1 / FCLK
+    core_s = 0.0
     try:
-        codes = search_codes()
-        core_s = blocks.run_ngspice(folder, search_deck(folder, codes, period))
-        delays = search_delays(folder / "search.txt", vdd, codes, period)
-        code = lock_code(delays, period)
-        core_s += blocks.run_ngspice(folder, line_deck(folder, code, period))
-        figures = line_figures(folder / "line.txt", vdd, period)
+        code = corner_code(os.environ["SIGNOFF_CORNER"])
+        if nominal:
+            codes = search_codes()
+            core_s += blocks.run_ngspice(folder, search_deck(folder, codes, period))
+            found = lock_code(search_delays(folder / "search.txt", vdd, codes, period), period)
+            print(f"search_c = {found[0]}")
+            print(f"search_f = {found[1]}")
+            check_found(found, code)
+        core_s += blocks.run_ngspice(folder, line_deck(folder, code, period, fall=nominal))
+        figures = line_figures(folder / "line.txt", vdd, period, fall=nominal)
+        check_lock(figures["rise"]["line"], period)
     except (blocks.BlockError, measure.MeasureError, MismatchError, OSError, KeyError, ValueError) as err:
         print(f"mismatch bench failed: {err}", file=sys.stderr)
         return 1
 
-    rise, fall = figures["rise"], figures["fall"]
+    rise = figures["rise"]
     print(f"seg1_error_ps = {rise['seg1_error'] * 1e12:.4f}")
-    print(f"seg1_error_fall_ps = {fall['seg1_error'] * 1e12:.4f}")
-    for k, (r, f) in enumerate(zip(rise["segments"], fall["segments"]), 1):
-        print(f"seg{k}_rise_ps = {r * 1e12:.4f}")
-        print(f"seg{k}_fall_ps = {f * 1e12:.4f}")
+    for k, delay in enumerate(rise["segments"], 1):
+        print(f"seg{k}_rise_ps = {delay * 1e12:.4f}")
+    if "fall" in figures:
+        fall = figures["fall"]
+        print(f"seg1_error_fall_ps = {fall['seg1_error'] * 1e12:.4f}")
+        for k, delay in enumerate(fall["segments"], 1):
+            print(f"seg{k}_fall_ps = {delay * 1e12:.4f}")
     print(f"line_less_period_ps = {(rise['line'] - period) * 1e12:.4f}")
     print(f"lock_c = {code[0]}")
     print(f"lock_f = {code[1]}")

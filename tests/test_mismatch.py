@@ -3,6 +3,7 @@ import os
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'benches'))
@@ -95,3 +96,67 @@ def test_search_delays_and_lock_from_a_run():
 def test_search_delays_missing_file_fails(tmp_path):
     with pytest.raises(mismatch.measure.MeasureError):
         mismatch.search_delays(tmp_path / "absent.txt", 1.2, mismatch.search_codes(3), T)
+
+
+def write_line(path, n0_edges, segments_by_edge, stop=4e-9, vdd=1.2, edge=20 * PS):
+    """A wrdata file of n0 ... n4: n0 high at the start, toggling at n0_edges, each edge reaching
+    n(k) after the sum of the first k delays in its entry of segments_by_edge."""
+    nodes = []
+    for k in range(5):
+        times = [t + sum(segs[:k]) for t, segs in zip(n0_edges, segments_by_edge)]
+        points, level = [(0.0, vdd)], vdd
+        for t in times:
+            points += [(t - edge / 2, level), (t + edge / 2, vdd - level)]
+            level = vdd - level
+        points.append((stop, level))
+        nodes.append(points)
+    grid = sorted({t for points in nodes for t, _ in points})
+    rows = []
+    for t in grid:
+        row = []
+        for points in nodes:
+            ts, vs = zip(*points)
+            row += [t, float(np.interp(t, ts, vs))]
+        rows.append(" ".join(f"{x:.6e}" for x in row))
+    path.write_text("# synthetic line run, n0 falling first\n" + "\n".join(rows) + "\n")
+
+
+def test_line_figures_skip_the_first_fall(tmp_path):
+    # first fall slow (start-up), first rise 400 420 410 430 ps, the fall after it 430 410 420 400
+    path = tmp_path / "line.txt"
+    write_line(path, [0.45e-9, 1.28e-9, 2.11e-9],
+               [[450 * PS] * 4, [400 * PS, 420 * PS, 410 * PS, 430 * PS], [430 * PS, 410 * PS, 420 * PS, 400 * PS]])
+    out = mismatch.line_figures(path, 1.2, T)
+    assert out["rise"]["seg1_error"] == pytest.approx(-15 * PS, abs=0.05 * PS)
+    assert out["fall"]["seg1_error"] == pytest.approx(15 * PS, abs=0.05 * PS)
+    assert out["rise"]["line"] == pytest.approx(1660 * PS, abs=0.05 * PS)
+    assert set(mismatch.line_figures(path, 1.2, T, fall=False)) == {"rise"}
+
+
+def test_line_figures_without_a_rise_fails(tmp_path):
+    path = tmp_path / "line.txt"
+    write_line(path, [0.45e-9], [[450 * PS] * 4])
+    with pytest.raises(mismatch.blocks.BlockError):
+        mismatch.line_figures(path, 1.2, T, fall=False)
+
+
+def test_check_lock_window_both_signs():
+    mismatch.check_lock(T + 60 * PS, T)
+    mismatch.check_lock(T - 60 * PS, T)
+    for line in (T + 150 * PS, T - 150 * PS):
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.check_lock(line, T)
+
+
+def test_check_found_row_and_slack():
+    mismatch.check_found((0, 53), (0, 51))
+    mismatch.check_found((0, 49), (0, 51))
+    for found in ((1, 51), (0, 54), (0, 48)):
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.check_found(found, (0, 51))
+
+
+def test_corner_code_unknown_corner_fails():
+    assert mismatch.corner_code("tt") == mismatch.LOCK_CODE["tt"]
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.corner_code("xx")
