@@ -16,6 +16,7 @@ longer locks the line can't pass unseen.
 import math
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -31,8 +32,9 @@ T0 = 0.2e-9
 # ---- the corner's lock code at 600 MHz, nominal models (mismatch_nominal)
 LOCK_CODE = {"tt": (0, 51), "ss": (0, 24), "ff": (2, 51)}
 LOCK_CODE_SLACK = 2     # fine codes the search may find off LOCK_CODE
-# A fine code moves the line by about 20 ps at tt; the line's own mismatch is about 12 ps one sigma.
-LOCK_WINDOW = 100e-12
+# The line lies up to 64 ps off the period at the nominal lock code (ss) and spreads by about 12 ps
+# one sigma with mismatch; a fine code moves it by about 20 ps.
+LOCK_WINDOW = 150e-12
 
 # ---- search run
 SEARCH_ROWS = 3       # the 600 MHz lock lay in rows 0 to 2 at tt, ss and ff (loop bench)
@@ -49,8 +51,9 @@ FALL_TAIL = 0.5       # periods more for the fall after it
 
 
 # The PSP devices leave nodes between off transistors floating at the first guess, so the direct
-# solve fails and gmin stepping took 350 iterations (a third of a sample's time). A 1 Tohm shunt on
-# every node and source stepping alone need fewer.
+# solve fails and gmin stepping took 350 iterations (a third of a sample's time at tt). A 1 Tohm
+# shunt on every node and source stepping alone took 210, but failed at ff: where source stepping
+# fails, the run is made again with ngspice's own sequence.
 OP_LINES = [".option rshunt=1e12 gminsteps=0"]
 
 
@@ -166,6 +169,25 @@ def lean_header(title):
             if not (line.startswith(".include") and ("sg13g2_stdcell" in line or line.endswith("tdc.sp")))]
 
 
+def run_line(folder, code, period, fall=False):
+    """Core-seconds of the line run, a second try included."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck = line_deck(folder, code, period, fall)
+    log = folder / "line.log"
+    try:
+        blocks.run_ngspice(folder, deck)
+    except blocks.BlockError:
+        first = log.read_text(errors="replace")
+        if "source stepping failed" not in first:
+            raise
+        (folder / "line_source_stepping.log").write_text(first)
+        deck.write_text("".join(line for line in deck.read_text().splitlines(keepends=True)
+                                if line.strip() not in OP_LINES))
+        blocks.run_ngspice(folder, deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def line_deck(folder, code, period, fall=False):
     ports = blocks.segment_ports()
     bits = blocks.word_bits(*code)
@@ -253,7 +275,7 @@ def main():
             print(f"search_c = {found[0]}")
             print(f"search_f = {found[1]}")
             check_found(found, code)
-        core_s += blocks.run_ngspice(folder, line_deck(folder, code, period, fall=nominal))
+        core_s += run_line(folder, code, period, fall=nominal)
         figures = line_figures(folder / "line.txt", vdd, period, fall=nominal)
         check_lock(figures["rise"]["line"], period)
     except (blocks.BlockError, measure.MeasureError, MismatchError, OSError, KeyError, ValueError) as err:

@@ -141,9 +141,9 @@ def test_line_figures_without_a_rise_fails(tmp_path):
 
 
 def test_check_lock_window_both_signs():
-    mismatch.check_lock(T + 60 * PS, T)
-    mismatch.check_lock(T - 60 * PS, T)
-    for line in (T + 150 * PS, T - 150 * PS):
+    mismatch.check_lock(T + 100 * PS, T)
+    mismatch.check_lock(T - 100 * PS, T)
+    for line in (T + 200 * PS, T - 200 * PS):
         with pytest.raises(mismatch.MismatchError):
             mismatch.check_lock(line, T)
 
