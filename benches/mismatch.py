@@ -16,7 +16,6 @@ longer locks the line can't pass unseen.
 import math
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -42,19 +41,12 @@ SEARCH_WARMUP = 2     # periods at the first code before the first measured edge
 CODE_LAG = 0.3e-9     # the word moves this long after the pad's falling edge
 
 # ---- line run
-# rx's receiver holds either state at the operating point, and the solver picked one or the other
-# (ss: no edge through the line). rx is started as after a falling pad edge, with n0 and n1 ... n4
-# high, so the pad rises first and n0 falls first. The first falling edge runs 11 ps a segment slower than later ones (tt), so the edges followed are
-# n0's first rise and, in the nominal run, the fall after it.
+# rx's receiver holds either state at the operating point, and the solver has picked either (ss:
+# no edge passed the line). rx is started as after a falling pad edge, with n0 and n1 ... n4 high,
+# so the pad rises first and n0 falls first. That first fall runs 11 ps a segment slower than later
+# edges (tt), so the edges followed are n0's first rise and, in the nominal run, the fall after it.
 RISE_TAIL = 0.6e-9    # after 1.5 periods: the first rise leaves n4 within it at tt, ss and ff
 FALL_TAIL = 0.5       # periods more for the fall after it
-
-
-# The PSP devices leave nodes between off transistors floating at the first guess, so the direct
-# solve fails and gmin stepping took 350 iterations (a third of a sample's time at tt). A 1 Tohm
-# shunt on every node and source stepping alone took 210, but failed at ff: where source stepping
-# fails, the run is made again with ngspice's own sequence.
-OP_LINES = [".option rshunt=1e12 gminsteps=0"]
 
 
 class MismatchError(Exception):
@@ -169,25 +161,6 @@ def lean_header(title):
             if not (line.startswith(".include") and ("sg13g2_stdcell" in line or line.endswith("tdc.sp")))]
 
 
-def run_line(folder, code, period, fall=False):
-    """Core-seconds of the line run, a second try included."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    deck = line_deck(folder, code, period, fall)
-    log = folder / "line.log"
-    try:
-        blocks.run_ngspice(folder, deck)
-    except blocks.BlockError:
-        first = log.read_text(errors="replace")
-        if "source stepping failed" not in first:
-            raise
-        (folder / "line_source_stepping.log").write_text(first)
-        deck.write_text("".join(line for line in deck.read_text().splitlines(keepends=True)
-                                if line.strip() not in OP_LINES))
-        blocks.run_ngspice(folder, deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
 def line_deck(folder, code, period, fall=False):
     ports = blocks.segment_ports()
     bits = blocks.word_bits(*code)
@@ -208,7 +181,7 @@ def line_deck(folder, code, period, fall=False):
     lines += [f".ic v(xrx.c)=0 v(xrx.d)={vdd:.4g} v(rxo)=0 v(n0)={vdd:.4g}"]
     lines += ["* the lock code held on the bus; every register loads it again each period"]
     lines += [f"vw{b} d{b} 0 {'{vdd}' if bits[b] else 0}" for b in range(20)]
-    lines += OP_LINES + blocks.STEP_LINES
+    lines += blocks.STEP_LINES
     lines += [".control", "set num_threads=1", "run",
               f"wrdata {folder / 'line.txt'} v(n0) v(n1) v(n2) v(n3) v(n4)", ".endc", ".end"]
     path = folder / "line.sp"
@@ -275,7 +248,7 @@ def main():
             print(f"search_c = {found[0]}")
             print(f"search_f = {found[1]}")
             check_found(found, code)
-        core_s += run_line(folder, code, period, fall=nominal)
+        core_s += blocks.run_ngspice(folder, line_deck(folder, code, period, fall=nominal))
         figures = line_figures(folder / "line.txt", vdd, period, fall=nominal)
         check_lock(figures["rise"]["line"], period)
     except (blocks.BlockError, measure.MeasureError, MismatchError, OSError, KeyError, ValueError) as err:
