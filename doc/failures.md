@@ -444,7 +444,31 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    n0's second fall, at 3.82 ns), and n4 stayed high through the run although n3 fell at 4.82 ns and
    rose at 5.07 ns, so the bench failed on n4 and printed no figure. At tt the same deck passed
    n0's first edges through all four segments. Not traced to a block yet; the ss and ff samples
-   were not run. Fix: not made.
+   were not run. Fix: not made (see 73).
+
+73. **The mismatch line run left rx's state to the solver** (mismatch and mismatch_nominal, tt and
+   ff, 600 MHz, schematic, runs in build/exp). rx is AC-coupled and self-biased with a keeper, so it
+   holds either output state at the operating point: gmin stepping left n0 high and source stepping
+   left it low, and with n0 high the pad's first falling edge made no n0 edge at all. The line's
+   first edges then started from a state that no later period repeats. Whether this alone stopped
+   the ss run of failure 72 was not isolated. Fix: the line run starts rx as after a falling pad
+   edge (.ic on its nodes c and d, its output and n0), the pad rises first, and the figures follow
+   n0's first rise after its first fall (and, on the nominal models, the fall after that rise). The
+   first fall itself runs 11 ps a segment slower than later edges at tt and is not used; the first
+   rise gives segment 1 − line/4 within 0.3 ps of the second rise of the old deck (−3.89 against
+   −3.60 ps, tt). At ss the new run passes both edges through the line (mismatch_nominal, ss, C 0,
+   F 24, build/sim/nom_ss: −3.02 ps rising, −5.61 ps falling).
+
+74. **A mismatch sample costs about 2 core-minutes against 25 core-seconds in the CI table**
+   (mismatch, tt, 600 MHz, schematic, ngspice rusage of one line run, build/exp/ru). The search run
+   (67 s at tt) is gone from the samples, since the corner's lock code is found once on the nominal
+   models, and the line run is 3.3 ns long in place of 6.2 ns. What is left is the run itself:
+   parsing and subcircuit expansion take 19 s, the operating point 60 s and the transient 46 s (341
+   time points). The PSP devices leave the nodes between off transistors floating at the first
+   guess, so the direct solve fails on a singular matrix and gmin stepping takes about 350 Newton
+   iterations. A 1 TΩ shunt on every node with source stepping alone took 210 at tt but failed at ff
+   (build/sim/nom_ff), and stopping the registers' clock saved nothing (114 against 108 s). Fix:
+   partial; 3 × 20 samples cost about 120 core-minutes against the table's 25.
 
 ## Logic
 
