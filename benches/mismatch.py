@@ -41,11 +41,12 @@ SEARCH_WARMUP = 2     # periods at the first code before the first measured edge
 CODE_LAG = 0.3e-9     # the word moves this long after the pad's falling edge
 
 # ---- line run
-# rx's receiver holds either state at the operating point, and the solver has picked either (ss:
-# no edge passed the line). rx is started as after a falling pad edge, with n0 and n1 ... n4 high,
-# so the pad rises first and n0 falls first. That first fall runs 11 ps a segment slower than later
+# rx's receiver holds either state at the operating point, and the solver has picked either. It is
+# started as after a falling pad edge, with n0 and n1 ... n4 high, so the pad rises first and n0
+# falls first. That first fall runs 11 ps a segment slower than later
 # edges (tt), so the edges followed are n0's first rise and, in the nominal run, the fall after it.
-RISE_TAIL = 0.6e-9    # after 1.5 periods: the first rise leaves n4 within it at tt, ss and ff
+# n4's first rise came at 3.16, 3.42 and 3.00 ns at tt, ss and ff (nominal models)
+RISE_TAIL = 0.9e-9    # after 1.5 periods
 FALL_TAIL = 0.5       # periods more for the fall after it
 
 
