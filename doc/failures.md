@@ -469,7 +469,7 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    iterations. A 1 TΩ shunt on every node with source stepping alone took 210 at tt but failed at ff
    (build/sim/nom_ff), and stopping the registers' clock saved nothing (114 against 108 s). The 20
    tt samples took 1.36 to 2.75 core-minutes each, 40.0 in all, on a shared machine (build/sim/mm_tt),
-   and the 10 at ss 20.1 (build/sim/mm_ss). Fix: partial; 3 × 20 samples cost about 120
+   and the 10 at ss and ff 20.1 and 21.6 (build/sim/mm_ss, mm_ff). Fix: partial; 3 × 20 samples cost about 120
    core-minutes against the table's 25.
 
 ## Logic

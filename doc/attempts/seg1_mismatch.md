@@ -14,15 +14,15 @@ segment's rising delay about its nominal value, pooled over the four segments of
 |---|---|---|---|---|---|---|---|---|---|
 | tt | C 0, F 51 | −3.89 / −6.37 ps | 20 | −2.60 ps | 5.21 ps | −18.24 ps | +13.03 ps | 5.58 ps | build/sim/mm_tt (87bae09 to 9f24e58), build/sim/nom_tt |
 | ss | C 0, F 24 | −3.02 / −5.61 ps | 10 | −0.87 ps | 5.65 ps | −17.80 ps | +16.07 ps | 4.52 ps | build/sim/mm_ss (ea380f7), build/sim/nom_ss |
-| ff | C 2, F 51 | −2.94 / −4.26 ps | FF_N | FF_MEAN | FF_SIGMA | FF_LO | FF_HI | FF_SEG | build/sim/mm_ff, build/sim/nom_ff |
+| ff | C 2, F 51 | −2.94 / −4.26 ps | 10 | −3.38 ps | 3.98 ps | −15.33 ps | +8.56 ps | 4.54 ps | build/sim/mm_ff (ea380f7), build/sim/nom_ff |
 
-The nominal parts are mismatch_nominal runs, whose searches found the lock codes in the bench
-again (ss at 87bae09, ff at 9f24e58, tt at ea380f7). Samples 1 to 8 at tt solved the operating point by
-source stepping, the rest by ngspice's own sequence (failure 74). The limit is missed at tt by
-3.2 ps. The figure is (3 s1 − s2 − s3 − s4)/4 for segment delays s1 … s4, so with independent
-segments its sigma is √12/4 = 0.87 of a segment's, which the tt figures bear out within the
-sampling error (0.87 × 5.58 = 4.85 ps against 5.21 ps over 20 samples). To meet ±15 ps with the
-mean at zero, the figure's sigma must fall below 5.0 ps.
+The nominal parts are mismatch_nominal runs, whose searches found the lock codes in the bench again
+(ss at 87bae09, ff at 9f24e58, tt at ea380f7). Samples 1 to 8 at tt solved the operating point by
+source stepping, the rest by ngspice's own sequence (failure 74). The limit is missed at tt by 3.2
+ps. The figure is (3 s1 − s2 − s3 − s4)/4 for segment delays s1 … s4, so with independent segments
+its sigma is √12/4 = 0.87 of a segment's, which the tt figures bear out within the sampling error
+(0.87 × 5.58 = 4.85 ps against 5.21 ps over 20 samples). To meet ±15 ps with the mean at zero, the
+figure's sigma must fall below 5.0 ps.
 
 ## 2. Attempts
 
