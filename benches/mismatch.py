@@ -2,15 +2,13 @@
 # ------------------------------------------------------------------------------------------------
 # mismatch.py  Mismatch bench: segment 1 against a quarter of the line
 # ------------------------------------------------------------------------------------------------
-"""A sample is one line run: rx, drv0 and the four segments as dll_core chains them, every register
-preset to the corner's 600 MHz lock code, for the first rising edge of n0 through the line.
+"""A sample is a search run and one line run: rx, drv0 and the four segments as dll_core chains them,
+every register preset to the sample's 600 MHz lock code, for the first rising edge of n0 through the
+line.
 
-The corner's lock code is found on the nominal models (no seed): a search run takes rx, drv0 and one
-segment through the ends of the tracking range of the first coarse rows, and the model's rule picks
-the first row whose ends bracket T/4, F linear between them. That run prints the code it found beside
-the one in LOCK_CODE and fails where they differ by more than LOCK_CODE_SLACK. A sample runs at
-LOCK_CODE and fails where its own line lies more than LOCK_WINDOW off the period, so a code that no
-longer locks the line can't pass unseen.
+The search run takes rx, drv0 and one segment through the ends of the tracking range of the first
+coarse rows, and the model's rule picks the first row whose ends bracket T/4, F linear between them.
+A sample fails where its own line lies more than LOCK_WINDOW off the period at that code.
 """
 
 import math
@@ -28,9 +26,6 @@ import measure  # noqa: E402
 FCLK = 600e6
 T0 = 0.2e-9
 
-# ---- the corner's lock code at 600 MHz, nominal models (mismatch_nominal)
-LOCK_CODE = {"tt": (0, 51), "ss": (0, 24), "ff": (2, 51)}
-LOCK_CODE_SLACK = 2     # fine codes the search may find off LOCK_CODE
 # The line lies up to 64 ps off the period at the nominal lock code (ss) and spreads by about 12 ps
 # one sigma with mismatch; a fine code moves it by about 20 ps.
 LOCK_WINDOW = 150e-12
@@ -139,19 +134,6 @@ def lock_code(delays, period):
                         f"{rows[0]} to {rows[-1]}")
 
 
-def corner_code(corner):
-    if corner not in LOCK_CODE:
-        raise MismatchError(f"no lock code for corner {corner!r}")
-    return LOCK_CODE[corner]
-
-
-def check_found(found, table):
-    """The searched code against the table's: same row, F within LOCK_CODE_SLACK."""
-    if found[0] != table[0] or abs(found[1] - table[1]) > LOCK_CODE_SLACK:
-        raise MismatchError(f"the search found C {found[0]}, F {found[1]}, and LOCK_CODE holds "
-                            f"C {table[0]}, F {table[1]}: set LOCK_CODE from this run")
-
-
 # ================================================================================================
 # Line run
 # ================================================================================================
@@ -227,7 +209,7 @@ def line_figures(path, vdd, period, fall=True):
 def check_lock(line, period, window=LOCK_WINDOW):
     if abs(line - period) > window:
         raise MismatchError(f"the line is {(line - period) * 1e12:+.1f} ps off the period at the corner's "
-                            f"code, beyond {window * 1e12:.0f} ps: LOCK_CODE no longer locks it")
+                            f"code, beyond {window * 1e12:.0f} ps")
 
 
 # ================================================================================================
@@ -241,14 +223,9 @@ def main():
     period = 1 / FCLK
     core_s = 0.0
     try:
-        code = corner_code(os.environ["SIGNOFF_CORNER"])
-        if nominal:
-            codes = search_codes()
-            core_s += blocks.run_ngspice(folder, search_deck(folder, codes, period))
-            found = lock_code(search_delays(folder / "search.txt", vdd, codes, period), period)
-            print(f"search_c = {found[0]}")
-            print(f"search_f = {found[1]}")
-            check_found(found, code)
+        codes = search_codes()
+        core_s += blocks.run_ngspice(folder, search_deck(folder, codes, period))
+        code = lock_code(search_delays(folder / "search.txt", vdd, codes, period), period)
         core_s += blocks.run_ngspice(folder, line_deck(folder, code, period, fall=nominal))
         figures = line_figures(folder / "line.txt", vdd, period, fall=nominal)
         check_lock(figures["rise"]["line"], period)

@@ -148,15 +148,3 @@ def test_check_lock_window_both_signs():
             mismatch.check_lock(line, T)
 
 
-def test_check_found_row_and_slack():
-    mismatch.check_found((0, 53), (0, 51))
-    mismatch.check_found((0, 49), (0, 51))
-    for found in ((1, 51), (0, 54), (0, 48)):
-        with pytest.raises(mismatch.MismatchError):
-            mismatch.check_found(found, (0, 51))
-
-
-def test_corner_code_unknown_corner_fails():
-    assert mismatch.corner_code("tt") == mismatch.LOCK_CODE["tt"]
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.corner_code("xx")

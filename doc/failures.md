@@ -460,17 +460,19 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    F 24, build/sim/nom_ss: −3.02 ps rising, −5.61 ps falling).
 
 74. **A mismatch sample costs about 2 core-minutes against 25 core-seconds in the CI table**
-   (mismatch, tt, 600 MHz, schematic, ngspice rusage of one line run, build/exp/ru). The search run
-   (67 s at tt) is gone from the samples, since the corner's lock code is found once on the nominal
-   models, and the line run is 3.6 ns long in place of 6.2 ns. What is left is the run itself: in
+   (mismatch, tt, 600 MHz, schematic, ngspice rusage of one line run, build/exp/ru). The line run
+   is 3.6 ns long in place of 6.2 ns. The search run (67 s at tt) was left out of the samples in
+   design runs, with the corner's lock code kept in the bench from nominal runs, but that is a
+   committed result of block runs, so every sample still searches for its own code. What is left is the run itself: in
    a 3.3 ns run on the nominal models, parsing and subcircuit expansion took 19 s, the operating
    point 60 s and the transient 46 s (341 time points). The PSP devices leave the nodes between off transistors floating at the first
    guess, so the direct solve fails on a singular matrix and gmin stepping takes about 350 Newton
    iterations. A 1 TΩ shunt on every node with source stepping alone took 210 at tt but failed at ff
-   (build/sim/nom_ff), and stopping the registers' clock saved nothing (114 against 108 s). The 20
-   tt samples took 1.36 to 2.75 core-minutes each, 40.0 in all, on a shared machine (build/sim/mm_tt),
-   and the 10 at ss and ff 20.1 and 21.6 (build/sim/mm_ss, mm_ff). Fix: partial; 3 × 20 samples cost about 120
-   core-minutes against the table's 25.
+   (build/sim/nom_ff), and stopping the registers' clock saved nothing (114 against 108 s). Without
+   the search, the 20 tt samples took 1.36 to 2.75 core-minutes each, 40.0 in all, on a shared
+   machine (build/sim/mm_tt), and the 10 at ss and ff 20.1 and 21.6 (build/sim/mm_ss, mm_ff).
+   Fix: partial; with the search, 3 × 20 samples cost well over 120 core-minutes against the
+   table's 25.
 
 ## Logic
 

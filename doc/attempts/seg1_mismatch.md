@@ -16,7 +16,7 @@ segment's rising delay about its nominal value, pooled over the four segments of
 | ss | C 0, F 24 | −3.02 / −5.61 ps | 10 | −0.87 ps | 5.65 ps | −17.80 ps | +16.07 ps | 4.52 ps | build/sim/mm_ss (ea380f7), build/sim/nom_ss |
 | ff | C 2, F 51 | −2.94 / −4.26 ps | 10 | −3.38 ps | 3.98 ps | −15.33 ps | +8.56 ps | 4.54 ps | build/sim/mm_ff (ea380f7), build/sim/nom_ff |
 
-The nominal parts are mismatch_nominal runs, whose searches found the lock codes in the bench again
+The nominal parts are mismatch_nominal runs, whose searches found the lock codes then kept in the bench (since taken out, as a committed result of block runs)
 (ss at 87bae09, ff at 9f24e58, tt at ea380f7). Samples 1 to 8 at tt solved the operating point by
 source stepping, the rest by ngspice's own sequence (failure 74). The limit is missed at tt by 3.2
 ps. The figure is (3 s1 − s2 − s3 − s4)/4 for segment delays s1 … s4, so with independent segments
