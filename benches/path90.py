@@ -9,6 +9,7 @@ bench by the rule that the loop and retime benches use. The path's instances are
 core's own netlist, so the bench keeps the core's rails.
 """
 
+import math
 import os
 import pathlib
 import sys
@@ -31,6 +32,10 @@ SETTLE = 3e-9
 STEP_PERIODS = 5
 RIPPLE_PP_MV = 20.0
 RIPPLE_HZ = 10e6
+# the filter's R C at tt (cells/vline_filter.sp): the ripple starts at the phase whose steady response
+# through it starts at zero, so no decay from the ripple's start falls into the judged period
+FILTER_TAU = 24.6e-9
+RIPPLE_PHASE = math.atan(2 * math.pi * RIPPLE_HZ * FILTER_TAU)
 # the last judged edge still has to cross the path
 TAIL = 1.5e-9
 
@@ -138,6 +143,14 @@ def path_lines(netlist):
     return [lines[name] for name in PATH_INSTANCES]
 
 
+def drv_rail(lines):
+    """drv0 on vdd_drv, whose current the line's drop counts once (segment 1's counts four times)."""
+    out = [line.replace(" vdd_line ", " vdd_drv ") if line.split()[0].lower() == "xdrv0" else line for line in lines]
+    if out == list(lines):
+        raise PathError("the core's drv0 is not on vdd_line")
+    return out
+
+
 def deck(folder, period, code):
     times = schedule(period)
     netlist = (ROOT / "cells" / "dll_core.sp").read_text()
@@ -150,18 +163,24 @@ def deck(folder, period, code):
         raise PathError("the block header's supply line was not found")
     lines += [
         f".param tper={period} stop={times['stop']}",
-        "* supply steps and ripple in series with the source; vdd_line is fed like vdd",
+        "* supply steps and ripple in series with the source",
         f"vstep wobble ripple pwl(0 0 {ns(times['up_start'])} 0 {ns(times['up_start'] + STEP_EDGE)} {step}"
         f" {ns(times['down_start'])} {step} {ns(times['down_start'] + 2 * STEP_EDGE)} {-step}"
         f" {ns(times['back'])} {-step} {ns(times['back'] + STEP_EDGE)} 0)",
-        f"vripple ripple 0 sin(0 {RIPPLE_PP_MV / 2e3} {RIPPLE_HZ} {ns(times['ripple'][0])})",
-        "rline vsrc vdd_line 1",
-        "cline vdd_line 0 200p",
+        f"bripple ripple 0 v = time >= {times['ripple'][0]:.6g} ?"
+        f" {RIPPLE_PP_MV / 2e3} * sin({2 * math.pi * RIPPLE_HZ:.6g} * (time - {times['ripple'][0]:.6g}) + {RIPPLE_PHASE:.6f}) : 0",
+        "* the filter on its own devices, unloaded, low-passes vdd less the steps: its DC gain is 1, so",
+        "* the steps reach the rail at once and need no settling of its 25 ns; the line's current",
+        "* makes the drop below",
+        f".include {ROOT / 'cells' / 'vline_filter.sp'}",
+        "bflt_in vflt_in 0 v = v(vdd) - v(wobble, ripple)",
+        "xflt vflt_in vflt 0 vline_filter",
+        *blocks.line_supply(period, 1, 1 / period, supply="v(vflt) + v(wobble, ripple)"),
         "* pad clock, falling first so n0 rises at each period's start",
         f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
-        f"xpath ck_in clk0 clk90 {words} ena vdd vdd_line 0 path90",
+        f"xpath ck_in clk0 clk90 {words} ena vdd vdd_line vdd_drv 0 path90",
         "* clk0 and clk90 loads: 16 sampler clock pins and 500 um of wire",
         "xc0 clk0 0 cap_cmim w=10u l=10u",
         "xc9 clk90 0 cap_cmim w=10u l=10u",
@@ -176,12 +195,12 @@ def deck(folder, period, code):
     lines += [f"vw{b} w{b} 0 {'{vdd}' if bit else 0}" for b, bit in enumerate(bits)]
     lines += [
         "",
-        f".subckt path90 ck_in clk0 clk90 {words} ena vdd vdd_line vss",
-        *path_lines(netlist),
+        f".subckt path90 ck_in clk0 clk90 {words} ena vdd vdd_line vdd_drv vss",
+        *drv_rail(path_lines(netlist)),
         "* n1's other loads in the core: seg2's entry NANDs and its register clock buffer",
-        "xdum n1 duma dumo vss vss vss vdd_line vdd_line vdd_line vdd_line vss coarse",
+        "xdum n1 duma dumo vss vss vss vdd_drv vdd_drv vdd_drv vdd_drv vss coarse",
         "cw_dumo dumo vss 5f",
-        "xck2p ck2 t1a vdd_line vdd_line sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1",
+        "xck2p ck2 t1a vdd_drv vdd_drv sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1",
         "xck2n ck2 t1a vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1",
         "* the TDC's reference input and the load enable's flop clock",
         "crefi refi vss 10f",

@@ -1,12 +1,17 @@
 * ------------------------------------------------------------------------------------------------
 * dll_core.sp  The whole analog core of picoskew
 * ------------------------------------------------------------------------------------------------
-* vdd_line feeds the line (drv0, segments and their registers) and vdd everything else, so a
-* filtered vdd_line can be added if the supply ripple needs it.
+* vdd_line feeds the line (drv0, segments and their registers) through an RC filter from vdd, which
+* feeds everything else: the taps and tapers of the 0 and 90 degree paths stay on vdd so that their
+* shares of a supply ripple cancel, and only segment 1's reaches clk90 - clk0.
 .include segment.sp
 .include tdc.sp
+.include vline_filter.sp
 
-.subckt dll_core ck_in clk0 clk90 ck_upd tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 vdd vdd_line vss
+.subckt dll_core ck_in clk0 clk90 ck_upd tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 vdd vss
+
+* the line's filtered rail
+xvf   vdd vdd_line vss vline_filter
 
 * receiver, and n0's driver: a copy of a segment's output stage so n0 has n1..n4's edge [O3]
 xrx   ck_in rxo vdd vss rx

@@ -116,6 +116,80 @@ def word_sources(words, times, prefix="w", node="d"):
     return lines
 
 
+# ---- the line's rail: vdd less the drop of cells/vline_filter.sp
+LINE_SEGMENTS = 4
+DROP_CLOCK_HZ = 600e6     # a bench with no clock of its own: the largest current, the range's short end
+FILTER_R_TT = 24.3        # the filter's rppd at tt (ohm), only to place the averager's second pole
+
+
+# rppd as the kit models it (resistors_mod.lib): sheet and head resistance, their temperature terms
+RPPD_DW = 0.006e-6
+RPPD_RZ = 35e-6
+RPPD_TC = (170e-6, 0.4e-6)
+RPPD_TC_HEAD = -950e-6
+RPPD_TNOM = 27.0
+
+
+def si(text):
+    """A SPICE number with an SI suffix."""
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not found:
+        raise BlockError(f"not a number: {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
+    return float(found.group(1)) * scale[found.group(2)]
+
+
+def filter_resistor():
+    """Width and length (m) of the one rppd in cells/vline_filter.sp."""
+    text = (ROOT / "cells" / "vline_filter.sp").read_text()
+    found = re.findall(r"(?mi)^x\S+\s+\S+\s+\S+\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)\s*$", text)
+    if len(found) != 1:
+        raise BlockError(f"cells/vline_filter.sp: expected one rppd with w and l, found {len(found)}")
+    return si(found[0][0]), si(found[0][1])
+
+
+def filter_resistance():
+    """The filter's resistance as a deck expression on the corner's rsh_rppd, at the header's
+    temperature. The kit's rppd, driven by the drop's current source, stalled the transient, so the
+    drop takes a plain resistor of the same value."""
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    temps = re.findall(r"(?mi)^\.temp\s+(\S+)", header)
+    if len(temps) != 1:
+        raise BlockError(f"{os.environ['SIGNOFF_HEADER']}: expected one .temp, found {len(temps)}")
+    dt = float(temps[0]) - RPPD_TNOM
+    w, length = filter_resistor()
+    body = length / (w + RPPD_DW) * (1 + RPPD_TC[0] * dt + RPPD_TC[1] * dt * dt)
+    heads = 2 * RPPD_RZ / w * (1 + RPPD_TC_HEAD * dt)
+    return f"{{rsh_rppd*{body:.6g}+{heads:.6g}}}"
+
+
+def line_supply(period, segments, clock_hz, supply="v(vdd)"):
+    """The line's rail for a bench that simulates part of the line: vdd_line for its segments and
+    vdd_drv for drv0 and the next segment's entry. A bench runs a few periods, and the filter's
+    25 ns would take about 100 ns to settle from the operating point, so the rail carries the
+    filter's drop in steady state: the filter's resistance carries the whole line's current,
+    estimated from the bench's, averaged by two poles of T/2 (its ripple within a period about
+    the real capacitor's), through the filter's resistance at the corner. Each segment draws alike, so a bench of n segments counts theirs
+    4/n times; the current is scaled from the bench's clock to clock_hz. The 10 MHz low-pass
+    itself is the path90 bench's, on the filter's devices."""
+    if not 1 <= segments <= LINE_SEGMENTS:
+        raise BlockError(f"{segments} segments: a bench carries 1 to {LINE_SEGMENTS} of the line")
+    scale = clock_hz * period
+    tau = period / 2
+    return [
+        f"* the line's rail: {supply} less the filter's drop; segments x{LINE_SEGMENTS / segments:g}, clock x{scale:.4g}",
+        f"bline_rail vline_src 0 v = {supply} - v(vline_drop)",
+        "vline_seg vline_src vdd_line 0",
+        "vline_drv vline_src vdd_drv 0",
+        f"bline_i 0 vline_avg i = {scale * LINE_SEGMENTS / segments:.6g} * i(vline_seg) + {scale:.6g} * i(vline_drv)",
+        "rline_avg vline_avg 0 1k",
+        f"cline_avg vline_avg 0 {tau / 1e3:.6g}",
+        "bline_d 0 vline_drop i = v(vline_avg) * 1e-3",
+        f"rline_r vline_drop 0 {filter_resistance()}",
+        f"cline_d vline_drop 0 {tau / FILTER_R_TT:.6g}",
+    ]
+
+
 def header_lines(title):
     return [
         title,
@@ -142,7 +216,7 @@ NODE_TAPS = (("t0a", "n0", "t0a"), ("t0b", "n0", "refi"), ("t1a", "n1", "t1a"), 
 def node_loads(node, taps=NODE_TAPS, unloaded=()):
     """The next segment's coarse input on node, and the nodes' taps as dll_core has them."""
     lines = [f"* {node}: the next segment's coarse input, C = 0 selected",
-             f"xdum {node} duma dumo 0 0 0 vdd vdd vdd vdd 0 coarse",
+             f"xdum {node} duma dumo 0 0 0 vdd_drv vdd_drv vdd_drv vdd_drv 0 coarse",
              "cw_dumo dumo 0 5f",
              "* taps, each into its next stage's input (a taper, the TDC's reference NAND, the load",
              "* enable's flop) as 10 fF: the tap isolates the node from what lies behind it"]
@@ -176,6 +250,12 @@ def register_ic(seg, bits, vdd, enabled=True):
     return lines
 
 
+def drop_clock():
+    """The clock whose line current a bench's drop takes: the bench's own, else DROP_CLOCK_HZ."""
+    mhz = os.environ.get("SIGNOFF_FCLK_MHZ")
+    return float(mhz) * 1e6 if mhz else DROP_CLOCK_HZ
+
+
 def line_deck(folder, codes, hold=LINE_HOLD):
     steps = LINE_WARMUP + len(codes)
     stop = LINE_T0 + (hold * steps + 1) * LINE_T
@@ -193,9 +273,10 @@ def line_deck(folder, codes, hold=LINE_HOLD):
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
         "xrx ck_in rxo vdd 0 rx",
-        "xdrv0 rxo n0 vdd 0 drv",
-        f"xseg n0 n1 t0a {d} vdd eno vdd 0 segment",
+        "xdrv0 rxo n0 vdd_drv 0 drv",
+        f"xseg n0 n1 t0a {d} vdd eno vdd_line 0 segment",
     ]
+    lines += line_supply(LINE_T, 1, drop_clock())
     lines += node_loads("n1")
     lines += register_ic("xseg", words[0], float(os.environ["SIGNOFF_VDD"]))
     lines += ["* code word through 200 ohm with 80 ps edges, one code every two periods"]
@@ -467,9 +548,9 @@ def chain_segment(k, bus, ports):
     """Segment k of the chain with its register on the bus and always enabled: clocked by its own
     output (d, q and en ports) or by its input node's first tap (ckt, d, eni and eno ports)."""
     if "ckt" in ports:
-        return f"xseg{k} n{k - 1} n{k} t{k - 1}a {bus} vdd eno{k} vdd 0 segment"
+        return f"xseg{k} n{k - 1} n{k} t{k - 1}a {bus} vdd eno{k} vdd_line 0 segment"
     copies = " ".join(f"q{k}_{b}" for b in range(20))
-    return f"xseg{k} n{k - 1} n{k} {bus} {copies} vdd vdd 0 segment"
+    return f"xseg{k} n{k - 1} n{k} {bus} {copies} vdd vdd_line 0 segment"
 
 
 def chain_ic(k, bits, vdd, ports):
@@ -512,7 +593,8 @@ def chain_deck(folder, codes, period, n0_lag, options):
         "xrx ck_in rxo vdd 0 rx",
     ]
     # drv has a ck branch only where the segment clocks its register from its own output
-    lines += ["xdrv0 rxo n0 vdd 0 drv"] if "ckt" in ports else ["xdrv0 rxo n0 ck0 vdd 0 drv", "cw_ck0 ck0 0 5f"]
+    lines += ["xdrv0 rxo n0 vdd_drv 0 drv"] if "ckt" in ports else ["xdrv0 rxo n0 ck0 vdd_drv 0 drv", "cw_ck0 ck0 0 5f"]
+    lines += line_supply(period, LINE_SEGMENTS, 1 / period)
     lines += [chain_segment(k, bus, ports) for k in range(1, 5)]
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
     lines += node_loads("n4", taps)
