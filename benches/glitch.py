@@ -76,9 +76,10 @@ def deck(folder, name, period, codes, vdd):
         "* pad clock, falling first so n0 rises one drv delay after each period's start",
         f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rck cks ck_in 50",
-        "xdrv0 ck_in n0 vdd 0 drv",
-        f"xseg n0 n1 t0a {d} vdd eno vdd 0 segment",
+        "xdrv0 ck_in n0 vdd_drv 0 drv",
+        f"xseg n0 n1 t0a {d} vdd eno vdd_line 0 segment",
     ]
+    lines += blocks.line_supply(period, 1, 1 / period)
     lines += blocks.node_loads("n1")
     lines += blocks.register_ic("xseg", blocks.word_bits(*codes[0]), vdd)
     lines += ["* word bus through 200 ohm with 80 ps edges"]

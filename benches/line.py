@@ -67,11 +67,12 @@ def deck(folder, period):
         f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
-        "xdrv0 ck_in n0 vdd 0 drv",
+        "xdrv0 ck_in n0 vdd_drv 0 drv",
     ]
+    lines += blocks.line_supply(period, 4, 1 / period)
     enables = ["vdd"] + [f"en{k}" for k in range(2, 6)]
     for k in range(1, 5):
-        lines.append(f"xseg{k} n{k - 1} n{k} t{k - 1}a {d} {enables[k - 1]} {enables[k]} vdd 0 segment")
+        lines.append(f"xseg{k} n{k - 1} n{k} t{k - 1}a {d} {enables[k - 1]} {enables[k]} vdd_line 0 segment")
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
     lines += blocks.node_loads("n4", taps)
     switch = T0 + SWITCH_CYCLE * period + blocks.CODE_LAG

@@ -61,7 +61,7 @@ CLOCK_FRONT = [
     "rck cks ck_in 50",
     "cpad ck_in 0 250f",
     "xrx ck_in rxo vdd 0 rx",
-    "xdrv0 rxo n0 vdd 0 drv",
+    "xdrv0 rxo n0 vdd_drv 0 drv",
 ]
 
 
@@ -75,8 +75,9 @@ def search_deck(folder, codes, period):
     lines += [
         f".param tper={period} stop={stop}",
         *CLOCK_FRONT,
-        f"xseg n0 n1 t0a {bus} vdd eno vdd 0 segment",
+        f"xseg n0 n1 t0a {bus} vdd eno vdd_line 0 segment",
     ]
+    lines += blocks.line_supply(period, 1, 1 / period)
     lines += blocks.node_loads("n1")
     lines += blocks.register_ic("xseg", words[0], float(os.environ["SIGNOFF_VDD"]))
     lines += ["* code word, one a period, loaded as n0 falls and judged on the next rising edge"]
@@ -140,6 +141,7 @@ def line_deck(folder, code, period):
         *CLOCK_FRONT,
     ]
     lines += [blocks.chain_segment(k, bus, ports) for k in range(1, 5)]
+    lines += blocks.line_supply(period, 4, 1 / period)
     taps = [(f"t{k}{side}", f"n{k}", f"t{k}{side}") for k in range(5) for side in "ab"]
     lines += blocks.node_loads("n4", taps)
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -120,11 +120,12 @@ def circuit(code, period, cycles, vdd, title):
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
         "xrx ck_in rxo vdd 0 rx",
-        "xdrv0 rxo n0 vdd 0 drv",
+        "xdrv0 rxo n0 vdd_drv 0 drv",
         "* the register's clock is held high: it would load the same word every period, and its",
         "* switching only cost run time",
-        f"xseg n0 n1 vdd {bus} vdd eno vdd 0 segment",
+        f"xseg n0 n1 vdd {bus} vdd eno vdd_line 0 segment",
     ]
+    lines += blocks.line_supply(period, 1, 1 / period)
     lines += blocks.node_loads("n1", unloaded=("t1a",))
     lines += ["* clk90: taper into two sampler clock pins and 150 fF",
               "xtp1 t1a clk90 vdd 0 taper",

@@ -265,6 +265,14 @@ def path_figures(path, vdd, period):
     if k.sum() < 100:
         raise PathError("too few supply samples in the ripple period")
     figures["supply_pp_mv"] = float(np.ptp(v[k])) * 1e3
+    # the filter's drop: vdd less the line's rail, time-averaged over the no-ripple window
+    lo, hi = times["flat"]
+    k = (t >= lo) & (t < hi)
+    tv, vv = cols["vdd"]
+    if k.sum() < 100 or not np.array_equal(tv, t):
+        raise PathError("too few or unmatched supply samples in the no-ripple window")
+    gap, tk = vv[k] - v[k], t[k]
+    figures["line_drop_mv"] = float(np.sum((gap[1:] + gap[:-1]) / 2 * np.diff(tk)) / (tk[-1] - tk[0])) * 1e3
     return figures
 
 

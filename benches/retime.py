@@ -57,7 +57,7 @@ def word_sources(prefix, node, words, times):
     return blocks.word_sources([[(w >> b) & 1 for b in range(20)] for w in words], times, prefix, node)
 
 
-def segment_lines(en, t1b_loaded=True):
+def segment_lines(en, period, t1b_loaded=True):
     """drv0, the segment, and the nodes' loads; as seg1 in dll_core, the segment is clocked by n0's
     first tap, which also drives the clk0 taper (10 fF here)."""
     d = " ".join(f"d{b}" for b in range(20))
@@ -65,9 +65,9 @@ def segment_lines(en, t1b_loaded=True):
         "* pad clock, falling first so n0 rises one drv delay after each period's start",
         f"vck cks 0 pulse({{vdd}} 0 {T0} 80p 80p {{tper/2-80p}} {{tper}})",
         "rck cks ck_in 50",
-        "xdrv0 ck_in n0 vdd 0 drv",
-        f"xseg n0 n1 t0a {d} {en} eno vdd 0 segment",
-    ] + blocks.node_loads("n1", unloaded=() if t1b_loaded else ("t1b",))
+        "xdrv0 ck_in n0 vdd_drv 0 drv",
+        f"xseg n0 n1 t0a {d} {en} eno vdd_line 0 segment",
+    ] + blocks.line_supply(period, 1, 1 / period) + blocks.node_loads("n1", unloaded=() if t1b_loaded else ("t1b",))
 
 
 def finish(lines, folder, name, vectors):
@@ -86,7 +86,7 @@ def walk_deck(folder, name, period, schedule):
     times = [0.0] + [T0 + (p + WORD_LAG) * period for p in range(1, len(schedule))]
     lines = blocks.header_lines(f"* picoskew retime walk: drv0, one segment loading every edge, {name}")
     lines += [f".param tper={period} stop={stop}"]
-    lines += segment_lines("vdd")
+    lines += segment_lines("vdd", period)
     lines += word_sources("u", "d", schedule, times)
     return finish(lines, folder, name, VECTORS)
 
@@ -100,7 +100,7 @@ def enable_deck(folder, name, period, words, vdd):
     lines = blocks.header_lines(f"* picoskew retime enable: drv0, one segment loading on en1, {name}")
     d = blocks.fine_dot()
     lines += [f".param tper={period} stop={stop}"]
-    lines += segment_lines("ena", t1b_loaded=False)
+    lines += segment_lines("ena", period, t1b_loaded=False)
     lines += [
         "* load enable: a decode pulse one period in eight, taken on n1 falling as in dll_core",
         f"vc3 c3 0 pulse(0 {{vdd}} {T0 + 2 * period + LOGIC_LAG} 80p 80p {{tper-80p}} {{{FRAME}*tper}})",
