@@ -34,7 +34,7 @@ RIPPLE_PP_MV = 20.0
 RIPPLE_HZ = 10e6
 # the filter's R C at tt (cells/vline_filter.sp): the ripple starts at the phase whose steady response
 # through it starts at zero, so no decay from the ripple's start falls into the judged period
-FILTER_TAU = 24.6e-9
+FILTER_TAU = 16.5e-9
 RIPPLE_PHASE = math.atan(2 * math.pi * RIPPLE_HZ * FILTER_TAU)
 # the last judged edge still has to cross the path
 TAIL = 1.5e-9
@@ -170,7 +170,7 @@ def deck(folder, period, code):
         f"bripple ripple 0 v = time >= {times['ripple'][0]:.6g} ?"
         f" {RIPPLE_PP_MV / 2e3} * sin({2 * math.pi * RIPPLE_HZ:.6g} * (time - {times['ripple'][0]:.6g}) + {RIPPLE_PHASE:.6f}) : 0",
         "* the filter on its own devices, unloaded, low-passes vdd less the steps: its DC gain is 1, so",
-        "* the steps reach the rail at once and need no settling of its 25 ns; the line's current",
+        "* the steps reach the rail at once and need no settling of its 17 ns; the line's current",
         "* makes the drop below",
         f".include {ROOT / 'cells' / 'vline_filter.sp'}",
         "bflt_in vflt_in 0 v = v(vdd) - v(wobble, ripple)",

@@ -119,7 +119,6 @@ def word_sources(words, times, prefix="w", node="d"):
 # ---- the line's rail: vdd less the drop of cells/vline_filter.sp
 LINE_SEGMENTS = 4
 DROP_CLOCK_HZ = 600e6     # a bench with no clock of its own: the largest current, the range's short end
-FILTER_R_TT = 24.3        # the filter's rppd at tt (ohm), only to place the averager's second pole
 
 
 # rppd as the kit models it (resistors_mod.lib): sheet and head resistance, their temperature terms
@@ -166,27 +165,31 @@ def filter_resistance():
 def line_supply(period, segments, clock_hz, supply="v(vdd)"):
     """The line's rail for a bench that simulates part of the line: vdd_line for its segments and
     vdd_drv for drv0 and the next segment's entry. A bench runs a few periods, and the filter's
-    25 ns would take about 100 ns to settle from the operating point, so the rail carries the
-    filter's drop in steady state: the filter's resistance carries the whole line's current,
-    estimated from the bench's, averaged by two poles of T/2 (its ripple within a period about
-    the real capacitor's), through the filter's resistance at the corner. Each segment draws alike, so a bench of n segments counts theirs
-    4/n times; the current is scaled from the bench's clock to clock_hz. The 10 MHz low-pass
-    itself is the path90 bench's, on the filter's devices."""
+    time constant would take about 70 ns to settle from the operating point, so the rail carries
+    the filter's drop in steady state: the filter's resistance at the corner carries the whole
+    line's current, estimated from the bench's and averaged over the last period. Each segment
+    draws alike, so a bench of n segments counts theirs 4/n times; the current is scaled from the
+    bench's clock to clock_hz. The 10 MHz low-pass itself is the path90 bench's, on the filter's
+    devices."""
     if not 1 <= segments <= LINE_SEGMENTS:
         raise BlockError(f"{segments} segments: a bench carries 1 to {LINE_SEGMENTS} of the line")
     scale = clock_hz * period
-    tau = period / 2
     return [
         f"* the line's rail: {supply} less the filter's drop; segments x{LINE_SEGMENTS / segments:g}, clock x{scale:.4g}",
         f"bline_rail vline_src 0 v = {supply} - v(vline_drop)",
         "vline_seg vline_src vdd_line 0",
         "vline_drv vline_src vdd_drv 0",
-        f"bline_i 0 vline_avg i = {scale * LINE_SEGMENTS / segments:.6g} * i(vline_seg) + {scale:.6g} * i(vline_drv)",
-        "rline_avg vline_avg 0 1k",
-        f"cline_avg vline_avg 0 {tau / 1e3:.6g}",
-        "bline_d 0 vline_drop i = v(vline_avg) * 1e-3",
+        "* the current's charge (1 V a picocoulomb), and the same one period later through a matched line",
+        f"bline_q 0 vline_q i = {scale * LINE_SEGMENTS / segments:.6g} * i(vline_seg) + {scale:.6g} * i(vline_drv)",
+        "cline_q vline_q 0 1p",
+        ".ic v(vline_q)=0",
+        "bline_tx vline_tx 0 v = 2 * v(vline_q)",
+        "rline_tx vline_tx vline_t0 50",
+        f"tline vline_t0 0 vline_t1 0 z0=50 td={period:.6g}",
+        "rline_t1 vline_t1 0 50",
+        "* one period's mean current through the filter's resistance",
+        f"bline_d 0 vline_drop i = (v(vline_q) - v(vline_t1)) * {1e-12 / period:.6g}",
         f"rline_r vline_drop 0 {filter_resistance()}",
-        f"cline_d vline_drop 0 {tau / FILTER_R_TT:.6g}",
     ]
 
 
