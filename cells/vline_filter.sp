@@ -6,7 +6,7 @@
 * R is kept low because the line's own current through it lowers the rail, and the drop lengthens
 * D(0,0) and shortens the retiming margin at ss.
 .subckt vline_filter vdd vdd_line vss
-* 10.2 ohm tt (11.1 ss, 9.3 ff): 1/31 square of 260 ohm/sq and its heads; about 12 mV at ss, 600 MHz
+* 10.2 ohm tt (11.1 ss, 9.4 ff): 1/31 square of 260 ohm/sq and its heads; about 15 mV at ss, 600 MHz
 xr vdd vdd_line vss rppd w=40u l=1.3u
 * 1,280 gates of 100 um2, 1.62 nF tt (1.53 ss, 1.70 ff) in inversion at the rail's level.
 * Area: 128,000 um2 of gate, about 0.15 mm2 with diffusion and straps. L = 10 um keeps each

@@ -38,8 +38,7 @@ The ports of dll_core are listed below.
 | ck_upd    | out       | update clock to picoskew_ctrl, the clock divided by 8 (50 to 75 MHz)                     |
 | tdc0…tdc7 | out       | TDC thermometer, still for 8 clock cycles (e = ones − 4, positive when the line is late) |
 | w0…w19    | in        | code word from picoskew_ctrl, loaded by the four segments one after another              |
-| vdd       | supply    | receiver, taps, tapers, TDC, divider and load enables                                    |
-| vdd_line  | supply    | drv0, the four segments and their registers                                              |
+| vdd       | supply    | receiver, taps, tapers, TDC, divider and load enables, and the line through its filter   |
 | vss       | supply    | ground                                                                                   |
 
 The code word is pre-decoded by the logic, so that at most one gate lies between a register and a
@@ -82,7 +81,7 @@ The IP is specified over the conditions below.
 | quantity                     | value                                      |
 |------------------------------|--------------------------------------------|
 | clock frequency              | 400 to 600 MHz (period 2.50 to 1.67 ns)    |
-| supply (vdd, vdd_line, vddd) | 1.2 V ± 5 %                                |
+| supply (vdd, vddd)           | 1.2 V ± 5 %                                |
 | junction temperature         | −40 to 125 °C                              |
 | update clock ck_upd          | 50 to 75 MHz                               |
 | APB clock pclk               | 100 MHz for the default clock-watch window |
@@ -97,16 +96,34 @@ Every figure is given at three corners of process, supply and temperature, defin
 
 The supplies are listed below.
 
-| pin      | feeds                                                             |
-|----------|-------------------------------------------------------------------|
-| vdd      | rx, the taps, the tapers, the TDC, div8 and the load-enable gates |
-| vdd_line | drv0, the four segments and their registers                       |
-| vddd     | picoskew_ctrl                                                     |
-| vss      | common ground                                                     |
+| pin      | feeds                                                                                   |
+|----------|-----------------------------------------------------------------------------------------|
+| vdd      | rx, the taps, the tapers, the TDC, div8 and the load-enable gates, and vdd_line         |
+| vddd     | picoskew_ctrl                                                                           |
+| vss      | common ground                                                                           |
 
-vdd_line is separate so that a filtered rail can feed the line if the supply ripple needs it. The
-ripple row of section 7 decides that. In every bench named here vdd and vdd_line are tied together,
-and the power row counts both.
+drv0, the four segments and their registers are fed from an internal rail, vdd_line, which an RC
+filter inside dll_core (vline_filter) takes from vdd. The taps and tapers stay on vdd, so that the
+0° and 90° paths cancel their own share of a supply ripple and only segment 1 differs. The filter is
+listed below.
+
+| item        | value                                                                                        |
+|-------------|----------------------------------------------------------------------------------------------|
+| resistor    | rppd, w = 40 µm, l = 1.3 µm: 10.2 Ω at tt, 11.1 Ω at ss, 9.4 Ω at ff                        |
+| capacitor   | 1,280 sg13_lv_nmos gates of 10 × 10 µm to vss: 1.62 nF at tt, 1.53 nF at ss, 1.70 nF at ff |
+| area        | 128,000 µm² of gate, about 0.15 mm² with diffusion and straps (estimate, not drawn)         |
+| time const. | 16.5 ns at tt, 17.0 ns at ss: a 10 MHz ripple reaches the line at 0.68 of its amplitude     |
+| DC drop     | 13.7 mV at tt and 12.8 mV at ss, 400 MHz, 14.8 mV at ss, 600 MHz, each at that clock's lock code |
+
+The resistance follows the kit's rppd model at each corner, and the capacitance is an .ac run of one
+gate at each corner, scaled by 1,280. The drop is from path90 design runs of commit a104877
+(schematic), and it lengthened D(0,0) at ss from 261.3 to 267.3 ps (seg bench design run of the
+same commit). Figures
+of section 7 from runs before that commit were taken with the line on vdd. A bench that holds only
+part of the line passes the whole line's current through the filter's resistance, estimated from
+its own segments (each segment draws alike) and averaged over the last period, because the filter
+itself would take about 70 ns to settle. The path90 bench passes its ripple through the filter's own
+devices.
 
 ## 4 Register map
 
@@ -235,11 +252,11 @@ its next stage. The figures of section 7 assume the loads and sources below.
 | clock source         | pulse with 80 ps edges through 50 Ω into 250 fF of pad and ESD capacitance at ck_in                     |
 | clk0 and clk90 loads | each two sg13g2_dfrbp_1 clock pins and 150 fF of cap_cmim, for 16 sampler clock pins and 500 µm of wire |
 | sampler supply       | the samplers' flops on a supply of their own, not counted in the power row                              |
-| analog supply        | vdd and vdd_line tied, fed through 1 Ω with 200 pF on the rail                                          |
+| analog supply        | vdd fed through 1 Ω with 200 pF on the rail; the line behind its filter (section 3)                     |
 | logic                | picoskew_ctrl co-simulated in Icarus through d_cosim on its own supply vddd                             |
 
-The logic must have its own supply pin (vddd), which must not be shared with vdd_line, so that its
-switching does not reach the line. d_cosim carries no supply current, so the loop's DJ and power
+The logic must have its own supply pin (vddd), which must not be shared with vdd, so that its
+switching does not reach the line through the line's filter. d_cosim carries no supply current, so the loop's DJ and power
 rows exclude the logic's supply. The logic's power is the flow's row logic_power (section 7), taken
 with the logic bench's activity in lock.
 

@@ -446,6 +446,44 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    n0's first edges through all four segments. Not traced to a block yet; the ss and ff samples
    were not run. Fix: not made.
 
+76. **The kit's rppd stalled the transient when a current source drove it** (hand-run path90 deck,
+   tt, 400 MHz, 2 ns of simulated time). With the line's drop made by a behavioural current through
+   the filter's own rppd, the run had not reached 2 ns after 100 to 250 s; with a plain resistor of
+   the same value it took 11 to 13 s. Fix: the benches' drop takes a plain resistor whose value is
+   the rppd's at the corner, from the corner's rsh_rppd, the head resistance and the temperature
+   terms of the kit's model (24.29, 26.52 and 22.26 Ω at tt, ss and ff for w 20 µm, l 1.6 µm against
+   24.29, 26.51 and 22.25 Ω from an .ac run of the kit device). The filter block itself keeps the
+   rppd, which the path90 bench and the core simulate.
+
+77. **A filter of 24.3 Ω and 1.01 nF broke range_short at ss** (seg bench, ss, schematic, commit
+   ba83521). It met the ripple row with room (12.85 ps at ss and 12.23 ps at tt, 400 MHz, path90
+   design runs of 8ac5cd1), but the line draws 1.1 to 1.3 mA at 400 MHz, so its rail sat 29 to 31 mV
+   low. D(0,0) grew from 261.3 to 274.8 ps and margin_short fell from 11.31 to 9.19 % at ss, and the
+   retime bench's margin at ss fell from 23.25 to 4.60 ps. Fix: 10.2 Ω and 1.62 nF, about 12 mV of
+   drop, at the cost of RC (25 to 17 ns) and 60 % more capacitor area.
+
+78. **A drop averaged by two poles of T/2 lagged the seg bench's code sweep** (seg bench, ss,
+   schematic, commit ba83521). Each code is held two periods and measured in the second, and the
+   averaged current still held much of the previous code's when the rising edge passed, less of it
+   at the falling edge, so the two edges saw different rails. fall − rise reached −15.6 ps at
+   C = 2, F = 63, against 5.0 ps unfiltered, most of it on the row of F = 63 swept downwards. Fix:
+   the drop takes one period's mean current (the current's charge less the same charge one period
+   later, delayed by a matched lossless line), which is exact for a code held steady. With it the
+   seg bench at ss still gave fall − rise of −6 to −10 ps along the F = 63 row (10.01 ps at C = 7,
+   F = 63, design run of a104877) and −3.5 to 2.7 ps along F = 0, because a code loads in the first
+   of its two periods, so the rising edge of the measured period still sees part of the previous
+   code's current. How much of the 10 ps is this lag and how much the lower rail was not separated:
+   a run holding every code four periods was written and not run.
+
+79. **The operating point failed at ff with the drop's charge node held by .ic** (path90 bench's
+   line block run and seg bench's lock run, ff, commit a104877: "Transient op failed, timestep too
+   small" after gmin stepping). The node carrying the current's charge was a capacitor fed by a
+   current source, with no DC path but the .ic, and passed at tt and ss only. Fix: the mean sits on
+   a node that the current's difference from its delayed copy charges, with a 1 µs leak towards the
+   current that fixes it at the operating point (commit 10e89b8). A 24 ns line deck at ff then
+   passed its operating point and held the drop flat within each period (7.9 mV at C = 0, F = 0,
+   400 MHz).
+
 ## Logic
 
 36. **The probe took readings of the line's falling edge into K̂f** (logic bench against the model
