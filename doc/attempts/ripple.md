@@ -21,20 +21,22 @@ shortens the retiming path's margin at ss. Two sizings were simulated.
 
 The filtered figures below are from design runs (`signoff sim signoff/picoskew.toml BENCH --corner
 X`, schematic), each path90 run at the lock code of its own line block run. The unfiltered ones are
-CI's run of 7fbc2c9 (ripple, D(0,0), margin_short), the seg bench's runs of ca94776 (rise_fall) and
-CI's run of 77ca498 (retime margin).
+CI's run of 7fbc2c9 (ripple, and D(0,0) and margin_short at ss), the seg bench's runs of ca94776
+and 92415d9 (rise_fall, and the tt and ff seg figures) and CI's run of 77ca498 (retime margin).
 
 | figure | unfiltered | sizing a | sizing b |
 |---|---|---|---|
 | ripple_pp_ps, tt, 400 MHz | 22.26 | 12.23 (C 2, F 49) | 15.28 (C 2, F 54, falling edge) |
 | ripple_pp_ps, ss, 400 MHz | 24.63 | 12.85 (C 0, F 45) | 16.29 (C 0, F 49) |
-| ripple_pp_ps, ff, 400 MHz | 19.81 | not run | FF400 |
+| ripple_pp_ps, ff, 400 MHz | 19.81 | not run | 13.56 (C 6, F 43) |
 | ripple_pp_ps, ss, 600 MHz | 16.26 | not run | 10.70 (C 0, F 20) |
-| line drop at 400 MHz, tt / ss (mV) | 0 | 30.7 / 29.1 | 13.7 / 12.8 (14.8 at ss, 600 MHz) |
+| line drop at 400 MHz, tt / ss (mV) | 0 | 30.7 / 29.1 | 13.7 / 12.8 (14.8 at ss, 600 MHz; 14.1 at ff, 400 MHz) |
 | seg D(0,0), ss (ps) | 261.3 | 274.8 | 267.3 |
 | seg margin_short, ss (%) | 11.31 | 9.19 | 10.35 |
 | seg rise_fall, ss (ps) | 5.0 | 15.6 | 10.01 |
 | retime margin, ss (ps) | 23.25 | 4.60 | 24.28 |
+| seg D(0,0) / margin_short / margin_long, ff | 137.0 ps / 46.3 / 17.4 % | not run | 139.4 ps / 43.99 / 20.76 % |
+| seg D(0,0) / margin_short, tt | 187.2 ps / 25.2 % | not run | 190.9 ps / 23.66 % |
 
 Sizing a met the ripple row with room but missed range_short at ss, since its drop of about 30 mV
 lengthened D(0,0) by 13 ps. Sizing b takes R down to 10.2 Ω and C up to 1.62 nF, so the drop falls
@@ -50,10 +52,10 @@ The runs of sizing b are listed below (one thread each, `-j 1`).
 | path90, tt, 400 MHz (build/sim/path90_tt_400) | a104877 | 19.40 | 21.5 min |
 | path90, ss, 400 MHz (build/sim/path90_ss_400) | a104877 | 15.87 | 17.2 min |
 | path90, ss, 600 MHz (build/sim/path90_ss_600) | a104877 | 14.49 | 14.6 min |
-| path90, ff, 400 MHz (build/sim/path90_ff_400) | b697d9e | FFCM | FFWALL |
+| path90, ff, 400 MHz (build/sim/path90_ff_400) | b697d9e | 18.89 | 18.9 min |
 | seg, tt (build/sim/seg_tt) | a104877 | 9.23 | 10.1 min |
 | seg, ss (build/sim/seg_ss) | a104877 | 8.58 | 9.7 min |
-| seg, ff (build/sim/seg_ff) | b697d9e | SEGFFCM | SEGFFWALL |
+| seg, ff (build/sim/seg_ff) | b697d9e | 9.94 | 10.0 min |
 | retime, ss (build/sim/retime_ss) | a104877 | 13.62 | 7.4 min (two decks at once) |
 
 Commits 10e89b8 and b697d9e changed only how a bench averages the line's current (doc/failures.md
