@@ -482,7 +482,10 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    a node that the current's difference from its delayed copy charges, with a 1 µs leak towards the
    current that fixes it at the operating point (commit 10e89b8). A 24 ns line deck at ff then
    passed its operating point and held the drop flat within each period (7.9 mV at C = 0, F = 0,
-   400 MHz).
+   400 MHz). The line bench at ss, 600 MHz then stopped at 19.4 ns ("timestep too small" on the
+   delayed current's node) with the current smoothed over a tenth of a period, and passed (runts 0,
+   5.0 core-minutes) with it smoothed over a quarter period, which leaves one period's mean
+   unchanged for a steady code.
 
 ## Logic
 
