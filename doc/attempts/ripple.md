@@ -59,9 +59,10 @@ The runs of sizing b are listed below (one thread each, `-j 1`).
 | retime, ss (build/sim/retime_ss) | a104877 | 13.62 | 7.4 min (two decks at once) |
 
 Commits 10e89b8 and b697d9e changed only how a bench averages the line's current (doc/failures.md
-79), after the runs of a104877. tt and ff at 600 MHz were not run with the filter (15.29 and
-13.34 ps unfiltered in CI's run of 7fbc2c9). The loop bench was not run with the filter. The line bench at ss, 600 MHz (build/sim/line_ss, a quarter-period smoothing of the
-drop's current, commit after b697d9e) found no runt (5.0 core-minutes).
+79), after the runs of a104877. tt and ff at 600 MHz were not run with the filter (15.29 and 13.34
+ps unfiltered in CI's run of 7fbc2c9). The loop bench was not run with the filter. The line bench at
+ss, 600 MHz (build/sim/line_ss, a quarter-period smoothing of the drop's current, commit a155f90)
+found no runt (5.0 core-minutes).
 
 ## Result
 
