@@ -267,7 +267,7 @@ following table, each a `signoff sim signoff/picoskew.toml BENCH --corner X` of 
 
 | run | what was run | source |
 |---|---|---|
-| mismatch_tt | mismatch bench, tt, 600 MHz, 20 samples with seeds 1 to 20, commit 1645adb | schematic with the kit's mismatch models |
+| mismatch_tt, mismatch_ss, mismatch_ff | mismatch bench, 600 MHz, commit ea380f7 (one line run a sample at the corner's lock code found on the nominal models; the bench as delivered also searches in each sample), 20 samples at tt and 10 at ss and ff, with seeds from 1 | schematic with the kit's mismatch models |
 | path90_tt, path90_tt600, path90_ss, path90_ff | path90 bench at 400 and 600 MHz, commit 46524dc, vdd_line unfiltered | schematic |
 | noise_tt_final, noise_ss_final, noise_ff | noise bench at 600 MHz, commit 5a17856 | estimate from schematic sensitivities and device noise |
 | flow_main | flow bench (ORFS, slow and fast Liberty corners, 5 % derate, typical for power), the logic of commit a06f922 | routed logic |
@@ -292,7 +292,7 @@ is listed below with its limit and its figure at each corner.
 | static_error_fall | loop.static_error_fall_ps, 400 / 600 MHz (stretch) | ≤ 20           | 0.94 / 5.29                         | 11.84 / 5.41                        | 3.96 / 0.46                         | schematic                                    | CI                 |
 | dj                | loop.dj_pp_ps, 400 / 600 MHz                       | ≤ 10           | 1.09 / 0.35                         | 0.75 / 0.49                         | 2.06 / 0.89                         | schematic                                    | CI                 |
 | power             | loop.power_mw, 600 MHz                             | ≤ 4, tt only   | 3.41                                |                                     |                                     | schematic                                    | CI                 |
-| seg1_mismatch | mismatch.seg1_error_ps, mean ± 3σ of 20 samples | −15 … 15 | **−17.96 … 13.37** (mean −2.30, σ 5.22) | not sampled | not sampled | schematic, kit mismatch models | mismatch_tt |
+| seg1_mismatch | mismatch.seg1_error_ps, mean ± 3σ of 20 samples | −15 … 15 | **−18.24 … 13.03** (mean −2.60, σ 5.21) | **−17.80 … 16.07** (mean −0.87, σ 5.65, 10 samples) | **−15.33** … 8.56 (mean −3.38, σ 3.98, 10 samples) | schematic, kit mismatch models | mismatch_tt, mismatch_ss, mismatch_ff |
 | ripple | path90.ripple_pp_ps, 400 / 600 MHz | ≤ 20 | **22.5** / 15.3 | **25.0** / 16.3 | 19.7 / 13.4 | schematic | path90_tt, path90_tt600, path90_ss, path90_ff |
 | rj | noise.rj_rms_ps (stretch, estimate) | ≤ 1 | 0.404 | 0.678 | 0.283 | estimate from schematic sensitivities and device noise | noise_tt_final, noise_ss_final, noise_ff |
 | lock_time         | model.lock_time_us, 400 MHz                        | ≤ 3            | 2.32                                | 2.20                                | 2.58                                | model (schematic block runs)                 | CI                 |
@@ -345,9 +345,9 @@ below.
 |-----------------|-------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | handover_step   | 18.1 ps (ff), against 10 ps         | The coarse steps are uneven (at tt 92.4 ps from C = 0 to 1 against 74 to 77 ps for the others), and the sequencer hands over every coarse step with one N̂cs.        |
 | handover_glitch | 11.5 ps (ff, 600 MHz), against 5 ps | The registers load on the segment's falling input edge, so the falling clk90 edge in flight meets the new code. The rising edge lies within 1.1 ps of its interval. |
-| seg1_mismatch   | −17.96 ps (tt, mean − 3σ), against −15 ps | The systematic part is −3.6 ps at tt, because n0's edges are sharper than n1's to n4's (drv0 is driven by rx), and σ is 5.2 ps. |
-| ripple          | 13.4 ps (ff, 600 MHz); misses at tt and ss, 400 MHz (22.5, 25.0 ps) | The line moves 1.9 to 2.1 % per % of supply, and the filtered vdd_line is not built. |
-| logic_power     | 3.81 mW, against 0.5 mW | The clock trees and the registers that still take ck_upd and pclk every cycle draw most of it in lock. |
+| seg1_mismatch   | −15.33 ps (ff, mean − 3σ of 10 samples), against −15 ps | The systematic part is −2.9 to −3.9 ps, because n0's edges are sharper than n1's to n4's (drv0 is driven by rx), and σ is 4.0 to 5.7 ps, most of it from the coarse cell. Three attempts are recorded (seg1_mismatch: attempts): a load of about 85 fF on rx's output nulls the systematic part, and the coarse cell's exit devices at twice W and L halve σ but slow each segment by 70 ps; neither is in the design. |
+| ripple          | 13.4 ps (ff, 600 MHz); misses at tt and ss, 400 MHz (22.5, 25.0 ps) | The line moves 1.9 to 2.1 % per % of supply. A filtered vdd_line of 10.2 Ω and 1.62 nF met the row in the path90 runs made (15.3 and 16.3 ps at tt and ss, 400 MHz; ripple: attempts, attempt 1) but is not in the design, because the loop bench was not run with it and rise_fall read 10.01 ps at ss. |
+| logic_power     | 3.81 mW, against 0.5 mW | The clock trees and the registers that still take ck_upd and pclk every cycle draw most of it in lock. Clock trees of sg13g2_buf_4 cut the total to 2.83 mW but missed setup by 0.203 ns at the word output (logic_power: attempts, attempt 3). |
 
 Three attempts at handover_step are recorded (handover_step: attempts). The best single N̂cs for the
 line leaves 11.8, 16.2 and 9.5 ps at tt, ss and ff (handover_one_ncs_floor_ps in the same run), and
