@@ -288,42 +288,35 @@ a shared machine, over the 5 that the plan aims a fault at; its line block run i
 
 ### CI
 
-CI's latest run, on a clean clone of commit 7fbc2c9, signed off the fine cell (SIGNOFF PASS) and
-ended SIGNOFF FAIL on signoff/picoskew.toml: its spec check met 20 of 27 rows in 98 minutes, and
-two rows failed outside signoff/pending. At ss, 600 MHz the loop bench's settling run lost 38 n0
-edges in the co-simulation and missed its lock rule (locked 0), and the logic bench's short-end
-case found no lock at ff because it scaled the line and not the TDC chain, so the faults check
-could not judge loss_only_after_lock (thermometer_unit_fifteenfold was caught). Both were bench faults,
-mended afterwards (doc/failures.md 51 and 91): a design run of the loop bench at ss, 600 MHz then
-locked, and the case passed at tt, ss and ff on that run's block tables. The whole CI has not been
-run since. Its benches printed about 700 core-minutes, against the 385 the plan holds CI to
-(signoff/pending, ci_budget). The figures below are from the earlier run of 77ca498.
+CI's latest run (`.ci/run` on a clean clone of commit 9775a8b, 8 cores, shared with nothing else)
+exited 0 after 119.5 minutes wall, at the edge of CI's 120. It signed off the fine cell (SIGNOFF
+PASS, both faults caught) and ended SIGNOFF OPEN on signoff/picoskew.toml: the spec check met 22 of
+27 rows in 108.4 minutes, and the five it missed (seg1_mismatch, ripple, logic_power, handover_step
+and handover_glitch) are all in signoff/pending; the faults check caught both faults in 8.7
+minutes. Core-minutes are the figures that each bench prints (user and system time of its
+simulations; for the model and logic benches, the core-seconds of their block runs and Icarus
+given in their logs; for the flow, its own total).
 
-CI's own run (`.ci/run` on a clean clone of commit 77ca498, 8 cores, shared with nothing else)
-took 66.5 minutes wall in all, of which the sign-off's spec check took 56.8 minutes and its faults
-check 8.6 (the logic fault rerunning the logic bench and the circuit fault rerunning the model bench,
-each at tt, ss and ff). The benches' time is listed below; core-minutes are the figures that each
-bench prints (user and system time of its simulations; for the model and logic benches, the
-core-seconds of their block runs and Icarus given in their logs).
-Wall times run from a run's first file to its log, with the other benches running beside it.
+| bench | runs | core-minutes, all runs | plan's CI table |
+|---|---|---|---|
+| loop | 6 | 290.6 (37.4 to 64.5 a run) | 160 |
+| agree | 3 | 93.8 (22.6 to 28.9 minutes wall a run) | 45 |
+| path90 | 6 | 89.2 | 15 |
+| mismatch | 20 samples at tt | 65.3 | 25 |
+| flow | 1 | 54.4 (38.2 minutes wall) | 45 with the fine cell |
+| seg | 3 | 26.6 | 20 |
+| line | 3 | 19.2 | 25 with retime |
+| retime | 3 | 31.1 | (with line) |
+| model | 3 | 27.6 | 20 with logic |
+| logic | 3 | 23.4 | (with model) |
+| noise | 3 | 31.0 | 10 |
+| faults | 6 reruns | not printed (8.7 minutes wall) | 20 |
 
-| bench | runs | wall a run (min) | core-minutes, all runs | plan's CI table |
-|---|---|---|---|---|
-| loop | 6 | 31 to 49 | 235.5 | 160 |
-| agree | 3 | 24 to 26 | 84.6 | 45 |
-| seg | 3 | 5 to 7 | 16.7 | 20 |
-| line | 3 | 5 to 7 | 16.6 | 25 with retime |
-| retime | 3 | 4 to 5 | 26.0 | (with line) |
-| model | 3 | 6 | 17.4 | 20 with logic |
-| logic | 3 | 8 to 9 | 21.0 | (with model) |
-| faults (2) | 6 | 8.6 for the check | not printed (about 38, as the model and logic runs) | 20 for four |
-
-The benches come to 417.8 core-minutes, and about 456 with the faults' reruns, where the whole
-specification is held to 385, and mismatch, path90, noise, the flow and two
-faults are still to come (signoff/pending, ci_budget). The loop's cost is two starts of 26 and 31
-cycles at about 125 time points a cycle, a third start where the start in lock reruns, and block,
-chain and settling runs of 12 to 20 core-minutes. A 2-core machine would not finish CI within its
-120 minutes.
+The benches come to about 750 core-minutes, about 800 with the faults' reruns, against the 385 the
+plan holds CI to (signoff/pending, ci_budget). The run's load stood at 10 to 12 on 8 cores while the
+flow's two threads ran beside the benches, and the same benches' core-minutes were 5 to 20 % lower
+in design runs on a quieter machine. A 2-core machine would not finish CI within its 120 minutes,
+and an 8-core one has no room left.
 
 ## Using it
 
