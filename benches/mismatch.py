@@ -9,6 +9,10 @@ line.
 The search run takes rx, drv0 and one segment through the ends of the tracking range of the first
 coarse rows, and the model's rule picks the first row whose ends bracket T/4, F linear between them.
 A sample fails where its own line lies more than LOCK_WINDOW off the period at that code.
+
+Both decks list rx, drv0 and then a segment, so with one seed the search run's segment draws the
+same mismatch as segment 1. The code therefore puts segment 1 near T/4, where the loop would put the
+whole line at T; seg1 − line/4 moves little with the code, since every segment scales alike.
 """
 
 import math
@@ -208,7 +212,7 @@ def line_figures(path, vdd, period, fall=True):
 
 def check_lock(line, period, window=LOCK_WINDOW):
     if abs(line - period) > window:
-        raise MismatchError(f"the line is {(line - period) * 1e12:+.1f} ps off the period at the corner's "
+        raise MismatchError(f"the line is {(line - period) * 1e12:+.1f} ps off the period at the searched "
                             f"code, beyond {window * 1e12:.0f} ps")
 
 

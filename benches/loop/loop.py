@@ -58,8 +58,8 @@ STEPS_SETTLE = 50       # the settling run judges only the readings
 RELTOL = 2e-3
 SOLVER = "method=trap klu reltol={reltol:g} chgtol=1e-15 abstol=1e-10"
 # Newton's voltage tolerance in the starts: the default 1 uV holds nodes near 0 V far tighter than
-# reltol 2e-3 holds the rest. 1 mV took about 4 to 10 % off a start (single runs) and moved no
-# figure by more than 0.2 ps at tt and ss, 600 MHz (loop solver tolerance note, section 4).
+# reltol 2e-3 holds the rest. 1 mV moved no figure by more than 0.2 ps at tt and ss, 600 MHz; its
+# saving, about 4 to 10 % a start, lies within single runs' spread (loop solver tolerance note, section 4).
 START_NEWTON = "vntol=1e-3"
 # The logic leaves reset after div8's power-up edge (near 1.5 ns) and 8 ckr edges before its first
 # counted one, so the preset edge's reading, which the next edge applies, is a reading of the line.
