@@ -15,7 +15,8 @@ input is low, so no coarse node depends on the code as it changes.
 The IP is delivered as the analog core dll_core (xschem leaf cells and SPICE levels above them), the
 control logic picoskew_ctrl (synthesisable SystemVerilog with an APB register block), and a sampled
 loop model. Every circuit figure in this datasheet is from a schematic simulation with junction
-areas and estimated wire loads. No block is drawn and extracted in the runs named here.
+areas and estimated wire loads, except where a run names the fine cell's drawn and extracted layout
+(its area, its load balance and the range with the extracted cell in section 8).
 
 The signal path is as follows. ck_in passes the receiver rx and the driver drv0 to node n0. The
 segments seg1 to seg4 follow (nodes n1 to n4), and n4 carries a dummy segment input. Every node
@@ -112,44 +113,48 @@ and the power row counts both.
 
 picoskew_ctrl is programmed through an APB slave on pclk, reset by presetn. Every transfer is
 answered without wait states and there is no error response. Registers are 32 bits wide and decoded
-on paddr[7:2]. The registers are listed below with their reset values.
+on paddr[7:2]. A read of an address that holds no register returns 0, and a write to one is ignored.
+The nine registers are listed below with their reset values.
 
-| address | name     | reset       | content                                                |
-|---------|----------|-------------|--------------------------------------------------------|
-| 0x00    | CTRL     | 0x0000_0000 | restart command                                        |
+| address | name     | reset       | content                                                 |
+|---------|----------|-------------|---------------------------------------------------------|
+| 0x00    | CTRL     | 0x0000_0000 | restart command, mode                                   |
 | 0x04    | STATUS   | 0x0000_0010 | locked, cal_fail, clk_stopped, N̂cs source, step, cause |
-| 0x08    | CODE     | 0x0000_0000 | coarse and fine code of the word                       |
-| 0x0C    | GAIN     | 0x0001_1040 | K̂f, N̂cs, loop gain g                                   |
-| 0x10    | TDC      | 0x0000_0F00 | last reading                                           |
-| 0x14    | LOCK_CFG | 0x0000_1010 | lock and loss-of-lock run lengths                      |
-| 0x18    | CLKWIN   | 0x0320_01E0 | clock-watch window                                     |
-| 0x1C    | COUNTS   | 0x0000_0000 | lock and loss-of-lock counts                           |
+| 0x08    | CODE     | 0x0000_0000 | coarse and fine code of the word                        |
+| 0x0C    | GAIN     | 0x0001_1040 | K̂f, N̂cs, loop gain g                                    |
+| 0x10    | TDC      | 0x0000_0F00 | last reading                                            |
+| 0x14    | LOCK_CFG | 0x0000_1010 | lock and loss-of-lock run lengths                       |
+| 0x18    | CLKWIN   | 0x0320_01E0 | clock-watch window                                      |
+| 0x1C    | COUNTS   | 0x0000_0000 | lock and loss-of-lock counts                            |
+| 0x20    | OVERRIDE | 0x0000_0000 | code of override mode                                   |
 
 Bits not listed read 0 and ignore writes. Every field is given below with its access (RW read and
-write, RO read-only, W write-only, W1C cleared by writing 1, WC cleared by any write).
+write, RO read-only, W write-only and read as 0, W1C cleared by writing 1, WC cleared by any write).
 
-| register | field         | bits        | access | reset    | meaning                                                                            |
-|----------|---------------|-------------|--------|----------|------------------------------------------------------------------------------------|
-| CTRL     | restart       | 0           | W      | 0        | 1 restarts the sequencer at step 1                                                 |
-| STATUS   | locked        | 0           | RO     | 0        | the locked output                                                                  |
-| STATUS   | cal_fail      | 1           | W1C    | 0        | the cal_fail output, cleared by writing 1, which also retries a failed calibration |
-| STATUS   | clk_stopped   | 2           | RO     | 0        | the last clock-watch window saw no ck_upd edge                                     |
-| STATUS   | ncs_derived   | 3           | RO     | 0        | N̂cs taken from K̂f (no pair fitted); cleared by the first upward hand-over                      |
-| STATUS   | step          | 6:4         | RO     | 1        | sequencer step 1 … 4, 0 when stopped by a failed calibration                       |
-| STATUS   | cause         | 11:8        | RO     | 0        | cause of the last restart or failure                                               |
-| CODE     | c, f          | 2:0, 13:8   | RO     | 0        | coarse and fine code of the word                                                   |
-| GAIN     | kf            | 7:0         | RO     | 0x40     | K̂f in TDC steps a fine code, unsigned Q1.7                                         |
-| GAIN     | ncs           | 14:8        | RO     | 16       | N̂cs in fine codes                                                                  |
-| GAIN     | g             | 16          | RW     | 1        | 1 gives g = 1/8, 0 gives g = 1/4, taken when step 3 next ends                      |
-| TDC      | e, q          | 3:0, 15:8   | RO     | 0, 0x0F  | the registered reading and its tdc bits                                            |
-| LOCK_CFG | lock_run      | 4:0         | RW     | 16       | lock after this many updates in a row with \|e\| ≤ 1 (0 means 32)                  |
-| LOCK_CFG | loss_run      | 12:8        | RW     | 16       | restart after this many updates in a row with \|e\| = 4 (0 means 32)               |
-| CLKWIN   | lo, hi        | 11:0, 27:16 | RW     | 480, 800 | ck_upd counts accepted in a window of 1,024 pclk cycles                            |
-| COUNTS   | locks, losses | 15:0, 31:16 | WC     | 0        | counts of locks and of losses of lock, saturating                                  |
+| register | field         | bits        | access | reset    | meaning                                                                                        |
+|----------|---------------|-------------|--------|----------|------------------------------------------------------------------------------------------------|
+| CTRL     | restart       | 0           | W      | 0        | 1 restarts the sequencer at step 1 (cause 5)                                                   |
+| CTRL     | mode          | 5:4         | RW     | 0        | 0 track, 1 hold, 2 bypass, 3 override (section 5.2)                                            |
+| STATUS   | locked        | 0           | RO     | 0        | the locked output                                                                              |
+| STATUS   | cal_fail      | 1           | W1C    | 0        | the cal_fail output, cleared by writing 1, which also retries a failed calibration (cause 6)   |
+| STATUS   | clk_stopped   | 2           | RO     | 0        | the last clock-watch window saw no ck_upd edge                                                 |
+| STATUS   | ncs_derived   | 3           | RO     | 0        | N̂cs taken from K̂f (no pair fitted), cleared when the first upward hand-over measures N̂cs      |
+| STATUS   | step          | 6:4         | RO     | 1        | sequencer step 1 … 4, 0 when stopped by a failed calibration                                   |
+| STATUS   | cause         | 11:8        | RO     | 0        | cause of the last restart or failure                                                           |
+| CODE     | c, f          | 2:0, 13:8   | RO     | 0        | coarse and fine code of the word                                                               |
+| GAIN     | kf            | 7:0         | RO     | 0x40     | K̂f in TDC steps a fine code, unsigned Q1.7                                                     |
+| GAIN     | ncs           | 14:8        | RO     | 16       | N̂cs in fine codes                                                                              |
+| GAIN     | g             | 16          | RW     | 1        | 1 gives g = 1/8, 0 gives g = 1/4, taken when step 3 next ends                                  |
+| TDC      | e, q          | 3:0, 15:8   | RO     | 0, 0x0F  | the registered reading and its tdc bits                                                        |
+| LOCK_CFG | lock_run      | 4:0         | RW     | 16       | lock after this many updates in a row with \|e\| ≤ 1 (0 means 32)                              |
+| LOCK_CFG | loss_run      | 12:8        | RW     | 16       | restart after this many updates in a row with \|e\| = 4 (0 means 32)                           |
+| CLKWIN   | lo, hi        | 11:0, 27:16 | RW     | 480, 800 | ck_upd counts accepted in a window of 1,024 pclk cycles                                        |
+| COUNTS   | locks, losses | 15:0, 31:16 | WC     | 0        | counts of locks and of losses of lock, saturating                                              |
+| OVERRIDE | c             | 3:0         | RW     | 0        | coarse code in override mode, values above 7 giving 7                                          |
+| OVERRIDE | f             | 13:8        | RW     | 0        | fine code in override mode                                                                     |
 
-The picoskew register map gives the causes and the latencies across the clock domains. The modes of
-section 5.2 add the CTRL.mode field and the OVERRIDE register, whose bits the register map gives
-with them.
+The causes and the latencies across the clock domains are given in the picoskew register map
+(sections 3 and 4).
 
 ## 5 Operating modes and timing
 
@@ -192,38 +197,40 @@ drops about 70 pclk cycles after the last ck_upd edge of a stopped clock.
 
 ### 5.2 Hold, bypass and override
 
-The logic's modes behave as this subsection gives, in the logic bench's cases at tt (128 of 128
-cases in a design run; ss and ff ran in Icarus only, on block tables of an earlier run). The mode is selected by
-CTRL.mode and changes by a handshake between the pclk and ck_upd domains, so a mode change never
-passes through another mode for one update. The modes are listed below.
+The mode is selected by CTRL.mode and changes by a handshake between the pclk and ck_upd domains,
+so a mode change never passes through another mode for one update. The hold pin holds in track and
+hold mode alike. The modes are listed below.
 
-| mode     | selected by               | behaviour                                                                         |
-|----------|---------------------------|-----------------------------------------------------------------------------------|
-| track    | CTRL.mode                 | section 5.1                                                                       |
-| hold     | the hold pin or CTRL.mode | codes frozen and the TDC ignored, which is read again 4 updates after the release |
-| bypass   | CTRL.mode                 | C = 0, F = 0 (shortest delay), loop stopped, locked = 0                           |
-| override | CTRL.mode                 | the word is taken from the OVERRIDE register, with C clamped                      |
+| CTRL.mode | mode     | selected by               | behaviour                                                                         |
+|-----------|----------|---------------------------|-----------------------------------------------------------------------------------|
+| 0         | track    | CTRL.mode                 | section 5.1                                                                       |
+| 1         | hold     | CTRL.mode or the hold pin | codes frozen and the TDC ignored, which is read again 4 updates after the release |
+| 2         | bypass   | CTRL.mode                 | C = 0, F = 0 (shortest delay), loop stopped, locked = 0                           |
+| 3         | override | CTRL.mode                 | the word is taken from the OVERRIDE register, with C clamped to 7, locked = 0     |
 
-Leaving override or bypass restarts at step 1, because tracking from a code that the search did not
-find could lock the line to two periods. In hold a window without a ck_upd count only sets
-STATUS.clk_stopped and never sets cal_fail or orders a restart. When edges return, one count inside
-CLKWIN is needed before the release is honoured, and tracking then resumes from the held codes. The
-15 % rule of section 5.1 applies in hold too, so a clock that returns at another frequency relocks
-through step 1. The priority is rst_n, then a restart, then hold. Hold must be asserted at least 3
-update cycles before the clock stops.
+Leaving override or bypass restarts at step 1 (the sequencer waits at its entry with cause 7),
+because tracking from a code that the search did not find could lock the line to two periods. In
+hold a window without a ck_upd count only sets STATUS.clk_stopped and never sets cal_fail or orders
+a restart. When edges return, one count inside CLKWIN is needed before the release is honoured, and
+tracking then resumes from the held codes. The 15 % rule of section 5.1 applies in hold too, so a
+clock that returns at another frequency relocks through step 1. The priority is rst_n, then a
+restart, then bypass or override, then hold. Hold must be asserted at least 3 update cycles before
+the clock stops.
 
-The logic bench's mode cases gave the results below (design run logic_tt, the logic before N̂cs
-was measured at the first upward hand-over; the same cases passed again with that rule).
+The logic bench's mode cases gave the results below, in a design run at tt on the present logic
+(129 of 129 cases passed). The same cases run at every corner against that corner's model, and all
+of them passed at tt, ss and ff in CI's run of 9775a8b, whose logic_bench row was met. T is the
+clock period at the relock.
 
-| case | result |
-|---|---|
-| hold at 400 MHz, clock moved to 600 MHz, release | step 1, relock at 1.000 T |
-| override at the lock code with C + 4 (clamped to C 7), then track | step 1, relock at 0.999 T |
-| bypass, then track | step 1, relock at 0.999 T |
-| hold 3 updates before a 50 µs park, back at 500 MHz | word unchanged bit for bit, cal_fail 0, \|e\| ≤ 1 from the first update after the release |
-| the same, back at 600 MHz | step 1, relock at 1.000 T |
-| the same, back at 700 MHz | cal_fail 1 |
-| hold 3 updates before a 2 µs stop inside a window | word kept, no cal_fail or restart |
+| case                                                                                       | result                                                                                          |
+|--------------------------------------------------------------------------------------------|-------------------------------------------------------------------------------------------------|
+| hold at 400 MHz, clock moved to 600 MHz in hold, release                                   | step 1 (cause 4) 436 updates after the change, lock at 1.000 T                                  |
+| locked at 400 MHz (C 4, F 24), override at C + 4 (clamped to 7), then track                | step 1, lock 115 updates later at 0.999 T                                                       |
+| locked at 400 MHz, bypass, then track                                                      | step 1, lock 115 updates later at 0.999 T                                                       |
+| hold pin raised 3 updates before the clock is parked for 50 µs, back at 500 MHz            | word kept bit for bit, cal_fail 0, release honoured 646 updates after the return, \|e\| ≤ 1 from the first update after it |
+| the same, back at 600 MHz                                                                  | step 1 (cause 4), lock 115 updates later at 1.000 T                                             |
+| the same, back at 700 MHz                                                                  | cal_fail 1 (cause 2), locked 0                                                                  |
+| hold pin raised 3 updates before the clock stops for 2 µs inside a window                  | word kept, no cal_fail or restart, release honoured 647 updates after the return                |
 
 ## 6 Integration
 
@@ -242,6 +249,10 @@ The logic must have its own supply pin (vddd), which must not be shared with vdd
 switching does not reach the line. d_cosim carries no supply current, so the loop's DJ and power
 rows exclude the logic's supply. The logic's power is the flow's row logic_power (section 7), taken
 with the logic bench's activity in lock.
+
+picoskew_ctrl synthesises with Yosys to 4,779 cells, of which 609 are flops and 8 are the kit's
+clock gate sg13g2_lgcp_1, with no other latch (the synthesis step of `make rtl-test` on the RTL as
+at 5037a23).
 
 The word output must leave reg1 its setup. reg1 loads 1.5 T after the clock edge that raises ck_upd,
 so the word must settle within 1.5 T less div8's delay to ck_upd and reg1's setup, which is shortest
@@ -267,11 +278,13 @@ following table, each a `signoff sim signoff/picoskew.toml BENCH --corner X` of 
 
 | run | what was run | source |
 |---|---|---|
-| mismatch_tt, mismatch_ss, mismatch_ff | mismatch bench, 600 MHz, commit ea380f7 (one line run a sample at the corner's lock code found on the nominal models; the bench as delivered also searches in each sample), 20 samples at tt and 10 at ss and ff, with seeds from 1 | schematic with the kit's mismatch models |
+| mm_tt, mm_ss, mm_ff | mismatch bench, 600 MHz, commits 87bae09 to 9f24e58 at tt and ea380f7 at ss and ff (one line run a sample at the corner's lock code found on the nominal models; the bench as it stands also searches in each sample), 20 samples at tt and 10 at ss and ff, with seeds from 1 | schematic with the kit's mismatch models |
+| nom_tt, nom_ss, nom_ff | mismatch_nominal bench (the same command on the nominal models), 600 MHz, commits ea380f7 (tt), 87bae09 (ss) and 9f24e58 (ff) | schematic |
 | path90_tt, path90_tt600, path90_ss, path90_ff | path90 bench at 400 and 600 MHz, commit 46524dc, vdd_line unfiltered | schematic |
 | noise_tt_final, noise_ss_final, noise_ff | noise bench at 600 MHz, commit 5a17856 | estimate from schematic sensitivities and device noise |
-| flow_main | flow bench (ORFS, slow and fast Liberty corners, 5 % derate, typical for power), the logic of commit a06f922 | routed logic |
-| fine configuration | `signoff run signoff/fine.toml` (drc, lvs, pex, area, fine_ab), commit e406180 and the present one | drawn and extracted layout |
+| flow_main | flow bench (ORFS, slow and fast Liberty corners, 5 % derate, typical for power), the present logic (RTL unchanged since 5037a23); CI's run of 7fbc2c9 gave the same figures | routed logic |
+| fine configuration | `signoff run signoff/fine.toml` (drc, lvs, pex, area, fine_ab), commit e406180; its faults on 6e5be69 | drawn and extracted layout |
+| seg_tt_ext, seg_ss_ext, seg_ff_ext | seg bench with the extracted fine cell (layout of 395238f, whose a and b wiring e406180 keeps), design runs | schematic with the extracted fine cell |
 
 ### 7.2 Rows
 
@@ -292,7 +305,7 @@ is listed below with its limit and its figure at each corner.
 | static_error_fall | loop.static_error_fall_ps, 400 / 600 MHz (stretch) | ≤ 20           | 0.94 / 5.29                         | 11.84 / 5.41                        | 3.96 / 0.46                         | schematic                                    | CI                 |
 | dj                | loop.dj_pp_ps, 400 / 600 MHz                       | ≤ 10           | 1.09 / 0.35                         | 0.75 / 0.49                         | 2.06 / 0.89                         | schematic                                    | CI                 |
 | power             | loop.power_mw, 600 MHz                             | ≤ 4, tt only   | 3.41                                |                                     |                                     | schematic                                    | CI                 |
-| seg1_mismatch | mismatch.seg1_error_ps, mean ± 3σ of 20 samples | −15 … 15 | **−18.24 … 13.03** (mean −2.60, σ 5.21) | **−17.80 … 16.07** (mean −0.87, σ 5.65, 10 samples) | **−15.33** … 8.56 (mean −3.38, σ 3.98, 10 samples) | schematic, kit mismatch models | mismatch_tt, mismatch_ss, mismatch_ff |
+| seg1_mismatch | mismatch.seg1_error_ps, mean ± 3σ of 20 samples | −15 … 15 | **−18.24 … 13.03** (mean −2.60, σ 5.21) | **−17.80 … 16.07** (mean −0.87, σ 5.65, 10 samples) | **−15.33** … 8.56 (mean −3.38, σ 3.98, 10 samples) | schematic, kit mismatch models | mm_tt, mm_ss, mm_ff |
 | ripple | path90.ripple_pp_ps, 400 / 600 MHz | ≤ 20 | **22.5** / 15.3 | **25.0** / 16.3 | 19.7 / 13.4 | schematic | path90_tt, path90_tt600, path90_ss, path90_ff |
 | rj | noise.rj_rms_ps (stretch, estimate) | ≤ 1 | 0.404 | 0.678 | 0.283 | estimate from schematic sensitivities and device noise | noise_tt_final, noise_ss_final, noise_ff |
 | lock_time         | model.lock_time_us, 400 MHz                        | ≤ 3            | 2.32                                | 2.20                                | 2.58                                | model (schematic block runs)                 | CI                 |
@@ -338,16 +351,22 @@ from its drawn and extracted layout in a configuration of its own.
 
 ## 8 Unmet rows
 
-Five rows are measured and missed at one corner or more. Their best figures and reasons are given
-below.
+Six rows are missed at one corner or more. Five are measured and missed in the runs of section 7,
+and range_short is missed with the drawn and extracted fine cell, with which the specification
+judges it. Their figures and reasons are given below.
 
-| row             | best figure                         | reason                                                                                                                                                              |
-|-----------------|-------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| handover_step   | 18.1 ps (ff), against 10 ps         | The coarse steps are uneven (at tt 92.4 ps from C = 0 to 1 against 74 to 77 ps for the others), and the sequencer hands over every coarse step with one N̂cs.        |
-| handover_glitch | 11.5 ps (ff, 600 MHz), against 5 ps | The registers load on the segment's falling input edge, so the falling clk90 edge in flight meets the new code. The rising edge lies within 1.1 ps of its interval. |
-| seg1_mismatch   | −15.33 ps (ff, mean − 3σ of 10 samples), against −15 ps | The systematic part is −2.9 to −3.9 ps, because n0's edges are sharper than n1's to n4's (drv0 is driven by rx), and σ is 4.0 to 5.7 ps, most of it from the coarse cell. Three attempts are recorded (seg1_mismatch: attempts): a load of about 85 fF on rx's output nulls the systematic part, and the coarse cell's exit devices at twice W and L halve σ but slow each segment by 70 ps; neither is in the design. |
-| ripple          | 13.4 ps (ff, 600 MHz); misses at tt and ss, 400 MHz (22.5, 25.0 ps) | The line moves 1.9 to 2.1 % per % of supply. A filtered vdd_line of 10.2 Ω and 1.62 nF met the row in the path90 runs made (15.3 and 16.3 ps at tt and ss, 400 MHz; ripple: attempts, attempt 1) but is not in the design, because the loop bench was not run with it and rise_fall read 10.01 ps at ss. |
-| logic_power     | 3.81 mW, against 0.5 mW | The clock trees and the registers that still take ck_upd and pclk every cycle draw most of it in lock. Clock trees of sg13g2_buf_4 cut the total to 2.83 mW but missed setup by 0.203 ns at the word output (logic_power: attempts, attempt 3). |
+| row             | figure                                                                                                   | reason |
+|-----------------|----------------------------------------------------------------------------------------------------------|--------|
+| range_short     | −3.90 % at ss with the extracted fine cell (11.41 % at tt, 30.03 % at ff), against 10 %; 11.34 % at ss on the schematic | The drawn cell puts about 62 fF of wiring on each of a and b against the 7 fF the schematic estimates, because the unit array spans the register row and TopMetal1 buses and the off units' bottom plates hang on both nodes. D(0,0) grows to 461.2 ps at ss, above a quarter of the 600 MHz period (seg_ss_ext). The benches keep the schematic until the row is mended (range_short: attempts). |
+| handover_step   | 39.7 ps at ss (20.8 at tt, 18.1 at ff), against 10 ps                                                   | The coarse steps are uneven (at tt 92.4 ps from C = 0 to 1 against 74 to 77 ps for the others), and the sequencer hands over every coarse step with one N̂cs. |
+| handover_glitch | 59.1 ps at ss, 600 MHz (11.5 to 59.1 ps over the six runs), against 5 ps                                 | The registers load on the segment's falling input edge, so the falling clk90 edge in flight meets the new code. The rising edge lies within 1.1 ps of its interval. |
+| seg1_mismatch   | −18.24 ps at tt (mean − 3σ of 20 samples), against −15 ps; at ss and ff (10 samples each) −17.80 … +16.07 and −15.33 … +8.56 ps | The systematic part is −2.9 to −3.9 ps (nom_tt, nom_ss, nom_ff), because n0's edges are sharper than n1's to n4's (drv0 is driven by rx), and σ is 4.0 to 5.7 ps, most of it from the coarse cell. Three attempts are recorded (seg1_mismatch: attempts): a load of about 85 fF on rx's output nulls the systematic part, and the coarse cell's exit devices at twice W and L halve σ but slow each segment by 70 ps. Neither is in the design. |
+| ripple          | 25.0 ps at ss and 22.5 ps at tt, 400 MHz, against 20 ps; met at 600 MHz and at ff (13.4 to 19.7 ps) | The line moves 1.9 to 2.1 % per % of supply. A filtered vdd_line of 10.2 Ω and 1.62 nF met the row in the path90 runs made (15.3 and 16.3 ps at tt and ss, 400 MHz; ripple: attempts, attempt 1) but is not in the design, because the loop bench was not run with it and rise_fall read 10.01 ps at ss. |
+| logic_power     | 3.81 mW at tt, against 0.5 mW                                                                            | The clock trees and the registers that still take ck_upd and pclk every cycle draw most of it in lock. Clock trees of sg13g2_buf_4 cut the total to 2.83 mW but missed setup by 0.203 ns at the word output (logic_power: attempts, attempt 3). |
+
+With the extracted fine cell the retime bench's enable run does not load at tt (en reaches only 0.58
+and 0.73 V at the enabled load), so retime_margin and retime_runts are not measured there. At ff it
+gave a margin of 112.3 ps and no runt, and ss was not run (picoskew fine cell layout, section 3).
 
 Three attempts at handover_step are recorded (handover_step: attempts). The best single N̂cs for the
 line leaves 11.8, 16.2 and 9.5 ps at tt, ss and ff (handover_one_ncs_floor_ps in the same run), and

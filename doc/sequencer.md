@@ -86,12 +86,14 @@ uses the same rules. Every path is timed at its real period.
    readings inside the TDC's linear range (−3 … +3) up to the first saturated reading (±4) after a
    kept one. The codes beyond that reading can bring the line's falling edge into the TDC, whose
    readings have the opposite slope. K̂f is the least-squares slope of the kept readings over F.
-4. Arithmetic. num and den of the slope are formed in 8 updates and divided in 10 (section 6).
-   Where no pair fitted (lock at C = 0 with F1 < N_cs, the short end), N̂cs = 8/K̂f in 10 more
-   updates, from the chain's designed ratio Δc/t_TDC = 2 and K̂f counted over four segments, and
-   STATUS.ncs_derived is set until step 4 measures N̂cs (section 3.6). Last, the same divider
-   forms the filter's gain g/K̂f in 10 more updates, with g as GAIN.g stands then. The word is
-   meanwhile held at the centre crossing.
+4. Arithmetic. num and den of the slope are formed in 8 updates and loaded into the divider in
+   one more. Each division then takes 11 updates, one for each of its 10 quotient bits and one to
+   take the result (section 6): first K̂f, then, where no pair fitted (lock at C = 0 with
+   F1 < N_cs, the short end), N̂cs = 8/K̂f from the chain's designed ratio Δc/t_TDC = 2 and K̂f
+   counted over four segments, and last the filter's gain g/K̂f, with g as GAIN.g stands then. The
+   arithmetic therefore takes 31 updates, or 42 with a derived N̂cs, and STATUS.ncs_derived stays
+   set until step 4 measures N̂cs (section 3.6). The word is meanwhile held at the centre
+   crossing.
 5. Windows. K̂f must lie in 0.25 … 0.99 (cause 9; the upper limit keeps a code inside the zero
    bin) and N̂cs in 8 … 40 (cause 10, below the 48 at which the hand-over thresholds F < 8 and
    F > 55 would meet). A crossing not found within 24 readings is cause 11.
@@ -273,9 +275,9 @@ and tracking is reached only through the search from C = 0.
 
 ### 7.5 Results
 
-The logic bench at tt (signoff sim, block runs of the schematic, 129 of 129 cases passed) gives the
-figures below for the modes. T is the clock
-period at the relock.
+The logic bench at tt (a design run with `signoff sim`, block runs of the schematic, 129 of 129
+cases passed) gives the figures below for the modes. The same cases passed at tt, ss and ff in CI's
+run of 9775a8b, whose logic_bench row was met. T is the clock period at the relock.
 
 | case | result |
 |---|---|
