@@ -4,29 +4,36 @@ picoskew design review
 1 Findings and how they are judged
 ----------------------------------
 
-picoskew was reviewed three times. The plan was read against the specification before any circuit
+picoskew was reviewed four times. The plan was read against the specification before any circuit
 existed, for faults in ordinary operation (O1 to O5), at limits, errors and mode changes (L1 to L5)
 and against the budgets (B1 to B5), and six smaller faults were named and handled without expansion.
 The revised plan was read once more and three cases held (cases 1 to 3). The first loop was then
 reviewed with every analog block as a first-cut schematic, the tracking filter and the loop bench,
 and one segment was simulated at 600 MHz to look at its fine node and both edges (R1 to R8). The
 plan as revised after that review was read once more (R9 to R13). The loop that locked at every
-corner was reviewed in its netlists, benches, logic and CI cost (S1 to S10), and the plan revised
-after it was read once more (S11 to S15). Every finding changed the design, and no limit of the
+corner was reviewed in its netlists, benches, logic and CI cost (S1 to S10), the plan revised after
+it was read once more (S11 to S15), and the first routed logic added S16. The specification as
+built was reviewed after CI's run of 9775a8b (T1 to T10), the plan revised after it was read once
+more (T11 to T15), and a reading of the flops, the TDC, rx and div8 with small decks of their own
+found two more faults (T16, T17). Every finding changed the design or the plan, and no limit of the
 specification was eased.
 
 Severity is judged as follows. A high finding breaks the loop's function or a row of the
 specification in ordinary use. A medium finding breaks a row at one corner or in one mode, or leaves
 a test unable to decide. A low finding costs area or time, or concerns how a figure is stated.
 
-Every figure names its bench and corner. Circuit figures are from schematic runs, since no block is
-drawn yet. make rtl-test runs the logic's Icarus benches and its Yosys synthesis (tb_track 152
-passed, tb_ctrl 3,194 passed, synthesis of picoskew_ctrl to 4,484 cells and 549 flops with no latch,
-tb_gl 7 passed with 0 mismatches in 12,880 comparisons against the RTL, in all 3,354 passed and 0
-failed). The logic bench makes its own block runs at each corner and runs picoskew_ctrl against
-that corner's model in 120 to 121 cases (design runs at tt, ss and ff: failures = 0,
-reset_unknown_outputs = 0). The rows of the R findings quote the runs made before the S findings
-changed the design. A row marked pending names its entry in the sign-off's pending list
+Every figure names its bench and corner. Circuit figures are from schematic runs, except those that
+name the fine cell's drawn and extracted layout. make rtl-test runs the logic's Icarus benches and
+its Yosys synthesis (at the S findings: tb_track 152 passed, tb_ctrl 3,194 passed, synthesis of
+picoskew_ctrl to 4,484 cells and 549 flops with no latch, tb_gl 7 passed with 0 mismatches in 12,880
+comparisons against the RTL, in all 3,354 passed and 0 failed). The present RTL, with its clock
+gates and the measured N̂cs, synthesises to 4,779 cells, of which 609 flops and 8 clock gates, with
+no other latch (Yosys as make rtl-test runs it, RTL as at 5037a23). The logic bench makes its own
+block runs at each corner and runs picoskew_ctrl against that corner's model in 126 cases and one
+directed case for each coarse code whose F = 0 delay is one period inside the band (129 at tt in
+the present design run). Its failures and reset_unknown_outputs were 0 at tt, ss and ff in CI's
+run of 9775a8b. The rows of the R findings quote the runs made before the S findings changed the
+design, and the rows of the T findings name the part still to come where the fix is not built. A row marked pending names its entry in the sign-off's pending list
 (signoff/pending).
 
 2 Findings
@@ -86,8 +93,9 @@ The findings are listed below with their failing case, severity, fix and the run
        a node is the next segment's entry NANDs. One difference remains, because drv0 takes rx's
        sharp edge where a segment's drv takes the exit node b: it moves the TDC's zero by about −4
        (tt) to −8 ps (ss), which the TDC's trim takes in (Design failures 31). The mismatch bench,
-       which shows the systematic part without the loop, is built: −3.58 ps at tt and −3.31 ps at ff
-       (mismatch_nominal design runs, 600 MHz), against the 2 ps aimed at.
+       which shows the systematic part without the loop, is built: −3.89, −3.02 and −2.94 ps rising at
+       tt, ss and ff (mismatch_nominal design runs nom_tt, nom_ss and nom_ff, 600 MHz), against the
+       2 ps aimed at (T3).
      - loop bench, start in lock, 400 and 600 MHz: hold_seg1_less_quarter_line_ps tt −4.5 and −4.8
        ps, ss −6.7 and −3.1 ps, ff −3.7 and −3.8 ps; every reading within a step of n4 − n0
        (sign-off run, schematic)
@@ -131,10 +139,10 @@ The findings are listed below with their failing case, severity, fix and the run
      - tb_ctrl: every restart in the bench entered step 1 with the reset word (0 bad). Logic bench
        at tt, ss and ff: 16 readings of −4 in lock and a step from 600 to 400 MHz each restart at
        step 1 and lock again at 0.992 to 1.001 T, except at ss, where the 600 to 400 MHz step is
-       tracked without a loss (0.997 T). Logic bench at tt (design run of the modes, 128 of 128
-       cases): override at the lock code with C + 4 and bypass each restart at step 1 when left and
-       relock at 0.999 T; hold at 400 MHz resumed at 600 MHz restarts at step 1 and relocks at
-       1.000 T. At ss and ff these cases ran in Icarus only, on block tables of an earlier run.
+       tracked without a loss (0.997 T). Logic bench at tt (design run, 129 of 129 cases): override
+       at the lock code with C + 4 and bypass each restart at step 1 when left and relock at
+       0.999 T; hold at 400 MHz resumed at 600 MHz restarts at step 1 and relocks at 1.000 T. The
+       same cases passed at ss and ff in CI's run of 9775a8b (logic_bench met at every corner).
    * - L2 Zero reading at the crossing
      - With the line at C* − 1 within half a TDC step of T, the readings −4, 0, +4 give no early
        then late pair, so the search runs on to 2T (or cal_fail at ff) in 8 to 12 % of the band.
@@ -161,13 +169,15 @@ The findings are listed below with their failing case, severity, fix and the run
        flows.
      - medium (only with hold in use)
      - In hold a count only sets STATUS.clk_stopped and qualifies the release, and tracking resumes
-       from the held codes after one count inside the window. The priority is rst_n, restart, hold.
+       from the held codes after one count inside the window. The priority is rst_n, restart, bypass
+       or override, hold.
        The datasheet is to ask for hold at least 3 updates before the clock stops. The rules are
        written (picoskew control logic, section 7) and case 3 adds to them.
-     - Logic bench at tt (design run, 128 of 128 cases): the pin raised 3 updates before a 50 µs
-       park, back at 500 MHz, keeps the word bit for bit with cal_fail 0 and |e| ≤ 1 from the first
+     - Logic bench at tt (design run, 129 of 129 cases): the pin raised 3 updates before a 50 µs
+       park, back at 500 MHz, keeps the word bit for bit with cal_fail 0 and \|e\| ≤ 1 from the first
        update after the release; back at 600 MHz it restarts at step 1 and relocks at 1.000 T, and
-       at 700 MHz it sets cal_fail. A stop inside a window in hold keeps the word.
+       at 700 MHz it sets cal_fail. A stop inside a window in hold keeps the word. The same cases
+       passed at ss and ff in CI's run of 9775a8b.
    * - L5 = O5
      - As O5.
      - high
@@ -529,7 +539,8 @@ The findings are listed below with their failing case, severity, fix and the run
        delay); the divide became a multiply by g/K̂f formed once in step 3 by a sequential
        divider; search and crossing codes are held three updates and probe codes two; the model
        follows.
-     - make rtl-test 3,354 passed; Yosys 4,484 cells, 549 flops, no latch. The timing of the
+     - make rtl-test 3,354 passed; Yosys 4,484 cells, 549 flops, no latch (4,779 cells and 609 flops
+       with the clock gates and the measured N̂cs, RTL as at 5037a23). The timing of the
        routed logic: setup slack 0.031 ns and hold slack 0.058 ns at the slow and fast corners with a
        5 % derate (flow bench design run flow_main)
    * - S7 COUNTS counts a lock or a loss that never happened
@@ -620,6 +631,217 @@ The findings are listed below with their failing case, severity, fix and the run
      - flow bench (design runs, typical, 75 MHz, lock activity): 6.35 mW before the gates and
        3.81 mW with them (flow_main), against 0.5 mW; most of it is the clock trees and the
        registers still clocked every cycle. Pending (logic_power)
+   * - T1 A hand-over throws the falling clk90 edge outside its old and new delays
+     - The fine bits load with the coarse bits on the segment's falling input edge, so the falling
+       edge in flight meets the new fine load with the old coarse path. A tracking step is safe,
+       but at a hand-over the fine code moves against the coarse code by a whole coarse step.
+     - high (handover_glitch at every corner and clock)
+     - The coarse bits keep the input's falling edge, and the fine bits load on the segment's own
+       falling output edge and reach their switches before the next rising edge reaches a
+       (T/4 + D(in→a), about 600 ps at ss, 600 MHz). Not built: the segment's two-clock register is
+       still to come, with T11 to T13, T16 and T17.
+     - loop bench, off-lock start, CI's run of 77ca498: handover_glitch_ps 20.3, 36.6, 52.8, 59.1,
+       41.4 and 11.5 ps at tt, ss and ff, 400 and 600 MHz, all on the falling edge, the rising edge
+       within 1.1 ps (CI's run of 7fbc2c9: 22.8 to 54.1 ps). Glitch bench, design runs: 40.4 / 15.4
+       (tt), 29.9 / 27.6 (ss) and 50.1 / 17.1 ps (ff) at 400 / 600 MHz. Three attempts are recorded
+       (handover_glitch: attempts). Pending (handover_glitch). The fix is to be covered by
+       handover_glitch at every corner and clock, the retime bench's margin for each half and the
+       glitch bench at each corner
+   * - T2 The drawn fine cell breaks the range row that the specification judges with it
+     - With the extracted cell D(0,0) is 461.2 ps at ss and margin_short −3.90 % against 10 %. The
+       cell is a 400 µm strip whose length the register row sets, so a and b run its length on
+       TopMetal1 and every off unit hangs a floating plate on them: about 62 fF of wiring a node
+       against the 7 fF estimated, about 3.6 ps a fF on both nodes at ss.
+     - high (range_short at ss)
+     - a and b become the short nets: the units in a compact array with the register beside it,
+       at most 10 fF of wiring a node (T15), and the schematic's wire estimates taken from fine_ab.
+       Not built: the fine cell drawn again and the range budget are still to come, with T15.
+     - seg bench, extracted cell (layout of 395238f), design runs seg_tt_ext, seg_ss_ext and
+       seg_ff_ext: margin_short 11.41, −3.90 and 30.03 %; the schematic gave 25.19, 11.34 and
+       46.25 % (CI's run of 77ca498). The benches keep the schematic until the row is mended
+       (pending under fine_extracted; range_short: attempts). To be covered by the seg bench on the
+       fine cell's layout (range_short, range_long, fine_overlap)
+   * - T3 The first segment misses its matching row
+     - seg1 − line/4 has a mean − 3σ of −18.24 ps at tt (σ 5.21 ps, 20 samples) against −15 ps.
+       σ comes mostly from the coarse cell's minimum-length devices, and −2.9 to −3.9 ps is
+       systematic, because rx drives drv0 with a sharper edge than a segment's exit node.
+     - high (seg1_mismatch at tt)
+     - n0 driven through the same kind of stage that drives a segment's output, and σ of a segment
+       at most 4.3 ps by the sizes on the minimum path, with the speed kept within the range budget
+       (T15). Not built: matching is still to come, with T4 and T8.
+     - mismatch bench, design runs mm_tt (20 samples), mm_ss and mm_ff (10 each): −18.24 … 13.03,
+       −17.80 … 16.07 and −15.33 … 8.56 ps; mismatch_nominal −3.89, −3.02 and −2.94 ps (nom_tt,
+       nom_ss, nom_ff). Three attempts are recorded (seg1_mismatch: attempts). Pending
+       (seg1_mismatch). To be covered by the mismatch bench (20 samples at tt in CI, ss and ff as
+       recorded runs) and mismatch_nominal within ±1 ps
+   * - T4 Supply ripple moves the 90° edge past its row at 400 MHz
+     - The line moves about 2 % per % of supply, so 20 mV pp of ripple moves the 90° edge by more
+       than 20 ps at tt and ss, 400 MHz. A filter that met the row in design runs was taken out,
+       because the loop and seg benches were never run with it.
+     - high (ripple at tt and ss)
+     - The filtered rail, or a line less sensitive to its supply, in the design, its drop counted in
+       the range budget, and every bench run on it. Not built: the rail is still to come, with T3
+       and T8.
+     - path90 bench, design runs of 46524dc: 22.5 and 25.0 ps at tt and ss, 400 MHz, against 20 ps
+       (CI's run of 7fbc2c9: 22.26 and 24.63 ps); the filter of 10.2 Ω and 1.62 nF gave 15.28 and
+       16.29 ps (ripple: attempts, attempt 1). Pending (ripple). To be covered by path90 at every
+       corner and both clocks and the range rows on the same rail
+   * - T5 The logic draws nearly its whole IP's power budget
+     - 3.81 mW in lock at tt with the lock run's activity against 0.5 mW, with 190 registers taking
+       every clock edge, so the IP would draw about 7.2 mW at tt, 600 MHz against the 4 mW of the
+       loop's row.
+     - high (logic_power)
+     - Only the tracking filter and the lock counter clocked every update, everything else behind
+       the kit's clock gate, the register decode and configuration clocked only by bus access
+       (T14), the clock watch duty-cycled, and small clock trees with the word's output delay met
+       by timing. Not built: the logic's power is still to come, with T9 and T14.
+     - flow bench, design run flow_main: 3.81 mW (CI's run of 7fbc2c9: 3.808 mW); clock trees of
+       sg13g2_buf_4 gave 2.83 mW with setup slack −0.203 ns at the word output (logic_power:
+       attempts, attempt 3). Pending (logic_power). To be covered by logic_power and the
+       datasheet's total at tt, 600 MHz
+   * - T6 CI ran to the edge of its time limit
+     - CI's run of 9775a8b took 119.5 of its 120 minutes on 8 cores, about 800 core-minutes, the
+       flow alone 38 minutes wall. The extracted cell in every bench, or one more bench, would
+       fail the landing.
+     - medium (CI can't finish)
+     - A CI table by bench of 285 core-minutes on the schematic and 360 with the extracted fine
+       cell, about 60 and 77 % of a clean clone of 6efc183 (about 470 core-minutes, 67 minutes
+       wall), with every row's corners, clocks and samples kept and the cuts made in what each run
+       simulates. Every bench prints its wall minutes and core-minutes. This round's CI cut is
+       still to come.
+     - Cuts recorded so far: the loop's starts at vntol 1 mV (doc/loop_reltol.md), the agree
+       bench's TDC block run on the loop's zero-bin sweep and the noise bench's line run at one
+       period a code. Pending (ci_budget). To be covered by CI's printed core-minutes by bench
+       (`python3 benches/cost.py table build/signoff`) against the table
+   * - T7 The loop's fitted line is shorter than the transistor line
+     - The chain of four segments runs 22 to 56 ps longer than four times the block run's fit,
+       because the block run does not load the segment as the core does. Every loop run needs a
+       chain run, and two of six needed a second start in lock.
+     - medium (CI's cost; a start in lock that misses its window)
+     - The block run drives and loads the segment as dll_core does (register clocks, enable latch,
+       next input, both taps, vdd_line) until the fit predicts the chain within a fine code. Not
+       built: the block run that predicts the line is still to come.
+     - loop bench, CI's run of 77ca498: chain less fitted line +22 to +56 ps; hold_b ran at tt,
+       600 MHz and ff, 400 MHz and was in lock (design failures 52). To be covered by the loop
+       bench's printed chain less fitted line
+   * - T8 One N̂cs can't serve uneven coarse steps
+     - The first coarse step is 92.4 ps against 74 to 77 ps for the others at tt, and the rising
+       and falling steps differ by up to a code at ss, so a hand-over with one N̂cs moves clk90 by
+       up to 40 ps.
+     - high (handover_step at every corner)
+     - Every coarse step within 5 % of the others on both edges, without loading the C = 0 path
+       (T15). Not built: even coarse steps are still to come, with T3 and T4.
+     - model bench, CI's run of 77ca498: handover_step 20.8, 39.7 and 18.1 ps at tt, ss and ff
+       against 10 ps; an N̂cs for each step at its best whole value leaves 4.5, 4.7 and 3.7 ps
+       (handover_step: attempts). Pending (handover_step). To be covered by handover_step and the
+       seg bench's printed steps
+   * - T9 An untraced TDC register bit and an unmeasured clock-to-q
+     - A tdc deck that turned every register bit from 1 to 0 at ss saw one stay high, and the
+       flow's constraints take the register's clock-to-q as 0.30 ns, which no bench has measured.
+     - medium (a test that can't decide; the flow's input delay unverified)
+     - Trace the bit to the circuit, the saff or the stimulus, and measure the clock-to-q at ss
+       for the constraints. Not built: the TDC register's clock-to-q is still to come, with T5 and
+       T14.
+     - tdc deck of c534a73 at ss (ngspice directly): 7 bits fell and one stayed high, so no
+       clock-to-q was printed (design failures 69); the saffs' clock-to-q there is 211.3 and
+       212.2 ps. Pending (flow). To be covered by the tdc bench's register errors and its printed
+       clock-to-q
+   * - T10 Short pulses at the crossings
+     - The retime bench counted 2 and 3 pulses short of T/2 by up to 58.7 and 98.4 ps at ss_cold
+       and ff_hot in its 400 MHz walk, not traced to a load. A falling edge that meets a hand-over
+       (T1) would give such pulses.
+     - medium (crossing corners only)
+     - Rerun after T1 and trace what remains. Not done: the crossings rerun is still to come.
+     - make crossings, retime bench (doc/crossings.md, section 4): margins 193.4 and 290.8 ps, 0
+       runts at the sign-off corners. Pending (crossings). To be covered by make crossings, recorded
+   * - T11 Fine units switched off while their node is high still load its next fall
+     - In the window after the falling edge has left b, a is low and b high. A unit on b turned off
+       then keeps its plate at 0 V, so at b's next fall the plate is pulled about 1.1 V below
+       ground and the off switch conducts about 6.5 fC for that edge.
+     - high (handover_glitch once T1 is built)
+     - A unit switches only while its node sits at the rail its switch ties the plate to: in that
+       window b's units are pmos-switched to vdd and a's nmos-switched to vss (or the units made
+       insensitive to the instant), with a and b still equal in on and off load. Not built: part of
+       the segment's two-clock register, still to come.
+     - glitch bench with the fine flops on a later clock (handover_glitch: attempts, attempts 2 and
+       3, ss): the next rising edge 6.1 to 17.5 ps outside its interval. To be covered by the
+       glitch bench with both edges within 5 ps at each corner's in-lock hand-over codes, up and
+       down, before the register is drawn
+   * - T12 One enable loads the fine half a passage before the coarse half
+     - tt, 600 MHz, in lock: the enable rises 470 ps after n0 falls and falls just after n0's next
+       fall, so a fine clock from n1's fall (701 ps after n0's) finds it high on the passage before
+       the coarse load. The rising edge then passes seg1 as C 0, F 36 after a hand-over from C 0,
+       F 56 to C 1, F 36, about 90 ps short, and seg2 to seg4 repeat it.
+     - high (a hand-over breaks the line's delay for a passage)
+     - Each half has the enable of its own passage: the coarse half loads at the input's fall of
+       passage k and the fine half at the output's fall of the same passage. Not built: part of
+       the segment's two-clock register, still to come.
+     - None yet. To be covered by the retime bench's enable run loading a hand-over word and
+       checking that both halves moved on one passage
+   * - T13 A fine clock on the first tap makes clk90's tap heavier than clk0's
+     - t1a drives the clk90 taper and seg2's coarse clock. A fine clock for seg1 on it adds about
+       6 fF that t0a lacks, and a 0.6/0.3 µm tap took 95 ps at ss for about 10 fF, so clk90 would
+       move 30 to 40 ps late at ss on both edges, which the TDC (reading n0 and n4 through other
+       taps) never sees.
+     - high (static_error at ss)
+     - Each fine half clocked from its output node's second tap (t1b to t4b), so the first taps
+       keep one register clock each. Not built: part of the segment's two-clock register, still to
+       come.
+     - None yet. To be covered by the loop bench printing the loads on the clk0, clk90, ref and
+       chain taps, and static_error at every corner
+   * - T14 Clocking the APB side only while psel is high loses events
+     - Locked at 500 MHz with no APB traffic, the clock stops for 50 µs outside hold. The clock
+       watch's no-count pulse finds no pclk edge at cal_fail's flop or the restart request, so
+       cal_fail stays 0 and locked stays 1 through the stop, and the first STATUS reads after reset
+       return stale values. The present logic gates only writes and events, so the case concerns
+       T5's fix.
+     - high (cal_fail and locked wrong through a clock stop)
+     - A free-running pclk branch for the crossings' pclk ends, the status and event flops and the
+       clock watch's activity detector; only the register decode and the configuration registers
+       are gated. Not built: the gated bus clock is still to come, with T5 and T9.
+     - None yet. To be covered by a logic bench case that holds psel low for 100 µs across a clock
+       stop and checks cal_fail set, locked low within 1 µs and the first STATUS read
+   * - T15 The short-end budget leaves under 10 % at ss
+     - margin_short scales with 417 ps − D(0,0), so 11.3 % at 261.6 ps puts 10 % at 280 ps. 20 fF
+       of wiring adds 47 ps, the rail's drop about 8 ps at 600 MHz, larger exit devices for matching
+       about 30 ps and loading the C = 0 path like the others about 20 ps: about 365 ps and 4 %.
+     - high (range_short at ss)
+     - The margin itself is budgeted: at least 11 % at ss with the extracted cell and every term
+       listed (D(0,0) at most about 275 ps), wiring at most 10 fF a node, the coarse steps evened
+       without loading the C = 0 path, and the exit devices sized for matching and range together,
+       the seg bench at ss run with all of it before the cell is drawn. Not built: the fine cell
+       drawn again and the range budget are still to come, with T2.
+     - seg bench (CI's run of 77ca498): D(0,0) 261.6 ps and margin_short 11.34 % at ss on the
+       schematic; −3.90 % with the extracted cell (seg_ss_ext). To be covered by range_short at ss
+       with every term of the budget in the run
+   * - T16 div8's first node floats while the clock is parked high
+     - With ck parked high and t0 low, node x0 is driven by nothing and leaks up. At sf, 125 °C,
+       1.14 V it reaches 0.50 V, y0 collapses and the count moves, so ck_upd rises while the clock
+       is stopped; at tt and ff, 125 °C the margin is 83 mV on minimum devices. The div8 bench parks
+       once, from its operating point's count, so it sees at most one parked count.
+     - medium (a skew corner and hot parks)
+     - Hold x while its stage's clock is high (a weak nmos to vss gated by that clock, or a
+       keeper), and park the divider at each of its 8 counts at tt and ff, 125 °C, and at the
+       kit's sf and fs skews. Not built: still to come with the segment's two-clock register.
+     - div8 bench, design runs with keepers on the TSPC stages (design failures 48): no count error
+       or spurious edge after a 2 µs park at tt, ss and ff, from one parked count. To be covered by
+       the div8 bench parked at each count at the corners above
+   * - T17 The word reaches reg1 after reg1 loads
+     - ss, 600 MHz: ckr's edge 0 comes 505 ps after n0 rises and reg1's clock 398 ps after n0
+       falls, so reg1 loads 2,393 ps after ckr's edge 0, not the 1.5 T = 2,500 ps that the
+       constraints assume. The word may arrive until 2,537 ps, 144 ps after reg1's clock, with no
+       setup counted, and no bench shows it: the retime bench moves the word 0.3 ns after n0 rises
+       and the loop's co-simulation has no logic delay.
+     - high (reg1 may take a mixed word at ss, 600 MHz)
+     - The word's output delay from the measured schedule (1.5 T less the longest ckr path, plus
+       the shortest register clock, less the register's setup), div8's delay taken at its output,
+       the flow closed again on it, and the retime bench's enable run moving the word at the
+       latest time the constraints allow; failing that, the schedule moves (ck_upd a count
+       earlier, or reg1 a period later). Not built: still to come with the segment's two-clock
+       register.
+     - None yet. To be covered by the flow bench's setup slack on the new output delay and the
+       retime bench's enable run with the latest word
+
 
 3 Cases of the second review
 ----------------------------
