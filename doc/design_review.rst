@@ -576,7 +576,7 @@ The findings are listed below with their failing case, severity, fix and the run
      - A budget for each bench (385 core-minutes and 55 minutes on 8 cores in all); agree by the
        two-run scheme; the seg sweep kept to the codes its rows read, with the full sweep a make
        target; block runs near the clock's lock; faults on benches under 5 core-minutes a corner.
-     - Pending under ci_budget with each bench's cost (README, CI's table). CI's run of 77ca498:
+     - Pending under ci_budget with each bench's cost (README, section CI). CI's run of 77ca498:
        66.5 minutes wall; the agree bench 24.1 to 33.8 core-minutes a corner against 15, and the
        circuit fault on the model bench at about 9 a corner against 5
    * - S11 The retiming budget can't be met as split

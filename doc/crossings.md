@@ -19,7 +19,7 @@ judged by the sign-off. They are design runs on the schematic.
 ## 2 Results
 
 The figures below are from `make crossings` runs (schematic), with the sign-off corners' figures
-of the same benches beside them where the README quotes them.
+of the same benches beside them where picoskew verification (section 4) gives them.
 
 | bench | figure | ss_cold | ff_hot |
 |---|---|---|---|

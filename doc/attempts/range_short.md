@@ -16,8 +16,8 @@ reach; the row stays pending.
 
 ## With the extracted fine cell
 
-The schematic with its estimated wire loads meets the row (25.2 % at tt and 11.3 % at ss, as the
-README quotes CI's runs). The drawn fine cell loads a and b with about 68 fF each when every unit
+The schematic with its estimated wire loads meets the row (25.2 % at tt and 11.3 % at ss in
+CI's runs). The drawn fine cell loads a and b with about 68 fF each when every unit
 is off, against 12.7 fF in that schematic, and D(0,0) passes 417 ps at ss.
 
 | attempt | what changed | D(0,0) tt / ss / ff | margin_short tt / ss / ff | run |
