@@ -84,10 +84,10 @@ fine cell's ck-to-ckb inverter, since doubled for the drawn cell's clock route.
 
 Six rows are not met. Five are measured and missed above (seg1_mismatch, ripple, logic_power,
 handover_step and handover_glitch). The sixth is range_short, which the specification judges with
-the extracted fine cell: with the drawn cell's wiring D(0,0) reaches 461.2 ps at ss and margin_short
-−3.90 % (seg bench, extracted cell, design run seg_ss_ext of e406180), so the benches still simulate
-the fine cell's schematic with its estimated wire loads. The reasons and the attempts made are given
-in the datasheet (doc/datasheet.md, section 8) and in signoff/pending.
+the extracted fine cell: with the drawn cell's wiring D(0,0) reaches 461.2 ps at ss and
+margin_short −3.90 % (seg bench, extracted cell, design run seg_ss_ext on the layout of 395238f), so
+the benches still simulate the fine cell's schematic with its estimated wire loads. The reasons and
+the attempts made are given in the datasheet (doc/datasheet.md, section 8) and in signoff/pending.
 
 ## Using it
 
@@ -113,13 +113,16 @@ section 8.
 
 After the sign-off, CI prints each bench's wall minutes and core-minutes for all its runs
 (`python3 benches/cost.py table build/signoff`), from the cost line that every command bench adds to
-its output. A deck bench's core time is taken as its single-thread wall time. The table below is
-from the runs recorded so far. CI's run on a clean clone of 9775a8b (8 cores, nothing beside it)
+its output. A deck bench's core time is taken as its single-thread wall time. CI's run on a clean
+clone of 9775a8b (8 cores, nothing beside it)
 exited 0 after 119.5 minutes wall, with the load at 10 to 12 while the flow's two threads ran. It
 signed off the fine cell (SIGNOFF PASS, both its faults caught) and ended SIGNOFF OPEN on
 signoff/picoskew.toml: the spec check met 22 of 27 rows in 108.4 minutes, the five it missed are
 all in signoff/pending, and the faults check caught both faults in 8.7 minutes. A clean clone of
 6efc183 took 67 minutes wall on another machine of the same kind.
+
+Each bench's core-minutes for all its runs in those two runs are listed below against its budget
+on the schematic.
 
 | bench | runs | core-minutes, 9775a8b | core-minutes, 6efc183 | budget |
 |---|---|---|---|---|
