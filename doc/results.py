@@ -1,14 +1,6 @@
 # ------------------------------------------------------------------------------------------------
 # results.py  Results table from a sign-off run's values
 # ------------------------------------------------------------------------------------------------
-"""Prints the README's results table as markdown rows.
-
-    python3 doc/results.py --run "CI, clean clone of abc1234" [CONFIG[=FOLDER] ...]
-
-Each configuration (default signoff/picoskew.toml and signoff/fine.toml) is read with its include
-for the [[spec]] rows and their limits; FOLDER (default build/signoff/NAME) is where `signoff run`
-left report.json and spec/values.csv. A configuration with a layout adds its drc and lvs checks.
-"""
 
 import argparse
 import csv

@@ -41,8 +41,8 @@ and clocks and where that lies, the range of its figures, whether it is met, its
 The table has the form that doc/results.py prints from a sign-off run (`python3 doc/results.py
 --run NAME`, reading build/signoff/picoskew and build/signoff/fine after `make test`). Its figures
 are those of the runs named in its last column. CI 77ca498 and CI 7fbc2c9 are CI's runs on clean
-clones of those commits; the others are design runs of the benches that no recorded CI run gave
-figures for (doc/verification.md, section 5). CI's run of 77ca498 had the present cells except the
+clones of those commits; the others are design runs of benches that CI's run of 77ca498 did not
+include (doc/verification.md, section 5). CI's run of 77ca498 had the present cells except the
 fine cell's ck-to-ckb inverter, since doubled for the drawn cell's clock route.
 
 | row | limit | worst | where | range | status | source | run |
