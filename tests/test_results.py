@@ -72,7 +72,8 @@ def test_rows_without_values_are_not_met(tmp_path):
 
     # every row of the specification and of the project's own is listed once
     assert {"range_short", "fine_area", "handover_glitch", "rise_fall", "logic_power"} <= set(rows)
-    assert len(rows) == 31
+    names = [spec["name"] for spec in results.load_config(PICOSKEW)["spec"]]
+    assert list(rows) == list(dict.fromkeys(names))
     assert rows["fine_area"][5] == "not measured (stretch)"
 
 
