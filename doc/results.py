@@ -191,16 +191,16 @@ def check_line(name, status, text, run):
 
 
 # ================================================================================================
-# Table
+# Tables
 # ================================================================================================
 
 HEADER = ["| row | limit | worst | where | range | status | source | run |",
           "|---|---|---|---|---|---|---|---|"]
 
 
-def table(configs, run):
-    """The markdown lines for [(config path, run folder)]."""
-    rows, checks = {}, []
+def gather(configs):
+    """({row: (spec, values)}, [(check, status, text)], [corner names]) of [(config, run folder)]."""
+    rows, checks, corners = {}, [], []
     for config, folder in configs:
         data = load_config(config)
         folder = pathlib.Path(folder)
@@ -209,6 +209,7 @@ def table(configs, run):
         unknown = sorted(set(values) - {spec.get("name") for spec in specs})
         if unknown:
             raise ResultsError(f"{folder / 'spec' / 'values.csv'}: rows {', '.join(unknown)} are not in {config}")
+        corners += [corner["name"] for corner in data.get("corner", []) if corner["name"] not in corners]
 
         # a row that two configurations share (the fine cell's area) is taken where it was measured
         for spec in specs:
@@ -221,21 +222,100 @@ def table(configs, run):
             for name in LAYOUT_CHECKS:
                 if name not in report or report[name][0] == "n/a":
                     raise ResultsError(f"{folder / 'report.json'}: no {name} check for a configuration with a layout")
-                checks.append(check_line(name, *report[name], run))
-    return HEADER + [spec_line(spec, found, run) for spec, found in rows.values()] + checks
+                checks.append((name, *report[name]))
+    return rows, checks, corners
+
+
+def table(configs, run):
+    """The README's lines: each row's worst figure, where it lies and its range."""
+    rows, checks, _ = gather(configs)
+    return (HEADER + [spec_line(spec, found, run) for spec, found in rows.values()]
+            + [check_line(name, status, text, run) for name, status, text in checks])
+
+
+def corner_cell(spec, found):
+    """The figures at one corner: clocks in rising order joined by ' / ', a statistic's two ends by ' … '."""
+    def clock(item):
+        match = re.search(r"fclk_mhz=([\d.]+)", item[1])
+        return float(match[1]) if match else 0.0
+
+    words = []
+    for value, *_ in sorted(found, key=clock):
+        word = number(value)
+        words.append(word if margin(spec, value) >= 0 else f"**{word}**")
+    joint = " … " if spec.get("samples") else " / "
+    return joint.join(words)
+
+
+def figure_text(spec):
+    """The bench's figure with the clocks it is taken at, as 'loop.dj_pp_ps, 400 / 600 MHz'."""
+    clocks = spec.get("at", {}).get("fclk_mhz")
+    if clocks is None:
+        return spec.get("figure", "")
+    clocks = clocks if isinstance(clocks, list) else [clocks]
+    return f"{spec.get('figure', '')}, " + " / ".join(number(clock) for clock in sorted(clocks)) + " MHz"
+
+
+def corner_table(configs, run):
+    """The datasheet's lines: each row's figures at every corner."""
+    rows, checks, corners = gather(configs)
+    lines = ["| row | figure | limit | " + " | ".join(corners) + " | status | source | run |",
+             "|---" * (len(corners) + 6) + "|"]
+    for spec, found in rows.values():
+        summary = spec_line(spec, found, run).strip("|").split("|")
+        status, source = summary[5].strip(), summary[6].strip()
+        cells = []
+        for corner in corners:
+            here = [item for item in found if re.split(r"[ ,]", item[1])[0] == corner]
+            cells.append(corner_cell(spec, here))
+        elsewhere = [item for item in found if re.split(r"[ ,]", item[1])[0] not in corners]
+        if not found:
+            cells[0] = "not measured"
+        if elsewhere:
+            cells[0] = " ".join(filter(None, [cells[0], f"{corner_cell(spec, elsewhere)} {unit_of(spec)}".strip()]))
+        lines.append(f"| {spec['name']} | {figure_text(spec)} | {limit_text(spec)} | " + " | ".join(cells)
+                     + f" | {status} | {source} | {run} |")
+    for name, status, text in checks:
+        summary = check_line(name, status, text, run).strip("|").split("|")
+        cells = [text] + [""] * (len(corners) - 1)
+        lines.append(f"| {name} | {name} check | {LAYOUT_CHECKS[name]} | " + " | ".join(cells)
+                     + f" | {summary[5].strip()} | drawn layout | {run} |")
+    return lines
+
+
+def replace_table(path, lines):
+    """Puts lines in place of the table in path that has the same header."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text().split("\n")
+    except FileNotFoundError:
+        raise ResultsError(f"{path}: no such file") from None
+    starts = [index for index, line in enumerate(text) if line.strip() == lines[0]]
+    if len(starts) != 1:
+        raise ResultsError(f"{path}: {len(starts)} tables with the header {lines[0]!r}, one wanted")
+    end = starts[0]
+    while end < len(text) and text[end].startswith("|"):
+        end += 1
+    path.write_text("\n".join(text[:starts[0]] + lines + text[end:]))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table from a sign-off run's values")
     parser.add_argument("configs", nargs="*", default=list(CONFIGS), metavar="CONFIG[=FOLDER]")
     parser.add_argument("--run", required=True, help="the run's name for the last column")
+    parser.add_argument("--corners", action="store_true", help="each row's figures at every corner, as the datasheet gives them")
+    parser.add_argument("--into", metavar="FILE", help="replace the table with the same header in FILE")
     args = parser.parse_args(argv)
     pairs = []
     for entry in args.configs:
         config, _, folder = entry.partition("=")
         pairs.append((config, folder or f"build/signoff/{pathlib.Path(config).stem}"))
     try:
-        print("\n".join(table(pairs, args.run)))
+        lines = (corner_table if args.corners else table)(pairs, args.run)
+        if args.into:
+            replace_table(args.into, lines)
+        else:
+            print("\n".join(lines))
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

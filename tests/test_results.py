@@ -151,3 +151,53 @@ def test_shared_row_taken_where_measured(tmp_path):
     rows = rows_of(lines)
     assert [line.split("|")[1].strip() for line in lines].count("fine_area") == 1
     assert rows["fine_area"][2] == "13,725 µm²"
+
+
+# ================================================================================================
+# Corner table and its place in a document
+# ================================================================================================
+
+def corner_rows(tmp_path, values, report=None):
+    folder = run_folder(tmp_path, values, report)
+    configs = [(PICOSKEW, folder)] + ([(FINE, run_folder(tmp_path, "results_fine_values.csv", report, "fine"))] if report else [])
+    return rows_of(results.corner_table(configs, "CI of abc1234"))
+
+
+def test_corner_table(tmp_path):
+    lines = results.corner_table([(PICOSKEW, run_folder(tmp_path, "results_values_clocks.csv"))], "x")
+    assert lines[0] == "| row | figure | limit | tt | ss | ff | status | source | run |"
+    rows = rows_of(lines)
+
+    # 400 MHz before 600 MHz whatever the file's order, the figure outside its limit in bold
+    assert rows["static_error"][1] == "loop.static_error_ps, 400 / 600 MHz"
+    assert rows["static_error"][3:7] == ["0.32 / 2.34", "**24.45** / 1.84", "2.81 / 0.01", "**not met**"]
+    assert rows["seg1_mismatch"][3:6] == ["**−18.24** … 13.03", "", ""]
+    assert rows["ripple"][3] == "not measured"
+    assert rows["line_runts"][1] == "line.runts, 600 MHz"
+
+
+def test_corner_table_layout_rows(tmp_path):
+    rows = corner_rows(tmp_path, "results_values_clocks.csv", "results_fine_report.json")
+    assert rows["ab_balance"][3:7] == ["0.331", "**3.1**", "0.361", "**not met**"]
+    assert rows["fine_area"][3] == "13,725 µm²"
+    assert rows["lvs"][6] == "**not met**"
+
+
+def test_into_replaces_the_table(tmp_path):
+    document = tmp_path / "README.md"
+    document.write_text("# title\n\nText.\n\n" + "\n".join(results.HEADER) + "\n| old | row |\n\nAfter.\n")
+    folder = run_folder(tmp_path, "results_values.csv")
+    assert results.main([f"{PICOSKEW}={folder}", "--run", "CI", "--into", str(document)]) == 0
+    text = document.read_text()
+    assert "| old | row |" not in text
+    assert text.startswith("# title\n\nText.\n\n| row | limit |")
+    assert text.endswith("| CI |\n\nAfter.\n")
+    assert "| range_short | ≥ 10 % | 11.34 % |" in text
+
+
+def test_into_needs_one_table(tmp_path):
+    document = tmp_path / "README.md"
+    document.write_text("# title\n\nNo table.\n")
+    folder = run_folder(tmp_path, "results_values.csv")
+    assert results.main([f"{PICOSKEW}={folder}", "--run", "CI", "--into", str(document)]) == 1
+    assert document.read_text() == "# title\n\nNo table.\n"

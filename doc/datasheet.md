@@ -288,43 +288,48 @@ following table, each a `signoff sim signoff/picoskew.toml BENCH --corner X` of 
 
 ### 7.2 Rows
 
-Where a row is taken at two clocks, each cell holds the 400 MHz and the 600 MHz figure. A stretch
-row is printed and gates nothing. Every row of the specification and every row of the project's own
-is listed below with its limit and its figure at each corner.
+Where a row is taken at two clocks, each cell holds the 400 MHz and the 600 MHz figure, and a row
+of mismatch samples gives its mean − 3σ and mean + 3σ. A figure outside its limit is set in bold. A
+stretch row is printed and gates nothing. Every row of the specification and of the project's own,
+and the drawn fine cell's rows, are listed below with their limits and their figures at each corner,
+in the form that `python3 doc/results.py --corners` prints from a sign-off run.
 
-| row               | figure                                             | limit          | tt                                  | ss                                  | ff                                  | source                                       | run                |
-|-------------------|----------------------------------------------------|----------------|-------------------------------------|-------------------------------------|-------------------------------------|----------------------------------------------|--------------------|
-| range_short       | seg.margin_short_pct (%)                           | ≥ 10           | 25.19                               | 11.34                               | 46.25                               | schematic                                    | CI                 |
-| range_long        | seg.margin_long_pct (%)                            | ≥ 10           | 48.82                               | 71.53                               | 17.43                               | schematic                                    | CI                 |
-| fine_overlap      | seg.fine_overlap                                   | ≥ 1            | 3.091                               | 3.475                               | 2.626                               | schematic                                    | CI                 |
-| fine_step         | model.fine_step_tdc                                | ≤ 1            | 0.451                               | 0.501                               | 0.397                               | model (schematic block runs)                 | CI                 |
-| lock_tt           | loop.locked, 400 / 600 MHz                         | 1, tt only     | 1 / 1                               |                                     |                                     | schematic                                    | CI                 |
-| lock              | loop.locked, 400 / 600 MHz                         | 1              | 1 / 1                               | 1 / 1                               | 1 / 1                               | schematic                                    | CI                 |
-| static_error      | loop.static_error_ps, 400 / 600 MHz                | ≤ 20           | 0.32 / 2.34                         | 4.45 / 1.84                         | 2.81 / 0.01                         | schematic                                    | CI                 |
-| static_error_10ps | the same figure (stretch)                          | ≤ 10           | 0.32 / 2.34                         | 4.45 / 1.84                         | 2.81 / 0.01                         | schematic                                    | CI                 |
-| static_error_fall | loop.static_error_fall_ps, 400 / 600 MHz (stretch) | ≤ 20           | 0.94 / 5.29                         | 11.84 / 5.41                        | 3.96 / 0.46                         | schematic                                    | CI                 |
-| dj                | loop.dj_pp_ps, 400 / 600 MHz                       | ≤ 10           | 1.09 / 0.35                         | 0.75 / 0.49                         | 2.06 / 0.89                         | schematic                                    | CI                 |
-| power             | loop.power_mw, 600 MHz                             | ≤ 4, tt only   | 3.41                                |                                     |                                     | schematic                                    | CI                 |
-| seg1_mismatch | mismatch.seg1_error_ps, mean ± 3σ of 20 samples | −15 … 15 | **−18.24 … 13.03** (mean −2.60, σ 5.21) | **−17.80 … 16.07** (mean −0.87, σ 5.65, 10 samples) | **−15.33** … 8.56 (mean −3.38, σ 3.98, 10 samples) | schematic, kit mismatch models | mm_tt, mm_ss, mm_ff |
-| ripple | path90.ripple_pp_ps, 400 / 600 MHz | ≤ 20 | **22.5** / 15.3 | **25.0** / 16.3 | 19.7 / 13.4 | schematic | path90_tt, path90_tt600, path90_ss, path90_ff |
-| rj | noise.rj_rms_ps (stretch, estimate) | ≤ 1 | 0.404 | 0.678 | 0.283 | estimate from schematic sensitivities and device noise | noise_tt_final, noise_ss_final, noise_ff |
-| lock_time         | model.lock_time_us, 400 MHz                        | ≤ 3            | 2.32                                | 2.20                                | 2.58                                | model (schematic block runs)                 | CI                 |
-| bandwidth         | model.bandwidth_mhz, highest over 400 to 600 MHz   | ≤ 5            | 1.90                                | 1.96                                | 1.95                                | model (schematic block runs)                 | CI                 |
-| agreement         | agree.settling_error_pct, 500 → 550 MHz            | ≤ 20           | 10.0                                | 0.0                                 | 15.4                                | model (schematic block runs) and schematic   | CI                 |
-| logic_bench       | logic.failures                                     | 0              | 0                                   | 0                                   | 0                                   | RTL against the model (schematic block runs) | CI                 |
-| reset_unknowns    | logic.reset_unknown_outputs                        | 0, tt only     | 0                                   |                                     |                                     | RTL (Icarus)                                 | CI                 |
-| setup_slack | flow.setup_slack_ns, slow and fast Liberty corners | ≥ 0, tt only | 0.031 |  |  | routed logic (ORFS) | flow_main |
-| hold_slack | flow.hold_slack_ns, slow and fast Liberty corners | ≥ 0, tt only | 0.058 |  |  | routed logic (ORFS) | flow_main |
-| route_violations | flow.route_violations | 0, tt only | 0 |  |  | routed logic (ORFS) | flow_main |
-| logic_power | flow.power_mw, 75 MHz update clock | ≤ 0.5, tt only | **3.81** |  |  | routed logic (ORFS), lock activity | flow_main |
-| fine_area | fine.area_um2 (stretch) | reported | 13,725 µm² |  |  | drawn layout | fine configuration |
-| rise_fall         | seg.rise_fall_ps, worst over the swept codes       | ≤ 10           | 5.05                                | 4.96                                | 3.77                                | schematic                                    | CI                 |
-| rise_fall_lock    | seg.rise_fall_lock_ps, 400 and 600 MHz lock codes  | ≤ 5            | 1.14                                | 3.78                                | 1.47                                | schematic                                    | CI                 |
-| line_runts        | line.runts, 600 MHz                                | 0              | 0                                   | 0                                   | 0                                   | schematic                                    | CI                 |
-| retime_margin     | retime.margin_ps                                   | ≥ 0            | 232.9                               | 23.3                                | 399.9                               | schematic                                    | CI                 |
-| retime_runts      | retime.runts                                       | 0              | 0                                   | 0                                   | 0                                   | schematic                                    | CI                 |
-| handover_step     | model.handover_step_ps                             | ≤ 10           | **20.8**                            | **39.7**                            | **18.1**                            | model (schematic block runs)                 | CI                 |
-| handover_glitch   | loop.handover_glitch_ps, 400 / 600 MHz             | ≤ 5            | **20.3 / 36.6**                     | **52.8 / 59.1**                     | **41.4 / 11.5**                     | schematic                                    | CI                 |
+| row | figure | limit | tt | ss | ff | status | source | run |
+|---|---|---|---|---|---|---|---|---|
+| range_short | seg.margin_short_pct | ≥ 10 % | 25.19 | 11.34 | 46.25 | met | schematic | CI |
+| range_long | seg.margin_long_pct | ≥ 10 % | 48.82 | 71.53 | 17.43 | met | schematic | CI |
+| fine_overlap | seg.fine_overlap | ≥ 1 | 3.091 | 3.475 | 2.626 | met | schematic | CI |
+| fine_step | model.fine_step_tdc | ≤ 1 | 0.451 | 0.501 | 0.397 | met | model on schematic block runs | CI |
+| lock_tt | loop.locked, 400 / 600 MHz | ≥ 1 | 1 / 1 |  |  | met | schematic | CI |
+| lock | loop.locked, 400 / 600 MHz | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | met | schematic | CI |
+| static_error | loop.static_error_ps, 400 / 600 MHz | ≤ 20 ps | 0.32 / 2.34 | 4.45 / 1.84 | 2.81 / 0.01 | met | schematic | CI |
+| static_error_10ps | loop.static_error_ps, 400 / 600 MHz | ≤ 10 ps (stretch) | 0.32 / 2.34 | 4.45 / 1.84 | 2.81 / 0.01 | met (stretch) | schematic | CI |
+| static_error_fall | loop.static_error_fall_ps, 400 / 600 MHz | ≤ 20 ps (stretch) | 0.94 / 5.29 | 11.84 / 5.41 | 3.96 / 0.46 | met (stretch) | schematic | CI |
+| dj | loop.dj_pp_ps, 400 / 600 MHz | ≤ 10 ps | 1.09 / 0.35 | 0.75 / 0.49 | 2.06 / 0.89 | met | schematic | CI |
+| power | loop.power_mw, 600 MHz | ≤ 4 mW | 3.41 |  |  | met | schematic | CI |
+| seg1_mismatch | mismatch.seg1_error_ps | −15 … 15 ps, mean ± 3σ of 20 samples | **−18.24** … 13.03 |  |  | **not met** | schematic, kit mismatch models | mm_tt |
+| ripple | path90.ripple_pp_ps, 400 / 600 MHz | ≤ 20 ps | **22.5** / 15.3 | **25** / 16.3 | 19.7 / 13.4 | **not met** | schematic | path90_tt, path90_tt600, path90_ss, path90_ff |
+| rj | noise.rj_rms_ps | ≤ 1 ps (stretch) | 0.404 | 0.678 | 0.283 | met (stretch) | estimate from schematic sensitivities and device noise | noise_tt_final, noise_ss_final, noise_ff |
+| lock_time | model.lock_time_us | ≤ 3 µs | 2.32 | 2.2 | 2.58 | met | model on schematic block runs | CI |
+| bandwidth | model.bandwidth_mhz | ≤ 5 MHz | 1.9 | 1.96 | 1.95 | met | model on schematic block runs | CI |
+| agreement | agree.settling_error_pct | ≤ 20 % | 10 | 0 | 15.4 | met | model and schematic | CI |
+| logic_bench | logic.failures | 0 | 0 | 0 | 0 | met | RTL against the model on schematic block runs | CI |
+| reset_unknowns | logic.reset_unknown_outputs | 0 | 0 |  |  | met | RTL against the model on schematic block runs | CI |
+| setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.031 |  |  | met | routed logic | flow_main |
+| hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.058 |  |  | met | routed logic | flow_main |
+| route_violations | flow.route_violations | 0 | 0 |  |  | met | routed logic | flow_main |
+| logic_power | flow.power_mw | ≤ 0.5 mW | **3.81** |  |  | **not met** | routed logic | flow_main |
+| fine_area | fine.area_um2 | reported (stretch) | 13,725 µm² |  |  | measured | drawn layout | fine configuration |
+| rise_fall | seg.rise_fall_ps | ≤ 10 ps | 5.05 | 4.96 | 3.77 | met | schematic | CI |
+| rise_fall_lock | seg.rise_fall_lock_ps | ≤ 5 ps | 1.14 | 3.78 | 1.47 | met | schematic | CI |
+| line_runts | line.runts, 600 MHz | 0 | 0 | 0 | 0 | met | schematic | CI |
+| retime_margin | retime.margin_ps | ≥ 0 ps | 232.9 | 23.3 | 399.9 | met | schematic | CI |
+| retime_runts | retime.runts | 0 | 0 | 0 | 0 | met | schematic | CI |
+| handover_step | model.handover_step_ps | ≤ 10 ps | **20.8** | **39.7** | **18.1** | **not met** | model on schematic block runs | CI |
+| handover_glitch | loop.handover_glitch_ps, 400 / 600 MHz | ≤ 5 ps | **20.3** / **36.6** | **52.8** / **59.1** | **41.4** / **11.5** | **not met** | schematic | CI |
+| ab_balance | fine_ab.ab_mismatch_pct | ≤ 2 % | 0.33 | 0.3 | 0.36 | met | extracted layout | fine configuration |
+| drc | drc check | no violation | no violation |  |  | met | drawn layout | fine configuration |
+| lvs | lvs check | layout matches schematic | 444 devices and 50 ports match |  |  | met | drawn layout | fine configuration |
 
 Each run of the loop bench (one a corner and clock) follows a two-run scheme. Its settling run takes
 the line as an event-driven model fitted to that corner's block runs, with the taps, tapers, TDC,
@@ -336,7 +341,9 @@ power and the segment delays are taken over the window of the start in lock. The
 rising 90° edge's, and the falling edge's DJ in the same run was 1.39 / 0.50 (tt), 0.50 / 0.28 (ss)
 and 1.90 / 0.80 ps (ff). The power row is the analog supply's (vdd and vdd_line) and was 2.31 mW at
 tt, 400 MHz in the same run. The seg rows take every C at F = 0 and F = 63, the slew code and the
-codes that bracket the lock points, as section 9 plots. The agreement row compares the model's
+codes that bracket the lock points, as section 9 plots. They are taken on the fine cell's
+schematic with its estimated wire loads, and with the extracted fine cell range_short is missed at
+ss (section 8). The agreement row compares the model's
 settling time after a 500 → 550 MHz clock step with the settling run's (9 against 10 updates at tt,
 8 against 8 at ss, 15 against 13 at ff).
 
