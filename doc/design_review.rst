@@ -27,14 +27,14 @@ name the fine cell's drawn and extracted layout. make rtl-test runs the logic's 
 its Yosys synthesis (at the S findings: tb_track 152 passed, tb_ctrl 3,194 passed, synthesis of
 picoskew_ctrl to 4,484 cells and 549 flops with no latch, tb_gl 7 passed with 0 mismatches in 12,880
 comparisons against the RTL, in all 3,354 passed and 0 failed). The present RTL, with its clock
-gates and the measured N̂cs, synthesises to 4,779 cells, of which 609 flops and 8 clock gates, with
-no other latch (Yosys as make rtl-test runs it, RTL as at 5037a23). The logic bench makes its own
-block runs at each corner and runs picoskew_ctrl against that corner's model in 126 cases and one
-directed case for each coarse code whose F = 0 delay is one period inside the band (129 at tt in
-the present design run). Its failures and reset_unknown_outputs were 0 at tt, ss and ff in CI's
-run of 9775a8b. The rows of the R findings quote the runs made before the S findings changed the
-design, and the rows of the T findings name the part still to come where the fix is not built. A row marked pending names its entry in the sign-off's pending list
-(signoff/pending).
+gates and the measured N̂cs, synthesises to 4,779 cells, of which 609 are flops and 8 clock gates,
+with no other latch (Yosys as make rtl-test runs it, RTL as at 5037a23). The logic bench makes its
+own block runs at each corner and runs picoskew_ctrl against that corner's model in 126 cases and
+one directed case for each coarse code whose F = 0 delay is one period inside the band (129 at tt in
+the present design run). Its failures were 0 at tt, ss and ff, and reset_unknown_outputs 0 at tt, in
+CI's run of 9775a8b. The rows of the R findings quote the runs made before the S findings changed
+the design, and the rows of the T findings name the part still to come where the fix is not built. A
+row marked pending names its entry in the sign-off's pending list (signoff/pending).
 
 2 Findings
 ----------

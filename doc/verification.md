@@ -300,13 +300,12 @@ of 7fbc2c9 gave the same figures (3.808 mW, 0.031 and 0.058 ns, no routing viola
 The fine cell with its register is drawn by layout/fine.tcl (Magic, the kit's generators) and signed
 off by signoff/fine.toml: zero DRC errors, an LVS match against its schematic less the estimated
 wire loads, extraction (capacitance only), 13,725 µm² (400.8 × 34.2 µm), and a and b loaded within
-0.30 to 0.36 % of each other (fine_ab, `signoff run signoff/fine.toml` on e406180). With every unit off the extraction
-puts about 62 fF of wiring on each of a and b against the 7 fF the schematic estimates. At tt D(0,0)
-grows from 187.2 to 325.0 ps, and at ss to 461.2 ps, above a quarter of the 600 MHz period, so
-range_short falls to −3.90 % at ss (seg bench, extracted cell, seg_ss_ext on the layout of
-395238f). The retime bench's
-enable run does not load at tt. The side-by-side figures are in doc/fine_layout.md, and the benches
-keep the schematic until those rows are mended.
+0.30 to 0.36 % of each other (fine_ab, `signoff run signoff/fine.toml` on e406180). With every unit
+off the extraction puts about 62 fF of wiring on each of a and b against the 7 fF the schematic
+estimates. At tt D(0,0) grows from 187.2 to 325.0 ps, and at ss to 461.2 ps, above a quarter of the
+600 MHz period, so range_short falls to −3.90 % at ss (seg bench, extracted cell, seg_ss_ext on the
+layout of 395238f). The retime bench's enable run does not load at tt. The side-by-side figures are
+in doc/fine_layout.md, and the benches keep the schematic until those rows are mended.
 
 ## 7 Planted faults
 
