@@ -273,8 +273,10 @@ Each figure below names the run that made it. The runs are listed in the followi
 | model_tt               | the model bench's script at tt with one block run at a time (`benches/model/model_bench.py --jobs 1`, given the tt header and the cells' netlists as signoff gives them), commit c1573b6, 9.2 core-minutes | model (schematic block runs)                                                   |
 
 CI's run took 66.5 minutes wall on 8 cores. The benches of mismatch, path90, noise and the flow and
-the fine cell's configuration were not part of it; their figures come from the design runs in the
-following table, each a `signoff sim signoff/picoskew.toml BENCH --corner X` of the commit named.
+the fine cell's configuration were not part of it. Their figures come from the runs in the
+following table: the flow's from CI's run of 7fbc2c9, and the others from design runs, each a
+`signoff sim signoff/picoskew.toml BENCH --corner X` of the commit named or a sign-off run of the
+fine cell's configuration.
 
 | run | what was run | source |
 |---|---|---|
@@ -282,7 +284,7 @@ following table, each a `signoff sim signoff/picoskew.toml BENCH --corner X` of 
 | nom_tt, nom_ss, nom_ff | mismatch_nominal bench (the same command on the nominal models), 600 MHz, commits ea380f7 (tt), 87bae09 (ss) and 9f24e58 (ff) | schematic |
 | path90_tt, path90_tt600, path90_ss, path90_ff | path90 bench at 400 and 600 MHz, commit 46524dc, vdd_line unfiltered | schematic |
 | noise_tt_final, noise_ss_final, noise_ff | noise bench at 600 MHz, commit 5a17856 | estimate from schematic sensitivities and device noise |
-| flow_main | flow bench (ORFS, slow and fast Liberty corners, 5 % derate, typical for power), the present logic (RTL unchanged since 5037a23); CI's run of 7fbc2c9 gave the same figures | routed logic |
+| CI 7fbc2c9 | CI's run on a clean clone of 7fbc2c9, of which only the flow bench's figures are quoted here (ORFS, slow and fast Liberty corners, 5 % derate, typical for power), the present logic (RTL unchanged since 5037a23); the design run flow_main gave the same figures | routed logic |
 | fine configuration | `signoff run signoff/fine.toml` (drc, lvs, pex, area, fine_ab), commit e406180; its faults on 6e5be69 | drawn and extracted layout |
 | seg_tt_ext, seg_ss_ext, seg_ff_ext | seg bench with the extracted fine cell (layout of 395238f, whose a and b wiring e406180 keeps), design runs | schematic with the extracted fine cell |
 
@@ -315,10 +317,10 @@ in the form that `python3 doc/results.py --corners` prints from a sign-off run.
 | agreement | agree.settling_error_pct | ≤ 20 % | 10 | 0 | 15.4 | met | model and schematic | CI |
 | logic_bench | logic.failures | 0 | 0 | 0 | 0 | met | RTL against the model on schematic block runs | CI |
 | reset_unknowns | logic.reset_unknown_outputs | 0 | 0 |  |  | met | RTL against the model on schematic block runs | CI |
-| setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.031 |  |  | met | routed logic | flow_main |
-| hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.058 |  |  | met | routed logic | flow_main |
-| route_violations | flow.route_violations | 0 | 0 |  |  | met | routed logic | flow_main |
-| logic_power | flow.power_mw | ≤ 0.5 mW | **3.81** |  |  | **not met** | routed logic | flow_main |
+| setup_slack | flow.setup_slack_ns | ≥ 0 ns | 0.031 |  |  | met | routed logic | CI 7fbc2c9 |
+| hold_slack | flow.hold_slack_ns | ≥ 0 ns | 0.058 |  |  | met | routed logic | CI 7fbc2c9 |
+| route_violations | flow.route_violations | 0 | 0 |  |  | met | routed logic | CI 7fbc2c9 |
+| logic_power | flow.power_mw | ≤ 0.5 mW | **3.808** |  |  | **not met** | routed logic | CI 7fbc2c9 |
 | fine_area | fine.area_um2 | reported (stretch) | 13,725 µm² |  |  | measured | drawn layout | fine configuration |
 | rise_fall | seg.rise_fall_ps | ≤ 10 ps | 5.05 | 4.96 | 3.77 | met | schematic | CI |
 | rise_fall_lock | seg.rise_fall_lock_ps | ≤ 5 ps | 1.14 | 3.78 | 1.47 | met | schematic | CI |
@@ -341,20 +343,19 @@ power and the segment delays are taken over the window of the start in lock. The
 rising 90° edge's, and the falling edge's DJ in the same run was 1.39 / 0.50 (tt), 0.50 / 0.28 (ss)
 and 1.90 / 0.80 ps (ff). The power row is the analog supply's (vdd and vdd_line) and was 2.31 mW at
 tt, 400 MHz in the same run. The seg rows take every C at F = 0 and F = 63, the slew code and the
-codes that bracket the lock points, as section 9 plots. They are taken on the fine cell's
-schematic with its estimated wire loads, and with the extracted fine cell range_short is missed at
-ss (section 8). The agreement row compares the model's
-settling time after a 500 → 550 MHz clock step with the settling run's (9 against 10 updates at tt,
-8 against 8 at ss, 15 against 13 at ff).
+codes that bracket the lock points, as section 9 plots. They are taken on the fine cell's schematic
+with its estimated wire loads, and with the extracted fine cell range_short is missed at ss (section
+8). The agreement row compares the model's settling time after a 500 → 550 MHz clock step with the
+settling run's (9 against 10 updates at tt, 8 against 8 at ss, 15 against 13 at ff).
 
-The figures of mismatch, path90, noise, the flow and the fine cell's layout come from the design
-runs of section 7.1. The mismatch bench takes the whole line
-at a lock code in 20 fixed-seed samples and gives seg1 − line/4. The path90 bench takes rx, the 0°
-path, segment 1 and the 90° path at a frozen code under 20 mV pp of 10 MHz ripple. The noise bench
-estimates random jitter from .noise at the cycle's bias points and charge-kick sensitivities, since
-ngspice devices are silent in transient. The flow bench takes the logic through the kit's stock
-OpenROAD flow with a 5 % derate at its slow and fast Liberty corners. The fine cell's area comes
-from its drawn and extracted layout in a configuration of its own.
+The figures of mismatch, path90, noise, the flow and the fine cell's layout come from the runs of
+section 7.1. The mismatch bench takes the whole line at a lock code in 20 fixed-seed samples and
+gives seg1 − line/4. The path90 bench takes rx, the 0° path, segment 1 and the 90° path at a frozen
+code under 20 mV pp of 10 MHz ripple. The noise bench estimates random jitter from .noise at the
+cycle's bias points and charge-kick sensitivities, since ngspice devices are silent in transient.
+The flow bench takes the logic through the kit's stock OpenROAD flow with a 5 % derate at its slow
+and fast Liberty corners. The fine cell's area comes from its drawn and extracted layout in a
+configuration of its own.
 
 ## 8 Unmet rows
 
