@@ -26,22 +26,26 @@ KICK_Q = {"short": 1e-15, "long": 2e-15}   # C; about 0.2 V on the smallest node
 SHORT_HALF = 2e-12         # half base of the short kick's triangle
 RAMP = 2e-12               # edges of the long kick
 LONG_BEFORE = 40e-12       # the long kick opens 2 slews and this long before the crossing
-WARMUP = 12                # periods before the first reference period
 TIMING_WARMUP = 4          # periods before the timing run's measured one
+RESUME = 100e-12           # the kick run takes up the timing run's state this long after a pad edge
+# The kick run's period 0 is period TIMING_WARMUP + 1 of a cold start, so its first reference
+# comes 12 periods after the cold start. rx's baseline is still settling then, and two periods
+# fewer doubled the references' spread about their cubic.
+WARMUP = 7                 # kick run periods before the first reference
 GROUP = 3                  # kicks between two reference periods
-TAIL = 2                   # periods after the last reference
 
 # ---- noise
-NOISE_FREQS = (1e6, 1e7, 1e8, 1e9, 1e10)
 WHITE_HZ = 1e9
 FLICKER_HZ = 1e6
+NOISE_FREQS = (FLICKER_HZ, WHITE_HZ)
 BAND_LOW = 1e6
 PLOT_POINTS = 25
 
 T0 = 1e-9
-LOCK_ROWS = (0, 1, 2, 3)
+LOCK_ROWS = ((0, 1), (2, 3))   # coarse rows of the first line run, then of a second one if needed
 LOCK_HOLD = 1              # periods a code in the line run: the lock rule reads rising delays only
 TABLE_NAME = "noise_sources.txt"
+STATE_NAME = "state.raw"
 
 
 class NoiseError(Exception):
@@ -81,8 +85,8 @@ def slow_nodes(nodes):
 
 
 def schedule(kicks, alone=()):
-    """The periods of the kicks and of the references: up to GROUP kicks between two references
-    after the warm-up, and each kick at a node in alone between references of its own."""
+    """The kick run's periods of the kicks and of the references: up to GROUP kicks between two
+    references after the warm-up, and each kick at a node in alone between references of its own."""
     cycle, run = WARMUP, 0
     cycles, refs = [], [WARMUP]
     for i, _ in kicks:
@@ -99,25 +103,34 @@ def schedule(kicks, alone=()):
     return cycles, refs
 
 
-def pad_pwl(period, cycles, vdd):
+def pad_pwl(period, cycles, vdd, resume=0.0):
     """Pad clock falling at T0 + n T, starting from vdd/2, so the operating point charges rx's
     coupling capacitor near the clock's mean. rx's keeper still parks it, and its baseline settles
-    over the warm-up."""
+    over the warm-up. A run that takes up a stored state at resume gets the same clock from then on."""
     points = [(0.0, vdd / 2), (T0 - period / 2, vdd / 2), (T0 - period / 2 + 80e-12, vdd)]
     for n in range(cycles + 1):
         start = T0 + n * period
         points += [(start, vdd), (start + 80e-12, 0.0), (start + period / 2, 0.0), (start + period / 2 + 80e-12, vdd)]
+    if resume > 0:
+        level = float(np.interp(resume, [t for t, _ in points], [v for _, v in points]))
+        points = [(0.0, level)] + [(t - resume, v) for t, v in points if t > resume]
     text = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
     return "pwl(" + text + ")"
 
 
-def circuit(code, period, cycles, vdd, title):
+def resume_time(period):
+    """Where the timing run stops and the kick run takes up its state: just after the pad edge that
+    follows the timing run's measured period."""
+    return T0 + (TIMING_WARMUP + 1) * period + RESUME
+
+
+def circuit(code, period, cycles, vdd, title, resume=0.0):
     """rx, drv0 and seg1 as in dll_core, n1's loads, the 90° tap and taper into the sampler load."""
     bits = blocks.word_bits(*code)
     bus = " ".join(f"d{b}" for b in range(20))
     lines = blocks.header_lines(title)
     lines += [
-        f"vck cks 0 {pad_pwl(period, cycles, vdd)}",
+        f"vck cks 0 {pad_pwl(period, cycles, vdd, resume)}",
         "rck cks ck_in 50",
         "cpad ck_in 0 250f",
         "xrx ck_in rxo vdd 0 rx",
@@ -141,12 +154,14 @@ def circuit(code, period, cycles, vdd, title):
 # ================================================================================================
 
 def timing_deck(folder, code, period, vdd, nodes):
+    """A cold start up to resume_time, which writes the path's waveforms and, in a raw file, the
+    state that the kick run takes up."""
     cycles = TIMING_WARMUP + 2
     lines, ic = circuit(code, period, cycles, vdd, "* picoskew noise bench: the 90° path's crossings")
-    stop = T0 + cycles * period
-    lines += ic + [f".param stop={stop}"] + blocks.STEP_LINES
+    lines += ic + [f".param stop={resume_time(period)}"] + blocks.STEP_LINES
     saves = " ".join(f"v({name})" for name in ["ck_in"] + [n for n, _, _ in nodes])
-    lines += [".control", "set num_threads=1", "run", f"wrdata {folder / 'timing.txt'} {saves}", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "run", f"wrdata {folder / 'timing.txt'} {saves}",
+              f"write {folder / STATE_NAME}", ".endc", ".end"]
     path = folder / "timing.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -173,25 +188,80 @@ def kick_pulses(start, crossing, slew, kind, q=None):
     return [(lo, 0.0), (lo + RAMP, level), (hi - RAMP, level), (hi, 0.0)], width
 
 
-def kick_deck(folder, code, period, vdd, nodes, timing):
+def read_state(path):
+    """{node: volts} at the last point of a binary ngspice raw file, for every node voltage but the
+    devices' internal nodes (whose names hold '#')."""
+    try:
+        data = pathlib.Path(path).read_bytes()
+    except OSError as error:
+        raise NoiseError(f"can't read {path}: {error}") from None
+    head, found, body = data.partition(b"Binary:\n")
+    lines = head.decode("latin-1").splitlines()
+    try:
+        if not found or "Flags: real" not in lines:
+            raise ValueError("not a real binary raw file")
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split("\t")[2] for k in range(count)]
+        if count < 2 or points < 1 or len(body) < 8 * count * points:
+            raise ValueError(f"{count} variables, {points} points and {len(body)} bytes of data")
+    except (ValueError, IndexError, StopIteration) as error:
+        raise NoiseError(f"{path}: garbled raw file ({error})") from None
+    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)[-1]
+    state = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and "#" not in name:
+            if not math.isfinite(value):
+                raise NoiseError(f"{path}: {name} is not finite")
+            state[match.group(1).lower()] = float(value)
+    return state
+
+
+def restore_lines(state, lines, needed):
+    """.ic lines that start a run at a stored state: every node but those that a voltage source in
+    lines drives. needed: nodes that the state must hold."""
+    driven = {"0"}
+    for line in lines:
+        words = line.lower().split()
+        if len(words) > 2 and words[0].startswith("v"):
+            driven |= {words[1], words[2]}
+    missing = [node for node in needed if node.lower() not in state]
+    if missing:
+        raise NoiseError(f"the stored state lacks {', '.join(missing)}")
+    return [f".ic v({node})={value:.9g}" for node, value in state.items() if node not in driven]
+
+
+def kick_deck(folder, code, period, vdd, nodes, timing, state):
+    """The kick run, from the timing run's state at resume_time on. Its period 0 is the timing run's
+    period TIMING_WARMUP + 1 and starts RESUME before the run."""
     kicks = kick_order(nodes)
     at, refs = schedule(kicks, alone=slow_nodes(nodes))
-    cycles = refs[-1] + 1 + TAIL
-    lines, ic = circuit(code, period, cycles, vdd, "* picoskew noise bench: charge kicks along the 90° path")
+    cycles = refs[-1] + 1
+    resume = resume_time(period)
+    first = -RESUME
+    lines, _ = circuit(code, period, TIMING_WARMUP + 1 + cycles, vdd,
+                       "* picoskew noise bench: charge kicks along the 90° path", resume)
     pulses = {i: [] for i in range(len(nodes))}
     windows = []
     for n, (i, kind) in enumerate(kicks):
-        start = T0 + at[n] * period
+        start = first + at[n] * period
         points, width = kick_pulses(start, timing["crossing"][i], timing["slew"][i], kind)
         pulses[i] += points
         windows.append(width)
     lines += ["* one kick a period, in groups between reference periods"]
     lines += [kick_source(f"k{i}", nodes[i][0], pulses[i]) for i in sorted(pulses) if pulses[i]]
-    lines += ic + [f".param stop={T0 + cycles * period}"] + blocks.STEP_LINES
+    # the register's flops are among the restored nodes, so they need no .ic of their own
+    lines += [f"* the timing run's state at {resume * 1e12:.3f} ps"]
+    lines += restore_lines(state, lines, ["ck_in"] + [n for n, _, _ in nodes])
+    # the run ends a quarter period after the last reference's edge
+    stop = first + refs[-1] * period + timing["crossing"][-1] + period / 4
+    lines += [f".param stop={stop}"] + blocks.STEP_LINES
     lines += [".control", "set num_threads=1", "run", f"wrdata {folder / 'kicks.txt'} v(clk90)", ".endc", ".end"]
     path = folder / "kicks.sp"
     path.write_text("\n".join(lines) + "\n")
-    return path, kicks, windows, cycles, at, refs
+    return path, kicks, windows, cycles, at, refs, first
 
 
 def noise_deck(folder, code, period, vdd, nodes, snapshots):
@@ -209,17 +279,14 @@ def noise_deck(folder, code, period, vdd, nodes, snapshots):
     held = [pair for line in ic for pair in re.findall(r"v\(([^)]+)\)=(\S+)", line)]
     lines += [f"vh{n} {node} 0 dc {value}" for n, (node, value) in enumerate(held)]
     lines += ["* the analysis' input, which no output reads", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
-    # KLU breaks .noise: the default solver here
-    lines += [".control", "set num_threads=1"]
-    points = len(NOISE_FREQS) - 1
-    decades = math.log10(NOISE_FREQS[-1] / NOISE_FREQS[0])
-    if abs(decades - points) > 1e-9:
-        raise NoiseError("the noise frequencies must be one a decade")
+    # KLU breaks .noise: the default solver here. Each .noise starts its operating point afresh,
+    # and the direct attempt before gmin stepping never converged: noopiter skips it.
+    lines += [".control", "set num_threads=1", "option noopiter"]
     for i, snap in enumerate(snapshots):
         lines.append(f"alter @vck[dc] = {snap['ck_in']:.5f}")
         lines += [f"alter @vf{j}[dc] = {snap[node]:.5f}" for j, (node, _, _) in enumerate(nodes)]
         # noise leaves its integrated plot current; the spectrum is the one before it
-        lines += [f"noise v(hf{i}o) vnin dec 1 {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g}", "setplot previous",
+        lines += [f"noise v(hf{i}o) vnin lin {len(NOISE_FREQS)} {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g}", "setplot previous",
                   f"wrdata {folder / f'noise_{i}.txt'} onoise_spectrum"]
     lines += [".endc", ".end"]
     path = folder / "noise.sp"
@@ -276,12 +343,12 @@ def path_timing(cols, nodes, period):
     return {"crossing": crossing, "slew": slew, "snapshots": snapshots}
 
 
-def period_edges(edges, period, cycles, offset):
-    """The one edge of each period n, in [T0 + n T + offset - T/2, + T/2), less n T."""
+def period_edges(edges, period, cycles, offset, first=T0):
+    """The one edge of each period n, in [first + n T + offset - T/2, + T/2), less n T."""
     edges = np.sort(np.asarray(edges, float))
     out = []
     for n in range(cycles):
-        lo = T0 + n * period + offset - period / 2
+        lo = first + n * period + offset - period / 2
         k = edges[(edges >= lo) & (edges < lo + period)]
         if k.size != 1:
             raise NoiseError(f"period {n}: {k.size} edges, 1 expected")
@@ -458,24 +525,57 @@ def read_table(path):
 # Bench
 # ================================================================================================
 
-def lock_code(folder, vdd, period):
-    """The clock's lock code by the model's rule on this corner's line block run, made over the
-    coarse rows that hold it at 600 MHz (C = 0 at tt and ss, 2 at ff) and the row above, which
-    the rule reads for the coarse step."""
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    codes = [(c, f) for c in LOCK_ROWS for f in (0, blocks.NF - 1)] + [blocks.SLEW_CODE]
-    seconds = blocks.run_ngspice(folder, blocks.line_deck(folder, codes, hold=LOCK_HOLD))
-    grid, _ = blocks.line_measure(folder / "line.txt", vdd, codes, hold=LOCK_HOLD)
+def rise_delays(path, vdd, codes, hold=LOCK_HOLD):
+    """{code: rise delay n0 -> n1 (ps)} of a line block run over codes. The register loads as n0
+    falls, so each code's rising edge is the one of the period after its word moves (as the line
+    block run's own measure reads it)."""
+    cols = measure.read_wrdata(path, ["rxo", "n0", "n1"])
+    n0 = measure.crossings(*cols["n0"], vdd / 2, True)
+    n1 = measure.crossings(*cols["n1"], vdd / 2, True)
+    period = blocks.LINE_T
+    delays = {}
+    for index, code in enumerate(codes):
+        start = blocks.LINE_T0 + hold * (blocks.LINE_WARMUP + index) * period
+        r0 = blocks.edge_in(n0, start + period, start + 2 * period, f"n0 rising, code {code}")
+        r1 = blocks.edge_in(n1, r0, r0 + period, f"n1 rising, code {code}")
+        if r1 - r0 > period / 2:
+            raise NoiseError(f"code {code}: the rise delay exceeds T/2, so the code moved under the edge")
+        delays[code] = (r1 - r0) * 1e12
+    return delays
+
+
+def lock_rule(delays, period):
+    """(C, F) by the model's lock rule over rows 0 to n measured at F = 0 and 63 ({code: rise ps}),
+    or None where the rule needs a row above them."""
+    rows = sorted({c for c, _ in delays})
     ends = (0, blocks.NF - 1)
-    rows = {side: [[float(np.interp(f, ends, [grid[(c, e)][k] for e in ends])) for f in range(blocks.NF)] for c in LOCK_ROWS]
-            for k, side in enumerate(("rise", "fall"))}
+    if rows != list(range(len(rows))) or any((c, f) not in delays for c in rows for f in ends):
+        raise NoiseError(f"the line rows {rows} are not rows 0 up, each at F = 0 and {ends[1]}")
+    rise = [[float(np.interp(f, ends, [delays[(c, e)] for e in ends])) for f in range(blocks.NF)] for c in rows]
     try:
         # t_TDC only scales the gain, which is not used here
-        fit = blocks.derive(rows, 50.0, period * 1e12)
+        fit = blocks.derive({"rise": rise}, 50.0, period * 1e12)
     except IndexError:
-        raise NoiseError(f"the lock code lies above C = {LOCK_ROWS[-2]}, past the measured rows") from None
-    return (fit["c"], fit["f"]), seconds
+        return None
+    return fit["c"], fit["f"]
+
+
+def lock_code(folder, vdd, period):
+    """The clock's lock code by the model's rule on this corner's line block run. The first run
+    holds rows 0 and 1, which place the lock at tt and ss (C = 0 at 600 MHz); where the rule reads
+    a row above them (ff, C = 2), a second run adds rows 2 and 3."""
+    folder = pathlib.Path(folder).resolve()
+    delays, seconds = {}, 0.0
+    for rows in LOCK_ROWS:
+        part = folder / ("rows" + "".join(str(c) for c in rows))
+        part.mkdir(parents=True, exist_ok=True)
+        codes = [(c, f) for c in rows for f in (0, blocks.NF - 1)]
+        seconds += blocks.run_ngspice(part, blocks.line_deck(part, codes, hold=LOCK_HOLD))
+        delays.update(rise_delays(part / "line.txt", vdd, codes))
+        code = lock_rule(delays, period)
+        if code is not None:
+            return code, seconds
+    raise NoiseError(f"the lock code lies above C = {LOCK_ROWS[-1][-2]}, past the measured rows")
 
 
 def main():
@@ -485,26 +585,26 @@ def main():
     fclk = float(os.environ.get("SIGNOFF_FCLK_MHZ", "600")) * 1e6
     period = 1 / fclk
     band = (BAND_LOW, fclk / 2)
-    core_s = 0.0
+    seconds = {}
     try:
-        code, seconds = lock_code(folder / "line", vdd, period)
-        core_s += seconds
+        code, seconds["line"] = lock_code(folder / "line", vdd, period)
         print(f"# lock code by the model's rule on the line block run: C {code[0]} F {code[1]}", flush=True)
         nodes = path_nodes(code[0])
 
-        core_s += blocks.run_ngspice(folder, timing_deck(folder, code, period, vdd, nodes))
+        seconds["timing"] = blocks.run_ngspice(folder, timing_deck(folder, code, period, vdd, nodes))
         cols = measure.read_wrdata(folder / "timing.txt", ["ck_in"] + [n for n, _, _ in nodes])
         timing = path_timing(cols, nodes, period)
+        state = read_state(folder / STATE_NAME)
 
-        deck, kicks, windows, cycles, at, refs = kick_deck(folder, code, period, vdd, nodes, timing)
-        core_s += blocks.run_ngspice(folder, deck)
+        deck, kicks, windows, cycles, at, refs, first = kick_deck(folder, code, period, vdd, nodes, timing, state)
+        seconds["kicks"] = blocks.run_ngspice(folder, deck)
         t, v = measure.read_wrdata(folder / "kicks.txt", ["clk90"])["clk90"]
-        edges = period_edges(measure.crossings(t, v, vdd / 2, True), period, cycles, timing["crossing"][-1])
+        edges = period_edges(measure.crossings(t, v, vdd / 2, True), period, cycles, timing["crossing"][-1], first)
         alone = [n for n, (i, _) in enumerate(kicks) if i in slow_nodes(nodes)]
         moves, left, floor = kick_moves(edges, at, refs, alone)
         peak, area = sensitivities(moves, kicks, windows, len(nodes))
 
-        core_s += blocks.run_ngspice(folder, noise_deck(folder, code, period, vdd, nodes, timing["snapshots"]))
+        seconds["noise"] = blocks.run_ngspice(folder, noise_deck(folder, code, period, vdd, nodes, timing["snapshots"]))
         rows = []
         for i, (node, source, _) in enumerate(nodes):
             white, flicker = current_noise(read_spectrum(folder / f"noise_{i}.txt"))
@@ -539,6 +639,7 @@ def main():
     print(f"rj_rms_ps = {total * 1e12:.4g}")
     for offset in (1e6, 10e6, 100e6):
         print(f"pn_{offset / 1e6:g}mhz_dbc = {float(phase_noise_dbc(flat, slope, fclk, [offset])[0]):.2f}")
+    print("# core seconds by run: " + ", ".join(f"{name} {value:.0f}" for name, value in seconds.items()))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"core_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.4g}")
     print(f"# {time.time() - started:.0f} s wall; table {folder / TABLE_NAME}")

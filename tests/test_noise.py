@@ -96,6 +96,15 @@ def test_period_edges_are_per_period_less_n_t():
     assert out == pytest.approx([noise.T0 + 0.7e-9] * 6, abs=1e-18)
 
 
+def test_period_edges_of_a_run_that_starts_before_its_first_period():
+    first = -noise.RESUME
+    edges = [first + n * T + 0.7e-9 + (0.3e-12 if n == 2 else 0.0) for n in range(5)]
+    out = noise.period_edges(edges, T, 5, 0.7e-9, first)
+    assert out == pytest.approx([first + 0.7e-9] * 2 + [first + 0.7e-9 + 0.3e-12] + [first + 0.7e-9] * 2, abs=1e-18)
+    with pytest.raises(noise.NoiseError):
+        noise.period_edges(edges, T, 5, 0.7e-9)
+
+
 @pytest.mark.parametrize("change", ["missing", "extra"])
 def test_period_edges_fail_on_a_lost_or_extra_edge(change):
     edges = edge_train(6)
@@ -121,7 +130,7 @@ def test_schedule_groups_kicks_between_references():
 def test_kick_moves_read_sign_and_size_through_a_drift():
     kicks = noise.kick_order(noise.path_nodes(0))[:5]
     at, refs = noise.schedule(kicks)
-    cycles = refs[-1] + 1 + noise.TAIL
+    cycles = refs[-1] + 1
     planted = {at[0]: 1.5e-12, at[1]: -0.4e-12, at[3]: 3e-12}
     edges = noise.period_edges(edge_train(cycles, moves=planted), T, cycles, 0.7e-9)
     moves, left, floor = noise.kick_moves(edges, at, refs)
@@ -200,6 +209,126 @@ def test_sensitivities_from_short_and_long_kicks():
 def test_sensitivities_fail_without_a_long_kick():
     with pytest.raises(noise.NoiseError):
         noise.sensitivities([1e-12, 1e-12], [(0, "short"), (1, "short")], [4e-12, 4e-12], 2)
+
+
+# ---- the kick run's start from the timing run's state
+
+def pwl_points(text):
+    words = text[text.index("(") + 1:text.rindex(")")].split()
+    return np.array([float(t[:-1]) * 1e-12 for t in words[::2]]), np.array([float(v) for v in words[1::2]])
+
+
+def test_resumed_pad_clock_continues_the_cold_one():
+    resume = noise.resume_time(T)
+    cold_t, cold_v = pwl_points(noise.pad_pwl(T, 9, 1.2))
+    warm_t, warm_v = pwl_points(noise.pad_pwl(T, 9, 1.2, resume))
+    # the pad fell at T0 + 5 T and rises at T0 + 5.5 T
+    assert warm_t[0] == 0 and warm_v[0] == pytest.approx(0.0)
+    assert warm_t[1] == pytest.approx(T / 2 - noise.RESUME, abs=1e-15) and warm_v[2] == pytest.approx(1.2)
+    tau = np.linspace(0, 3 * T, 301)
+    assert np.interp(tau, warm_t, warm_v) == pytest.approx(np.interp(tau + resume, cold_t, cold_v), abs=1e-3)
+
+
+def write_raw(path, names, rows, flags="real", cut=0):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    data = np.asarray(rows, "<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[:len(data) - cut])
+
+
+RAW_NAMES = ["time", "v(ck_in)", "v(xRX.a)", "v(n.xrx.xm1.nsg13_lv_pmos#gp)", "vck#branch", "v(cks)"]
+RAW_ROWS = [[0.0, 0.6, 0.5, 0.4, 1e-6, 0.6], [1e-9, 1.1, 0.2, 0.3, 2e-6, 1.2]]
+
+
+def test_read_state_takes_the_last_point_of_every_node(tmp_path):
+    path = tmp_path / "state.raw"
+    write_raw(path, RAW_NAMES, RAW_ROWS)
+    assert noise.read_state(path) == {"ck_in": 1.1, "xrx.a": 0.2, "cks": 1.2}
+
+
+@pytest.mark.parametrize("fault", ["truncated", "complex", "missing"])
+def test_read_state_fails_on_a_bad_raw_file(tmp_path, fault):
+    path = tmp_path / "state.raw"
+    if fault != "missing":
+        write_raw(path, RAW_NAMES, RAW_ROWS, flags="complex" if fault == "complex" else "real",
+                  cut=8 if fault == "truncated" else 0)
+    with pytest.raises(noise.NoiseError):
+        noise.read_state(path)
+
+
+def test_read_state_fails_on_a_text_file():
+    with pytest.raises(noise.NoiseError):
+        noise.read_state(CASES / "noise_table_garbled.txt")
+
+
+def test_restore_leaves_out_the_driven_nodes():
+    lines = ["vck cks 0 pwl(0 0.6)", "rck cks ck_in 50", "vw0 d0 0 0", "ik0 0 xrx.a pwl(0 0)"]
+    state = {"cks": 0.6, "d0": 0.0, "ck_in": 0.55, "xrx.a": 0.31}
+    assert noise.restore_lines(state, lines, ["xrx.a"]) == [".ic v(ck_in)=0.55", ".ic v(xrx.a)=0.31"]
+    with pytest.raises(noise.NoiseError):
+        noise.restore_lines(state, lines, ["xrx.a", "clk90"])
+
+
+# ---- the lock code
+
+def line_columns(path, codes, delays, lag=200e-12, hold=1):
+    """A line block run's rxo, n0 and n1: n0 rising lag after each period's start and n1 the delay
+    (ps) of the code then in the register after it; the register loads as n0 falls, so each period
+    carries the code whose word moved in the period before."""
+    step = noise.blocks.LINE_T
+    schedule = [codes[0]] * noise.blocks.LINE_WARMUP + list(codes)
+    periods = len(schedule) * hold + 1
+    t = np.arange(0, noise.blocks.LINE_T0 + periods * step, 1e-12)
+    n0 = np.zeros_like(t)
+    n1 = np.zeros_like(t)
+    for k in range(periods):
+        start = noise.blocks.LINE_T0 + k * step + lag
+        held = schedule[min(max(k - 1, 0) // hold, len(schedule) - 1)]
+        for wave, shift in ((n0, 0.0), (n1, delays[held] * 1e-12)):
+            x = t - start - shift
+            wave += 1.2 * (np.clip(x / 20e-12, 0, 1) - np.clip((x - step / 2) / 20e-12, 0, 1))
+    columns = np.column_stack([t, 1.2 - n0, t, n0, t, n1])
+    np.savetxt(path, columns)
+
+
+LINE_ROW0 = {(0, 0): 380.0, (0, 63): 443.0, (1, 0): 450.0, (1, 63): 513.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rise_delays_read_each_code_in_the_period_after_its_load(tmp_path, order):
+    codes = list(LINE_ROW0)[::order]
+    line_columns(tmp_path / "line.txt", codes, LINE_ROW0)
+    out = noise.rise_delays(tmp_path / "line.txt", 1.2, codes)
+    assert out == pytest.approx(LINE_ROW0, abs=0.01)
+
+
+def test_rise_delays_fail_on_a_garbled_or_short_run(tmp_path):
+    with pytest.raises(noise.measure.MeasureError):
+        noise.rise_delays(CASES / "wrdata_garbled.txt", 1.2, list(LINE_ROW0))
+    codes = list(LINE_ROW0)
+    line_columns(tmp_path / "line.txt", codes[:3], LINE_ROW0)
+    with pytest.raises(noise.blocks.BlockError):
+        noise.rise_delays(tmp_path / "line.txt", 1.2, codes)
+
+
+def test_lock_rule_in_row_0():
+    # 600 MHz: T/4 = 416.7 ps, one ps a fine code from 380 ps, so F = 37
+    assert noise.lock_rule(LINE_ROW0, T) == (0, 37)
+
+
+def test_lock_rule_asks_for_the_rows_above():
+    rows = {(c, f): 250.0 + 60 * c + f for c in range(4) for f in (0, 63)}
+    first = {code: value for code, value in rows.items() if code[0] < 2}
+    assert noise.lock_rule(first, T) is None
+    assert noise.lock_rule(rows, T) == (2, 47)
+
+
+@pytest.mark.parametrize("drop", [(1, 63), (0, 0)])
+def test_lock_rule_wants_whole_rows_from_0(drop):
+    rows = {code: value for code, value in LINE_ROW0.items() if code != drop}
+    with pytest.raises(noise.NoiseError):
+        noise.lock_rule(rows, T)
 
 
 # ---- noise files
