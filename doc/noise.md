@@ -9,16 +9,21 @@ so no run measures random jitter, and the deterministic jitter of a noiseless ru
 random jitter.
 
 The noise bench (`benches/noise.py`) makes the estimate at one corner and 600 MHz, on the schematic,
-in four runs:
+in four steps:
 
-1. A line block run of rx, drv0 and one segment over C = 0 … 3 at F = 0 and 63, one period a code,
-   from which the model's lock rule gives the corner's lock code for 600 MHz. The rule reads rising
-   delays only. Each code's rising edge comes half a period after its word loads, and the falling
-   edge, which meets the word as it loads, is not used.
-2. A timing run of the 90° path at that code, which gives every node's crossing, its 10–90 % slew
-   and the voltages of the whole path at each crossing.
-3. One transient with two charge kicks at every node of the path, each in a period of its own.
-4. One `.noise` deck, run once for each node with the path held at that node's crossing.
+1. A line block run of rx, drv0 and one segment over C = 0 and 1 at F = 0 and 63, one period a
+   code, from which the model's lock rule gives the corner's lock code for 600 MHz. Where the rule
+   reads a row above C = 1 (ff, whose lock lies at C = 2), a second run adds C = 2 and 3. The rule
+   reads rising delays only. Each code's rising edge comes half a period after its word loads, and
+   the falling edge, which meets the word as it loads, is not used.
+2. A timing run of the 90° path at that code from a cold start. Its fifth period gives every node's
+   crossing, its 10–90 % slew and the voltages of the whole path at each crossing. The run stops
+   100 ps into the sixth period and writes every node's voltage there.
+3. One transient with two charge kicks at every node of the path, each in a period of its own. It
+   starts from the timing run's last state (an `.ic` on every node that no source drives), so its
+   first period is the cold start's sixth.
+4. One `.noise` deck, run once for each node with the path held at that node's crossing, at 1 MHz
+   and 1 GHz.
 
 The bench prints `rj_rms_ps` and the phase noise at 1, 10 and 100 MHz, and writes the estimate node
 by node and source by source into `noise_sources.txt` in its run folder. `doc/plot_noise.py` draws
@@ -32,7 +37,9 @@ gives the peak value h_X. A long kick (2 fC spread evenly from two slews and 40 
 crossing to one slew after it) gives Γ_X, the integral of h over that window. Every kick has its
 own period with reference periods around it, and its move is read against a cubic through the
 references. rx's nodes are kicked last, each kick alone between two references, and read against
-the period just before it (section 4).
+the period just before it (section 4). The first reference is the cold start's twelfth period, by
+when rx's coupling capacitor has settled to within about 1 ps of the edge, and the cubic follows the
+rest.
 
 The noise of X is the current noise into a source that holds X at its voltage at X's own crossing,
 with every other node of the path held at its voltage of the same instant. The density is taken as
@@ -53,40 +60,45 @@ noise it has along the edge. Both choices make the estimate high. The band is 1 
 
 ## 3 Results
 
-The table below gives the estimate at each corner (noise bench, 600 MHz, schematic, design runs on
-2701c15). The kick floor is the rms spread of the reference periods about their cubic, which bounds
+The table below gives the estimate at each corner (noise bench, 600 MHz, schematic, runs on
+6f6eb9f). The kick floor is the rms spread of the reference periods about their cubic, which bounds
 the smallest move the kicks resolve.
 
 | corner | lock code | rj_rms_ps | L(1 MHz) | L(10 MHz) | L(100 MHz) | kick floor | rx_left_ps_per_fc | core-minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | C 0, F 51 | 0.404 | −133.3 dBc/Hz | −141.3 dBc/Hz | −144.6 dBc/Hz | 0.09 ps | 0.51 | 12.4 |
-| ss | C 0, F 22 | 0.677 | −129.7 dBc/Hz | −137.3 dBc/Hz | −140.0 dBc/Hz | 0.21 ps | 0.50 | 10.4 |
-| ff | C 2, F 51 | 0.284 | −135.9 dBc/Hz | −144.1 dBc/Hz | −147.7 dBc/Hz | 0.04 ps | 0.29 | 16.0 |
+| tt | C 0, F 51 | 0.409 | −133.1 dBc/Hz | −141.1 dBc/Hz | −144.5 dBc/Hz | 0.07 ps | 0.45 | 3.54 |
+| ss | C 0, F 22 | 0.675 | −129.7 dBc/Hz | −137.3 dBc/Hz | −140.0 dBc/Hz | 0.21 ps | 0.50 | 3.75 |
+| ff | C 2, F 51 | 0.285 | −135.8 dBc/Hz | −144.1 dBc/Hz | −147.7 dBc/Hz | 0.04 ps | 0.28 | 5.58 |
 
-Most of the bench's time goes into the charge-kick transient. The table below gives each run's time
-(noise bench, 600 MHz, schematic, wall seconds of each one-thread ngspice run on a machine carrying
-about seven other runs), with the line block run at two periods a code (design runs on 5312824) and
-at one (design runs on 2701c15).
+Most of the bench's time goes into the charge-kick transient. The table below gives each run's cost
+at tt (core seconds of each one-thread ngspice run and the time points it accepted), for the bench
+as it was on 6efc183, which started the kick transient cold and ran the line block run over
+C = 0 to 3, and for 6f6eb9f. The two runs were made back to back on a lightly loaded machine.
 
-| run | simulated | tt, 2 periods | tt, 1 period | ss, 2 periods | ss, 1 period |
-|---|---|---|---|---|---|
-| line block run | 23.5 or 12.5 periods of 4 ns | 202 s | 123 s | 218 s | 124 s |
-| timing run | 6.6 periods of 1.67 ns | 62 s | 66 s | 53 s | 49 s |
-| charge kicks | 59.6 periods of 1.67 ns | 443 s | 507 s | 408 s | 387 s |
-| `.noise` | 14 nodes | 56 s | 54 s | 66 s | 68 s |
-| bench | | 12.72 core-min | 12.42 core-min | 12.35 core-min | 10.42 core-min |
+| run | 6efc183 | 6f6eb9f |
+|---|---|---|
+| line block run | 43 s, 2684 points (12.5 periods of 4 ns) | 27 s, 1519 points (7.5 periods) |
+| timing run | 22 s, 935 points (6.6 periods of 1.67 ns) | 22 s, 806 points (5.7 periods) |
+| charge kicks | 167 s, 9097 points (59.6 periods) | 150 s, 7992 points (51.8 periods) |
+| `.noise` | 22 s, 14 nodes at 5 frequencies | 13 s, 14 nodes at 2 frequencies |
+| bench | 4.23 core-min | 3.54 core-min |
 
-One period a code saves 80 to 95 core-seconds at each corner and leaves the lock code and every
-figure of the estimate as they were. At ff, run only with one period a code, the line block run
-took 122 s, the timing run 74 s, the kick transient (70.0 periods) 702 s and `.noise` (18 nodes)
-68 s, 16.04 core-minutes in all, and rj_rms_ps came out at 0.284 ps against 0.285 ps in CI's run of
-7fbc2c9. The same kick deck took 443 and 507 s in two runs at tt, so the machine's load moves a run
-by almost as much as the cut. The kick transient's 59 periods at tt (12 of warm-up, 25 for the other
-nodes' 18 kicks and their references, 20 for rx's 10 kicks, each alone between two references, and
-2 after them) cost 6.5 to 8.5 core-seconds each. In the timing run ngspice spent 54 of its 58 s of
-analysis loading the devices (its rusage), and about 520 of the circuit's 800 transistors are the
-segment's register, which holds still, and the coarse cell that stands for the next segment's input.
-The bench therefore stays above the 10 core-minutes that the CI table gives its three runs.
+At ff the lock code needs the second line block run, and the path has 18 nodes, so the bench took
+5.58 core-minutes (line block runs 57 s, timing 29 s, kicks 230 s, `.noise` 19 s). The kick
+transient keeps its 45 periods of kicks and references: 18 kicks in groups of three, and rx's ten
+kicks, each alone between two references. Larger groups or an earlier first reference let the cubic
+miss rx's settling, and two periods fewer of warm-up doubled the kick floor (0.17 ps at tt). About
+520 of the circuit's 800 transistors are the segment's register, which holds still, and the coarse
+cell that stands for the next segment's input, and ngspice spends most of each run loading the
+devices. The three runs therefore take about 13 core-minutes, above the 10 that the CI table gives.
+
+The figures move between the two versions by about the kicks' own resolution. At tt rj_rms_ps went
+from 0.4037 to 0.4091 ps (+1.3 %) and L(1 MHz) from −133.34 to −133.07 dBc/Hz. The kick transient
+of 6efc183, run again with every source shifted 0.5 ps later, which changes nothing but where
+ngspice places its time steps, gave 0.4007 ps, and n1's integral moved by 12 % in it as it did
+between the versions. Moves of 0.086 ps rms on every kick (the floor) spread rj_rms_ps by 1.4 % and
+L(1, 10, 100 MHz) by 0.31, 0.22 and 0.11 dB (1σ, computed from the tt run's sensitivities and
+noise). At ss rj_rms_ps went from 0.677 to 0.675 ps and at ff from 0.284 to 0.285 ps.
 
 The rj row (at most 1 ps, a stretch row) is met at every corner run. Apart from clk90 and rx's
 input node, every kick moved the edge by 0.4 to 15 ps, so the floor can move one node's figure by up
@@ -98,20 +110,20 @@ The estimate by source at tt is given below (noise bench, tt, 600 MHz, schematic
 
 | source | nodes | rj (fs) | L(1 MHz) (dBc/Hz) | L(10 MHz) (dBc/Hz) | L(100 MHz) (dBc/Hz) |
 |---|---|---|---|---|---|
-| rx | a, b, c, d, out | 234 | −139.6 | −146.8 | −149.2 |
+| rx | a, b, c, d, out | 239 | −139.1 | −146.5 | −149.0 |
 | drv0 | n0 | 71 | −147.6 | −155.9 | −159.8 |
-| seg1 (coarse) | e1, a, b | 180 | −138.0 | −146.9 | −152.0 |
-| seg1 (drv) | n1 | 91 | −146.6 | −154.5 | −157.5 |
-| tap | t1a | 171 | −145.4 | −150.6 | −151.7 |
-| taper | x1, x2, clk90 | 184 | −139.0 | −147.5 | −151.6 |
+| seg1 (coarse) | e1, a, b | 181 | −137.7 | −146.8 | −152.0 |
+| seg1 (drv) | n1 | 97 | −145.8 | −153.8 | −157.0 |
+| tap | t1a | 170 | −145.3 | −150.6 | −151.8 |
+| taper | x1, x2, clk90 | 185 | −138.9 | −147.4 | −151.6 |
 
-At ss the same sources give 418, 83, 225, 173, 307 and 320 fs, and at ff 141, 61, 173, 69, 95
+At ss the same sources give 419, 82, 225, 173, 307 and 314 fs, and at ff 141, 61, 174, 69, 95
 and 116 fs (noise bench, 600 MHz, schematic). At ff the lock lies at C = 2, so the edge crosses
 seven nodes of segment 1 (e3, a3, c3, a2, c2, a and b) and segment 1 leads. rx, the tap and the
 taper's first stage lead at tt and ss: their small devices drive their nodes slowly, so each is
 sensitive (6 to 15 ps/fC at the tap) and their white noise dominates the band. The flicker term
-equals the white one at 14, 11 and 17 MHz at tt, ss and ff, and of the rj figure it gives 0.19 of
-0.40 ps at tt, 0.28 of 0.68 ps at ss and 0.14 of 0.28 ps at ff (added in power).
+equals the white one at 15, 11 and 17 MHz at tt, ss and ff, and of the rj figure it gives 0.19 of
+0.41 ps at tt, 0.28 of 0.68 ps at ss and 0.14 of 0.28 ps at ff (added in power).
 
 ![Phase noise of the 90° edge by source, tt](noise_phase.png)
 
