@@ -84,10 +84,16 @@ fine cell's ck-to-ckb inverter, since doubled for the drawn cell's clock route.
 
 Six rows are not met. Five are measured and missed above (seg1_mismatch, ripple, logic_power,
 handover_step and handover_glitch). The sixth is range_short, which the specification judges with
-the extracted fine cell: with the drawn cell's wiring D(0,0) reaches 461.2 ps at ss and
-margin_short −3.90 % (seg bench, extracted cell, design run seg_ss_ext on the layout of 395238f), so
-the benches still simulate the fine cell's schematic with its estimated wire loads. The reasons and
-the attempts made are given in the datasheet (doc/datasheet.md, section 8) and in signoff/pending.
+the extracted fine cell: with the drawn cell's wiring D(0,0) reaches 461.2 ps at ss and margin_short
+−3.90 % (seg bench, extracted cell, design run seg_ss_ext on the layout of 395238f), so the benches
+still simulate the fine cell's schematic with its estimated wire loads. With the drawn fine cell the
+segment's register does not load at tt, 600 MHz, at ss at either clock, or at 1.14 V with ss
+transistors at −40 °C or tt transistors at 125 °C, and loads at ff. A line of drawn cells therefore
+does not lock there, and where it does lock (tt, 400 MHz and ff, 600 MHz) DJ is missed (25.0 and
+22.2 ps pp against 10 ps), as is the power row at tt, 600 MHz (4.18 mW against 4 mW). These figures
+come from runs of 7165f71 with the extracted cell of e406180 in every segment and every other cell a
+schematic. The reasons and the attempts made are given in the datasheet (doc/datasheet.md, section
+8) and in signoff/pending.
 
 ## Using it
 

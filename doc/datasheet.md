@@ -33,7 +33,7 @@ The ports of dll_core are listed below.
 
 | port      | direction | function                                                                                 |
 |-----------|-----------|------------------------------------------------------------------------------------------|
-| ck_in     | in        | forwarded clock, 400 to 600 MHz, from the pad                                            |
+| ck_in     | in        | forwarded clock, 400 to 600 MHz, 0 V to vdd, from the pad                                |
 | clk0      | out       | 0° clock to the samplers                                                                 |
 | clk90     | out       | 90° clock to the samplers, clk0 plus one segment                                         |
 | ck_upd    | out       | update clock to picoskew_ctrl, the clock divided by 8 (50 to 75 MHz)                     |
@@ -162,8 +162,12 @@ The causes and the latencies across the clock domains are given in the picoskew 
 
 After rst_n the sequencer brings the line from its shortest delay to one period and then tracks it.
 Every restart (loss of lock, the clock watch, CTRL.restart, a retry after cal_fail) enters step 1,
-so tracking is reached only through the search from C = 0, and the line can never lock to two
-periods. The steps are listed below, counted in updates (ck_upd edges, 8 clock cycles each).
+so tracking is reached only through the search from C = 0, and the line cannot lock to two periods
+while four segments at C = 0, F = 0 are shorter than a period (range_short met). With the drawn fine
+cell at ss, 600 MHz they are not, and the search locks the line to two periods with locked set
+(picoskew_ctrl in Icarus around a line and TDC fitted to the drawn cell's runs of 7165f71: lock at C
+2, F 20, 1.99 T). The steps are listed below, counted in updates (ck_upd edges, 8 clock cycles
+each).
 
 | step            | action                                                                                                                            | duration (updates)                              |
 |-----------------|-----------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------|
@@ -239,11 +243,16 @@ its next stage. The figures of section 7 assume the loads and sources below.
 
 | item                 | what the benches use                                                                                    |
 |----------------------|---------------------------------------------------------------------------------------------------------|
-| clock source         | pulse with 80 ps edges through 50 Ω into 250 fF of pad and ESD capacitance at ck_in                     |
+| clock source         | pulse from 0 V to vdd with 80 ps edges through 50 Ω into 250 fF of pad and ESD capacitance at ck_in     |
 | clk0 and clk90 loads | each two sg13g2_dfrbp_1 clock pins and 150 fF of cap_cmim, for 16 sampler clock pins and 500 µm of wire |
 | sampler supply       | the samplers' flops on a supply of their own, not counted in the power row                              |
 | analog supply        | vdd and vdd_line tied, fed through 1 Ω with 200 pF on the rail                                          |
 | logic                | picoskew_ctrl co-simulated in Icarus through d_cosim on its own supply vddd                             |
+
+The figures of section 7 hold for that swing. rx is AC-coupled and self-biased and still toggles at
+a swing of 0 to 0.4 V, but n0's duty cycle then reaches 0.63 at ss, 1.14 V, −40 °C, 600 MHz (0.57 at
+400 MHz, 0.52 to 0.54 at tt) against 0.50 at full swing, and the falling clk0 and clk90 edges move
+with it (rx and drv0 schematic, runs of 7165f71).
 
 The logic must have its own supply pin (vddd), which must not be shared with vdd_line, so that its
 switching does not reach the line. d_cosim carries no supply current, so the loop's DJ and power
@@ -372,9 +381,15 @@ judges it. Their figures and reasons are given below.
 | ripple          | 25.0 ps at ss and 22.5 ps at tt, 400 MHz, against 20 ps; met at 600 MHz and at ff (13.4 to 19.7 ps) | The line moves 1.9 to 2.1 % per % of supply. A filtered vdd_line of 10.2 Ω and 1.62 nF met the row in the path90 runs made (15.3 and 16.3 ps at tt and ss, 400 MHz; ripple: attempts, attempt 1) but is not in the design, because the loop bench was not run with it and rise_fall read 10.01 ps at ss. |
 | logic_power     | 3.81 mW at tt, against 0.5 mW                                                                            | The clock trees and the registers that still take ck_upd and pclk every cycle draw most of it in lock. Clock trees of sg13g2_buf_4 cut the total to 2.83 mW but missed setup by 0.203 ns at the word output (logic_power: attempts, attempt 3). |
 
-With the extracted fine cell the retime bench's enable run does not load at tt (en reaches only 0.58
-and 0.73 V at the enabled load), so retime_margin and retime_runts are not measured there. At ff it
-gave a margin of 112.3 ps and no runt, and ss was not run (picoskew fine cell layout, section 3).
+With the drawn and extracted fine cell the segment's register does not load at tt, 600 MHz, at ss at
+either clock, or at 1.14 V with ss transistors at −40 °C or tt transistors at 125 °C. It loads at ff
+and at tt, 400 MHz. A line of drawn cells therefore does not lock at tt, 600 MHz or at ss. Where it
+does lock (tt, 400 MHz and ff, 600 MHz), DJ is 25.0 and 22.2 ps pp against 10 ps, and at tt, 600 MHz
+the analog supply draws 4.18 mW against the power row's 4 mW. These figures come from runs of
+7165f71 with the extracted cell of e406180 in every segment and every other cell a schematic. The
+retime bench on the extracted cells of 395238f and e406180 fails at tt (en reaches only 0.58 and
+0.73 V at the enabled load) and gave a margin of 112.3 ps and no runt at ff (picoskew fine cell
+layout, sections 3 and 5).
 
 Three attempts at handover_step are recorded (handover_step: attempts). The best single N̂cs for the
 line leaves 11.8, 16.2 and 9.5 ps at tt, ss and ff (handover_one_ncs_floor_ps in the same run), and

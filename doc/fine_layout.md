@@ -87,8 +87,8 @@ following table gives the figures side by side at tt, 600 MHz where the bench ha
 | rise_fall_lock (at most 5 ps) | 1.135 ps | 1.121 ps |
 | lock codes (C, F) at 400 and 600 MHz | (5, 7) and (2, 12) | (3, 13) and (0, 24) |
 | runts at n4, C = 0, F = 0 and C = 7, F = 63 | 0 | 0 |
-| retime margin (at least 0 ps) | 232.9 ps | not measured: the enable run stops |
-| retime clock, clock to q, select (ps) | 283.8, 186.4, 136.8 | not measured |
+| retime margin (at least 0 ps) | 232.9 ps | fails: the word is not loaded |
+| retime clock, clock to q, select (ps) | 283.8, 186.4, 136.8 | fails: the word is not loaded |
 | core-minutes: seg, line, retime | 6.2, 5.6, 8.3 | 9.5, 7.6, not measured |
 
 The runs are seg (build/sim/seg_tt_sch and seg_tt_ext), line (line_tt_sch and line_tt_ext) and
@@ -97,7 +97,10 @@ unit off, a and b each carry about 62 fF of wiring against the 7 fF estimated, s
 138 ps, and the fine step falls by 14 %, since the off units gain more wiring (about 62 fF) than
 the on units (about 51 fF). In the retime bench's enable run the enable flop xre does not load:
 en rises only to 0.58 V (0.73 V with the ck to ckb inverter doubled) at the enabled load, so the
-bench stops (design failures, item 62).
+bench stops (design failures, item 62). In runs of 7165f71 with segment 1, its instance line from
+dll_core and dll_core's own enable flop taking a one-in-eight pulse, the register takes no word at
+tt, 600 MHz either (en peaks at 1.09 V), and takes it at the first pulse at tt, 400 MHz (design
+failures, item 93).
 
 The extracted cell was also run at ss and ff, where the following table gives its figures. The
 schematic's figures at those corners were not run here.
@@ -111,11 +114,13 @@ schematic's figures at those corners were not run here.
 | margin_short, margin_long | **−3.90 %**, 87.47 % | 30.03 %, 30.97 % |
 | rise_fall, rise_fall_lock (ps) | 7.566, 3.900 | 4.225, 1.881 |
 | runts at n4 | 0 | 0 |
-| retime margin (ps) | not run | 112.3 (clock 316.5, clock to q 333.6, select 102.6) |
+| retime margin (ps) | fails: the word is not loaded | 112.3 (clock 316.5, clock to q 333.6, select 102.6) |
 
 The runs are seg_ss_ext, seg_ff_ext, line_ff_ext and retime_ff_ext (layout of 395238f) and
-line_ss_ext (e406180). At ss D(0,0) lies above T/4 at 600 MHz (417 ps), so the short end of the
-range is out of reach there (design failures, item 59).
+line_ss_ext (e406180). The retime entry at ss comes from the runs of 7165f71 with segment 1 and
+dll_core's enable flop (layout of e406180) rather than from the retime bench: the register takes no
+word at ss, 600 and 400 MHz (en peaks at 0.35 and 1.15 V). At ss D(0,0) lies above T/4 at 600 MHz
+(417 ps), so the short end of the range is out of reach there (design failures, item 59).
 
 The model bench ran once on the extracted cell, at tt (e406180, build/sim/model_tt_ext): its
 block runs load the registers by .ic, and it gave fine_step 0.388 TDC steps, lock time 2.26 µs,
@@ -139,9 +144,17 @@ and 0.36 % at tt, ss and ff) and the fault.
 ## 5 Open
 
 Three rows of the specification fail with the extracted cell: range_short at ss (−3.90 %), and
-retime_margin and retime_runts, which the retime bench does not measure at tt. The sign-off's
-benches therefore still simulate the schematic with its estimated wire loads, and the extracted
-cell stands in signoff/pending (fine_extracted) until those rows are mended. The retime bench at ss was not run. The agree, logic and loop benches, and the model
-bench at ss and ff, were not run on the extracted cell; the loop's starts clock every segment's
-register through the same enable flop. The extracted segment costs about 1.5 times the
-schematic's core-minutes (seg 9.5 against 6.2, line 7.6 against 5.6 at tt).
+retime_margin and retime_runts, because the segment's register does not load at tt, 600 MHz. At ss
+the register does not load either, nor at 1.14 V with ss transistors at −40 °C (en 0.35 V, and no
+code even with the enable held high) or tt transistors at 125 °C (0.83 V). It loads at ff, at ff,
+1.26 V, 125 °C and at tt, 400 MHz. The sign-off's benches therefore still simulate the schematic
+with its estimated wire loads, and the extracted cell stands in signoff/pending (fine_extracted)
+until those rows are mended. The agree, logic and loop benches, and the model bench at ss and ff,
+were not run on the extracted cell; the loop's starts clock every segment's register through the
+same enable flop. In runs of 7165f71 with the extracted cell in all four segments and picoskew_ctrl
+co-simulated, the line does not lock at tt, 600 MHz (segment 1 stays at D(0,0), 325.7 ps, while the
+TDC reads +4 at every update), and it can't lock at ss, where the register does not load. Where it
+locks (tt, 400 MHz and ff, 600 MHz) clk0 moves 25.0 and 22.2 ps pp at the updates against DJ's 10
+ps. The analog supply draws 4.18 mW at tt, 600 MHz against the power row's 4 mW (3.06 mW with the
+schematic in the same deck). The extracted segment costs about 1.5 times the schematic's
+core-minutes (seg 9.5 against 6.2, line 7.6 against 5.6 at tt).

@@ -31,7 +31,8 @@ was still open and pulled m1 back to 0.66 V, and the slave left en near mid-supp
 | 1 | the fine cell as drawn (395238f) | not measured (en reaches 0.58 V) / not run / 112.3 | retime bench, extracted, build/sim/retime_tt_ext_v1, retime_ff_ext |
 | 2 | ck to ckb inverter Ick1 doubled (m = 2, e406180) | not measured (en reaches 0.73 V) / not run / not run | retime bench, extracted, build/sim/retime_tt_ext |
 
-At ff (attempt 1) the bench ran: margin 112.3 ps, clock 316.5 ps, clock to q 333.6 ps, select
-102.6 ps, no runt, every load right. Not yet out of reach: the enable flop needs its master written
-faster (m1 and m2 drawn apart, or a stronger pass gate) and its input held past ckb's fall; the rows
-stay pending.
+At ff (attempt 1) the bench ran: margin 112.3 ps, clock 316.5 ps, clock to q 333.6 ps, select 102.6
+ps, no runt, every load right. At ss the register does not load either, in runs of 7165f71 with
+segment 1 and dll_core's enable flop on the layout of e406180 (design failures, item 93). Not yet
+out of reach: the enable flop needs its master written faster (m1 and m2 drawn apart, or a stronger
+pass gate) and its input held past ckb's fall; the rows stay pending.
