@@ -842,10 +842,10 @@ The findings are listed below with their failing case, severity, fix and the run
      - None yet. To be covered by the flow bench's setup slack on the new output delay and the
        retime bench's enable run with the latest word
    * - T18 The drawn cell's register loads no word at tt, 600 MHz or ss
-     - No lock there, and DJ of 25 ps where it locks.
+     - No lock there, DJ 25 ps where it locks.
      - high (lock, dj, power)
-     - Not built, with T2's redraw.
-     - Runs of 7165f71, design failures 93.
+     - Shorter flop clocks in T2's redraw, not built.
+     - 7165f71 runs, design failures 93.
 
 
 3 Cases of the second review

@@ -92,8 +92,8 @@ transistors at −40 °C or tt transistors at 125 °C, and loads at ff. A line o
 does not lock there, and where it does lock (tt, 400 MHz and ff, 600 MHz) DJ is missed (25.0 and
 22.2 ps pp against 10 ps), as is the power row at tt, 600 MHz (4.18 mW against 4 mW). These figures
 come from runs of 7165f71 with the extracted cell of e406180 in every segment and every other cell a
-schematic. The reasons and the attempts made are given in the datasheet (doc/datasheet.md, section
-8) and in signoff/pending.
+schematic. The reasons and the attempts made are given in the datasheet, section 8, and in
+signoff/pending.
 
 ## Using it
 

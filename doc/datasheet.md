@@ -165,9 +165,9 @@ Every restart (loss of lock, the clock watch, CTRL.restart, a retry after cal_fa
 so tracking is reached only through the search from C = 0, and the line cannot lock to two periods
 while four segments at C = 0, F = 0 are shorter than a period (range_short met). With the drawn fine
 cell at ss, 600 MHz they are not, and the search locks the line to two periods with locked set
-(picoskew_ctrl in Icarus around a line and TDC fitted to the drawn cell's runs of 7165f71: lock at C
-2, F 20, 1.99 T). The steps are listed below, counted in updates (ck_upd edges, 8 clock cycles
-each).
+(picoskew_ctrl in Icarus around a line and TDC fitted to the drawn cell's runs of 7165f71, the line
+taking every word: lock at C 2, F 20, 1.99 T). The steps are listed below, counted in updates
+(ck_upd edges, 8 clock cycles each).
 
 | step            | action                                                                                                                            | duration (updates)                              |
 |-----------------|-----------------------------------------------------------------------------------------------------------------------------------|-------------------------------------------------|

@@ -691,25 +691,25 @@ from schematic runs (`signoff sim … --corner CORNER`) unless a line says other
    peaks at 1.09 V at tt, 600 MHz, at 0.35 and 1.15 V at ss, 600 and 400 MHz, at 0.35 V at ss, 1.14
    V, −40 °C and at 0.83 V at tt, 1.14 V, 125 °C, and the word is never loaded. It is loaded at the
    first pulse at ff, at ff, 1.26 V, 125 °C and at tt, 400 MHz, and the schematic loads it at every
-   one of these conditions. At ss, 1.14 V, −40 °C no code loads even with the enable held high, so
-   the register's own flops fail there as well as the enable flop of item 62. With the drawn cell in
-   all four segments and picoskew_ctrl co-simulated, started off lock in step 4 at tt, 600 MHz,
-   segment 1 stays at D(0,0) (325.7 ps) while the TDC reads +4 at every update, and the 90° edge
-   lies 87 ps from T/4. At tt, 400 MHz and ff, 600 MHz the loop settles within ±1, but clk0's and
-   clk90's rising edges move by about +2, +17 and −25 ps on three cycles at each update: 25.0 and
-   22.2 ps pp against DJ's 10 ps (clk90 − clk0 42.5 and 34.7 ps pp). With a word held and no logic
-   at tt, 600 MHz, clk0 moves 42.5 ps pp with the drawn cell and 0.26 ps with the schematic. The
-   analog supply draws 4.18 mW in the loop and 4.31 mW with the word held, against 3.06 mW for the
-   schematic. What moves the edges on those three cycles was not traced. Fix: not made; the benches
-   keep the schematic (pending under fine_extracted).
-94. **The search locked a line of drawn cells to two periods** (picoskew_ctrl from reset in Icarus
-   around a line and TDC fitted to the drawn cell's runs of 7165f71, ss, 600 MHz). D(0,0) is 460 ps
-   at ss, so four segments at C = 0, F = 0 span 1.10 T. The search read +3, +3, −4, −2 and +4 at C =
-   0 to 4, stopped at C* = 4, and the line locked at C 2, F 20 (1.99 T) with locked = 1 and no
-   cal_fail. Cause: the search from C = 0 keeps the line off two periods only while the shortest
-   line is shorter than a period, which range_short guarantees and the drawn cell breaks at ss (item
-   59). Fix: none in the logic; the datasheet states the condition, and the line follows
-   range_short.
+   one of these conditions. At ss, 1.14 V, −40 °C no code loads even with the enable held high. With
+   the drawn cell in all four segments and picoskew_ctrl co-simulated, started off lock in step 4 at
+   tt, 600 MHz, segment 1 stays at D(0,0) (325.7 ps) while the TDC reads +4 at every update, and the
+   90° edge lies 87 ps from T/4. At tt, 400 MHz and ff, 600 MHz the loop settles within ±1, but
+   clk0's and clk90's rising edges move by about +2, +17 and −25 ps on three cycles at each update:
+   25.0 and 22.2 ps pp against DJ's 10 ps (clk90 − clk0 42.5 and 34.7 ps pp). With a word held and
+   no logic at tt, 600 MHz, clk0 moves 42.5 ps pp with the drawn cell and 0.26 ps with the
+   schematic. The analog supply draws 4.18 mW in the loop and 4.31 mW with the word held, against
+   3.06 mW for the schematic. Cause: traced no further than the enable flop of item 62, and what
+   moves the edges on those three cycles was not traced. Fix: not made; the benches keep the
+   schematic (pending under fine_extracted).
+94. **The search locked a model of the drawn cell's line to two periods** (picoskew_ctrl from reset
+   in Icarus around a line and TDC fitted to the drawn cell's runs of 7165f71, ss, 600 MHz, the line
+   taking every word). D(0,0) is 460 ps at ss, so four segments at C = 0, F = 0 span 1.10 T. The
+   search read +3, +3, −4, −2 and +4 at C = 0 to 4, stopped at C* = 4, and the model locked at C 2,
+   F 20 (1.99 T) with locked = 1 and no cal_fail. Cause: the search from C = 0 keeps the line off
+   two periods only while the shortest line is shorter than a period, which range_short guarantees
+   and the drawn cell breaks at ss (item 59). Fix: none in the logic; the datasheet states the
+   condition, and the line follows range_short.
 
 ## Noise bench
 

@@ -143,10 +143,10 @@ second window.
 ### 3.7 Restarts [L1]
 
 Every restart enters step 1, so tracking is reached only through the search from C = 0, which keeps
-the line off two periods while four segments at C = 0, F = 0 are shorter than a period. The causes are loss of lock, the clock watch (section 4), CTRL.restart,
-the retry after a failed calibration and the end of bypass or override (section 7); the register
-map's section 3 lists them. A restart ordered
-while ck_upd is stopped is carried out on the first edges after it returns.
+the line off two periods while four segments at C = 0, F = 0 are shorter than a period. The causes
+are loss of lock, the clock watch (section 4), CTRL.restart, the retry after a failed calibration
+and the end of bypass or override (section 7); the register map's section 3 lists them. A restart
+ordered while ck_upd is stopped is carried out on the first edges after it returns.
 
 ### 3.8 Lock time
 
